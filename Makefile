@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# Makefile  Set-up, tests, study and sign-off
+# ----------------------------------------------------------------------------
+
+PYTHON  := .venv/bin/python
+CELLSET ?= all
+
+.PHONY: test study sample signoff bench
+
+# ---- Set-up ----------------------------------------------------------------
+# Debian's Python makes the environment, since the pyenv shims need HOME.
+.venv/ready: pyproject.toml
+	/usr/bin/python3 -m venv .venv
+	/usr/bin/python3 -c 'import tomllib; print("\n".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))' > .venv/requirements.txt
+	PIP_NO_CACHE_DIR=1 .venv/bin/pip install --quiet --disable-pip-version-check -r .venv/requirements.txt
+	touch $@
+
+# ---- Targets ---------------------------------------------------------------
+test: .venv/ready
+	$(PYTHON) -m pytest -q
+
+sample: .venv/ready
+	$(PYTHON) -m taucompare characterize --cellset sample
+
+study: .venv/ready
+	$(PYTHON) -m taucompare characterize --cellset all
+	$(MAKE) signoff CELLSET=all
+
+signoff:
+	signoff run signoff/taucompare.toml -D cellset=$(CELLSET)
+
+bench: .venv/ready
+	$(PYTHON) -m taucompare bench --cellset sample

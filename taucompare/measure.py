@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# measure.py  Thresholds, edge measures and point outcomes
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import enum
+
+from .spice.deck import node, render
+
+RAIL_BAND = 0.10    # an output within this share of a rail has settled there
+
+
+class Outcome(enum.Enum):
+    CAPTURED   = "captured"     # crossed and ends at the new rail
+    KEPT       = "kept"         # never crossed and ends at the old rail
+    RETURNED   = "returned"     # crossed, then went back to the old rail
+    UNRESOLVED = "unresolved"   # ends between the rail bands
+
+
+class MeasureError(ValueError):
+    """A result that its outcome makes impossible, or a missing value."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Thresholds:
+    vdd:         float
+    input_rise:  float
+    input_fall:  float
+    output_rise: float
+    output_fall: float
+    lower_rise:  float
+    lower_fall:  float
+    upper_rise:  float
+    upper_fall:  float
+    derate:      float
+
+    @classmethod
+    def from_header(cls, header, vdd=None):
+        vdd = header.nom_voltage if vdd is None else vdd
+        return cls(vdd, header.input_rise / 100, header.input_fall / 100, header.output_rise / 100,
+                   header.output_fall / 100, header.slew_lower_rise / 100, header.slew_lower_fall / 100,
+                   header.slew_upper_rise / 100, header.slew_upper_fall / 100, header.slew_derate)
+
+
+def edge_name(rising):
+    return "rise" if rising else "fall"
+
+
+# ---- Deck measures ---------------------------------------------------------
+
+def delay_measures(index, tag, reference, reference_rising, output, output_rising, since, until, thresholds):
+    """The measure lines of one output edge after one reference edge."""
+    t = thresholds
+    input_share = t.input_rise if reference_rising else t.input_fall
+    output_share = t.output_rise if output_rising else t.output_fall
+    if output_rising:
+        first, second = t.lower_rise, t.upper_rise
+    else:
+        first, second = t.upper_fall, t.lower_fall
+    return render("delay.edge.sp", index=index, tag=tag, output=node(output), reference=node(reference),
+                  since=f"{since:.6e}", until=f"{until:.6e}",
+                  peak="max" if output_rising else "min",
+                  toward=">" if output_rising else "<",
+                  band=f"{(1 - RAIL_BAND if output_rising else RAIL_BAND) * t.vdd:.6g}",
+                  input_volts=f"{input_share * t.vdd:.6g}", reference_edge=edge_name(reference_rising),
+                  output_volts=f"{output_share * t.vdd:.6g}", output_edge=edge_name(output_rising),
+                  first_volts=f"{first * t.vdd:.6g}", second_volts=f"{second * t.vdd:.6g}")
+
+
+def charge_measures(index, tag, pin, since, until):
+    return render("capacitance.edge.sp", index=index, tag=tag, source=f"v{node(pin)}",
+                  since=f"{since:.6e}", until=f"{until:.6e}")
+
+
+# ---- Outcomes --------------------------------------------------------------
+
+def outcome(values, rising, thresholds):
+    """The outcome of one output edge from its end level and its peak."""
+    if "end" not in values or "peak" not in values:
+        raise MeasureError("an edge result needs its end level and its peak")
+    vdd, end, peak = thresholds.vdd, values["end"], values["peak"]
+    crossing = (thresholds.output_rise if rising else thresholds.output_fall) * vdd
+    new, old = (vdd, 0.0) if rising else (0.0, vdd)
+    crossed = peak >= crossing if rising else peak <= crossing
+    if abs(end - new) <= RAIL_BAND * vdd:
+        if not crossed:
+            raise MeasureError(f"the output ends at {end:.4g} V without crossing {crossing:.4g} V")
+        return Outcome.CAPTURED
+    if abs(end - old) <= RAIL_BAND * vdd:
+        return Outcome.RETURNED if crossed else Outcome.KEPT
+    return Outcome.UNRESOLVED
+
+
+def edge_figures(values, rising, thresholds):
+    """(delay, slew) in seconds of an edge that must have captured."""
+    found = outcome(values, rising, thresholds)
+    if found is not Outcome.CAPTURED:
+        raise MeasureError(f"the output {edge_name(rising)} was {found.value}, not captured")
+    if "delay_ps" not in values or "slew_ps" not in values:
+        raise MeasureError("a captured edge printed no delay or slew")
+    delay, slew = values["delay_ps"] * 1e-12, values["slew_ps"] * 1e-12 / thresholds.derate
+    if slew <= 0:
+        raise MeasureError(f"slew {slew:.4g} s is not positive")
+    return delay, slew

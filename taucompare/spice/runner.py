@@ -1,0 +1,156 @@
+# ----------------------------------------------------------------------------
+# runner.py  ngspice runs, result lines, checks and cache
+# ----------------------------------------------------------------------------
+
+import concurrent.futures
+import functools
+import hashlib
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+FAILURES = re.compile(r"error|warning|failed|abort|timestep too small|singular matrix|"
+                      r"iteration limit|no convergence|fatal", re.I)
+RESULT   = re.compile(r"^tc (\d+) (\S+)(.*)$")
+
+
+class SimulationError(RuntimeError):
+    """A run or point that failed; it leaves no result and no cache entry."""
+
+
+@functools.cache
+def ngspice_version():
+    found = shutil.which("ngspice")
+    if not found:
+        raise SimulationError("ngspice is not on PATH")
+    text = subprocess.run([found, "-v"], capture_output=True, text=True, check=False).stdout
+    line = next((line.strip("* ").strip() for line in text.splitlines() if "ngspice-" in line), None)
+    if not line:
+        raise SimulationError(f"ngspice -v printed no version line: {text!r}")
+    return line
+
+
+def workers(configured):
+    return configured or os.cpu_count() or 1
+
+
+# ---- Result lines ----------------------------------------------------------
+
+def parse(lines, deck):
+    """{index: {tag: {key: value}}}, every point with its done line and tags."""
+    found = {point.index: {} for point in deck.points}
+    for line in lines:
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        index, tag, rest = int(match[1]), match[2], match[3].split()
+        if index not in found:
+            raise SimulationError(f"{deck.cell} {deck.kind}: result line for unknown point {index}: {line}")
+        if tag in found[index]:
+            raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed {tag} twice")
+        values = {}
+        for word in rest:
+            key, sign, text = word.partition("=")
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not sign or not math.isfinite(value):
+                raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed an unreadable value: {line}")
+            values[key] = value
+        found[index][tag] = values
+    for point in deck.points:
+        seen = found[point.index]
+        if "done" not in seen:
+            raise SimulationError(f"{deck.cell} {deck.kind}: point {point.index} printed no result line")
+        missing = [tag for tag in point.tags if tag not in seen]
+        if missing:
+            raise SimulationError(f"{deck.cell} {deck.kind}: point {point.index} printed no {missing[0]} line")
+        del seen["done"]
+    return found
+
+
+# ---- Cache -----------------------------------------------------------------
+
+class Cache:
+    def __init__(self, folder, kit):
+        self.folder, self.kit = Path(folder), kit
+
+    @functools.cached_property
+    def _fixed(self):
+        digest = hashlib.sha256()
+        digest.update(self.kit.spiceinit.read_bytes())
+        for path in self.kit.model_files():
+            digest.update(str(path).encode() + b"\0" + path.read_bytes())
+        digest.update(ngspice_version().encode())
+        environment = self.kit.environment()
+        digest.update(f"PDK={environment['PDK']} PDK_ROOT={environment['PDK_ROOT']}".encode())
+        return digest.digest()
+
+    def key(self, deck):
+        digest = hashlib.sha256(self._fixed)
+        digest.update(deck.text.encode())
+        digest.update(deck.netlist.read_bytes())
+        return digest.hexdigest()
+
+    def get(self, deck):
+        path = self.folder / f"{self.key(deck)}.txt"
+        return path.read_text().splitlines() if path.exists() else None
+
+    def put(self, deck, lines):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = self.folder / f"{self.key(deck)}.txt"
+        partial = path.with_suffix(".part")
+        partial.write_text("\n".join(lines) + "\n")
+        partial.replace(path)
+
+
+# ---- Runs ------------------------------------------------------------------
+
+def run_deck(deck, folder, kit, cache=None):
+    """({index: {tag: values}}, run record) of one deck, run in its own folder or read from the cache."""
+    window = sum(point.stimulus.stop for point in deck.points)
+    record = {"kind": deck.kind, "cell": deck.cell, "points": len(deck.points), "window_s": window,
+              "cpu_s": 0.0, "wall_s": 0.0, "peak_kb": 0, "cached": False}
+    if cache is not None and (lines := cache.get(deck)) is not None:
+        return parse(lines, deck), record | {"cached": True}
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck.text)
+    log = folder / "deck.log"
+    started = time.perf_counter()
+    with log.open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
+                                   stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    record |= {"wall_s": time.perf_counter() - started, "cpu_s": usage.ru_utime + usage.ru_stime,
+               "peak_kb": usage.ru_maxrss}
+
+    text = log.read_text(errors="replace").splitlines()
+    if process.returncode != 0:
+        raise SimulationError(f"{deck.cell} {deck.kind}: ngspice exited with {process.returncode}; see {log}")
+    bad = [line for line in text if FAILURES.search(line)]
+    if bad:
+        raise SimulationError(f"{deck.cell} {deck.kind}: ngspice reported '{bad[0].strip()}'; see {log}")
+    lines = [line.strip() for line in text if RESULT.match(line.strip())]
+    found = parse(lines, deck)
+    if cache is not None:
+        cache.put(deck, lines)
+    return found, record
+
+
+def run_decks(decks, folder, kit, cache, count):
+    """[(results, record)] of each deck, one worker a deck, each worker in its own folder."""
+    folder = Path(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(count, len(decks)))) as pool:
+        futures = [pool.submit(run_deck, deck, folder / f"w{number}", kit, cache) for number, deck in enumerate(decks)]
+        return [future.result() for future in futures]
