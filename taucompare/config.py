@@ -190,13 +190,15 @@ def load_cells(path, netlists):
         _check(entry, CELL, "", where)
         if entry["kind"] not in CELL_KINDS:
             raise ConfigError(f"{where}: kind must be one of {', '.join(CELL_KINDS)}")
-        ports = netlists[name].ports if name in netlists else None
+        if name not in netlists:
+            raise ConfigError(f"{where}: no netlist was read for the cell, so its pins can't be checked")
+        ports = netlists[name].ports
         pins = [entry["clock"], entry["data"], *entry["outputs"], *entry["held"]]
         for pin in pins:
-            if ports is not None and pin not in ports:
+            if pin not in ports:
                 raise ConfigError(f"{where}: pin {pin} is not a port of the netlist")
         for pin, level in entry["held"].items():
-            if level not in (0, 1):
+            if isinstance(level, bool) or level not in (0, 1):
                 raise ConfigError(f"{where}: held.{pin} must be 0 or 1")
         if entry["reset"] and entry["reset"] not in entry["held"]:
             raise ConfigError(f"{where}: reset {entry['reset']} must be a held pin")

@@ -114,6 +114,13 @@ def read_header(path):
     slews = [float(v) for v in _unquote(template.get_attributes("index_1")[0][0]).split(",")]
     loads = [float(v) for v in _unquote(template.get_attributes("index_2")[0][0]).split(",")]
 
+    # One ramp length serves both edges only while their slew spans agree
+    spans = [number("slew_upper_threshold_pct_rise") - number("slew_lower_threshold_pct_rise"),
+             number("slew_upper_threshold_pct_fall") - number("slew_lower_threshold_pct_fall")]
+    if spans[0] != spans[1]:
+        raise KitError(f"{path}: the rise and fall slew thresholds span {spans[0]}% and {spans[1]}%, "
+                       "and edges of unequal spans are not built")
+
     return Header(
         path=path,
         input_rise=number("input_threshold_pct_rise"), input_fall=number("input_threshold_pct_fall"),

@@ -77,9 +77,12 @@ def _table(rows, figure, slews, loads):
     grid = np.full((len(slews), len(loads)), np.nan)
     for _, row in chosen.iterrows():
         try:
-            grid[slews.index(row["index_1"]), loads.index(row["index_2"])] = row["value"]
+            place = slews.index(row["index_1"]), loads.index(row["index_2"])
         except ValueError:
             raise LibertyError(f"{figure} has a point off the index: {row['index_1']}, {row['index_2']}") from None
+        if not np.isnan(grid[place]):
+            raise LibertyError(f"{figure} has two entries at {row['index_1']}, {row['index_2']}")
+        grid[place] = row["value"]
     if np.isnan(grid).any():
         raise LibertyError(f"{figure} is missing {int(np.isnan(grid).sum())} of its {grid.size} entries")
     group = _group(figure, [DELAY_TEMPLATE.format(len(slews), len(loads))])

@@ -4,6 +4,7 @@
 
 import dataclasses
 import enum
+import math
 
 from .spice.deck import node, render
 
@@ -79,6 +80,8 @@ def outcome(values, rising, thresholds):
     if "end" not in values or "peak" not in values:
         raise MeasureError("an edge result needs its end level and its peak")
     vdd, end, peak = thresholds.vdd, values["end"], values["peak"]
+    if not (math.isfinite(end) and math.isfinite(peak)):
+        raise MeasureError(f"an edge result has an unreadable end {end} or peak {peak}")
     crossing = (thresholds.output_rise if rising else thresholds.output_fall) * vdd
     new, old = (vdd, 0.0) if rising else (0.0, vdd)
     crossed = peak >= crossing if rising else peak <= crossing
@@ -99,6 +102,8 @@ def edge_figures(values, rising, thresholds):
     if "delay_ps" not in values or "slew_ps" not in values:
         raise MeasureError("a captured edge printed no delay or slew")
     delay, slew = values["delay_ps"] * 1e-12, values["slew_ps"] * 1e-12 / thresholds.derate
-    if slew <= 0:
+    if not math.isfinite(delay):
+        raise MeasureError(f"delay {delay} is not a number")
+    if not slew > 0:
         raise MeasureError(f"slew {slew:.4g} s is not positive")
     return delay, slew

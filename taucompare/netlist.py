@@ -77,7 +77,8 @@ def _device(words, where):
     if len(words) < 6:
         raise NetlistError(f"{where}: a device needs four terminals and a model: {' '.join(words)}")
     name, drain, gate, source, bulk, model, *rest = words
-    if not name[:1].upper() == "M":
+    # The kit models are subcircuits, so a written netlist holds X instances
+    if name[:1].upper() not in ("M", "X"):
         raise NetlistError(f"{where}: unknown device {name}")
     if model not in MODELS:
         raise NetlistError(f"{where}: unknown model {model} of {name}")
@@ -94,6 +95,9 @@ def _device(words, where):
     missing = [key for key in ("w", "l") if key not in values]
     if missing:
         raise NetlistError(f"{where}: {name} has no {missing[0]}")
+    for key in ("w", "l"):
+        if values[key] <= 0:
+            raise NetlistError(f"{where}: {key} of {name} must be positive")
     for key in ("ng", "m"):
         value = values.get(key, 1.0)
         if value != int(value) or value < 1:
@@ -124,7 +128,8 @@ def read_cdl(path, names=None):
                 found[current] = Netlist(current, ports, tuple(devices))
             current = None
         elif current is None:
-            continue
+            if head != ".END":
+                raise NetlistError(f"{where}: line outside any .SUBCKT: {line}")
         elif wanted is not None and current not in wanted:
             continue
         else:

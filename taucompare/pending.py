@@ -17,10 +17,12 @@ def rows(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
-        key, _, reason = line.strip().partition(" ")
-        if len(reason.split()) < 3:
+        key, *words = line.split()
+        if len(words) < 3:
             raise PendingError(f"{path}:{number}: {key} needs a reason of three words or more")
-        found[key] = reason.strip()
+        if key in found:
+            raise PendingError(f"{path}:{number}: {key} stands twice")
+        found[key] = " ".join(words)
     return found
 
 

@@ -14,6 +14,10 @@ class Edge:
     level: int       # rail reached, 0 or 1
 
 
+def _is_level(value):
+    return not isinstance(value, bool) and value in (0, 1)
+
+
 @dataclasses.dataclass(frozen=True)
 class Source:
     pin:     str
@@ -22,7 +26,13 @@ class Source:
 
     def __post_init__(self):
         level = self.initial
+        if not _is_level(level):
+            raise ValueError(f"{self.pin}: initial level {level!r} is not 0 or 1")
         for before, edge in zip((None, *self.edges), self.edges):
+            if not _is_level(edge.level):
+                raise ValueError(f"{self.pin}: edge at {edge.start:.4g} s goes to {edge.level!r}, not 0 or 1")
+            if edge.start < 0:
+                raise ValueError(f"{self.pin}: edge at {edge.start:.4g} s starts before t = 0")
             if edge.level == level:
                 raise ValueError(f"{self.pin}: edge at {edge.start:.4g} s does not change the level")
             if edge.ramp <= 0:

@@ -38,3 +38,24 @@ def netlists(kit, study):
 @pytest.fixture(scope="session")
 def cells(netlists):
     return load_cells(ROOT / "config" / "cells.toml", netlists)
+
+
+# ---- Listed misses ---------------------------------------------------------
+# A test listed as test:NODEID on the pending list runs as an expected miss.
+# It is strict, so the suite fails once the case passes and its row must go.
+
+def _listed_misses():
+    path = ROOT / "signoff" / "pending"
+    found = {}
+    for line in path.read_text().splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key.startswith("test:"):
+            found[key.removeprefix("test:")] = reason.strip()
+    return found
+
+
+def pytest_collection_modifyitems(config, items):
+    listed = _listed_misses()
+    for item in items:
+        if item.nodeid in listed:
+            item.add_marker(pytest.mark.xfail(reason=f"listed miss: {listed[item.nodeid]}", strict=True))

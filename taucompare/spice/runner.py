@@ -59,8 +59,10 @@ def parse(lines, deck):
                 value = float(text)
             except ValueError:
                 value = math.nan
-            if not sign or not math.isfinite(value):
+            if not key or not sign or not math.isfinite(value):
                 raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed an unreadable value: {line}")
+            if key in values:
+                raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed {key} twice: {line}")
             values[key] = value
         found[index][tag] = values
     for point in deck.points:
@@ -101,6 +103,9 @@ class Cache:
         path = self.folder / f"{self.key(deck)}.txt"
         return path.read_text().splitlines() if path.exists() else None
 
+    def drop(self, deck):
+        (self.folder / f"{self.key(deck)}.txt").unlink(missing_ok=True)
+
     def put(self, deck, lines):
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / f"{self.key(deck)}.txt"
@@ -117,7 +122,11 @@ def run_deck(deck, folder, kit, cache=None):
     record = {"kind": deck.kind, "cell": deck.cell, "points": len(deck.points), "window_s": window,
               "cpu_s": 0.0, "wall_s": 0.0, "peak_kb": 0, "cached": False}
     if cache is not None and (lines := cache.get(deck)) is not None:
-        return parse(lines, deck), record | {"cached": True}
+        try:
+            return parse(lines, deck), record | {"cached": True}
+        except SimulationError:
+            cache.drop(deck)
+            raise
 
     folder = Path(folder)
     if folder.exists():

@@ -1,0 +1,211 @@
+# ----------------------------------------------------------------------------
+# bench.py  Cost of the stage-1 ngspice work, without cache
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import os
+import shutil
+import threading
+import time
+from pathlib import Path
+
+from . import cli
+from .characterize.common import CharacterizationError, Ngspice
+from .spice import deck as decks
+from .spice.runner import run_deck, workers as worker_count
+from .stimulus import Source, Stimulus
+
+KINDS = ("capacitance", "delay")
+FIELDS = ("kind", "cell", "points", "window_s", "cpu_s", "wall_s", "peak_kb", "cached")
+
+# Targets of stage 1 and the budget of the architecture, section 9
+EFFICIENCY_TARGET = 0.85
+EFFICIENCY_CORES  = 8
+RATE_TARGET       = 0.25    # CPU seconds for each ns of window, start-up taken off
+RATE_BAND         = 0.20    # allowed fraction either side of RATE_TARGET
+
+# Start-up deck: one point, all inputs held, a window of 0.01 ns before the tail
+STARTUP_WINDOW = 1e-11
+STARTUP_RUNS   = 3
+
+
+# ---- Timed simulator -------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Call:
+    kind:    str
+    wall_s:  float
+    records: tuple
+
+
+class Timed:
+    """The simulator, keeping the elapsed time and the run records of each call."""
+
+    def __init__(self, simulator):
+        self.simulator = simulator
+        self.calls = []
+        self._busy = threading.Lock()
+
+    def __call__(self, kind, cell, points, outputs):
+        # The bound on concurrent memory holds only for one call at a time
+        if not self._busy.acquire(blocking=False):
+            raise CharacterizationError("bench: simulator calls overlapped")
+        try:
+            before = len(self.simulator.records)
+            started = time.perf_counter()
+            found = self.simulator(kind, cell, points, outputs)
+            wall = time.perf_counter() - started
+            self.calls.append(Call(kind, wall, tuple(self.simulator.records[before:])))
+        finally:
+            self._busy.release()
+        return found
+
+
+# ---- Figures ---------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Figures:
+    points:         int
+    decks:          int
+    cpu_s:          float
+    wall_s:         float
+    rate:           float    # CPU s for each ns of window
+    net_rate:       float    # the same with the start-up of each deck taken off
+    efficiency:     float    # CPU over wall time times workers
+    peak_kb:        int      # largest single ngspice process
+    concurrent_kb:  int      # largest sum of the processes that may run together
+
+
+def _checked(record):
+    missing = [field for field in FIELDS if field not in record]
+    if missing:
+        raise CharacterizationError(f"bench: a run record has no {missing[0]}: {record}")
+    if record["cached"]:
+        raise CharacterizationError(f"bench: a {record['kind']} deck of {record['cell']} came from the cache")
+    for field in ("window_s", "cpu_s", "wall_s", "peak_kb"):
+        value = record[field]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+            raise CharacterizationError(f"bench: a {record['kind']} deck of {record['cell']} has {field} {value!r}")
+    return record
+
+
+def figures(calls, workers, startup, wall_s=None):
+    """Figures of some simulator calls; the wall time is the sum of theirs unless given."""
+    if not calls:
+        raise CharacterizationError("bench: no simulator call to measure")
+    if workers < 1:
+        raise CharacterizationError(f"bench: {workers} workers")
+    records = [_checked(record) for call in calls for record in call.records]
+    if not records:
+        raise CharacterizationError("bench: the calls ran no deck")
+    missing = sorted({record["cell"] for record in records} - set(startup))
+    if missing:
+        raise CharacterizationError(f"bench: no start-up cost of {missing[0]}")
+
+    wall = sum(call.wall_s for call in calls) if wall_s is None else wall_s
+    if not wall > 0:
+        raise CharacterizationError(f"bench: wall time {wall!r}")
+    cpu = sum(record["cpu_s"] for record in records)
+    window_ns = sum(record["window_s"] for record in records) * 1e9
+    startups = sum(startup[record["cell"]] for record in records)
+
+    # At most `workers` decks of one call run at once, and calls run one after another
+    concurrent = max(sum(sorted((record["peak_kb"] for record in call.records), reverse=True)[:workers])
+                     for call in calls)
+    return Figures(points=sum(record["points"] for record in records), decks=len(records), cpu_s=cpu,
+                   wall_s=wall, rate=cpu / window_ns, net_rate=(cpu - startups) / window_ns,
+                   efficiency=cpu / (wall * workers), peak_kb=max(record["peak_kb"] for record in records),
+                   concurrent_kb=concurrent)
+
+
+def targets(total, workers):
+    """[(target, figure, met)] of the stage-1 targets."""
+    efficiency = f"{100 * total.efficiency:.1f} % with {workers} workers"
+    low, high = RATE_TARGET * (1 - RATE_BAND), RATE_TARGET * (1 + RATE_BAND)
+    return [(f"parallel efficiency at least {100 * EFFICIENCY_TARGET:.0f} % on {EFFICIENCY_CORES} cores",
+             efficiency, workers == EFFICIENCY_CORES and total.efficiency >= EFFICIENCY_TARGET),
+            (f"s/ns net within {100 * RATE_BAND:.0f} % of {RATE_TARGET} s ({low:.2f} to {high:.2f})",
+             f"{total.net_rate:.3f} s", low <= total.net_rate <= high)]
+
+
+# ---- Start-up cost ---------------------------------------------------------
+
+def startup_cost(setup, cell, folder):
+    """Mean CPU seconds of a deck of one point whose inputs hold still for 0.01 ns."""
+    sources = tuple(Source(pin, cell.held.get(pin, 0)) for pin in cell.inputs)
+    stimulus = Stimulus(sources, setup.study.loads[0] * setup.header.farads, STARTUP_WINDOW)
+    point = decks.Point(0, stimulus, "", ())
+    deck = decks.build("startup", setup.netlists[cell.name], setup.netlist_paths[cell.name], [point],
+                       cell.outputs, setup.kit, setup.study.section, setup.header)
+    spent = [run_deck(deck, folder / f"r{number}", setup.kit)[1]["cpu_s"] for number in range(STARTUP_RUNS)]
+    return sum(spent) / len(spent)
+
+
+# ---- Report ----------------------------------------------------------------
+
+COLUMNS = (("",            12, "{:<12}"),
+           ("points",        7, "{:>7}"),
+           ("decks",         6, "{:>6}"),
+           ("CPU s",         8, "{:>8.1f}"),
+           ("wall s",        7, "{:>7.1f}"),
+           ("s/ns",          6, "{:>6.3f}"),
+           ("s/ns net",      9, "{:>9.3f}"),
+           ("efficiency",   11, "{:>11.1%}"),
+           ("peak MiB",      9, "{:>9.0f}"),
+           ("sum MiB",       8, "{:>8.0f}"))
+
+
+def render(rows):
+    """Lines of the aligned table of (label, Figures) rows."""
+    lines = [" ".join(f"{title:<{width}}" if number == 0 else f"{title:>{width}}"
+                      for number, (title, width, _) in enumerate(COLUMNS))]
+    for label, row in rows:
+        values = (label, row.points, row.decks, row.cpu_s, row.wall_s, row.rate, row.net_rate,
+                  row.efficiency, row.peak_kb / 1024, row.concurrent_kb / 1024)
+        lines.append(" ".join(spec.format(value) for (_, _, spec), value in zip(COLUMNS, values)))
+    return lines
+
+
+# ---- Command ---------------------------------------------------------------
+
+def bench(arguments):
+    folder = Path(arguments.build) / "bench"
+    if folder.exists():
+        shutil.rmtree(folder)
+    load = os.getloadavg()
+
+    setup = cli.Setup(arguments.config, folder)
+    setup.write_netlists()
+    simulator = Ngspice(setup.kit, setup.study, setup.header, setup.netlists, setup.netlist_paths, setup.build)
+    count = worker_count(setup.study.workers)
+    timed = Timed(simulator)
+
+    started = time.perf_counter()
+    cli.characterize(setup, arguments.cellset, timed)
+    wall = time.perf_counter() - started
+
+    cells = sorted({record["cell"] for call in timed.calls for record in call.records})
+    startup = {name: startup_cost(setup, setup.cells[name], folder / "runs" / "startup" / name) for name in cells}
+
+    rows = [(kind, figures([call for call in timed.calls if call.kind == kind], count, startup)) for kind in KINDS
+            if any(call.kind == kind for call in timed.calls)]
+    unknown = sorted({call.kind for call in timed.calls} - set(KINDS))
+    if unknown:
+        raise CharacterizationError(f"bench: no row for the kind {unknown[0]}")
+    total = figures(timed.calls, count, startup, wall)
+    rows.append(("total", total))
+
+    print(f"bench of cell set {arguments.cellset}: {count} workers, every deck run afresh, "
+          f"load average {load[0]:.2f} {load[1]:.2f} {load[2]:.2f} at the start")
+    for name in cells:
+        print(f"start-up cost of a {name} deck: {startup[name]:.3f} CPU s, the mean of {STARTUP_RUNS} runs "
+              f"of one still point over {(STARTUP_WINDOW + decks.TAIL) * 1e9:g} ns")
+    print()
+    for line in render(rows):
+        print(line)
+    print()
+    print("The wall time of a kind is the elapsed time of its simulator calls, and the total's is that of the")
+    print("whole characterisation. Sum MiB bounds the memory of the ngspice processes that may run together.")
+    print()
+    for target, figure, met in targets(total, count):
+        print(f"{target:<48} {figure:<28} {'met' if met else 'MISSED'}")

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* missing_ends.cdl  A subcircuit that is never closed
+* ----------------------------------------------------------------------------
+
+.SUBCKT tc_inverter Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1

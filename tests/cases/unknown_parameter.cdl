@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* unknown_parameter.cdl  A drain area that the reader does not take
+* ----------------------------------------------------------------------------
+
+.SUBCKT tc_inverter Y A VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1 ad=0.2p
+.ENDS

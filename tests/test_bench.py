@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+# test_bench.py  Arithmetic of the stage-1 bench
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from taucompare.bench import Call, Figures, Timed, figures, render, targets
+from taucompare.characterize.common import CharacterizationError
+
+STARTUP = {"cell_a": 0.5, "cell_b": 0.25}
+
+
+def record(cell="cell_a", points=3, window_ns=10.0, cpu_s=4.0, peak_kb=100_000, **changes):
+    found = {"kind": "delay", "cell": cell, "points": points, "window_s": window_ns * 1e-9, "cpu_s": cpu_s,
+             "wall_s": cpu_s * 1.1, "peak_kb": peak_kb, "cached": False}
+    return found | changes
+
+
+def made(efficiency=0.9, net_rate=0.25):
+    return Figures(points=1, decks=1, cpu_s=1.0, wall_s=1.0, rate=net_rate, net_rate=net_rate,
+                   efficiency=efficiency, peak_kb=1, concurrent_kb=1)
+
+
+class Fake:
+    """A simulator that runs one deck a point and returns the points."""
+
+    def __init__(self):
+        self.records = []
+
+    def __call__(self, kind, cell, points, outputs):
+        self.records += [record(kind=kind, cell=cell) for _ in points]
+        return points
+
+
+# ---- Timed simulator -------------------------------------------------------
+
+def test_timed_keeps_the_records_of_each_call():
+    timed = Timed(Fake())
+    assert timed("capacitance", "cell_a", [1, 2], ()) == [1, 2]
+    timed("delay", "cell_b", [3], ())
+    assert [(call.kind, len(call.records)) for call in timed.calls] == [("capacitance", 2), ("delay", 1)]
+    assert [record["cell"] for record in timed.calls[1].records] == ["cell_b"]
+
+
+def test_timed_refuses_overlapping_calls():
+    class Nested(Fake):
+        def __call__(self, kind, cell, points, outputs):
+            return timed(kind, cell, points, outputs)
+
+    timed = Timed(Nested())
+    with pytest.raises(CharacterizationError, match="overlapped"):
+        timed("delay", "cell_a", [1], ())
+
+
+# ---- Figures ---------------------------------------------------------------
+
+def test_figures_of_one_call():
+    first = record("cell_a", points=3, window_ns=10.0, cpu_s=4.0, peak_kb=100_000)
+    second = record("cell_b", points=5, window_ns=30.0, cpu_s=8.0, peak_kb=300_000)
+    found = figures([Call("delay", 10.0, (first, second))], 2, STARTUP)
+    assert (found.points, found.decks) == (8, 2)
+    assert found.cpu_s == pytest.approx(12.0)
+    assert found.wall_s == pytest.approx(10.0)
+    assert found.rate == pytest.approx(12.0 / 40.0)
+    assert found.net_rate == pytest.approx((12.0 - 0.5 - 0.25) / 40.0)
+    assert found.efficiency == pytest.approx(12.0 / (10.0 * 2))
+
+
+def test_given_wall_time_replaces_the_calls_sum():
+    calls = [Call("delay", 3.0, (record(),)), Call("delay", 5.0, (record(),))]
+    assert figures(calls, 1, STARTUP).wall_s == pytest.approx(8.0)
+    assert figures(calls, 1, STARTUP, wall_s=9.0).efficiency == pytest.approx(8.0 / 9.0)
+
+
+@pytest.mark.parametrize("order", [(100_000, 300_000, 200_000), (300_000, 200_000, 100_000)])
+def test_peak_and_concurrent_bound_in_either_order(order):
+    call = Call("delay", 1.0, tuple(record(peak_kb=peak) for peak in order))
+    assert figures([call], 2, STARTUP).peak_kb == 300_000
+    assert figures([call], 2, STARTUP).concurrent_kb == 500_000
+    assert figures([call], 1, STARTUP).concurrent_kb == 300_000
+    assert figures([call], 8, STARTUP).concurrent_kb == 600_000
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_concurrent_bound_is_the_largest_call(reverse):
+    calls = [Call("capacitance", 1.0, (record(peak_kb=400_000),)),
+             Call("delay", 1.0, (record(peak_kb=150_000), record(peak_kb=200_000)))]
+    found = figures(calls[::-1] if reverse else calls, 8, STARTUP)
+    assert found.concurrent_kb == 400_000
+    assert found.peak_kb == 400_000
+
+
+@pytest.mark.parametrize("change", [{"cached": True}, {"cpu_s": 0.0}, {"window_s": -1e-9}, {"peak_kb": "many"},
+                                    {"cell": "cell_c"}])
+def test_bad_record_fails(change):
+    with pytest.raises(CharacterizationError):
+        figures([Call("delay", 1.0, (record(**change),))], 8, STARTUP)
+
+
+def test_record_without_a_field_fails():
+    garbled = record()
+    del garbled["cpu_s"]
+    with pytest.raises(CharacterizationError, match="cpu_s"):
+        figures([Call("delay", 1.0, (garbled,))], 8, STARTUP)
+
+
+@pytest.mark.parametrize("calls, wall", [([], None), ([Call("delay", 1.0, ())], None),
+                                         ([Call("delay", 0.0, (record(),))], None),
+                                         ([Call("delay", 1.0, (record(),))], 0.0)])
+def test_nothing_to_measure_fails(calls, wall):
+    with pytest.raises(CharacterizationError):
+        figures(calls, 8, STARTUP, wall)
+
+
+# ---- Targets ---------------------------------------------------------------
+
+@pytest.mark.parametrize("efficiency, workers, met", [(0.85, 8, True), (0.849, 8, False), (1.0, 7, False)])
+def test_efficiency_target(efficiency, workers, met):
+    assert targets(made(efficiency=efficiency), workers)[0][2] is met
+
+
+@pytest.mark.parametrize("rate, met", [(0.299, True), (0.301, False), (0.201, True), (0.199, False)])
+def test_rate_target(rate, met):
+    assert targets(made(net_rate=rate), 8)[1][2] is met
+
+
+def test_table_columns_line_up():
+    lines = render([("delay", made()), ("total", made())])
+    assert len({len(line) for line in lines}) == 1

@@ -1,0 +1,35 @@
+# taucompare
+
+taucompare characterises the IHP SG13G2 flip-flops and latches `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhq_1` and `sg13g2_dllrq_1` three ways. The reference is ngspice with the kit's PSP models, and its results become a small Liberty library that OpenSTA and Yosys read. The second method is a MOTIS timing simulator of the project's own, and the third is the same solver with iterated timing analysis. The study measures clock-to-Q, setup, hold and the metastability constants tau and T0, and states with numbers where the cheap method breaks on a regenerating latch.
+
+## 1 Commands
+
+Two commands do all the set-up on a fresh machine and then the work.
+
+| Command | What it does |
+|---|---|
+| `make test` | makes `.venv` from Debian's Python, installs the pinned packages of `pyproject.toml`, and runs the tests |
+| `make study` | the same set-up, then characterises the five cells at the typical corner into `build/`, writes `build/lib/all/taucompare_tt_1p20V_25C.lib`, and signs it off with `signoff` |
+
+`make sample` characterises only the fixed sample (`sg13g2_dfrbp_1` and `sg13g2_dlhq_1`), which is what CI builds, and `make signoff CELLSET=sample` signs it off. `make bench` times the sample's reference runs. `.ci/run` is the CI job, and it passes with an empty HOME.
+
+## 2 Tools
+
+The project needs the tools below on PATH and the process kit under `$PDK_ROOT`.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | reference simulations, with the kit's OSDI PSP models |
+| OpenSTA (`sta`) | reads the written Liberty; times paths in later stages |
+| Yosys | reads the written Liberty; maps designs in later stages |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | cell netlists, device models, the typical Liberty header and the LEF areas |
+| `signoff` | the project's sign-off of the written Liberty |
+| Debian's `python3-venv` and `patch` | the virtual environment, and the planted-fault copies |
+
+## 3 Sign-off
+
+`signoff run signoff/taucompare.toml -D cellset=sample` judges the sample, and `-D cellset=all` the five cells. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, and the work is not signed off.
+
+## 4 Layout
+
+The package is `taucompare/`. The study configuration is `config/sg13g2_tt.toml` and the cell descriptions are `config/cells.toml`. The committed Liberty samples are in `lib/`, written by the project's own runs. The design review table is `doc/design_review.rst`.
