@@ -85,3 +85,48 @@ The findings of the architecture review are listed below, in its own order.
      - low
      - Points change their sources and load with ``alter`` and run without ``reset``.
      - ``tests/test_runner.py::test_one_circuit_parse_serves_every_point`` counts one ``Circuit:`` line in the log of a three-point deck.
+
+3 Second review of the plan
+===========================
+
+A second review filed five cases against the plan by reading it. Each was tried by the shortest simulation or calculation that could show it. The ngspice runs were standalone decks made for this review, outside the project's runner, with the kit's PSP models at ``mos_tt``, 25 C, 1.2 V, 10 fF on each output and 50 ps edges. They are not kept in the repository, and only their figures are given here. No MOTIS or ITA run of a cell was made, since those methods are not built yet. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - A latch constraint point read one output transition after closing. The captured value reached Q of ``sg13g2_dlhq_1`` 83 to 294 ps after closing, so the rule passed lost data with D falling 36 to 140 ps before closing and would write a hold near -142 ps where the data is kept only beyond about -35 ps. The same rule failed setup points that captured. The case holds.
+     - high
+     - Capture is judged at the window end. A setup point passes when it captured, Q crossed once after the data edge and data-to-Q is within the pushout. A hold point passes when Q never crosses after closing and ends at the held rail. An output that crossed and came back is its own outcome, ``returned``, which counts as a failure.
+     - The ``returned`` outcome is built and covered by ``tests/test_runner.py::test_outcomes_of_a_latch``. The constraint rule is not built yet: ``todo:2:latch-capture-rule``.
+   * - 2
+     - Only one data edge would show the metastable tail on the capturing side. For ``sg13g2_dfrbp_1`` both data edges showed a capturing-side clock-to-Q that grows with ln(1/d), the keeping side never crossed, and the first crossing equalled the last. The case does not hold for this cell at 10 fF. The slopes of Q over 1e-12 to 1e-15 s were 60.9 and 58.4 ps against 64.2 ps at the master node, so the fit offsets must lie nearer the balance point.
+     - medium
+     - The tail is read from the last crossing, both sides of each edge are simulated, a side is fitted only where its last crossing grows, and the fit starts no further than 1e-13 s from balance.
+     - Not built yet: ``todo:3:tau-fit-side``.
+   * - 3
+     - With event skipping the balance search lands on an edge of the frozen band. On a three-node square-law model in numpy with tau 68 ps, h 1 ps and eps 1 mV, the search converged 0.512 ps from the true balance and the tail from it was flat (307 to 374 ps against 332 to 790 ps without skipping). The case holds on the model and cannot be shown on the cells before the solver exists.
+     - high
+     - The balance point is searched at eps = 0 with the same h, skipping runs are measured only from it, d*(eps) is the largest offset that ends unresolved, and a search that meets an unresolved point stops and reports it.
+     - Not built yet: ``todo:5:skip-band``.
+   * - 4
+     - Repeating the stated update inside a step converges to DC. For one node with h g / C = 0.1 from 1 V, the sweeps gave 0.909091, 0.826446 and 0.751315 V and ran on towards 0 V. The corrected update gave the backward Euler value 0.909091 V at every sweep. The case holds.
+     - high
+     - Each sweep keeps the step's start voltage, v <- v + (h I - C (v - v_old)) / (C - h D), and ``ita`` is tested against a full backward Euler solve.
+     - Not built yet: ``todo:5:ita``.
+   * - 5
+     - T0 read with each edge's own tau (68 and 65 ps, clock-to-Q 200 ps at d = 1 ps) is 4.06e-11 s, and read with the common tau of 68 ps it is 8.30e-11 s, a ratio of 2.04. No check would see the difference. The case holds.
+     - medium
+     - T0 is the sum over both edges of exp(a_e / tau_e), each with its own tau, and it is checked at one settling time against a failure window found directly by ngspice bisection, within 30%.
+     - Not built yet: ``todo:3:tau-t0`` and ``todo:3:t0-window-check``.
+
+4 Findings of the project's own runs
+====================================
+
+The study of the delay index, ``python -m taucompare index-error``, simulates every table of ``sg13g2_dfrbp_1`` again halfway between grid points in both axes. With seven loads, the ``fall_transition`` of Q_N at a slew of 0.25 ns and a load of 5.5 fF lay 5.38% (2.80 ps) from ngspice, past the bound of 5% or 2 ps. A load of 0.004 pF was added, and the worst midpoint of any table now uses 0.34 of its bound. ``doc/index_error.md`` gives the figures and the run that made them.
