@@ -14,7 +14,7 @@ This note gives the measured cost of the work that stage 1 builds, against the b
 2 Benchmark of the reference runs
 =================================
 
-``python -m taucompare bench --cellset sample`` characterises the sample afresh into ``build/bench`` with no cache hit. Stage 1 builds only ``sg13g2_dfrbp_1`` of the sample, so the figures are those of one flip-flop. The run below was made with a load average of 0.60 at its start. The table gives its figures.
+``python -m taucompare bench --cellset sample`` characterises the sample afresh into ``build/bench`` with no cache hit. Stage 1 builds only ``sg13g2_dfrbp_1`` of the sample, so the figures are those of one flip-flop. The run below was made at commit cb5fd1c, with a load average of 0.60 at its start. The table gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -50,12 +50,12 @@ This note gives the measured cost of the work that stage 1 builds, against the b
 
 The start-up cost of a deck was 0.319 CPU seconds, the mean of three runs of one still point. The largest ngspice process used 109 MiB, and the bound on all processes that may run together was 873 MiB. Both targets of the stage are met: a parallel efficiency of at least 85% on 8 cores, and a cost per nanosecond of window within 20% of 0.25 s.
 
-The decks of this project run with a maximum time step of 5 ps, where the architecture's figure of 0.25 s per ns was taken at 2 ps. At 2 ps a 7 ns window of ``sg13g2_dfrbp_1`` cost 3.9 CPU seconds here, about 0.5 s per ns after start-up, and moved clock-to-Q by 0.1 ps against the 5 ps step. The 5 ps step is therefore the one that meets the budget. A run made while other ngspice jobs loaded the machine gave an efficiency of 58.1%, since each process then got about two thirds of a core.
+The decks of this project run with a maximum time step of 5 ps, where the architecture's figure of 0.25 s per ns was taken at 2 ps. A probe deck of ``sg13g2_dfrbp_1`` with one point of 7 ns took 4.4 s at 2 ps, about 0.55 s per ns after start-up, and 2.0 s at 5 ps, and the two steps gave clock-to-Q 0.1 ps apart. The 5 ps step is therefore the one that meets the budget. A run made while other ngspice jobs loaded the machine gave an efficiency of 58.1%, since each process then got about two thirds of a core.
 
 3 CI items
 ==========
 
-``.ci/run`` prints the minutes of each item of the architecture's CI budget (Table 9). A run on a clean clone of main, with an empty HOME, gave the minutes below.
+``.ci/run`` prints the minutes of each item of the architecture's CI budget (Table 9). A run on a clean clone of main at commit cb5fd1c, with an empty HOME, gave the minutes below.
 
 .. list-table::
    :header-rows: 1
