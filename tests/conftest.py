@@ -2,6 +2,8 @@
 # conftest.py  Shared fixtures of the tests
 # ----------------------------------------------------------------------------
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,7 @@ import pytest
 from taucompare.config import load_cells, load_study
 from taucompare.kit import Kit
 from taucompare.netlist import read_cdl
+from taucompare.spice.runner import FAILURES
 
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases"
@@ -38,6 +41,21 @@ def netlists(kit, study):
 @pytest.fixture(scope="session")
 def cells(netlists):
     return load_cells(ROOT / "config" / "cells.toml", netlists)
+
+
+# ---- Plain decks ----------------------------------------------------------
+
+def run_plain_deck(folder, kit, text):
+    """The log of one deck run outside the project's runner, which must be clean."""
+    folder.mkdir()
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
+                         capture_output=True, text=True, check=False)
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    assert not [line for line in log.splitlines() if FAILURES.search(line)], log
+    return log
 
 
 # ---- Listed misses ---------------------------------------------------------

@@ -3,17 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import re
-import shutil
 import string
-import subprocess
 
 import numpy as np
 
-from conftest import CASES
+from conftest import CASES, run_plain_deck
 from taucompare.characterize import capacitance
 from taucompare.characterize.common import Ngspice
 from taucompare.netlist import write_spice
-from taucompare.spice.runner import FAILURES
 
 # D's Miller peak at mid-supply is about 0.1 V wide. A 13-point grid read
 # 1.94 fF in a run of this deck, against 1.72 fF at 49 points and at 241.
@@ -35,14 +32,7 @@ def small_signal(folder, kit, study, header, netlist):
         models=kit.models, section=study.section, netlist=netlist, temperature=f"{header.nom_temperature:g}",
         vdd=f"{vdd:g}", swing="1", load=f"{study.loads[0] * header.farads:.6e}",
         biases=" ".join(f"{bias:.6g}" for bias in biases), frequency=f"{FREQUENCY:g}")
-    folder.mkdir()
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
-                         capture_output=True, text=True, check=False)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log
-    assert not [line for line in log.splitlines() if FAILURES.search(line)], log
+    log = run_plain_deck(folder, kit, text)
 
     found = re.findall(r"^ac bias=(\S+) farads=(\S+)$", log, re.M)
     assert len(found) == BIASES, log

@@ -4,16 +4,13 @@
 
 import dataclasses
 import re
-import shutil
 import string
-import subprocess
 
-from conftest import CASES
+from conftest import CASES, run_plain_deck
 from taucompare.characterize import delay
 from taucompare.characterize.common import Ngspice
 from taucompare.netlist import write_spice
 from taucompare.spice.deck import TAIL
-from taucompare.spice.runner import FAILURES
 
 FLOP    = "sg13g2_dfrbp_1"
 AGREE_S = 0.5e-12
@@ -27,14 +24,7 @@ def plain_clock_to_q(folder, kit, study, header, netlist, stimulus):
         vdd=f"{vdd:g}", half=f"{vdd / 2:g}", load=f"{stimulus.load:.6e}", stop=f"{stimulus.stop + TAIL:.6e}",
         clk=stimulus.source("CLK").pwl(vdd), d=stimulus.source("D").pwl(vdd),
         reset_b=stimulus.source("RESET_B").pwl(vdd))
-    folder.mkdir()
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
-                         capture_output=True, text=True, check=False)
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log
-    assert not [line for line in log.splitlines() if FAILURES.search(line)], log
+    log = run_plain_deck(folder, kit, text)
     found = dict(re.findall(r"^(q_rise|q_fall)\s*=\s*(\S+)", log, re.M))
     assert sorted(found) == ["q_fall", "q_rise"], log
     return {name: float(value) for name, value in found.items()}
