@@ -121,40 +121,28 @@ def with_ends(tmp_path, kit, key, first, last):
     return load_study(changed(tmp_path, STUDY, key, lambda values: [first, *values[1:-1], last]), kit)
 
 
-def test_slews_at_kit_range_ends_pass(tmp_path, kit, header):
-    low, high = header.slew_range
-    slews = with_ends(tmp_path, kit, "delay.slews", low, high).slews
-    assert (slews[0], slews[-1]) == (low, high)
+INDEXES = [("delay.slews", "slew_range", "slews"), ("delay.loads", "load_range", "loads")]
 
 
-def test_slew_just_below_kit_range_fails(tmp_path, kit, header):
-    low, high = header.slew_range
-    with fails(ConfigError, "delay.slews"):
-        with_ends(tmp_path, kit, "delay.slews", low * (1 - PAST), high)
+@pytest.mark.parametrize("key, span, field", INDEXES)
+def test_index_at_kit_range_ends_passes(tmp_path, kit, header, key, span, field):
+    low, high = getattr(header, span)
+    values = getattr(with_ends(tmp_path, kit, key, low, high), field)
+    assert (values[0], values[-1]) == (low, high)
 
 
-def test_slew_just_above_kit_range_fails(tmp_path, kit, header):
-    low, high = header.slew_range
-    with fails(ConfigError, "delay.slews"):
-        with_ends(tmp_path, kit, "delay.slews", low, high * (1 + PAST))
+@pytest.mark.parametrize("key, span, field", INDEXES)
+def test_index_just_below_kit_range_fails(tmp_path, kit, header, key, span, field):
+    low, high = getattr(header, span)
+    with fails(ConfigError, key):
+        with_ends(tmp_path, kit, key, low * (1 - PAST), high)
 
 
-def test_loads_at_kit_range_ends_pass(tmp_path, kit, header):
-    low, high = header.load_range
-    loads = with_ends(tmp_path, kit, "delay.loads", low, high).loads
-    assert (loads[0], loads[-1]) == (low, high)
-
-
-def test_load_just_below_kit_range_fails(tmp_path, kit, header):
-    low, high = header.load_range
-    with fails(ConfigError, "delay.loads"):
-        with_ends(tmp_path, kit, "delay.loads", low * (1 - PAST), high)
-
-
-def test_load_just_above_kit_range_fails(tmp_path, kit, header):
-    low, high = header.load_range
-    with fails(ConfigError, "delay.loads"):
-        with_ends(tmp_path, kit, "delay.loads", low, high * (1 + PAST))
+@pytest.mark.parametrize("key, span, field", INDEXES)
+def test_index_just_above_kit_range_fails(tmp_path, kit, header, key, span, field):
+    low, high = getattr(header, span)
+    with fails(ConfigError, key):
+        with_ends(tmp_path, kit, key, low, high * (1 + PAST))
 
 
 def test_lead_slew_just_above_kit_range_fails(tmp_path, kit, header):
