@@ -207,5 +207,7 @@ def bench(arguments):
     print("The wall time of a kind is the elapsed time of its simulator calls, and the total's is that of the")
     print("whole characterisation. Sum MiB bounds the memory of the ngspice processes that may run together.")
     print()
-    for target, figure, met in targets(total, count):
+    verdicts = targets(total, count)
+    for target, figure, met in verdicts:
         print(f"{target:<48} {figure:<28} {'met' if met else 'MISSED'}")
+    return 0 if all(met for _, _, met in verdicts) else 1

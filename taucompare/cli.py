@@ -150,7 +150,7 @@ def command_index_error(arguments):
 
 def command_bench(arguments):
     from .bench import bench
-    bench(arguments)
+    return bench(arguments)
 
 
 def main(argv=None):

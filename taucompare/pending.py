@@ -33,3 +33,8 @@ def covering_row(path, cell, corner, cellset):
         if f"{name}:{item}" in rows(path):
             return f"{name}:{item}"
     raise PendingError(f"{cell} is not characterised and no row {NAME}:{item} stands in {path}")
+
+
+def listed_tests(path):
+    """{test node id: reason} of the kept failing cases, listed as test:NODEID."""
+    return {key.removeprefix("test:"): reason for key, reason in rows(path).items() if key.startswith("test:")}

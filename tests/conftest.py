@@ -11,6 +11,7 @@ import pytest
 from taucompare.config import load_cells, load_study
 from taucompare.kit import Kit
 from taucompare.netlist import read_cdl
+from taucompare.pending import listed_tests
 from taucompare.spice.runner import FAILURES
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -62,18 +63,8 @@ def run_plain_deck(folder, kit, text):
 # A test listed as test:NODEID on the pending list runs as an expected miss.
 # It is strict, so the suite fails once the case passes and its row must go.
 
-def _listed_misses():
-    path = ROOT / "signoff" / "pending"
-    found = {}
-    for line in path.read_text().splitlines():
-        key, _, reason = line.strip().partition(" ")
-        if key.startswith("test:"):
-            found[key.removeprefix("test:")] = reason.strip()
-    return found
-
-
 def pytest_collection_modifyitems(config, items):
-    listed = _listed_misses()
+    listed = listed_tests(ROOT / "signoff" / "pending")
     for item in items:
         if item.nodeid in listed:
             item.add_marker(pytest.mark.xfail(reason=f"listed miss: {listed[item.nodeid]}", strict=True))

@@ -154,19 +154,13 @@ def rendered(thresholds, output_rising):
     return tag, delay_measures(3, tag, "CLK", True, "Q", output_rising, 1e-9, 3e-9, thresholds)
 
 
-def test_rising_output_slew_from_lower_to_upper(header, limits):
+@pytest.mark.parametrize("rising, first, second", [(True, "slew_lower_rise", "slew_upper_rise"),
+                                                   (False, "slew_upper_fall", "slew_lower_fall")])
+def test_output_slew_runs_from_first_to_second_level(header, limits, rising, first, second):
     thresholds = limits[0]
-    tag, text = rendered(thresholds, True)
-    vdd = thresholds.vdd
-    expected = (header.slew_lower_rise / 100 * vdd, "rise", header.slew_upper_rise / 100 * vdd, "rise")
-    assert measure_levels(text, tag, "slew") == pytest.approx(expected)
-
-
-def test_falling_output_slew_from_upper_to_lower(header, limits):
-    thresholds = limits[0]
-    tag, text = rendered(thresholds, False)
-    vdd = thresholds.vdd
-    expected = (header.slew_upper_fall / 100 * vdd, "fall", header.slew_lower_fall / 100 * vdd, "fall")
+    tag, text = rendered(thresholds, rising)
+    vdd, edge = thresholds.vdd, "rise" if rising else "fall"
+    expected = (getattr(header, first) / 100 * vdd, edge, getattr(header, second) / 100 * vdd, edge)
     assert measure_levels(text, tag, "slew") == pytest.approx(expected)
 
 

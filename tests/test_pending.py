@@ -4,7 +4,7 @@
 
 import pytest
 
-from taucompare.pending import PendingError, covering_row, rows
+from taucompare.pending import PendingError, covering_row, listed_tests, rows
 
 ROW = "taucompare:liberty:sg13g2_dlhq_1/tt_1p20V_25C/present"
 
@@ -76,3 +76,14 @@ def test_repeated_key_fails(tmp_path):
 
 def test_tab_separated_row_reads(tmp_path):
     assert rows(listed(tmp_path, f"{ROW}\tlatch not built"))[ROW] == "latch not built"
+
+
+def test_listed_tests_are_the_test_rows_only(tmp_path):
+    path = listed(tmp_path, f"{ROW} latch not built", "test:tests/test_x.py::test_y  measured 6% over its bound",
+                  "todo:3:tau-t0  stage 3 not built")
+    assert listed_tests(path) == {"tests/test_x.py::test_y": "measured 6% over its bound"}
+
+
+def test_listed_tests_refuse_a_garbled_row(tmp_path):
+    with pytest.raises(PendingError):
+        listed_tests(listed(tmp_path, "test:tests/test_x.py::test_y too short"))
