@@ -48,7 +48,7 @@ This note gives the measured cost of the work that stage 1 builds, against the b
      - 0.238
      - 89.3%
 
-The start-up cost of a deck was 0.319 CPU seconds, the mean of three runs of one still point. The largest ngspice process used 109 MiB, and the bound on all processes that may run together was 873 MiB. Both targets of the stage are met: a parallel efficiency of at least 85% on 8 cores, and a cost per nanosecond of window within 20% of 0.25 s.
+The start-up cost of a deck was 0.319 CPU seconds, the mean of three runs of one still point. The largest ngspice process used 109 MiB, and the bound on all processes that may run together was 873 MiB. This run met both targets of the stage, a parallel efficiency of at least 85% on 8 cores and a cost per nanosecond of window within 20% of 0.25 s. The targets do not hold from run to run, however. Four more runs at commit a1623ab on an unloaded machine gave efficiencies of 85.9, 79.9, 82.4 and 81.2% and costs of 0.178, 0.207, 0.189 and 0.204 s per ns, while the CPU seconds of the identical work ranged from 78 to 98. Both targets therefore stand on the pending list as misses with these figures. Splitting the delay points into two or three decks a worker gave 73.8 to 86.3% and was not kept.
 
 The decks of this project run with a maximum time step of 5 ps, where the architecture's figure of 0.25 s per ns was taken at 2 ps. A probe deck of ``sg13g2_dfrbp_1`` with one point of 7 ns took 4.4 s at 2 ps, about 0.55 s per ns after start-up, and 2.0 s at 5 ps, and the two steps gave clock-to-Q 0.1 ps apart. The 5 ps step is therefore the one that meets the budget. A run made while other ngspice jobs loaded the machine gave an efficiency of 58.1%, since each process then got about two thirds of a core.
 
