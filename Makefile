@@ -4,6 +4,8 @@
 
 PYTHON  := .venv/bin/python
 CELLSET ?= all
+WORKERS ?=
+RUNS    := $(if $(WORKERS),--workers $(WORKERS))
 
 .PHONY: test study sample signoff bench
 
@@ -20,14 +22,14 @@ test: .venv/ready
 	$(PYTHON) -m pytest -q
 
 sample: .venv/ready
-	$(PYTHON) -m taucompare characterize --cellset sample
+	$(PYTHON) -m taucompare characterize --cellset sample $(RUNS)
 
 study: .venv/ready
-	$(PYTHON) -m taucompare characterize --cellset all
+	$(PYTHON) -m taucompare characterize --cellset all $(RUNS)
 	$(MAKE) signoff CELLSET=all
 
 signoff:
 	signoff run signoff/taucompare.toml -D cellset=$(CELLSET)
 
 bench: .venv/ready
-	$(PYTHON) -m taucompare bench --cellset sample
+	$(PYTHON) -m taucompare bench --cellset sample $(RUNS)

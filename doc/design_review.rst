@@ -104,7 +104,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - A latch constraint point read one output transition after closing. The captured value reached Q of ``sg13g2_dlhq_1`` 83 to 294 ps after closing, so the rule passed lost data with D falling 36 to 140 ps before closing and would write a hold near -142 ps where the data is kept only beyond about -35 ps. The same rule failed setup points that captured. The case holds.
      - high
      - Capture is judged at the window end. A setup point passes when it captured, Q crossed once after the data edge and data-to-Q is within the pushout. A hold point passes when Q never crosses after closing and ends at the held rail. An output that crossed and came back is its own outcome, ``returned``, which counts as a failure.
-     - The ``returned`` outcome is built and covered by ``tests/test_runner.py::test_outcomes_of_a_latch``. The constraint rule is not built yet: ``todo:2:latch-capture-rule``.
+     - The ``returned`` outcome is built and covered by ``tests/test_runner.py::test_outcomes_of_a_latch``. ``tests/test_latch_capture.py`` repeats the case with the project's runner. With D falling 40, 80 and 120 ps before GATE closes, Q ends at the new 0 and crosses 151, 69 and 26 ps after GATE, later than its own transition of 40, 16 and 15 ps. The constraint rule is not built yet: ``todo:2:latch-capture-rule``.
    * - 2
      - Only one data edge would show the metastable tail on the capturing side. For ``sg13g2_dfrbp_1`` both data edges showed a capturing-side clock-to-Q that grows with ln(1/d), the keeping side never crossed, and the first crossing equalled the last. The case does not hold for this cell at 10 fF. The slopes of Q over 1e-12 to 1e-15 s were 60.9 and 58.4 ps against 64.2 ps at the master node, so the fit offsets must lie nearer the balance point.
      - medium
@@ -126,7 +126,82 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - T0 is the sum over both edges of exp(a_e / tau_e), each with its own tau, and it is checked at one settling time against a failure window found directly by ngspice bisection, within 30%.
      - Not built yet: ``todo:3:tau-t0`` and ``todo:3:t0-window-check``.
 
-4 Findings of the project's own runs
+4 Review of stage 1
+===================
+
+A review of stage 1 probed copies of main with planted changes and found twelve defects. Each is mended at its cause and covered by a test that fails on the unmended code, as listed below. Where a test name is given without a file, it lies in the file named in the same row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Defect
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - An accuracy gate could be parked. Gates were found by keywords, and every listed test became an expected failure whatever it raised, so a copy with twice the pin capacitance and a ``test:`` row passed the suite.
+     - high
+     - ``GATES`` in ``taucompare/pending.py`` names the three own gates of Table 6 by test node id. A ``test:`` or ``miss:`` row that names a gate, and a ``todo:`` row of a gate whose test exists, fail the suite. A listed test counts as an expected miss only when it fails an assertion.
+     - ``tests/test_pending_list.py``, among them ``test_no_accuracy_gate_is_parked``, ``test_no_todo_row_stands_for_a_built_gate`` and ``test_only_a_failed_assertion_is_an_expected_miss``, which runs made-up listed tests that assert, crash and pass.
+   * - 2
+     - The kit's header has 50/50 thresholds, 20/80 slew points and a derate of 1, so swapped thresholds passed every test.
+     - high
+     - The tests read a made-up header, ``tests/cases/nokit_header.lib``, whose eight thresholds and derate all differ.
+     - ``tests/test_thresholds.py``, the header tests of ``tests/test_kit.py`` and ``tests/test_liberty.py``, and the outcome tests of ``tests/test_measure.py``. Each of 53 swaps and unit slips, tried one at a time on a scratch copy of the package, failed at least one of them.
+   * - 3
+     - No test fed the convergence check a failed run, so a pattern cut to ``error`` passed.
+     - high
+     - The check is ``check_log`` in the runner. It also refuses ``too many iterations`` and ``can't occur``.
+     - ``tests/test_convergence.py``: every failure line that ngspice 45 printed here, a committed clean log of a kit run that must pass, and a real deck that stops with ``Timestep too small``.
+   * - 4
+     - Nothing pinned the cache key or the single thread.
+     - medium
+     - None was needed in the key. The tests pin it.
+     - ``tests/test_cache.py``: one changed byte of the netlist, the ``.spiceinit``, a model file or the deck options, and each kit variable, changes the key. ``test_ngspice_runs_on_one_thread`` reads both thread counts back from a real run.
+   * - 5
+     - An edited ``delay_ps`` in a cache entry reached the Liberty and made a table fall with load.
+     - high
+     - Each entry carries the SHA-256 of its lines. A bad entry is dropped with a message that names its file, and the deck runs again. The Liberty writer refuses a delay or transition table that falls with load, naming cell, arc, slew and both loads.
+     - ``tests/test_cache.py::test_tampered_entry_is_dropped_and_run_again`` and ``tests/test_liberty.py::test_table_falling_with_load_fails``.
+   * - 6
+     - A failed run left the Liberty of an earlier run in ``build/lib/``.
+     - medium
+     - ``flow.run`` removes the library and the results table when it starts and writes them only after every step has succeeded.
+     - ``tests/test_flow.py::test_failed_simulation_leaves_no_earlier_output`` and ``test_failed_library_writes_no_results``.
+   * - 7
+     - The capacitance reducer's checks of a missing, zero or negative charge, and the check of a function that is not a state, were reached by no test. Two asserts of the capacitance cross-check could not fail once the first had passed.
+     - low
+     - A short test reaches each path, and a hand calculation checks charge over swing. The two asserts are gone.
+     - ``tests/test_capacitance.py``.
+   * - 8
+     - The index-error study and the settling time of the delay timeline assumed nanoseconds and picofarads.
+     - medium
+     - Both convert through the header's units, and the report's headings name them.
+     - ``tests/test_units.py`` compares the timeline and the index error under the made-up header in ps and fF with the same physical values in ns and pF.
+   * - 9
+     - Tests ran OpenSTA and Yosys on the Liberty and refused ``arcs`` and ``reference`` rows, which ``signoff`` checks itself.
+     - low
+     - Those tests are deleted.
+     - Not applicable.
+   * - 10
+     - ``cli.py`` and ``bench.py`` imported each other.
+     - low
+     - The set-up and the characterisation of a cell set moved to ``taucompare/flow.py``, which both call.
+     - ``tests/test_flow.py::test_package_imports_run_one_way`` walks every import of the package and finds no cycle.
+   * - 11
+     - The README described more than was built and gave no way to set the number of parallel runs.
+     - low
+     - The README says what each command builds today and the verdict to expect. ``--workers N`` and ``WORKERS=N`` set the count, and 0 means one a core.
+     - ``tests/test_flow.py::test_workers_option`` and ``test_workers_reach_the_simulator``.
+   * - 12
+     - A cell described in ``config/cells.toml`` but not in the study's list gave a misleading error.
+     - low
+     - The message names the study's list and its file.
+     - ``tests/test_flow.py::test_described_cell_outside_the_study_names_the_list``.
+
+5 Findings of the project's own runs
 ====================================
 
 The study of the delay index, ``python -m taucompare index-error``, simulates every table of ``sg13g2_dfrbp_1`` again halfway between grid points in both axes. With seven loads, the ``fall_transition`` of Q_N at a slew of 0.25 ns and a load of 5.5 fF lay 5.38% (2.80 ps) from ngspice, past the bound of 5% or 2 ps. A load of 0.004 pF was added, and the worst midpoint of any table now uses 0.34 of its bound. ``doc/index_error.md`` gives the figures and the run that made them.

@@ -9,8 +9,8 @@ import threading
 import time
 from pathlib import Path
 
-from . import cli
-from .characterize.common import CharacterizationError, Ngspice
+from . import flow
+from .characterize.common import CharacterizationError
 from .spice import deck as decks
 from .spice.runner import run_deck, workers as worker_count
 from .stimulus import Source, Stimulus
@@ -174,14 +174,14 @@ def bench(arguments):
         shutil.rmtree(folder)
     load = os.getloadavg()
 
-    setup = cli.Setup(arguments.config, folder)
+    setup = flow.Setup(arguments.config, folder, arguments.workers)
     setup.write_netlists()
-    simulator = Ngspice(setup.kit, setup.study, setup.header, setup.netlists, setup.netlist_paths, setup.build)
+    simulator = setup.ngspice()
     count = worker_count(setup.study.workers)
     timed = Timed(simulator)
 
     started = time.perf_counter()
-    cli.characterize(setup, arguments.cellset, timed)
+    flow.characterize(setup, arguments.cellset, timed)
     wall = time.perf_counter() - started
 
     cells = sorted({record["cell"] for call in timed.calls for record in call.records})

@@ -178,9 +178,10 @@ class Cell:
         return (self.clock, self.data, *self.held)
 
 
-def load_cells(path, netlists):
-    """{name: Cell} for every described cell, each checked against its netlist ports."""
+def load_cells(path, netlists, study=None):
+    """{name: Cell} for every described cell, each checked against the netlist read for the study's cells."""
     path = Path(path)
+    listed = f"the list cells of {study}" if study is not None else "the study's list cells"
     table = read_toml(path)
     found = {}
     for name, entry in table.items():
@@ -191,7 +192,8 @@ def load_cells(path, netlists):
         if entry["kind"] not in CELL_KINDS:
             raise ConfigError(f"{where}: kind must be one of {', '.join(CELL_KINDS)}")
         if name not in netlists:
-            raise ConfigError(f"{where}: no netlist was read for the cell, so its pins can't be checked")
+            raise ConfigError(f"{where}: the cell is not in {listed} ({', '.join(netlists)}), so no netlist "
+                              "was read to check its pins; add it there or drop its description")
         ports = netlists[name].ports
         pins = [entry["clock"], entry["data"], *entry["outputs"], *entry["held"]]
         for pin in pins:

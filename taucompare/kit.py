@@ -57,8 +57,23 @@ class Header:
 
     @property
     def farads(self):
+        """Farads in one library load unit."""
         number, unit = self.capacitive_load_unit
-        return float(number) * {"ff": 1e-15, "pf": 1e-12}[unit.lower()]
+        return float(number) * _load_scale(unit)
+
+    @property
+    def time_name(self):
+        """The library time unit as a table heading writes it, such as ns."""
+        number, prefix = _unit(self.time_unit, "s")
+        return f"{prefix}s" if number == 1 else f"{number:g}{prefix}s"
+
+    @property
+    def load_name(self):
+        """The library load unit as a table heading writes it, such as pF."""
+        number, unit = self.capacitive_load_unit
+        _load_scale(unit)
+        name = unit[0].lower() + "F"
+        return name if number == 1 else f"{number:g}{name}"
 
     def ramp(self, slew):
         """Full length of a straight input edge whose table slew is `slew`."""
@@ -66,12 +81,27 @@ class Header:
         return slew * self.slew_derate / span
 
 
-def _scale(text, base):
+PREFIXES    = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+LOAD_SCALES = {"ff": 1e-15, "pf": 1e-12}
+
+
+def _unit(text, base):
+    """(number, prefix) of a unit such as 1ns."""
     match = re.fullmatch(r'"?\s*([\d.]+)\s*([munpf]?)' + base + r'\s*"?', str(text))
     if not match:
         raise KitError(f"unknown unit {text!r}")
-    prefix = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match[2]]
-    return float(match[1]) * prefix
+    return float(match[1]), match[2]
+
+
+def _scale(text, base):
+    number, prefix = _unit(text, base)
+    return number * PREFIXES[prefix]
+
+
+def _load_scale(unit):
+    if unit.lower() not in LOAD_SCALES:
+        raise KitError(f"unknown capacitive_load_unit {unit!r}")
+    return LOAD_SCALES[unit.lower()]
 
 
 def _unquote(value):

@@ -72,19 +72,33 @@ def header_group(header, corner, slews, loads):
 
 # ---- Cells -----------------------------------------------------------------
 
-def _table(rows, figure, slews, loads):
+def _table(rows, arc, figure, slews, loads):
+    """One delay or transition table of an arc, a row for each slew."""
     chosen = rows[rows["figure"] == figure]
     grid = np.full((len(slews), len(loads)), np.nan)
     for _, row in chosen.iterrows():
         try:
             place = slews.index(row["index_1"]), loads.index(row["index_2"])
         except ValueError:
-            raise LibertyError(f"{figure} has a point off the index: {row['index_1']}, {row['index_2']}") from None
+            raise LibertyError(f"{arc} {figure} has a point off the index: "
+                               f"{row['index_1']}, {row['index_2']}") from None
         if not np.isnan(grid[place]):
-            raise LibertyError(f"{figure} has two entries at {row['index_1']}, {row['index_2']}")
+            raise LibertyError(f"{arc} {figure} has two entries at {row['index_1']}, {row['index_2']}")
+        if not np.isfinite(row["value"]):
+            raise LibertyError(f"{arc} {figure} has no number at {row['index_1']}, {row['index_2']}")
         grid[place] = row["value"]
     if np.isnan(grid).any():
-        raise LibertyError(f"{figure} is missing {int(np.isnan(grid).sum())} of its {grid.size} entries")
+        raise LibertyError(f"{arc} {figure} is missing {int(np.isnan(grid).sum())} of its {grid.size} entries")
+
+    # Delay and transition grow with load. The values are compared as written,
+    # so a fall finer than the printed digits reads as equal and passes.
+    written = np.vectorize(_number)(grid)
+    falling = np.argwhere(np.diff(written, axis=1) < 0)
+    if len(falling):
+        i, j = falling[0]
+        raise LibertyError(f"{arc} {figure} falls with load at slew {slews[i]:g}, from {written[i, j]:g} "
+                           f"at load {loads[j]:g} to {written[i, j + 1]:g} at load {loads[j + 1]:g}")
+
     group = _group(figure, [DELAY_TEMPLATE.format(len(slews), len(loads))])
     _add(group, "index_1", [_row(slews)])
     _add(group, "index_2", [_row(loads)])
@@ -133,10 +147,11 @@ def cell_group(cell, area, results, slews, loads, max_capacitance):
         arcs = rows[(rows["pin"] == pin) & rows["figure"].isin(DELAY_FIGURES)]
         if arcs.empty:
             raise LibertyError(f"{cell.name} {pin}: no timing arc")
-        for (related, timing_type), arc in arcs.groupby(["related_pin", "timing_type"], sort=False):
+        for (related, timing_type), arc_rows in arcs.groupby(["related_pin", "timing_type"], sort=False):
             timing = _group("timing", [], related_pin=EscapedString(related), timing_type=timing_type,
                             timing_sense="non_unate")
-            timing.groups += [_table(arc, figure, slews, loads) for figure in DELAY_FIGURES]
+            arc = f"{cell.name} {pin} from {related} ({timing_type})"
+            timing.groups += [_table(arc_rows, arc, figure, slews, loads) for figure in DELAY_FIGURES]
             pin_group.groups.append(timing)
         group.groups.append(pin_group)
     return group

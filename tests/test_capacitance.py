@@ -1,15 +1,17 @@
 # ----------------------------------------------------------------------------
-# test_capacitance.py  Pin capacitance against small-signal AC
+# test_capacitance.py  Pin capacitance reducer and small-signal AC
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import re
 import string
 
 import numpy as np
+import pytest
 
 from conftest import CASES, run_plain_deck
 from taucompare.characterize import capacitance
-from taucompare.characterize.common import Ngspice
+from taucompare.characterize.common import CharacterizationError, Ngspice, inverted
 from taucompare.netlist import write_spice
 
 # D's Miller peak at mid-supply is about 0.1 V wide. A 13-point grid read
@@ -67,6 +69,63 @@ def test_d_capacitance_matches_small_signal_charge(tmp_path, kit, study, header,
     for figure, value in transient.items():
         assert within(value, small_signal_farads), figure
 
-        # The bound is tight enough to catch a factor of 2 either way
-        assert not within(value, small_signal_farads / 2), figure
-        assert not within(value, small_signal_farads * 2), figure
+
+# ---- Reducer ---------------------------------------------------------------
+
+TINY = 1e-9    # fC by which a charge lies on either side of zero
+
+
+def charges(cell, study, header, rise, fall):
+    """(points, results) of every input pin with the given charges in fC, None for no charge."""
+    deck_points = capacitance.points(cell, study, header)
+    results = {}
+    for point in deck_points:
+        results[point.index] = {}
+        for tag in point.tags:
+            charge = rise if tag.endswith("_rise") else fall
+            results[point.index][tag] = {} if charge is None else {"charge_fc": charge}
+    return deck_points, results
+
+
+def test_charge_over_swing_by_hand(study, header, cells):
+    cell = cells[FLOP]
+    # 2.4 fC over the 1.2 V swing is 2 fF, drawn from the source on the rise
+    rows = capacitance.reduce(cell, header, *charges(cell, study, header, -2.4, 2.4))
+    farads = 2.4e-15 / header.nom_voltage
+    assert {row["pin"] for row in rows} == set(cell.inputs)
+    for row in rows:
+        assert row["value"] * header.farads == pytest.approx(farads, rel=1e-12), row
+
+
+@pytest.mark.parametrize("rise, fall", [(TINY, 2.4), (-2.4, -TINY), (0.0, 2.4), (-2.4, 0.0)],
+                         ids=["rise_just_past_zero", "fall_just_past_zero", "rise_zero", "fall_zero"])
+def test_capacitance_not_positive_fails(study, header, cells, rise, fall):
+    cell = cells[FLOP]
+    with pytest.raises(CharacterizationError, match="is not positive"):
+        capacitance.reduce(cell, header, *charges(cell, study, header, rise, fall))
+
+
+def test_capacitance_just_inside_zero_passes(study, header, cells):
+    cell = cells[FLOP]
+    rows = capacitance.reduce(cell, header, *charges(cell, study, header, -TINY, TINY))
+    assert all(row["value"] > 0 for row in rows)
+
+
+@pytest.mark.parametrize("rise, fall", [(None, 2.4), (-2.4, None)], ids=["rise", "fall"])
+def test_missing_charge_fails(study, header, cells, rise, fall):
+    cell = cells[FLOP]
+    with pytest.raises(CharacterizationError, match="no charge was printed"):
+        capacitance.reduce(cell, header, *charges(cell, study, header, rise, fall))
+
+
+# ---- Output sense ----------------------------------------------------------
+
+def test_inverted_output_follows_the_state(cells):
+    cell = cells[FLOP]
+    assert (inverted(cell, "Q"), inverted(cell, "Q_N")) == (False, True)
+
+
+def test_function_that_is_no_state_fails(cells):
+    cell = dataclasses.replace(cells[FLOP], function={"Q": "IQ", "Q_N": "!IQ"})
+    with pytest.raises(CharacterizationError, match="function !IQ of Q_N is not a state"):
+        inverted(cell, "Q_N")

@@ -222,10 +222,14 @@ def test_cell_entry_not_table_fails(tmp_path, netlists):
         load_cells(path, netlists)
 
 
-def test_cell_without_netlist_fails(tmp_path, netlists):
+def test_cell_outside_study_list_names_the_list(tmp_path, netlists):
     fewer = {name: netlist for name, netlist in netlists.items() if name != "sg13g2_dlhq_1"}
-    with fails(ConfigError, "sg13g2_dlhq_1"):
-        load_cells(changed(tmp_path, CELLS, "sg13g2_dfrbp_1.kind", lambda kind: kind), fewer)
+    with pytest.raises(ConfigError) as raised:
+        load_cells(changed(tmp_path, CELLS, "sg13g2_dfrbp_1.kind", lambda kind: kind), fewer, STUDY)
+    message = str(raised.value)
+    assert "[sg13g2_dlhq_1]" in message
+    assert f"the list cells of {STUDY}" in message
+    assert "no netlist was read for the cell" not in message
 
 
 def test_cell_descriptions_match_ports(cells, netlists):

@@ -7,25 +7,28 @@ import re
 
 import pytest
 
+from conftest import CASES
 from taucompare.kit import KIT_NAME, Kit, KitError, read_header
 
+NOKIT = CASES / "nokit_header.lib"
 
-def kit_head(header):
-    """The kit Liberty's text before its first cell group."""
+
+def liberty_head(header):
+    """The Liberty's text before its first cell group."""
     text = header.path.read_text()
     return text[:re.search(r"^\s*cell\s*\(", text, re.M).start()]
 
 
 def attribute(text, name):
     match = re.search(rf"^\s*{name}\s*:\s*\"?([^\";]+?)\"?\s*;", text, re.M)
-    assert match, f"no {name} in the kit Liberty"
+    assert match, f"no {name} in the Liberty"
     return match[1]
 
 
 def delay_index(text, number):
     template = re.search(r"lu_table_template\s*\(\s*(\w+)\s*\)\s*\{\s*variable_1\s*:\s*input_net_transition\s*;(.*?)\}",
                          text, re.S)
-    assert template, "no delay template in the kit Liberty"
+    assert template, "no delay template in the Liberty"
     values = re.search(rf'index_{number}\s*\(\s*"([^"]+)"', template[2])[1]
     return [float(value) for value in values.split(",")]
 
@@ -92,34 +95,72 @@ TEXTS = {
 }
 
 
+# The kit's thresholds are pairwise equal and its derate is 1, so each header
+# test reads the made-up Liberty too, whose nine values all differ.
+@pytest.fixture(params=["kit", "nokit"])
+def either_header(request, header):
+    return header if request.param == "kit" else read_header(NOKIT)
+
+
+# Thresholds and derate of the made-up Liberty
+NOKIT_NUMBERS = {
+    "input_rise":      30.0,
+    "input_fall":      40.0,
+    "output_rise":     60.0,
+    "output_fall":     70.0,
+    "slew_lower_rise": 10.0,
+    "slew_lower_fall": 20.0,
+    "slew_upper_rise": 80.0,
+    "slew_upper_fall": 90.0,
+    "slew_derate":     0.6,
+}
+
+
+def test_nokit_values_all_differ():
+    assert len(set(NOKIT_NUMBERS.values())) == len(NOKIT_NUMBERS)
+
+
+@pytest.mark.parametrize("field", NOKIT_NUMBERS)
+def test_nokit_header_number(field):
+    assert getattr(read_header(NOKIT), field) == NOKIT_NUMBERS[field]
+
+
 @pytest.mark.parametrize("field, name", NUMBERS.items(), ids=NUMBERS.values())
-def test_header_number_matches_kit_text(header, field, name):
-    assert getattr(header, field) == float(attribute(kit_head(header), name))
+def test_header_number_matches_liberty_text(either_header, field, name):
+    assert getattr(either_header, field) == float(attribute(liberty_head(either_header), name))
 
 
 @pytest.mark.parametrize("field, name", TEXTS.items(), ids=TEXTS.values())
-def test_header_unit_matches_kit_text(header, field, name):
-    assert getattr(header, field) == attribute(kit_head(header), name)
+def test_header_unit_matches_liberty_text(either_header, field, name):
+    assert getattr(either_header, field) == attribute(liberty_head(either_header), name)
 
 
-def test_header_load_unit_matches_kit_text(header):
-    number, unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)", kit_head(header)).groups()
-    assert header.capacitive_load_unit == (float(number), unit)
+def test_header_load_unit_matches_liberty_text(either_header):
+    number, unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*(\w+)\s*\)",
+                             liberty_head(either_header)).groups()
+    assert either_header.capacitive_load_unit == (float(number), unit)
 
 
-def test_header_operating_conditions_match_kit_text(header):
-    assert header.operating_conditions == re.search(r"operating_conditions\s*\(\s*\"?(\w+)", kit_head(header))[1]
+def test_header_operating_conditions_match_liberty_text(either_header):
+    expected = re.search(r"operating_conditions\s*\(\s*\"?(\w+)", liberty_head(either_header))[1]
+    assert either_header.operating_conditions == expected
 
 
-def test_header_ranges_match_kit_delay_template(header):
-    slews, loads = delay_index(kit_head(header), 1), delay_index(kit_head(header), 2)
-    assert header.slew_range == (min(slews), max(slews))
-    assert header.load_range == (min(loads), max(loads))
+def test_header_ranges_match_delay_template(either_header):
+    slews, loads = delay_index(liberty_head(either_header), 1), delay_index(liberty_head(either_header), 2)
+    assert either_header.slew_range == (min(slews), max(slews))
+    assert either_header.load_range == (min(loads), max(loads))
 
 
 def test_header_units_in_si(header):
     assert header.seconds == pytest.approx(1e-9)
     assert header.farads == pytest.approx(1e-12)
+
+
+def test_nokit_header_units_in_si():
+    nokit = read_header(NOKIT)
+    assert nokit.seconds == pytest.approx(1e-12)
+    assert nokit.farads == pytest.approx(1e-15)
 
 
 def test_unknown_time_unit_fails(header):
@@ -128,7 +169,7 @@ def test_unknown_time_unit_fails(header):
 
 
 def test_header_attribute_missing_fails_naming_it(tmp_path, header):
-    head = re.sub(r"^\s*nom_voltage\s*:.*\n", "", kit_head(header), count=1, flags=re.M)
+    head = re.sub(r"^\s*nom_voltage\s*:.*\n", "", liberty_head(header), count=1, flags=re.M)
     path = tmp_path / "nokit.lib"
     path.write_text(head + "  cell (nocell) {\n  }\n}\n")
     with pytest.raises(KitError, match="nom_voltage"):
@@ -136,7 +177,7 @@ def test_header_attribute_missing_fails_naming_it(tmp_path, header):
 
 
 def test_unequal_rise_and_fall_slew_spans_fail(tmp_path, header):
-    head = re.sub(r"^(\s*slew_upper_threshold_pct_fall\s*:\s*)[\d.]+", r"\g<1>70", kit_head(header), count=1, flags=re.M)
+    head = re.sub(r"^(\s*slew_upper_threshold_pct_fall\s*:\s*)[\d.]+", r"\g<1>70", liberty_head(header), count=1, flags=re.M)
     path = tmp_path / "nokit.lib"
     path.write_text(head + "  cell (nocell) {\n  }\n}\n")
     with pytest.raises(KitError, match="unequal spans"):
@@ -145,26 +186,25 @@ def test_unequal_rise_and_fall_slew_spans_fail(tmp_path, header):
 
 def test_header_without_cell_group_fails(tmp_path, header):
     path = tmp_path / "nokit.lib"
-    path.write_text(kit_head(header) + "}\n")
+    path.write_text(liberty_head(header) + "}\n")
     with pytest.raises(KitError, match="no cell group"):
         read_header(path)
 
 
 # ---- Ramp ------------------------------------------------------------------
 
-def test_ramp_of_each_kit_slew(header):
-    head = kit_head(header)
+def test_ramp_of_each_slew(either_header):
+    head = liberty_head(either_header)
     derate = float(attribute(head, "slew_derate_from_library"))
     share = (float(attribute(head, "slew_upper_threshold_pct_rise"))
              - float(attribute(head, "slew_lower_threshold_pct_rise"))) / 100
     for slew in delay_index(head, 1):
-        assert header.ramp(slew) == pytest.approx(slew * derate / share, rel=1e-12)
+        assert either_header.ramp(slew) == pytest.approx(slew * derate / share, rel=1e-12)
 
 
-def test_ramp_scales_with_derate(header):
-    # A derate of 0.5 is made up for this test; the kit's is 1, which would hide it
-    halved = dataclasses.replace(header, slew_derate=header.slew_derate * 0.5)
-    assert halved.ramp(1.0) == pytest.approx(header.ramp(1.0) * 0.5, rel=1e-12)
+def test_nokit_ramp():
+    # 70 ps between 10% and 80% at a derate of 0.6 is a ramp of 60 ps
+    assert read_header(NOKIT).ramp(70.0) == pytest.approx(60.0, rel=1e-12)
 
 
 # ---- Environment and area --------------------------------------------------
@@ -190,3 +230,22 @@ def test_area_matches_lef_size(kit):
 def test_area_of_unknown_cell_fails_naming_it(kit):
     with pytest.raises(KitError, match="sg13g2_nocell_1"):
         kit.area("sg13g2_nocell_1")
+
+
+# ---- Unit names ------------------------------------------------------------
+
+def test_unit_names_of_the_kit_header(header):
+    assert (header.time_name, header.load_name) == ("ns", "pF")
+
+
+def test_unit_names_of_the_made_up_header():
+    made_up = read_header(NOKIT)
+    assert (made_up.time_name, made_up.load_name) == ("ps", "fF")
+
+
+def test_unknown_load_unit_fails(header):
+    changed = dataclasses.replace(header, capacitive_load_unit=(1.0, "nokitf"))
+    with pytest.raises(KitError, match="nokitf"):
+        changed.farads
+    with pytest.raises(KitError, match="nokitf"):
+        changed.load_name

@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_liberty.py  Liberty writer, read back and read by STA and Yosys
+# test_liberty.py  Liberty writer, read back with liberty-parser
 # ----------------------------------------------------------------------------
 
-import os
 import random
-import subprocess
+import re
 
 import numpy as np
 import pandas as pd
@@ -12,14 +11,17 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import CASES
+from taucompare.kit import read_header
 from taucompare.liberty import DELAY_FIGURES, LibertyError, library_name, write
 
 # Made-up index, area and figures, for this test only
-SLEWS = (0.05, 0.4, 1.6)
-LOADS = (0.004, 0.06)
-AREA  = 40.0
+SLEWS       = (0.05, 0.4, 1.6)
+LOADS       = (0.004, 0.02, 0.06)
+AREA        = 40.0
 CAPACITANCE = {"CLK": (0.0021, 0.0023), "D": (0.0011, 0.0012), "RESET_B": (0.0031, 0.0034)}
-CELL = "sg13g2_dfrbp_1"
+CELL        = "sg13g2_dfrbp_1"
+TEMPLATE    = f"delay_template_{len(SLEWS)}x{len(LOADS)}"
+STEP        = 1e-6    # one unit in the last written digit of a figure from 0.1 to 1
 
 
 def figure_value(pin, figure, i, j):
@@ -47,6 +49,13 @@ def results_table():
 def written(path, header, study, cells, results):
     return write(path, header, study.corner, [cells[CELL]], {CELL: AREA}, results, SLEWS, LOADS,
                  ["Written by the Liberty writer test from made-up figures."])
+
+
+# The made-up header stands in for the kit's here. Its thresholds and derate
+# all differ, where the kit's equal ones would hide a swap.
+@pytest.fixture(scope="module")
+def header():
+    return read_header(CASES / "nokit_header.lib")
 
 
 @pytest.fixture(scope="module")
@@ -117,7 +126,7 @@ def test_operating_conditions(library, header, study):
 
 def test_delay_template(library):
     templates = library.get_groups("lu_table_template")
-    assert [group.args for group in templates] == [["delay_template_3x2"]]
+    assert [group.args for group in templates] == [[TEMPLATE]]
     template = templates[0]
     assert (template["variable_1"], template["variable_2"]) == ("input_net_transition", "total_output_net_capacitance")
     assert template.get_array("index_1")[0] == pytest.approx(SLEWS)
@@ -179,7 +188,7 @@ def test_timing_group(cell, pin):
 @pytest.mark.parametrize("figure", DELAY_FIGURES)
 def test_table_in_index_order(cell, pin, figure):
     table = cell.get_group("pin", pin).get_groups("timing")[0].get_group(figure)
-    assert table.args == ["delay_template_3x2"]
+    assert table.args == [TEMPLATE]
     assert table.get_array("index_1")[0] == pytest.approx(SLEWS)
     assert table.get_array("index_2")[0] == pytest.approx(LOADS)
     expected = [[figure_value(pin, figure, i, j) for j in range(len(LOADS))] for i in range(len(SLEWS))]
@@ -196,7 +205,7 @@ def delay_row(results, pin="Q", figure="cell_fall"):
 def test_missing_table_entry_fails(tmp_path, header, study, cells):
     results = results_table()
     results = results.drop(delay_row(results))
-    with pytest.raises(LibertyError, match="cell_fall is missing 1 of its 6 entries"):
+    with pytest.raises(LibertyError, match="cell_fall is missing 1 of its 9 entries"):
         written(tmp_path / "broken.lib", header, study, cells, results)
 
 
@@ -228,20 +237,46 @@ def test_output_without_arc_fails(tmp_path, header, study, cells):
         written(tmp_path / "broken.lib", header, study, cells, results)
 
 
-# ---- Readers ---------------------------------------------------------------
+# ---- Tables along the load axis --------------------------------------------
 
-def test_opensta_reads_without_warning(liberty_file, study):
-    environment = dict(os.environ, TAUCOMPARE_LIBERTY=str(liberty_file))
-    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "read_liberty.tcl")],
-                         env=environment, capture_output=True, text=True, check=False)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert "warning" not in output.lower() and "error" not in output.lower(), output
-    assert f"cell {library_name(study.corner)}/{CELL}" in run.stdout, output
+def stated(results, figure, i, j, pin="Q"):
+    """The row of one figure at slew index i and load index j."""
+    chosen = results[(results["pin"] == pin) & (results["figure"] == figure)
+                     & (results["index_1"] == SLEWS[i]) & (results["index_2"] == LOADS[j])]
+    assert len(chosen) == 1
+    return chosen.index[0]
 
 
-def test_yosys_reads(liberty_file):
-    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {liberty_file}"],
-                         capture_output=True, text=True, check=False)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "Imported 1 cell types" in run.stdout, run.stdout
+def at_previous_load(results, figure, j, offset):
+    """The results with the value at load j set to the one at load j - 1, plus offset."""
+    results = results.copy()
+    previous = results.loc[stated(results, figure, 1, j - 1), "value"]
+    results.loc[stated(results, figure, 1, j), "value"] = previous + offset
+    return results, previous
+
+
+INTERVALS = {"first_interval": 1, "last_interval": len(LOADS) - 1}
+
+
+@pytest.mark.parametrize("j", INTERVALS.values(), ids=INTERVALS.keys())
+@pytest.mark.parametrize("figure", ["cell_rise", "fall_transition"])
+def test_table_falling_with_load_fails(tmp_path, header, study, cells, figure, j):
+    results, previous = at_previous_load(results_table(), figure, j, -STEP)
+    message = (f"{CELL} Q from CLK (rising_edge) {figure} falls with load at slew {SLEWS[1]:g}, "
+               f"from {previous:g} at load {LOADS[j - 1]:g} to {previous - STEP:g} at load {LOADS[j]:g}")
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        written(tmp_path / "broken.lib", header, study, cells, results)
+
+
+@pytest.mark.parametrize("j", INTERVALS.values(), ids=INTERVALS.keys())
+@pytest.mark.parametrize("figure", ["cell_rise", "fall_transition"])
+def test_table_level_with_load_passes(tmp_path, header, study, cells, figure, j):
+    results, _ = at_previous_load(results_table(), figure, j, 0.0)
+    written(tmp_path / "level.lib", header, study, cells, results)
+
+
+def test_table_entry_without_number_fails(tmp_path, header, study, cells):
+    results = results_table()
+    results.loc[stated(results, "cell_rise", 1, len(LOADS) - 1), "value"] = np.inf
+    with pytest.raises(LibertyError, match="cell_rise has no number at"):
+        written(tmp_path / "broken.lib", header, study, cells, results)

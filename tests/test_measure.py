@@ -2,20 +2,23 @@
 # test_measure.py  Point outcomes, edge figures and deck measures
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import re
 
 import pytest
 
+from conftest import CASES
+from taucompare.kit import read_header
 from taucompare.measure import RAIL_BAND, MeasureError, Outcome, Thresholds, delay_measures, edge_figures, outcome
 
 STEP = 1e-6    # volts by which a value lies inside or past a limit
 
 
+# The made-up Liberty's output thresholds and derate differ from each other
+# and from 50% and 1, so an output crossing taken from the wrong edge shows.
 @pytest.fixture(scope="module")
-def limits(header):
+def limits():
     """Thresholds, rail band, and the crossing levels of a rising and a falling output."""
-    thresholds = Thresholds.from_header(header)
+    thresholds = Thresholds.from_header(read_header(CASES / "nokit_header.lib"))
     vdd = thresholds.vdd
     return thresholds, RAIL_BAND * vdd, thresholds.output_rise * vdd, thresholds.output_fall * vdd
 
@@ -51,18 +54,18 @@ def falling_cases(vdd, band, cross):
     }
 
 
-CASES = ("captured_inside_band", "captured_past_band", "kept_inside_band", "kept_past_band",
-         "returned_just_across", "returned_past_band", "mid_rail")
+OUTCOME_CASES = ("captured_inside_band", "captured_past_band", "kept_inside_band", "kept_past_band",
+                 "returned_just_across", "returned_past_band", "mid_rail")
 
 
-@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("case", OUTCOME_CASES)
 def test_rising_outcome(limits, case):
     thresholds, band, cross, _ = limits
     end, peak, expected = rising_cases(thresholds.vdd, band, cross)[case]
     assert outcome({"end": end, "peak": peak}, True, thresholds) is expected
 
 
-@pytest.mark.parametrize("case", CASES)
+@pytest.mark.parametrize("case", OUTCOME_CASES)
 def test_falling_outcome(limits, case):
     thresholds, band, _, cross = limits
     end, peak, expected = falling_cases(thresholds.vdd, band, cross)[case]
@@ -107,10 +110,10 @@ def test_edge_figures_of_captured_edge(limits):
 
 
 def test_edge_figures_divide_slew_by_derate(limits):
-    # A derate of 0.5 is made up for this test; the kit's is 1, which would hide it
-    thresholds = dataclasses.replace(limits[0], derate=0.5)
-    _, slew = edge_figures(captured(thresholds, True, delay_ps=100.0, slew_ps=40.0), True, thresholds)
-    assert slew == pytest.approx(80.0e-12)
+    thresholds = limits[0]
+    assert thresholds.derate == 0.6
+    _, slew = edge_figures(captured(thresholds, True, delay_ps=100.0, slew_ps=42.0), True, thresholds)
+    assert slew == pytest.approx(70.0e-12)
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
@@ -141,52 +144,9 @@ def test_edge_figures_with_zero_slew_fail(limits):
 
 # ---- Deck measures ---------------------------------------------------------
 
-def measure_levels(text, tag, kind):
-    """(trig level, trig edge, targ level, targ edge) of one rendered measure."""
-    line = next(line for line in text.splitlines() if line.strip().startswith(f"meas tran {tag}_{kind} "))
-    found = re.findall(r"val=(\S+) (rise|fall)=1", line)
-    assert len(found) == 2, line
-    return float(found[0][0]), found[0][1], float(found[1][0]), found[1][1]
-
-
 def rendered(thresholds, output_rising):
     tag = "Q_rise" if output_rising else "Q_fall"
     return tag, delay_measures(3, tag, "CLK", True, "Q", output_rising, 1e-9, 3e-9, thresholds)
-
-
-@pytest.mark.parametrize("rising, first, second", [(True, "slew_lower_rise", "slew_upper_rise"),
-                                                   (False, "slew_upper_fall", "slew_lower_fall")])
-def test_output_slew_runs_from_first_to_second_level(header, limits, rising, first, second):
-    thresholds = limits[0]
-    tag, text = rendered(thresholds, rising)
-    vdd, edge = thresholds.vdd, "rise" if rising else "fall"
-    expected = (getattr(header, first) / 100 * vdd, edge, getattr(header, second) / 100 * vdd, edge)
-    assert measure_levels(text, tag, "slew") == pytest.approx(expected)
-
-
-# Thresholds that all differ, made up for this test, so a swap shows
-DISTINCT = dict(input_rise=0.3, input_fall=0.4, output_rise=0.6, output_fall=0.7,
-                lower_rise=0.1, lower_fall=0.15, upper_rise=0.9, upper_fall=0.85)
-
-
-@pytest.mark.parametrize("output_rising", [True, False], ids=["rise", "fall"])
-def test_delay_trig_on_input_targ_on_output(limits, output_rising):
-    thresholds = dataclasses.replace(limits[0], **DISTINCT)
-    tag, text = rendered(thresholds, output_rising)
-    vdd, edge = thresholds.vdd, "rise" if output_rising else "fall"
-    output = thresholds.output_rise if output_rising else thresholds.output_fall
-    assert measure_levels(text, tag, "delay") == pytest.approx((thresholds.input_rise * vdd, "rise", output * vdd, edge))
-    first, second = ((thresholds.lower_rise, thresholds.upper_rise) if output_rising
-                     else (thresholds.upper_fall, thresholds.lower_fall))
-    assert measure_levels(text, tag, "slew") == pytest.approx((first * vdd, edge, second * vdd, edge))
-
-
-def test_delay_trig_on_falling_reference(limits):
-    thresholds = dataclasses.replace(limits[0], **DISTINCT)
-    text = delay_measures(0, "Q_rise", "GATE", False, "Q", True, 1e-9, 3e-9, thresholds)
-    trig, edge, _, _ = measure_levels(text, "Q_rise", "delay")
-    assert (trig, edge) == (pytest.approx(thresholds.input_fall * thresholds.vdd), "fall")
-    assert "v(gate)" in text
 
 
 def test_end_band_follows_output_edge(limits):

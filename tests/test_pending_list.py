@@ -7,23 +7,13 @@ import re
 import pytest
 
 from conftest import ROOT
-from taucompare.pending import rows
+from taucompare.pending import GATES, defines_test, gate_of_test, parked_gates, rows, stale_gate_rows
+
+pytest_plugins = ("pytester",)
 
 PENDING = ROOT / "signoff" / "pending"
 KEY     = re.compile(r"taucompare(-(sample|all))?:\w+(:\S+)?|todo:[1-8]:[\w-]+|miss:[\w-]+:\S+|test:\S+")
-
-# Accuracy gates never stand on the list; a miss of one fails CI.
-GATES = re.compile(r"kit.median|reference|arcs|between|unseen|timed.path|setup-hold-gate", re.I)
-
-
-def parked_gates(listed):
-    """Rows of measured misses or kept failing cases that concern an accuracy gate."""
-    return [key for key, reason in listed.items()
-            if key.split(":")[0] in ("miss", "test") and GATES.search(f"{key} {reason}")]
-
-
-def signoff_gates(listed):
-    return [key for key in listed if re.match(r"taucompare(-\w+)?:(arcs|reference)(:|$)", key)]
+SETUP   = GATES[0]
 
 
 @pytest.fixture(scope="module")
@@ -37,8 +27,13 @@ def test_no_accuracy_gate_is_parked(listed):
     assert parked_gates(listed) == []
 
 
-def test_no_signoff_gate_is_pending(listed):
-    assert signoff_gates(listed) == []
+def test_no_todo_row_stands_for_a_built_gate(listed):
+    assert stale_gate_rows(listed, ROOT) == []
+
+
+def test_every_gate_is_built_or_listed(listed):
+    missing = [gate.name for gate in GATES if gate.todo not in listed and not defines_test(ROOT, gate.test)]
+    assert missing == []
 
 
 def test_keys_are_known_forms(listed):
@@ -49,25 +44,111 @@ def test_keys_are_known_forms(listed):
 def test_listed_tests_exist(listed):
     for key in listed:
         if key.startswith("test:"):
-            path = key.removeprefix("test:").split("::")[0]
-            assert (ROOT / path).is_file(), f"{key} names no test file"
+            assert defines_test(ROOT, key.removeprefix("test:")), f"{key} names no test"
 
 
-# ---- The rules on made-up rows ---------------------------------------------
+# ---- Gate rules on made-up rows --------------------------------------------
 
-def test_a_parked_gate_is_found():
-    made_up = {"miss:arcs:sg13g2_dfrbp_1/delay": "between points 7% over the bound",
-               "test:tests/test_tau.py::test_unseen_offsets": "tau at unseen offsets 6% off",
-               "todo:3:tau-unseen-gate": "stage 3: the gate is not built yet",
-               "miss:capacitance:D": "AC and charge over swing 21% apart"}
-    assert sorted(parked_gates(made_up)) == ["miss:arcs:sg13g2_dfrbp_1/delay",
-                                             "test:tests/test_tau.py::test_unseen_offsets"]
+def test_a_listed_gate_test_is_parked():
+    made_up = {f"test:{SETUP.test}": "3.4 ps at one unseen pair",
+               f"test:{SETUP.test}[rise]": "3.4 ps at one unseen pair",
+               "test:tests/test_capacitance.py::test_d_capacitance_matches_small_signal_charge": "21% off AC"}
+    assert sorted(parked_gates(made_up)) == sorted([f"test:{SETUP.test}", f"test:{SETUP.test}[rise]"])
 
 
-def test_a_pending_signoff_gate_is_found():
-    made_up = {"taucompare:reference": "median 30% off the kit", "taucompare:liberty:x/present": "stage 2 not built",
-               "taucompare-all:arcs:sg13g2_dfrbp_1/tt/delay": "over the bound"}
-    assert sorted(signoff_gates(made_up)) == ["taucompare-all:arcs:sg13g2_dfrbp_1/tt/delay", "taucompare:reference"]
+@pytest.mark.parametrize("key, reason", [
+    (f"miss:{SETUP.name}:rise", "3.4 ps at one unseen pair"),
+    ("miss:constraint:rise", f"{SETUP.test} gave 3.4 ps"),
+    ("miss:constraint:rise", f"{SETUP.function} gave 3.4 ps"),
+], ids=["by_part", "by_node_id", "by_function"])
+def test_a_miss_naming_a_gate_is_parked(key, reason):
+    assert parked_gates({key: reason}) == [key]
+
+
+def test_rows_that_name_no_gate_are_not_parked():
+    made_up = {"miss:capacitance:D": "AC and charge over swing 21% apart",
+               SETUP.todo: "stage 2: the gate is not built yet",
+               "taucompare:liberty:sg13g2_dlhq_1/tt_1p20V_25C/present": "stage 2: the latch is not built"}
+    assert parked_gates(made_up) == []
+
+
+def test_gate_of_test_ignores_parameters():
+    assert gate_of_test(f"{SETUP.test}[fall-0.1]") is SETUP
+    assert gate_of_test(SETUP.test + "_more") is None
+
+
+# ---- Todo rows of built gates ----------------------------------------------
+
+def gate_file(root, text):
+    path = root / SETUP.test.partition("::")[0]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def test_todo_row_of_a_built_gate_is_stale(tmp_path):
+    gate_file(tmp_path, f"def {SETUP.function}():\n    pass\n")
+    assert stale_gate_rows({SETUP.todo: "stage 2: not built yet"}, tmp_path) == [SETUP.todo]
+
+
+@pytest.mark.parametrize("text", [None, "def other():\n    pass\n",
+                                  f"def helper():\n    def {SETUP.function}():\n        pass\n"],
+                         ids=["no_file", "other_function", "nested_function"])
+def test_todo_row_of_an_unbuilt_gate_stands(tmp_path, text):
+    if text is not None:
+        gate_file(tmp_path, text)
+    assert stale_gate_rows({SETUP.todo: "stage 2: not built yet"}, tmp_path) == []
+
+
+def test_garbled_gate_file_fails(tmp_path):
+    gate_file(tmp_path, f"def {SETUP.function}(:\n")
+    with pytest.raises(SyntaxError):
+        stale_gate_rows({SETUP.todo: "stage 2: not built yet"}, tmp_path)
+
+
+# ---- Expected misses -------------------------------------------------------
+# The marking runs in an inner session on made-up tests, listed by node id.
+
+INNER = '''
+import pytest
+
+def test_assertion():
+    assert 1 == 2
+
+def test_crash():
+    raise KeyError("made-up crash")
+
+def test_passes():
+    assert True
+
+def test_unlisted():
+    assert 1 == 2
+'''
+
+
+def test_only_a_failed_assertion_is_an_expected_miss(pytester):
+    listed = {f"test_inner.py::{name}": "made-up miss" for name in ("test_assertion", "test_crash", "test_passes")}
+    pytester.makeconftest(f"from expected_misses import mark\n\n"
+                          f"def pytest_collection_modifyitems(config, items):\n    mark(items, {listed!r})\n")
+    pytester.makepyfile(test_inner=INNER)
+    result = pytester.runpytest_inprocess("-p", "no:cacheprovider", "-rfx")
+    result.assert_outcomes(xfailed=1, failed=3)
+    result.stdout.fnmatch_lines_random(["XFAIL test_inner.py::test_assertion*",
+                                        "FAILED test_inner.py::test_crash - KeyError*",
+                                        "FAILED test_inner.py::test_passes - [[]XPASS(strict)[]]*",
+                                        "FAILED test_inner.py::test_unlisted - assert*"])
+
+
+def test_a_listed_gate_is_not_marked(pytester):
+    function = SETUP.function
+    listed = {f"test_inner.py::{function}": "made-up miss"}
+    pytester.makeconftest(
+        "from expected_misses import mark\nimport taucompare.pending as pending\n\n"
+        "def pytest_collection_modifyitems(config, items):\n"
+        f"    pending.GATES = (pending.Gate('made-up', 'test_inner.py::{function}', 'todo:2:made-up'),)\n"
+        f"    mark(items, {listed!r})\n")
+    pytester.makepyfile(test_inner=f"def {function}():\n    assert 1 == 2\n")
+    result = pytester.runpytest_inprocess("-p", "no:cacheprovider")
+    result.assert_outcomes(failed=1)
 
 
 def test_an_unknown_key_form_is_refused():

@@ -8,33 +8,12 @@ from pathlib import Path
 
 import pytest
 
+from conftest import FLOP, LATCH, NS, captured_point, latch_deck, latch_point
 from taucompare.characterize import delay
 from taucompare.kit import Kit
-from taucompare.measure import MeasureError, Outcome, Thresholds, delay_measures, edge_figures, outcome
-from taucompare.netlist import write_spice
+from taucompare.measure import MeasureError, Outcome, delay_measures, edge_figures, outcome
 from taucompare.spice.deck import Deck, Point, build
 from taucompare.spice.runner import Cache, SimulationError, parse, run_deck
-from taucompare.stimulus import Edge, Source, Stimulus
-
-FLOP  = "sg13g2_dfrbp_1"
-LATCH = "sg13g2_dlhq_1"
-NS    = 1e-9
-
-
-@pytest.fixture(scope="module")
-def written(tmp_path_factory, kit, netlists):
-    folder = tmp_path_factory.mktemp("netlists")
-    paths = {}
-    for name in (FLOP, LATCH):
-        paths[name] = folder / f"{name}.sp"
-        paths[name].write_text(write_spice(netlists[name], kit.cdl))
-    return paths
-
-
-@pytest.fixture(scope="module")
-def thresholds(header):
-    return Thresholds.from_header(header)
-
 
 def flop_deck(cells, netlists, written, kit, study, header, slew, loads):
     """A clock-to-Q deck of the flip-flop, one point for each load."""
@@ -42,29 +21,6 @@ def flop_deck(cells, netlists, written, kit, study, header, slew, loads):
     small = dataclasses.replace(study, slews=(slew,), loads=tuple(loads))
     points = delay.points(cell, small, header)
     return build("delay", netlists[FLOP], written[FLOP], points, cell.outputs, kit, study.section, header)
-
-
-# ---- Latch points ----------------------------------------------------------
-# GATE starts high, so the open latch sets Q from D at t = 0. Each point
-# measures a rise of Q after the first D edge, up to its window end.
-
-def latch_point(index, study, header, thresholds, data_edges, load, stop, gate_fall=None):
-    ramp = header.ramp(study.lead_slew) * header.seconds
-    gate = Source("GATE", 1, () if gate_fall is None else (Edge(gate_fall, ramp, 0),))
-    data = Source("D", 0, tuple(Edge(start, ramp, level) for start, level in data_edges))
-    measures = delay_measures(index, "Q_rise", "D", True, "Q", True, data_edges[0][0], stop, thresholds)
-    return Point(index, Stimulus((gate, data), load, stop), measures, ("Q_rise",))
-
-
-def latch_deck(points, netlists, written, kit, study, header, netlist_path=None):
-    path = written[LATCH] if netlist_path is None else netlist_path
-    return build("delay", netlists[LATCH], path, points, ("Q",), kit, study.section, header)
-
-
-def captured_point(study, header, thresholds, measures="", tags=()):
-    """The open latch passes a D rise at a light load, with extra measure text and tags."""
-    point = latch_point(0, study, header, thresholds, ((0.3 * NS, 1),), study.loads[0] * header.farads, 1.0 * NS)
-    return dataclasses.replace(point, measures=point.measures + measures, tags=point.tags + tags)
 
 
 # ---- Finding A1 ------------------------------------------------------------
@@ -222,20 +178,24 @@ def test_parse_refuses_garbled_lines(name):
 
 # ---- Cache -----------------------------------------------------------------
 
-def test_cache_hit_is_checked_as_a_fresh_run(tmp_path, kit, study, header, netlists, written, thresholds):
+def test_cache_hit_is_checked_as_a_fresh_run(tmp_path, capsys, kit, study, header, netlists, written, thresholds):
     deck = latch_deck([captured_point(study, header, thresholds)], netlists, written, kit, study, header)
     cache = Cache(tmp_path / "cache", kit)
     fresh, record = run_deck(deck, tmp_path / "run", kit, cache)
     entries = list((tmp_path / "cache").iterdir())
-    assert not record["cached"] and [entry.name for entry in entries] == [f"{cache.key(deck)}.txt"]
+    assert not record["cached"] and entries == [cache.path(deck)]
 
     hit, record = run_deck(deck, tmp_path / "again", kit, cache)
     assert record["cached"] and hit == fresh
     assert not (tmp_path / "again").exists()
 
-    # A stored entry that lost its done line fails as a fresh run would
-    lines = entries[0].read_text().splitlines()
-    entries[0].write_text("\n".join(line for line in lines if line != "tc 0 done") + "\n")
-    with pytest.raises(SimulationError, match="no result line"):
-        run_deck(deck, tmp_path / "again", kit, cache)
-    assert not entries[0].exists(), "a cache entry that fails its check must be dropped"
+    # An entry whose digest holds but whose lines lost the done line
+    # is dropped, and the deck runs again
+    lines = cache.get(deck)
+    cache.put(deck, [line for line in lines if line != "tc 0 done"])
+    again, record = run_deck(deck, tmp_path / "again", kit, cache)
+    assert not record["cached"] and again == fresh
+    assert (tmp_path / "again" / "deck.log").exists()
+    message = capsys.readouterr().err
+    assert str(entries[0]) in message and "printed no result line" in message
+    assert cache.get(deck) == lines

@@ -9,14 +9,18 @@ from ..spice.deck import Point
 from ..stimulus import Edge, Source, Stimulus
 from .common import CharacterizationError, inverted
 
+NANOSECOND = 1e-9
+PICOFARAD  = 1e-12
+
 
 def _timeline(cell, study, header, slew, load):
     """The stimulus and the two measured clock edges of one point."""
     seconds = header.seconds
     ramp = header.ramp(slew) * seconds
     lead = header.ramp(study.lead_slew) * seconds
-    gap = study.gap_ns * 1e-9
-    settle = (study.settle_ns + study.settle_ns_per_pf * load) * 1e-9
+    gap = study.gap_ns * NANOSECOND
+    picofarads = load * (header.farads / PICOFARAD)
+    settle = (study.settle_ns + study.settle_ns_per_pf * picofarads) * NANOSECOND
 
     # Reset, then data 1
     reset_release = gap

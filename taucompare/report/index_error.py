@@ -9,7 +9,8 @@ import pandas as pd
 
 from ..characterize import delay
 
-FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+FIGURES    = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PICOSECOND = 1e-12
 
 
 def bilinear(slews, loads, values, slew, load):
@@ -49,7 +50,8 @@ def measure(cell, study, header, simulate, grid_rows):
                 error = stated - row["value"]
                 rows.append({"cell": cell.name, "pin": pin, "figure": figure, "slew": row["index_1"],
                              "load": row["index_2"], "ngspice": row["value"], "table": stated,
-                             "error_pct": 100 * error / row["value"], "error_ps": 1000 * error})
+                             "error_pct": 100 * error / row["value"],
+                             "error_ps": error * header.seconds / PICOSECOND})
     return pd.DataFrame(rows)
 
 
@@ -57,9 +59,9 @@ def summary(errors, percent, picoseconds):
     """The worst midpoint of each table, and whether it keeps to the bound."""
     lines = []
     for (cell, pin, figure), group in errors.groupby(["cell", "pin", "figure"], sort=False):
-        # A point passes within the percentage or the absolute bound, whichever is larger
-        allowed = np.maximum(percent / 100 * group["ngspice"].abs() * 1000, picoseconds)
-        share = (group["error_ps"].abs() / allowed).to_numpy()
+        # A point passes within the percentage or the absolute bound, whichever is larger,
+        # so its share of the bound is the smaller of its two shares
+        share = np.minimum(group["error_pct"].abs() / percent, group["error_ps"].abs() / picoseconds).to_numpy()
         worst = group.iloc[int(np.argmax(share))]
         lines.append({"cell": cell, "pin": pin, "figure": figure, "slew": worst["slew"], "load": worst["load"],
                       "error_pct": worst["error_pct"], "error_ps": worst["error_ps"],

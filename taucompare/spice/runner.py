@@ -10,12 +10,14 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from pathlib import Path
 
 FAILURES = re.compile(r"error|warning|failed|abort|timestep too small|singular matrix|"
-                      r"iteration limit|no convergence|fatal", re.I)
+                      r"iteration limit|too many iterations|no convergence|can't occur|fatal", re.I)
 RESULT   = re.compile(r"^tc (\d+) (\S+)(.*)$")
+DIGEST   = re.compile(r"sha256 ([0-9a-f]{64})")
 
 
 class SimulationError(RuntimeError):
@@ -36,6 +38,17 @@ def ngspice_version():
 
 def workers(configured):
     return configured or os.cpu_count() or 1
+
+
+# ---- Log check -------------------------------------------------------------
+
+def check_log(lines, where="log"):
+    """Raise SimulationError at the first log line that reports a failure."""
+    if not lines:
+        raise SimulationError(f"{where}: ngspice printed nothing")
+    for line in lines:
+        if FAILURES.search(line):
+            raise SimulationError(f"{where}: ngspice reported '{line.strip()}'")
 
 
 # ---- Result lines ----------------------------------------------------------
@@ -99,18 +112,39 @@ class Cache:
         digest.update(deck.netlist.read_bytes())
         return digest.hexdigest()
 
-    def get(self, deck):
-        path = self.folder / f"{self.key(deck)}.txt"
-        return path.read_text().splitlines() if path.exists() else None
+    def path(self, deck):
+        return self.folder / f"{self.key(deck)}.txt"
 
-    def drop(self, deck):
-        (self.folder / f"{self.key(deck)}.txt").unlink(missing_ok=True)
+    def get(self, deck):
+        """The stored lines of a deck, or None when there are none or they fail their digest."""
+        path = self.path(deck)
+        if not path.exists():
+            return None
+        first, _, body = path.read_bytes().partition(b"\n")
+        match = DIGEST.fullmatch(first.decode("ascii", errors="replace"))
+        if not match:
+            self.drop(deck, "the first line is not a sha256 line")
+            return None
+        if hashlib.sha256(body).hexdigest() != match[1]:
+            self.drop(deck, "the lines do not match their sha256")
+            return None
+        try:
+            return body.decode().splitlines()
+        except UnicodeDecodeError:
+            self.drop(deck, "the lines are not text")
+            return None
+
+    def drop(self, deck, reason):
+        path = self.path(deck)
+        print(f"{path}: {reason}, so the cache entry is dropped and the deck runs again", file=sys.stderr)
+        path.unlink(missing_ok=True)
 
     def put(self, deck, lines):
         self.folder.mkdir(parents=True, exist_ok=True)
-        path = self.folder / f"{self.key(deck)}.txt"
+        path = self.path(deck)
+        body = ("\n".join(lines) + "\n").encode()
         partial = path.with_suffix(".part")
-        partial.write_text("\n".join(lines) + "\n")
+        partial.write_bytes(b"sha256 " + hashlib.sha256(body).hexdigest().encode() + b"\n" + body)
         partial.replace(path)
 
 
@@ -124,9 +158,8 @@ def run_deck(deck, folder, kit, cache=None):
     if cache is not None and (lines := cache.get(deck)) is not None:
         try:
             return parse(lines, deck), record | {"cached": True}
-        except SimulationError:
-            cache.drop(deck)
-            raise
+        except SimulationError as error:
+            cache.drop(deck, str(error))
 
     folder = Path(folder)
     if folder.exists():
@@ -139,6 +172,8 @@ def run_deck(deck, folder, kit, cache=None):
     with log.open("w") as output:
         process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(),
                                    stdout=output, stderr=subprocess.STDOUT)
+        # No wall-clock limit here, since the points, the rounds and ngspice's
+        # minimum time step already bound every run.
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     record |= {"wall_s": time.perf_counter() - started, "cpu_s": usage.ru_utime + usage.ru_stime,
@@ -147,9 +182,7 @@ def run_deck(deck, folder, kit, cache=None):
     text = log.read_text(errors="replace").splitlines()
     if process.returncode != 0:
         raise SimulationError(f"{deck.cell} {deck.kind}: ngspice exited with {process.returncode}; see {log}")
-    bad = [line for line in text if FAILURES.search(line)]
-    if bad:
-        raise SimulationError(f"{deck.cell} {deck.kind}: ngspice reported '{bad[0].strip()}'; see {log}")
+    check_log(text, f"{deck.cell} {deck.kind} ({log})")
     lines = [line.strip() for line in text if RESULT.match(line.strip())]
     found = parse(lines, deck)
     if cache is not None:

@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------------
+# test_thresholds.py  Header thresholds into the measure lines
+# ----------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from conftest import CASES
+from taucompare.kit import read_header
+from taucompare.measure import Thresholds, delay_measures
+
+# The made-up Liberty's eight thresholds and derate all differ, so a swap of
+# any two changes a level, where the kit's 50/50 and 20/80 would hide it.
+VDD = 1.5
+EXPECTED = {
+    "vdd":         VDD,
+    "input_rise":  0.30,
+    "input_fall":  0.40,
+    "output_rise": 0.60,
+    "output_fall": 0.70,
+    "lower_rise":  0.10,
+    "lower_fall":  0.20,
+    "upper_rise":  0.80,
+    "upper_fall":  0.90,
+    "derate":      0.6,
+}
+
+
+@pytest.fixture(scope="module")
+def made_up():
+    return Thresholds.from_header(read_header(CASES / "nokit_header.lib"))
+
+
+# ---- From the header -------------------------------------------------------
+
+@pytest.mark.parametrize("field", EXPECTED)
+def test_threshold_from_header(made_up, field):
+    assert getattr(made_up, field) == pytest.approx(EXPECTED[field], rel=1e-12)
+
+
+def test_supply_given_over_header():
+    thresholds = Thresholds.from_header(read_header(CASES / "nokit_header.lib"), vdd=1.1)
+    assert thresholds.vdd == 1.1
+    assert thresholds.input_rise == pytest.approx(0.30)
+
+
+# ---- Measure lines ---------------------------------------------------------
+
+def measure_line(text, tag, kind):
+    """(trigger volts, trigger edge, target volts, target edge) of one measure."""
+    line = next(line for line in text.splitlines() if line.strip().startswith(f"meas tran {tag}_{kind} "))
+    found = re.findall(r"v\((\w+)\) val=(\S+) (rise|fall)=1", line)
+    assert len(found) == 2, line
+    return [(node, float(volts), edge) for node, volts, edge in found]
+
+
+# Shares of the supply at each edge. A falling slew runs from upper to lower.
+INPUT  = {"rise": EXPECTED["input_rise"],  "fall": EXPECTED["input_fall"]}
+OUTPUT = {"rise": EXPECTED["output_rise"], "fall": EXPECTED["output_fall"]}
+SLEW   = {"rise": (EXPECTED["lower_rise"], EXPECTED["upper_rise"]),
+          "fall": (EXPECTED["upper_fall"], EXPECTED["lower_fall"])}
+
+EDGES = [("rise", "rise"), ("rise", "fall"), ("fall", "rise"), ("fall", "fall")]
+
+
+@pytest.mark.parametrize("reference, output", EDGES, ids=[f"{a}_to_{b}" for a, b in EDGES])
+def test_measure_lines(made_up, reference, output):
+    tag = f"Q_{output}"
+    text = delay_measures(2, tag, "CLK", reference == "rise", "Q", output == "rise", 1e-9, 3e-9, made_up)
+
+    # Delay from the clock's input level to the output's own level
+    (trigger, trigger_volts, trigger_edge), (target, target_volts, target_edge) = measure_line(text, tag, "delay")
+    assert (trigger, trigger_edge, target, target_edge) == ("clk", reference, "q", output)
+    assert trigger_volts == pytest.approx(INPUT[reference] * VDD, rel=1e-6)
+    assert target_volts == pytest.approx(OUTPUT[output] * VDD, rel=1e-6)
+
+    # Slew between the output edge's two slew levels
+    (first, first_volts, first_edge), (second, second_volts, second_edge) = measure_line(text, tag, "slew")
+    assert (first, first_edge, second, second_edge) == ("q", output, "q", output)
+    assert (first_volts, second_volts) == pytest.approx(tuple(share * VDD for share in SLEW[output]), rel=1e-6)

@@ -4,14 +4,18 @@ taucompare characterises the IHP SG13G2 flip-flops and latches `sg13g2_dfrbp_1`,
 
 ## 1 Commands
 
-Two commands do all the set-up on a fresh machine and then the work.
+Two commands do all the set-up on a fresh machine and then the work. The table below says what each builds in the current release, which has the clock-to-Q tables and pin capacitances of the flip-flops (stage 1 of the build order). Setup and hold, the latches, the metastability constants and the MOTIS methods are not built yet, and each stands as a row of `signoff/pending`.
 
-| Command | What it does |
+| Command | What it does today |
 |---|---|
 | `make test` | makes `.venv` from Debian's Python, installs the pinned packages of `pyproject.toml`, and runs the tests |
-| `make study` | the same set-up, then characterises the five cells at the typical corner into `build/`, writes `build/lib/all/taucompare_tt_1p20V_25C.lib`, and signs it off with `signoff` |
+| `make study` | the same set-up, then characterises the flip-flops `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` at the typical corner into `build/`, writes `build/lib/all/taucompare_tt_1p20V_25C.lib` without the two latches, and runs `signoff` on it |
 
-`make sample` characterises only the fixed sample (`sg13g2_dfrbp_1` and `sg13g2_dlhq_1`), which is what CI builds, and `make signoff CELLSET=sample` signs it off. `make bench` times the sample's reference runs. `.ci/run` is the CI job, and it passes with an empty HOME.
+`make sample` characterises the fixed sample, which is what CI builds. Of its two cells only `sg13g2_dfrbp_1` is characterised today, and `sg13g2_dlhq_1` is left out of the library by its pending row. `make signoff CELLSET=sample` signs the sample off. `make bench` times the sample's reference runs afresh. `.ci/run` is the CI job, and it passes with an empty HOME.
+
+The commands run as many ngspice processes at once as the machine has cores, one thread each. `WORKERS=N` on any of the make targets above, or `--workers N` on `python -m taucompare characterize`, `bench` and `index-error`, sets another number, and 0 means one a core. Without it the count is the `workers` key of the study configuration, which is 0.
+
+Today both `make study` and CI end with a last sign-off line of SIGNOFF OPEN, because the latches are not in the library yet. Everything that fails stands on `signoff/pending`.
 
 ## 2 Tools
 
@@ -20,8 +24,8 @@ The project needs the tools below on PATH and the process kit under `$PDK_ROOT`.
 | Tool | Use |
 |---|---|
 | ngspice 45 | reference simulations, with the kit's OSDI PSP models |
-| OpenSTA (`sta`) | reads the written Liberty; times paths in later stages |
-| Yosys | reads the written Liberty; maps designs in later stages |
+| OpenSTA (`sta`) | reads the written Liberty in `signoff`; times paths in later stages |
+| Yosys | reads the written Liberty in `signoff`; maps designs in later stages |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | cell netlists, device models, the typical Liberty header and the LEF areas |
 | `signoff` | the project's sign-off of the written Liberty |
 | Debian's `python3-venv` and `patch` | the virtual environment, and the planted-fault copies |
