@@ -55,7 +55,7 @@ The decks of this project run with a maximum time step of 5 ps, where the archit
 3 CI items
 ==========
 
-``.ci/run`` prints the minutes of each item of the architecture's CI budget (Table 9). A run on a clean clone of main at commit cb5fd1c, with an empty HOME, gave the minutes below.
+``.ci/run`` prints the minutes of each item of the architecture's CI budget (Table 9). A run on a clean clone of main at commit 83784b3, with an empty HOME, gave the minutes below.
 
 .. list-table::
    :header-rows: 1
@@ -65,14 +65,14 @@ The decks of this project run with a maximum time step of 5 ps, where the archit
    * - install (apt check, venv, PyPI)
      - 1.3
    * - tests
-     - 0.3
+     - 0.4
    * - device tables and node charges
      - not built in this stage
    * - ngspice characterisation of the sample
-     - 0.4
+     - 0.3
    * - MOTIS and ITA sample
      - not built in this stage
    * - signoff, whole, on the sample
      - 0.3
    * - total
-     - 2.4
+     - 2.3

@@ -104,7 +104,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - A latch constraint point read one output transition after closing. The captured value reached Q of ``sg13g2_dlhq_1`` 83 to 294 ps after closing, so the rule passed lost data with D falling 36 to 140 ps before closing and would write a hold near -142 ps where the data is kept only beyond about -35 ps. The same rule failed setup points that captured. The case holds.
      - high
      - Capture is judged at the window end. A setup point passes when it captured, Q crossed once after the data edge and data-to-Q is within the pushout. A hold point passes when Q never crosses after closing and ends at the held rail. An output that crossed and came back is its own outcome, ``returned``, which counts as a failure.
-     - The ``returned`` outcome is built and covered by ``tests/test_runner.py::test_outcomes_of_a_latch``. ``tests/test_latch_capture.py`` repeats the case with the project's runner. With D falling 40, 80 and 120 ps before GATE closes, Q ends at the new 0 and crosses 151, 69 and 26 ps after GATE, later than its own transition of 40, 16 and 15 ps. The constraint rule is not built yet: ``todo:2:latch-capture-rule``.
+     - The ``returned`` outcome is built and covered by ``tests/test_runner.py::test_outcomes_of_a_latch``. ``tests/test_latch_capture.py`` repeats the case with the project's runner. In its run with ``pytest -s`` at commit 83784b3, with D falling 40, 80 and 120 ps before GATE closes, Q ended at the new 0 and crossed 151, 69 and 26 ps after GATE, later than its own transition of 40, 16 and 15 ps. The constraint rule is not built yet: ``todo:2:latch-capture-rule``.
    * - 2
      - Only one data edge would show the metastable tail on the capturing side. For ``sg13g2_dfrbp_1`` both data edges showed a capturing-side clock-to-Q that grows with ln(1/d), the keeping side never crossed, and the first crossing equalled the last. The case does not hold for this cell at 10 fF. The slopes of Q over 1e-12 to 1e-15 s were 60.9 and 58.4 ps against 64.2 ps at the master node, so the fit offsets must lie nearer the balance point.
      - medium
