@@ -13,7 +13,7 @@ from . import liberty
 from .bench import bench
 from .characterize import delay
 from .characterize.common import CharacterizationError
-from .config import ConfigError
+from .config import ConfigError, check_workers
 from .flow import ROOT, Setup, commit, relative, run
 from .kit import KitError
 from .netlist import NetlistError
@@ -75,20 +75,13 @@ def command_index_error(arguments):
     return 0
 
 
-def command_bench(arguments):
-    return bench(arguments)
-
-
 # ---- Parser ----------------------------------------------------------------
 
 def workers(text):
     try:
-        count = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
-    if count < 0:
-        raise argparse.ArgumentTypeError(f"{count} is below 0; 0 means one a core")
-    return count
+        return check_workers(int(text), "--workers")
+    except (ValueError, ConfigError) as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def parser():
@@ -118,7 +111,7 @@ def main(argv=None):
     started = time.perf_counter()
     try:
         commands = {"netlists": command_netlists, "characterize": command_characterize,
-                    "index-error": command_index_error, "bench": command_bench}
+                    "index-error": command_index_error, "bench": bench}
         status = commands[arguments.command](arguments) or 0
     except (ConfigError, KitError, NetlistError, SimulationError, CharacterizationError,
             liberty.LibertyError, PendingError) as error:

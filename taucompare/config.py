@@ -74,6 +74,13 @@ def _index(values, name, low, high, where):
             raise ConfigError(f"{where}: {name} holds {value}, outside the kit's range {low} to {high}")
 
 
+def check_workers(value, where):
+    """The number of parallel runs, where 0 means one a core."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise ConfigError(f"{where}: workers must be 0 (one a core) or a larger whole number, not {value!r}")
+    return value
+
+
 def _positive(value, name, where):
     if value <= 0:
         raise ConfigError(f"{where}: {name} must be positive")
@@ -128,8 +135,7 @@ def load_study(path, kit):
         for name in names:
             if name not in table["cells"]:
                 raise ConfigError(f"{where}: cellsets.{set_name} names {name}, which is not in cells")
-    if table["workers"] < 0:
-        raise ConfigError(f"{where}: workers must be 0 (one a core) or more")
+    check_workers(table["workers"], where)
 
     header = kit.header(table["corner"]["liberty"])
     slew_low, slew_high = header.slew_range

@@ -11,7 +11,7 @@ import pandas as pd
 from . import liberty
 from .characterize import capacitance, delay
 from .characterize.common import Ngspice
-from .config import ConfigError, load_cells, load_study
+from .config import ConfigError, check_workers, load_cells, load_study
 from .kit import Kit
 from .netlist import read_cdl, write_spice
 from .pending import covering_row
@@ -31,9 +31,7 @@ class Setup:
         self.kit = Kit()
         self.study = load_study(config, self.kit)
         if workers is not None:
-            if isinstance(workers, bool) or not isinstance(workers, int) or workers < 0:
-                raise ConfigError(f"--workers must be 0 (one a core) or more, not {workers!r}")
-            self.study = dataclasses.replace(self.study, workers=workers)
+            self.study = dataclasses.replace(self.study, workers=check_workers(workers, "--workers"))
         self.header = self.kit.header(self.study.liberty)
         self.build = Path(build)
         self.netlists = read_cdl(self.kit.cdl, self.study.cells)

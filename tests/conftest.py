@@ -11,7 +11,7 @@ import pytest
 
 from expected_misses import mark
 from taucompare.config import load_cells, load_study
-from taucompare.kit import Kit
+from taucompare.kit import Kit, read_header
 from taucompare.measure import Thresholds, delay_measures
 from taucompare.netlist import read_cdl, write_spice
 from taucompare.pending import listed_tests
@@ -22,6 +22,7 @@ from taucompare.stimulus import Edge, Source, Stimulus
 ROOT     = Path(__file__).resolve().parent.parent
 CASES    = ROOT / "tests" / "cases"
 FIXTURES = ROOT / "tests" / "fixtures"
+NOKIT    = CASES / "nokit_header.lib"
 FLOP     = "sg13g2_dfrbp_1"
 LATCH    = "sg13g2_dlhq_1"
 NS       = 1e-9
@@ -40,6 +41,13 @@ def study(kit):
 @pytest.fixture(scope="session")
 def header(kit, study):
     return kit.header(study.liberty)
+
+
+# The made-up header's eight thresholds and derate all differ, and its units
+# are ps and fF, where the kit's equal values and ns and pF would hide a slip.
+@pytest.fixture(scope="session")
+def made_up_header():
+    return read_header(NOKIT)
 
 
 @pytest.fixture(scope="session")

@@ -7,10 +7,9 @@ import re
 
 import pytest
 
-from conftest import CASES
+from conftest import NOKIT
 from taucompare.kit import KIT_NAME, Kit, KitError, read_header
 
-NOKIT = CASES / "nokit_header.lib"
 
 
 def liberty_head(header):

@@ -2,13 +2,12 @@
 # test_latch_capture.py  Latch capture read late, at the window end
 # ----------------------------------------------------------------------------
 
-from taucompare.measure import Outcome, Thresholds, delay_measures, edge_figures, outcome
-from taucompare.netlist import write_spice
+from conftest import LATCH
+from taucompare.measure import Outcome, delay_measures, edge_figures, outcome
 from taucompare.spice.deck import Point, build
 from taucompare.spice.runner import run_deck
 from taucompare.stimulus import Edge, Source, Stimulus
 
-LATCH   = "sg13g2_dlhq_1"
 NS, PS  = 1e-9, 1e-12
 CLOSING = 1.0 * NS
 STOP    = 2.0 * NS
@@ -28,12 +27,10 @@ def hold_point(index, study, header, thresholds, before):
     return Point(index, stimulus, measures, ("Q_fall",), {"before": before})
 
 
-def test_lost_data_reaches_q_after_one_transition(tmp_path, kit, study, header, netlists, cells):
-    thresholds = Thresholds.from_header(header)
-    netlist = tmp_path / f"{LATCH}.sp"
-    netlist.write_text(write_spice(netlists[LATCH], kit.cdl))
+def test_lost_data_reaches_q_after_one_transition(tmp_path, kit, study, header, netlists, cells, written,
+                                                   thresholds):
     points = [hold_point(index, study, header, thresholds, before * PS) for index, before in enumerate(BEFORE_PS)]
-    deck = build("delay", netlists[LATCH], netlist, points, cells[LATCH].outputs, kit, study.section, header)
+    deck = build("delay", netlists[LATCH], written[LATCH], points, cells[LATCH].outputs, kit, study.section, header)
     results, _ = run_deck(deck, tmp_path / "run", kit)
 
     for point in points:

@@ -10,8 +10,6 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 
-from conftest import CASES
-from taucompare.kit import read_header
 from taucompare.liberty import DELAY_FIGURES, LibertyError, library_name, write
 
 # Made-up index, area and figures, for this test only
@@ -51,11 +49,10 @@ def written(path, header, study, cells, results):
                  ["Written by the Liberty writer test from made-up figures."])
 
 
-# The made-up header stands in for the kit's here. Its thresholds and derate
-# all differ, where the kit's equal ones would hide a swap.
+# The made-up header stands in for the kit's here, so that a swap shows
 @pytest.fixture(scope="module")
-def header():
-    return read_header(CASES / "nokit_header.lib")
+def header(made_up_header):
+    return made_up_header
 
 
 @pytest.fixture(scope="module")

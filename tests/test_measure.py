@@ -6,8 +6,6 @@ import re
 
 import pytest
 
-from conftest import CASES
-from taucompare.kit import read_header
 from taucompare.measure import RAIL_BAND, MeasureError, Outcome, Thresholds, delay_measures, edge_figures, outcome
 
 STEP = 1e-6    # volts by which a value lies inside or past a limit
@@ -16,9 +14,9 @@ STEP = 1e-6    # volts by which a value lies inside or past a limit
 # The made-up Liberty's output thresholds and derate differ from each other
 # and from 50% and 1, so an output crossing taken from the wrong edge shows.
 @pytest.fixture(scope="module")
-def limits():
+def limits(made_up_header):
     """Thresholds, rail band, and the crossing levels of a rising and a falling output."""
-    thresholds = Thresholds.from_header(read_header(CASES / "nokit_header.lib"))
+    thresholds = Thresholds.from_header(made_up_header)
     vdd = thresholds.vdd
     return thresholds, RAIL_BAND * vdd, thresholds.output_rise * vdd, thresholds.output_fall * vdd
 

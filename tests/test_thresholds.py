@@ -6,8 +6,6 @@ import re
 
 import pytest
 
-from conftest import CASES
-from taucompare.kit import read_header
 from taucompare.measure import Thresholds, delay_measures
 
 # The made-up Liberty's eight thresholds and derate all differ, so a swap of
@@ -28,8 +26,8 @@ EXPECTED = {
 
 
 @pytest.fixture(scope="module")
-def made_up():
-    return Thresholds.from_header(read_header(CASES / "nokit_header.lib"))
+def made_up(made_up_header):
+    return Thresholds.from_header(made_up_header)
 
 
 # ---- From the header -------------------------------------------------------
@@ -39,8 +37,8 @@ def test_threshold_from_header(made_up, field):
     assert getattr(made_up, field) == pytest.approx(EXPECTED[field], rel=1e-12)
 
 
-def test_supply_given_over_header():
-    thresholds = Thresholds.from_header(read_header(CASES / "nokit_header.lib"), vdd=1.1)
+def test_supply_given_over_header(made_up_header):
+    thresholds = Thresholds.from_header(made_up_header, vdd=1.1)
     assert thresholds.vdd == 1.1
     assert thresholds.input_rise == pytest.approx(0.30)
 

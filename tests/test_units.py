@@ -8,13 +8,10 @@ import math
 import pandas as pd
 import pytest
 
-from conftest import CASES
+from conftest import FLOP
 from taucompare.characterize import delay
 from taucompare.characterize.common import inverted
-from taucompare.kit import read_header
 from taucompare.report import index_error
-
-FLOP = "sg13g2_dfrbp_1"
 
 # The same made-up index in both units
 SLEWS_PS = (20.0, 160.0, 700.0)
@@ -24,14 +21,9 @@ LOADS_PF = (0.001, 0.025, 0.1)
 
 
 @pytest.fixture(scope="module")
-def in_ps():
-    """The made-up header, whose units are ps and fF."""
-    return read_header(CASES / "nokit_header.lib")
-
-
-@pytest.fixture(scope="module")
-def both(in_ps, study):
+def both(made_up_header, study):
     """(header, study) in ps and fF, and the same in ns and pF."""
+    in_ps = made_up_header
     in_ns = dataclasses.replace(in_ps, time_unit="1ns", capacitive_load_unit=(1.0, "pf"),
                                 slew_range=(SLEWS_NS[0], SLEWS_NS[-1]), load_range=(LOADS_PF[0], LOADS_PF[-1]))
     study_ps = dataclasses.replace(study, slews=SLEWS_PS, loads=LOADS_FF, lead_slew=SLEWS_PS[0])
