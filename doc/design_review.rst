@@ -34,7 +34,7 @@ The findings of the architecture review are listed below, in its own order.
      - A latch's arcs and constraints taken at the closing edge, where Q does not switch, so the relaxed point of ``sg13g2_dlhq_1`` fails and no setup is found.
      - high
      - Enable-to-Q at the opening edge, setup and hold from the data-to-Q pushout and the value held after closing, metastability from the closing edge.
-     - Not built yet: ``todo:2:latch-arcs`` and ``todo:2:latch-capture-rule``.
+     - ``tests/test_latch_delay.py`` runs both latch arcs of ``sg13g2_dlhq_1`` and ``sg13g2_dllrq_1`` in ngspice and checks their stimulus and timing types. ``tests/test_constraint.py`` checks the latch's reference edge, judged pin and timing types, and ``tests/test_constraint_gate.py`` searches the latch's setup and hold again between grid points.
    * - A3
      - The feedback-length fault could fail no check, since every tau check compared the patched circuit with itself.
      - high
@@ -59,7 +59,7 @@ The findings of the architecture review are listed below, in its own order.
      - A 20 ps bracket seeded from a neighbour passes at both ends, so the search stops at once.
      - high
      - A bracket that does not pass and fail is widened by doubling within the round limit, and seeds come from the project's own finished searches.
-     - Not built yet: ``todo:2:setup-hold`` names the test whose first bracket lies wholly on one side.
+     - ``tests/test_bisection.py``: first brackets wholly on the passing side and wholly on the failing side widen and find the same value as one that holds it, in both directions. A bracket that never brackets fails, naming the search and every result it saw, and the round and widening limits are tested just reached and just passed. ``tests/test_constraint.py::test_search_without_a_bracket_names_cell_pin_edge_and_pair`` does the same through the constraint procedure.
    * - B4, C4
      - With event skipping, the loop nodes of a latch near balance fall asleep and every tail point freezes.
      - high
@@ -74,7 +74,7 @@ The findings of the architecture review are listed below, in its own order.
      - A four-point constraint index cannot meet 3 ps between points.
      - high
      - Six slews an axis, closer at the fast end, with points added where the own gate needs them.
-     - Not built yet: ``todo:2:setup-hold-gate``.
+     - ``tests/test_constraint_gate.py::test_setup_and_hold_at_unseen_slew_pairs``, the own gate of Table 6, which runs in CI on the sample. Section 6 gives its figures.
    * - C3
      - The CI sum left out items that CI runs.
      - high
@@ -104,7 +104,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - A latch constraint point read one output transition after closing. The captured value reached Q of ``sg13g2_dlhq_1`` 83 to 294 ps after closing, so the rule passed lost data with D falling 36 to 140 ps before closing and would write a hold near -142 ps where the data is kept only beyond about -35 ps. The same rule failed setup points that captured. The case holds.
      - high
      - Capture is judged at the window end. A setup point passes when it captured, Q crossed once after the data edge and data-to-Q is within the pushout. A hold point passes when Q never crosses after closing and ends at the held rail. An output that crossed and came back is its own outcome, ``returned``, which counts as a failure.
-     - The ``returned`` outcome is built and covered by ``tests/test_runner.py::test_outcomes_of_a_latch``. ``tests/test_latch_capture.py`` repeats the case with the project's runner. In its run with ``pytest -s`` at commit 83784b3, with D falling 40, 80 and 120 ps before GATE closes, Q ended at the new 0 and crossed 151, 69 and 26 ps after GATE, later than its own transition of 40, 16 and 15 ps. The constraint rule is not built yet: ``todo:2:latch-capture-rule``.
+     - The ``returned`` outcome is built and covered by ``tests/test_runner.py::test_outcomes_of_a_latch``. ``tests/test_latch_capture.py`` repeats the case with the project's runner. In its run with ``pytest -s`` at commit 83784b3, with D falling 40, 80 and 120 ps before GATE closes, Q ended at the new 0 and crossed 151, 69 and 26 ps after GATE, later than its own transition of 40, 16 and 15 ps. ``tests/test_latch_capture.py::test_capture_rule_fails_lost_data`` judges hold points of ``sg13g2_dlhq_1`` with D falling 36, 40, 80, 120 and 140 ps before closing by the built rule, and each fails with Q captured at the new value after closing.
    * - 2
      - Only one data edge would show the metastable tail on the capturing side. For ``sg13g2_dfrbp_1`` both data edges showed a capturing-side clock-to-Q that grows with ln(1/d), the keeping side never crossed, and the first crossing equalled the last. The case does not hold for this cell at 10 fF. The slopes of Q over 1e-12 to 1e-15 s were 60.9 and 58.4 ps against 64.2 ps at the master node, so the fit offsets must lie nearer the balance point.
      - medium
@@ -205,3 +205,53 @@ A review of stage 1 probed copies of main with planted changes and found twelve 
 ====================================
 
 The study of the delay index, ``python -m taucompare index-error``, simulates every table of ``sg13g2_dfrbp_1`` again halfway between grid points in both axes. With seven loads, the ``fall_transition`` of Q_N at a slew of 0.25 ns and a load of 5.5 fF lay 5.38% (2.80 ps) from ngspice, past the bound of 5% or 2 ps. A load of 0.004 pF was added, and the worst midpoint of any table now uses 0.34 of its bound. ``doc/index_error.md`` gives the figures and the run that made them.
+
+6 Review of stage 2
+===================
+
+Stage 2 builds setup and hold by lockstep bisection and the latch arcs. Its own runs and probes found the cases below, which changed the plan of sections 4.5 and 6.3 in the ways given. Each row names the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - A 2.5074 ns slew is a 4.18 ns ramp, so a data edge whose crossing lies ``relaxed_ns`` ahead of the clock still moves when the clock switches, and the relaxed clock-to-Q of the slow slews is not relaxed.
+     - medium
+     - The relaxed point's data ramp ends ``relaxed_ns`` before the reference crossing. Setup points of ``sg13g2_dfrbp_1`` at the fastest slews gave the same clock-to-Q within 0.05 ps from 0.3 ns ahead onward, so ``relaxed_ns`` is 0.5.
+     - ``tests/test_constraint.py::test_relaxed_data_ramp_ends_ahead_of_the_reference``.
+   * - S2
+     - With slow data and a negative hold, the data edge that sets the new value and the one that removes it overlap, which the stimulus refuses.
+     - high
+     - A flip-flop hold point sets the new value by a ramp that ends ``relaxed_ns`` before the reference crossing or a gap before the removing edge starts, whichever is earlier. Where the reset keeps Q at the old value, D holds the new value from t = 0 and has no setting edge.
+     - ``tests/test_constraint.py::test_flip_flop_hold_sets_data_long_before`` and ``test_offset_runs_between_threshold_crossings``, over every kind, edge and cell at four offsets on the made-up header.
+   * - S3
+     - A latch hold point whose data moves before closing changed Q before the closing edge, so no crossing followed it and the crossing measure failed in ngspice.
+     - high
+     - A latch hold point is judged from the earlier of the closing edge and the data edge, and the crossing measures run only when the end level and the peak show a crossing.
+     - ``tests/test_constraint.py::test_latch_hold_passes_only_when_q_stays`` and ``tests/test_latch_capture.py::test_capture_rule_fails_lost_data``.
+   * - S4
+     - Two commands on one build folder emptied each other's run folders under a running ngspice, and a point then printed no result line.
+     - medium
+     - A batch of decks holds a lock on ``build/runs/batch.lock``, so two processes take turns.
+     - ``tests/test_batch.py::test_batch_waits_for_another_process_on_the_build_folder``.
+   * - S5
+     - The cache key held the netlist's path, so a planted-fault copy of the project found no entry and ran the whole sample again.
+     - medium
+     - The key takes the netlist's bytes and not its path.
+     - ``tests/test_cache.py::test_netlist_in_another_folder_keeps_the_key``.
+   * - S6
+     - The write cycle of ``sg13g2_dlhq_1`` left Q on its way to 0 at a 300 fF load when GATE opened again, so GATE to Q at that load was 736 ps where signoff's ``arcs`` measured 974 ps.
+     - high
+     - The write cycle waits for the load's settling time before the measured edges.
+     - ``tests/test_latch_delay.py::test_write_cycle_settles_before_a_heavy_load_opens``, which gave 736.2 ps against 972.5 ps before the fix.
+   * - S7
+     - A configuration value of ``nan`` or ``inf`` passed every range check, since every comparison with it is false.
+     - medium
+     - Every number of the configuration must be finite.
+     - ``tests/test_config.py::test_nonfinite_constraint_value_names_key``.

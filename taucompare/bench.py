@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench.py  Cost of the stage-1 ngspice work, without cache
+# bench.py  Cost of the ngspice characterisation, without cache
 # ----------------------------------------------------------------------------
 
 import dataclasses
@@ -15,7 +15,7 @@ from .spice import deck as decks
 from .spice.runner import run_deck, workers as worker_count
 from .stimulus import Source, Stimulus
 
-KINDS = ("capacitance", "delay")
+KINDS = ("capacitance", "delay", "constraint")
 FIELDS = ("kind", "cell", "points", "window_s", "cpu_s", "wall_s", "peak_kb", "cached")
 
 # Targets of stage 1 and the budget of the architecture, section 9
@@ -47,15 +47,21 @@ class Timed:
         self._busy = threading.Lock()
 
     def __call__(self, kind, cell, points, outputs):
+        return self.batch([(kind, cell, points, outputs)])[0]
+
+    def batch(self, jobs):
+        kinds = {kind for kind, _, _, _ in jobs}
+        if len(kinds) != 1:
+            raise CharacterizationError(f"bench: one batch mixed the kinds {', '.join(sorted(kinds))}")
         # The bound on concurrent memory holds only for one call at a time
         if not self._busy.acquire(blocking=False):
             raise CharacterizationError("bench: simulator calls overlapped")
         try:
             before = len(self.simulator.records)
             started = time.perf_counter()
-            found = self.simulator(kind, cell, points, outputs)
+            found = self.simulator.batch(jobs)
             wall = time.perf_counter() - started
-            self.calls.append(Call(kind, wall, tuple(self.simulator.records[before:])))
+            self.calls.append(Call(kinds.pop(), wall, tuple(self.simulator.records[before:])))
         finally:
             self._busy.release()
         return found
@@ -163,6 +169,22 @@ def render(rows):
         values = (label, row.points, row.decks, row.cpu_s, row.wall_s, row.rate, row.net_rate,
                   row.efficiency, row.peak_kb / 1024, row.concurrent_kb / 1024)
         lines.append(" ".join(spec.format(value) for (_, _, spec), value in zip(COLUMNS, values)))
+    return lines
+
+
+def work(calls, workers):
+    """Lines of the points, decks, CPU and wall time of each kind of some calls, cache hits included."""
+    lines = [f"{'kind':<12} {'points':>7} {'decks':>6} {'cached':>7} {'CPU s':>8} {'wall s':>7} {'efficiency':>11}"]
+    for kind in [*KINDS, "total"]:
+        chosen = [call for call in calls if kind in (call.kind, "total")]
+        if not chosen:
+            continue
+        records = [record for call in chosen for record in call.records]
+        cpu = sum(record["cpu_s"] for record in records)
+        wall = sum(call.wall_s for call in chosen)
+        efficiency = f"{cpu / (wall * workers):>11.1%}" if wall > 0 else f"{'-':>11}"
+        lines.append(f"{kind:<12} {sum(record['points'] for record in records):>7} {len(records):>6} "
+                     f"{sum(record['cached'] for record in records):>7} {cpu:>8.1f} {wall:>7.1f} {efficiency}")
     return lines
 
 

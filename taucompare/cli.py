@@ -10,7 +10,7 @@ from pathlib import Path
 import pandas as pd
 
 from . import liberty
-from .bench import bench
+from .bench import Timed, bench, work
 from .characterize import delay
 from .characterize.common import CharacterizationError
 from .config import ConfigError, check_workers
@@ -33,11 +33,15 @@ def command_characterize(arguments):
     setup = Setup(arguments.config, arguments.build, arguments.workers)
     setup.write_netlists()
     simulator = setup.ngspice()
+    timed = Timed(simulator)
     command = f"python -m taucompare characterize --cellset {arguments.cellset}"
-    path, built = run(setup, arguments.cellset, simulator, command)
+    path, built = run(setup, arguments.cellset, timed, command)
     fresh = sum(not record["cached"] for record in simulator.records)
     print(f"wrote {path} with {len(built)} cells from {len(simulator.records)} decks "
           f"({fresh} run, the rest cached) on {simulator.workers} workers")
+    print("Work of each kind of deck; efficiency is CPU over wall time times workers, and a cached deck costs nothing.")
+    for line in work(timed.calls, simulator.workers):
+        print(line)
 
 
 def command_index_error(arguments):
@@ -53,17 +57,18 @@ def command_index_error(arguments):
              f"{relative(setup.study.path)} at commit {commit()}; do not edit. -->",
              "", f"# Interpolation error of the delay index of {cell.name}", "",
              "## 1 Method", "",
-             f"Every table of {cell.name} was simulated again in ngspice at the {len(errors) // (4 * len(cell.outputs))} "
+             f"Every table of {cell.name} was simulated again in ngspice at the "
+             f"{len(errors) // (4 * errors.groupby(['pin', 'related_pin']).ngroups)} "
              "points that lie halfway between grid points in both axes. The table below gives, for each table, the "
              f"midpoint whose bilinear look-up lies furthest from ngspice, as a share of the bound of {arguments.percent:g}% "
              f"or {arguments.picoseconds:g} ps, whichever is larger.", "",
              "## 2 Results", "",
              "The worst midpoint of each table is listed below.", "",
-             f"| Pin | Table | Slew ({setup.header.time_name}) | Load ({setup.header.load_name}) | Error (%) "
-             "| Error (ps) | Share of bound |",
-             "|---|---|---|---|---|---|---|"]
+             f"| Pin | From | Table | Slew ({setup.header.time_name}) | Load ({setup.header.load_name}) "
+             "| Error (%) | Error (ps) | Share of bound |",
+             "|---|---|---|---|---|---|---|---|"]
     for _, row in worst.iterrows():
-        lines.append(f"| {row['pin']} | {row['figure']} | {row['slew']:.4g} | {row['load']:.4g} | "
+        lines.append(f"| {row['pin']} | {row['related_pin']} | {row['figure']} | {row['slew']:.4g} | {row['load']:.4g} | "
                      f"{row['error_pct']:+.2f} | {row['error_ps']:+.2f} | {row['share_of_bound']:.2f} |")
     text = "\n".join(lines) + "\n"
     path = Path(arguments.output)
@@ -71,6 +76,25 @@ def command_index_error(arguments):
     print(text)
     if not worst["within"].all():
         print("error: a midpoint lies outside the bound; the index needs more points", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_constraint_gate(arguments):
+    from .report import constraint_gate
+    setup = Setup(arguments.config, arguments.build, arguments.workers)
+    setup.write_netlists()
+    simulator = setup.ngspice()
+    library = Path(arguments.library or setup.build / "gate" / arguments.cellset / "library.lib")
+    command = f"python -m taucompare constraint-gate --cellset {arguments.cellset}"
+    errors = constraint_gate.run(setup, arguments.cellset, simulator, library, command)
+    print(f"setup and hold of {arguments.cellset} at {len(setup.study.unseen)} unseen slew pairs, direct ngspice "
+          f"searches against the tables of {library}, bound {constraint_gate.BOUND_PS:g} ps")
+    for line in constraint_gate.render(errors, setup.header):
+        print(line)
+    if not errors["within"].all():
+        print(f"error: {int((~errors['within']).sum())} of {len(errors)} values lie outside the bound",
+              file=sys.stderr)
         return 1
     return 0
 
@@ -97,9 +121,12 @@ def parser():
     one.add_argument("--percent", type=float, default=5.0)
     one.add_argument("--picoseconds", type=float, default=2.0)
     one.add_argument("--output", default=str(ROOT / "doc" / "index_error.md"))
-    one = commands.add_parser("bench", help="time the stage-1 work of a cell set, with no cache")
+    one = commands.add_parser("bench", help="time the characterisation of a cell set, with no cache")
     one.add_argument("--cellset", default="sample")
-    for name in ("characterize", "index-error", "bench"):
+    one = commands.add_parser("constraint-gate", help="setup and hold at the unseen slew pairs against the tables")
+    one.add_argument("--cellset", default="sample")
+    one.add_argument("--library", default=None, help="where the library under test is written")
+    for name in ("characterize", "index-error", "bench", "constraint-gate"):
         commands.choices[name].add_argument(
             "--workers", type=workers, default=None,
             help="parallel ngspice runs, 0 for one a core (default: the configuration's workers)")
@@ -111,11 +138,14 @@ def main(argv=None):
     started = time.perf_counter()
     try:
         commands = {"netlists": command_netlists, "characterize": command_characterize,
-                    "index-error": command_index_error, "bench": bench}
+                    "index-error": command_index_error, "bench": bench,
+                    "constraint-gate": command_constraint_gate}
         status = commands[arguments.command](arguments) or 0
     except (ConfigError, KitError, NetlistError, SimulationError, CharacterizationError,
             liberty.LibertyError, PendingError) as error:
         print(f"error: {error}", file=sys.stderr)
+        for note in getattr(error, "__notes__", ()):
+            print(f"       {note}", file=sys.stderr)
         return 1
     print(f"{arguments.command} took {time.perf_counter() - started:.1f} s")
     return status

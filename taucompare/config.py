@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import math
 import tomllib
 from pathlib import Path
 
@@ -22,6 +23,9 @@ STUDY = {
     "delay":    {"slews": list, "loads": list, "lead_slew": float,
                  "gap_ns": float, "settle_ns": float, "settle_ns_per_pf": float},
     "capacitance": {"slew": float, "settle_ns": float},
+    "constraint": {"data_slews": list, "clock_slews": list, "load": float, "gap_ns": float, "pushout": float,
+                   "relaxed_ns": float, "resolution_ps": float, "bracket_ps": list, "seed_ps": float,
+                   "widenings": int, "unseen": list},
 }
 
 CELL = {
@@ -62,6 +66,8 @@ def _check(table, schema, prefix, where):
                 isinstance(value, kind) and not isinstance(value, bool))
         if not good:
             raise ConfigError(f"{where}: {name} must be {_type_name(kind)}")
+        if kind is float and not math.isfinite(value):
+            raise ConfigError(f"{where}: {name} must be a finite number, not {value}")
 
 
 def _index(values, name, low, high, where):
@@ -86,6 +92,45 @@ def _positive(value, name, where):
         raise ConfigError(f"{where}: {name} must be positive")
 
 
+def _between(value, index):
+    """Whether a value lies strictly inside the index and on no grid point."""
+    return index[0] < value < index[-1] and value not in index
+
+
+def _constraint(table, slew_range, load_range, where):
+    """The constraint table, checked against the kit's ranges."""
+    _index(table["data_slews"], "constraint.data_slews", *slew_range, where)
+    _index(table["clock_slews"], "constraint.clock_slews", *slew_range, where)
+    for name in ("data_slews", "clock_slews"):
+        if len(table[name]) < 2:
+            raise ConfigError(f"{where}: constraint.{name} needs at least two slews to interpolate")
+    _index([table["load"]], "constraint.load", *load_range, where)
+    for name in ("gap_ns", "pushout", "relaxed_ns", "resolution_ps", "seed_ps"):
+        _positive(table[name], f"constraint.{name}", where)
+    if table["widenings"] < 0:
+        raise ConfigError(f"{where}: constraint.widenings must not be negative")
+
+    bracket = table["bracket_ps"]
+    if (len(bracket) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in bracket)
+            or not bracket[0] < bracket[1]):
+        raise ConfigError(f"{where}: constraint.bracket_ps must be [failing, passing] with failing below passing")
+    for name, width in (("seed_ps", table["seed_ps"]), ("bracket_ps", bracket[1] - bracket[0])):
+        if table["resolution_ps"] >= width:
+            raise ConfigError(f"{where}: constraint.resolution_ps {table['resolution_ps']} is not below "
+                              f"the width {width} of constraint.{name}")
+
+    pairs = table["unseen"]
+    if not pairs:
+        raise ConfigError(f"{where}: constraint.unseen must hold slew pairs")
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
+            raise ConfigError(f"{where}: constraint.unseen holds {pair!r}, not a [data, clock] slew pair")
+        if not (_between(pair[0], table["data_slews"]) and _between(pair[1], table["clock_slews"])):
+            raise ConfigError(f"{where}: constraint.unseen pair {pair} is not between grid points in both axes")
+
+
 # ---- Study -----------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
@@ -105,6 +150,17 @@ class Study:
     settle_ns_per_pf: float
     cap_slew:    float
     cap_settle_ns: float
+    data_slews:  tuple
+    clock_slews: tuple
+    constraint_load: float
+    constraint_gap_ns: float
+    pushout:     float
+    relaxed_ns:  float
+    resolution_ps: float
+    bracket_ps:  tuple    # failing end, passing end
+    seed_ps:     float
+    widenings:   int
+    unseen:      tuple    # (data slew, clock slew) pairs
 
     def cellset(self, name):
         if name not in self.cellsets:
@@ -151,6 +207,9 @@ def load_study(path, kit):
                         ("capacitance.settle_ns", capacitance["settle_ns"])):
         _positive(value, name, where)
 
+    constraint = table["constraint"]
+    _constraint(constraint, (slew_low, slew_high), (load_low, load_high), where)
+
     corner = table["corner"]
     if corner["section"] not in kit.model_sections():
         raise ConfigError(f"{where}: corner.section {corner['section']} is not a section of {kit.models}")
@@ -162,7 +221,14 @@ def load_study(path, kit):
         slews=tuple(float(v) for v in delay["slews"]), loads=tuple(float(v) for v in delay["loads"]),
         lead_slew=float(delay["lead_slew"]), gap_ns=float(delay["gap_ns"]),
         settle_ns=float(delay["settle_ns"]), settle_ns_per_pf=float(delay["settle_ns_per_pf"]),
-        cap_slew=float(capacitance["slew"]), cap_settle_ns=float(capacitance["settle_ns"]))
+        cap_slew=float(capacitance["slew"]), cap_settle_ns=float(capacitance["settle_ns"]),
+        data_slews=tuple(float(v) for v in constraint["data_slews"]),
+        clock_slews=tuple(float(v) for v in constraint["clock_slews"]),
+        constraint_load=float(constraint["load"]), constraint_gap_ns=float(constraint["gap_ns"]),
+        pushout=float(constraint["pushout"]),
+        relaxed_ns=float(constraint["relaxed_ns"]), resolution_ps=float(constraint["resolution_ps"]),
+        bracket_ps=tuple(float(v) for v in constraint["bracket_ps"]), seed_ps=float(constraint["seed_ps"]),
+        widenings=constraint["widenings"], unseen=tuple(tuple(float(v) for v in pair) for pair in constraint["unseen"]))
 
 
 # ---- Cells -----------------------------------------------------------------

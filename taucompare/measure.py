@@ -68,6 +68,21 @@ def delay_measures(index, tag, reference, reference_rising, output, output_risin
                   first_volts=f"{first * t.vdd:.6g}", second_volts=f"{second * t.vdd:.6g}")
 
 
+def constraint_measures(index, tag, output, output_rising, since, until, reference, reference_rising,
+                        reference_since, thresholds):
+    """The measure lines of an output judged toward one rail, with its first and last crossing."""
+    t = thresholds
+    input_share = t.input_rise if reference_rising else t.input_fall
+    output_share = t.output_rise if output_rising else t.output_fall
+    return render("constraint.edge.sp", index=index, tag=tag, output=node(output), reference=node(reference),
+                  since=f"{since:.6e}", until=f"{until:.6e}", reference_since=f"{reference_since:.6e}",
+                  peak="max" if output_rising else "min",
+                  toward=">" if output_rising else "<",
+                  band=f"{(1 - RAIL_BAND if output_rising else RAIL_BAND) * t.vdd:.6g}",
+                  input_volts=f"{input_share * t.vdd:.6g}", reference_edge=edge_name(reference_rising),
+                  output_volts=f"{output_share * t.vdd:.6g}", output_edge=edge_name(output_rising))
+
+
 def charge_measures(index, tag, pin, since, until):
     return render("capacitance.edge.sp", index=index, tag=tag, source=f"v{node(pin)}",
                   since=f"{since:.6e}", until=f"{until:.6e}")

@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_bench.py  Arithmetic of the stage-1 bench
+# test_bench.py  Arithmetic of the characterisation bench
 # ----------------------------------------------------------------------------
 
 import pytest
 
-from taucompare.bench import Call, Figures, Timed, figures, render, targets
+from taucompare.bench import Call, Figures, Timed, figures, render, targets, work
 from taucompare.characterize.common import CharacterizationError
 
 STARTUP = {"cell_a": 0.5, "cell_b": 0.25}
@@ -27,9 +27,12 @@ class Fake:
     def __init__(self):
         self.records = []
 
-    def __call__(self, kind, cell, points, outputs):
-        self.records += [record(kind=kind, cell=cell) for _ in points]
-        return points
+    def batch(self, jobs):
+        found = []
+        for kind, cell, points, _ in jobs:
+            self.records += [record(kind=kind, cell=cell) for _ in points]
+            found.append(points)
+        return found
 
 
 # ---- Timed simulator -------------------------------------------------------
@@ -44,12 +47,24 @@ def test_timed_keeps_the_records_of_each_call():
 
 def test_timed_refuses_overlapping_calls():
     class Nested(Fake):
-        def __call__(self, kind, cell, points, outputs):
-            return timed(kind, cell, points, outputs)
+        def batch(self, jobs):
+            return timed.batch(jobs)
 
     timed = Timed(Nested())
     with pytest.raises(CharacterizationError, match="overlapped"):
         timed("delay", "cell_a", [1], ())
+
+
+def test_timed_keeps_one_call_for_a_batch_of_cells():
+    timed = Timed(Fake())
+    assert timed.batch([("constraint", "cell_a", [1, 2], ()), ("constraint", "cell_b", [3], ())]) == [[1, 2], [3]]
+    call, = timed.calls
+    assert (call.kind, sorted(record["cell"] for record in call.records)) == ("constraint", ["cell_a", "cell_a", "cell_b"])
+
+
+def test_timed_refuses_a_batch_of_two_kinds():
+    with pytest.raises(CharacterizationError, match="mixed"):
+        Timed(Fake()).batch([("constraint", "cell_a", [1], ()), ("delay", "cell_a", [2], ())])
 
 
 # ---- Figures ---------------------------------------------------------------
@@ -127,3 +142,14 @@ def test_rate_target(rate, met):
 def test_table_columns_line_up():
     lines = render([("delay", made()), ("total", made())])
     assert len({len(line) for line in lines}) == 1
+
+
+# ---- Work of a characterisation --------------------------------------------
+
+def test_work_counts_cached_decks_and_sums_each_kind():
+    calls = [Call("delay", 2.0, (record(cpu_s=4.0), record(cpu_s=0.0, cached=True))),
+             Call("constraint", 1.0, (record(kind="constraint", points=5, cpu_s=6.0),))]
+    lines = work(calls, 4)
+    assert lines[1].split() == ["delay", "6", "2", "1", "4.0", "2.0", "50.0%"]
+    assert lines[2].split() == ["constraint", "5", "1", "0", "6.0", "1.0", "150.0%"]
+    assert lines[3].split() == ["total", "11", "3", "1", "10.0", "3.0", "83.3%"]

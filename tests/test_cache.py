@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import captured_point, latch_deck
+from conftest import LATCH, captured_point, latch_deck
 from taucompare.kit import KIT_NAME, Kit
 from taucompare.spice.runner import Cache, parse, run_deck
 
@@ -87,6 +87,19 @@ def test_one_byte_of_the_deck_options_changes_the_key(tmp_path, copied):
     changed = dataclasses.replace(deck, text=deck.text.replace(options, options.replace("reltol=1e-4", "reltol=1e-5")))
     assert len(changed.text) == len(deck.text)
     assert key(double, changed, tmp_path / "cache") != key(double, deck, tmp_path / "cache")
+
+
+def test_netlist_in_another_folder_keeps_the_key(tmp_path, kit, study, header, netlists, written, thresholds):
+    points = [captured_point(study, header, thresholds)]
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    moved = Path(shutil.copy(written[LATCH], elsewhere))
+    here = latch_deck(points, netlists, written, kit, study, header)
+    there = latch_deck(points, netlists, written, kit, study, header, netlist_path=moved)
+    assert str(moved) in there.text and str(moved) not in here.text
+    assert key(kit, there, tmp_path / "cache") == key(kit, here, tmp_path / "cache")
+    flip(moved, moved.stat().st_size // 2)
+    assert key(kit, there, tmp_path / "cache") != key(kit, here, tmp_path / "cache")
 
 
 @pytest.mark.parametrize("variable", ["PDK", "PDK_ROOT"])

@@ -51,3 +51,23 @@ def test_clock_to_q_matches_plain_deck(tmp_path, kit, study, header, netlists, c
           f"{plain['q_fall'] * 1e12:.3f} ps")
     assert abs(figures["cell_rise"] - plain["q_rise"]) <= AGREE_S
     assert abs(figures["cell_fall"] - plain["q_fall"]) <= AGREE_S
+
+
+# ---- Rows ------------------------------------------------------------------
+
+def test_flip_flop_rows_are_clock_arcs_only(study, header, cells):
+    cell = cells[FLOP]
+    points = delay.points(cell, study, header)
+    assert [point.values for point in points[:2]] == [{"slew": study.slews[0], "load": study.loads[0]},
+                                                      {"slew": study.slews[0], "load": study.loads[1]}]
+    assert len(points) == len(study.slews) * len(study.loads)
+
+    vdd = header.nom_voltage
+    results = {point.index: {tag: {"end": vdd if tag.endswith("_rise") else 0.0,
+                                   "peak": vdd if tag.endswith("_rise") else 0.0,
+                                   "delay_ps": 100.0, "slew_ps": 20.0} for tag in point.tags}
+               for point in points}
+    rows = delay.reduce(cell, header, points, results)
+    arcs = {(row["pin"], row["related_pin"], row["timing_type"]) for row in rows}
+    assert arcs == {("Q", "CLK", "rising_edge"), ("Q_N", "CLK", "rising_edge")}
+    assert len(rows) == 2 * 4 * len(points)

@@ -98,8 +98,12 @@ class Failing:
 
     records = []
 
-    def __call__(self, kind, cell, points, outputs):
+    def batch(self, jobs):
+        kind, cell, _, _ = jobs[0]
         raise SimulationError(f"{cell.name} {kind}: made-up failure")
+
+    def __call__(self, kind, cell, points, outputs):
+        return self.batch([(kind, cell, points, outputs)])[0]
 
 
 @pytest.fixture
@@ -131,7 +135,7 @@ def test_failed_library_writes_no_results(stale, monkeypatch):
 
 # ---- Workers ---------------------------------------------------------------
 
-@pytest.mark.parametrize("command", ["characterize", "index-error", "bench"])
+@pytest.mark.parametrize("command", ["characterize", "index-error", "bench", "constraint-gate"])
 def test_workers_option(command):
     assert parser().parse_args([command]).workers is None
     assert parser().parse_args([command, "--workers", "3"]).workers == 3

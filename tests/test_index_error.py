@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# test_index_error.py  Bilinear look-up and worst midpoint
+# test_index_error.py  Look-up within the table and worst midpoint
 # ----------------------------------------------------------------------------
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from taucompare.report.index_error import bilinear, midpoints, summary
+from taucompare.report.index_error import look_up, midpoints, summary
 
 # Corners all differ, and the axes are unevenly spaced
 SLEWS  = [0.02, 0.1, 0.5]
@@ -21,35 +21,26 @@ def by_hand(i, j, u, v):
             + (1 - u) * v * VALUES[i, j + 1] + u * v * VALUES[i + 1, j + 1])
 
 
-def test_grid_points_are_returned_exactly():
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
-            assert bilinear(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(VALUES[i, j])
+# The arithmetic of the look-up is tested in test_lookup.py. These tests
+# check that slews run down the rows and loads along the columns.
 
-
-def test_off_the_grid_in_both_axes():
-    slew, load = 0.04, 0.0055
-    u, v = (slew - 0.02) / 0.08, (load - 0.001) / 0.009
-    assert bilinear(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(by_hand(0, 0, u, v))
-
-
-def test_in_the_last_interval_of_both_axes():
-    slew, load = 0.4, 0.25
-    u, v = (slew - 0.1) / 0.4, (load - 0.1) / 0.2
-    assert bilinear(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(by_hand(1, 2, u, v))
-
-
-def test_a_swapped_axis_would_be_seen():
+def test_slews_index_rows_and_loads_columns():
     slew, load = 0.3, 0.05
     u, v = (slew - 0.1) / 0.4, (load - 0.01) / 0.09
-    assert bilinear(SLEWS, LOADS, VALUES, slew, load) != pytest.approx(by_hand(1, 1, v, u))
+    assert look_up(SLEWS, LOADS, VALUES, slew, load) == pytest.approx(by_hand(1, 1, u, v))
+    assert look_up(SLEWS, LOADS, VALUES, slew, load) != pytest.approx(by_hand(1, 1, v, u))
 
 
-def test_outside_the_table_fails():
-    with pytest.raises(ValueError):
-        bilinear(SLEWS, LOADS, VALUES, 0.6, 0.1)
-    with pytest.raises(ValueError):
-        bilinear(SLEWS, LOADS, VALUES, 0.1, 0.0005)
+@pytest.mark.parametrize("i, j", [(0, 0), (0, -1), (-1, 0), (-1, -1)])
+def test_table_corners_lie_within(i, j):
+    assert look_up(SLEWS, LOADS, VALUES, SLEWS[i], LOADS[j]) == pytest.approx(VALUES[i, j])
+
+
+@pytest.mark.parametrize("slew, load", [(0.019, 0.05), (0.51, 0.05), (0.3, 0.0009), (0.3, 0.31)],
+                         ids=["slew_below", "slew_above", "load_below", "load_above"])
+def test_outside_the_table_fails(slew, load):
+    with pytest.raises(ValueError, match=f"slew {slew} and load {load} lie outside the table"):
+        look_up(SLEWS, LOADS, VALUES, slew, load)
 
 
 def test_midpoints():
@@ -57,7 +48,7 @@ def test_midpoints():
 
 
 def errors(rows):
-    return pd.DataFrame([{"cell": "c", "pin": "Q", "figure": "cell_rise", "slew": s, "load": 0.01,
+    return pd.DataFrame([{"cell": "c", "pin": "Q", "related_pin": "CLK", "figure": "cell_rise", "slew": s, "load": 0.01,
                           "ngspice": ns, "table": ns + ps / 1000, "error_pct": 100 * ps / 1000 / ns, "error_ps": ps}
                          for s, ns, ps in rows])
 

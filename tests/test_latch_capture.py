@@ -44,3 +44,21 @@ def test_lost_data_reaches_q_after_one_transition(tmp_path, kit, study, header, 
         print(f"D falling {point.values['before'] / PS:.0f} ps before closing: Q falls {delay / PS:.1f} ps "
               f"after GATE, output transition {transition / PS:.1f} ps")
         assert delay > transition, point.values
+
+
+# ---- Capture rule ----------------------------------------------------------
+
+def test_capture_rule_fails_lost_data(tmp_path, kit, study, header, netlists, cells, written):
+    """The same band of D falling before closing, judged by the capture rule at
+    the window end, fails as a hold point of sg13g2_dlhq_1."""
+    from taucompare.characterize.common import Ngspice
+    from taucompare.characterize.constraint import Arc, simulate
+
+    simulator = Ngspice(kit, study, header, netlists, dict(written), tmp_path / "build")
+    arc = Arc(cells[LATCH], "hold", False, study.data_slews[0], study.clock_slews[0])
+    requests = [(arc, -before * PS) for before in (36, *BEFORE_PS, 140)]
+    verdicts = simulate(requests, study, header, simulator, lambda arc: None)
+    for (_, offset), verdict in zip(requests, verdicts):
+        print(f"D falling {-offset / PS:.0f} ps before closing: {verdict.detail}")
+        assert not verdict.passed
+        assert verdict.detail.split()[1] in ("captured", "returned")

@@ -2,6 +2,7 @@
 # common.py  Simulator interface shared by the procedures
 # ----------------------------------------------------------------------------
 
+import fcntl
 import threading
 
 from ..spice import deck as decks
@@ -19,6 +20,17 @@ def inverted(cell, output):
     if function not in state:
         raise CharacterizationError(f"{cell.name}: function {function} of {output} is not a state of its storage")
     return function == state[1]
+
+
+def active_level(cell):
+    """The clock level at which a flip-flop captures or a latch is open, 1 or 0."""
+    key = "clocked_on" if cell.kind == "flip-flop" else "enable"
+    expression = str(cell.storage.get(key, "")).replace(" ", "")
+    if expression == cell.clock:
+        return 1
+    if expression in (f"!{cell.clock}", f"!({cell.clock})"):
+        return 0
+    raise CharacterizationError(f"{cell.name}: storage {key} {expression!r} is not {cell.clock} or its inverse")
 
 
 def split(points, count):
@@ -45,12 +57,37 @@ class Ngspice:
         self.records, self._lock = [], threading.Lock()
 
     def __call__(self, kind, cell, points, outputs):
-        groups = split(points, self.workers)
-        built = [decks.build(kind, self.netlists[cell.name], self.netlist_paths[cell.name], group, outputs,
-                             self.kit, self.study.section, self.header) for group in groups]
-        found = {}
-        for results, record in run_decks(built, self.build / "runs" / kind / cell.name, self.kit, self.cache, self.workers):
-            found.update(results)
+        return self.batch([(kind, cell, points, outputs)])[0]
+
+    def batch(self, jobs):
+        """[{index: results}] of (kind, cell, points, outputs) jobs whose decks share one pool.
+
+        Each job gets a share of the workers in proportion to its simulated time,
+        and at least one deck.
+        """
+        total = sum(point.stimulus.stop for _, _, points, _ in jobs for point in points)
+        built, folders, owners = [], [], []
+        for number, (kind, cell, points, outputs) in enumerate(jobs):
+            if not points:
+                raise CharacterizationError(f"{cell.name} {kind}: a simulator call with no point")
+            share = sum(point.stimulus.stop for point in points) / total
+            for group in split(points, max(1, round(self.workers * share))):
+                built.append(decks.build(kind, self.netlists[cell.name], self.netlist_paths[cell.name], group,
+                                         outputs, self.kit, self.study.section, self.header))
+                folders.append(self.build / "runs" / kind / cell.name / f"w{len(built) - 1}")
+                owners.append(number)
+
+        # Another process on the same build folder would empty these run folders
+        # under a running ngspice, so batches of both take turns
+        lock = self.build / "runs" / "batch.lock"
+        lock.parent.mkdir(parents=True, exist_ok=True)
+        with lock.open("w") as held:
+            fcntl.flock(held, fcntl.LOCK_EX)
+            ran = run_decks(built, folders, self.kit, self.cache, self.workers)
+
+        found = [{} for _ in jobs]
+        for owner, (results, record) in zip(owners, ran):
+            found[owner].update(results)
             with self._lock:
                 self.records.append(record)
         return found

@@ -8,22 +8,17 @@ import numpy as np
 import pandas as pd
 
 from ..characterize import delay
+from ..lookup import bilinear
 
 FIGURES    = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PICOSECOND = 1e-12
 
 
-def bilinear(slews, loads, values, slew, load):
-    """Liberty's look-up between grid points, linear in each axis."""
-    slews, loads, values = np.asarray(slews, float), np.asarray(loads, float), np.asarray(values, float)
+def look_up(slews, loads, values, slew, load):
+    """The table's value at a point, refused outside the table, where the look-up would extrapolate."""
     if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
         raise ValueError(f"slew {slew} and load {load} lie outside the table")
-    i = min(np.searchsorted(slews, slew, side="right") - 1, len(slews) - 2)
-    j = min(np.searchsorted(loads, load, side="right") - 1, len(loads) - 2)
-    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    v = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+    return bilinear(slews, loads, values, slew, load)
 
 
 def midpoints(values):
@@ -31,8 +26,8 @@ def midpoints(values):
     return tuple(float(v) for v in (values[:-1] + values[1:]) / 2)
 
 
-def table(rows, pin, figure, slews, loads):
-    chosen = rows[(rows["pin"] == pin) & (rows["figure"] == figure)]
+def table(rows, pin, related_pin, figure, slews, loads):
+    chosen = rows[(rows["pin"] == pin) & (rows["related_pin"] == related_pin) & (rows["figure"] == figure)]
     grid = chosen.pivot(index="index_1", columns="index_2", values="value")
     return grid.loc[list(slews), list(loads)].to_numpy()
 
@@ -42,13 +37,14 @@ def measure(cell, study, header, simulate, grid_rows):
     middle = dataclasses.replace(study, slews=midpoints(study.slews), loads=midpoints(study.loads))
     found = pd.DataFrame(delay.characterize(cell, middle, header, simulate))
     rows = []
-    for pin in cell.outputs:
+    for (pin, related), arc in found.groupby(["pin", "related_pin"], sort=False):
         for figure in FIGURES:
-            grid = table(grid_rows, pin, figure, study.slews, study.loads)
-            for _, row in found[(found["pin"] == pin) & (found["figure"] == figure)].iterrows():
-                stated = bilinear(study.slews, study.loads, grid, row["index_1"], row["index_2"])
+            grid = table(grid_rows, pin, related, figure, study.slews, study.loads)
+            for _, row in arc[arc["figure"] == figure].iterrows():
+                stated = look_up(study.slews, study.loads, grid, row["index_1"], row["index_2"])
                 error = stated - row["value"]
-                rows.append({"cell": cell.name, "pin": pin, "figure": figure, "slew": row["index_1"],
+                rows.append({"cell": cell.name, "pin": pin, "related_pin": related, "figure": figure,
+                             "slew": row["index_1"],
                              "load": row["index_2"], "ngspice": row["value"], "table": stated,
                              "error_pct": 100 * error / row["value"],
                              "error_ps": error * header.seconds / PICOSECOND})
@@ -58,12 +54,13 @@ def measure(cell, study, header, simulate, grid_rows):
 def summary(errors, percent, picoseconds):
     """The worst midpoint of each table, and whether it keeps to the bound."""
     lines = []
-    for (cell, pin, figure), group in errors.groupby(["cell", "pin", "figure"], sort=False):
+    for (cell, pin, related, figure), group in errors.groupby(["cell", "pin", "related_pin", "figure"], sort=False):
         # A point passes within the percentage or the absolute bound, whichever is larger,
         # so its share of the bound is the smaller of its two shares
         share = np.minimum(group["error_pct"].abs() / percent, group["error_ps"].abs() / picoseconds).to_numpy()
         worst = group.iloc[int(np.argmax(share))]
-        lines.append({"cell": cell, "pin": pin, "figure": figure, "slew": worst["slew"], "load": worst["load"],
+        lines.append({"cell": cell, "pin": pin, "related_pin": related, "figure": figure,
+                      "slew": worst["slew"], "load": worst["load"],
                       "error_pct": worst["error_pct"], "error_ps": worst["error_ps"],
                       "share_of_bound": float(share.max()), "within": bool(share.max() <= 1)})
     return pd.DataFrame(lines)

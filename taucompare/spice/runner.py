@@ -107,8 +107,11 @@ class Cache:
         return digest.digest()
 
     def key(self, deck):
+        # The netlist enters by its bytes and not by its path, so a copy of the
+        # project in another folder, such as a planted-fault copy, finds its entries
+        text = deck.text.replace(str(Path(deck.netlist).resolve()), "NETLIST")
         digest = hashlib.sha256(self._fixed)
-        digest.update(deck.text.encode())
+        digest.update(text.encode())
         digest.update(deck.netlist.read_bytes())
         return digest.hexdigest()
 
@@ -190,9 +193,10 @@ def run_deck(deck, folder, kit, cache=None):
     return found, record
 
 
-def run_decks(decks, folder, kit, cache, count):
-    """[(results, record)] of each deck, one worker a deck, each worker in its own folder."""
-    folder = Path(folder)
+def run_decks(decks, folders, kit, cache, count):
+    """[(results, record)] of each deck, `count` at a time, each deck in its own folder."""
+    if len(folders) != len(decks):
+        raise SimulationError(f"{len(decks)} decks were given {len(folders)} run folders")
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(count, len(decks)))) as pool:
-        futures = [pool.submit(run_deck, deck, folder / f"w{number}", kit, cache) for number, deck in enumerate(decks)]
+        futures = [pool.submit(run_deck, deck, Path(folder), kit, cache) for deck, folder in zip(decks, folders)]
         return [future.result() for future in futures]

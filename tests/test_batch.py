@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------------
+# test_batch.py  Decks of several cells in one pool
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import fcntl
+import threading
+
+from conftest import FLOP, LATCH
+from taucompare.characterize import common
+from taucompare.characterize.common import Ngspice
+from taucompare.spice.deck import Point
+from taucompare.stimulus import Source, Stimulus
+
+
+def still_points(cell, count, stop):
+    sources = tuple(Source(pin, cell.held.get(pin, 0)) for pin in cell.inputs)
+    return [Point(index, Stimulus(sources, 1e-15, stop), "", ()) for index in range(count)]
+
+
+class Recorder:
+    """Stands in for the runner and keeps the decks of each call."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, decks, folders, kit, cache, count):
+        self.calls.append((decks, folders, count))
+        return [({point.index: {} for point in deck.points}, {"cell": deck.cell}) for deck in decks]
+
+
+def simulator(tmp_path, kit, study, header, netlists, written, workers):
+    return Ngspice(kit, dataclasses.replace(study, workers=workers), header, netlists, dict(written), tmp_path)
+
+
+def test_workers_are_shared_by_simulated_time(tmp_path, monkeypatch, kit, study, header, netlists, cells, written):
+    recorder = Recorder()
+    monkeypatch.setattr(common, "run_decks", recorder)
+    ngspice = simulator(tmp_path, kit, study, header, netlists, written, 8)
+    long, short = still_points(cells[FLOP], 12, 3e-9), still_points(cells[LATCH], 4, 3e-9)
+    found = ngspice.batch([("constraint", cells[FLOP], long, ("Q",)), ("constraint", cells[LATCH], short, ("Q",))])
+
+    decks, folders, count = recorder.calls[0]
+    assert count == 8
+    assert [deck.cell for deck in decks].count(FLOP) == 6 and [deck.cell for deck in decks].count(LATCH) == 2
+    assert len(set(folders)) == len(folders)
+    assert sorted(found[0]) == list(range(12)) and sorted(found[1]) == list(range(4))
+
+
+def test_small_job_still_gets_a_deck(tmp_path, monkeypatch, kit, study, header, netlists, cells, written):
+    recorder = Recorder()
+    monkeypatch.setattr(common, "run_decks", recorder)
+    ngspice = simulator(tmp_path, kit, study, header, netlists, written, 2)
+    ngspice.batch([("constraint", cells[FLOP], still_points(cells[FLOP], 20, 3e-9), ("Q",)),
+                   ("constraint", cells[LATCH], still_points(cells[LATCH], 1, 3e-9), ("Q",))])
+    decks, _, _ = recorder.calls[0]
+    assert [deck.cell for deck in decks] == [FLOP, FLOP, LATCH]
+
+
+def test_batch_waits_for_another_process_on_the_build_folder(tmp_path, monkeypatch, kit, study, header, netlists,
+                                                              cells, written):
+    recorder = Recorder()
+    monkeypatch.setattr(common, "run_decks", recorder)
+    ngspice = simulator(tmp_path, kit, study, header, netlists, written, 1)
+    lock = tmp_path / "runs" / "batch.lock"
+    lock.parent.mkdir(parents=True)
+    with lock.open("w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        worker = threading.Thread(target=ngspice, args=("delay", cells[FLOP], still_points(cells[FLOP], 1, 1e-9), ("Q",)))
+        worker.start()
+        worker.join(timeout=0.5)
+        assert worker.is_alive() and not recorder.calls
+    worker.join(timeout=10)
+    assert not worker.is_alive() and len(recorder.calls) == 1

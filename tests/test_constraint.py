@@ -1,0 +1,343 @@
+# ----------------------------------------------------------------------------
+# test_constraint.py  Setup and hold stimulus, judging and searches
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import pytest
+
+from conftest import FLOP, LATCH
+from taucompare.characterize import constraint
+from taucompare.characterize.bisection import SearchError
+from taucompare.characterize.common import CharacterizationError
+from taucompare.characterize.constraint import Arc, Judgement, judge
+from taucompare.measure import Thresholds
+from taucompare.spice.runner import SimulationError
+
+PS = 1e-12
+RESET_LATCH = "sg13g2_dllrq_1"
+
+
+def crossing(source, thresholds, number):
+    """Time at which edge `number` of a source passes its input threshold."""
+    edge = source.edges[number]
+    share = thresholds.input_rise if edge.level else 1 - thresholds.input_fall
+    return edge.start + share * edge.ramp
+
+
+def level_at(source, time):
+    level = source.initial
+    for edge in source.edges:
+        if edge.start + edge.ramp <= time:
+            level = edge.level
+    return level
+
+
+# ---- Arcs ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, setup, hold", [(FLOP, "setup_rising", "hold_rising"),
+                                               (LATCH, "setup_falling", "hold_falling"),
+                                               (RESET_LATCH, "setup_rising", "hold_rising")])
+def test_timing_types_follow_the_reference_edge(cells, name, setup, hold):
+    cell = cells[name]
+    assert Arc(cell, "setup", True, 0.1, 0.1).timing_type == setup
+    assert Arc(cell, "hold", False, 0.1, 0.1).timing_type == hold
+
+
+def test_value_taken_by_each_arc(cells):
+    cell = cells[FLOP]
+    assert Arc(cell, "setup", True, 0.1, 0.1).new == 1
+    assert Arc(cell, "setup", False, 0.1, 0.1).new == 0
+    assert Arc(cell, "hold", True, 0.1, 0.1).new == 0
+    assert Arc(cell, "hold", False, 0.1, 0.1).new == 1
+    assert Arc(cell, "hold", True, 0.1, 0.1).figure == "rise_constraint"
+
+
+def test_every_pair_edge_and_kind_is_an_arc(cells, study):
+    found = constraint.arcs(cells[FLOP], study)
+    assert len(found) == 2 * 2 * len(study.data_slews) * len(study.clock_slews)
+    assert len({arc.name for arc in found}) == len(found)
+
+
+# ---- Stimulus --------------------------------------------------------------
+
+OFFSETS = (-150 * PS, 0.0, 37 * PS, 240 * PS)
+
+
+@pytest.mark.parametrize("name", [FLOP, LATCH, RESET_LATCH])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_offset_runs_between_threshold_crossings(made_up_header, study, cells, name, kind, rising, offset):
+    """On the made-up header, where every threshold differs, the data crossing
+    lies the offset before (setup) or after (hold) the reference crossing."""
+    cell, thresholds = cells[name], Thresholds.from_header(made_up_header)
+    arc = Arc(cell, kind, rising, 40.0, 250.0)
+    stimulus, judged = constraint.stimulus(arc, offset, study, made_up_header)
+    clock, data = stimulus.source(cell.clock), stimulus.source(cell.data)
+    reference = crossing(clock, thresholds, len(clock.edges) - 1)
+    assert clock.edges[-1].level == arc.reference_level
+    measured = data.edges[-1]
+    assert measured.level == int(rising)
+    moved = crossing(data, thresholds, len(data.edges) - 1)
+    expected = reference - offset if kind == "setup" else reference + offset
+    assert moved == pytest.approx(expected, abs=1e-18)
+
+    # The clock's closing or capturing ramp has the clock slew's length
+    assert clock.edges[-1].ramp == pytest.approx(made_up_header.ramp(250.0) * made_up_header.seconds)
+    assert measured.ramp == pytest.approx(made_up_header.ramp(40.0) * made_up_header.seconds)
+    assert judged.until == stimulus.stop
+
+
+@pytest.mark.parametrize("name", [FLOP, LATCH, RESET_LATCH])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("rising", [True, False])
+def test_cell_holds_the_old_value_before_the_measured_section(header, study, cells, name, kind, rising):
+    """Reset released, any write cycle done, D at the old value and the clock
+    idle (flip-flop) or open (latch) when the measured section starts."""
+    cell = cells[name]
+    arc = Arc(cell, kind, rising, 0.2, 0.08)
+    stimulus, _ = constraint.stimulus(arc, 50 * PS, study, header)
+    clock, data = stimulus.source(cell.clock), stimulus.source(cell.data)
+    old, active = 1 - arc.new, constraint.active_level(cell)
+    # A hold point's D may hold the new value from t = 0 where Q can't follow it
+    from_start = kind == "hold" and (cell.kind == "latch" or (old == 0 and bool(cell.reset)))
+    measured = data.edges[-1:] if kind == "setup" or from_start else data.edges[-2:]
+    first = min(clock.edges[-1].start, measured[0].start)
+    if cell.reset:
+        reset = stimulus.source(cell.reset)
+        assert reset.initial != cell.held[cell.reset] and len(reset.edges) == 1
+        assert reset.edges[0].start + reset.edges[0].ramp < first
+        assert reset.edges[0].start + reset.edges[0].ramp < clock.edges[0].start
+
+    just_before = measured[0].start - 1e-15
+    assert level_at(data, just_before) == (arc.new if from_start else old)
+    if cell.kind == "latch":
+        assert level_at(clock, first - 1e-15) == active
+        assert len(clock.edges) == 2
+    else:
+        assert level_at(clock, first - 1e-15) == 1 - active
+        captures = [edge for edge in clock.edges[:-1] if edge.level == active]
+        assert len(captures) == (1 if old == 1 or not cell.reset else 0)
+
+
+def test_flip_flop_hold_sets_data_long_before(header, study, cells):
+    cell = cells[FLOP]
+    arc = Arc(cell, "hold", True, 0.0186, 0.0186)
+    stimulus, _ = constraint.stimulus(arc, -80 * PS, study, header)
+    clock, data = stimulus.source(cell.clock), stimulus.source(cell.data)
+    settled = data.edges[-2].start + data.edges[-2].ramp
+    assert crossing(clock, Thresholds.from_header(header), len(clock.edges) - 1) - settled >= study.relaxed_ns * 1e-9 - 1e-18
+
+
+def test_relaxed_data_ramp_ends_ahead_of_the_reference(made_up_header, study, cells):
+    thresholds = Thresholds.from_header(made_up_header)
+    for rising in (True, False):
+        arc = Arc(cells[FLOP], "setup", rising, 900.0, 40.0)
+        stimulus, _ = constraint.stimulus(arc, constraint.relaxed_offset(arc, study, made_up_header), study,
+                                          made_up_header)
+        clock, data = stimulus.source(arc.cell.clock), stimulus.source(arc.cell.data)
+        ended = data.edges[-1].start + data.edges[-1].ramp
+        reference = crossing(clock, thresholds, len(clock.edges) - 1)
+        assert reference - ended == pytest.approx(study.relaxed_ns * 1e-9, rel=1e-9)
+
+
+def test_latch_points_judge_the_right_pin_and_direction(header, study, cells):
+    cell = cells[LATCH]
+    _, setup = constraint.stimulus(Arc(cell, "setup", False, 0.08, 0.08), 60 * PS, study, header)
+    assert (setup.reference, setup.reference_rising, setup.output_rising, setup.disturbance) == ("D", False, False, False)
+    _, hold = constraint.stimulus(Arc(cell, "hold", False, 0.08, 0.08), 60 * PS, study, header)
+    assert (hold.reference, hold.output_rising, hold.disturbance) == ("GATE", False, True)
+    _, flop = constraint.stimulus(Arc(cells[FLOP], "hold", False, 0.08, 0.08), 60 * PS, study, header)
+    assert (flop.reference, flop.reference_rising, flop.output_rising, flop.disturbance) == ("CLK", True, True, False)
+
+
+# ---- Judging ---------------------------------------------------------------
+
+JUDGED = Judgement("Q", True, 0.0, 1e-9, "CLK", True, 0.0, False)
+KEEPS  = dataclasses.replace(JUDGED, disturbance=True)
+
+
+def captured(last_ps, first_ps=None, reference_ps=100.0):
+    return {"end": 1.19, "peak": 1.2, "first_ps": last_ps if first_ps is None else first_ps, "last_ps": last_ps,
+            "reference_ps": reference_ps}
+
+
+def test_capture_within_the_limit_passes(thresholds):
+    verdict = judge(captured(250.0), JUDGED, thresholds, 150.0 * PS)
+    assert verdict.passed and verdict.delay == pytest.approx(150.0 * PS)
+
+
+def test_capture_just_past_the_limit_fails(thresholds):
+    verdict = judge(captured(250.01), JUDGED, thresholds, 150.0 * PS)
+    assert not verdict.passed and "pushout" in verdict.detail
+
+
+def test_two_crossings_fail(thresholds):
+    verdict = judge(captured(250.0, first_ps=180.0), JUDGED, thresholds, 400.0 * PS)
+    assert not verdict.passed and "more than once" in verdict.detail
+
+
+@pytest.mark.parametrize("end, peak, passed", [(0.01, 0.2, False), (0.02, 0.9, False), (0.6, 0.7, False)])
+def test_kept_returned_and_unresolved_fail_a_setup_point(thresholds, end, peak, passed):
+    assert judge({"end": end, "peak": peak}, JUDGED, thresholds, 1.0).passed is passed
+
+
+@pytest.mark.parametrize("values, passed", [({"end": 0.01, "peak": 0.3}, True),
+                                            ({"end": 0.01, "peak": 0.9}, False),
+                                            (captured(250.0), False),
+                                            ({"end": 0.6, "peak": 0.7}, False)])
+def test_latch_hold_passes_only_when_q_stays(thresholds, values, passed):
+    assert judge(values, KEEPS, thresholds).passed is passed
+
+
+def test_captured_point_without_its_crossings_fails(thresholds):
+    with pytest.raises(ValueError, match="first_ps"):
+        judge({"end": 1.19, "peak": 1.2}, JUDGED, thresholds, 1.0)
+
+
+def test_garbled_point_fails(thresholds):
+    with pytest.raises(ValueError, match="end level"):
+        judge({"peak": 1.2}, JUDGED, thresholds, 1.0)
+
+
+# ---- Seeds -----------------------------------------------------------------
+
+def test_seed_interpolates_the_finished_corners(cells):
+    cell = cells[FLOP]
+    corners = {Arc(cell, "setup", True, data, clock): value
+               for (data, clock), value in {(0.1, 0.1): 10.0, (0.1, 1.1): 30.0, (2.1, 0.1): 50.0,
+                                            (2.1, 1.1): 110.0}.items()}
+    arc = Arc(cell, "setup", True, 0.6, 0.35)
+    # Quarter of the way in data, a quarter in clock
+    expected = 0.75 * 0.75 * 10 + 0.25 * 0.75 * 50 + 0.75 * 0.25 * 30 + 0.25 * 0.25 * 110
+    assert constraint.seed(arc, corners) == pytest.approx(expected)
+    assert constraint.seed(Arc(cell, "setup", False, 0.6, 0.35), corners) is None
+    del corners[Arc(cell, "setup", True, 2.1, 1.1)]
+    assert constraint.seed(arc, corners) is None
+
+
+# ---- Searches on a made-up simulator ---------------------------------------
+
+class Threshold:
+    """A simulator whose flip-flop passes a point from a fixed offset on."""
+
+    def __init__(self, header, study, passing_from):
+        self.header, self.study, self.passing_from, self.calls = header, study, passing_from, []
+
+    def batch(self, jobs):
+        self.calls.append(sum(len(points) for _, _, points, _ in jobs))
+        found = []
+        for _, cell, points, _ in jobs:
+            results = {}
+            for point in points:
+                offset, name = point.values["offset"], point.values["arc"]
+                rising = "rise_constraint" in name
+                new, old = (1.2, 0.0) if rising == ("setup_" in name) else (0.0, 1.2)
+                if offset >= self.passing_from(name):
+                    results[point.index] = {"judged": {"end": new, "peak": new, "first_ps": 250.0,
+                                                       "last_ps": 250.0, "reference_ps": 100.0}}
+                else:
+                    results[point.index] = {"judged": {"end": old, "peak": old}}
+            found.append(results)
+        return found
+
+
+def test_search_finds_each_arc_to_the_resolution(header, study, cells):
+    cell = cells[FLOP]
+    wave = [Arc(cell, "setup", True, 0.0186, 0.0186), Arc(cell, "setup", False, 0.0186, 0.0186)]
+    targets = {wave[0].name: 123.456 * PS, wave[1].name: -42.0 * PS}
+    simulator = Threshold(header, study, lambda name: targets[name])
+    delays = {arc.relaxed_key: 1e-9 for arc in wave}
+    found = constraint.search(wave, {}, study, header, simulator, delays)
+    for arc in wave:
+        assert 0 <= found[arc] - targets[arc.name] <= study.resolution_ps * PS
+    assert all(count <= len(wave) * 2 for count in simulator.calls)
+
+
+def test_search_without_a_bracket_names_cell_pin_edge_and_pair(header, study, cells):
+    cell = cells[FLOP]
+    arc = Arc(cell, "hold", False, 0.08, 0.2)
+    simulator = Threshold(header, study, lambda name: math.inf)
+    with pytest.raises(SearchError) as error:
+        constraint.search([arc], {}, study, header, simulator, {arc.relaxed_key: 1e-9})
+    message = str(error.value)
+    for word in (cell.name, "D", "hold_rising", "fall_constraint", "data slew 0.08", "clock slew 0.2", "failed"):
+        assert word in message
+
+
+def test_rows_are_in_library_units(header, study, cells):
+    arc = Arc(cells[FLOP], "setup", True, 0.08, 0.2)
+    row, = constraint.rows({arc: 61.5 * PS}, header)
+    assert row == {"cell": FLOP, "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising",
+                   "figure": "rise_constraint", "index_1": 0.08, "index_2": 0.2, "value": pytest.approx(0.0615)}
+
+
+def test_kind_without_constraints_fails(cells):
+    odd = dataclasses.replace(cells[FLOP], kind="memory")
+    with pytest.raises(CharacterizationError, match="memory"):
+        constraint.arcs(odd, None)
+
+
+# ---- Real runs -------------------------------------------------------------
+
+class Failing:
+    """The project's simulator, with one deck broken from the given call on."""
+
+    def __init__(self, simulator, broken_call):
+        self.simulator, self.broken_call, self.calls = simulator, broken_call, 0
+
+    def batch(self, jobs):
+        self.calls += 1
+        if self.calls >= self.broken_call:
+            kind, cell, points, outputs = jobs[0]
+            broken = dataclasses.replace(points[0], measures=points[0].measures + "\nmeas tran broken find v(nonode) at=1e-10")
+            jobs = [(kind, cell, [broken, *points[1:]], outputs), *jobs[1:]]
+        return self.simulator.batch(jobs)
+
+
+def test_simulator_failure_inside_a_search_leaves_no_value_and_no_cache(tmp_path, kit, study, header, netlists,
+                                                                         cells, written):
+    from taucompare.characterize.common import Ngspice
+    cell = cells[LATCH]
+    one = dataclasses.replace(study, workers=1)
+    simulator = Ngspice(kit, one, header, netlists, dict(written), tmp_path / "build")
+    arc = Arc(cell, "setup", True, 0.0186, 0.0186)
+    failing = Failing(simulator, broken_call=3)
+    with pytest.raises(SimulationError) as error:
+        constraint.search([arc], {arc: 100 * PS, Arc(cell, "setup", True, 0.0186, 2.5074): 90 * PS,
+                                  Arc(cell, "setup", True, 2.5074, 0.0186): 300 * PS,
+                                  Arc(cell, "setup", True, 2.5074, 2.5074): 280 * PS},
+                          one, header, failing, {arc.relaxed_key: 1e-9})
+    assert failing.calls == 3
+    assert arc.name in "\n".join(getattr(error.value, "__notes__", []))
+    cached = list((tmp_path / "build" / "cache").glob("*.txt"))
+    assert len(cached) == 2, cached
+
+
+# ---- Waves -----------------------------------------------------------------
+
+def test_subgrid_halves_from_the_ends():
+    assert [sorted(constraint.subgrid(9, level)) for level in range(4)] == [
+        [0, 8], [0, 4, 8], [0, 2, 4, 6, 8], list(range(9))]
+    assert [constraint.subgrid(6, level) for level in range(4)] == [[0, 5], [0, 4, 5], [0, 2, 4, 5], list(range(6))]
+    assert constraint.subgrid(2, 0) == constraint.subgrid(2, 3) == [0, 1]
+
+
+@pytest.mark.parametrize("data, clock", [((0.02, 0.1, 0.3, 0.7, 1.5, 2.5), (0.02, 0.1, 0.3, 0.7, 1.5, 2.5)),
+                                         ((0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 1.1, 1.7, 2.5), (0.02, 0.3, 2.5))])
+def test_waves_hold_each_arc_once_and_seed_from_full_subgrids(cells, study, data, clock):
+    grid = dataclasses.replace(study, data_slews=data, clock_slews=clock)
+    every = [arc for name in (FLOP, LATCH) for arc in constraint.arcs(cells[name], grid)]
+    found = constraint.waves(every, grid)
+    assert sorted(arc.name for wave in found for arc in wave) == sorted(arc.name for arc in every)
+    assert {(arc.data_slew, arc.clock_slew) for arc in found[0]} == {(d, c) for d in (data[0], data[-1])
+                                                                     for c in (clock[0], clock[-1])}
+
+    # Every arc of a later wave gets a seed from the waves before it
+    finished = {}
+    for wave in found:
+        if finished:
+            assert all(constraint.seed(arc, finished) is not None for arc in wave)
+        finished |= {arc: 0.0 for arc in wave}

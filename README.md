@@ -4,18 +4,20 @@ taucompare characterises the IHP SG13G2 flip-flops and latches `sg13g2_dfrbp_1`,
 
 ## 1 Commands
 
-Two commands do all the set-up on a fresh machine and then the work. The table below says what each builds in the current release, which has the clock-to-Q tables and pin capacitances of the flip-flops (stage 1 of the build order). Setup and hold, the latches, the metastability constants and the MOTIS methods are not built yet, and each stands as a row of `signoff/pending`.
+Two commands do all the set-up on a fresh machine and then the work. The table below says what each builds in the current release, which has the reference tables of the five cells at the typical corner (stages 1 and 2 of the build order). The metastability constants and the MOTIS methods are not built yet, and each stands as a row of `signoff/pending`.
 
 | Command | What it does today |
 |---|---|
 | `make test` | makes `.venv` from Debian's Python, installs the pinned packages of `pyproject.toml`, and runs the tests |
-| `make study` | the same set-up, then characterises the flip-flops `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` at the typical corner into `build/`, writes `build/lib/all/taucompare_tt_1p20V_25C.lib` without the two latches, and runs `signoff` on it |
+| `make study` | the same set-up, then characterises the five cells at the typical corner into `build/`, writes `build/lib/all/taucompare_tt_1p20V_25C.lib` and runs `signoff` on it |
 
-`make sample` characterises the fixed sample, which is what CI builds. Of its two cells only `sg13g2_dfrbp_1` is characterised today, and `sg13g2_dlhq_1` is left out of the library by its pending row. `make signoff CELLSET=sample` signs the sample off. `make bench` times the sample's reference runs afresh. `.ci/run` is the CI job, and it passes with an empty HOME.
+The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at six data slews and six clock slews.
 
-The commands run as many ngspice processes at once as the machine has cores, one thread each. `WORKERS=N` on any of the make targets above, or `--workers N` on `python -m taucompare characterize`, `bench` and `index-error`, sets another number, and 0 means one a core. Without it the count is the `workers` key of the study configuration, which is 0.
+`make sample` characterises the fixed sample of `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`, which is what CI builds. `make signoff CELLSET=sample` signs the sample off. `make bench` times the sample's reference runs afresh. `python -m taucompare constraint-gate` searches setup and hold again at four slew pairs between grid points and compares them with the written tables, within 3 ps. The tests run the same gate on the sample, and after `make sample` they read the grid's decks from the cache. `.ci/run` is the CI job, and it passes with an empty HOME.
 
-Today both `make study` and CI end with a last sign-off line of SIGNOFF OPEN, because the latches are not in the library yet. Everything that fails stands on `signoff/pending`.
+The commands run as many ngspice processes at once as the machine has cores, one thread each. `WORKERS=N` on any of the make targets above, or `--workers N` on `python -m taucompare characterize`, `bench`, `index-error` and `constraint-gate`, sets another number, and 0 means one a core. Without it the count is the `workers` key of the study configuration, which is 0. Two commands that share a build folder take turns at each batch of decks.
+
+CI's sign-off of the sample ends with a last line of SIGNOFF PASS. The pending list still holds the metastability constants and the MOTIS methods, which `signoff` does not judge, so the study is not complete. Everything unmet stands on `signoff/pending`.
 
 ## 2 Tools
 
