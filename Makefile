@@ -7,7 +7,7 @@ CELLSET ?= all
 WORKERS ?=
 RUNS    := $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: test study sample signoff bench
+.PHONY: test study sample library signoff bench
 
 # ---- Set-up ----------------------------------------------------------------
 # Debian's Python makes the environment, since the pyenv shims need HOME.
@@ -23,6 +23,9 @@ test: .venv/ready
 
 sample: .venv/ready
 	$(PYTHON) -m taucompare characterize --cellset sample $(RUNS)
+
+library: .venv/ready
+	$(PYTHON) -m taucompare characterize --cellset $(CELLSET) $(RUNS)
 
 study: .venv/ready
 	$(PYTHON) -m taucompare characterize --cellset all $(RUNS)

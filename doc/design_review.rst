@@ -74,7 +74,7 @@ The findings of the architecture review are listed below, in its own order.
      - A four-point constraint index cannot meet 3 ps between points.
      - high
      - Six slews an axis, closer at the fast end, with points added where the own gate needs them.
-     - ``tests/test_constraint_gate.py::test_setup_and_hold_at_unseen_slew_pairs``, the own gate of Table 6, which runs in CI on the sample. Section 6 gives its figures.
+     - ``tests/test_constraint_gate.py::test_setup_and_hold_at_unseen_slew_pairs``, the own gate of Table 6, which runs in CI on the sample. Case S8 of section 6 gives its figures.
    * - C3
      - The CI sum left out items that CI runs.
      - high
@@ -255,3 +255,23 @@ Stage 2 builds setup and hold by lockstep bisection and the latch arcs. Its own 
      - medium
      - Every number of the configuration must be finite.
      - ``tests/test_config.py::test_nonfinite_constraint_value_names_key``.
+   * - S8
+     - Six slews an axis, spaced closer at the fast end, missed the 3 ps bound at unseen pairs. The gate's run on the sample before commit 84aef1b gave errors up to 7.81 ps, at a data slew of 0.8 ns between grid points 0.5 and 1.2 ns, and 10 of 32 values missed.
+     - high
+     - The index has ten data slews and nine clock slews, spaced by the curvature of the six-point tables so that each axis keeps near 1.5 ps at mid-interval. ``config/sg13g2_tt.toml`` says which points were added and why. The same gate then gave a worst error of 1.48 ps. The larger index costs about 2.5 times the points of the six-point one, which section 9 of the architecture did not plan, and ``doc/budget.rst`` gives the measured cost.
+     - ``tests/test_constraint_gate.py::test_setup_and_hold_at_unseen_slew_pairs``.
+   * - S9
+     - A review of the stage found planted changes that passed every test without ngspice: the thresholds of the constraint measure lines swapped, the relaxed delay keyed by the data edge instead of the value taken, the gate's bound set to 30 ps or made one-sided, a latch point judged from the wrong edge, and a window cut short.
+     - high
+     - Short tests reach each of them.
+     - ``tests/test_thresholds.py::test_constraint_measure_lines`` on the made-up header, ``tests/test_constraint.py::test_relaxed_delay_follows_the_value_taken``, ``test_relaxed_point_that_did_not_capture_fails``, ``test_latch_hold_is_judged_from_the_earlier_of_closing_and_data``, ``test_setup_and_flip_flop_points_are_judged_from_their_reference`` and ``test_window_ends_one_settling_time_after_the_last_edge``, and ``tests/test_constraint_gate.py::test_bound_holds_on_either_side``.
+   * - S10
+     - The waves of the searches never ended for an arc off the constraint index.
+     - medium
+     - Such an arc fails at once, by name.
+     - ``tests/test_constraint.py::test_arc_off_the_index_has_no_wave``.
+   * - S11
+     - The netlists were rewritten in place, so a command reading them while another wrote them could find an empty file.
+     - low
+     - Each netlist is written to a file of its own and renamed over the old one.
+     - Not covered by a test, since the window lasts one write.

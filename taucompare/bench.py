@@ -173,8 +173,9 @@ def render(rows):
 
 
 def work(calls, workers):
-    """Lines of the points, decks, CPU and wall time of each kind of some calls, cache hits included."""
-    lines = [f"{'kind':<12} {'points':>7} {'decks':>6} {'cached':>7} {'CPU s':>8} {'wall s':>7} {'efficiency':>11}"]
+    """Lines of the points, decks, CPU and wall time of each kind of some calls, and the
+    points and CPU of each cell, cache hits included at no cost."""
+    lines = [f"{'kind':<16} {'points':>7} {'decks':>6} {'cached':>7} {'CPU s':>8} {'wall s':>7} {'efficiency':>11}"]
     for kind in [*KINDS, "total"]:
         chosen = [call for call in calls if kind in (call.kind, "total")]
         if not chosen:
@@ -183,8 +184,13 @@ def work(calls, workers):
         cpu = sum(record["cpu_s"] for record in records)
         wall = sum(call.wall_s for call in chosen)
         efficiency = f"{cpu / (wall * workers):>11.1%}" if wall > 0 else f"{'-':>11}"
-        lines.append(f"{kind:<12} {sum(record['points'] for record in records):>7} {len(records):>6} "
+        lines.append(f"{kind:<16} {sum(record['points'] for record in records):>7} {len(records):>6} "
                      f"{sum(record['cached'] for record in records):>7} {cpu:>8.1f} {wall:>7.1f} {efficiency}")
+    records = [record for call in calls for record in call.records]
+    for cell in sorted({record["cell"] for record in records}):
+        own = [record for record in records if record["cell"] == cell]
+        lines.append(f"{cell:<16} {sum(record['points'] for record in own):>7} {len(own):>6} "
+                     f"{sum(record['cached'] for record in own):>7} {sum(record['cpu_s'] for record in own):>8.1f}")
     return lines
 
 

@@ -39,7 +39,8 @@ def command_characterize(arguments):
     fresh = sum(not record["cached"] for record in simulator.records)
     print(f"wrote {path} with {len(built)} cells from {len(simulator.records)} decks "
           f"({fresh} run, the rest cached) on {simulator.workers} workers")
-    print("Work of each kind of deck; efficiency is CPU over wall time times workers, and a cached deck costs nothing.")
+    print("Work of each kind of deck and of each cell. Efficiency is CPU over wall time times workers,")
+    print("and a cached deck costs nothing.")
     for line in work(timed.calls, simulator.workers):
         print(line)
 
@@ -90,7 +91,7 @@ def command_constraint_gate(arguments):
     errors = constraint_gate.run(setup, arguments.cellset, simulator, library, command)
     print(f"setup and hold of {arguments.cellset} at {len(setup.study.unseen)} unseen slew pairs, direct ngspice "
           f"searches against the tables of {library}, bound {constraint_gate.BOUND_PS:g} ps")
-    for line in constraint_gate.render(errors, setup.header):
+    for line in constraint_gate.render(errors):
         print(line)
     if not errors["within"].all():
         print(f"error: {int((~errors['within']).sum())} of {len(errors)} values lie outside the bound",

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import os
 import subprocess
 from pathlib import Path
 
@@ -16,8 +17,8 @@ from .kit import Kit
 from .netlist import read_cdl, write_spice
 from .pending import covering_row
 
-# Procedures of one cell at a time, for each kind of cell, in the order they
-# run. Setup and hold follow, searched for all the built cells together.
+# Procedures of each kind of cell, each run for all the built cells in one
+# batch, in the order given. Setup and hold follow, searched together.
 PROCEDURES = {"flip-flop": (capacitance, delay), "latch": (capacitance, delay)}
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,8 +47,11 @@ class Setup:
         folder = self.build / "netlists"
         folder.mkdir(parents=True, exist_ok=True)
         for name, netlist in self.netlists.items():
+            # Another command may be reading the netlist, so it is replaced whole
             path = folder / f"{name}.sp"
-            path.write_text(write_spice(netlist, self.kit.cdl))
+            partial = path.with_suffix(f".{os.getpid()}.part")
+            partial.write_text(write_spice(netlist, self.kit.cdl))
+            partial.replace(path)
             self.netlist_paths[name] = path
 
     def ngspice(self):
@@ -91,10 +95,8 @@ def characterize(setup, cellset, simulator):
 
     # Each procedure runs the points of every cell in one batch of decks
     rows = []
-    for procedure in (capacitance, delay):
+    for procedure in dict.fromkeys(procedure for cell in built for procedure in PROCEDURES[cell.kind]):
         chosen = [cell for cell in built if procedure in PROCEDURES[cell.kind]]
-        if not chosen:
-            continue
         kind = procedure.__name__.rpartition(".")[2]
         points = [procedure.points(cell, setup.study, setup.header) for cell in chosen]
         results = simulator.batch([(kind, cell, found, cell.outputs) for cell, found in zip(chosen, points)])

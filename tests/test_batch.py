@@ -6,10 +6,13 @@ import dataclasses
 import fcntl
 import threading
 
+import pytest
+
 from conftest import FLOP, LATCH
 from taucompare.characterize import common
-from taucompare.characterize.common import Ngspice
+from taucompare.characterize.common import CharacterizationError, Ngspice
 from taucompare.spice.deck import Point
+from taucompare.spice.runner import SimulationError, run_decks
 from taucompare.stimulus import Source, Stimulus
 
 
@@ -72,3 +75,15 @@ def test_batch_waits_for_another_process_on_the_build_folder(tmp_path, monkeypat
         assert worker.is_alive() and not recorder.calls
     worker.join(timeout=10)
     assert not worker.is_alive() and len(recorder.calls) == 1
+
+
+def test_job_without_points_fails(tmp_path, kit, study, header, netlists, cells, written):
+    ngspice = simulator(tmp_path, kit, study, header, netlists, written, 2)
+    with pytest.raises(CharacterizationError, match=f"{LATCH} constraint: a simulator call with no point"):
+        ngspice.batch([("constraint", cells[FLOP], still_points(cells[FLOP], 2, 1e-9), ("Q",)),
+                       ("constraint", cells[LATCH], [], ("Q",))])
+
+
+def test_decks_and_run_folders_must_pair(tmp_path, kit):
+    with pytest.raises(SimulationError, match="2 decks were given 1 run folders"):
+        run_decks([object(), object()], [tmp_path / "w0"], kit, None, 2)

@@ -153,3 +153,12 @@ def test_work_counts_cached_decks_and_sums_each_kind():
     assert lines[1].split() == ["delay", "6", "2", "1", "4.0", "2.0", "50.0%"]
     assert lines[2].split() == ["constraint", "5", "1", "0", "6.0", "1.0", "150.0%"]
     assert lines[3].split() == ["total", "11", "3", "1", "10.0", "3.0", "83.3%"]
+    assert lines[4].split() == ["cell_a", "11", "3", "1", "10.0"]
+
+
+def test_work_sums_each_cell_in_either_order():
+    first, second = record(cell="cell_a", cpu_s=2.0, points=1), record(cell="cell_b", cpu_s=5.0, points=4)
+    for records in ((first, second), (second, first)):
+        lines = work([Call("delay", 1.0, records)], 2)
+        assert [line.split() for line in lines[-2:]] == [["cell_a", "1", "1", "0", "2.0"],
+                                                          ["cell_b", "4", "1", "0", "5.0"]]

@@ -209,11 +209,11 @@ def test_seed_interpolates_the_finished_corners(cells):
     corners = {Arc(cell, "setup", True, data, clock): value
                for (data, clock), value in {(0.1, 0.1): 10.0, (0.1, 1.1): 30.0, (2.1, 0.1): 50.0,
                                             (2.1, 1.1): 110.0}.items()}
-    arc = Arc(cell, "setup", True, 0.6, 0.35)
-    # Quarter of the way in data, a quarter in clock
-    expected = 0.75 * 0.75 * 10 + 0.25 * 0.75 * 50 + 0.75 * 0.25 * 30 + 0.25 * 0.25 * 110
+    arc = Arc(cell, "setup", True, 0.6, 0.85)
+    # A quarter of the way in data, three quarters in clock
+    expected = 0.75 * 0.25 * 10 + 0.25 * 0.25 * 50 + 0.75 * 0.75 * 30 + 0.25 * 0.75 * 110
     assert constraint.seed(arc, corners) == pytest.approx(expected)
-    assert constraint.seed(Arc(cell, "setup", False, 0.6, 0.35), corners) is None
+    assert constraint.seed(Arc(cell, "setup", False, 0.6, 0.85), corners) is None
     del corners[Arc(cell, "setup", True, 2.1, 1.1)]
     assert constraint.seed(arc, corners) is None
 
@@ -341,3 +341,97 @@ def test_waves_hold_each_arc_once_and_seed_from_full_subgrids(cells, study, data
         if finished:
             assert all(constraint.seed(arc, finished) is not None for arc in wave)
         finished |= {arc: 0.0 for arc in wave}
+
+
+# ---- Relaxed delays and judged windows -------------------------------------
+
+class Edges:
+    """A simulator whose relaxed points capture, Q rising 150 ps and falling 120 ps after the reference."""
+
+    def __init__(self, captured=True):
+        self.captured = captured
+
+    def batch(self, jobs):
+        found = []
+        for _, _, points, _ in jobs:
+            results = {}
+            for point in points:
+                rising = "rise_constraint" in point.values["arc"]
+                high, low = 1.2, 0.0
+                delay = 150.0 if rising else 120.0
+                if not self.captured:
+                    results[point.index] = {"judged": {"end": low if rising else high, "peak": low if rising else high}}
+                    continue
+                end = high if rising else low
+                results[point.index] = {"judged": {"end": end, "peak": end, "first_ps": 1000.0 + delay,
+                                                   "last_ps": 1000.0 + delay, "reference_ps": 1000.0}}
+            found.append(results)
+        return found
+
+
+def test_relaxed_delay_follows_the_value_taken(header, study, cells):
+    cell = cells[FLOP]
+    every = [Arc(cell, kind, rising, 0.08, 0.3) for kind in ("setup", "hold") for rising in (True, False)]
+    delays = constraint.relaxed(every, study, header, Edges())
+    for arc in every:
+        assert delays[arc.relaxed_key] == pytest.approx((150.0 if arc.new else 120.0) * PS)
+    assert len(delays) == 2
+
+
+def test_relaxed_point_that_did_not_capture_fails(header, study, cells):
+    arc = Arc(cells[FLOP], "hold", True, 0.08, 0.3)
+    with pytest.raises(CharacterizationError, match="relaxed point") as error:
+        constraint.relaxed([arc], study, header, Edges(captured=False))
+    assert "setup_rising fall_constraint at data slew 0.08 and clock slew 0.3" in str(error.value)
+
+
+def test_latch_hold_is_judged_from_the_earlier_of_closing_and_data(header, study, cells):
+    cell = cells[LATCH]
+    for offset in (-900 * PS, 240 * PS):
+        stimulus, judged = constraint.stimulus(Arc(cell, "hold", True, 0.3, 0.07), offset, study, header)
+        closing, moved = stimulus.source("GATE").edges[-1], stimulus.source("D").edges[-1]
+        assert judged.since == pytest.approx(min(closing.start, moved.start), abs=1e-18)
+        assert judged.reference_since == pytest.approx(closing.start, abs=1e-18)
+    assert moved.start > closing.start
+
+
+@pytest.mark.parametrize("name, kind", [(LATCH, "setup"), (FLOP, "setup"), (FLOP, "hold")])
+def test_setup_and_flip_flop_points_are_judged_from_their_reference(header, study, cells, name, kind):
+    cell = cells[name]
+    stimulus, judged = constraint.stimulus(Arc(cell, kind, False, 0.3, 0.07), -900 * PS, study, header)
+    if cell.kind == "latch":
+        assert judged.since == judged.reference_since == stimulus.source("D").edges[-1].start
+    else:
+        assert judged.since == judged.reference_since == stimulus.source("CLK").edges[-1].start
+
+
+@pytest.mark.parametrize("name", [FLOP, LATCH])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_window_ends_one_settling_time_after_the_last_edge(header, study, cells, name, kind):
+    cell = cells[name]
+    settle = (study.settle_ns + study.settle_ns_per_pf * study.constraint_load * header.farads / 1e-12) * 1e-9
+    for offset in (-900 * PS, 900 * PS):
+        stimulus, judged = constraint.stimulus(Arc(cell, kind, True, 2.5074, 0.0186), offset, study, header)
+        last = max(edge.start + edge.ramp for source in stimulus.sources for edge in source.edges)
+        assert stimulus.stop == judged.until == pytest.approx(last + settle, abs=1e-18)
+
+
+def test_crossings_a_femtosecond_apart_are_one(thresholds):
+    assert judge(captured(250.0, first_ps=250.0 - 0.0005), JUDGED, thresholds, 400.0 * PS).passed
+    assert not judge(captured(250.0, first_ps=250.0 - 0.002), JUDGED, thresholds, 400.0 * PS).passed
+
+
+def test_point_without_its_crossings_names_arc_and_offset(header, study, cells):
+    class Bare:
+        def batch(self, jobs):
+            return [{point.index: {"judged": {"end": 1.2, "peak": 1.2}} for point in points}
+                    for _, _, points, _ in jobs]
+
+    arc = Arc(cells[FLOP], "setup", True, 0.08, 0.3)
+    with pytest.raises(CharacterizationError, match=f"{arc.name} at offset 37.00 ps: .*first_ps"):
+        constraint.simulate([(arc, 37 * PS)], study, header, Bare(), lambda arc: 1.0)
+
+
+def test_arc_off_the_index_has_no_wave(cells, study):
+    with pytest.raises(CharacterizationError, match="off the constraint index"):
+        constraint.waves(constraint.arcs(cells[FLOP], study, [study.unseen[0]]), study)

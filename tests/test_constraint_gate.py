@@ -54,12 +54,12 @@ def test_setup_and_hold_at_unseen_slew_pairs(sample):
     setup, simulator, results, built, library = sample
     errors = constraint_gate.measure(built, setup.study, setup.header, simulator, results, library)
     print()
-    print("\n".join(constraint_gate.render(errors, setup.header)))
+    print("\n".join(constraint_gate.render(errors)))
     assert len(errors) == len(built) * 4 * len(setup.study.unseen)
     worst = errors.loc[errors["error_ps"].abs().idxmax()]
     print(f"worst error {worst['error_ps']:+.2f} ps at {worst['cell']} {worst['timing_type']} {worst['figure']} "
           f"{worst['data_slew']:g}/{worst['clock_slew']:g}")
-    assert errors["within"].all()
+    assert (errors["table_ps"] - errors["direct_ps"]).abs().max() <= 3.0
 
 
 def test_swapped_setup_and_hold_fail_the_gate(tmp_path):
@@ -77,6 +77,11 @@ def test_swapped_setup_and_hold_fail_the_gate(tmp_path):
     print(run.stdout)
     assert run.returncode == 1, run.stdout + run.stderr
     assert "MISSED" in run.stdout and "lie outside the bound" in run.stderr
+
+
+@pytest.mark.parametrize("error, passed", [(0.0, True), (3.0, True), (-3.0, True), (3.01, False), (-3.01, False)])
+def test_bound_holds_on_either_side(error, passed):
+    assert constraint_gate.within(error) is passed
 
 
 # ---- Second source ---------------------------------------------------------

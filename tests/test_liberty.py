@@ -257,18 +257,25 @@ def test_output_timing_groups(library, name, pin):
         assert [table.group_name for table in group.groups] == list(DELAY_FIGURES)
 
 
-DELAY_TABLES = [table for table in TABLES if table[4] in DELAY_FIGURES]
+# Template, index and expected values of each kind of table
+LAYOUTS = {figure: (TEMPLATE, SLEWS, LOADS) for figure in DELAY_FIGURES} | \
+          {figure: (CONSTRAINT, DATA_SLEWS, CLOCK_SLEWS) for figure in CONSTRAINT_FIGURES}
 
 
-@pytest.mark.parametrize("table", DELAY_TABLES, ids=["-".join(table) for table in DELAY_TABLES])
-def test_delay_table_in_index_order(library, table):
+def expected_values(table):
+    _, first, second = LAYOUTS[table[4]]
+    return np.array([[figure_value(table, i, j) for j in range(len(second))] for i in range(len(first))])
+
+
+@pytest.mark.parametrize("table", TABLES, ids=["-".join(table) for table in TABLES])
+def test_table_in_index_order(library, table):
     name, pin, related, timing_type, figure = table
+    template, first, second = LAYOUTS[figure]
     found = timing(library, name, pin, related, timing_type).get_group(figure)
-    assert found.args == [TEMPLATE]
-    assert found.get_array("index_1")[0] == pytest.approx(SLEWS)
-    assert found.get_array("index_2")[0] == pytest.approx(LOADS)
-    expected = [[figure_value(table, i, j) for j in range(len(LOADS))] for i in range(len(SLEWS))]
-    assert found.get_array("values") == pytest.approx(np.array(expected))
+    assert found.args == [template]
+    assert found.get_array("index_1")[0] == pytest.approx(first)
+    assert found.get_array("index_2")[0] == pytest.approx(second)
+    assert found.get_array("values") == pytest.approx(expected_values(table))
 
 
 # ---- Constraint arcs -------------------------------------------------------
@@ -289,32 +296,15 @@ def test_no_timing_on_other_inputs(library, name):
             assert cell_of(library, name).get_group("pin", pin).get_groups("timing") == []
 
 
-CONSTRAINT_TABLES = [table for table in TABLES if table[4] in CONSTRAINT_FIGURES]
-
-
 def constraint_values(library, table):
     name, pin, related, timing_type, figure = table
     return timing(library, name, pin, related, timing_type).get_group(figure).get_array("values")
-
-
-@pytest.mark.parametrize("table", CONSTRAINT_TABLES, ids=["-".join(table) for table in CONSTRAINT_TABLES])
-def test_constraint_table_in_index_order(library, table):
-    name, pin, related, timing_type, figure = table
-    found = timing(library, name, pin, related, timing_type).get_group(figure)
-    assert found.args == [CONSTRAINT]
-    assert found.get_array("index_1")[0] == pytest.approx(DATA_SLEWS)
-    assert found.get_array("index_2")[0] == pytest.approx(CLOCK_SLEWS)
-    assert found.get_array("values") == pytest.approx(constraint_grid(table))
 
 
 def test_negative_constraint_falling_along_the_clock_slew_is_written(library):
     values = constraint_values(library, (FLOP, "D", "CLK", "hold_rising", "rise_constraint"))
     assert (values < 0).all()
     assert (np.diff(values, axis=1) < 0).all()
-
-
-def constraint_grid(table):
-    return np.array([[figure_value(table, i, j) for j in range(len(CLOCK_SLEWS))] for i in range(len(DATA_SLEWS))])
 
 
 def test_setup_rows_land_in_the_setup_group(tmp_path, library, header, study, cells):
@@ -329,8 +319,8 @@ def test_setup_rows_land_in_the_setup_group(tmp_path, library, header, study, ce
     for figure in CONSTRAINT_FIGURES:
         setup = (FLOP, "D", "CLK", "setup_rising", figure)
         hold = (FLOP, "D", "CLK", "hold_rising", figure)
-        assert constraint_values(library, setup) == pytest.approx(constraint_grid(setup))
-        assert constraint_values(swapped, setup) == pytest.approx(constraint_grid(hold))
+        assert constraint_values(library, setup) == pytest.approx(expected_values(setup))
+        assert constraint_values(swapped, setup) == pytest.approx(expected_values(hold))
         assert not np.allclose(constraint_values(swapped, setup), constraint_values(library, setup))
 
 

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from taucompare.measure import Thresholds, delay_measures
+from taucompare.measure import RAIL_BAND, Thresholds, constraint_measures, delay_measures
 
 # The made-up Liberty's eight thresholds and derate all differ, so a swap of
 # any two changes a level, where the kit's 50/50 and 20/80 would hide it.
@@ -77,3 +77,33 @@ def test_measure_lines(made_up, reference, output):
     (first, first_volts, first_edge), (second, second_volts, second_edge) = measure_line(text, tag, "slew")
     assert (first, first_edge, second, second_edge) == ("q", output, "q", output)
     assert (first_volts, second_volts) == pytest.approx(tuple(share * VDD for share in SLEW[output]), rel=1e-6)
+
+
+def when_line(text, tag, kind):
+    """(node, volts, edge, count) of one `when` measure."""
+    line = next(line for line in text.splitlines() if line.strip().startswith(f"meas tran {tag}_{kind} "))
+    node, volts, edge, count = re.search(r"when v\((\w+)\)=(\S+) (rise|fall)=(\w+)", line).groups()
+    return node, float(volts), edge, count
+
+
+@pytest.mark.parametrize("reference, output", EDGES, ids=[f"{a}_to_{b}" for a, b in EDGES])
+def test_constraint_measure_lines(made_up, reference, output):
+    text = constraint_measures(4, "judged", "Q", output == "rise", 1e-9, 3e-9, "CLK", reference == "rise", 0.9e-9,
+                               made_up)
+
+    # Reference at its input level, output crossings at the output's own level
+    assert when_line(text, "judged", "reference") == ("clk", pytest.approx(INPUT[reference] * VDD, rel=1e-6),
+                                                      reference, "1")
+    assert when_line(text, "judged", "first") == ("q", pytest.approx(OUTPUT[output] * VDD, rel=1e-6), output, "1")
+    assert when_line(text, "judged", "last") == ("q", pytest.approx(OUTPUT[output] * VDD, rel=1e-6), output, "LAST")
+
+    # Crossings count from their own start times, and the end is read at the window end
+    lines = {line.split()[2]: line for line in text.splitlines() if line.strip().startswith("meas tran ")}
+    assert lines["judged_reference"].endswith("td=9.000000e-10")
+    assert lines["judged_first"].endswith("td=1.000000e-09") and lines["judged_last"].endswith("td=1.000000e-09")
+    assert "at=3.000000e-09" in lines["judged_end"] and "from=1.000000e-09 to=3.000000e-09" in lines["judged_peak"]
+
+    # The end band lies at the rail the output moves toward
+    band = (1 - RAIL_BAND) * VDD if output == "rise" else RAIL_BAND * VDD
+    assert re.search(rf"if judged_end {'>' if output == 'rise' else '<'} {band:.6g}$", text, re.M)
+    assert re.search(rf"if judged_peak {'>' if output == 'rise' else '<'} {OUTPUT[output] * VDD:.6g}$", text, re.M)

@@ -7,6 +7,7 @@ import threading
 
 from ..spice import deck as decks
 from ..spice.runner import Cache, run_decks, workers
+from ..stimulus import Edge, Source
 
 
 class CharacterizationError(RuntimeError):
@@ -31,6 +32,17 @@ def active_level(cell):
     if expression in (f"!{cell.clock}", f"!({cell.clock})"):
         return 0
     raise CharacterizationError(f"{cell.name}: storage {key} {expression!r} is not {cell.clock} or its inverse")
+
+
+def held_sources(cell, lead, release):
+    """Sources of the held pins, a reset asserted from t = 0 and released at `release`."""
+    sources = []
+    for pin, level in cell.held.items():
+        if pin == cell.reset:
+            sources.append(Source(pin, 1 - level, (Edge(release, lead, level),)))
+        else:
+            sources.append(Source(pin, level))
+    return sources
 
 
 def split(points, count):

@@ -13,7 +13,7 @@ from ..measure import MeasureError, Outcome, Thresholds, constraint_measures, ed
 from ..spice.deck import Point
 from ..stimulus import Edge, Source, Stimulus
 from .bisection import Search, lockstep
-from .common import CharacterizationError, active_level, inverted
+from .common import CharacterizationError, active_level, held_sources, inverted
 
 KINDS      = ("setup", "hold")
 NANOSECOND = 1e-9
@@ -160,14 +160,10 @@ def stimulus(arc, offset, study, header):
 
     # Reset release, then a write cycle where the reset leaves Q at the wrong value
     time = gap
-    held = []
-    for pin, level in cell.held.items():
-        if pin == cell.reset:
-            held.append(Source(pin, 1 - level, (Edge(time, lead, level),)))
-        else:
-            held.append(Source(pin, level))
+    held = held_sources(cell, lead, time)
     if cell.reset:
         time += lead + gap
+
     # The write cycle's clock stays active until Q has settled at the old value
     write_clock, write_data = [], []
     if not latch and (old == 1 or not cell.reset):
@@ -177,9 +173,10 @@ def stimulus(arc, offset, study, header):
         write_clock = [Edge(time, lead, active), Edge(time + lead + settle, lead, 1 - active)]
         time += 2 * lead + settle + gap
 
-    # D starts low where the write cycle raises it to the old value
     shift = time - first
     clock = Source(cell.clock, 1 - active, (*write_clock, *(_moved(edge, shift) for edge in clock_edges)))
+
+    # D starts low where the write cycle raises it to the old value
     data = Source(cell.data, 0 if write_data else data_initial,
                   (*write_data, *(_moved(edge, shift) for edge in data_edges)))
     stop = max(edge.start + edge.ramp for edge in (*clock.edges, *data.edges)) + settle
@@ -243,12 +240,12 @@ def _points(requests, study, header):
     jobs = {}
     for arc, offset in requests:
         cell, points, judged = jobs.setdefault(arc.cell.name, (arc.cell, [], []))
-        stimulus_, judgement = stimulus(arc, offset, study, header)
+        sources, judgement = stimulus(arc, offset, study, header)
         index = len(points)
         measures = constraint_measures(index, TAG, judgement.output, judgement.output_rising, judgement.since,
                                        judgement.until, judgement.reference, judgement.reference_rising,
                                        judgement.reference_since, thresholds)
-        points.append(Point(index, stimulus_, measures, (TAG,), {"arc": arc.name, "offset": offset}))
+        points.append(Point(index, sources, measures, (TAG,), {"arc": arc.name, "offset": offset}))
         judged.append(judgement)
     return jobs
 
@@ -307,7 +304,7 @@ def seed(arc, finished):
     clock = sorted({pair[1] for pair in known})
     if len(data) < 2 or len(clock) < 2 or len(known) != len(data) * len(clock):
         return None
-    grid = np.array([[known[(d, c)] for c in clock] for d in data])
+    grid = np.array([[known[(row, column)] for column in clock] for row in data])
     return bilinear(data, clock, grid, arc.data_slew, arc.clock_slew)
 
 
@@ -339,7 +336,7 @@ def search(wave, finished, study, header, simulator, delays):
 
 def subgrid(count, level):
     """Positions of an index of `count` points that wave `level` has searched: the
-    two ends at level 0, and at each later level the points halfway between."""
+    two ends at level 0, then every point at a stride that halves each level."""
     if level == 0:
         return [0, count - 1]
     stride = 1
@@ -351,6 +348,10 @@ def subgrid(count, level):
 
 def waves(all_arcs, study):
     """The arcs in waves, each pair in the first wave whose subgrid holds it."""
+    stray = [arc.name for arc in all_arcs
+             if arc.data_slew not in study.data_slews or arc.clock_slew not in study.clock_slews]
+    if stray:
+        raise CharacterizationError(f"{stray[0]} lies off the constraint index, so no wave holds it")
     done, found = set(), []
     for level in itertools.count():
         data = {study.data_slews[i] for i in subgrid(len(study.data_slews), level)}

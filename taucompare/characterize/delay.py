@@ -7,7 +7,7 @@ import itertools
 from ..measure import Thresholds, delay_measures, edge_figures, edge_name
 from ..spice.deck import Point
 from ..stimulus import Edge, Source, Stimulus
-from .common import CharacterizationError, active_level, inverted
+from .common import CharacterizationError, active_level, held_sources, inverted
 
 NANOSECOND = 1e-9
 PICOFARAD  = 1e-12
@@ -28,17 +28,6 @@ def _spans(study, header, slew, load):
     picofarads = load * (header.farads / PICOFARAD)
     return (header.ramp(slew) * seconds, header.ramp(study.lead_slew) * seconds, study.gap_ns * NANOSECOND,
             (study.settle_ns + study.settle_ns_per_pf * picofarads) * NANOSECOND)
-
-
-def _held(cell, lead, gap):
-    """Sources of the held pins, a reset asserted from t = 0 and released at `gap`."""
-    sources = []
-    for pin, level in cell.held.items():
-        if pin == cell.reset:
-            sources.append(Source(pin, 1 - level, (Edge(gap, lead, level),)))
-        else:
-            sources.append(Source(pin, level))
-    return sources
 
 
 # ---- Clock and enable arc --------------------------------------------------
@@ -70,7 +59,7 @@ def _clock_timeline(cell, study, header, slew, load):
     clock_edges += [Edge(first, ramp, active), Edge(closing, lead, 1 - active), Edge(second, ramp, active)]
     sources = [Source(cell.clock, 1 - active, tuple(clock_edges)),
                Source(cell.data, 0, (Edge(data_rise, lead, 1), Edge(data_fall, lead, 0))),
-               *_held(cell, lead, gap)]
+               *held_sources(cell, lead, gap)]
     stimulus = Stimulus(tuple(sources), load * header.farads, stop)
     rising = bool(active)
     return stimulus, ((first, closing, 1, rising), (second, stop, 0, rising))
@@ -89,7 +78,7 @@ def _data_timeline(cell, study, header, slew, load):
 
     sources = [Source(cell.clock, active_level(cell)),
                Source(cell.data, 0, (Edge(data_rise, ramp, 1), Edge(data_fall, ramp, 0))),
-               *_held(cell, lead, gap)]
+               *held_sources(cell, lead, gap)]
     stimulus = Stimulus(tuple(sources), load * header.farads, stop)
     return stimulus, ((data_rise, data_fall, 1, True), (data_fall, stop, 0, False))
 

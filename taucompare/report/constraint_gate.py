@@ -12,6 +12,11 @@ BOUND_PS   = 3.0     # architecture, Table 6
 PICOSECOND = 1e-12
 
 
+def within(error_ps):
+    """Whether a table lies within the bound of the direct search, on either side."""
+    return abs(error_ps) <= BOUND_PS
+
+
 def finished_arcs(cells, study, results):
     """{Arc: seconds} of the grid values in a results table, for the given cells."""
     arcs = {(arc.cell.name, arc.timing_type, arc.figure, arc.data_slew, arc.clock_slew): arc
@@ -47,11 +52,11 @@ def measure(cells, study, header, simulator, results, library):
         rows.append({"cell": arc.cell.name, "timing_type": arc.timing_type, "figure": arc.figure,
                      "data_slew": arc.data_slew, "clock_slew": arc.clock_slew,
                      "direct_ps": direct[arc] / PICOSECOND, "table_ps": table / PICOSECOND,
-                     "error_ps": error, "within": abs(error) <= BOUND_PS})
+                     "error_ps": error, "within": within(error)})
     return pd.DataFrame(rows)
 
 
-def render(errors, header):
+def render(errors):
     """Lines of an aligned table of the gate's rows."""
     lines = [f"{'cell':<16} {'timing type':<14} {'figure':<16} {'data slew':>10} {'clock slew':>11} "
              f"{'direct ps':>10} {'table ps':>9} {'error ps':>9}  verdict"]

@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine and then the work. The table b
 | `make test` | makes `.venv` from Debian's Python, installs the pinned packages of `pyproject.toml`, and runs the tests |
 | `make study` | the same set-up, then characterises the five cells at the typical corner into `build/`, writes `build/lib/all/taucompare_tt_1p20V_25C.lib` and runs `signoff` on it |
 
-The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at six data slews and six clock slews.
+The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at ten data slews and nine clock slews. That many keep the tables within 3 ps of ngspice between grid points.
 
 `make sample` characterises the fixed sample of `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`, which is what CI builds. `make signoff CELLSET=sample` signs the sample off. `make bench` times the sample's reference runs afresh. `python -m taucompare constraint-gate` searches setup and hold again at four slew pairs between grid points and compares them with the written tables, within 3 ps. The tests run the same gate on the sample, and after `make sample` they read the grid's decks from the cache. `.ci/run` is the CI job, and it passes with an empty HOME.
 
