@@ -87,3 +87,11 @@ def test_job_without_points_fails(tmp_path, kit, study, header, netlists, cells,
 def test_decks_and_run_folders_must_pair(tmp_path, kit):
     with pytest.raises(SimulationError, match="2 decks were given 1 run folders"):
         run_decks([object(), object()], [tmp_path / "w0"], kit, None, 2)
+
+
+def test_one_worker_a_core_counts_the_cores_this_process_may_use(monkeypatch):
+    from taucompare.spice import runner
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0, 3})
+    monkeypatch.setattr(runner.os, "cpu_count", lambda: 8)
+    assert runner.workers(0) == 2
+    assert runner.workers(5) == 5

@@ -37,7 +37,13 @@ def ngspice_version():
 
 
 def workers(configured):
-    return configured or os.cpu_count() or 1
+    """The configured count, or one a core that this process may run on."""
+    if configured:
+        return configured
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 # ---- Log check -------------------------------------------------------------

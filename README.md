@@ -15,7 +15,7 @@ The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to
 
 `make sample` characterises the fixed sample of `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`, which is what CI builds. `make signoff CELLSET=sample` signs the sample off. `make bench` times the sample's reference runs afresh. `python -m taucompare constraint-gate` searches setup and hold again at four slew pairs between grid points and compares them with the written tables, within 3 ps. The tests run the same gate on the sample, and after `make sample` they read the grid's decks from the cache. `.ci/run` is the CI job, and it passes with an empty HOME.
 
-The commands run as many ngspice processes at once as the machine has cores, one thread each. `WORKERS=N` on any of the make targets above, or `--workers N` on `python -m taucompare characterize`, `bench`, `index-error` and `constraint-gate`, sets another number, and 0 means one a core. Without it the count is the `workers` key of the study configuration, which is 0. Two commands that share a build folder take turns at each batch of decks.
+The commands run as many ngspice processes at once as the machine has cores, one thread each. `WORKERS=N` on any of the make targets above, or `--workers N` on `python -m taucompare characterize`, `bench`, `index-error` and `constraint-gate`, sets another number, and 0 means one for each core that the command may run on, so that `taskset -c 0,1` gives two. Without it the count is the `workers` key of the study configuration, which is 0. Two commands that share a build folder take turns at each batch of decks.
 
 CI's sign-off of the sample ends with a last line of SIGNOFF PASS. The pending list still holds the metastability constants and the MOTIS methods, which `signoff` does not judge, so the study is not complete. Everything unmet stands on `signoff/pending`.
 
