@@ -1,15 +1,15 @@
 .. ---------------------------------------------------------------------------
-.. budget.rst  Measured cost of the stage-1 reference runs
+.. budget.rst  Measured cost of the reference runs
 .. ---------------------------------------------------------------------------
 
-==================================
-taucompare stage-1 measured budget
-==================================
+===========================
+taucompare measured budget
+===========================
 
 1 Scope
 =======
 
-This note gives the measured cost of the work that stage 1 builds, against the budget of the architecture (section 9). The items that later stages build are not measured here. All figures come from the machine on which the project was built, which has 8 cores.
+This note gives the measured cost of the work that stages 1 and 2 build, against the budget of the architecture (section 9). The items that later stages build are not measured here. All figures come from the machine on which the project was built, which has 8 cores. Section 2 is the benchmark of stage 1, kept as it was measured.
 
 2 Benchmark of the reference runs
 =================================
@@ -52,10 +52,73 @@ The start-up cost of a deck was 0.319 CPU seconds, the mean of three runs of one
 
 The decks of this project run with a maximum time step of 5 ps, where the architecture's figure of 0.25 s per ns was taken at 2 ps. A probe deck of ``sg13g2_dfrbp_1`` with one point of 7 ns took 4.4 s at 2 ps, about 0.55 s per ns after start-up, and 2.0 s at 5 ps, and the two steps gave clock-to-Q 0.1 ps apart. The 5 ps step is therefore the one that meets the budget. A run made while other ngspice jobs loaded the machine gave an efficiency of 58.1%, since each process then got about two thirds of a core.
 
-3 CI items
+3 Setup and hold
+================
+
+Stage 2 adds setup and hold by lockstep bisection and the latch arcs. The run below is the sample's characterisation in ``.ci/run`` on a clean clone of main at commit a2d2f57, with an empty HOME and no cache. The table gives the work of each kind of deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Points
+     - Decks
+     - CPU (s)
+     - Wall (s)
+     - Parallel efficiency
+   * - capacitance
+     - 5
+     - 5
+     - 3.0
+     - 0.8
+     - 47.1%
+   * - delay
+     - 168
+     - 8
+     - 170.3
+     - 39.9
+     - 53.4%
+   * - constraint
+     - 8294
+     - 504
+     - 6121.4
+     - 1117.9
+     - 68.4%
+   * - total
+     - 8467
+     - 517
+     - 6294.7
+     - 1158.6
+     - 67.9%
+
+The same run split the work by cell as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Points
+     - CPU (s)
+     - CPU s per point
+   * - ``sg13g2_dfrbp_1``
+     - 4209
+     - 4309.4
+     - 1.02
+   * - ``sg13g2_dlhq_1``
+     - 4258
+     - 1985.2
+     - 0.47
+
+Table 8 of the architecture planned 1,440 setup and hold points and 1,300 CPU seconds for a flip-flop on a 6 by 6 index. The index now has 10 data slews and 9 clock slews, 2.5 times the pairs, because six slews an axis missed the 3 ps gate by up to 7.8 ps (design review, case S8). A search took 11.0 points on the mean, against the plan's 10, since the first searches start from the wide bracket and some seeded ones widen. The relaxed points add 2 for each slew pair of each cell. ``sg13g2_dfrbp_1`` thus took about 3.3 times the plan's CPU seconds for setup and hold, and its points cost 1.02 CPU s each, where the plan assumed 0.9.
+
+``python -m taucompare bench --cellset sample --workers 6`` at commit 7f6a599, confined to six cores by ``taskset`` while the two-core run of section 4 used the other two, ran the same 8,294 constraint points in 6,146.5 CPU s, with 0.198 CPU s per ns of window net of start-up and 68.4% efficiency. The identical work took 6,121.4 and 6,146.5 CPU s in the two runs.
+
+Parallel efficiency stays below the 85% of stage 1 because the first waves of searches hold fewer open searches than there are workers, and each round waits for its slowest deck. ``make study`` at commit 84aef1b characterised the five cells in 47.5 minutes on 8 cores, with 21,113 points and 16,788 CPU s at 73.8% efficiency. The architecture planned about 8,200 CPU s and 19 minutes for the five cells.
+
+4 CI items
 ==========
 
-``.ci/run`` prints the minutes of each item of the architecture's CI budget (Table 9). A run on a clean clone of main at commit 83784b3, with an empty HOME, gave the minutes below.
+``.ci/run`` prints the minutes of each item of the architecture's CI budget (Table 9). The run of section 3 gave the minutes below on 8 cores. Its processes used 6,720 CPU seconds in all.
 
 .. list-table::
    :header-rows: 1
@@ -63,16 +126,18 @@ The decks of this project run with a maximum time step of 5 ps, where the archit
    * - Item
      - Minutes, 8 cores
    * - install (apt check, venv, PyPI)
-     - 1.3
+     - 1.0
+   * - ngspice characterisation of the sample
+     - 19.4
    * - tests
-     - 0.4
+     - 1.7
    * - device tables and node charges
      - not built in this stage
-   * - ngspice characterisation of the sample
-     - 0.3
    * - MOTIS and ITA sample
      - not built in this stage
    * - signoff, whole, on the sample
-     - 0.3
+     - 1.0
    * - total
-     - 2.3
+     - 23.0
+
+The architecture's budget gives CI 60 minutes on 2 cores. By its 6,720 CPU seconds, this run needs at least 56 minutes on 2 cores before install and the steps that run alone, so CI misses that budget. A run of ``.ci/run`` at commit 7f6a599 on a clean clone, confined to cores 0 and 1 by ``taskset``, had not finished the sample's characterisation after 67 minutes. A bench ran on the other six cores for its first 26 minutes, so that run is slower than a run alone would be, but it confirms the miss. The miss stands on the pending list as ``miss:ci:two-core-minutes``. Setup and hold of the sample take 97% of the sample's CPU seconds, and their index cannot shrink without missing the 3 ps gate (design review, case S8).

@@ -17,7 +17,7 @@ The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to
 
 The commands run as many ngspice processes at once as the machine has cores, one thread each. `WORKERS=N` on any of the make targets above, or `--workers N` on `python -m taucompare characterize`, `bench`, `index-error` and `constraint-gate`, sets another number, and 0 means one for each core that the command may run on, so that `taskset -c 0,1` gives two. Without it the count is the `workers` key of the study configuration, which is 0. Two commands that share a build folder take turns at each batch of decks.
 
-CI's sign-off of the sample ends with a last line of SIGNOFF PASS. The pending list still holds the metastability constants and the MOTIS methods, which `signoff` does not judge, so the study is not complete. Everything unmet stands on `signoff/pending`.
+CI's sign-off of the sample ends with a last line of SIGNOFF PASS. The pending list still holds the metastability constants and the MOTIS methods, which `signoff` does not judge, and the CI budget on two cores, which this release misses. The study is therefore not complete. Everything unmet stands on `signoff/pending`.
 
 ## 2 Tools
 
