@@ -140,4 +140,22 @@ Parallel efficiency stays below the 85% of stage 1 because the first waves of se
    * - total
      - 23.0
 
-The architecture's budget gives CI 60 minutes on 2 cores. By its 6,720 CPU seconds, this run needs at least 56 minutes on 2 cores before install and the steps that run alone, so CI misses that budget. A run of ``.ci/run`` at commit 7f6a599 on a clean clone, confined to cores 0 and 1 by ``taskset``, had not finished the sample's characterisation after 67 minutes. A bench ran on the other six cores for its first 26 minutes, so that run is slower than a run alone would be, but it confirms the miss. The miss stands on the pending list as ``miss:ci:two-core-minutes``. Setup and hold of the sample take 97% of the sample's CPU seconds, and their index cannot shrink without missing the 3 ps gate (design review, case S8).
+The architecture's budget gives CI 60 minutes on 2 cores. A run of ``.ci/run`` at commit 7f6a599 on a clean clone with an empty HOME, confined to cores 0 and 1 by ``taskset``, gave the minutes below. A bench ran on the other six cores for its first 26 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Minutes, 2 cores
+   * - install (apt check, venv, PyPI)
+     - 1.2
+   * - ngspice characterisation of the sample
+     - 71.8
+   * - tests
+     - 3.5
+   * - signoff, whole, on the sample
+     - 1.2
+   * - total
+     - 77.8
+
+CI therefore misses the budget on 2 cores, and the miss stands on the pending list as ``miss:ci:two-core-minutes``. The sample used 6,251.8 CPU s, close to the 8-core run's 6,294.7 CPU s, but the setup and hold rounds ran at 72.1% efficiency. With two workers each round gave each cell one deck, and a deck of ``sg13g2_dfrbp_1`` costs about twice one of ``sg13g2_dlhq_1``. At full efficiency the sample alone would still take 52 minutes. Setup and hold take 97% of the sample's CPU seconds, and their index cannot shrink without missing the 3 ps gate (design review, case S8). One test of that run failed, because it took one worker for every core of the machine rather than of the process. It was mended before the final commit.

@@ -151,7 +151,7 @@ def test_bad_workers_option_fails(text, capsys):
 
 def test_workers_reach_the_simulator(tmp_path):
     assert flow.Setup(STUDY, tmp_path, 3).ngspice().workers == 3
-    assert flow.Setup(STUDY, tmp_path, 0).ngspice().workers == os.cpu_count()
+    assert flow.Setup(STUDY, tmp_path, 0).ngspice().workers == len(os.sched_getaffinity(0))
     assert flow.Setup(STUDY, tmp_path).study.workers == flow.Setup(STUDY, tmp_path, None).study.workers
 
 
