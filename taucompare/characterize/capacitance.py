@@ -66,9 +66,3 @@ def reduce(cell, header, deck_points, results):
                          "figure": f"{edge}_capacitance", "index_1": float("nan"), "index_2": float("nan"),
                          "value": farads / header.farads})
     return rows
-
-
-def characterize(cell, study, header, simulate):
-    deck_points = points(cell, study, header)
-    results = simulate("capacitance", cell, deck_points, cell.outputs)
-    return reduce(cell, header, deck_points, results)
