@@ -29,6 +29,7 @@ library: .venv/ready
 
 study: .venv/ready
 	$(PYTHON) -m taucompare characterize --cellset all $(RUNS)
+	$(PYTHON) -m taucompare tau-summary --cellset all $(RUNS)
 	$(MAKE) signoff CELLSET=all
 
 signoff:

@@ -39,7 +39,7 @@ The findings of the architecture review are listed below, in its own order.
      - The feedback-length fault could fail no check, since every tau check compared the patched circuit with itself.
      - high
      - The committed summary keeps the per-edge tau of ``sg13g2_dfrbp_1``, an own check recomputes it, and the patch goes into the project's netlist code.
-     - Not built yet: ``todo:3:fault-feedback-length``.
+     - ``tests/faults/feedback_length_doubled.patch`` doubles L of MP5 in the CDL reader, and its ``[[fault]]`` entry runs ``python -m taucompare tau-check`` against ``doc/metastability.csv``. On a patched copy tau of the rising D of ``sg13g2_dfrbp_1`` moved from 63.22 to 77.09 ps (+21.9%). ``tests/test_metastability_gate.py::test_committed_tau_of_the_flip_flop_holds`` runs the same comparison on the tree in CI.
    * - A4, C1
      - The setup and hold budget was two to three times too low for the windows that the slowest ramps and the write cycle need.
      - high
@@ -109,7 +109,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - Only one data edge would show the metastable tail on the capturing side. For ``sg13g2_dfrbp_1`` both data edges showed a capturing-side clock-to-Q that grows with ln(1/d), the keeping side never crossed, and the first crossing equalled the last. The case does not hold for this cell at 10 fF. The slopes of Q over 1e-12 to 1e-15 s were 60.9 and 58.4 ps against 64.2 ps at the master node, so the fit offsets must lie nearer the balance point.
      - medium
      - The tail is read from the last crossing, both sides of each edge are simulated, a side is fitted only where its last crossing grows, and the fit starts no further than 1e-13 s from balance.
-     - Not built yet: ``todo:3:tau-fit-side``.
+     - ``tests/test_metastability.py`` covers the last crossing, a side with no crossing, too few crossings and a tail that does not grow. ``tests/test_metastability_gate.py::test_only_the_new_side_shows_a_tail_on_the_flip_flop`` checks the sides of ``sg13g2_dfrbp_1`` in ngspice. The fit starts at 1e-14 s (case M1 of section 7).
    * - 3
      - With event skipping the balance search lands on an edge of the frozen band. On a three-node square-law model in numpy with tau 68 ps, h 1 ps and eps 1 mV, the search converged 0.512 ps from the true balance and the tail from it was flat (307 to 374 ps against 332 to 790 ps without skipping). The case holds on the model and cannot be shown on the cells before the solver exists.
      - high
@@ -124,7 +124,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - T0 read with each edge's own tau (68 and 65 ps, clock-to-Q 200 ps at d = 1 ps) is 4.06e-11 s, and read with the common tau of 68 ps it is 8.30e-11 s, a ratio of 2.04. No check would see the difference. The case holds.
      - medium
      - T0 is the sum over both edges of exp(a_e / tau_e), each with its own tau, and it is checked at one settling time against a failure window found directly by ngspice bisection, within 30%.
-     - Not built yet: ``todo:3:tau-t0`` and ``todo:3:t0-window-check``.
+     - ``tests/test_metastability.py::test_failure_window_t0_and_mtbf_by_hand`` checks T0 and MTBF against a hand calculation with two sides of different tau, where a common tau of 60 ps would give a window about 150 times larger. ``tests/test_metastability_gate.py::test_t0_against_the_direct_failure_window`` compares the window of ``sg13g2_dfrbp_1`` at 843.65 ps with one found by ngspice bisection, within 0.01%.
 
 4 Review of stage 1
 ===================
@@ -275,3 +275,49 @@ Stage 2 builds setup and hold by lockstep bisection and the latch arcs. Its own 
      - low
      - Each netlist is written to a file of its own and renamed over the old one.
      - Not covered by a test, since the window lasts one write.
+
+7 Review of stage 3
+===================
+
+Stage 3 builds the balance search, the tail fit, T0, MTBF and their checks on the ngspice reference. Its runs and a review of its code found the cases below. Each row names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - With fit offsets from 1e-17 to 1e-13 s, the rising D of ``sg13g2_dfrbp_1`` missed the residual bound of 2 ps by 0.09 ps, since the local slope of its tail is 60.8 ps between 3.16e-14 and 1e-13 s against 63.8 ps next to balance.
+     - high
+     - The fit starts at 1e-14 s, inside the architecture's limit of 1e-13 s, and its residual is then 0.72 ps. The bound was not changed.
+     - ``tests/test_metastability_gate.py::test_tails_fit_within_their_bound``.
+   * - M2
+     - On a rising D of both latches and a falling D of ``sg13g2_sdfbbp_1``, Q creeps across half the supply while the loop still hangs, so the last crossing stops growing toward balance and the fit misses by 7.55, 10.52 and 3.16 ps.
+     - high
+     - None in this stage. The architecture defines clock-to-Q in the tail as the last output crossing, and a criterion that reads the loop instead is a change of method. The three cells get no tau, T0 or MTBF, and the gate still judges their lines at the unseen offsets.
+     - ``signoff/pending`` lists the latch of the sample as a kept failing case of ``test_tails_fit_within_their_bound`` and the other two cells as misses. ``doc/metastability.rst`` gives the waveforms' figures.
+   * - M3
+     - A balance bracket widened on its keeping side put the data edge after the end of the window, and the stimulus refused the point instead of the search failing by name.
+     - medium
+     - The window runs ``window_ns`` past the reference crossing or the end of the data edge, whichever is later.
+     - ``tests/test_metastability.py::test_q_always_new_gives_search_error_by_edge`` with the configured six widenings.
+   * - M4
+     - A committed summary holding a figure that is not a number raised a bare ``ValueError``.
+     - low
+     - Figures are read as numbers, and one that is not fails with the file's name.
+     - ``tests/test_metastability.py::test_read_summary_fails_on_a_garbled_file``.
+   * - M5
+     - The planted fault could double either feedback device of the master latch. Doubling MN6 moved tau of the rising D by -7.4%, near the 5% bound of the check.
+     - medium
+     - The patch doubles MP5, which moved it by +21.9%.
+     - The ``[[fault]]`` entry of ``signoff/taucompare.toml``, caught in CI's sign-off.
+   * - M6
+     - A deck holds the points that one worker runs, so a cache made with 6 workers served none of the sample's decks to a run on 8 workers, and 646 of 665 decks ran again.
+     - low
+     - None. CI, the tests and ``make study`` each run with one worker count, so their decks meet in the cache.
+     - Seen in this stage's run of ``python -m taucompare characterize --cellset sample`` after ``make sample WORKERS=6``. No test covers it, since it costs time and changes no figure.
+

@@ -15,7 +15,7 @@ from .spice import deck as decks
 from .spice.runner import run_deck, workers as worker_count
 from .stimulus import Source, Stimulus
 
-KINDS = ("capacitance", "delay", "constraint")
+KINDS = ("capacitance", "delay", "constraint", "metastability")
 FIELDS = ("kind", "cell", "points", "window_s", "cpu_s", "wall_s", "peak_kb", "cached")
 
 # Targets of stage 1 and the budget of the architecture, section 9
@@ -209,7 +209,8 @@ def bench(arguments):
     timed = Timed(simulator)
 
     started = time.perf_counter()
-    flow.characterize(setup, arguments.cellset, timed)
+    _, built, _ = flow.characterize(setup, arguments.cellset, timed)
+    flow.tau(setup, built, timed)
     wall = time.perf_counter() - started
 
     cells = sorted({record["cell"] for call in timed.calls for record in call.records})

@@ -26,7 +26,14 @@ STUDY = {
     "constraint": {"data_slews": list, "clock_slews": list, "load": float, "gap_ns": float, "pushout": float,
                    "relaxed_ns": float, "resolution_ps": float, "bracket_ps": list, "seed_ps": float,
                    "widenings": int, "unseen": list},
+    "metastability": {"data_slew": float, "clock_slew": float, "load": float, "window_ns": float,
+                      "bracket_ps": list, "widenings": int, "resolution_s": float, "fit_offsets_s": list,
+                      "check_offsets_s": list, "min_points": int, "residual_ps": float},
+    "mtbf": {"clock_hz": float, "data_hz": float, "resolution_ns": float},
 }
+
+FIT_START_S = 1e-13   # furthest fit offset from the balance point
+BALANCE_MARGIN = 10   # least ratio of a tail offset to the balance resolution
 
 CELL = {
     "kind":     str,
@@ -131,7 +138,83 @@ def _constraint(table, slew_range, load_range, where):
             raise ConfigError(f"{where}: constraint.unseen pair {pair} is not between grid points in both axes")
 
 
+def _offsets(values, name, where):
+    if (not values or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                              for v in values)):
+        raise ConfigError(f"{where}: {name} must be a list of finite numbers")
+    if any(v <= 0 for v in values):
+        raise ConfigError(f"{where}: {name} must hold positive offsets")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise ConfigError(f"{where}: {name} is not sorted in rising order")
+
+
+def _metastability(table, slew_range, load_range, where):
+    """The metastability table, checked against the kit's ranges and its own bounds."""
+    _index([table["data_slew"]], "metastability.data_slew", *slew_range, where)
+    _index([table["clock_slew"]], "metastability.clock_slew", *slew_range, where)
+    _index([table["load"]], "metastability.load", *load_range, where)
+    for name in ("window_ns", "resolution_s", "residual_ps"):
+        _positive(table[name], f"metastability.{name}", where)
+    if table["widenings"] < 0:
+        raise ConfigError(f"{where}: metastability.widenings must not be negative")
+
+    bracket = table["bracket_ps"]
+    if (len(bracket) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in bracket)
+            or not bracket[0] < bracket[1]):
+        raise ConfigError(f"{where}: metastability.bracket_ps must be [keeping, capturing] with keeping below "
+                          "capturing")
+    if table["resolution_s"] >= (bracket[1] - bracket[0]) * 1e-12:
+        raise ConfigError(f"{where}: metastability.resolution_s {table['resolution_s']} is not below the width "
+                          "of metastability.bracket_ps")
+
+    fit, check = table["fit_offsets_s"], table["check_offsets_s"]
+    _offsets(fit, "metastability.fit_offsets_s", where)
+    _offsets(check, "metastability.check_offsets_s", where)
+    if fit[-1] > FIT_START_S:
+        raise ConfigError(f"{where}: metastability.fit_offsets_s reaches {fit[-1]} s, further from the balance "
+                          f"point than {FIT_START_S:g} s")
+    if fit[0] < BALANCE_MARGIN * table["resolution_s"]:
+        raise ConfigError(f"{where}: metastability.fit_offsets_s starts at {fit[0]} s, less than {BALANCE_MARGIN} "
+                          f"times metastability.resolution_s")
+    if not 3 <= table["min_points"] <= len(fit):
+        raise ConfigError(f"{where}: metastability.min_points must lie between 3 and the {len(fit)} fit offsets")
+    if len(check) < 2:
+        raise ConfigError(f"{where}: metastability.check_offsets_s needs two offsets to fit a tau of its own")
+    for value in check:
+        if not (fit[0] < value < fit[-1]) or value in fit:
+            raise ConfigError(f"{where}: metastability.check_offsets_s holds {value}, which does not lie between "
+                              "the fit offsets")
+
+
+def _mtbf(table, where):
+    for name in ("clock_hz", "data_hz", "resolution_ns"):
+        _positive(table[name], f"mtbf.{name}", where)
+
+
 # ---- Study -----------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Metastability:
+    data_slew:    float
+    clock_slew:   float
+    load:         float
+    window_ns:    float
+    bracket_ps:   tuple    # keeping end, capturing end
+    widenings:    int
+    resolution_s: float
+    fit_offsets:  tuple    # seconds from the balance point
+    check_offsets: tuple
+    min_points:   int
+    residual_ps:  float
+
+
+@dataclasses.dataclass(frozen=True)
+class Mtbf:
+    clock_hz:      float
+    data_hz:       float
+    resolution_ns: float
+
 
 @dataclasses.dataclass(frozen=True)
 class Study:
@@ -161,6 +244,8 @@ class Study:
     seed_ps:     float
     widenings:   int
     unseen:      tuple    # (data slew, clock slew) pairs
+    metastability: Metastability
+    mtbf:        Mtbf
 
     def cellset(self, name):
         if name not in self.cellsets:
@@ -210,6 +295,9 @@ def load_study(path, kit):
     constraint = table["constraint"]
     _constraint(constraint, (slew_low, slew_high), (load_low, load_high), where)
 
+    _metastability(table["metastability"], (slew_low, slew_high), (load_low, load_high), where)
+    _mtbf(table["mtbf"], where)
+
     corner = table["corner"]
     if corner["section"] not in kit.model_sections():
         raise ConfigError(f"{where}: corner.section {corner['section']} is not a section of {kit.models}")
@@ -228,7 +316,19 @@ def load_study(path, kit):
         pushout=float(constraint["pushout"]),
         relaxed_ns=float(constraint["relaxed_ns"]), resolution_ps=float(constraint["resolution_ps"]),
         bracket_ps=tuple(float(v) for v in constraint["bracket_ps"]), seed_ps=float(constraint["seed_ps"]),
-        widenings=constraint["widenings"], unseen=tuple(tuple(float(v) for v in pair) for pair in constraint["unseen"]))
+        widenings=constraint["widenings"], unseen=tuple(tuple(float(v) for v in pair) for pair in constraint["unseen"]),
+        metastability=_read_metastability(table["metastability"]),
+        mtbf=Mtbf(**{key: float(value) for key, value in table["mtbf"].items()}))
+
+
+def _read_metastability(table):
+    return Metastability(
+        data_slew=float(table["data_slew"]), clock_slew=float(table["clock_slew"]), load=float(table["load"]),
+        window_ns=float(table["window_ns"]), bracket_ps=tuple(float(v) for v in table["bracket_ps"]),
+        widenings=table["widenings"], resolution_s=float(table["resolution_s"]),
+        fit_offsets=tuple(float(v) for v in table["fit_offsets_s"]),
+        check_offsets=tuple(float(v) for v in table["check_offsets_s"]),
+        min_points=table["min_points"], residual_ps=float(table["residual_ps"]))
 
 
 # ---- Cells -----------------------------------------------------------------

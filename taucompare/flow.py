@@ -10,12 +10,13 @@ from pathlib import Path
 import pandas as pd
 
 from . import liberty
-from .characterize import capacitance, constraint, delay
+from .characterize import capacitance, constraint, delay, metastability
 from .characterize.common import Ngspice
 from .config import ConfigError, check_workers, load_cells, load_study
 from .kit import Kit
 from .netlist import read_cdl, write_spice
 from .pending import covering_row
+from .report import metastability as tau_report
 
 # Procedures of each kind of cell, each run for all the built cells in one
 # batch, in the order given. Setup and hold follow, searched together.
@@ -62,6 +63,9 @@ class Setup:
 
     def results_path(self, cellset):
         return self.build / "results" / f"{cellset}.csv"
+
+    def metastability_path(self, cellset):
+        return self.build / "results" / f"{cellset}_metastability.csv"
 
 
 def relative(path):
@@ -119,15 +123,24 @@ def write_library(setup, cellset, results, built, command, path=None):
     return path
 
 
+def tau(setup, built, simulator):
+    """{cell name: metastability Result} of the built cells, searched together."""
+    return metastability.characterize_cells(built, setup.study, setup.header, simulator) if built else {}
+
+
 def run(setup, cellset, simulator, command):
-    """(Liberty path, built cells) of a cell set, its outputs written only when every step succeeded."""
+    """(Liberty path, built cells, metastability table) of a cell set, its outputs
+    written only when every step succeeded."""
 
     # An earlier run's outputs would pass for this run's if this one failed
-    for path in (setup.library_path(cellset), setup.results_path(cellset)):
+    for path in (setup.library_path(cellset), setup.results_path(cellset), setup.metastability_path(cellset)):
         path.unlink(missing_ok=True)
 
     results, built, _ = characterize(setup, cellset, simulator)
+    table = tau_report.rows(tau(setup, built, simulator), setup.study)
     path = write_library(setup, cellset, results, built, command)
     setup.results_path(cellset).parent.mkdir(parents=True, exist_ok=True)
     results.to_csv(setup.results_path(cellset), index=False)
-    return path, built
+    table.to_csv(setup.metastability_path(cellset), index=False)
+    return path, built, table
+

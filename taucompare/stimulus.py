@@ -23,6 +23,7 @@ class Source:
     pin:     str
     initial: int
     edges:   tuple = ()
+    digits:  int = 6     # significant digits of each printed time, less one
 
     def __post_init__(self):
         level = self.initial
@@ -51,7 +52,7 @@ class Source:
 
     def pwl(self, vdd):
         times, volts = self.corners(vdd)
-        return " ".join(f"{t:.6e} {v:.6g}" for t, v in zip(times, volts))
+        return " ".join(f"{t:.{self.digits}e} {v:.6g}" for t, v in zip(times, volts))
 
     def __call__(self, time, vdd):
         times, volts = self.corners(vdd)

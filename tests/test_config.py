@@ -4,13 +4,14 @@
 
 import json
 import math
+import operator
 import re
 import tomllib
 
 import pytest
 
 from conftest import ROOT
-from taucompare.config import ConfigError, load_cells, load_study
+from taucompare.config import BALANCE_MARGIN, FIT_START_S, ConfigError, load_cells, load_study
 from taucompare.kit import KitError
 
 STUDY = ROOT / "config" / "sg13g2_tt.toml"
@@ -153,10 +154,13 @@ def test_index_just_above_kit_range_fails(tmp_path, kit, header, key, span, fiel
 
 
 SINGLES = [
-    # key                        range          Study field
-    ("delay.lead_slew",          "slew_range",  "lead_slew"),
-    ("capacitance.slew",         "slew_range",  "cap_slew"),
-    ("constraint.load",          "load_range",  "constraint_load"),
+    # key                          range          Study field
+    ("delay.lead_slew",            "slew_range",  "lead_slew"),
+    ("capacitance.slew",           "slew_range",  "cap_slew"),
+    ("constraint.load",            "load_range",  "constraint_load"),
+    ("metastability.data_slew",    "slew_range",  "metastability.data_slew"),
+    ("metastability.clock_slew",   "slew_range",  "metastability.clock_slew"),
+    ("metastability.load",         "load_range",  "metastability.load"),
 ]
 
 
@@ -164,7 +168,7 @@ SINGLES = [
 @pytest.mark.parametrize("key, span, field", SINGLES)
 def test_single_value_at_kit_range_end_passes(tmp_path, kit, header, key, span, field, end):
     value = getattr(header, span)[end]
-    assert getattr(load_study(changed(tmp_path, STUDY, key, value), kit), field) == value
+    assert operator.attrgetter(field)(load_study(changed(tmp_path, STUDY, key, value), kit)) == value
 
 
 @pytest.mark.parametrize("end, share", [(0, 1 - PAST), (1, 1 + PAST)], ids=["below", "above"])
@@ -398,6 +402,305 @@ NONFINITE = [
 def test_nonfinite_constraint_value_names_key(tmp_path, kit, key, value):
     with fails(ConfigError, key):
         load_study(changed(tmp_path, STUDY, key, value), kit)
+
+
+# ---- Metastability ---------------------------------------------------------
+
+METASTABILITY      = tomllib.loads(STUDY.read_text())["metastability"]
+FIT                = METASTABILITY["fit_offsets_s"]
+CHECK              = METASTABILITY["check_offsets_s"]
+BALANCE_RESOLUTION = METASTABILITY["resolution_s"]
+MARGIN_S           = BALANCE_MARGIN * BALANCE_RESOLUTION   # least first fit offset
+INSIDE_MARGIN      = MARGIN_S * (1 - PAST)
+BEYOND_START       = FIT_START_S * (1 + PAST)
+
+
+def starting(value):
+    return lambda values: [value, *values[1:]]
+
+
+def ending(value):
+    return lambda values: [*values[:-1], value]
+
+
+def added(value):
+    return lambda values: sorted([*values, value])
+
+
+def test_study_carries_the_metastability_table(study):
+    tail = study.metastability
+    assert (tail.data_slew, tail.clock_slew, tail.load, tail.window_ns) == \
+        (METASTABILITY["data_slew"], METASTABILITY["clock_slew"], METASTABILITY["load"], METASTABILITY["window_ns"])
+    assert (tail.widenings, tail.resolution_s, tail.min_points, tail.residual_ps) == \
+        (METASTABILITY["widenings"], BALANCE_RESOLUTION, METASTABILITY["min_points"], METASTABILITY["residual_ps"])
+
+    # Bracket stays in ps, keeping end first
+    keeping, capturing = tail.bracket_ps
+    assert isinstance(tail.bracket_ps, tuple)
+    assert [keeping, capturing] == METASTABILITY["bracket_ps"]
+    assert keeping < capturing
+
+    # Offsets stay in seconds
+    assert isinstance(tail.fit_offsets, tuple) and list(tail.fit_offsets) == FIT
+    assert isinstance(tail.check_offsets, tuple) and list(tail.check_offsets) == CHECK
+
+
+# The study's bracket is 6e-10 s wide, far more than any resolution the fit
+# offsets allow, so the passing width test narrows it to 1e-6 ps, about 1e-18 s.
+NARROW_PS = 1e-6
+
+
+def narrowed(tmp_path, bracket, resolution):
+    path = changed(tmp_path, STUDY, "metastability.bracket_ps", bracket)
+    return changed(tmp_path, path, "metastability.resolution_s", resolution)
+
+
+@pytest.mark.parametrize("bracket", [METASTABILITY["bracket_ps"], [0.0, NARROW_PS]], ids=["study", "narrow"])
+def test_resolution_at_bracket_width_names_both_keys(tmp_path, kit, bracket):
+    width = (bracket[1] - bracket[0]) * 1e-12
+    with pytest.raises(ConfigError) as raised:
+        load_study(narrowed(tmp_path, bracket, width), kit)
+    assert "metastability.resolution_s" in str(raised.value)
+    assert "metastability.bracket_ps" in str(raised.value)
+
+
+def test_resolution_just_below_bracket_width_passes(tmp_path, kit):
+    resolution = NARROW_PS * 1e-12 * (1 - PAST)
+    tail = load_study(narrowed(tmp_path, [0.0, NARROW_PS], resolution), kit).metastability
+    assert (tail.resolution_s, tail.bracket_ps) == (resolution, (0.0, NARROW_PS))
+
+
+# The temporary folder is named after the test, so a bare "metastability"
+# would match its path whatever the message said
+BROKEN_METASTABILITY = [
+    # case                         key                              change                   named key
+    ("missing_table",              "metastability",                 DROP,                    "key metastability"),
+    ("missing_data_slew",          "metastability.data_slew",       DROP,                    "metastability.data_slew"),
+    ("missing_clock_slew",         "metastability.clock_slew",      DROP,                    "metastability.clock_slew"),
+    ("missing_load",               "metastability.load",            DROP,                    "metastability.load"),
+    ("missing_window",             "metastability.window_ns",       DROP,                    "metastability.window_ns"),
+    ("missing_bracket",            "metastability.bracket_ps",      DROP,                    "metastability.bracket_ps"),
+    ("missing_widenings",          "metastability.widenings",       DROP,                    "metastability.widenings"),
+    ("missing_resolution",         "metastability.resolution_s",    DROP,                    "metastability.resolution_s"),
+    ("missing_fit_offsets",        "metastability.fit_offsets_s",   DROP,                    "metastability.fit_offsets_s"),
+    ("missing_check_offsets",      "metastability.check_offsets_s", DROP,                    "metastability.check_offsets_s"),
+    ("missing_min_points",         "metastability.min_points",      DROP,                    "metastability.min_points"),
+    ("missing_residual",           "metastability.residual_ps",     DROP,                    "metastability.residual_ps"),
+    ("unknown_key",                "metastability.step_s",          1e-19,                   "metastability.step_s"),
+    ("metastability_not_table",    "metastability",                 "tail",                  "metastability must"),
+
+    # Wrong types
+    ("data_slew_text",             "metastability.data_slew",       "0.08",                  "metastability.data_slew"),
+    ("data_slew_boolean",          "metastability.data_slew",       True,                    "metastability.data_slew"),
+    ("data_slew_list",             "metastability.data_slew",       [0.08],                  "metastability.data_slew"),
+    ("clock_slew_text",            "metastability.clock_slew",      "0.07",                  "metastability.clock_slew"),
+    ("clock_slew_boolean",         "metastability.clock_slew",      True,                    "metastability.clock_slew"),
+    ("load_text",                  "metastability.load",            "0.01",                  "metastability.load"),
+    ("load_boolean",               "metastability.load",            True,                    "metastability.load"),
+    ("window_text",                "metastability.window_ns",       "3.0",                   "metastability.window_ns"),
+    ("window_boolean",             "metastability.window_ns",       True,                    "metastability.window_ns"),
+    ("bracket_text",               "metastability.bracket_ps",      "-300 300",              "metastability.bracket_ps"),
+    ("bracket_boolean",            "metastability.bracket_ps",      True,                    "metastability.bracket_ps"),
+    ("bracket_number",             "metastability.bracket_ps",      300.0,                   "metastability.bracket_ps"),
+    ("widenings_text",             "metastability.widenings",       "6",                     "metastability.widenings"),
+    ("widenings_boolean",          "metastability.widenings",       True,                    "metastability.widenings"),
+    ("widenings_float",            "metastability.widenings",       6.0,                     "metastability.widenings"),
+    ("resolution_text",            "metastability.resolution_s",    "1e-19",                 "metastability.resolution_s"),
+    ("resolution_boolean",         "metastability.resolution_s",    True,                    "metastability.resolution_s"),
+    ("fit_text",                   "metastability.fit_offsets_s",   "1e-17",                 "metastability.fit_offsets_s"),
+    ("fit_boolean",                "metastability.fit_offsets_s",   True,                    "metastability.fit_offsets_s"),
+    ("fit_number",                 "metastability.fit_offsets_s",   first,                   "metastability.fit_offsets_s"),
+    ("check_text",                 "metastability.check_offsets_s", "3.16e-16",              "metastability.check_offsets_s"),
+    ("check_boolean",              "metastability.check_offsets_s", True,                    "metastability.check_offsets_s"),
+    ("check_number",               "metastability.check_offsets_s", first,                   "metastability.check_offsets_s"),
+    ("min_points_text",            "metastability.min_points",      "3",                     "metastability.min_points"),
+    ("min_points_boolean",         "metastability.min_points",      True,                    "metastability.min_points"),
+    ("min_points_float",           "metastability.min_points",      3.0,                     "metastability.min_points"),
+    ("residual_text",              "metastability.residual_ps",     "2.0",                   "metastability.residual_ps"),
+    ("residual_boolean",           "metastability.residual_ps",     True,                    "metastability.residual_ps"),
+
+    # Non-finite numbers
+    ("data_slew_nan",              "metastability.data_slew",       math.nan,                "metastability.data_slew"),
+    ("data_slew_infinite",         "metastability.data_slew",       math.inf,                "metastability.data_slew"),
+    ("clock_slew_nan",             "metastability.clock_slew",      math.nan,                "metastability.clock_slew"),
+    ("clock_slew_infinite",        "metastability.clock_slew",      math.inf,                "metastability.clock_slew"),
+    ("load_nan",                   "metastability.load",            math.nan,                "metastability.load"),
+    ("load_infinite",              "metastability.load",            math.inf,                "metastability.load"),
+    ("window_nan",                 "metastability.window_ns",       math.nan,                "metastability.window_ns"),
+    ("window_infinite",            "metastability.window_ns",       math.inf,                "metastability.window_ns"),
+    ("resolution_nan",             "metastability.resolution_s",    math.nan,                "metastability.resolution_s"),
+    ("resolution_infinite",        "metastability.resolution_s",    math.inf,                "metastability.resolution_s"),
+    ("residual_nan",               "metastability.residual_ps",     math.nan,                "metastability.residual_ps"),
+    ("residual_infinite",          "metastability.residual_ps",     math.inf,                "metastability.residual_ps"),
+    ("bracket_keeping_nan",        "metastability.bracket_ps",      [math.nan, 300.0],       "metastability.bracket_ps"),
+    ("bracket_keeping_infinite",   "metastability.bracket_ps",      [-math.inf, 300.0],      "metastability.bracket_ps"),
+    ("bracket_capturing_infinite", "metastability.bracket_ps",      [-300.0, math.inf],      "metastability.bracket_ps"),
+    ("fit_nan",                    "metastability.fit_offsets_s",   starting(math.nan),      "metastability.fit_offsets_s"),
+    ("fit_infinite",               "metastability.fit_offsets_s",   ending(math.inf),        "metastability.fit_offsets_s"),
+    ("check_nan",                  "metastability.check_offsets_s", starting(math.nan),      "metastability.check_offsets_s"),
+    ("check_infinite",             "metastability.check_offsets_s", ending(math.inf),        "metastability.check_offsets_s"),
+
+    # Signs
+    ("window_zero",                "metastability.window_ns",       0.0,                     "metastability.window_ns"),
+    ("window_negative",            "metastability.window_ns",       -3.0,                    "metastability.window_ns"),
+    ("resolution_zero",            "metastability.resolution_s",    0.0,                     "metastability.resolution_s"),
+    ("resolution_negative",        "metastability.resolution_s",    -BALANCE_RESOLUTION,     "metastability.resolution_s"),
+    ("residual_zero",              "metastability.residual_ps",     0.0,                     "metastability.residual_ps"),
+    ("residual_negative",          "metastability.residual_ps",     -2.0,                    "metastability.residual_ps"),
+    ("widenings_negative",         "metastability.widenings",       -1,                      "metastability.widenings"),
+
+    # First bracket
+    ("bracket_one",                "metastability.bracket_ps",      [300.0],                 "metastability.bracket_ps"),
+    ("bracket_three",              "metastability.bracket_ps",      [-300.0, 0.0, 300.0],    "metastability.bracket_ps"),
+    ("bracket_empty",              "metastability.bracket_ps",      [],                      "metastability.bracket_ps"),
+    ("bracket_reversed",           "metastability.bracket_ps",      reversed_list,           "metastability.bracket_ps"),
+    ("bracket_closed",             "metastability.bracket_ps",      [100.0, 100.0],          "metastability.bracket_ps"),
+    ("bracket_text_entry",         "metastability.bracket_ps",      ["-300", 300.0],         "metastability.bracket_ps"),
+    ("bracket_boolean_entry",      "metastability.bracket_ps",      [False, True],           "metastability.bracket_ps"),
+
+    # Fit offsets
+    ("fit_empty",                  "metastability.fit_offsets_s",   [],                      "metastability.fit_offsets_s"),
+    ("fit_unsorted",               "metastability.fit_offsets_s",   swapped,                 "metastability.fit_offsets_s"),
+    ("fit_repeated",               "metastability.fit_offsets_s",   repeated,                "metastability.fit_offsets_s"),
+    ("fit_zero",                   "metastability.fit_offsets_s",   starting(0.0),           "metastability.fit_offsets_s"),
+    ("fit_negative",               "metastability.fit_offsets_s",   starting(-FIT[0]),       "metastability.fit_offsets_s"),
+    ("fit_text_entry",             "metastability.fit_offsets_s",   first_as_text,           "metastability.fit_offsets_s"),
+    ("fit_boolean_entry",          "metastability.fit_offsets_s",   starting(True),          "metastability.fit_offsets_s"),
+    ("fit_past_start",             "metastability.fit_offsets_s",   ending(BEYOND_START),    "metastability.fit_offsets_s"),
+    ("fit_inside_margin",          "metastability.fit_offsets_s",   starting(INSIDE_MARGIN), "metastability.fit_offsets_s"),
+    ("min_points_two",             "metastability.min_points",      2,                       "metastability.min_points"),
+    ("min_points_past_fit",        "metastability.min_points",      len(FIT) + 1,            "metastability.min_points"),
+
+    # Check offsets
+    ("check_empty",                "metastability.check_offsets_s", [],                      "metastability.check_offsets_s"),
+    ("check_unsorted",             "metastability.check_offsets_s", swapped,                 "metastability.check_offsets_s"),
+    ("check_repeated",             "metastability.check_offsets_s", repeated,                "metastability.check_offsets_s"),
+    ("check_zero",                 "metastability.check_offsets_s", starting(0.0),           "metastability.check_offsets_s"),
+    ("check_negative",             "metastability.check_offsets_s", starting(-CHECK[0]),     "metastability.check_offsets_s"),
+    ("check_text_entry",           "metastability.check_offsets_s", first_as_text,           "metastability.check_offsets_s"),
+    ("check_boolean_entry",        "metastability.check_offsets_s", starting(True),          "metastability.check_offsets_s"),
+    ("check_one",                  "metastability.check_offsets_s", CHECK[1:2],              "metastability.check_offsets_s"),
+    ("check_on_fit",               "metastability.check_offsets_s", added(FIT[1]),           "metastability.check_offsets_s"),
+    ("check_at_first_fit",         "metastability.check_offsets_s", added(FIT[0]),           "metastability.check_offsets_s"),
+    ("check_at_last_fit",          "metastability.check_offsets_s", added(FIT[-1]),          "metastability.check_offsets_s"),
+    ("check_below_fit",            "metastability.check_offsets_s", added(FIT[0] / 2),       "metastability.check_offsets_s"),
+    ("check_beyond_fit",           "metastability.check_offsets_s", added(FIT[-1] * 2),      "metastability.check_offsets_s"),
+]
+
+
+@pytest.mark.parametrize("key, change, named", [case[1:] for case in BROKEN_METASTABILITY],
+                         ids=[case[0] for case in BROKEN_METASTABILITY])
+def test_broken_metastability_names_key(tmp_path, kit, key, change, named):
+    with fails(ConfigError, named):
+        load_study(changed(tmp_path, STUDY, key, change), kit)
+
+
+PASSING_METASTABILITY = [
+    # case                         key                              value                      Study field
+    ("window_just_above_zero",     "metastability.window_ns",       PAST,                      "window_ns"),
+    ("resolution_just_above_zero", "metastability.resolution_s",    BALANCE_RESOLUTION * PAST, "resolution_s"),
+    ("residual_just_above_zero",   "metastability.residual_ps",     PAST,                      "residual_ps"),
+    ("widenings_zero",             "metastability.widenings",       0,                         "widenings"),
+    ("bracket_of_one_sign",        "metastability.bracket_ps",      [50.0, 250.0],             "bracket_ps"),
+    ("fit_at_start",               "metastability.fit_offsets_s",   [*FIT[:-1], FIT_START_S],  "fit_offsets"),
+    ("fit_at_margin",              "metastability.fit_offsets_s",   [MARGIN_S, *FIT[1:]],      "fit_offsets"),
+    ("min_points_three",           "metastability.min_points",      3,                         "min_points"),
+    ("min_points_every_fit",       "metastability.min_points",      len(FIT),                  "min_points"),
+    ("check_two",                  "metastability.check_offsets_s", CHECK[:2],                 "check_offsets"),
+]
+
+
+@pytest.mark.parametrize("key, value, field", [case[1:] for case in PASSING_METASTABILITY],
+                         ids=[case[0] for case in PASSING_METASTABILITY])
+def test_metastability_value_at_its_limit_passes(tmp_path, kit, key, value, field):
+    carried = getattr(load_study(changed(tmp_path, STUDY, key, value), kit).metastability, field)
+    assert carried == (tuple(value) if isinstance(value, list) else value)
+
+
+# ---- MTBF scenario ---------------------------------------------------------
+
+MTBF = tomllib.loads(STUDY.read_text())["mtbf"]
+
+
+def test_study_carries_the_mtbf_scenario(study):
+    scenario = study.mtbf
+    assert (scenario.clock_hz, scenario.data_hz, scenario.resolution_ns) == \
+        (MTBF["clock_hz"], MTBF["data_hz"], MTBF["resolution_ns"])
+
+
+WHOLE = [
+    # key                         whole number
+    ("metastability.data_slew",   1),
+    ("metastability.clock_slew",  2),
+    ("metastability.window_ns",   3),
+    ("metastability.bracket_ps",  [-300, 300]),
+    ("metastability.residual_ps", 2),
+    ("mtbf.clock_hz",             200000000),
+    ("mtbf.data_hz",              20000000),
+    ("mtbf.resolution_ns",        2),
+]
+
+
+def test_whole_metastability_and_mtbf_numbers_are_floats(tmp_path, kit):
+    path = STUDY
+    for key, value in WHOLE:
+        path = changed(tmp_path, path, key, value)
+    study = load_study(path, kit)
+    tail, scenario = study.metastability, study.mtbf
+    carried = (tail.data_slew, tail.clock_slew, tail.window_ns, *tail.bracket_ps, tail.residual_ps,
+               scenario.clock_hz, scenario.data_hz, scenario.resolution_ns)
+    assert carried == (1.0, 2.0, 3.0, -300.0, 300.0, 2.0, 2e8, 2e7, 2.0)
+    assert all(isinstance(value, float) for value in carried)
+    assert all(isinstance(value, float) for value in (*tail.fit_offsets, *tail.check_offsets, tail.load))
+    assert isinstance(tail.widenings, int) and isinstance(tail.min_points, int)
+
+
+BROKEN_MTBF = [
+    # case                  key                   change    named key
+    ("missing_table",       "mtbf",               DROP,     "key mtbf"),
+    ("missing_clock",       "mtbf.clock_hz",      DROP,     "mtbf.clock_hz"),
+    ("missing_data",        "mtbf.data_hz",       DROP,     "mtbf.data_hz"),
+    ("missing_resolution",  "mtbf.resolution_ns", DROP,     "mtbf.resolution_ns"),
+    ("unknown_key",         "mtbf.period_ns",     5.0,      "mtbf.period_ns"),
+    ("mtbf_not_table",      "mtbf",               "2.0e8",  "mtbf must"),
+
+    # Wrong types
+    ("clock_text",          "mtbf.clock_hz",      "2.0e8",  "mtbf.clock_hz"),
+    ("clock_boolean",       "mtbf.clock_hz",      True,     "mtbf.clock_hz"),
+    ("clock_list",          "mtbf.clock_hz",      [2.0e8],  "mtbf.clock_hz"),
+    ("data_text",           "mtbf.data_hz",       "2.0e7",  "mtbf.data_hz"),
+    ("data_boolean",        "mtbf.data_hz",       True,     "mtbf.data_hz"),
+    ("resolution_text",     "mtbf.resolution_ns", "2.0",    "mtbf.resolution_ns"),
+    ("resolution_boolean",  "mtbf.resolution_ns", True,     "mtbf.resolution_ns"),
+
+    # Non-finite numbers
+    ("clock_nan",           "mtbf.clock_hz",      math.nan, "mtbf.clock_hz"),
+    ("clock_infinite",      "mtbf.clock_hz",      math.inf, "mtbf.clock_hz"),
+    ("data_nan",            "mtbf.data_hz",       math.nan, "mtbf.data_hz"),
+    ("data_infinite",       "mtbf.data_hz",       math.inf, "mtbf.data_hz"),
+    ("resolution_nan",      "mtbf.resolution_ns", math.nan, "mtbf.resolution_ns"),
+    ("resolution_infinite", "mtbf.resolution_ns", math.inf, "mtbf.resolution_ns"),
+
+    # Signs
+    ("clock_zero",          "mtbf.clock_hz",      0.0,      "mtbf.clock_hz"),
+    ("clock_negative",      "mtbf.clock_hz",      -2.0e8,   "mtbf.clock_hz"),
+    ("data_zero",           "mtbf.data_hz",       0.0,      "mtbf.data_hz"),
+    ("data_negative",       "mtbf.data_hz",       -2.0e7,   "mtbf.data_hz"),
+    ("resolution_zero",     "mtbf.resolution_ns", 0.0,      "mtbf.resolution_ns"),
+    ("resolution_negative", "mtbf.resolution_ns", -2.0,     "mtbf.resolution_ns"),
+]
+
+
+@pytest.mark.parametrize("key, change, named", [case[1:] for case in BROKEN_MTBF],
+                         ids=[case[0] for case in BROKEN_MTBF])
+def test_broken_mtbf_names_key(tmp_path, kit, key, change, named):
+    with fails(ConfigError, named):
+        load_study(changed(tmp_path, STUDY, key, change), kit)
+
+
+@pytest.mark.parametrize("key", ["clock_hz", "data_hz", "resolution_ns"])
+def test_mtbf_value_just_above_zero_passes(tmp_path, kit, key):
+    assert getattr(load_study(changed(tmp_path, STUDY, f"mtbf.{key}", PAST), kit).mtbf, key) == PAST
 
 
 # ---- Cells and files -------------------------------------------------------

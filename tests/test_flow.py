@@ -110,7 +110,7 @@ class Failing:
 def stale(tmp_path):
     """A set-up whose build folder holds a library and results of an earlier run."""
     setup = flow.Setup(STUDY, tmp_path)
-    for path in (setup.library_path("sample"), setup.results_path("sample")):
+    for path in (setup.library_path("sample"), setup.results_path("sample"), setup.metastability_path("sample")):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("earlier run\n")
     return setup
@@ -121,21 +121,36 @@ def test_failed_simulation_leaves_no_earlier_output(stale):
         flow.run(stale, "sample", Failing(), "test")
     assert not stale.library_path("sample").exists()
     assert not stale.results_path("sample").exists()
+    assert not stale.metastability_path("sample").exists()
 
 
 def test_failed_library_writes_no_results(stale, monkeypatch):
     cell = stale.cells["sg13g2_dfrbp_1"]
     monkeypatch.setattr(flow, "characterize", lambda setup, cellset, simulator: (pd.DataFrame(
         columns=["cell", "pin", "related_pin", "timing_type", "figure", "index_1", "index_2", "value"]), [cell], []))
+    monkeypatch.setattr(flow, "tau", lambda setup, built, simulator: {})
     with pytest.raises(LibertyError):
         flow.run(stale, "sample", Failing(), "test")
     assert not stale.library_path("sample").exists()
     assert not stale.results_path("sample").exists()
+    assert not stale.metastability_path("sample").exists()
+
+
+def test_failed_metastability_writes_no_results(stale, monkeypatch):
+    cell = stale.cells["sg13g2_dfrbp_1"]
+    monkeypatch.setattr(flow, "characterize", lambda setup, cellset, simulator: (pd.DataFrame(
+        columns=["cell", "pin", "related_pin", "timing_type", "figure", "index_1", "index_2", "value"]), [cell], []))
+    with pytest.raises(SimulationError, match="metastability: made-up failure"):
+        flow.run(stale, "sample", Failing(), "test")
+    assert not stale.library_path("sample").exists()
+    assert not stale.results_path("sample").exists()
+    assert not stale.metastability_path("sample").exists()
 
 
 # ---- Workers ---------------------------------------------------------------
 
-@pytest.mark.parametrize("command", ["characterize", "index-error", "bench", "constraint-gate"])
+@pytest.mark.parametrize("command", ["characterize", "index-error", "bench", "constraint-gate", "tau-summary",
+                                     "tau-check"])
 def test_workers_option(command):
     assert parser().parse_args([command]).workers is None
     assert parser().parse_args([command, "--workers", "3"]).workers == 3

@@ -8,7 +8,8 @@ from pathlib import Path
 
 TEMPLATES = Path(__file__).parent / "templates"
 RULE = "* " + "-" * 76
-TAIL = 10e-12   # run past the window end, so a measure at the end lies inside
+TAIL     = 10e-12   # run past the window end, so a measure at the end lies inside
+INSTANCE = "xdut"   # the cell's instance in every deck
 
 
 def template(name, banner=False):
@@ -68,7 +69,7 @@ def build(kind, netlist, netlist_path, points, outputs, kit, section, header):
             supplies.append(f"v{node(port)} {node(port)} 0 0")
     sources = [f"{_source_name(source.pin)} {node(source.pin)} 0 pwl({source.pwl(vdd)})" for source in first.sources]
     loads = [f"{_load_name(pin)} {node(pin)} 0 {first.load:.6e}" for pin in outputs]
-    instance = f"xdut {' '.join(node(port) for port in netlist.ports)} {netlist.name}"
+    instance = f"{INSTANCE} {' '.join(node(port) for port in netlist.ports)} {netlist.name}"
 
     blocks = []
     for point in points:

@@ -1,0 +1,5 @@
+* ----------------------------------------------------------------------------
+* metastability.growth.sp  Differential voltage of two internal nodes
+* ----------------------------------------------------------------------------
+let ${tag}_volts = ${first} - ${second}
+${samples}
