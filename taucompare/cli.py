@@ -18,6 +18,7 @@ from .flow import ROOT, Setup, commit, relative, run, tau
 from .kit import KitError
 from .netlist import NetlistError
 from .pending import PendingError
+from .report import metastability as tau_report
 from .spice.runner import SimulationError
 
 
@@ -40,7 +41,6 @@ def command_characterize(arguments):
     print(f"wrote {path} with {len(built)} cells from {len(simulator.records)} decks "
           f"({fresh} run, the rest cached) on {simulator.workers} workers")
     print(f"wrote {setup.metastability_path(arguments.cellset)}, tau of each side of each data edge:")
-    from .report import metastability as tau_report
     for line in tau_report.render(table):
         print(line)
     print("Work of each kind of deck and of each cell. Efficiency is CPU over wall time times workers,")
@@ -105,7 +105,6 @@ def command_constraint_gate(arguments):
 
 
 def command_tau_summary(arguments):
-    from .report import metastability as tau_report
     setup = Setup(arguments.config, arguments.build, arguments.workers)
     setup.write_netlists()
     simulator = setup.ngspice()
@@ -140,7 +139,6 @@ def command_tau_summary(arguments):
 
 
 def command_tau_check(arguments):
-    from .report import metastability as tau_report
     setup = Setup(arguments.config, arguments.build, arguments.workers)
     setup.write_netlists()
     simulator = setup.ngspice()

@@ -104,6 +104,19 @@ def _between(value, index):
     return index[0] < value < index[-1] and value not in index
 
 
+def _bracket(table, group, ends, where):
+    """The first bracket of a search and its widening count, checked."""
+    if table["widenings"] < 0:
+        raise ConfigError(f"{where}: {group}.widenings must not be negative")
+    bracket = table["bracket_ps"]
+    if (len(bracket) != 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in bracket)
+            or not bracket[0] < bracket[1]):
+        raise ConfigError(f"{where}: {group}.bracket_ps must be [{ends[0]}, {ends[1]}] with {ends[0]} below "
+                          f"{ends[1]}")
+    return bracket
+
+
 def _constraint(table, slew_range, load_range, where):
     """The constraint table, checked against the kit's ranges."""
     _index(table["data_slews"], "constraint.data_slews", *slew_range, where)
@@ -114,14 +127,7 @@ def _constraint(table, slew_range, load_range, where):
     _index([table["load"]], "constraint.load", *load_range, where)
     for name in ("gap_ns", "pushout", "relaxed_ns", "resolution_ps", "seed_ps"):
         _positive(table[name], f"constraint.{name}", where)
-    if table["widenings"] < 0:
-        raise ConfigError(f"{where}: constraint.widenings must not be negative")
-
-    bracket = table["bracket_ps"]
-    if (len(bracket) != 2
-            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in bracket)
-            or not bracket[0] < bracket[1]):
-        raise ConfigError(f"{where}: constraint.bracket_ps must be [failing, passing] with failing below passing")
+    bracket = _bracket(table, "constraint", ("failing", "passing"), where)
     for name, width in (("seed_ps", table["seed_ps"]), ("bracket_ps", bracket[1] - bracket[0])):
         if table["resolution_ps"] >= width:
             raise ConfigError(f"{where}: constraint.resolution_ps {table['resolution_ps']} is not below "
@@ -155,15 +161,7 @@ def _metastability(table, slew_range, load_range, where):
     _index([table["load"]], "metastability.load", *load_range, where)
     for name in ("window_ns", "resolution_s", "residual_ps"):
         _positive(table[name], f"metastability.{name}", where)
-    if table["widenings"] < 0:
-        raise ConfigError(f"{where}: metastability.widenings must not be negative")
-
-    bracket = table["bracket_ps"]
-    if (len(bracket) != 2
-            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in bracket)
-            or not bracket[0] < bracket[1]):
-        raise ConfigError(f"{where}: metastability.bracket_ps must be [keeping, capturing] with keeping below "
-                          "capturing")
+    bracket = _bracket(table, "metastability", ("keeping", "capturing"), where)
     if table["resolution_s"] >= (bracket[1] - bracket[0]) * 1e-12:
         raise ConfigError(f"{where}: metastability.resolution_s {table['resolution_s']} is not below the width "
                           "of metastability.bracket_ps")

@@ -9,6 +9,7 @@ import pytest
 from conftest import FLOP, LATCH, ROOT
 from taucompare import flow
 from taucompare.characterize import metastability
+from taucompare.cli import main
 from taucompare.report import metastability as report
 
 STUDY   = ROOT / "config" / "sg13g2_tt.toml"
@@ -96,3 +97,30 @@ def test_committed_tau_of_the_flip_flop_holds(sample):
     for name, before, now, move in found:
         print(f"\n{name}: committed {before / PS:.2f} ps, now {now / PS:.2f} ps, {100 * move:+.2f}%")
         assert abs(move) <= report.MOVE_SHARE, name
+
+
+# ---- Tau check command -----------------------------------------------------
+
+def moved_summary(tmp_path, share):
+    """A copy of the committed summary with the rising tau of the flip-flop moved by a share."""
+    lines = SUMMARY.read_text().splitlines()
+    for number, line in enumerate(lines):
+        fields = line.split(",")
+        if fields[:3] == [FLOP, "rise", "new"]:
+            fields[3] = f"{float(fields[3]) * (1 + share):.6g}"
+            lines[number] = ",".join(fields)
+    path = tmp_path / "summary.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("share, status", [(0.0, 0), (0.045, 0), (0.055, 1), (-0.055, 1)])
+def test_tau_check_command(tmp_path, capsys, share, status):
+    summary = moved_summary(tmp_path, share)
+    assert main(["--build", str(BUILD), "tau-check", "--summary", str(summary)]) == status
+    assert ("tau moved" in capsys.readouterr().err) == bool(status)
+
+
+def test_tau_check_without_a_summary_fails(tmp_path, capsys):
+    assert main(["--build", str(BUILD), "tau-check", "--summary", str(tmp_path / "none.csv")]) == 1
+    assert "no committed summary" in capsys.readouterr().err
