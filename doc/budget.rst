@@ -9,7 +9,7 @@ taucompare measured budget
 1 Scope
 =======
 
-This note gives the measured cost of the work that stages 1 and 2 build, against the budget of the architecture (section 9). The items that later stages build are not measured here. All figures come from the machine on which the project was built, which has 8 cores. Section 2 is the benchmark of stage 1, kept as it was measured.
+This note gives the measured cost of the work that stages 1 to 3 build, against the budget of the architecture (section 9). The items that later stages build are not measured here. All figures come from the machine on which the project was built, which has 8 cores. Section 2 is the benchmark of stage 1, kept as it was measured.
 
 2 Benchmark of the reference runs
 =================================
@@ -159,3 +159,46 @@ The architecture's budget gives CI 60 minutes on 2 cores. A run of ``.ci/run`` a
      - 77.8
 
 CI therefore misses the budget on 2 cores, and the miss stands on the pending list as ``miss:ci:two-core-minutes``. The sample used 6,251.8 CPU s, close to the 8-core run's 6,294.7 CPU s, but the setup and hold rounds ran at 72.1% efficiency. With two workers each round gave each cell one deck, and a deck of ``sg13g2_dfrbp_1`` costs about twice one of ``sg13g2_dlhq_1``. At full efficiency the sample alone would still take 52 minutes. Setup and hold take 97% of the sample's CPU seconds, and their index cannot shrink without missing the 3 ps gate (design review, case S8). One test of that run failed, because it took one worker for every core of the machine rather than of the process. It was mended before the final commit.
+
+Stage 3 adds the metastability of the sample to its characterisation, the gate, checks and tau check to the tests, and the feedback-length fault to signoff. A run of ``.ci/run`` on a clean clone of main at commit e708adb, with an empty HOME on 8 cores, gave the minutes below. It ended with CI PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Minutes, 8 cores
+   * - install (apt check, venv, PyPI)
+     - 1.2
+   * - ngspice characterisation of the sample
+     - 19.5
+   * - tests
+     - 2.1
+   * - signoff, whole, on the sample
+     - 1.5
+   * - total
+     - 24.3
+
+5 Metastability
+===============
+
+Stage 3 adds the balance search, the tails and their checks. The sample's metastability in ``python -m taucompare characterize --cellset sample`` at commit 0528190 with the stage's changes uncommitted, on 8 workers and with no metastability deck in the cache, gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Points
+     - Decks
+     - CPU (s)
+     - Wall (s)
+     - Parallel efficiency
+   * - metastability
+     - 196
+     - 148
+     - 131.4
+     - 40.1
+     - 41.0%
+
+The same work in the CI run at commit e708adb took 195.9 CPU s and 60.8 s of wall time, at 40.3% efficiency. Each cell took 98 points. Each of its two balance searches took 35 points, the two ends of the bracket and 33 midpoints to narrow 600 ps to 1e-19 s, and each of its four sides took seven tail points. Table 8 of the architecture planned 90 points and 80 CPU s for a flip-flop, so the measured cost lies near the plan. The efficiency is low because each round of the balance searches holds one deck for each data edge, four decks for eight workers. The wall time is about a minute, so the searches were not spread over more decks.
+
+The checks of section 5 of ``doc/metastability.rst`` add a direct failure window, bisected to 1% on each fitted side, and two growth runs for ``sg13g2_dfrbp_1``. The planted fault's copy searched ``sg13g2_dfrbp_1`` again in 50.9 s of wall time.

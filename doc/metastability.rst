@@ -285,7 +285,7 @@ Three sides miss the residual bound, and their cells get no tau, T0 or MTBF. Eac
      - 1074.26, 965.57, 849.86, 730.64
      - 3.16
 
-The waveforms of ``sg13g2_dlhq_1`` show the cause. While the loop hangs after GATE closes on a rising D, qint sits at 0.61 V and qint_b at 0.58 V, which is near the switching point of the output inverter that drives Q. Q therefore creeps upward from 0 V with the loop still balanced. At 1e-17 s from balance it crosses half the supply 716 ps after closing, while qint_b falls below 0.3 V only at 841 ps. Closer to balance the crossing comes no later, so the tail at Q flattens. Near balance the last crossing of Q then measures the output stage and not the loop, and a failure counted by it is not a failure of the loop. The falling D of the same latch starts Q at 1.2 V, where the creep does not cross half the supply, and its tail is log-linear within 0.44 ps.
+The waveforms of ``sg13g2_dlhq_1`` show the cause. While the loop hangs after GATE closes on a rising D, qint sits at 0.61 V and qint_b at 0.58 V, which is near the switching point of the output inverter that drives Q. Q therefore creeps upward from 0 V with the loop still balanced. At 1e-17 s from balance it crosses half the supply 716 ps after closing, while qint_b falls below 0.3 V only at 841 ps. Closer to balance the crossing comes little later, so the tail at Q flattens. Near balance the last crossing of Q then times the creep of the output stage rather than the resolution of the loop. The falling D of the same latch starts Q at 1.2 V, where the creep does not cross half the supply, and its tail is log-linear within 0.44 ps.
 
 7 Planted fault
 ===============
