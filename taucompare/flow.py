@@ -143,4 +143,3 @@ def run(setup, cellset, simulator, command):
     results.to_csv(setup.results_path(cellset), index=False)
     table.to_csv(setup.metastability_path(cellset), index=False)
     return path, built, table
-

@@ -476,22 +476,18 @@ def settling_inside(fits):
 def direct_window(found, settling, study, header, simulator):
     """{(data edge, side): distance} on each fitted side of a cell's Result at which the
     last crossing comes `settling` after the reference, by lockstep bisection on ln d."""
-    searches, sides = [], {}
-    for found_fit in found.fitted:
-        name = found_fit.name
-        sides[name] = found_fit
-        searches.append(Search(name=name, passing=math.log(max(found_fit.distances)),
-                               failing=math.log(min(found_fit.distances)), resolution=WINDOW_RESOLUTION))
+    sides = {fit.name: fit for fit in found.fitted}
+    searches = [Search(name=name, passing=math.log(max(fit.distances)), failing=math.log(min(fit.distances)),
+                       resolution=WINDOW_RESOLUTION) for name, fit in sides.items()]
 
     def evaluate(requests):
-        chosen = [(sides[search.name].edge, found.balances[sides[search.name].edge].at(sides[search.name].side,
-                                                                                        math.exp(x)))
-                  for search, x in requests]
+        chosen = [sides[search.name] for search, _ in requests]
+        points = [(fit.edge, found.balances[fit.edge].at(fit.side, math.exp(x)))
+                  for fit, (_, x) in zip(chosen, requests)]
         verdicts = []
-        for (search, x), sample in zip(requests, simulate(chosen, study, header, simulator)):
-            side = sides[search.name].side
-            if sample.delay is None or sample.new != (side == "new"):
-                raise MetastabilityError(f"{search.name}: the point {math.exp(x):.3g} s from the balance point "
+        for fit, (_, x), sample in zip(chosen, requests, simulate(points, study, header, simulator)):
+            if sample.delay is None or sample.new != (fit.side == "new"):
+                raise MetastabilityError(f"{fit.name}: the point {math.exp(x):.3g} s from the balance point "
                                          f"left the tail, Q at {sample.end:.4g} V")
             verdicts.append((sample.delay <= settling, f"last crossing {sample.delay / PICOSECOND:.2f} ps"))
         return verdicts

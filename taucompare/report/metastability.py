@@ -81,7 +81,7 @@ def summary(frame, provenance):
     complete = [name for name, group in frame.groupby("cell", sort=False)
                 if not math.isnan(group.iloc[0]["t0_s"]) and (group[group["tail"]]["gate"] == "pass").all()]
     chosen = chosen[chosen["cell"].isin(complete)]
-    table = chosen[["cell", "data_edge", "side", "tau_ps", "a_ps", "residual_ps", "t0_s", "mtbf_s"]]
+    table = chosen[list(SUMMARY_COLUMNS)]
     text = io.StringIO()
     table.to_csv(text, index=False, float_format="%.6g")
     return "".join(f"# {line}\n" for line in provenance) + text.getvalue(), \
