@@ -64,7 +64,7 @@ The findings of the architecture review are listed below, in its own order.
      - With event skipping, the loop nodes of a latch near balance fall asleep and every tail point freezes.
      - high
      - An unresolved run is a measured outcome, and the study reports the frozen offset d*(eps).
-     - Not built yet: ``todo:5:skip-band``.
+     - ``tests/test_motis_kernel.py::test_square_law_latch_freezes_at_a_large_eps_and_resolves_at_zero`` shows the freeze on two cross-coupled square-law inverters started 1 mV either side of balance, which resolve at eps = 0 and stay within 2.1 mV of each other at eps = 1 mV. The skip band of the cells stands as ``todo:5:skip-band``.
    * - B5
      - A corner change kept the typical supply and temperature.
      - medium
@@ -119,7 +119,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - Repeating the stated update inside a step converges to DC. For one node with h g / C = 0.1 from 1 V, the sweeps gave 0.909091, 0.826446 and 0.751315 V and ran on towards 0 V. The corrected update gave the backward Euler value 0.909091 V at every sweep. The case holds.
      - high
      - Each sweep keeps the step's start voltage, v <- v + (h I - C (v - v_old)) / (C - h D), and ``ita`` is tested against a full backward Euler solve.
-     - Not built yet: ``todo:5:ita``.
+     - ``tests/test_motis_kernel.py::test_ita_keeps_the_step_start_voltage_in_every_sweep`` repeats the case with the kernel's sweep and gets 0.909091 V after each of three sweeps. ``tests/test_motis_proof.py::test_ita_equals_the_full_backward_euler_solve`` compares ``ita`` with a full backward Euler Newton solve of the four-inverter chain within 1e-9 V. The ``ita`` method on the cells stands as ``todo:5:ita``.
    * - 5
      - T0 read with each edge's own tau (68 and 65 ps, clock-to-Q 200 ps at d = 1 ps) is 4.06e-11 s, and read with the common tau of 68 ps it is 8.30e-11 s, a ratio of 2.04. No check would see the difference. The case holds.
      - medium

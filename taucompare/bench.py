@@ -11,6 +11,9 @@ from pathlib import Path
 
 from . import flow
 from .characterize.common import CharacterizationError
+from .motis import kernel
+from .motis.example import inverter_chain, read_example
+from .motis.solver import MOTIS, finish, prepare
 from .spice import deck as decks
 from .spice.runner import run_deck, workers as worker_count
 from .stimulus import Source, Stimulus
@@ -27,6 +30,11 @@ RATE_BAND         = 0.20    # allowed fraction either side of RATE_TARGET
 # Start-up deck: one point, all inputs held, a window of 0.01 ns before the tail
 STARTUP_WINDOW = 1e-11
 STARTUP_RUNS   = 3
+
+# Kernel: the eight-inverter chain of Timing simulation, section Complexity
+KERNEL_STAGES  = 8
+KERNEL_EPS     = (0.0, 1e-4)    # V
+KERNEL_REPEATS = 500            # timed runs of each threshold, after one to compile
 
 
 # ---- Timed simulator -------------------------------------------------------
@@ -194,9 +202,78 @@ def work(calls, workers):
     return lines
 
 
+# ---- Kernel ----------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class KernelFigures:
+    eps:        float    # V
+    steps:      int
+    updates:    int      # node updates of one run
+    cpu_s:      float    # CPU seconds of the timed runs
+    repeats:    int
+
+    @property
+    def rate(self):
+        """Node updates for each CPU second."""
+        return self.updates * self.repeats / self.cpu_s
+
+
+def kernel_figures(example, stages=KERNEL_STAGES, thresholds=KERNEL_EPS, repeats=KERNEL_REPEATS):
+    """Updates and speed of the kernel on an inverter chain at the example's step."""
+    if repeats < 1:
+        raise CharacterizationError(f"bench: {repeats} timed kernel runs")
+    chain = inverter_chain(example, stages)
+    found = []
+    for eps in thresholds:
+        arrays, steps, arguments = prepare(chain, example.h, example.stop, eps, MOTIS)
+        run = finish(chain, arrays, steps, example.h, eps, MOTIS, kernel.run(*arguments))
+        started = time.process_time()
+        for _ in range(repeats):
+            outcome = kernel.run(*arguments)
+        spent = time.process_time() - started
+        if outcome[3] != kernel.DONE or int(outcome[1].sum()) != run.total_updates:
+            raise CharacterizationError(f"bench: a timed kernel run at eps {eps:g} V differs from the first")
+        if not spent > 0:
+            raise CharacterizationError(f"bench: {repeats} kernel runs took {spent!r} CPU s")
+        found.append(KernelFigures(eps=eps, steps=steps, updates=run.total_updates, cpu_s=spent, repeats=repeats))
+    return found
+
+
+def render_kernel(rows):
+    lines = [f"{'eps (V)':>9} {'steps':>7} {'updates':>8} {'share':>7} {'CPU s a run':>12} {'updates/s':>11}"]
+    full = rows[0].updates
+    for row in rows:
+        lines.append(f"{row.eps:>9g} {row.steps:>7} {row.updates:>8} {row.updates / full:>7.1%} "
+                     f"{row.cpu_s / row.repeats:>12.3e} {row.rate:>11.3e}")
+    return lines
+
+
+def kernel_bench(arguments):
+    example = read_example()
+    rows = kernel_figures(example)
+    print(f"MOTIS kernel on a chain of {KERNEL_STAGES} inverters of config/square_law_example.toml, "
+          f"h {example.h * 1e12:g} ps over {example.stop * 1e9:g} ns, {KERNEL_REPEATS} timed runs "
+          "of each threshold after one that compiles")
+    for line in render_kernel(rows):
+        print(line)
+    print("Share is the updates against those without skipping. CPU seconds are those of this process.")
+    return 0
+
+
 # ---- Command ---------------------------------------------------------------
 
 def bench(arguments):
+    status = 0
+    if arguments.part in ("kernel", "all"):
+        status = kernel_bench(arguments)
+    if arguments.part in ("ngspice", "all"):
+        if arguments.part == "all":
+            print()
+        status = max(status, ngspice_bench(arguments))
+    return status
+
+
+def ngspice_bench(arguments):
     folder = Path(arguments.build) / "bench"
     if folder.exists():
         shutil.rmtree(folder)

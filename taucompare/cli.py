@@ -16,6 +16,7 @@ from .characterize.common import CharacterizationError
 from .config import ConfigError, check_workers
 from .flow import ROOT, Setup, commit, relative, run, tau
 from .kit import KitError
+from .motis.circuit import MotisError
 from .netlist import NetlistError
 from .pending import PendingError
 from .report import metastability as tau_report
@@ -184,8 +185,11 @@ def parser():
     one.add_argument("--percent", type=float, default=5.0)
     one.add_argument("--picoseconds", type=float, default=2.0)
     one.add_argument("--output", default=str(ROOT / "doc" / "index_error.md"))
-    one = commands.add_parser("bench", help="time the characterisation of a cell set, with no cache")
+    one = commands.add_parser("bench", help="time the MOTIS kernel and the characterisation of a cell set, "
+                                            "with no cache")
     one.add_argument("--cellset", default="sample")
+    one.add_argument("--part", choices=("all", "kernel", "ngspice"), default="all",
+                     help="what is timed (default: all)")
     one = commands.add_parser("constraint-gate", help="setup and hold at the unseen slew pairs against the tables")
     one.add_argument("--cellset", default="sample")
     one.add_argument("--library", default=None, help="where the library under test is written")
@@ -213,7 +217,7 @@ def main(argv=None):
                     "tau-check": command_tau_check}
         status = commands[arguments.command](arguments) or 0
     except (ConfigError, KitError, NetlistError, SimulationError, CharacterizationError,
-            liberty.LibertyError, PendingError) as error:
+            liberty.LibertyError, PendingError, MotisError) as error:
         print(f"error: {error}", file=sys.stderr)
         for note in getattr(error, "__notes__", ()):
             print(f"       {note}", file=sys.stderr)

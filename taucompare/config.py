@@ -30,10 +30,12 @@ STUDY = {
                       "bracket_ps": list, "widenings": int, "resolution_s": float, "fit_offsets_s": list,
                       "check_offsets_s": list, "min_points": int, "residual_ps": float},
     "mtbf": {"clock_hz": float, "data_hz": float, "resolution_ns": float},
+    "ita":  {"tolerance_v": float, "max_sweeps": int},
 }
 
-FIT_START_S = 1e-13   # furthest fit offset from the balance point
-BALANCE_MARGIN = 10   # least ratio of a tail offset to the balance resolution
+FIT_START_S      = 1e-13   # furthest fit offset from the balance point
+BALANCE_MARGIN   = 10      # least ratio of a tail offset to the balance resolution
+ITA_LEAST_SWEEPS = 2       # least sweep count of a step that iterates
 
 CELL = {
     "kind":     str,
@@ -190,6 +192,13 @@ def _mtbf(table, where):
         _positive(table[name], f"mtbf.{name}", where)
 
 
+def _ita(table, where):
+    _positive(table["tolerance_v"], "ita.tolerance_v", where)
+    if table["max_sweeps"] < ITA_LEAST_SWEEPS:
+        raise ConfigError(f"{where}: ita.max_sweeps must be {ITA_LEAST_SWEEPS} or more, since one sweep "
+                          "a step is the motis method")
+
+
 # ---- Study -----------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
@@ -212,6 +221,12 @@ class Mtbf:
     clock_hz:      float
     data_hz:       float
     resolution_ns: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Ita:
+    tolerance_v: float
+    max_sweeps:  int
 
 
 @dataclasses.dataclass(frozen=True)
@@ -244,6 +259,7 @@ class Study:
     unseen:      tuple    # (data slew, clock slew) pairs
     metastability: Metastability
     mtbf:        Mtbf
+    ita:         Ita
 
     def cellset(self, name):
         if name not in self.cellsets:
@@ -295,6 +311,7 @@ def load_study(path, kit):
 
     _metastability(table["metastability"], (slew_low, slew_high), (load_low, load_high), where)
     _mtbf(table["mtbf"], where)
+    _ita(table["ita"], where)
 
     corner = table["corner"]
     if corner["section"] not in kit.model_sections():
@@ -316,7 +333,8 @@ def load_study(path, kit):
         bracket_ps=tuple(float(v) for v in constraint["bracket_ps"]), seed_ps=float(constraint["seed_ps"]),
         widenings=constraint["widenings"], unseen=tuple(tuple(float(v) for v in pair) for pair in constraint["unseen"]),
         metastability=_read_metastability(table["metastability"]),
-        mtbf=Mtbf(**{key: float(value) for key, value in table["mtbf"].items()}))
+        mtbf=Mtbf(**{key: float(value) for key, value in table["mtbf"].items()}),
+        ita=Ita(tolerance_v=float(table["ita"]["tolerance_v"]), max_sweeps=table["ita"]["max_sweeps"]))
 
 
 def _read_metastability(table):

@@ -6,6 +6,8 @@ import dataclasses
 import enum
 import math
 
+import numpy as np
+
 from .spice.deck import node, render
 
 RAIL_BAND = 0.10    # an output within this share of a rail has settled there
@@ -122,3 +124,32 @@ def edge_figures(values, rising, thresholds):
     if not slew > 0:
         raise MeasureError(f"slew {slew:.4g} s is not positive")
     return delay, slew
+
+
+# ---- Crossings of waveforms ------------------------------------------------
+
+def crossings(times, volts, level):
+    """(times, rising) of every crossing of a level by a sampled waveform, by
+    straight lines between samples. A sample on the level counts as above it."""
+    times, volts = np.asarray(times, dtype=float), np.asarray(volts, dtype=float)
+    if times.ndim != 1 or times.shape != volts.shape or len(times) < 2:
+        raise MeasureError(f"a waveform needs as many times as voltages, at least two, not {times.shape} "
+                           f"and {volts.shape}")
+    if not (np.isfinite(times).all() and np.isfinite(volts).all() and math.isfinite(level)):
+        raise MeasureError("a waveform or its level holds a value that is not a finite number")
+    if (np.diff(times) <= 0).any():
+        raise MeasureError("a waveform's times do not rise")
+    above = volts >= level
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    before, after = volts[found] - level, volts[found + 1] - level
+    share = before / (before - after)
+    return times[found] + share * (times[found + 1] - times[found]), above[found + 1]
+
+
+def first_crossing(times, volts, level, rising):
+    """Time of the first crossing of a level in one direction."""
+    found, direction = crossings(times, volts, level)
+    chosen = found[direction == rising]
+    if len(chosen) == 0:
+        raise MeasureError(f"the waveform never {'rises' if rising else 'falls'} through {level:.4g} V")
+    return float(chosen[0])

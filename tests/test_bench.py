@@ -4,8 +4,10 @@
 
 import pytest
 
-from taucompare.bench import Call, Figures, Timed, figures, render, targets, work
+from taucompare.bench import (Call, Figures, KernelFigures, Timed, figures, kernel_figures, render,
+                              render_kernel, targets, work)
 from taucompare.characterize.common import CharacterizationError
+from taucompare.motis.example import read_example
 
 STARTUP = {"cell_a": 0.5, "cell_b": 0.25}
 
@@ -162,3 +164,30 @@ def test_work_sums_each_cell_in_either_order():
         lines = work([Call("delay", 1.0, records)], 2)
         assert [line.split() for line in lines[-2:]] == [["cell_a", "1", "1", "0", "2.0"],
                                                           ["cell_b", "4", "1", "0", "5.0"]]
+
+
+# ---- Kernel ----------------------------------------------------------------
+
+def test_kernel_counts_every_node_at_every_step_without_skipping():
+    example = read_example()
+    full, skipped = kernel_figures(example, stages=2, thresholds=(0.0, 1e-4), repeats=2)
+    steps = round(example.stop / example.h)
+    assert (full.steps, full.updates, full.repeats) == (steps, 2 * steps, 2)
+    assert 0 < skipped.updates < full.updates
+    assert full.cpu_s > 0 and full.rate > 0
+
+
+def test_kernel_rate_by_hand():
+    assert KernelFigures(eps=0.0, steps=10, updates=80, cpu_s=0.5, repeats=4).rate == 640.0
+
+
+def test_kernel_without_a_timed_run_fails():
+    with pytest.raises(CharacterizationError, match="0 timed kernel runs"):
+        kernel_figures(read_example(), stages=2, repeats=0)
+
+
+def test_kernel_table_gives_each_share_of_the_first_row():
+    rows = [KernelFigures(0.0, 1000, 8000, 1.0, 100), KernelFigures(1e-4, 1000, 2000, 0.5, 100)]
+    lines = render_kernel(rows)
+    assert len(lines) == 3 and "100.0%" in lines[1] and "25.0%" in lines[2]
+    assert len({len(line) for line in lines}) == 1

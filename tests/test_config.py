@@ -11,7 +11,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from taucompare.config import BALANCE_MARGIN, FIT_START_S, ConfigError, load_cells, load_study
+from taucompare.config import BALANCE_MARGIN, FIT_START_S, ITA_LEAST_SWEEPS, ConfigError, load_cells, load_study
 from taucompare.kit import KitError
 
 STUDY = ROOT / "config" / "sg13g2_tt.toml"
@@ -701,6 +701,48 @@ def test_broken_mtbf_names_key(tmp_path, kit, key, change, named):
 @pytest.mark.parametrize("key", ["clock_hz", "data_hz", "resolution_ns"])
 def test_mtbf_value_just_above_zero_passes(tmp_path, kit, key):
     assert getattr(load_study(changed(tmp_path, STUDY, f"mtbf.{key}", PAST), kit).mtbf, key) == PAST
+
+
+# ---- Iterated timing analysis ----------------------------------------------
+
+ITA = tomllib.loads(STUDY.read_text())["ita"]
+
+
+def test_study_carries_the_ita_settings(study):
+    assert (study.ita.tolerance_v, study.ita.max_sweeps) == (ITA["tolerance_v"], ITA["max_sweeps"])
+    assert isinstance(study.ita.tolerance_v, float)
+
+
+BROKEN_ITA = [
+    # case                  key                 change            named key
+    ("missing_table",       "ita",              DROP,             "key ita"),
+    ("missing_tolerance",   "ita.tolerance_v",  DROP,             "ita.tolerance_v"),
+    ("missing_sweeps",      "ita.max_sweeps",   DROP,             "ita.max_sweeps"),
+    ("unknown_key",         "ita.sweeps",       5,                "ita.sweeps"),
+    ("ita_not_table",       "ita",              1e-6,             "ita must"),
+    ("tolerance_text",      "ita.tolerance_v",  "1e-6",           "ita.tolerance_v"),
+    ("tolerance_boolean",   "ita.tolerance_v",  True,             "ita.tolerance_v"),
+    ("tolerance_nan",       "ita.tolerance_v",  math.nan,         "ita.tolerance_v"),
+    ("tolerance_infinite",  "ita.tolerance_v",  math.inf,         "ita.tolerance_v"),
+    ("tolerance_zero",      "ita.tolerance_v",  0.0,              "ita.tolerance_v"),
+    ("tolerance_negative",  "ita.tolerance_v",  -1e-6,            "ita.tolerance_v"),
+    ("sweeps_float",        "ita.max_sweeps",   50.0,             "ita.max_sweeps"),
+    ("sweeps_boolean",      "ita.max_sweeps",   True,             "ita.max_sweeps"),
+    ("sweeps_one",          "ita.max_sweeps",   ITA_LEAST_SWEEPS - 1, "ita.max_sweeps"),
+]
+
+
+@pytest.mark.parametrize("key, change, named", [case[1:] for case in BROKEN_ITA],
+                         ids=[case[0] for case in BROKEN_ITA])
+def test_broken_ita_names_key(tmp_path, kit, key, change, named):
+    with fails(ConfigError, named):
+        load_study(changed(tmp_path, STUDY, key, change), kit)
+
+
+@pytest.mark.parametrize("key, value", [("ita.tolerance_v", PAST), ("ita.max_sweeps", ITA_LEAST_SWEEPS)],
+                         ids=["tolerance_just_above_zero", "least_sweeps"])
+def test_ita_value_at_its_limit_passes(tmp_path, kit, key, value):
+    assert getattr(load_study(changed(tmp_path, STUDY, key, value), kit).ita, key.partition(".")[2]) == value
 
 
 # ---- Cells and files -------------------------------------------------------

@@ -2,11 +2,14 @@
 # test_measure.py  Point outcomes, edge figures and deck measures
 # ----------------------------------------------------------------------------
 
+import math
 import re
 
+import numpy as np
 import pytest
 
-from taucompare.measure import RAIL_BAND, MeasureError, Outcome, Thresholds, delay_measures, edge_figures, outcome
+from taucompare.measure import (RAIL_BAND, MeasureError, Outcome, Thresholds, crossings, delay_measures,
+                                edge_figures, first_crossing, outcome)
 
 STEP = 1e-6    # volts by which a value lies inside or past a limit
 
@@ -155,3 +158,69 @@ def test_end_band_follows_output_edge(limits):
     assert re.search(rf"if Q_rise_end > {thresholds.vdd - band:.6g}\s*$", rise, re.M)
     assert re.search(rf"if Q_fall_end < {band:.6g}\s*$", fall, re.M)
     assert "meas tran Q_rise_peak max" in rise and "meas tran Q_fall_peak min" in fall
+
+
+# ---- Crossings of sampled waveforms ----------------------------------------
+# A ramp from 0.2 V at 1 ps to 1.0 V at 3 ps, and back to 0.2 V at 5 ps, so
+# that 0.6 V lies halfway along each slope at 2 ps and 4 ps.
+
+TIMES = np.array([0.0, 1.0, 3.0, 5.0]) * 1e-12
+VOLTS = np.array([0.2, 0.2, 1.0, 0.2])
+
+
+def test_crossings_by_hand():
+    found, rising = crossings(TIMES, VOLTS, 0.6)
+    assert found == pytest.approx([2e-12, 4e-12], abs=1e-24)
+    assert list(rising) == [True, False]
+
+
+def test_crossing_off_the_middle_by_hand():
+    # 0.4 V lies a quarter along the rising slope and three quarters along the falling one
+    found, _ = crossings(TIMES, VOLTS, 0.4)
+    assert found == pytest.approx([1.5e-12, 4.5e-12], abs=1e-24)
+
+
+@pytest.mark.parametrize("rising, wanted", [(True, 2e-12), (False, 4e-12)], ids=["rise", "fall"])
+def test_first_crossing_takes_its_own_direction(rising, wanted):
+    assert first_crossing(TIMES, VOLTS, 0.6, rising) == pytest.approx(wanted, abs=1e-24)
+
+
+@pytest.mark.parametrize("volts, rise, fall", [
+    ([0.0, 1.0, 0.0, 1.0, 0.0, 0.0], 0.5e-12, 1.5e-12),
+    ([1.0, 0.0, 1.0, 0.0, 1.0, 1.0], 1.5e-12, 0.5e-12),
+], ids=["rise_first", "fall_first"])
+def test_first_crossing_takes_the_earliest_of_each_direction(volts, rise, fall):
+    times = np.arange(6) * 1e-12
+    assert first_crossing(times, np.array(volts), 0.5, True) == pytest.approx(rise, abs=1e-24)
+    assert first_crossing(times, np.array(volts), 0.5, False) == pytest.approx(fall, abs=1e-24)
+
+
+def test_sample_on_the_level_counts_as_above():
+    times = np.arange(4) * 1e-12
+    found, rising = crossings(times, np.array([0.0, 0.5, 1.0, 0.0]), 0.5)
+    assert found == pytest.approx([1e-12, 2.5e-12], abs=1e-24)
+    assert list(rising) == [True, False]
+
+
+@pytest.mark.parametrize("level", [0.2 - 1e-9, 1.0 + 1e-9], ids=["below", "above"])
+def test_level_just_outside_the_swing_is_never_crossed(level):
+    assert len(crossings(TIMES, VOLTS, level)[0]) == 0
+    with pytest.raises(MeasureError, match="never rises"):
+        first_crossing(TIMES, VOLTS, level, True)
+
+
+def test_level_just_inside_the_swing_is_crossed():
+    assert len(crossings(TIMES, VOLTS, 1.0 - 1e-9)[0]) == 2
+
+
+@pytest.mark.parametrize("times, volts, level, named", [
+    (TIMES[:1], VOLTS[:1], 0.6, "at least two"),
+    (TIMES, VOLTS[:3], 0.6, "as many times"),
+    (TIMES[::-1], VOLTS, 0.6, "do not rise"),
+    (np.array([0.0, 1e-12, 1e-12, 2e-12]), VOLTS, 0.6, "do not rise"),
+    (TIMES, np.array([0.2, math.nan, 1.0, 0.2]), 0.6, "not a finite number"),
+    (TIMES, VOLTS, math.inf, "not a finite number"),
+], ids=["one_sample", "lengths", "falling_times", "repeated_time", "nan", "infinite_level"])
+def test_garbled_waveform_fails(times, volts, level, named):
+    with pytest.raises(MeasureError, match=named):
+        crossings(times, volts, level)

@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------------
+# circuit.py  Nodes, devices and sources of a MOTIS circuit
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import numpy as np
+
+# Device kinds of the kernel's switch
+CONDUCTANCE = 0
+SQUARE_LAW  = 1
+
+POLARITY = {"n": 1.0, "p": -1.0}
+
+
+class MotisError(RuntimeError):
+    """A circuit or run that can't give waveforms, named by node and time."""
+
+
+# ---- Devices ---------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class SquareLaw:
+    """Shichman-Hodges transistor without body effect or channel-length modulation."""
+
+    name:      str
+    polarity:  str      # n or p
+    gate:      str
+    drain:     str
+    source:    str
+    k:         float    # A/V2, the product of KP and W/L
+    threshold: float    # V, the magnitude of the threshold voltage
+
+    @property
+    def channel(self):
+        return self.drain, self.source
+
+
+@dataclasses.dataclass(frozen=True)
+class Conductance:
+    """Linear conductance between two nodes; a negative one regenerates."""
+
+    name:    str
+    first:   str
+    second:  str
+    siemens: float
+
+    @property
+    def channel(self):
+        return self.first, self.second
+
+
+# ---- Compiled arrays -------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Arrays:
+    """The circuit as the kernel reads it. Solved nodes come first, in the
+    order of the circuit's nodes, and fixed nodes follow."""
+
+    names:            tuple
+    solved:           int
+    capacitance:      np.ndarray    # F, one a solved node
+    initial:          np.ndarray    # V, every node at t = 0
+    order:            np.ndarray    # solved node indices, in update order
+    fixed_start:      np.ndarray    # corners of fixed node j lie in [start[j], start[j + 1])
+    fixed_times:      np.ndarray
+    fixed_volts:      np.ndarray
+    device_kind:      np.ndarray
+    device_polarity:  np.ndarray    # 1 for n, -1 for p, 0 for a conductance
+    device_terminals: np.ndarray    # gate, first and second channel terminal; gate -1 if none
+    device_values:    np.ndarray    # k and threshold, or siemens and 0
+    node_start:       np.ndarray    # devices whose channel touches solved node i
+    node_devices:     np.ndarray
+    reader_start:     np.ndarray    # solved nodes whose current reads node j
+    readers:          np.ndarray
+
+
+# ---- Circuit ---------------------------------------------------------------
+
+class Circuit:
+    """Solved nodes with grounded capacitances, fixed nodes driven by
+    piecewise-linear sources, and devices between them."""
+
+    def __init__(self, name):
+        self.name = name
+        self.capacitance = {}
+        self.initial = {}
+        self.fixed = {}
+        self.devices = []
+        self.order = []
+
+    def add_fixed(self, name, times, volts):
+        """A node driven by straight lines through (times, volts), held outside them."""
+        self._new_name(name)
+        self.fixed[name] = (np.asarray(times, dtype=float), np.asarray(volts, dtype=float))
+
+    def add_node(self, name, capacitance, initial):
+        self._new_name(name)
+        self.capacitance[name] = capacitance
+        self.initial[name] = initial
+        self.order.append(name)
+
+    def add_device(self, device):
+        if any(device.name == other.name for other in self.devices):
+            raise MotisError(f"{self.name}: device {device.name} stands twice")
+        self.devices.append(device)
+
+    def _new_name(self, name):
+        if name in self.capacitance or name in self.fixed:
+            raise MotisError(f"{self.name}: node {name} stands twice")
+
+    @property
+    def nodes(self):
+        return (*self.capacitance, *self.fixed)
+
+    # ---- Checks ------------------------------------------------------------
+
+    def _check_nodes(self):
+        for name, farads in self.capacitance.items():
+            if not (isinstance(farads, (int, float)) and math.isfinite(farads) and farads > 0):
+                raise MotisError(f"{self.name}: node {name} at t = 0: capacitance {farads!r} F is not positive")
+            volts = self.initial[name]
+            if not (isinstance(volts, (int, float)) and math.isfinite(volts)):
+                raise MotisError(f"{self.name}: node {name} at t = 0: initial voltage {volts!r} is not finite")
+        for name, (times, volts) in self.fixed.items():
+            if times.ndim != 1 or times.shape != volts.shape or len(times) == 0:
+                raise MotisError(f"{self.name}: fixed node {name} needs as many times as voltages, at least one")
+            if not (np.isfinite(times).all() and np.isfinite(volts).all()):
+                raise MotisError(f"{self.name}: fixed node {name} has a corner that is not finite")
+            if times[0] != 0.0 or (np.diff(times) <= 0).any():
+                raise MotisError(f"{self.name}: fixed node {name} needs corner times rising from t = 0")
+
+    def _check_order(self):
+        seen = set()
+        for name in self.order:
+            if name not in self.capacitance:
+                raise MotisError(f"{self.name}: the order names {name}, which is not a solved node")
+            if name in seen:
+                raise MotisError(f"{self.name}: node {name} at t = 0 stands twice in the order")
+            seen.add(name)
+        for name in self.capacitance:
+            if name not in seen:
+                raise MotisError(f"{self.name}: node {name} at t = 0 is left out of the order")
+
+    def _check_device(self, device):
+        if not isinstance(device, (SquareLaw, Conductance)):
+            raise MotisError(f"{self.name}: device {device!r} is of no kind that the kernel knows")
+        terminals = (device.gate, *device.channel) if isinstance(device, SquareLaw) else device.channel
+        for terminal in terminals:
+            if terminal not in self.capacitance and terminal not in self.fixed:
+                raise MotisError(f"{self.name}: device {device.name} reaches {terminal}, which is no node")
+        if isinstance(device, SquareLaw):
+            if device.polarity not in POLARITY:
+                raise MotisError(f"{self.name}: device {device.name} has polarity {device.polarity!r}, not n or p")
+            if not (math.isfinite(device.k) and device.k > 0):
+                raise MotisError(f"{self.name}: device {device.name} has k {device.k!r}, not positive")
+            if not math.isfinite(device.threshold):
+                raise MotisError(f"{self.name}: device {device.name} has threshold {device.threshold!r}")
+        elif not (math.isfinite(device.siemens) and device.siemens != 0):
+            raise MotisError(f"{self.name}: device {device.name} has conductance {device.siemens!r} S")
+
+    # ---- Arrays ------------------------------------------------------------
+
+    def arrays(self):
+        """The checked circuit as the kernel's arrays."""
+        self._check_nodes()
+        self._check_order()
+        for device in self.devices:
+            self._check_device(device)
+
+        names = self.nodes
+        index = {name: number for number, name in enumerate(names)}
+        solved = len(self.capacitance)
+        order = np.array([index[name] for name in self.order], dtype=np.int64)
+
+        fixed = [self.fixed[name] for name in names[solved:]]
+        lengths = [len(times) for times, _ in fixed]
+        fixed_start = np.concatenate(([0], np.cumsum(lengths))).astype(np.int64)
+        fixed_times = np.concatenate([times for times, _ in fixed]) if fixed else np.zeros(0)
+        fixed_volts = np.concatenate([volts for _, volts in fixed]) if fixed else np.zeros(0)
+        initial = np.array([self.initial[name] for name in names[:solved]]
+                           + [volts[0] for _, volts in fixed], dtype=float)
+
+        count = len(self.devices)
+        kind = np.zeros(count, dtype=np.int64)
+        polarity = np.zeros(count)
+        terminals = np.full((count, 3), -1, dtype=np.int64)
+        values = np.zeros((count, 2))
+        for number, device in enumerate(self.devices):
+            terminals[number, 1:] = [index[terminal] for terminal in device.channel]
+            if isinstance(device, SquareLaw):
+                kind[number] = SQUARE_LAW
+                polarity[number] = POLARITY[device.polarity]
+                terminals[number, 0] = index[device.gate]
+                values[number] = device.k, device.threshold
+            else:
+                kind[number] = CONDUCTANCE
+                values[number] = device.siemens, 0.0
+
+        # Devices at each solved node, and the solved nodes that read each node
+        at = [[] for _ in range(solved)]
+        reads = [set() for _ in names]
+        for number, row in enumerate(terminals):
+            touched = sorted({terminal for terminal in row[1:] if terminal < solved})
+            for terminal in touched:
+                at[terminal].append(number)
+            for terminal in row:
+                if terminal >= 0:
+                    reads[terminal].update(touched)
+        node_start, node_devices = _packed([sorted(devices) for devices in at])
+        reader_start, readers = _packed([sorted(found) for found in reads])
+
+        return Arrays(names=names, solved=solved,
+                      capacitance=np.array([self.capacitance[name] for name in names[:solved]], dtype=float),
+                      initial=initial, order=order, fixed_start=fixed_start, fixed_times=fixed_times,
+                      fixed_volts=fixed_volts, device_kind=kind, device_polarity=polarity,
+                      device_terminals=terminals, device_values=values, node_start=node_start,
+                      node_devices=node_devices, reader_start=reader_start, readers=readers)
+
+
+def _packed(lists):
+    """(start, items) of lists laid end to end."""
+    start = np.concatenate(([0], np.cumsum([len(items) for items in lists]))).astype(np.int64)
+    items = np.array([item for items in lists for item in items], dtype=np.int64)
+    return start, items

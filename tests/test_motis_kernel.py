@@ -1,0 +1,353 @@
+# ----------------------------------------------------------------------------
+# test_motis_kernel.py  Device model, sweeps, skipping and bad input
+# ----------------------------------------------------------------------------
+
+import math
+import random
+
+import numpy as np
+import pytest
+
+from taucompare.motis import kernel
+from taucompare.motis.circuit import Circuit, Conductance, MotisError, SquareLaw
+from taucompare.motis.example import inverter_chain, read_example
+from taucompare.motis.solver import MOTIS, Method, exact, ita, simulate
+
+H  = 1e-12
+C  = 10e-15
+K  = 200e-6
+VT = 0.5
+
+
+# ---- Square-law device -----------------------------------------------------
+
+def test_square_law_regions_by_hand():
+    n, p = 1.0, -1.0
+    assert kernel.square_law(n, K, VT, 0.4, 1.0, 0.0) == (0.0, 0.0, 0.0, 0.0)
+    # Saturation: k Vov^2 / 2 with Vov = 1.3 V, the reference page's 169 uA
+    assert kernel.square_law(n, K, VT, 1.8, 1.8, 0.0)[0] == pytest.approx(169e-6, rel=1e-12)
+    # Linear: k (Vov Vds - Vds^2 / 2) with Vov = 1.3 V and Vds = 0.2 V
+    assert kernel.square_law(n, K, VT, 1.8, 0.2, 0.0)[0] == pytest.approx(K * (1.3 * 0.2 - 0.02), rel=1e-12)
+    # A p device with its source at 1.8 V and its gate at 0 V drains 169 uA toward 0 V
+    assert kernel.square_law(p, K, VT, 0.0, 1.8, 0.0)[0] == pytest.approx(169e-6, rel=1e-12)
+    assert kernel.square_law(p, K, VT, 1.5, 1.8, 0.0)[0] == 0.0
+
+
+def test_square_law_current_reverses_with_the_terminals():
+    draw = random.Random(7)
+    for _ in range(500):
+        polarity = draw.choice((1.0, -1.0))
+        gate, first, second = (draw.uniform(-0.2, 2.0) for _ in range(3))
+        forward = kernel.square_law(polarity, K, VT, gate, first, second)[0]
+        backward = kernel.square_law(polarity, K, VT, gate, second, first)[0]
+        assert forward == pytest.approx(-backward, abs=1e-15)
+
+
+def test_square_law_derivatives_against_central_differences():
+    draw = random.Random(8)
+    step = 1e-6
+    for _ in range(500):
+        polarity = draw.choice((1.0, -1.0))
+        volts = [draw.uniform(-0.2, 2.0) for _ in range(3)]   # gate, first, second
+        _, d_first, d_second, d_gate = kernel.square_law(polarity, K, VT, *volts)
+        for position, derivative in ((1, d_first), (2, d_second), (0, d_gate)):
+            up, down = list(volts), list(volts)
+            up[position] += step
+            down[position] -= step
+            slope = (kernel.square_law(polarity, K, VT, *up)[0] - kernel.square_law(polarity, K, VT, *down)[0]) \
+                / (2 * step)
+            assert slope == pytest.approx(derivative, abs=1e-3 * K + 1e-3 * abs(derivative))
+
+
+# ---- Small circuits --------------------------------------------------------
+
+def discharge(siemens_over_c=0.1, start=1.0):
+    """One node of 10 fF from `start` through a conductance of h g / C to ground."""
+    circuit = Circuit("discharge")
+    circuit.add_node("x", C, start)
+    circuit.add_fixed("gnd", [0.0], [0.0])
+    circuit.add_device(Conductance("g", "x", "gnd", siemens_over_c * C / H))
+    return circuit
+
+
+def test_ita_keeps_the_step_start_voltage_in_every_sweep():
+    arrays = discharge().arrays()
+    v, v_old = arrays.initial.copy(), arrays.initial.copy()
+    awake, awake_next = np.ones(len(v), dtype=bool), np.zeros(len(v), dtype=bool)
+    updates = np.zeros(arrays.solved, dtype=np.int64)
+    found = []
+    for _ in range(3):
+        status, _, _ = kernel.sweep(v, v_old, arrays.capacitance, arrays.order, awake, awake_next, False, 0.0, H,
+                                    1, 0.0, arrays.device_kind, arrays.device_polarity, arrays.device_terminals,
+                                    arrays.device_values, arrays.node_start, arrays.node_devices,
+                                    arrays.reader_start, arrays.readers, updates)
+        assert status == kernel.DONE
+        found.append(v[0])
+    # Backward Euler: v1 = v0 / (1 + h g / C). Repeating L7 as written would give 0.826 and 0.751 V.
+    assert found == pytest.approx([1 / 1.1] * 3, abs=1e-12)
+    assert round(found[0], 6) == 0.909091
+    assert updates[0] == 3
+
+
+def test_ita_run_converges_to_backward_euler_in_two_sweeps():
+    run = simulate(discharge(), H, 3 * H, method=ita(1e-6, 50))
+    assert run.waves["x"] == pytest.approx([1.0, 1 / 1.1, 1 / 1.1 ** 2, 1 / 1.1 ** 3], abs=1e-12)
+    assert run.sweeps == 6
+
+
+def test_motis_on_a_linear_node_is_backward_euler():
+    run = simulate(discharge(), H, 3 * H)
+    assert run.waves["x"] == pytest.approx([1.0, 1 / 1.1, 1 / 1.1 ** 2, 1 / 1.1 ** 3], abs=1e-12)
+    assert run.updates == {"x": 3} and run.sweeps == 3
+
+
+def test_negative_conductance_regenerates_by_backward_euler():
+    # h g / C = -0.05 grows the node by 1 / 0.95 a step, the linear latch's growth
+    run = simulate(discharge(-0.05, 0.01), H, 2 * H)
+    assert run.waves["x"] == pytest.approx([0.01, 0.01 / 0.95, 0.01 / 0.95 ** 2], rel=1e-12)
+
+
+# ---- Skipping --------------------------------------------------------------
+
+def follower(move):
+    """Node x tied to input a, which moves by `move` in the second step."""
+    circuit = Circuit("follower")
+    circuit.add_node("x", C, 0.0)
+    circuit.add_fixed("a", [0.0, H, 2 * H], [0.0, 0.0, move])
+    circuit.add_device(Conductance("g", "a", "x", 0.1 * C / H))
+    return circuit
+
+
+@pytest.mark.parametrize("move, updates", [(1e-3, 1), (1.001e-3, 2)], ids=["at_eps", "just_past_eps"])
+def test_input_wakes_a_reader_only_past_eps(move, updates):
+    run = simulate(follower(move), H, 3 * H, eps=1e-3)
+    assert run.updates["x"] == updates
+
+
+LINK = 1e-3   # h g / C of the conductance from x to y
+
+
+def pair(move):
+    """Node x moves by `move` when input a steps by 1 V in step 2, and node y reads x."""
+    circuit = Circuit("pair")
+    circuit.add_node("x", C, 0.0)
+    circuit.add_node("y", C, 0.0)
+    circuit.add_fixed("a", [0.0, H, 2 * H], [0.0, 0.0, 1.0])
+    drive = move * (1 + LINK) / (1 - move)
+    circuit.add_device(Conductance("ax", "a", "x", drive * C / H))
+    circuit.add_device(Conductance("xy", "x", "y", LINK * C / H))
+    return circuit
+
+
+@pytest.mark.parametrize("gain, wakes", [(0.999e-3, False), (1.001e-3, True)], ids=["within_eps", "just_past_eps"])
+def test_node_wakes_its_reader_later_in_the_step_only_past_eps(gain, wakes):
+    # y, asleep since step 1, wakes in step 2 only when x moves past eps.
+    run = simulate(pair(gain), H, 2 * H, eps=1e-3)
+    assert run.updates["x"] == 2
+    assert run.updates["y"] == (2 if wakes else 1)
+
+
+def test_input_slower_than_eps_a_step_never_wakes_its_reader():
+    # The wake rule compares one step's move with eps, so a ramp of eps / 2
+    # a step crosses the whole swing unseen (design review, case K2).
+    eps = 1e-3
+    circuit = Circuit("slow follower")
+    circuit.add_node("x", C, 0.0)
+    circuit.add_fixed("a", [0.0, H, 2001 * H], [0.0, 0.0, 1.0])
+    circuit.add_device(Conductance("g", "a", "x", 0.1 * C / H))
+    asleep = simulate(circuit, H, 2100 * H, eps=eps)
+    awake = simulate(circuit, H, 2100 * H, eps=0.0)
+    assert asleep.updates["x"] == 1 and asleep.waves["x"][-1] == 0.0
+    assert awake.waves["x"][-1] > 0.99
+
+
+def test_quiet_circuit_sleeps_after_the_first_step():
+    circuit = inverter_chain(read_example(), 4)
+    circuit.fixed["in"] = (np.array([0.0]), np.array([0.0]))
+    run = simulate(circuit, H, 1e-9, eps=1e-6)
+    assert run.total_updates == 4
+    assert all(run.waves[name][-1] == circuit.initial[name] for name in run.updates)
+
+
+def square_law_latch(imbalance):
+    """Two cross-coupled square-law inverters of the example, started
+    `imbalance` volts either side of half the supply."""
+    example = read_example()
+    middle = example.supply / 2
+    circuit = Circuit("square-law latch")
+    circuit.add_node("a", example.capacitance, middle + imbalance)
+    circuit.add_node("b", example.capacitance, middle - imbalance)
+    circuit.add_fixed("vdd", [0.0], [example.supply])
+    circuit.add_fixed("gnd", [0.0], [0.0])
+    for node, gate in (("a", "b"), ("b", "a")):
+        circuit.add_device(SquareLaw(f"mp_{node}", "p", gate, node, "vdd", example.k, example.threshold))
+        circuit.add_device(SquareLaw(f"mn_{node}", "n", gate, node, "gnd", example.k, example.threshold))
+    return circuit, example
+
+
+def test_square_law_latch_freezes_at_a_large_eps_and_resolves_at_zero():
+    # Near balance each loop node moves by about h / tau of its deviation in a
+    # step, here 16 uV against an eps of 1 mV, so both sleep after the first
+    # step and nothing wakes them (design review, case B4).
+    circuit, example = square_law_latch(1e-3)
+    resolved = simulate(circuit, H, 1.5e-9)
+    frozen = simulate(circuit, H, 1.5e-9, eps=1e-3)
+    assert resolved.waves["a"][-1] - resolved.waves["b"][-1] > 0.9 * example.supply
+    assert abs(frozen.waves["a"][-1] - frozen.waves["b"][-1]) < 2.1e-3
+    assert frozen.updates == {"a": 1, "b": 1}
+
+
+# ---- Bad input -------------------------------------------------------------
+
+@pytest.mark.parametrize("farads", [0.0, -1e-15, math.nan, math.inf], ids=["zero", "negative", "nan", "inf"])
+def test_capacitance_not_positive_fails_naming_node_and_time(farads):
+    circuit = discharge()
+    circuit.capacitance["x"] = farads
+    with pytest.raises(MotisError, match=r"node x at t = 0: capacitance .* is not positive"):
+        simulate(circuit, H, 3 * H)
+
+
+def test_capacitance_just_above_zero_runs():
+    circuit = discharge()
+    circuit.capacitance["x"] = 1e-30
+    circuit.devices[0] = Conductance("g", "x", "gnd", 1e-30 * 0.1 / H)
+    assert simulate(circuit, H, H).waves["x"][-1] == pytest.approx(1 / 1.1, abs=1e-12)
+
+
+def test_denominator_not_positive_fails_naming_node_and_time():
+    # h g / C = -1 makes C - h D exactly zero in the first step
+    with pytest.raises(MotisError, match=r"node x at 0\.0010 ns .*denominator C - h D is 0 F, not positive"):
+        simulate(discharge(-1.0), H, 3 * H)
+
+
+def test_denominator_just_positive_runs():
+    run = simulate(discharge(-0.999), H, H)
+    assert run.waves["x"][-1] == pytest.approx(1 / 0.001, rel=1e-9)
+
+
+def test_voltage_not_finite_fails_naming_node_and_time():
+    circuit = inverter_chain(read_example(), 2)
+    circuit.devices[1] = SquareLaw("mn1", "n", "in", "y1", "gnd", 1e308, VT)
+    with pytest.raises(MotisError, match=r"node y1 at 0\.1150 ns .*not a finite number"):
+        simulate(circuit, H, 1e-9)
+
+
+def test_initial_voltage_not_finite_fails_naming_node():
+    circuit = discharge()
+    circuit.initial["x"] = math.nan
+    with pytest.raises(MotisError, match="node x at t = 0: initial voltage nan"):
+        simulate(circuit, H, H)
+
+
+def test_ita_out_of_sweeps_fails_naming_node_and_time():
+    circuit = inverter_chain(read_example(), 4)
+    with pytest.raises(MotisError, match=r"node y1 at 0\.1150 ns \(ita, h 1 ps\): ITA still moved it .* after 2 sweeps"):
+        simulate(circuit, H, 1e-9, method=ita(1e-15, 2))
+
+
+def test_ita_just_within_its_sweeps_runs():
+    run = simulate(discharge(), H, H, method=ita(1e-6, 2))
+    assert run.sweeps == 2
+
+
+def test_newton_out_of_steps_fails_naming_node_and_time():
+    circuit = inverter_chain(read_example(), 4)
+    with pytest.raises(MotisError, match=r"node y1 at 0\.1140 ns \(exact, .*node equation still moved"):
+        simulate(circuit, H, 1e-9, method=exact(1e-300, 2))
+
+
+@pytest.mark.parametrize("order, named", [
+    (["x"], "node y at t = 0 is left out of the order"),
+    (["x", "y", "x"], "node x at t = 0 stands twice in the order"),
+    (["x", "y", "z"], "the order names z, which is not a solved node"),
+], ids=["left_out", "repeated", "unknown"])
+def test_bad_order_fails_naming_node(order, named):
+    circuit = pair(0.5)
+    circuit.order = order
+    with pytest.raises(MotisError, match=named):
+        simulate(circuit, H, H)
+
+
+def test_device_of_unknown_kind_fails_in_the_circuit():
+    circuit = discharge()
+    circuit.devices.append(("resistor", "x", "gnd"))
+    with pytest.raises(MotisError, match="no kind that the kernel knows"):
+        simulate(circuit, H, H)
+
+
+def test_device_of_unknown_kind_fails_in_the_kernel():
+    arrays = discharge().arrays()
+    kinds = arrays.device_kind.copy()
+    kinds[0] = 7
+    *_, status, node, step, value = kernel.run(
+        arrays.capacitance, arrays.initial, arrays.order, arrays.fixed_start, arrays.fixed_times,
+        arrays.fixed_volts, kinds, arrays.device_polarity, arrays.device_terminals, arrays.device_values,
+        arrays.node_start, arrays.node_devices, arrays.reader_start, arrays.readers, H, 3, 0.0, 1, 1, 0.0)
+    assert (status, node, step, value) == (kernel.UNKNOWN_DEVICE, 0, 1, 7.0)
+
+
+@pytest.mark.parametrize("device, named", [
+    (SquareLaw("m", "n", "x", "x", "nowhere", K, VT), "reaches nowhere"),
+    (SquareLaw("m", "q", "x", "x", "gnd", K, VT), "polarity 'q'"),
+    (SquareLaw("m", "n", "x", "x", "gnd", 0.0, VT), "k 0.0"),
+    (SquareLaw("m", "n", "x", "x", "gnd", K, math.nan), "threshold nan"),
+    (Conductance("r", "x", "gnd", 0.0), "conductance 0.0"),
+    (Conductance("r", "x", "gnd", math.inf), "conductance inf"),
+], ids=["unknown_node", "polarity", "k_zero", "threshold_nan", "conductance_zero", "conductance_inf"])
+def test_bad_device_fails_naming_it(device, named):
+    circuit = discharge()
+    circuit.add_device(device)
+    with pytest.raises(MotisError, match=named):
+        simulate(circuit, H, H)
+
+
+@pytest.mark.parametrize("times, volts, named", [
+    ([0.0, H], [0.0], "as many times as voltages"),
+    ([H], [0.0], "rising from t = 0"),
+    ([0.0, H, H], [0.0, 1.0, 0.5], "rising from t = 0"),
+    ([0.0, H], [0.0, math.nan], "not finite"),
+], ids=["lengths", "late_start", "repeated_time", "nan"])
+def test_bad_source_fails_naming_it(times, volts, named):
+    circuit = discharge()
+    circuit.fixed["gnd"] = (np.array(times), np.array(volts))
+    with pytest.raises(MotisError, match=f"fixed node gnd .*{named}"):
+        simulate(circuit, H, H)
+
+
+def test_names_stand_once():
+    circuit = discharge()
+    with pytest.raises(MotisError, match="node x stands twice"):
+        circuit.add_fixed("x", [0.0], [0.0])
+    with pytest.raises(MotisError, match="device g stands twice"):
+        circuit.add_device(Conductance("g", "x", "gnd", 1e-3))
+
+
+@pytest.mark.parametrize("h, stop, eps, named", [
+    (0.0, 3 * H, 0.0, "step 0.0 s"),
+    (-H, 3 * H, 0.0, "step -1e-12 s"),
+    (H, 0.5 * H, 0.0, "shorter than one step"),
+    (H, 2.5 * H, 0.0, "not a whole number"),
+    (H, 3 * H, -1e-6, "skip threshold -1e-06 V"),
+    (H, 3 * H, math.nan, "skip threshold nan V"),
+], ids=["h_zero", "h_negative", "short_window", "broken_window", "eps_negative", "eps_nan"])
+def test_bad_run_settings_fail(h, stop, eps, named):
+    with pytest.raises(MotisError, match=named):
+        simulate(discharge(), h, stop, eps)
+
+
+@pytest.mark.parametrize("arguments, named", [
+    (("m", 0, 1, 0.0), "sweeps must be"),
+    (("m", True, 1, 0.0), "sweeps must be"),
+    (("m", 1, 0, 0.0), "newton_steps must be"),
+    (("m", 2, 2, 1e-6), "repeats both"),
+    (("m", 2, 1, 0.0), "needs a positive tolerance"),
+    (("m", 1, 1, -1e-6), "tolerance -1e-06 V"),
+    (("m", 1, 1, math.nan), "tolerance nan V"),
+], ids=["no_sweep", "boolean", "no_newton", "both", "zero_tolerance", "negative_tolerance", "nan_tolerance"])
+def test_bad_method_fails(arguments, named):
+    with pytest.raises(MotisError, match=named):
+        Method(*arguments)
+
+
+def test_motis_makes_one_sweep_and_one_newton_step():
+    assert (MOTIS.sweeps, MOTIS.newton_steps) == (1, 1)
