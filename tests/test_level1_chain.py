@@ -50,7 +50,7 @@ def test_level1_crossings_against_rk4(ran, chain):
         volts = reference.waves[name]
         wanted = first_crossing(reference.times, volts, example().supply / 2, volts[-1] > volts[0]) / PS
         print(f"{name}: ngspice level 1 {measured[f'{name}_ps']:8.2f} ps, RK4 {wanted:8.2f} ps, "
-              f"{measured[f'{name}_ps'] - wanted:+.2f} ps")
+              f"{measured[f'{name}_ps'] - wanted:+.3f} ps")
         assert abs(measured[f"{name}_ps"] - wanted) <= CROSSING_PS, name
 
 

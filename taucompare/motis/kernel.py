@@ -11,6 +11,10 @@ from numba import njit
 
 from .circuit import CONDUCTANCE, SQUARE_LAW
 
+# The device, node and sweep functions are inlined into the run, which the
+# kernel bench found faster (doc/budget.rst, section 6).
+inlined = njit(cache=True, inline="always")
+
 # Run status, with the node, step and value that the caller reports
 DONE              = 0
 DENOMINATOR       = 1    # C - h D is not positive
@@ -22,7 +26,7 @@ UNKNOWN_DEVICE    = 5    # a device kind that the switch does not know
 
 # ---- Devices ---------------------------------------------------------------
 
-@njit(cache=True)
+@inlined
 def square_law(polarity, k, threshold, gate, first, second):
     """Channel current from the first to the second terminal, and its
     derivatives in the first, second and gate voltages."""
@@ -55,7 +59,7 @@ def square_law(polarity, k, threshold, gate, first, second):
     return -current, -d_low, -d_high, -d_gate
 
 
-@njit(cache=True)
+@inlined
 def node_current(node, v, device_kind, device_polarity, device_terminals, device_values, node_start,
                  node_devices):
     """Current into a solved node through the channels at it, its derivative
@@ -95,7 +99,7 @@ def node_current(node, v, device_kind, device_polarity, device_terminals, device
 
 # ---- Sweep -----------------------------------------------------------------
 
-@njit(cache=True)
+@inlined
 def sweep(v, v_old, capacitance, order, awake, awake_next, skipping, eps, h, newton_limit, tolerance,
           device_kind, device_polarity, device_terminals, device_values, node_start, node_devices,
           reader_start, readers, updates):
