@@ -9,7 +9,7 @@ taucompare measured budget
 1 Scope
 =======
 
-This note gives the measured cost of the work that stages 1 to 3 build, against the budget of the architecture (section 9). The items that later stages build are not measured here. All figures come from the machine on which the project was built, which has 8 cores. Section 2 is the benchmark of stage 1, kept as it was measured.
+This note gives the measured cost of the work that stages 1 to 4 build, against the budget of the architecture (section 9). The items that later stages build are not measured here. All figures come from the machine on which the project was built, which has 8 cores. Section 2 is the benchmark of stage 1, kept as it was measured.
 
 2 Benchmark of the reference runs
 =================================
@@ -202,3 +202,28 @@ Stage 3 adds the balance search, the tails and their checks. The sample's metast
 The same work in the CI run at commit e708adb took 195.9 CPU s and 60.8 s of wall time, at 40.3% efficiency. Each cell took 98 points. Each of its two balance searches took 35 points, the two ends of the bracket and 33 midpoints to narrow 600 ps to 1e-19 s, and each of its four sides took seven tail points. Table 8 of the architecture planned 90 points and 80 CPU s for a flip-flop, so the measured cost lies near the plan. The efficiency is low because each round of the balance searches holds one deck for each data edge, four decks for eight workers. The wall time is about a minute, so the searches were not spread over more decks.
 
 The checks of section 5 of ``doc/metastability.rst`` add a direct failure window, bisected to 1% on each fitted side, and two growth runs for ``sg13g2_dfrbp_1``. The planted fault's copy searched ``sg13g2_dfrbp_1`` again in 50.9 s of wall time.
+
+6 MOTIS kernel
+==============
+
+Stage 4 builds the MOTIS kernel and proves it on the square-law inverter chain of the reference page. ``python -m taucompare bench --part kernel`` runs a chain of eight inverters of the example at h = 1 ps over 1 ns, once to compile and then 500 times for each skip threshold, and divides the node updates by the CPU seconds of the process. Five runs at commit 5c10fb4 on an unloaded machine of 8 cores gave the figures below, each the median of the five with the range in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - eps (V)
+     - Node updates
+     - CPU s a run
+     - Node updates a CPU second
+   * - 0
+     - 8000
+     - 8.59e-4 (8.34e-4 to 8.76e-4)
+     - 9.32e6 (9.13e6 to 9.60e6)
+   * - 1e-4
+     - 3319
+     - 6.34e-4 (6.29e-4 to 6.65e-4)
+     - 5.24e6 (4.99e6 to 5.28e6)
+
+The update counts are those of the reference page's section Complexity, 8000 without skipping and 3319 with eps = 1e-4 V. Solving the two medians for a cost a node update and a cost a step gives about 48 ns an update and 0.47 us a step. So skipping 59% of the updates saves only 26% of the time on this small chain, since each step still records every node and visits every node of the order. Three runs at commit e30ad0f, before the device, node and sweep functions were inlined into the run, took 1.18, 1.24 and 1.62 ms a run without skipping. The kernel compiles in about 10 s the first time it runs in a checkout, and numba keeps the result in the package's ``__pycache__`` for later runs.
+
+The architecture budgets a MOTIS run of a flip-flop over 3 ns at h = 1 ps at 50 ms. At the costs above, a circuit of 30 solved nodes with square-law devices would take about 3000 (0.47 + 30 x 0.048) us, or 6 ms. The table device of stage 5 costs more an update than the square law, and it is not measured here.

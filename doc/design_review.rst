@@ -321,3 +321,43 @@ Stage 3 builds the balance search, the tail fit, T0, MTBF and their checks on th
      - None. CI, the tests and ``make study`` each run with one worker count, so their decks meet in the cache.
      - Seen in this stage's run of ``python -m taucompare characterize --cellset sample`` after ``make sample WORKERS=6``. No test covers it, since it costs time and changes no figure.
 
+
+8 Review of stage 4
+===================
+
+Stage 4 builds the MOTIS kernel, its ITA variant and the level 1 chain, and proves them on the square-law example. It adds to the architecture a linear conductance as a second device kind and the exact node solve as a method of the kernel, both used by the proof, and the example's own configuration file. Its runs and a review of its code found the cases below. Each row names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - K1
+     - With square-law devices and positive conductances the derivative D is never positive (Theorem 1 of the reference page), so the kernel's check of the denominator C - h D could not be reached by any circuit that the proof builds, and the check would stand untested until the table device of stage 5.
+     - medium
+     - A conductance may be negative, as in a linearised regenerating node. One of h g / C = -1 gives a denominator of exactly zero in the first step.
+     - ``tests/test_motis_kernel.py::test_denominator_not_positive_fails_naming_node_and_time``, with ``test_denominator_just_positive_runs`` at h g / C = -0.999.
+   * - K2
+     - The wake rule compares one step's move with eps. An input ramp that moves by eps or less a step never wakes the nodes that read it, and in the test a node stays at 0 V while its input crosses 1 V. For the cells at 1.2 V, the kit's slowest slew of 2.5074 ns is a ramp of 4.18 ns, 0.29 mV a step at h = 1 ps, so any eps above 0.29 mV would lose those edges whole.
+     - medium
+     - None in this stage. The rule is the architecture's (section 5.4) and the reference page's, and its effect on the cells belongs to the study of stages 5 and 7, which must keep eps below the slowest input's move a step or report the lost edges.
+     - ``tests/test_motis_kernel.py::test_input_slower_than_eps_a_step_never_wakes_its_reader`` fixes the behaviour. The slew arithmetic is from the kit header's thresholds and derate.
+   * - K3
+     - ngspice reads a node named ``gnd`` as its ground, so the level 1 deck's source on the example's ground node was a shorted source, and the run failed.
+     - low
+     - The writer maps the circuit's ground node to node 0 and gives it no source. A ground source that is not held at 0 V fails by name.
+     - ``tests/test_level1_chain.py::test_netlist_gives_k_by_width_over_length`` and ``test_ground_held_away_from_zero_fails``.
+   * - K4
+     - The planted sign flip of the denominator is caught by the kernel's own denominator check at the first update, before any proof bound is reached.
+     - low
+     - None. The check is part of the specification's bad-input rules and is not weakened. Every proof test fails on the patched copy.
+     - signoff's faults check, and the run of the proof tests on patched copies given in ``doc/motis.rst``, section 6.
+   * - K5
+     - The level 1 models must add no device charge. ngspice's level 1 computes Meyer gate charge only when TOX is given, and the junction charge from CJ, CJSW, CBD and CBS.
+     - medium
+     - The models give no TOX and set CGSO, CGDO, CGBO, CJ and CJSW to zero. In a probe deck of one inverter with neither TOX nor any capacitance parameter, ngspice's ``show`` printed zero for every capacitance and charge of both devices.
+     - ``tests/test_level1_chain.py::test_level1_crossings_against_rk4`` puts each crossing within 0.001 ps of RK4, which any gate charge of the order of the 10 fF loads would move by picoseconds.

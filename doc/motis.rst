@@ -9,7 +9,7 @@ taucompare MOTIS datasheet
 1 Scope
 =======
 
-This note describes the project's MOTIS timing solver in ``taucompare/motis/`` and gives the figures of its proof on the square-law example of the reference page (Timing simulation, sections The algorithm, Example and Correctness). The solver serves the ``motis`` and ``ita`` methods of the study. Those methods on the cells, with device tables and node capacitances from ngspice, are stage 5 of the build order and are not built yet. Section 7 names the runs that gave every figure.
+This note describes the project's MOTIS timing solver in ``taucompare/motis/`` and gives the figures of its proof on the square-law example of the reference page (Timing simulation, sections The algorithm, Example and Correctness). The solver serves the ``motis`` and ``ita`` methods of the study. Those methods on the cells, with device tables and node capacitances from ngspice, are stage 5 of the build order and are not built yet. Section 8 names the runs that gave every figure.
 
 2 Method
 ========
@@ -216,15 +216,15 @@ Two faults of the architecture's section 8.4 test the solver. Each is a patch in
      - Proof tests on the patched copy
    * - ``denominator_sign_flipped``
      - negates C - h D in the kernel
-     - all nine fail, since the kernel stops at the first update with a denominator of -1.026e-14 F
+     - all nine fail, since the kernel stops at the first update of y1 with a denominator of -1.026e-14 F
    * - ``node_order_reversed``
      - hands the kernel the circuit's order reversed
-     - four fail: the crossings against RK4, exact node solves and ``ita`` against the full Newton solve, and one sweep against it (40.3 mV)
+     - four fail: a crossing 2.06 ps from RK4, exact node solves 40.6 mV and ``ita`` 1.9e-9 V from the full Newton solve, and one sweep 40.3 mV from it
 
 7 Kernel speed
 ==============
 
-``python -m taucompare bench --part kernel`` times the kernel on a chain of eight inverters of the example at h = 1 ps over 1 ns, with eps = 0 and 1e-4 V, which are the conditions of the reference page's section Complexity. It runs each threshold once to compile and then 500 times, and divides the node updates by the CPU seconds of the process. The figures are listed below.
+``python -m taucompare bench --part kernel`` times the kernel on a chain of eight inverters of the example at h = 1 ps over 1 ns, with eps = 0 and 1e-4 V, which are the conditions of the reference page's section Complexity. It runs each threshold once to compile and then 500 times, and divides the node updates by the CPU seconds of the process. The medians of five runs are listed below. ``doc/budget.rst``, section 6, gives their ranges and the cost of an update and of a step.
 
 .. list-table::
    :header-rows: 1
@@ -237,17 +237,17 @@ Two faults of the architecture's section 8.4 test the solver. Each is a patch in
    * - 0
      - 8000
      - 100.0%
-     - RUN_FULL_S
-     - RUN_FULL_RATE
+     - 8.59e-4
+     - 9.32e6
    * - 1e-4
      - 3319
      - 41.5%
-     - RUN_SKIP_S
-     - RUN_SKIP_RATE
+     - 6.34e-4
+     - 5.24e6
 
-The update counts equal the reference page's 8000 and 3319, and the largest change that skipping makes on any node is 3.86 mV, where the page gives 3.9 mV. A step costs about the same with and without skipping outside the node updates, since every step still records every node.
+The update counts equal the reference page's 8000 and 3319. The largest change that skipping makes on any node is 3.86 mV, where the page gives 3.9 mV.
 
 8 Runs
 ======
 
-The figures of sections 4 to 6 come from ``python -m pytest -s tests/test_motis_proof.py tests/test_level1_chain.py`` at commit RUN_COMMIT, and the fault figures from the proof tests run on patched copies at the same commit. The figures of section 7 come from ``python -m taucompare bench --part kernel`` at commit RUN_COMMIT on an unloaded machine.
+The figures of sections 4 and 5, and the largest change of section 7, come from ``python -m pytest -s tests/test_motis_proof.py tests/test_level1_chain.py`` at commit 5c10fb4. The figures of section 6 come from ``python -m pytest tests/test_motis_proof.py`` on copies of that commit with each patch applied, and signoff's faults check caught both faults in ``signoff run signoff/taucompare.toml -D cellset=sample`` on the same code. The figures of section 7 come from five runs of ``python -m taucompare bench --part kernel`` at commit 5c10fb4 on an unloaded machine of 8 cores.
