@@ -361,3 +361,18 @@ Stage 4 builds the MOTIS kernel, its ITA variant and the level 1 chain, and prov
      - medium
      - The models give no TOX and set CGSO, CGDO, CGBO, CJ and CJSW to zero. In a probe deck of one inverter with neither TOX nor any capacitance parameter, ngspice's ``show`` printed zero for every capacitance and charge of both devices.
      - ``tests/test_level1_chain.py::test_level1_crossings_against_rk4`` puts each crossing within 0.001 ps of RK4, which any gate charge of the order of the 10 fF loads would move by picoseconds.
+   * - K6
+     - The Python crossing first counted a sample on the level as above it, so a waveform that fell onto the level showed no fall, and a touch from below showed a rise and a fall at once only by chance. ngspice's ``.measure`` on the same samples as PWL corners counts a touch as two crossings, a pass through a sample on the level as one, and a fall onto the level as one. It finds no crossing at all, even a later clear one, in a waveform that starts on its level.
+     - medium
+     - A sample on the level crosses to the side opposite the last sample off it, as in ngspice. A waveform that starts on the level keeps its later crossings in Python, where ngspice loses them.
+     - ``tests/test_measure.py::test_sample_on_the_level_crosses_as_ngspice_does`` by hand, ``tests/test_level1_chain.py::test_crossings_of_samples_on_the_level_against_measure`` against ngspice on the same samples, and ``test_measure_misses_the_crossings_of_a_waveform_that_starts_on_the_level``.
+   * - K7
+     - A read of the change with planted edits found four that no test saw. A node woken by a later node was never updated in the next step. A wake rule of ``>=`` in place of ``>`` passed, since the node test used 0.999 and 1.001 times eps. The gate term of a node's own derivative could be dropped, since no test circuit had a device whose gate is on the node it drives. A ``motis`` that solved each node to convergence passed the proof, since its gap to backward Euler had only a lower bound of zero.
+     - medium
+     - Tests for each: a reader earlier in the order, a move of exactly eps in binary figures, the node slope of five devices with the gate or both channel terminals on the node against central differences, and one step of a nonlinear node against one Newton step by hand, with its gap to the exact solve inside the bound of Theorem 3.
+     - ``tests/test_motis_kernel.py``: ``test_node_woken_by_a_later_node_moves_in_the_next_step``, ``test_node_wakes_its_reader_later_in_the_step_only_past_eps``, ``test_node_slope_with_the_gate_on_the_node_against_central_differences`` and ``test_one_step_is_one_newton_step_by_hand``. Each planted edit fails them.
+   * - K8
+     - A solved node that no device channel touches ran flat at its start voltage, a capacitance of ``True`` was read as 1 F, a device appended twice to the list was not refused, and ``ita`` with one sweep ran as ``motis`` and could never fail on its count.
+     - low
+     - Each fails by name before the first step. A method of one sweep and one Newton step takes no tolerance.
+     - ``tests/test_motis_kernel.py``: ``test_node_that_no_channel_touches_fails_naming_it``, ``test_boolean_capacitance_fails``, ``test_device_listed_twice_fails_in_the_arrays`` and ``test_a_repeated_method_of_one_repeat_fails``.

@@ -53,7 +53,7 @@ The table below lists the methods of ``taucompare/motis/solver.py``.
      - repeated until the node moves by no more than the given tolerance, at most the given count
      - the proof of Theorem 2 of the reference page
 
-Every later sweep keeps the step's start voltage. Repeating line L7 as written would drive the node toward its DC value (design review, second review case 4).
+A repeated solve needs a positive tolerance and a limit of two or more, and ``motis`` takes no tolerance. Every later sweep keeps the step's start voltage. Repeating line L7 as written would drive the node toward its DC value (design review, second review case 4).
 
 2.4 Event skipping
 ------------------
@@ -74,8 +74,10 @@ A run gives waveforms or fails with an error that names the circuit, the node, t
      - before the first step
    * - an order that leaves out, repeats or invents a node
      - before the first step
-   * - a device of unknown kind or node, a k that is not positive, a zero conductance
+   * - a device of unknown kind or node, a device named twice, a k that is not positive, a zero conductance
      - before the first step, and in the kernel's switch
+   * - a solved node that no device channel touches
+     - before the first step
    * - a denominator C - h D that is not positive
      - at the update
    * - a voltage that is not finite
@@ -201,7 +203,7 @@ These figures agree with the reference page, which gives the crossings 0.1916, 0
      - 497.8902
      - 497.8900
 
-Each level 1 crossing lies within 0.001 ps of RK4, against a bound of 1.5 ps. The project's Python crossing, which also times the MOTIS waveforms, lies within 0.0005 ps of ``.measure`` on the same waveform, against a bound of 0.1 ps (the architecture's Table 7). ``.measure`` prints six digits, so its figures above are rounded to 0.001 ps.
+Each level 1 crossing lies within 0.001 ps of RK4, against a bound of 1.5 ps. The project's Python crossing, which also times the MOTIS waveforms, lies within 0.0005 ps of ``.measure`` on the same waveform, against a bound of 0.1 ps (the architecture's Table 7). ``.measure`` prints six digits, so its figures above are rounded to 0.001 ps. The Python crossing takes a sample that lies exactly on the level as ``.measure`` does, and a second test gives both the same samples as PWL corners (design review, case K6). The one difference is a waveform that starts on its level, whose later crossings ``.measure`` does not find.
 
 6 Planted faults
 ================

@@ -130,7 +130,9 @@ def edge_figures(values, rising, thresholds):
 
 def crossings(times, volts, level):
     """(times, rising) of every crossing of a level by a sampled waveform, by
-    straight lines between samples. A sample on the level counts as above it."""
+    straight lines between samples. As in ngspice's .measure, a sample on the
+    level crosses to the side opposite the last sample off it, so a touch
+    counts twice and a pass through a sample on the level once."""
     times, volts = np.asarray(times, dtype=float), np.asarray(volts, dtype=float)
     if times.ndim != 1 or times.shape != volts.shape or len(times) < 2:
         raise MeasureError(f"a waveform needs as many times as voltages, at least two, not {times.shape} "
@@ -139,11 +141,21 @@ def crossings(times, volts, level):
         raise MeasureError("a waveform or its level holds a value that is not a finite number")
     if (np.diff(times) <= 0).any():
         raise MeasureError("a waveform's times do not rise")
-    above = volts >= level
-    found = np.nonzero(above[1:] != above[:-1])[0]
+
+    side = np.sign(volts - level)
+    off = side != 0
+    if not off.any():
+        return np.zeros(0), np.zeros(0, dtype=bool)
+
+    # Side of each sample, a sample on the level taking the far side
+    last_off = np.maximum.accumulate(np.where(off, np.arange(len(side)), -1))
+    before_any = -side[off][0]
+    state = np.where(off, side, -np.where(last_off >= 0, side[np.maximum(last_off, 0)], before_any))
+
+    found = np.nonzero(state[1:] != state[:-1])[0]
     before, after = volts[found] - level, volts[found + 1] - level
     share = before / (before - after)
-    return times[found] + share * (times[found + 1] - times[found]), above[found + 1]
+    return times[found] + share * (times[found + 1] - times[found]), state[found + 1] > 0
 
 
 def first_crossing(times, volts, level, rising):

@@ -3,11 +3,16 @@
 # ----------------------------------------------------------------------------
 
 import functools
+import re
+import shutil
+import subprocess
 
+import numpy as np
 import pytest
 
 from square_law_reference import rk4
-from taucompare.measure import first_crossing
+from taucompare.measure import crossings, first_crossing
+from test_measure import ON_LEVEL
 from taucompare.motis.circuit import Conductance
 from taucompare.motis.example import GROUND, SUPPLY, inverter_chain, output, read_example
 from taucompare.spice import level1
@@ -64,6 +69,52 @@ def test_python_crossing_against_measure_of_the_same_run(ran, chain):
         found = first_crossing(times, volts, example().supply / 2, volts[-1] > volts[0]) / PS
         print(f"{name}: Python {found:.4f} ps, .measure {measured[f'{name}_ps']:.4f} ps")
         assert abs(found - measured[f"{name}_ps"]) <= MEASURE_PS, name
+
+
+# ngspice's .measure finds no crossing at all in a waveform that starts on
+# its level, so that case is compared on its own below (design review, K6).
+STARTS_ON_LEVEL = "start_on_the_level"
+
+
+def measured_crossings(folder, kit, cases):
+    """{case: [time of cross=1, cross=2, ...]} by ngspice, for each case's
+    samples as PWL corners 1 ps apart, with None where .measure found none."""
+    lines, measures = ["* samples on the level"], []
+    for number, name in enumerate(cases):
+        volts = ON_LEVEL[name][0]
+        corners = " ".join(f"{step}p {value}" for step, value in enumerate(volts))
+        lines += [f"v{number} n{number} 0 pwl({corners})", f"r{number} n{number} 0 1k"]
+        for count in range(1, len(ON_LEVEL[name][1]) + 2):
+            measures.append(f"meas tran c{number}_{count} when v(n{number})=0.5 cross={count}")
+    lines += [".control", "tran 0.01p 3p 0 0.1p", *measures, "quit", ".endc", ".end"]
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(), capture_output=True,
+                         text=True, check=False)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = {match[1]: float(match[2]) for match in re.finditer(r"^(c\d+_\d+)\s+=\s+(\S+)", run.stdout, re.M)}
+    return {name: [found.get(f"c{number}_{count}") for count in range(1, len(ON_LEVEL[name][1]) + 2)]
+            for number, name in enumerate(cases)}
+
+
+def python_crossings(name):
+    volts = np.array(ON_LEVEL[name][0])
+    return crossings(np.arange(len(volts)) * PS, volts, 0.5)[0]
+
+
+def test_crossings_of_samples_on_the_level_against_measure(tmp_path, kit):
+    """ngspice must find each crossing that the Python code finds, at the same time, and no further one."""
+    cases = [name for name in ON_LEVEL if name != STARTS_ON_LEVEL]
+    for name, measured in measured_crossings(tmp_path, kit, cases).items():
+        python = python_crossings(name)
+        assert None not in measured[:-1], (name, measured)
+        assert np.abs(np.array(measured[:-1]) - python).max(initial=0.0) <= MEASURE_PS * PS, name
+        assert measured[-1] is None, f"{name}: ngspice finds a crossing at {measured[-1]} s past the Python ones"
+
+
+def test_measure_misses_the_crossings_of_a_waveform_that_starts_on_the_level(tmp_path, kit):
+    measured = measured_crossings(tmp_path, kit, [STARTS_ON_LEVEL])[STARTS_ON_LEVEL]
+    assert measured == [None, None]
+    assert list(python_crossings(STARTS_ON_LEVEL) / PS) == pytest.approx([2.5], abs=1e-9)
 
 
 # ---- Netlist ---------------------------------------------------------------

@@ -195,11 +195,26 @@ def test_first_crossing_takes_the_earliest_of_each_direction(volts, rise, fall):
     assert first_crossing(times, np.array(volts), 0.5, False) == pytest.approx(fall, abs=1e-24)
 
 
-def test_sample_on_the_level_counts_as_above():
-    times = np.arange(4) * 1e-12
-    found, rising = crossings(times, np.array([0.0, 0.5, 1.0, 0.0]), 0.5)
-    assert found == pytest.approx([1e-12, 2.5e-12], abs=1e-24)
-    assert list(rising) == [True, False]
+# tests/test_level1_chain.py gives these samples to ngspice's .measure, which
+# finds the same crossings, and none at all where the waveform starts on the level.
+ON_LEVEL = {
+    # case                  samples at 0, 1, 2 and 3 ps   crossings (ps)       rising
+    "rise_through":         ([0.0, 0.5, 1.0, 0.0],         [1.0, 2.5],          [True, False]),
+    "fall_through":         ([1.0, 0.5, 0.0, 1.0],         [1.0, 2.5],          [False, True]),
+    "fall_onto":            ([1.0, 0.5, 0.5, 0.5],         [1.0],               [False]),
+    "fall_onto_and_on":     ([1.0, 0.5, 0.5, 0.0],         [1.0],               [False]),
+    "touch_from_below":     ([0.0, 0.5, 0.0, 0.0],         [1.0, 1.0],          [True, False]),
+    "touch_from_above":     ([1.0, 0.5, 1.0, 1.0],         [1.0, 1.0],          [False, True]),
+    "start_on_the_level":   ([0.5, 0.5, 1.0, 0.0],         [2.5],               [False]),
+    "always_on_the_level":  ([0.5, 0.5, 0.5, 0.5],         [],                  []),
+}
+
+
+@pytest.mark.parametrize("volts, wanted, rising", ON_LEVEL.values(), ids=ON_LEVEL.keys())
+def test_sample_on_the_level_crosses_as_ngspice_does(volts, wanted, rising):
+    found, direction = crossings(np.arange(4) * 1e-12, np.array(volts), 0.5)
+    assert list(found * 1e12) == pytest.approx(wanted, abs=1e-9)
+    assert list(direction) == rising
 
 
 @pytest.mark.parametrize("level", [0.2 - 1e-9, 1.0 + 1e-9], ids=["below", "above"])

@@ -59,6 +59,41 @@ def test_square_law_derivatives_against_central_differences():
             assert slope == pytest.approx(derivative, abs=1e-3 * K + 1e-3 * abs(derivative))
 
 
+def node_slope_cases():
+    """Devices whose gate or both channel terminals lie on the node x."""
+    return {
+        "n_diode":        SquareLaw("m", "n", "x", "x", "gnd", K, VT),
+        "p_diode":        SquareLaw("m", "p", "x", "x", "vdd", K, VT),
+        "n_gate_source":  SquareLaw("m", "n", "x", "vdd", "x", K, VT),
+        "p_gate_source":  SquareLaw("m", "p", "x", "gnd", "x", K, VT),
+        "channel_on_x":   SquareLaw("m", "n", "vdd", "x", "x", K, VT),
+    }
+
+
+@pytest.mark.parametrize("name", node_slope_cases())
+def test_node_slope_with_the_gate_on_the_node_against_central_differences(name):
+    circuit = Circuit(name)
+    circuit.add_node("x", C, 0.0)
+    circuit.add_fixed("vdd", [0.0], [1.8])
+    circuit.add_fixed("gnd", [0.0], [0.0])
+    circuit.add_device(node_slope_cases()[name])
+    arrays = circuit.arrays()
+    step = 1e-6
+
+    def current(volts):
+        v = arrays.initial.copy()
+        v[0] = volts
+        return kernel.node_current(0, v, arrays.device_kind, arrays.device_polarity, arrays.device_terminals,
+                                   arrays.device_values, arrays.node_start, arrays.node_devices)
+
+    for volts in np.linspace(-0.1, 1.9, 41):
+        _, slope, bad = current(volts)
+        difference = (current(volts + step)[0] - current(volts - step)[0]) / (2 * step)
+        assert bad == -1
+        assert slope == pytest.approx(difference, abs=1e-3 * K), volts
+        assert slope <= 0.0
+
+
 # ---- Small circuits --------------------------------------------------------
 
 def discharge(siemens_over_c=0.1, start=1.0):
@@ -68,6 +103,23 @@ def discharge(siemens_over_c=0.1, start=1.0):
     circuit.add_fixed("gnd", [0.0], [0.0])
     circuit.add_device(Conductance("g", "x", "gnd", siemens_over_c * C / H))
     return circuit
+
+
+def test_one_step_is_one_newton_step_by_hand():
+    # An n device in its linear region, gate at 1.8 V, pulls x down from 0.5 V:
+    # I = -k (1.3 x - x^2 / 2) and D = -k (1.3 - x) at x = 0.5 V.
+    circuit = Circuit("linear pull-down")
+    circuit.add_node("x", C, 0.5)
+    circuit.add_fixed("g", [0.0], [1.8])
+    circuit.add_fixed("gnd", [0.0], [0.0])
+    circuit.add_device(SquareLaw("m", "n", "g", "x", "gnd", K, VT))
+    current, slope = -K * (1.3 * 0.5 - 0.125), -K * 0.8
+    newton = 0.5 + H * current / (C - H * slope)
+    one = simulate(circuit, H, H).waves["x"][1]
+    solved = simulate(circuit, H, H, method=exact(1e-15, 20)).waves["x"][1]
+    assert one == pytest.approx(newton, abs=1e-12)
+    # Theorem 3 of the reference page bounds the gap by L h^3 I^2 / (2 C^3), L = k
+    assert 1e-8 < abs(one - solved) <= K * H ** 3 * current ** 2 / (2 * C ** 3)
 
 
 def test_ita_keeps_the_step_start_voltage_in_every_sweep():
@@ -124,27 +176,42 @@ def test_input_wakes_a_reader_only_past_eps(move, updates):
     assert run.updates["x"] == updates
 
 
-LINK = 1e-3   # h g / C of the conductance from x to y
-
-
-def pair(move):
-    """Node x moves by `move` when input a steps by 1 V in step 2, and node y reads x."""
-    circuit = Circuit("pair")
-    circuit.add_node("x", C, 0.0)
-    circuit.add_node("y", C, 0.0)
-    circuit.add_fixed("a", [0.0, H, 2 * H], [0.0, 0.0, 1.0])
-    drive = move * (1 + LINK) / (1 - move)
-    circuit.add_device(Conductance("ax", "a", "x", drive * C / H))
-    circuit.add_device(Conductance("xy", "x", "y", LINK * C / H))
+def gated_pair(drive):
+    """Node x follows input a, which steps to `drive` volts in step 2, through a
+    conductance of h g / C = 1, so that x moves by drive / 2 in that step. Node y
+    reads x only through the gate of a device that stays off."""
+    circuit = Circuit("gated pair")
+    circuit.add_node("x", 1.0, 0.0)
+    circuit.add_node("y", 1.0, 0.0)
+    circuit.add_fixed("a", [0.0, 1.0, 2.0], [0.0, 0.0, drive])
+    circuit.add_fixed("gnd", [0.0], [0.0])
+    circuit.add_device(Conductance("ax", "a", "x", 1.0))
+    circuit.add_device(SquareLaw("m", "n", "x", "y", "gnd", K, 10.0))
     return circuit
 
 
-@pytest.mark.parametrize("gain, wakes", [(0.999e-3, False), (1.001e-3, True)], ids=["within_eps", "just_past_eps"])
-def test_node_wakes_its_reader_later_in_the_step_only_past_eps(gain, wakes):
+@pytest.mark.parametrize("drive, wakes", [(0.125, False), (0.125 + 1e-12, True)], ids=["at_eps", "just_past_eps"])
+def test_node_wakes_its_reader_later_in_the_step_only_past_eps(drive, wakes):
     # y, asleep since step 1, wakes in step 2 only when x moves past eps.
-    run = simulate(pair(gain), H, 2 * H, eps=1e-3)
-    assert run.updates["x"] == 2
-    assert run.updates["y"] == (2 if wakes else 1)
+    # The figures are exact in binary, so x moves by exactly eps at the limit.
+    run = simulate(gated_pair(drive), 1.0, 2.0, eps=0.0625)
+    assert run.waves["x"][2] == pytest.approx(0.0625, abs=1e-11)
+    assert run.waves["x"][2] == 0.0625 or wakes
+    assert run.updates == {"x": 2, "y": 2 if wakes else 1}
+
+
+def test_node_woken_by_a_later_node_moves_in_the_next_step():
+    # x comes first in the order and reads y, which input a drives.
+    circuit = Circuit("backward reader")
+    circuit.add_node("x", C, 0.0)
+    circuit.add_node("y", C, 0.0)
+    circuit.add_fixed("a", [0.0, H, 2 * H], [0.0, 0.0, 1.0])
+    circuit.add_device(Conductance("ay", "a", "y", 0.1 * C / H))
+    circuit.add_device(Conductance("yx", "y", "x", 0.1 * C / H))
+    run = simulate(circuit, H, 4 * H, eps=1e-3)
+    assert run.waves["y"][2] > 1e-3
+    assert run.waves["x"][2] == 0.0 and run.waves["x"][3] > 0.0
+    assert run.updates["x"] == 3
 
 
 def test_input_slower_than_eps_a_step_never_wakes_its_reader():
@@ -262,9 +329,30 @@ def test_newton_out_of_steps_fails_naming_node_and_time():
     (["x", "y", "z"], "the order names z, which is not a solved node"),
 ], ids=["left_out", "repeated", "unknown"])
 def test_bad_order_fails_naming_node(order, named):
-    circuit = pair(0.5)
+    circuit = gated_pair(0.125)
     circuit.order = order
     with pytest.raises(MotisError, match=named):
+        simulate(circuit, H, H)
+
+
+def test_node_that_no_channel_touches_fails_naming_it():
+    circuit = discharge()
+    circuit.add_node("floating", C, 0.3)
+    with pytest.raises(MotisError, match="node floating at t = 0 touches no device channel"):
+        simulate(circuit, H, H)
+
+
+def test_boolean_capacitance_fails():
+    circuit = discharge()
+    circuit.capacitance["x"] = True
+    with pytest.raises(MotisError, match="node x at t = 0: capacitance True F"):
+        simulate(circuit, H, H)
+
+
+def test_device_listed_twice_fails_in_the_arrays():
+    circuit = discharge()
+    circuit.devices.append(circuit.devices[0])
+    with pytest.raises(MotisError, match="device g stands twice"):
         simulate(circuit, H, H)
 
 
@@ -343,11 +431,19 @@ def test_bad_run_settings_fail(h, stop, eps, named):
     (("m", 2, 1, 0.0), "needs a positive tolerance"),
     (("m", 1, 1, -1e-6), "tolerance -1e-06 V"),
     (("m", 1, 1, math.nan), "tolerance nan V"),
-], ids=["no_sweep", "boolean", "no_newton", "both", "zero_tolerance", "negative_tolerance", "nan_tolerance"])
+    (("m", 1, 1, 1e-6), "no tolerance to meet"),
+], ids=["no_sweep", "boolean", "no_newton", "both", "zero_tolerance", "negative_tolerance", "nan_tolerance",
+        "single_with_tolerance"])
 def test_bad_method_fails(arguments, named):
     with pytest.raises(MotisError, match=named):
         Method(*arguments)
 
 
 def test_motis_makes_one_sweep_and_one_newton_step():
-    assert (MOTIS.sweeps, MOTIS.newton_steps) == (1, 1)
+    assert (MOTIS.sweeps, MOTIS.newton_steps, MOTIS.tolerance_v) == (1, 1, 0.0)
+
+
+@pytest.mark.parametrize("made", [lambda: ita(1e-6, 1), lambda: exact(1e-12, 1)], ids=["ita", "exact"])
+def test_a_repeated_method_of_one_repeat_fails(made):
+    with pytest.raises(MotisError, match="no tolerance to meet"):
+        made()

@@ -118,10 +118,10 @@ class Circuit:
 
     def _check_nodes(self):
         for name, farads in self.capacitance.items():
-            if not (isinstance(farads, (int, float)) and math.isfinite(farads) and farads > 0):
+            if not (_number(farads) and farads > 0):
                 raise MotisError(f"{self.name}: node {name} at t = 0: capacitance {farads!r} F is not positive")
             volts = self.initial[name]
-            if not (isinstance(volts, (int, float)) and math.isfinite(volts)):
+            if not _number(volts):
                 raise MotisError(f"{self.name}: node {name} at t = 0: initial voltage {volts!r} is not finite")
         for name, (times, volts) in self.fixed.items():
             if times.ndim != 1 or times.shape != volts.shape or len(times) == 0:
@@ -166,8 +166,17 @@ class Circuit:
         """The checked circuit as the kernel's arrays."""
         self._check_nodes()
         self._check_order()
+        names = set()
         for device in self.devices:
             self._check_device(device)
+            if device.name in names:
+                raise MotisError(f"{self.name}: device {device.name} stands twice")
+            names.add(device.name)
+        touched = {terminal for device in self.devices for terminal in device.channel}
+        for name in self.capacitance:
+            if name not in touched:
+                raise MotisError(f"{self.name}: node {name} at t = 0 touches no device channel, so nothing "
+                                 "could move it")
 
         names = self.nodes
         index = {name: number for number, name in enumerate(names)}
@@ -217,6 +226,10 @@ class Circuit:
                       fixed_volts=fixed_volts, device_kind=kind, device_polarity=polarity,
                       device_terminals=terminals, device_values=values, node_start=node_start,
                       node_devices=node_devices, reader_start=reader_start, readers=readers)
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _packed(lists):

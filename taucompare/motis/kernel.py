@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # kernel.py  Compiled node sweep of the MOTIS solver
 # ----------------------------------------------------------------------------
-# Labels L1 to L10 name the lines of the algorithm in Timing simulation,
+# Labels L1 to L11 name the lines of the algorithm in Timing simulation,
 # section The algorithm. Voltages are in V, times in s, charges in C.
 
 import math

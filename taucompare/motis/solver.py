@@ -30,8 +30,12 @@ class Method:
             raise MotisError(f"method {self.name}: tolerance {self.tolerance_v!r} V is not a finite number of 0 or more")
         if self.sweeps > 1 and self.newton_steps > 1:
             raise MotisError(f"method {self.name}: repeats both the sweep and the Newton step")
-        if (self.sweeps > 1 or self.newton_steps > 1) and not self.tolerance_v > 0:
+        repeated = self.sweeps > 1 or self.newton_steps > 1
+        if repeated and not self.tolerance_v > 0:
             raise MotisError(f"method {self.name}: a repeated solve needs a positive tolerance")
+        if not repeated and self.tolerance_v != 0:
+            raise MotisError(f"method {self.name}: one sweep of one Newton step a node has no tolerance to "
+                             "meet, so a limit of one would never be checked")
 
 
 MOTIS = Method("motis", 1, 1, 0.0)
