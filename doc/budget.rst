@@ -178,6 +178,24 @@ Stage 3 adds the metastability of the sample to its characterisation, the gate, 
    * - total
      - 24.3
 
+Stage 4 adds the solver's proof, kernel and level 1 tests to the tests item, and its two faults to signoff's fault check, which runs the proof tests on a patched copy for each. A run of ``.ci/run`` on a clean clone of main at commit 006dfe2, with an empty HOME on 8 cores, gave the minutes below. It ended with CI PASS, 1,235 tests passed with the one listed miss, and signoff's faults check took 62 s for its four faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Minutes, 8 cores
+   * - install (apt check, venv, PyPI)
+     - 0.8
+   * - ngspice characterisation of the sample
+     - 14.0
+   * - tests
+     - 2.0
+   * - signoff, whole, on the sample
+     - 1.3
+   * - total
+     - 18.1
+
 5 Metastability
 ===============
 
