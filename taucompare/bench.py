@@ -248,7 +248,7 @@ def render_kernel(rows):
     return lines
 
 
-def kernel_bench(arguments):
+def kernel_bench():
     example = read_example()
     rows = kernel_figures(example)
     print(f"MOTIS kernel on a chain of {KERNEL_STAGES} inverters of config/square_law_example.toml, "
@@ -265,7 +265,7 @@ def kernel_bench(arguments):
 def bench(arguments):
     status = 0
     if arguments.part in ("kernel", "all"):
-        status = kernel_bench(arguments)
+        status = kernel_bench()
     if arguments.part in ("ngspice", "all"):
         if arguments.part == "all":
             print()

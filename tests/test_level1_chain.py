@@ -4,7 +4,6 @@
 
 import functools
 import re
-import shutil
 import subprocess
 
 import numpy as np
