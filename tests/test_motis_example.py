@@ -8,7 +8,7 @@ import pytest
 
 from conftest import CASES
 from taucompare.config import ConfigError
-from taucompare.motis.circuit import SquareLaw
+from taucompare.motis.circuit import MotisError, SquareLaw
 from taucompare.motis.example import EXAMPLE, GROUND, INPUT, SUPPLY, inverter_chain, output, read_example
 from test_config import DROP, changed, fails
 
@@ -38,7 +38,7 @@ def test_chain_alternates_its_start_levels_and_links_each_stage():
 
 @pytest.mark.parametrize("stages", [0, -1, 2.0, True], ids=["zero", "negative", "float", "boolean"])
 def test_chain_without_a_whole_stage_fails(stages):
-    with fails(ConfigError, "one stage or more"):
+    with fails(MotisError, "one stage or more"):
         inverter_chain(read_example(), stages)
 
 

@@ -9,10 +9,7 @@ import functools
 import numpy as np
 import pytest
 
-from conftest import ROOT
 from square_law_reference import backward_euler, largest_difference, rk4
-from taucompare.config import load_study
-from taucompare.kit import Kit
 from taucompare.measure import first_crossing
 from taucompare.motis.example import inverter_chain, output, read_example
 from taucompare.motis.solver import exact, ita, simulate
@@ -93,8 +90,8 @@ def test_exact_node_solves_equal_the_full_backward_euler_solve():
     assert largest <= EQUAL_V
 
 
-def test_ita_equals_the_full_backward_euler_solve():
-    settings = load_study(ROOT / "config" / "sg13g2_tt.toml", Kit()).ita
+def test_ita_equals_the_full_backward_euler_solve(study):
+    settings = study.ita
     run = simulate(chain(), example().h, example().stop, method=ita(settings.tolerance_v, settings.max_sweeps))
     largest = largest_difference(run, full_newton())
     steps = len(run.times) - 1

@@ -166,15 +166,15 @@ class Circuit:
         """The checked circuit as the kernel's arrays."""
         self._check_nodes()
         self._check_order()
-        names = set()
+        seen = set()
         for device in self.devices:
             self._check_device(device)
-            if device.name in names:
+            if device.name in seen:
                 raise MotisError(f"{self.name}: device {device.name} stands twice")
-            names.add(device.name)
-        touched = {terminal for device in self.devices for terminal in device.channel}
+            seen.add(device.name)
+        channels = {terminal for device in self.devices for terminal in device.channel}
         for name in self.capacitance:
-            if name not in touched:
+            if name not in channels:
                 raise MotisError(f"{self.name}: node {name} at t = 0 touches no device channel, so nothing "
                                  "could move it")
 
@@ -211,12 +211,12 @@ class Circuit:
         at = [[] for _ in range(solved)]
         reads = [set() for _ in names]
         for number, row in enumerate(terminals):
-            touched = sorted({terminal for terminal in row[1:] if terminal < solved})
-            for terminal in touched:
+            driven = sorted({terminal for terminal in row[1:] if terminal < solved})
+            for terminal in driven:
                 at[terminal].append(number)
             for terminal in row:
                 if terminal >= 0:
-                    reads[terminal].update(touched)
+                    reads[terminal].update(driven)
         node_start, node_devices = _packed([sorted(devices) for devices in at])
         reader_start, readers = _packed([sorted(found) for found in reads])
 

@@ -3,12 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
-from pathlib import Path
 
 from ..config import ConfigError, _check, _positive, read_toml
-from .circuit import Circuit, SquareLaw
+from ..flow import ROOT
+from .circuit import Circuit, MotisError, SquareLaw
 
-ROOT    = Path(__file__).resolve().parent.parent.parent
 EXAMPLE = ROOT / "config" / "square_law_example.toml"
 SUPPLY  = "vdd"
 GROUND  = "gnd"
@@ -56,7 +55,7 @@ def output(stage):
 def inverter_chain(example, stages):
     """Inverters y1 to yN after a rising input, each output starting at its rail."""
     if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1:
-        raise ConfigError(f"an inverter chain needs one stage or more, not {stages!r}")
+        raise MotisError(f"an inverter chain needs one stage or more, not {stages!r}")
     circuit = Circuit(f"inverter chain of {stages}")
     for stage in range(1, stages + 1):
         circuit.add_node(output(stage), example.capacitance, example.supply if stage % 2 else 0.0)
