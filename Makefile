@@ -5,9 +5,13 @@
 PYTHON  := .venv/bin/python
 CELLSET ?= all
 WORKERS ?=
-RUNS    := $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: test study sample library signoff bench
+# Every command, test and sign-off fault below reads the count from here
+ifneq ($(WORKERS),)
+export TAUCOMPARE_WORKERS := $(WORKERS)
+endif
+
+.PHONY: test study sample library signoff bench refresh
 
 # ---- Set-up ----------------------------------------------------------------
 # Debian's Python makes the environment, since the pyenv shims need HOME.
@@ -22,18 +26,54 @@ test: .venv/ready
 	$(PYTHON) -m pytest -q
 
 sample: .venv/ready
-	$(PYTHON) -m taucompare characterize --cellset sample $(RUNS)
+	$(PYTHON) -m taucompare characterize --cellset sample
 
 library: .venv/ready
-	$(PYTHON) -m taucompare characterize --cellset $(CELLSET) $(RUNS)
+	$(PYTHON) -m taucompare characterize --cellset $(CELLSET)
 
 study: .venv/ready
-	$(PYTHON) -m taucompare characterize --cellset all $(RUNS)
-	$(PYTHON) -m taucompare tau-summary --cellset all $(RUNS)
+	$(PYTHON) -m taucompare characterize --cellset all
+	$(PYTHON) -m taucompare tau-summary --cellset all
 	$(MAKE) signoff CELLSET=all
 
 signoff:
 	signoff run signoff/taucompare.toml -D cellset=$(CELLSET)
 
 bench: .venv/ready
-	$(PYTHON) -m taucompare bench --cellset sample $(RUNS)
+	$(PYTHON) -m taucompare bench --cellset sample
+
+# ---- Committed outputs -----------------------------------------------------
+# Each committed output names the commit that made it, so every generator
+# runs on a clean tree into build/ and the copies come last.
+LIBRARY  := taucompare_tt_1p20V_25C.lib
+CLEAN    := git diff --quiet HEAD || { echo "refresh: the tree has uncommitted changes" >&2; exit 1; }
+LIBS     := $(PYTHON) -m taucompare characterize --cellset sample && \
+            $(PYTHON) -m taucompare characterize --cellset all
+LIBS_CP  := cp build/lib/sample/$(LIBRARY) lib/sample/ && cp build/lib/all/$(LIBRARY) lib/all/
+TAU      := rm -rf build/doc/metastability.csv build/doc/figures && \
+            $(PYTHON) -m taucompare tau-summary --cellset all
+TAU_CP   := cp build/doc/metastability.csv doc/ && rm -f doc/figures/*.png && cp build/doc/figures/*.png doc/figures/
+INDEX    := $(PYTHON) -m taucompare index-error --cell sg13g2_dfrbp_1
+INDEX_CP := cp build/doc/index_error.md doc/
+
+.PHONY: refresh-libraries refresh-metastability refresh-index-error
+
+refresh: .venv/ready
+	@$(CLEAN)
+	$(LIBS) && $(TAU) && $(INDEX)
+	$(LIBS_CP) && $(TAU_CP) && $(INDEX_CP)
+
+refresh-libraries: .venv/ready
+	@$(CLEAN)
+	$(LIBS)
+	$(LIBS_CP)
+
+refresh-metastability: .venv/ready
+	@$(CLEAN)
+	$(TAU)
+	$(TAU_CP)
+
+refresh-index-error: .venv/ready
+	@$(CLEAN)
+	$(INDEX)
+	$(INDEX_CP)

@@ -48,9 +48,9 @@ This note gives the measured cost of the work that stages 1 to 4 build, against 
      - 0.238
      - 89.3%
 
-The start-up cost of a deck was 0.319 CPU seconds, the mean of three runs of one still point. The largest ngspice process used 109 MiB, and the bound on all processes that may run together was 873 MiB. This run met both targets of the stage, a parallel efficiency of at least 85% on 8 cores and a cost per nanosecond of window within 20% of 0.25 s. The targets do not hold from run to run, however. Four more runs at commit a1623ab on an unloaded machine gave efficiencies of 85.9, 79.9, 82.4 and 81.2% and costs of 0.178, 0.207, 0.189 and 0.204 s per ns, while the CPU seconds of the identical work ranged from 78 to 98. Both targets therefore stand on the pending list as misses with these figures. Splitting the delay points into two or three decks a worker gave 73.8 to 86.3% and was not kept.
+The start-up cost of a deck was 0.319 CPU seconds, the mean of three runs of one still point. The largest ngspice process used 109 MiB, and the bound on all processes that may run together was 873 MiB. This run met both targets of the stage, a parallel efficiency of at least 85% on 8 cores and a cost per nanosecond of window within 20% of 0.25 s. The targets do not hold from run to run, however. Four more runs at commit a1623ab on an unloaded machine gave efficiencies of 85.9, 79.9, 82.4 and 81.2% and costs of 0.178, 0.207, 0.189 and 0.204 s per ns, while the CPU seconds of the identical work ranged from 78 to 98. Both targets therefore stand on the pending list as misses with these figures. Splitting the delay points into two or three decks a worker was tried and not kept. Those runs are not named, so their figures are not given.
 
-The decks of this project run with a maximum time step of 5 ps, where the architecture's figure of 0.25 s per ns was taken at 2 ps. A probe deck of ``sg13g2_dfrbp_1`` with one point of 7 ns took 4.4 s at 2 ps, about 0.55 s per ns after start-up, and 2.0 s at 5 ps, and the two steps gave clock-to-Q 0.1 ps apart. The 5 ps step is therefore the one that meets the budget. A run made while other ngspice jobs loaded the machine gave an efficiency of 58.1%, since each process then got about two thirds of a core.
+The decks of this project run with a maximum time step of 5 ps, where the architecture's figure of 0.25 s per ns was taken at 2 ps. The runs above measure the cost at 5 ps only. No kept run measures the cost or the clock-to-Q of the same deck at 2 ps, so the saving and the accuracy of the longer step are not given here. Efficiency falls when other jobs load the machine, since each ngspice process then gets less than a core, so every figure of this note is taken with no other job running unless its run says otherwise.
 
 3 Setup and hold
 ================
@@ -109,7 +109,7 @@ The same run split the work by cell as follows.
      - 1985.2
      - 0.47
 
-Table 8 of the architecture planned 1,440 setup and hold points and 1,300 CPU seconds for a flip-flop on a 6 by 6 index. The index now has 10 data slews and 9 clock slews, 2.5 times the pairs, because six slews an axis missed the 3 ps gate by up to 7.8 ps (design review, case S8). A search took 11.0 points on the mean, against the plan's 10, since the first searches start from the wide bracket and some seeded ones widen. The relaxed points add 2 for each slew pair of each cell. ``sg13g2_dfrbp_1`` thus took about 3.3 times the plan's CPU seconds for setup and hold, and its points cost 1.02 CPU s each, where the plan assumed 0.9.
+Table 8 of the architecture planned 1,440 setup and hold points and 1,300 CPU seconds for a flip-flop on a 6 by 6 index. The index now has 10 data slews and 9 clock slews, 2.5 times the pairs, because six slews an axis missed the 3 ps gate (design review, case S8). A search took 11.0 points on the mean, against the plan's 10, since the first searches start from the wide bracket and some seeded ones widen. The relaxed points add 2 for each slew pair of each cell. ``sg13g2_dfrbp_1`` thus took about 3.3 times the plan's CPU seconds for setup and hold, and its points cost 1.02 CPU s each, where the plan assumed 0.9.
 
 ``python -m taucompare bench --cellset sample --workers 6`` at commit 7f6a599, confined to six cores by ``taskset`` while the two-core run of section 4 used the other two, ran the same 8,294 constraint points in 6,146.5 CPU s, with 0.198 CPU s per ns of window net of start-up and 68.4% efficiency. The identical work took 6,121.4 and 6,146.5 CPU s in the two runs.
 
@@ -219,7 +219,7 @@ Stage 3 adds the balance search, the tails and their checks. The sample's metast
 
 The same work in the CI run at commit e708adb took 195.9 CPU s and 60.8 s of wall time, at 40.3% efficiency. Each cell took 98 points. Each of its two balance searches took 35 points, the two ends of the bracket and 33 midpoints to narrow 600 ps to 1e-19 s, and each of its four sides took seven tail points. Table 8 of the architecture planned 90 points and 80 CPU s for a flip-flop, so the measured cost lies near the plan. The efficiency is low because each round of the balance searches holds one deck for each data edge, four decks for eight workers. The wall time is about a minute, so the searches were not spread over more decks.
 
-The checks of section 5 of ``doc/metastability.rst`` add a direct failure window, bisected to 1% on each fitted side, and two growth runs for ``sg13g2_dfrbp_1``. The planted fault's copy searched ``sg13g2_dfrbp_1`` again in 50.9 s of wall time.
+The checks of section 5 of ``doc/metastability.rst`` add a direct failure window, bisected to 1% on each fitted side, and two growth runs for ``sg13g2_dfrbp_1``. The check of the planted faults in ``signoff``, which searches ``sg13g2_dfrbp_1`` again on the feedback fault's copy and runs the solver's proof tests on two more, took 76 s for its four faults in the CI run at commit c42c321.
 
 6 MOTIS kernel
 ==============

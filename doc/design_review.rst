@@ -149,7 +149,7 @@ A review of stage 1 probed copies of main with planted changes and found twelve 
      - The kit's header has 50/50 thresholds, 20/80 slew points and a derate of 1, so swapped thresholds passed every test.
      - high
      - The tests read a made-up header, ``tests/cases/nokit_header.lib``, whose eight thresholds and derate all differ.
-     - ``tests/test_thresholds.py``, the header tests of ``tests/test_kit.py`` and ``tests/test_liberty.py``, and the outcome tests of ``tests/test_measure.py``. Each of 53 swaps and unit slips, tried one at a time on a scratch copy of the package, failed at least one of them.
+     - ``tests/test_thresholds.py``, the header tests of ``tests/test_kit.py`` and ``tests/test_liberty.py``, and the outcome tests of ``tests/test_measure.py``.
    * - 3
      - No test fed the convergence check a failed run, so a pattern cut to ``error`` passed.
      - high
@@ -223,7 +223,7 @@ Stage 2 builds setup and hold by lockstep bisection and the latch arcs. Its own 
    * - S1
      - A 2.5074 ns slew is a 4.18 ns ramp, so a data edge whose crossing lies ``relaxed_ns`` ahead of the clock still moves when the clock switches, and the relaxed clock-to-Q of the slow slews is not relaxed.
      - medium
-     - The relaxed point's data ramp ends ``relaxed_ns`` before the reference crossing. Setup points of ``sg13g2_dfrbp_1`` at the fastest slews gave the same clock-to-Q within 0.05 ps from 0.3 ns ahead onward, so ``relaxed_ns`` is 0.5.
+     - The relaxed point's data ramp ends ``relaxed_ns`` before the reference crossing. ``relaxed_ns`` is 0.5. The probe of setup points that chose it was not kept, so its figures are not given.
      - ``tests/test_constraint.py::test_relaxed_data_ramp_ends_ahead_of_the_reference``.
    * - S2
      - With slow data and a negative hold, the data edge that sets the new value and the one that removes it overlap, which the stimulus refuses.
@@ -246,19 +246,19 @@ Stage 2 builds setup and hold by lockstep bisection and the latch arcs. Its own 
      - The key takes the netlist's bytes and not its path.
      - ``tests/test_cache.py::test_netlist_in_another_folder_keeps_the_key``.
    * - S6
-     - The write cycle of ``sg13g2_dlhq_1`` left Q on its way to 0 at a 300 fF load when GATE opened again, so GATE to Q at that load was 736 ps where signoff's ``arcs`` measured 974 ps.
+     - The write cycle of ``sg13g2_dlhq_1`` left Q on its way to 0 at a 300 fF load when GATE opened again, so GATE to Q at that load lay hundreds of ps from signoff's ``arcs`` measurement.
      - high
      - The write cycle waits for the load's settling time before the measured edges.
-     - ``tests/test_latch_delay.py::test_write_cycle_settles_before_a_heavy_load_opens``, which gave 736.2 ps against 972.5 ps before the fix.
+     - ``tests/test_latch_delay.py::test_write_cycle_settles_before_a_heavy_load_opens``, which compares GATE to Q at the largest load with a point whose gaps are 10 ns longer, within 2 ps.
    * - S7
      - A configuration value of ``nan`` or ``inf`` passed every range check, since every comparison with it is false.
      - medium
      - Every number of the configuration must be finite.
      - ``tests/test_config.py::test_nonfinite_constraint_value_names_key``.
    * - S8
-     - Six slews an axis, spaced closer at the fast end, missed the 3 ps bound at unseen pairs. The gate's run on the sample before commit 84aef1b gave errors up to 7.81 ps, at a data slew of 0.8 ns between grid points 0.5 and 1.2 ns, and 10 of 32 values missed.
+     - Six slews an axis, spaced closer at the fast end, missed the 3 ps bound at unseen pairs. That index was tried on a tree before commit 84aef1b and was not kept, so the run cannot be named and its errors are not given.
      - high
-     - The index has ten data slews and nine clock slews, spaced by the curvature of the six-point tables so that each axis keeps near 1.5 ps at mid-interval. ``config/sg13g2_tt.toml`` says which points were added and why. The same gate then gave a worst error of 1.48 ps. The larger index costs about 2.5 times the points of the six-point one, which section 9 of the architecture did not plan, and ``doc/budget.rst`` gives the measured cost.
+     - The index has ten data slews and nine clock slews, spaced by the curvature of the six-point tables so that each axis keeps near 1.5 ps at mid-interval. ``config/sg13g2_tt.toml`` says which points were added and why. ``python -m taucompare constraint-gate --cellset sample`` at commit c42c321 then gave a worst error of 1.48 ps over its 32 values. The larger index costs about 2.5 times the points of the six-point one, which section 9 of the architecture did not plan, and ``doc/budget.rst`` gives the measured cost.
      - ``tests/test_constraint_gate.py::test_setup_and_hold_at_unseen_slew_pairs``.
    * - S9
      - A review of the stage found planted changes that passed every test without ngspice: the thresholds of the constraint measure lines swapped, the relaxed delay keyed by the data edge instead of the value taken, the gate's bound set to 30 ps or made one-sided, a latch point judged from the wrong edge, and a window cut short.
@@ -274,7 +274,7 @@ Stage 2 builds setup and hold by lockstep bisection and the latch arcs. Its own 
      - The netlists were rewritten in place, so a command reading them while another wrote them could find an empty file.
      - low
      - Each netlist is written to a file of its own and renamed over the old one.
-     - Not covered by a test, since the window lasts one write.
+     - ``tests/test_flow.py::test_netlists_are_written_whole`` holds the earlier file open while the netlists are written, and reads its old text back.
 
 7 Review of stage 3
 ===================
@@ -311,7 +311,7 @@ Stage 3 builds the balance search, the tail fit, T0, MTBF and their checks on th
      - Figures are read as numbers, and one that is not fails with the file's name.
      - ``tests/test_metastability.py::test_read_summary_fails_on_a_garbled_file``.
    * - M5
-     - The planted fault could double either feedback device of the master latch. Doubling MN6 moved tau of the rising D by -7.4%, near the 5% bound of the check.
+     - The planted fault could double either feedback device of the master latch. Doubling MN6 moved tau of the rising D by -7.4%, near the 5% bound of the check (``tau-check`` on a patched copy at commit c42c321).
      - medium
      - The patch doubles MP5, which moved it by +21.9%.
      - The ``[[fault]]`` entry of ``signoff/taucompare.toml``, caught in CI's sign-off.

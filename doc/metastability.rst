@@ -81,7 +81,7 @@ The keys of ``[metastability]`` and ``[mtbf]`` in ``config/sg13g2_tt.toml`` are 
      - 2.0e8, 2.0e7, 2.0
      - the MTBF scenario
 
-The fit starts at 1e-14 s. With a start at 1e-13 s the rising D of ``sg13g2_dfrbp_1`` missed the residual bound by 2.09 ps, since its local slope there is 60.8 ps against 63.8 ps next to balance. The resolution of 1e-19 s keeps the balance point's error under 0.5% of the smallest fit offset.
+The fit starts at 1e-14 s. A fit from 1e-17 to 1e-13 s gave the rising D of ``sg13g2_dfrbp_1`` a residual of 2.09 ps, past the bound of 2 ps, since the local slope of its tail is 61.2 ps between 1e-14 and 1e-13 s against 63.7 ps between 1e-17 and 1e-16 s. That run was ``python -m taucompare tau-check --cell sg13g2_dfrbp_1`` at commit c42c321, with a copy of the configuration whose ``fit_offsets_s`` ends at 1e-13 s. The resolution of 1e-19 s keeps the balance point's error under 0.5% of the smallest fit offset.
 
 4 Results
 =========
@@ -285,14 +285,14 @@ Three sides miss the residual bound, and their cells get no tau, T0 or MTBF. Eac
      - 1074.26, 965.57, 849.86, 730.64
      - 3.16
 
-The waveforms of ``sg13g2_dlhq_1`` show the cause. While the loop hangs after GATE closes on a rising D, qint sits at 0.61 V and qint_b at 0.58 V, which is near the switching point of the output inverter that drives Q. Q therefore creeps upward from 0 V with the loop still balanced. At 1e-17 s from balance it crosses half the supply 716 ps after closing, while qint_b falls below 0.3 V only at 841 ps. Closer to balance the crossing comes little later, so the tail at Q flattens. Near balance the last crossing of Q then times the creep of the output stage rather than the resolution of the loop. The falling D of the same latch starts Q at 1.2 V, where the creep does not cross half the supply, and its tail is log-linear within 0.44 ps.
+The waveforms of ``sg13g2_dlhq_1`` show the cause. While the loop hangs after GATE closes on a rising D, qint and qint_b rest near the switching point of the output inverter that drives Q. Q therefore creeps upward from 0 V with the loop still balanced, and crosses half the supply before qint_b has left its resting level. Closer to balance the crossing comes little later, so the tail at Q flattens. The waveforms were written by a probe run of the balance point and stimulus whose deck the project does not keep, so their voltages and times are not given here. Near balance the last crossing of Q then times the creep of the output stage rather than the resolution of the loop. The falling D of the same latch starts Q at 1.2 V, where the creep does not cross half the supply, and its tail is log-linear within 0.44 ps.
 
 7 Planted fault
 ===============
 
-``tests/faults/feedback_length_doubled.patch`` doubles the drawn length of MP5 of ``sg13g2_dfrbp_1``, the pull-up of the master latch's feedback, in the project's CDL reader. Every method reads the cell through that reader. Its ``[[fault]]`` entry runs ``python -m taucompare tau-check``, which searches ``sg13g2_dfrbp_1`` again in ngspice and fails when a side's tau moves by more than 5% from ``doc/metastability.csv``. On a patched copy tau of the rising D moved from 63.22 to 77.09 ps, +21.9%. The line of the falling D moved from 58.34 to 41.01 ps and missed its residual bound by 26.61 ps, and its old side crossed at one fit offset only. Doubling MN6, the feedback pull-down, instead moved the rising D's tau by -7.4% and spoiled the falling D's fit by 21.39 ps. MP5 was chosen for the larger move.
+``tests/faults/feedback_length_doubled.patch`` doubles the drawn length of MP5 of ``sg13g2_dfrbp_1``, the pull-up of the master latch's feedback, in the project's CDL reader. Every method reads the cell through that reader. Its ``[[fault]]`` entry runs ``python -m taucompare tau-check``, which searches ``sg13g2_dfrbp_1`` again in ngspice and fails when a side's tau moves by more than 5% from ``doc/metastability.csv``. On a copy at commit c42c321 with the patch applied, ``tau-check`` gave tau of the rising D 77.09 ps against 63.22 ps, +21.9%. The line of the falling D moved from 58.34 to 41.01 ps and missed its residual bound by 26.61 ps, and its old side crossed at one fit offset only. The same command on a copy whose patch doubles MN6, the feedback pull-down, in place of MP5 moved the rising D's tau by -7.4% and missed the falling D's fit by 21.39 ps. MP5 was chosen for the larger move.
 
 8 Runs
 ======
 
-The figures of sections 4 to 6 come from ``python -m taucompare tau-summary --cellset all`` at the commit named in the first lines of ``doc/metastability.csv``, on 8 workers. It read the decks of the sample from the cache of ``make sample`` and ran those of the other three cells. The sample's metastability in ``python -m taucompare characterize --cellset sample`` took 196 points in 148 decks, 131.4 CPU s and 40.1 s of wall time, at 41.0% efficiency, since each round of the balance search holds one deck for each data edge. The move of the planted fault was measured by ``tau-check`` on a copy of the tree with the patch applied.
+The figures of sections 4 to 6 come from ``python -m taucompare tau-summary --cellset all`` at commit ba25ae9, which the first lines of ``doc/metastability.csv`` name, on 8 workers. It read the decks of the sample from the cache of ``make sample`` and ran those of the other three cells. The sample's metastability in ``python -m taucompare characterize --cellset sample`` took 196 points in 148 decks, 131.4 CPU s and 40.1 s of wall time, at 41.0% efficiency, since each round of the balance search holds one deck for each data edge. The moves of the planted fault and of the MN6 variant were measured by ``tau-check`` on copies of the tree at commit c42c321, section 7.

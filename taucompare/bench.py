@@ -280,6 +280,7 @@ def ngspice_bench(arguments):
     load = os.getloadavg()
 
     setup = flow.Setup(arguments.config, folder, arguments.workers)
+    setup.study.cellset(arguments.cellset)
     setup.write_netlists()
     simulator = setup.ngspice()
     count = worker_count(setup.study.workers)

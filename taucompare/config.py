@@ -17,6 +17,7 @@ class ConfigError(ValueError):
 # Each key maps to its type. A dict is a table whose keys are fixed.
 STUDY = {
     "cells":    list,
+    "descriptions": str,
     "workers":  int,
     "cellsets": {"sample": list, "all": list},
     "corner":   {"name": str, "section": str, "liberty": str},
@@ -89,11 +90,27 @@ def _index(values, name, low, high, where):
             raise ConfigError(f"{where}: {name} holds {value}, outside the kit's range {low} to {high}")
 
 
+WORKERS_RULE        = "workers must be 0 (one a core) or a larger whole number"
+WORKERS_ENVIRONMENT = "TAUCOMPARE_WORKERS"
+
+
 def check_workers(value, where):
     """The number of parallel runs, where 0 means one a core."""
     if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-        raise ConfigError(f"{where}: workers must be 0 (one a core) or a larger whole number, not {value!r}")
+        raise ConfigError(f"{where}: {WORKERS_RULE}, not {value!r}")
     return value
+
+
+def environment_workers(environment):
+    """Workers set by TAUCOMPARE_WORKERS, or None where it is unset or empty."""
+    text = environment.get(WORKERS_ENVIRONMENT, "").strip()
+    if not text:
+        return None
+    try:
+        value = int(text)
+    except ValueError:
+        value = text
+    return check_workers(value, WORKERS_ENVIRONMENT)
 
 
 def _positive(value, name, where):
@@ -233,6 +250,7 @@ class Ita:
 class Study:
     path:        Path
     cells:       tuple
+    descriptions: Path    # cell descriptions, beside the configuration unless absolute
     workers:     int
     cellsets:    dict
     corner:      str
@@ -263,7 +281,8 @@ class Study:
 
     def cellset(self, name):
         if name not in self.cellsets:
-            raise ConfigError(f"{self.path}: no cell set {name!r} under cellsets")
+            raise ConfigError(f"{self.path}: no cell set {name!r} under cellsets, which holds "
+                              f"{', '.join(self.cellsets)}")
         return self.cellsets[name]
 
 
@@ -318,7 +337,8 @@ def load_study(path, kit):
         raise ConfigError(f"{where}: corner.section {corner['section']} is not a section of {kit.models}")
 
     return Study(
-        path=path, cells=tuple(table["cells"]), workers=table["workers"],
+        path=path, cells=tuple(table["cells"]), descriptions=path.parent / table["descriptions"],
+        workers=table["workers"],
         cellsets={name: tuple(names) for name, names in table["cellsets"].items()},
         corner=corner["name"], section=corner["section"], liberty=corner["liberty"],
         slews=tuple(float(v) for v in delay["slews"]), loads=tuple(float(v) for v in delay["loads"]),

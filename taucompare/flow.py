@@ -38,10 +38,10 @@ class Setup:
         self.header = self.kit.header(self.study.liberty)
         self.build = Path(build)
         self.netlists = read_cdl(self.kit.cdl, self.study.cells)
-        self.cells = load_cells(ROOT / "config" / "cells.toml", self.netlists, self.study.path)
+        self.cells = load_cells(self.study.descriptions, self.netlists, self.study.path)
         missing = [name for name in self.study.cells if name not in self.cells]
         if missing:
-            raise ConfigError(f"config/cells.toml describes no {missing[0]}")
+            raise ConfigError(f"{relative(self.study.descriptions)} describes no {missing[0]}")
         self.netlist_paths = {}
 
     def write_netlists(self):

@@ -41,6 +41,11 @@ def bilinear(index_1, index_2, values, x, y):
         raise TableError(f"values of shape {values.shape} don't fit indices of {len(index_1)} and {len(index_2)}")
     if not (np.isfinite(x) and np.isfinite(y)):
         raise TableError(f"look-up at {x!r}, {y!r} is not at a finite point")
+    unreadable = np.argwhere(~np.isfinite(values))
+    if len(unreadable):
+        i, j = unreadable[0]
+        raise TableError(f"value {values[i, j]} at index_1 {index_1[i]:g} and index_2 {index_2[j]:g} "
+                         f"is not a finite number")
 
     # Outside the grid the fraction leaves 0 to 1, which extrapolates linearly
     i, u = _interval(index_1, x)
@@ -82,7 +87,19 @@ def _table(table, templates, where):
     if values.shape != (sizes if index_2 else (1, *sizes)):
         raise TableError(f"{where}: values of shape {values.shape} don't fit indices of "
                          f"{' and '.join(str(size) for size in sizes)} points")
-    return index_1, index_2, values.reshape(sizes).astype(float)
+    values = values.reshape(sizes).astype(float)
+
+    # The parser reads nan and inf as numbers
+    for key, numbers in (("index_1", index_1), ("index_2", index_2)):
+        if not np.isfinite(numbers).all():
+            raise TableError(f"{where}: {key} {list(numbers)} holds a number that is not finite")
+    unreadable = np.argwhere(~np.isfinite(values))
+    if len(unreadable):
+        place = tuple(unreadable[0])
+        axes = zip(("index_1", "index_2"), (index_1, index_2), place)
+        at = " and ".join(f"{key} {axis[i]:g}" for key, axis, i in axes)
+        raise TableError(f"{where}: value {values[place]} at {at} is not a finite number")
+    return index_1, index_2, values
 
 
 def read_tables(path, figures=CONSTRAINT_FIGURES + DELAY_FIGURES):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from expected_misses import mark
-from taucompare.config import load_cells, load_study
+from taucompare.config import environment_workers, load_cells, load_study
 from taucompare.kit import Kit, read_header
 from taucompare.measure import Thresholds, delay_measures
 from taucompare.netlist import read_cdl, write_spice
@@ -33,9 +34,12 @@ def kit():
     return Kit()
 
 
+# `make test WORKERS=N` reaches the tests through TAUCOMPARE_WORKERS
 @pytest.fixture(scope="session")
 def study(kit):
-    return load_study(ROOT / "config" / "sg13g2_tt.toml", kit)
+    found = load_study(ROOT / "config" / "sg13g2_tt.toml", kit)
+    workers = environment_workers(os.environ)
+    return found if workers is None else dataclasses.replace(found, workers=workers)
 
 
 @pytest.fixture(scope="session")

@@ -29,7 +29,9 @@ class Recorder:
 
     def __call__(self, decks, folders, kit, cache, count):
         self.calls.append((decks, folders, count))
-        return [({point.index: {} for point in deck.points}, {"cell": deck.cell}) for deck in decks]
+        return [({point.index: {} for point in deck.points},
+                 {"cell": deck.cell, "points": len(deck.points), "cached": number % 2 == 1, "cpu_s": 1.5 * number})
+                for number, deck in enumerate(decks)]
 
 
 def simulator(tmp_path, kit, study, header, netlists, written, workers):
@@ -75,6 +77,19 @@ def test_batch_waits_for_another_process_on_the_build_folder(tmp_path, monkeypat
         assert worker.is_alive() and not recorder.calls
     worker.join(timeout=10)
     assert not worker.is_alive() and len(recorder.calls) == 1
+
+
+def test_each_batch_reports_its_progress(tmp_path, monkeypatch, capsys, kit, study, header, netlists, cells,
+                                         written):
+    monkeypatch.setattr(common, "run_decks", Recorder())
+    ngspice = simulator(tmp_path, kit, study, header, netlists, written, 3)
+    ngspice.batch([("delay", cells[FLOP], still_points(cells[FLOP], 6, 1e-9), ("Q",))])
+    ngspice.batch([("constraint", cells[LATCH], still_points(cells[LATCH], 2, 1e-9), ("Q",))])
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.splitlines() == [
+        "batch 1 (delay): 3 decks, 2 run, 6 points; so far 3 decks (2 run), 6 points, 4.5 CPU s",
+        "batch 2 (constraint): 2 decks, 1 run, 2 points; so far 5 decks (3 run), 8 points, 6.0 CPU s"]
 
 
 def test_job_without_points_fails(tmp_path, kit, study, header, netlists, cells, written):

@@ -76,8 +76,8 @@ def test_figures_of_one_call():
     second = record("cell_b", points=5, window_ns=30.0, cpu_s=8.0, peak_kb=300_000)
     found = figures([Call("delay", 10.0, (first, second))], 2, STARTUP)
     assert (found.points, found.decks) == (8, 2)
-    assert found.cpu_s == pytest.approx(12.0)
-    assert found.wall_s == pytest.approx(10.0)
+    assert found.cpu_s == pytest.approx(12.0, rel=1e-6, abs=0)
+    assert found.wall_s == pytest.approx(10.0, rel=1e-6, abs=0)
     assert found.rate == pytest.approx(12.0 / 40.0)
     assert found.net_rate == pytest.approx((12.0 - 0.5 - 0.25) / 40.0)
     assert found.efficiency == pytest.approx(12.0 / (10.0 * 2))
@@ -85,8 +85,8 @@ def test_figures_of_one_call():
 
 def test_given_wall_time_replaces_the_calls_sum():
     calls = [Call("delay", 3.0, (record(),)), Call("delay", 5.0, (record(),))]
-    assert figures(calls, 1, STARTUP).wall_s == pytest.approx(8.0)
-    assert figures(calls, 1, STARTUP, wall_s=9.0).efficiency == pytest.approx(8.0 / 9.0)
+    assert figures(calls, 1, STARTUP).wall_s == pytest.approx(8.0, rel=1e-6, abs=0)
+    assert figures(calls, 1, STARTUP, wall_s=9.0).efficiency == pytest.approx(8.0 / 9.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [(100_000, 300_000, 200_000), (300_000, 200_000, 100_000)])

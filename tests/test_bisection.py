@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from taucompare.characterize.bisection import Search, SearchError, Verdict, lockstep, round_limit
+from taucompare.characterize.bisection import Search, SearchError, Terms, Verdict, lockstep, round_limit
 from taucompare.characterize.common import CharacterizationError
 
 # Offsets and resolutions are powers of two, so every midpoint is exact and
@@ -132,6 +132,35 @@ def test_round_limit_just_passed(direction):
     assert found.name in str(error.value)
     assert f"bracket {direction * 38.0!r} passing to {direction * 36.0!r} failing" in str(error.value)
     assert found.rounds == 9 and found.value is None
+
+
+# ---- Terms -----------------------------------------------------------------
+
+NAMED = Terms(passing="capturing", failing="keeping", passed="captured", failed="kept")
+
+
+def named(passing, failing):
+    return Search("sg13g2_dlhq_1 D rise", passing, failing, 1.0, terms=NAMED)
+
+
+def test_terms_name_the_ends_of_a_search_without_bracket():
+    found = named(2.0, 1.0)
+    with pytest.raises(SearchError) as error:
+        lockstep([found], Fake(threshold=-math.inf), widenings=1)
+    message = str(error.value)
+    assert "the keeping end -1.0 did not behave" in message
+    assert "2.0 captured (captured); 1.0 captured (captured); -1.0 captured (captured)" in message
+    assert "passing" not in message and "failing" not in message and "passed" not in message
+
+
+def test_terms_name_the_ends_of_a_search_that_is_not_monotonic():
+    with pytest.raises(SearchError, match="the capturing end kept and the keeping end captured, so the figure"):
+        lockstep([named(64.0, 0.0)], Fake(direction=-1, threshold=-10.0), widenings=4)
+
+
+def test_terms_name_the_ends_at_the_round_limit():
+    with pytest.raises(SearchError, match=r"bracket 38.0 capturing to 36.0 keeping"):
+        lockstep([named(2.0, 0.0)], Fake(), widenings=4, rounds=9)
 
 
 # ---- Lockstep --------------------------------------------------------------

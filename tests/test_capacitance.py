@@ -94,7 +94,7 @@ def test_charge_over_swing_by_hand(study, header, cells):
     farads = 2.4e-15 / header.nom_voltage
     assert {row["pin"] for row in rows} == set(cell.inputs)
     for row in rows:
-        assert row["value"] * header.farads == pytest.approx(farads, rel=1e-12), row
+        assert row["value"] * header.farads == pytest.approx(farads, rel=1e-12, abs=0), row
 
 
 @pytest.mark.parametrize("rise, fall", [(TINY, 2.4), (-2.4, -TINY), (0.0, 2.4), (-2.4, 0.0)],

@@ -12,7 +12,7 @@ from taucompare.characterize import constraint
 from taucompare.characterize.bisection import SearchError
 from taucompare.characterize.common import CharacterizationError
 from taucompare.characterize.constraint import Arc, Judgement, judge
-from taucompare.measure import Thresholds
+from taucompare.measure import MeasureError, Thresholds
 from taucompare.spice.runner import SimulationError
 
 PS = 1e-12
@@ -85,8 +85,8 @@ def test_offset_runs_between_threshold_crossings(made_up_header, study, cells, n
     assert moved == pytest.approx(expected, abs=1e-18)
 
     # The clock's closing or capturing ramp has the clock slew's length
-    assert clock.edges[-1].ramp == pytest.approx(made_up_header.ramp(250.0) * made_up_header.seconds)
-    assert measured.ramp == pytest.approx(made_up_header.ramp(40.0) * made_up_header.seconds)
+    assert clock.edges[-1].ramp == pytest.approx(made_up_header.ramp(250.0) * made_up_header.seconds, rel=1e-6, abs=0)
+    assert measured.ramp == pytest.approx(made_up_header.ramp(40.0) * made_up_header.seconds, rel=1e-6, abs=0)
     assert judged.until == stimulus.stop
 
 
@@ -140,7 +140,7 @@ def test_relaxed_data_ramp_ends_ahead_of_the_reference(made_up_header, study, ce
         clock, data = stimulus.source(arc.cell.clock), stimulus.source(arc.cell.data)
         ended = data.edges[-1].start + data.edges[-1].ramp
         reference = crossing(clock, thresholds, len(clock.edges) - 1)
-        assert reference - ended == pytest.approx(study.relaxed_ns * 1e-9, rel=1e-9)
+        assert reference - ended == pytest.approx(study.relaxed_ns * 1e-9, rel=1e-9, abs=0)
 
 
 def test_latch_points_judge_the_right_pin_and_direction(header, study, cells):
@@ -166,7 +166,7 @@ def captured(last_ps, first_ps=None, reference_ps=100.0):
 
 def test_capture_within_the_limit_passes(thresholds):
     verdict = judge(captured(250.0), JUDGED, thresholds, 150.0 * PS)
-    assert verdict.passed and verdict.delay == pytest.approx(150.0 * PS)
+    assert verdict.passed and verdict.delay == pytest.approx(150.0 * PS, rel=1e-6, abs=0)
 
 
 def test_capture_just_past_the_limit_fails(thresholds):
@@ -200,6 +200,45 @@ def test_captured_point_without_its_crossings_fails(thresholds):
 def test_garbled_point_fails(thresholds):
     with pytest.raises(ValueError, match="end level"):
         judge({"peak": 1.2}, JUDGED, thresholds, 1.0)
+
+
+@pytest.mark.parametrize("key", ["first_ps", "last_ps", "reference_ps"])
+def test_each_missing_crossing_is_named(thresholds, key):
+    values = captured(250.0)
+    del values[key]
+    with pytest.raises(MeasureError, match=f"printed no {key}"):
+        judge(values, JUDGED, thresholds, 400.0 * PS)
+
+
+@pytest.mark.parametrize("key", ["first_ps", "last_ps", "reference_ps"])
+@pytest.mark.parametrize("number", [math.nan, math.inf, -math.inf])
+def test_unreadable_crossing_is_named(thresholds, key, number):
+    values = captured(250.0) | {key: number}
+    with pytest.raises(MeasureError, match=f"printed {key} {number}, not a number"):
+        judge(values, JUDGED, thresholds, 400.0 * PS)
+
+
+@pytest.mark.parametrize("last_ps", [100.0, 99.999, -250.0])
+def test_capture_at_or_before_its_reference_fails(thresholds, last_ps):
+    with pytest.raises(MeasureError, match=f"a delay of {last_ps - 100.0:.3f} ps .* not positive"):
+        judge(captured(last_ps), JUDGED, thresholds)
+
+
+def test_capture_just_after_its_reference_passes(thresholds):
+    verdict = judge(captured(100.001), JUDGED, thresholds)
+    assert verdict.passed and verdict.delay == pytest.approx(0.001 * PS, rel=1e-6, abs=0)
+
+
+def test_capture_before_its_reference_names_arc_and_offset(header, study, cells):
+    class Early:
+        def batch(self, jobs):
+            return [{point.index: {"judged": {"end": 1.2, "peak": 1.2, "first_ps": 90.0, "last_ps": 90.0,
+                                              "reference_ps": 100.0}} for point in points}
+                    for _, _, points, _ in jobs]
+
+    arc = Arc(cells[FLOP], "setup", True, 0.08, 0.3)
+    with pytest.raises(CharacterizationError, match=f"{arc.name} at offset 37.00 ps: .*-10.000 ps"):
+        constraint.simulate([(arc, 37 * PS)], study, header, Early(), lambda arc: 1.0)
 
 
 # ---- Seeds -----------------------------------------------------------------
@@ -265,6 +304,71 @@ def test_search_without_a_bracket_names_cell_pin_edge_and_pair(header, study, ce
     message = str(error.value)
     for word in (cell.name, "D", "hold_rising", "fall_constraint", "data slew 0.08", "clock slew 0.2", "failed"):
         assert word in message
+
+
+class Device:
+    """A simulator whose flip-flop keeps Q where `delay` gives None, and captures
+    after the clock-to-Q it gives elsewhere. It keeps the offsets of each round."""
+
+    def __init__(self, vdd, delay):
+        self.vdd, self.delay, self.rounds = vdd, delay, []
+
+    def batch(self, jobs):
+        found, asked = [], {}
+        for _, _, points, _ in jobs:
+            results = {}
+            for point in points:
+                name, offset = point.values["arc"], point.values["offset"]
+                asked.setdefault(name, []).append(offset)
+                rising = ("rise_constraint" in name) == ("setup_" in name)
+                new, old = (self.vdd, 0.0) if rising else (0.0, self.vdd)
+                delay = self.delay(name, offset)
+                if delay is None:
+                    results[point.index] = {"judged": {"end": old, "peak": old}}
+                else:
+                    results[point.index] = {"judged": {"end": new, "peak": new, "first_ps": 1000.0 + delay / PS,
+                                                       "last_ps": 1000.0 + delay / PS, "reference_ps": 1000.0}}
+            found.append(results)
+        self.rounds.append(asked)
+        return found
+
+
+def test_search_brackets_round_seeds_and_stops_at_the_pushout_limit(header, study, cells, thresholds):
+    """Two setup arcs seeded from unequal corners and a hold arc from the wide
+    bracket. Q captures from 40 ps before each knee, where its clock-to-Q
+    falls by 0.1 ps for each ps of offset to meet the pushout limit at the knee."""
+    cell = cells[FLOP]
+    rise, fall, hold = (Arc(cell, "setup", True, 0.08, 0.07), Arc(cell, "setup", False, 0.08, 0.07),
+                        Arc(cell, "hold", True, 0.08, 0.07))
+    corners = {rise: (30.0, 52.0, 44.0, 70.0), fall: (-10.0, 6.0, -22.0, -2.0)}
+    finished = {Arc(cell, arc.kind, arc.rising, data, clock): value * PS
+                for arc, values in corners.items()
+                for (data, clock), value in zip(((0.02, 0.03), (0.02, 0.11), (0.14, 0.03), (0.14, 0.11)), values)}
+    centres = {rise.name: 49.0 * PS, fall.name: -7.0 * PS}
+    knees = {rise.name: 52.7 * PS, fall.name: -13.2 * PS, hold.name: 250.0 * PS}
+    relaxed = {1: 150.0 * PS, 0: 120.0 * PS}
+    arcs = {arc.name: arc for arc in (rise, fall, hold)}
+
+    def delay(name, offset):
+        if offset < knees[name] - 40 * PS:
+            return None
+        limit = (1 + study.pushout) * relaxed[arcs[name].new]
+        return limit + 0.1 * (knees[name] - offset)
+
+    device = Device(thresholds.vdd, delay)
+    delays = {arc.relaxed_key: relaxed[arc.new] for arc in arcs.values()}
+    found = constraint.search([rise, fall, hold], finished, study, header, device, delays)
+
+    # Seeded brackets round the interpolated value, the passing end first
+    half = study.seed_ps / 2 * PS
+    first = device.rounds[0]
+    for name, centre in centres.items():
+        assert first[name] == pytest.approx([centre + half, centre - half], abs=1e-18)
+    assert first[hold.name] == pytest.approx([study.bracket_ps[1] * PS, study.bracket_ps[0] * PS], abs=1e-18)
+
+    # Each value lies on its knee, where a later capture meets the limit
+    for arc in arcs.values():
+        assert 0 <= found[arc] - knees[arc.name] <= study.resolution_ps * PS
 
 
 def test_rows_are_in_library_units(header, study, cells):
@@ -374,7 +478,7 @@ def test_relaxed_delay_follows_the_value_taken(header, study, cells):
     every = [Arc(cell, kind, rising, 0.08, 0.3) for kind in ("setup", "hold") for rising in (True, False)]
     delays = constraint.relaxed(every, study, header, Edges())
     for arc in every:
-        assert delays[arc.relaxed_key] == pytest.approx((150.0 if arc.new else 120.0) * PS)
+        assert delays[arc.relaxed_key] == pytest.approx((150.0 if arc.new else 120.0) * PS, rel=1e-6, abs=0)
     assert len(delays) == 2
 
 
@@ -416,9 +520,34 @@ def test_window_ends_one_settling_time_after_the_last_edge(header, study, cells,
         assert stimulus.stop == judged.until == pytest.approx(last + settle, abs=1e-18)
 
 
+def test_settling_counts_the_load_in_picofarads(made_up_header, study, cells):
+    """On the made-up header the load is 25 fF, which settles for 0.025 pF and not 25."""
+    heavy = dataclasses.replace(study, constraint_load=25.0)
+    settle = (study.settle_ns + study.settle_ns_per_pf * 0.025) * 1e-9
+    for name in (FLOP, LATCH):
+        stimulus, judged = constraint.stimulus(Arc(cells[name], "setup", True, 40.0, 250.0), 37 * PS, heavy,
+                                               made_up_header)
+        last = max(edge.start + edge.ramp for source in stimulus.sources for edge in source.edges)
+        assert stimulus.stop == judged.until == pytest.approx(last + settle, abs=1e-18)
+        assert stimulus.load == pytest.approx(25e-15, rel=1e-6, abs=0)
+
+
 def test_crossings_a_femtosecond_apart_are_one(thresholds):
     assert judge(captured(250.0, first_ps=250.0 - 0.0005), JUDGED, thresholds, 400.0 * PS).passed
     assert not judge(captured(250.0, first_ps=250.0 - 0.002), JUDGED, thresholds, 400.0 * PS).passed
+
+
+# Crossings at 0 and 0.001 ps lie exactly 1 fs apart, in floating point too
+def test_crossings_exactly_one_femtosecond_apart_are_one(thresholds):
+    for first_ps, last_ps in ((0.0, 0.001), (0.001, 0.0)):
+        assert abs(last_ps * PS - first_ps * PS) == constraint.SAME_S
+        assert judge(captured(last_ps, first_ps, reference_ps=-150.0), JUDGED, thresholds, 400.0 * PS).passed
+
+
+def test_crossings_just_past_one_femtosecond_apart_are_two(thresholds):
+    for first_ps, last_ps in ((0.0, 0.0011), (0.0011, 0.0)):
+        verdict = judge(captured(last_ps, first_ps, reference_ps=-150.0), JUDGED, thresholds, 400.0 * PS)
+        assert not verdict.passed and "more than once" in verdict.detail
 
 
 def test_point_without_its_crossings_names_arc_and_offset(header, study, cells):

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 
 import ast
+import importlib.metadata
 import os
 import re
+import tomllib
 
 import pandas as pd
 import pytest
@@ -12,8 +14,10 @@ import pytest
 from conftest import ROOT
 from taucompare import flow
 from taucompare.cli import main, parser
-from taucompare.config import ConfigError
+from taucompare.config import ConfigError, environment_workers
 from taucompare.liberty import LibertyError
+from taucompare.lookup import TableError
+from taucompare.report.metastability import Agreement
 from taucompare.spice.runner import SimulationError
 
 STUDY   = ROOT / "config" / "sg13g2_tt.toml"
@@ -77,6 +81,26 @@ def test_package_imports_run_one_way():
     graph = {module_name(path): imports(path, known) for path in paths}
     assert "taucompare.flow" in graph["taucompare.bench"] and "taucompare.bench" in graph["taucompare.cli"]
     assert cycle(graph) == []
+
+
+def top_modules(paths):
+    found = set()
+    for path in paths:
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                found |= {alias.name.partition(".")[0] for alias in node.names}
+            elif isinstance(node, ast.ImportFrom) and not node.level and node.module:
+                found.add(node.module.partition(".")[0])
+    return found
+
+
+def test_every_pinned_package_is_imported():
+    pins = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["dependencies"]
+    distributions = {re.split(r"[=<>!~ ]", pin)[0].lower() for pin in pins}
+    owners = importlib.metadata.packages_distributions()
+    modules = top_modules([*PACKAGE.rglob("*.py"), *(ROOT / "tests").glob("*.py")])
+    imported = {owner.lower() for module in modules for owner in owners.get(module, ())}
+    assert distributions - imported == set()
 
 
 def test_cycle_is_found_in_either_order():
@@ -161,7 +185,44 @@ def test_workers_option(command):
 def test_bad_workers_option_fails(text, capsys):
     with pytest.raises(SystemExit):
         parser().parse_args(["characterize", "--workers", text])
-    assert "--workers" in capsys.readouterr().err
+    error = capsys.readouterr().err.splitlines()[-1]
+    assert error.count("--workers") == 1
+    assert "workers must be 0 (one a core) or a larger whole number" in error
+    assert "invalid literal" not in error
+
+
+@pytest.mark.parametrize("text, wanted", [("3", 3), ("0", 0), (" 2 ", 2), ("", None), ("  ", None)])
+def test_workers_from_the_environment(text, wanted):
+    assert environment_workers({"TAUCOMPARE_WORKERS": text}) == wanted
+    assert environment_workers({}) is None
+
+
+@pytest.mark.parametrize("text", ["-1", "two", "1.5"])
+def test_bad_workers_from_the_environment_fail(text):
+    with pytest.raises(ConfigError, match="TAUCOMPARE_WORKERS: workers must be"):
+        environment_workers({"TAUCOMPARE_WORKERS": text})
+
+
+def test_environment_workers_reach_a_command(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setenv("TAUCOMPARE_WORKERS", "3")
+    monkeypatch.setattr(flow.Setup, "__init__", lambda self, config, build, workers=None: seen.append(workers)
+                        or (_ for _ in ()).throw(ConfigError("stopped after the set-up's arguments")))
+    assert main(["--build", str(tmp_path), "characterize"]) == 1
+    assert main(["--build", str(tmp_path), "characterize", "--workers", "2"]) == 1
+    assert seen == [3, 2]
+
+
+def test_bad_environment_workers_fail_a_command(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("TAUCOMPARE_WORKERS", "many")
+    assert main(["--build", str(tmp_path), "characterize"]) == 1
+    assert "TAUCOMPARE_WORKERS: workers must be" in capsys.readouterr().err
+
+
+def test_makefile_passes_workers_to_every_target():
+    text = (ROOT / "Makefile").read_text()
+    assert re.search(r"^export TAUCOMPARE_WORKERS := \$\(WORKERS\)$", text, flags=re.M)
+    assert "--workers" not in text
 
 
 def test_workers_reach_the_simulator(tmp_path):
@@ -182,9 +243,150 @@ def test_described_cell_outside_the_study_names_the_list(tmp_path, capsys):
     text = STUDY.read_text()
     text = re.sub(r"^cells\s*=.*$", 'cells = ["sg13g2_dfrbp_1"]', text, count=1, flags=re.M)
     text = re.sub(r"^(sample|all)\s*=.*$", r'\1 = ["sg13g2_dfrbp_1"]', text, flags=re.M)
+    text = re.sub(r"^descriptions\s*=.*$", f'descriptions = "{ROOT / "config" / "cells.toml"}"', text, flags=re.M)
     study = tmp_path / "one_cell.toml"
     study.write_text(text)
     assert main(["--config", str(study), "--build", str(tmp_path / "build"), "netlists"]) == 1
     error = capsys.readouterr().err
     assert f"not in the list cells of {study}" in error
     assert "sg13g2_dfrbpq_2" in error
+
+
+# ---- Configured files ------------------------------------------------------
+
+def test_descriptions_come_from_the_configuration(tmp_path, capsys):
+    described = (ROOT / "config" / "cells.toml").read_text()
+    kept = described[:described.index("[sg13g2_dllrq_1]")] if described.index("[sg13g2_dllrq_1]") > 0 else ""
+    (tmp_path / "four.toml").write_text(kept)
+    text = re.sub(r"^descriptions\s*=.*$", 'descriptions = "four.toml"', STUDY.read_text(), flags=re.M)
+    (tmp_path / "study.toml").write_text(text)
+    with pytest.raises(ConfigError, match=r"four.toml describes no sg13g2_dllrq_1"):
+        flow.Setup(tmp_path / "study.toml", tmp_path / "build")
+
+
+def test_missing_descriptions_fail_naming_the_file(tmp_path):
+    text = re.sub(r"^descriptions\s*=.*$", 'descriptions = "absent.toml"', STUDY.read_text(), flags=re.M)
+    (tmp_path / "study.toml").write_text(text)
+    with pytest.raises(ConfigError, match=r"absent.toml: no such file"):
+        flow.Setup(tmp_path / "study.toml", tmp_path / "build")
+
+
+# ---- Bad arguments ---------------------------------------------------------
+
+@pytest.mark.parametrize("command", ["characterize", "bench", "constraint-gate", "tau-summary"])
+def test_unknown_cellset_lists_the_sets(command, tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        main(["--build", str(tmp_path), command, "--cellset", "bogus"])
+    error = capsys.readouterr().err
+    assert "invalid choice: 'bogus' (choose from sample, all)" in error
+    assert not (tmp_path / "bench").exists() and not (tmp_path / "netlists").exists()
+
+
+def test_unknown_cellset_in_the_study_lists_the_sets(tmp_path):
+    setup = flow.Setup(STUDY, tmp_path)
+    with pytest.raises(ConfigError, match=r"no cell set 'bogus' under cellsets, which holds sample, all"):
+        setup.study.cellset("bogus")
+
+
+@pytest.mark.parametrize("command", ["index-error", "tau-check"])
+def test_unknown_cell_lists_the_cells(command, tmp_path, capsys):
+    assert main(["--build", str(tmp_path), command, "--cell", "sg13g2_bogus"]) == 1
+    error = capsys.readouterr().err
+    assert "--cell sg13g2_bogus is not a cell of" in error
+    assert "sg13g2_dfrbp_1, sg13g2_dfrbpq_2" in error
+    assert not (tmp_path / "netlists").exists()
+
+
+def test_every_option_states_its_default():
+    found = parser()
+    for name, command in [("", found), *found._subparsers._group_actions[0].choices.items()]:
+        for action in command._actions:
+            if action.option_strings and action.dest != "help":
+                assert action.help and "default" in action.help, f"{name} {action.option_strings[0]}"
+                if action.choices:
+                    assert all(choice in command.format_help() for choice in action.choices)
+
+
+@pytest.mark.parametrize("command, option", [("index-error", "output"), ("tau-summary", "output"),
+                                             ("tau-summary", "figures")])
+def test_outputs_go_to_the_build_by_default(command, option):
+    assert getattr(parser().parse_args([command]), option) is None
+
+
+# ---- Netlists --------------------------------------------------------------
+
+def test_netlists_are_written_whole(tmp_path, monkeypatch):
+    setup = flow.Setup(STUDY, tmp_path)
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    stale = folder / "sg13g2_dfrbp_1.sp"
+    stale.write_text("* an earlier netlist\n")
+    reader = stale.open()
+
+    # A netlist that fails to render leaves the earlier file as it was
+    monkeypatch.setattr(flow, "write_spice", lambda netlist, cdl: (_ for _ in ()).throw(OSError("disk full")))
+    with pytest.raises(OSError):
+        setup.write_netlists()
+    assert stale.read_text() == "* an earlier netlist\n"
+    monkeypatch.undo()
+
+    setup.write_netlists()
+    assert sorted(path.name for path in folder.iterdir()) == sorted(f"{name}.sp" for name in setup.netlists)
+    for name, netlist in setup.netlists.items():
+        assert (folder / f"{name}.sp").read_text() == flow.write_spice(netlist, setup.kit.cdl)
+        assert setup.netlist_paths[name] == folder / f"{name}.sp"
+
+    # A reader of the earlier file keeps its text, since the new one replaced it whole
+    assert reader.read() == "* an earlier netlist\n"
+    reader.close()
+
+
+@pytest.mark.parametrize("error", [TableError("sg13g2_dfrbp_1 Q from CLK: made-up table fault"),
+                                   ConfigError("made-up configuration fault")], ids=["table", "config"])
+def test_known_errors_end_in_one_line(error, tmp_path, monkeypatch, capsys):
+    def fail(self, config, build, workers=None):
+        raise error
+    monkeypatch.setattr(flow.Setup, "__init__", fail)
+    assert main(["--build", str(tmp_path), "index-error"]) == 1
+    assert capsys.readouterr().err == f"error: {error}\n"
+
+
+# ---- Summary of tau --------------------------------------------------------
+
+def summary_stubs(monkeypatch, checks):
+    """tau-summary with made-up results and checks, so that no deck runs."""
+    from taucompare import cli
+    plotted = []
+    monkeypatch.setattr(cli, "tau", lambda setup, built, simulator: {name.name: name for name in built})
+    monkeypatch.setattr(cli.tau_report, "rows", lambda found, study: pd.DataFrame())
+    monkeypatch.setattr(cli.tau_report, "summary", lambda frame, provenance: ("cell,tau_ps\n", []))
+    monkeypatch.setattr(cli.tau_report, "render", lambda frame: [])
+    monkeypatch.setattr(cli.tau_report, "second_source_checks", lambda kept, study, header, simulator: checks)
+    monkeypatch.setattr(cli.tau_report, "plot_mtbf",
+                        lambda result, scenario, path, note: plotted.append(path.name) or path)
+    return plotted
+
+
+@pytest.mark.parametrize("order", ["miss_first", "miss_last"])
+def test_tau_summary_writes_nothing_when_a_check_misses(order, tmp_path, monkeypatch, capsys):
+    checks = [Agreement("sg13g2_dfrbp_1", "window", "window", 0.30, 1.0e-15, 1.0e-15),
+              Agreement("sg13g2_dfrbp_1", "growth", "growth", 0.20, 60e-12, 49.9e-12)]
+    plotted = summary_stubs(monkeypatch, checks if order == "miss_last" else checks[::-1])
+    assert main(["--build", str(tmp_path), "tau-summary", "--cellset", "sample"]) == 1
+    assert "1 of 2 second-source checks missed, so nothing was written" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists() and plotted == []
+
+
+def test_tau_summary_writes_into_the_build_when_every_check_passes(tmp_path, monkeypatch):
+    checks = [Agreement("sg13g2_dfrbp_1", "window", "window", 0.30, 1.0e-15, 1.0e-15),
+              Agreement("sg13g2_dfrbp_1", "growth", "growth", 0.20, 60e-12, 50.5e-12)]
+    plotted = summary_stubs(monkeypatch, checks)
+    assert main(["--build", str(tmp_path), "tau-summary", "--cellset", "sample"]) == 0
+    assert (tmp_path / "doc" / "metastability.csv").read_text() == "cell,tau_ps\n"
+    assert plotted == ["mtbf_sg13g2_dfrbp_1.png", "mtbf_sg13g2_dlhq_1.png"]
+
+
+def test_tau_summary_without_checks_fails(tmp_path, monkeypatch):
+    plotted = summary_stubs(monkeypatch, [])
+    assert main(["--build", str(tmp_path), "tau-summary", "--cellset", "sample"]) == 1
+    assert not (tmp_path / "doc").exists() and plotted == []

@@ -152,14 +152,14 @@ def test_header_ranges_match_delay_template(either_header):
 
 
 def test_header_units_in_si(header):
-    assert header.seconds == pytest.approx(1e-9)
-    assert header.farads == pytest.approx(1e-12)
+    assert header.seconds == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert header.farads == pytest.approx(1e-12, rel=1e-6, abs=0)
 
 
 def test_nokit_header_units_in_si():
     nokit = read_header(NOKIT)
-    assert nokit.seconds == pytest.approx(1e-12)
-    assert nokit.farads == pytest.approx(1e-15)
+    assert nokit.seconds == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert nokit.farads == pytest.approx(1e-15, rel=1e-6, abs=0)
 
 
 def test_unknown_time_unit_fails(header):
@@ -198,12 +198,12 @@ def test_ramp_of_each_slew(either_header):
     share = (float(attribute(head, "slew_upper_threshold_pct_rise"))
              - float(attribute(head, "slew_lower_threshold_pct_rise"))) / 100
     for slew in delay_index(head, 1):
-        assert either_header.ramp(slew) == pytest.approx(slew * derate / share, rel=1e-12)
+        assert either_header.ramp(slew) == pytest.approx(slew * derate / share, rel=1e-12, abs=0)
 
 
 def test_nokit_ramp():
     # 70 ps between 10% and 80% at a derate of 0.6 is a ramp of 60 ps
-    assert read_header(NOKIT).ramp(70.0) == pytest.approx(60.0, rel=1e-12)
+    assert read_header(NOKIT).ramp(70.0) == pytest.approx(60.0, rel=1e-12, abs=0)
 
 
 # ---- Environment and area --------------------------------------------------
@@ -223,7 +223,7 @@ def test_environment_from_process_sets_kit(kit, monkeypatch):
 def test_area_matches_lef_size(kit):
     macro = re.search(r"^MACRO sg13g2_dfrbp_1\s*$(.*?)^END sg13g2_dfrbp_1\s*$", kit.lef.read_text(), re.M | re.S)[1]
     width, height = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", macro).groups()
-    assert kit.area("sg13g2_dfrbp_1") == pytest.approx(float(width) * float(height), rel=1e-12)
+    assert kit.area("sg13g2_dfrbp_1") == pytest.approx(float(width) * float(height), rel=1e-12, abs=0)
 
 
 def test_area_of_unknown_cell_fails_naming_it(kit):

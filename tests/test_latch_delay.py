@@ -85,10 +85,10 @@ def test_enable_arc_of_active_high_latch_writes_a_zero_first(cells, one, header)
     # Settling after each measured opening
     assert closing.start == pytest.approx(ends(first) + settle)
     assert stimulus.stop == pytest.approx(ends(second) + settle)
-    assert stimulus.load == pytest.approx(one.loads[0] * header.farads)
+    assert stimulus.load == pytest.approx(one.loads[0] * header.farads, rel=1e-6, abs=0)
 
-    assert triggers(point) == [("Q_rise", "gate", "rise", pytest.approx(first.start, rel=1e-6)),
-                               ("Q_fall", "gate", "rise", pytest.approx(second.start, rel=1e-6))]
+    assert triggers(point) == [("Q_rise", "gate", "rise", pytest.approx(first.start, rel=1e-6, abs=0)),
+                               ("Q_fall", "gate", "rise", pytest.approx(second.start, rel=1e-6, abs=0))]
 
 
 def test_enable_arc_of_active_low_latch_starts_in_reset(cells, one, header):
@@ -115,8 +115,8 @@ def test_enable_arc_of_active_low_latch_starts_in_reset(cells, one, header):
 
     assert closing.start == pytest.approx(ends(first) + settle)
     assert stimulus.stop == pytest.approx(ends(second) + settle)
-    assert triggers(point) == [("Q_rise", "gate_n", "fall", pytest.approx(first.start, rel=1e-6)),
-                               ("Q_fall", "gate_n", "fall", pytest.approx(second.start, rel=1e-6))]
+    assert triggers(point) == [("Q_rise", "gate_n", "fall", pytest.approx(first.start, rel=1e-6, abs=0)),
+                               ("Q_fall", "gate_n", "fall", pytest.approx(second.start, rel=1e-6, abs=0))]
 
 
 # ---- Data arc stimulus -----------------------------------------------------
@@ -151,8 +151,8 @@ def test_data_arc_holds_the_latch_open(cells, one, header, name):
         else:
             assert (source.initial, source.edges) == (level, ())
 
-    assert triggers(point) == [("Q_rise", "d", "rise", pytest.approx(data_rise.start, rel=1e-6)),
-                               ("Q_fall", "d", "fall", pytest.approx(data_fall.start, rel=1e-6))]
+    assert triggers(point) == [("Q_rise", "d", "rise", pytest.approx(data_rise.start, rel=1e-6, abs=0)),
+                               ("Q_fall", "d", "fall", pytest.approx(data_fall.start, rel=1e-6, abs=0))]
 
 
 @pytest.mark.parametrize("name", LATCHES)
@@ -195,8 +195,8 @@ def test_rows_name_both_arcs(cells, study, header, name):
 
     # Library units, the transition between the slew thresholds scaled by the derate
     values = {row["figure"]: row["value"] for row in rows}
-    assert values["cell_rise"] == pytest.approx(100 * PS / header.seconds)
-    assert values["rise_transition"] == pytest.approx(20 * PS / header.slew_derate / header.seconds)
+    assert values["cell_rise"] == pytest.approx(100 * PS / header.seconds, rel=1e-6, abs=0)
+    assert values["rise_transition"] == pytest.approx(20 * PS / header.slew_derate / header.seconds, rel=1e-6, abs=0)
 
 
 def test_edge_not_captured_names_the_arc(cells, study, header):

@@ -147,7 +147,7 @@ def test_library_name(library, study):
 
 @pytest.mark.parametrize("name, field", HEADER_NUMBERS.items(), ids=HEADER_NUMBERS.keys())
 def test_header_number(library, header, name, field):
-    assert float(library[name]) == pytest.approx(getattr(header, field), rel=1e-6)
+    assert float(library[name]) == pytest.approx(getattr(header, field), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name", ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit"])

@@ -35,7 +35,7 @@ VALUES = np.array([[surface(x, y) for y in INDEX_2] for x in INDEX_1])
 ))
 def test_off_grid(x, y, interval, by_hand):
     assert chord_value(x, y, *interval) == pytest.approx(by_hand)
-    assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(by_hand, rel=1e-12)
+    assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(by_hand, rel=1e-12, abs=0)
 
 
 def test_outside_grid_extrapolates_linearly():
@@ -51,7 +51,7 @@ def test_outside_grid_extrapolates_linearly():
 def test_exact_at_grid_points():
     for i, x in enumerate(INDEX_1):
         for j, y in enumerate(INDEX_2):
-            assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(VALUES[i, j], rel=1e-14)
+            assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(VALUES[i, j], rel=1e-14, abs=0)
 
 
 def test_corners_of_test_table_all_differ():
@@ -69,6 +69,20 @@ def test_bad_index(index_1, index_2, complaint):
     values = np.ones((len(index_1), len(index_2)))
     with pytest.raises(TableError, match=complaint):
         bilinear(index_1, index_2, values, 1.0, 0.2)
+
+
+@pytest.mark.parametrize("x, y", ((np.nan, 0.2), (1.0, np.nan), (np.inf, 0.2), (1.0, -np.inf)))
+def test_look_up_off_the_finite_plane(x, y):
+    with pytest.raises(TableError, match="not at a finite point"):
+        bilinear(INDEX_1, INDEX_2, VALUES, x, y)
+
+
+@pytest.mark.parametrize("number", (np.nan, np.inf, -np.inf))
+def test_values_not_finite(number):
+    values = VALUES.copy()
+    values[3, 0] = number
+    with pytest.raises(TableError, match=f"value {number} at index_1 4 and index_2 0.1 is not a finite number"):
+        bilinear(INDEX_1, INDEX_2, values, 1.0, 0.2)
 
 
 def test_values_not_fitting_index():
@@ -140,7 +154,7 @@ def test_round_trip(tmp_path):
     index_1, index_2, values = tables["made_up_dff", "D", "CLK", "setup_rising", "rise_constraint"]
     assert index_1 == INDEX_1 and index_2 == INDEX_2
     np.testing.assert_allclose(values, SETUP, rtol=1e-5)
-    assert bilinear(index_1, index_2, values, 1.6, 0.2) == pytest.approx(28.1, rel=1e-5)
+    assert bilinear(index_1, index_2, values, 1.6, 0.2) == pytest.approx(28.1, rel=1e-5, abs=0)
 
     # index_2 of the hold table comes from its template
     index_1, index_2, values = tables["made_up_dff", "D", "CLK", "hold_rising", "fall_constraint"]
@@ -218,4 +232,42 @@ def test_top_group_not_library(tmp_path):
     path = tmp_path / "cell.lib"
     path.write_text("cell (made_up_dff) { area : 1; }")
     with pytest.raises(TableError, match="top group is not a library"):
+        read_tables(path)
+
+
+@pytest.mark.parametrize("number", (np.nan, np.inf, -np.inf))
+def test_two_axis_value_not_finite(tmp_path, number):
+    path = tmp_path / "unfinite.lib"
+    values = SETUP.copy()
+    values[2, 1] = number
+    pin = ("pin (D) { direction : input;\n"
+           + timing("CLK", "setup_rising", table("rise_constraint", "constraint_4x3", values, INDEX_1, INDEX_2))
+           + "\n}")
+    path.write_text(library(pin))
+    with pytest.raises(TableError, match=rf"made_up_dff D from CLK \(setup_rising\) rise_constraint: value "
+                                         rf"{number} at index_1 2.5 and index_2 0.3 is not a finite number"):
+        read_tables(path)
+
+
+@pytest.mark.parametrize("text", ("nan", "inf", "-inf"))
+def test_one_axis_value_not_finite(tmp_path, text):
+    path = tmp_path / "unfinite.lib"
+    path.write_text(made_up_library().replace(row(PULSE), f'"0.3, 0.4, {text}, 0.6"'))
+    with pytest.raises(TableError, match=rf"made_up_dff CLK from CLK \(min_pulse_width\) rise_constraint: "
+                                         rf"value {text} at index_1 2.5 is not a finite number"):
+        read_tables(path)
+
+
+@pytest.mark.parametrize("key, text", (("index_1", "nan"), ("index_2", "inf")))
+def test_index_not_finite(tmp_path, key, text):
+    path = tmp_path / "unfinite.lib"
+    index = {"index_1": INDEX_1, "index_2": INDEX_2}[key]
+    broken = row(index).replace(f"{index[1]:g}", text)
+    pin = ("pin (D) { direction : input;\n"
+           + timing("CLK", "setup_rising", table("rise_constraint", "constraint_4x3", SETUP, INDEX_1, INDEX_2)
+                    .replace(f"{key} ({row(index)})", f"{key} ({broken})"))
+           + "\n}")
+    path.write_text(library(pin))
+    with pytest.raises(TableError, match=rf"made_up_dff D from CLK \(setup_rising\) rise_constraint: {key} .* "
+                                         rf"holds a number that is not finite"):
         read_tables(path)

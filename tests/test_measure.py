@@ -85,6 +85,38 @@ def test_fall_at_new_rail_without_crossing_fails(limits):
         outcome({"end": band - STEP, "peak": cross + STEP}, False, thresholds)
 
 
+# A value exactly on a limit counts as inside it. A falling output ends
+# toward 0 V, where the band's edge and the crossing level are exact floats.
+def test_end_exactly_on_band_captures(limits):
+    thresholds, band, _, _ = limits
+    assert outcome({"end": band, "peak": 0.0}, False, thresholds) is Outcome.CAPTURED
+
+
+def test_end_exactly_on_band_keeps(limits):
+    thresholds, band, cross, _ = limits
+    assert outcome({"end": band, "peak": cross - STEP}, True, thresholds) is Outcome.KEPT
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_peak_exactly_on_threshold_crosses(limits, rising):
+    thresholds, _, rise_level, fall_level = limits
+    if rising:
+        values = {"end": thresholds.vdd, "peak": rise_level}
+    else:
+        values = {"end": 0.0, "peak": fall_level}
+    assert outcome(values, rising, thresholds) is Outcome.CAPTURED
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
+def test_peak_exactly_on_threshold_returns(limits, rising):
+    thresholds, _, rise_level, fall_level = limits
+    if rising:
+        values = {"end": 0.0, "peak": rise_level}
+    else:
+        values = {"end": thresholds.vdd, "peak": fall_level}
+    assert outcome(values, rising, thresholds) is Outcome.RETURNED
+
+
 @pytest.mark.parametrize("values", [{"peak": 0.0}, {"end": 0.0}, {}], ids=["no_end", "no_peak", "neither"])
 def test_missing_value_fails(limits, values):
     with pytest.raises(MeasureError, match="end level and its peak"):
@@ -106,15 +138,15 @@ def captured(thresholds, rising, **figures):
 def test_edge_figures_of_captured_edge(limits):
     thresholds = limits[0]
     delay, slew = edge_figures(captured(thresholds, False, delay_ps=123.0, slew_ps=45.0), False, thresholds)
-    assert delay == pytest.approx(123.0e-12)
-    assert slew == pytest.approx(45.0e-12 / thresholds.derate)
+    assert delay == pytest.approx(123.0e-12, rel=1e-6, abs=0)
+    assert slew == pytest.approx(45.0e-12 / thresholds.derate, rel=1e-6, abs=0)
 
 
 def test_edge_figures_divide_slew_by_derate(limits):
     thresholds = limits[0]
     assert thresholds.derate == 0.6
     _, slew = edge_figures(captured(thresholds, True, delay_ps=100.0, slew_ps=42.0), True, thresholds)
-    assert slew == pytest.approx(70.0e-12)
+    assert slew == pytest.approx(70.0e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])

@@ -16,8 +16,8 @@ from test_config import DROP, changed, fails
 def test_example_carries_the_reference_figures():
     example = read_example()
     assert (example.supply, example.threshold, example.k, example.capacitance) == (1.8, 0.5, 200e-6, 10e-15)
-    assert (example.input_start, example.input_stop) == pytest.approx((0.10e-9, 0.15e-9), rel=1e-12)
-    assert (example.h, example.stop) == pytest.approx((1e-12, 1e-9), rel=1e-12)
+    assert (example.input_start, example.input_stop) == pytest.approx((0.10e-9, 0.15e-9), rel=1e-12, abs=0)
+    assert (example.h, example.stop) == pytest.approx((1e-12, 1e-9), rel=1e-12, abs=0)
 
 
 def test_chain_alternates_its_start_levels_and_links_each_stage():

@@ -25,11 +25,11 @@ def test_square_law_regions_by_hand():
     n, p = 1.0, -1.0
     assert kernel.square_law(n, K, VT, 0.4, 1.0, 0.0) == (0.0, 0.0, 0.0, 0.0)
     # Saturation: k Vov^2 / 2 with Vov = 1.3 V, the reference page's 169 uA
-    assert kernel.square_law(n, K, VT, 1.8, 1.8, 0.0)[0] == pytest.approx(169e-6, rel=1e-12)
+    assert kernel.square_law(n, K, VT, 1.8, 1.8, 0.0)[0] == pytest.approx(169e-6, rel=1e-12, abs=0)
     # Linear: k (Vov Vds - Vds^2 / 2) with Vov = 1.3 V and Vds = 0.2 V
-    assert kernel.square_law(n, K, VT, 1.8, 0.2, 0.0)[0] == pytest.approx(K * (1.3 * 0.2 - 0.02), rel=1e-12)
+    assert kernel.square_law(n, K, VT, 1.8, 0.2, 0.0)[0] == pytest.approx(K * (1.3 * 0.2 - 0.02), rel=1e-12, abs=0)
     # A p device with its source at 1.8 V and its gate at 0 V drains 169 uA toward 0 V
-    assert kernel.square_law(p, K, VT, 0.0, 1.8, 0.0)[0] == pytest.approx(169e-6, rel=1e-12)
+    assert kernel.square_law(p, K, VT, 0.0, 1.8, 0.0)[0] == pytest.approx(169e-6, rel=1e-12, abs=0)
     assert kernel.square_law(p, K, VT, 1.5, 1.8, 0.0)[0] == 0.0
 
 
@@ -156,7 +156,7 @@ def test_motis_on_a_linear_node_is_backward_euler():
 def test_negative_conductance_regenerates_by_backward_euler():
     # h g / C = -0.05 grows the node by 1 / 0.95 a step, the linear latch's growth
     run = simulate(discharge(-0.05, 0.01), H, 2 * H)
-    assert run.waves["x"] == pytest.approx([0.01, 0.01 / 0.95, 0.01 / 0.95 ** 2], rel=1e-12)
+    assert run.waves["x"] == pytest.approx([0.01, 0.01 / 0.95, 0.01 / 0.95 ** 2], rel=1e-12, abs=0)
 
 
 # ---- Skipping --------------------------------------------------------------
@@ -289,7 +289,7 @@ def test_denominator_not_positive_fails_naming_node_and_time():
 
 def test_denominator_just_positive_runs():
     run = simulate(discharge(-0.999), H, H)
-    assert run.waves["x"][-1] == pytest.approx(1 / 0.001, rel=1e-9)
+    assert run.waves["x"][-1] == pytest.approx(1 / 0.001, rel=1e-9, abs=0)
 
 
 def test_voltage_not_finite_fails_naming_node_and_time():

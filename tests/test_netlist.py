@@ -61,8 +61,8 @@ DEVICES = [
 def test_device_fields(five, cell, name, model, drain, gate, source, bulk, w, l, ng):
     device = next(device for device in five[cell].devices if device.name == name)
     assert (device.model, device.terminals, device.ng, device.m) == (model, (drain, gate, source, bulk), ng, 1)
-    assert device.w == pytest.approx(w, rel=1e-12)
-    assert device.l == pytest.approx(l, rel=1e-12)
+    assert device.w == pytest.approx(w, rel=1e-12, abs=0)
+    assert device.l == pytest.approx(l, rel=1e-12, abs=0)
 
 
 def test_nets_start_with_ports(five):
@@ -72,8 +72,8 @@ def test_nets_start_with_ports(five):
 
 
 def test_spice_numbers():
-    assert number("420.00n") == pytest.approx(420e-9)
-    assert number("1.12u") == pytest.approx(1.12e-6)
+    assert number("420.00n") == pytest.approx(420e-9, rel=1e-6, abs=0)
+    assert number("1.12u") == pytest.approx(1.12e-6, rel=1e-6, abs=0)
     assert number("2meg") == pytest.approx(2e6)
     with pytest.raises(ValueError):
         number("1.12q")

@@ -51,7 +51,7 @@ def test_held_source_is_flat(header):
     vdd = header.nom_voltage
     held = Source("RESET_B", 1)
     assert held.pwl(vdd) == f"{0:.6e} {vdd:.6g}"
-    assert held(np.array([0, 5 * NS]), vdd) == pytest.approx([vdd, vdd])
+    assert held(np.array([0, 5 * NS]), vdd) == pytest.approx([vdd, vdd], rel=1e-6, abs=0)
 
 
 # ---- Edge checks -----------------------------------------------------------

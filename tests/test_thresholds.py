@@ -34,7 +34,7 @@ def made_up(made_up_header):
 
 @pytest.mark.parametrize("field", EXPECTED)
 def test_threshold_from_header(made_up, field):
-    assert getattr(made_up, field) == pytest.approx(EXPECTED[field], rel=1e-12)
+    assert getattr(made_up, field) == pytest.approx(EXPECTED[field], rel=1e-12, abs=0)
 
 
 def test_supply_given_over_header(made_up_header):
@@ -70,13 +70,13 @@ def test_measure_lines(made_up, reference, output):
     # Delay from the clock's input level to the output's own level
     (trigger, trigger_volts, trigger_edge), (target, target_volts, target_edge) = measure_line(text, tag, "delay")
     assert (trigger, trigger_edge, target, target_edge) == ("clk", reference, "q", output)
-    assert trigger_volts == pytest.approx(INPUT[reference] * VDD, rel=1e-6)
-    assert target_volts == pytest.approx(OUTPUT[output] * VDD, rel=1e-6)
+    assert trigger_volts == pytest.approx(INPUT[reference] * VDD, rel=1e-6, abs=0)
+    assert target_volts == pytest.approx(OUTPUT[output] * VDD, rel=1e-6, abs=0)
 
     # Slew between the output edge's two slew levels
     (first, first_volts, first_edge), (second, second_volts, second_edge) = measure_line(text, tag, "slew")
     assert (first, first_edge, second, second_edge) == ("q", output, "q", output)
-    assert (first_volts, second_volts) == pytest.approx(tuple(share * VDD for share in SLEW[output]), rel=1e-6)
+    assert (first_volts, second_volts) == pytest.approx(tuple(share * VDD for share in SLEW[output]), rel=1e-6, abs=0)
 
 
 def when_line(text, tag, kind):
@@ -92,10 +92,10 @@ def test_constraint_measure_lines(made_up, reference, output):
                                made_up)
 
     # Reference at its input level, output crossings at the output's own level
-    assert when_line(text, "judged", "reference") == ("clk", pytest.approx(INPUT[reference] * VDD, rel=1e-6),
+    assert when_line(text, "judged", "reference") == ("clk", pytest.approx(INPUT[reference] * VDD, rel=1e-6, abs=0),
                                                       reference, "1")
-    assert when_line(text, "judged", "first") == ("q", pytest.approx(OUTPUT[output] * VDD, rel=1e-6), output, "1")
-    assert when_line(text, "judged", "last") == ("q", pytest.approx(OUTPUT[output] * VDD, rel=1e-6), output, "LAST")
+    assert when_line(text, "judged", "first") == ("q", pytest.approx(OUTPUT[output] * VDD, rel=1e-6, abs=0), output, "1")
+    assert when_line(text, "judged", "last") == ("q", pytest.approx(OUTPUT[output] * VDD, rel=1e-6, abs=0), output, "LAST")
 
     # Crossings count from their own start times, and the end is read at the window end
     lines = {line.split()[2]: line for line in text.splitlines() if line.strip().startswith("meas tran ")}

@@ -48,10 +48,10 @@ def test_timeline_is_the_same_in_either_units(both, cells):
     for ps_point, ns_point in zip(ps_points, ns_points):
         ps_load, ps_stop, ps_edges = corners(ps_point.stimulus)
         ns_load, ns_stop, ns_edges = corners(ns_point.stimulus)
-        assert (ps_load, ps_stop) == pytest.approx((ns_load, ns_stop), rel=1e-9)
+        assert (ps_load, ps_stop) == pytest.approx((ns_load, ns_stop), rel=1e-9, abs=0)
         assert [pin for pin, _, _ in ps_edges] == [pin for pin, _, _ in ns_edges]
         for (_, *ps_edge), (_, *ns_edge) in zip(ps_edges, ns_edges):
-            assert ps_edge == pytest.approx(ns_edge, rel=1e-9)
+            assert ps_edge == pytest.approx(ns_edge, rel=1e-9, abs=0)
 
 
 def test_settling_grows_with_the_load_in_pf(both, cells):
@@ -62,7 +62,7 @@ def test_settling_grows_with_the_load_in_pf(both, cells):
     heaviest = next(point for point in points if point.values == {"slew": SLEWS_PS[0], "load": LOADS_FF[-1]})
     # Two settling times a point, each longer by settle_ns_per_pf for each pF
     added = 2 * study_ps.settle_ns_per_pf * (LOADS_PF[-1] - LOADS_PF[0]) * 1e-9
-    assert heaviest.stimulus.stop - lightest.stimulus.stop == pytest.approx(added, rel=1e-9)
+    assert heaviest.stimulus.stop - lightest.stimulus.stop == pytest.approx(added, rel=1e-9, abs=0)
 
 
 # ---- Index error -----------------------------------------------------------
@@ -111,20 +111,20 @@ def test_same_midpoints_in_either_units(errors):
     ps_errors, ns_errors = errors
     # 4 midpoints, 2 outputs and 4 tables
     assert len(ps_errors) == len(ns_errors) == 4 * 2 * 4
-    assert list(ps_errors["ngspice"]) == pytest.approx(list(ns_errors["ngspice"] * 1000), rel=1e-9)
+    assert list(ps_errors["ngspice"]) == pytest.approx(list(ns_errors["ngspice"] * 1000), rel=1e-9, abs=0)
 
 
 def test_error_in_ps_is_the_same_in_either_units(errors):
     ps_errors, ns_errors = errors
     assert (ps_errors["error_ps"].abs() > 1).all()
-    assert list(ps_errors["error_ps"]) == pytest.approx(list(ns_errors["error_ps"]), rel=1e-9)
-    assert list(ps_errors["error_pct"]) == pytest.approx(list(ns_errors["error_pct"]), rel=1e-9)
+    assert list(ps_errors["error_ps"]) == pytest.approx(list(ns_errors["error_ps"]), rel=1e-9, abs=0)
+    assert list(ps_errors["error_pct"]) == pytest.approx(list(ns_errors["error_pct"]), rel=1e-9, abs=0)
 
 
 # Bounds where the percentage binds, where the picoseconds bind, and where all pass
 @pytest.mark.parametrize("percent, picoseconds", [(5, 2), (1, 20), (10, 30)])
 def test_bound_is_the_same_in_either_units(errors, percent, picoseconds):
     ps_worst, ns_worst = (index_error.summary(table, percent, picoseconds) for table in errors)
-    assert list(ps_worst["share_of_bound"]) == pytest.approx(list(ns_worst["share_of_bound"]), rel=1e-9)
+    assert list(ps_worst["share_of_bound"]) == pytest.approx(list(ns_worst["share_of_bound"]), rel=1e-9, abs=0)
     assert list(ps_worst["within"]) == list(ns_worst["within"])
-    assert list(ps_worst["error_ps"]) == pytest.approx(list(ns_worst["error_ps"]), rel=1e-9)
+    assert list(ps_worst["error_ps"]) == pytest.approx(list(ns_worst["error_ps"]), rel=1e-9, abs=0)

@@ -25,6 +25,14 @@ class Verdict(NamedTuple):
     detail: str = ""    # for error messages only
 
 
+class Terms(NamedTuple):
+    """Words of a search's messages for its two ends and their verdicts."""
+    passing: str = "passing"
+    failing: str = "failing"
+    passed:  str = "passed"
+    failed:  str = "failed"
+
+
 @dataclasses.dataclass
 class Search:
     """A bracket of a passing and a failing offset, narrowed to its resolution."""
@@ -40,6 +48,7 @@ class Search:
     value:      float | None = None
     reason:     str | None = None
     checking:   tuple = ("passing", "failing")   # ends to simulate before the bracket holds
+    terms:      Terms = Terms()
 
     def __post_init__(self):
         if not isinstance(self.name, str) or not self.name:
@@ -72,7 +81,8 @@ class Search:
         return [self.passing + (self.failing - self.passing) / 2]
 
     def history(self):
-        return "; ".join(f"{offset!r} {'passed' if passed else 'failed'}" + (f" ({detail})" if detail else "")
+        terms = self.terms
+        return "; ".join(f"{offset!r} {terms.passed if passed else terms.failed}" + (f" ({detail})" if detail else "")
                          for offset, passed, detail in self.seen)
 
 
@@ -90,7 +100,7 @@ def _fail(search, reason):
 def _widen(search, side, widenings):
     """Move the end `side`, which did not behave, twice the width beyond it."""
     if search.widenings >= widenings:
-        _fail(search, f"no bracket after {search.widenings} widenings, the {side} end "
+        _fail(search, f"no bracket after {search.widenings} widenings, the {getattr(search.terms, side)} end "
                       f"{getattr(search, side)!r} did not behave")
         return
     search.widenings += 1
@@ -107,7 +117,9 @@ def _advance(search, results, widenings, limit):
     if search.checking:
         behaved = {end: results[getattr(search, end)] == (end == "passing") for end in search.checking}
         if behaved.get("passing") is False and behaved.get("failing") is False:
-            _fail(search, "the passing end failed and the failing end passed, so the figure is not monotonic")
+            terms = search.terms
+            _fail(search, f"the {terms.passing} end {terms.failed} and the {terms.failing} end {terms.passed}, "
+                          "so the figure is not monotonic")
             return
         wrong = [end for end, good in behaved.items() if not good]
         if wrong:
@@ -126,8 +138,8 @@ def _advance(search, results, widenings, limit):
     if not search.checking and search.width <= search.resolution:
         search.value = search.passing
     elif search.rounds >= limit:
-        _fail(search, f"unfinished after the round limit of {limit}, bracket {search.passing!r} passing "
-                      f"to {search.failing!r} failing")
+        _fail(search, f"unfinished after the round limit of {limit}, bracket {search.passing!r} "
+                      f"{search.terms.passing} to {search.failing!r} {search.terms.failing}")
 
 
 # ---- Lockstep --------------------------------------------------------------

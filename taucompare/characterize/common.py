@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import fcntl
+import sys
 import threading
 
 from ..spice import deck as decks
@@ -67,6 +68,8 @@ class Ngspice:
         self.cache = Cache(build / "cache", kit)
         self.workers = workers(study.workers)
         self.records, self._lock = [], threading.Lock()
+        self.progress = sys.stderr
+        self.batches = 0
 
     def __call__(self, kind, cell, points, outputs):
         return self.batch([(kind, cell, points, outputs)])[0]
@@ -102,4 +105,18 @@ class Ngspice:
             found[owner].update(results)
             with self._lock:
                 self.records.append(record)
+        self._report([record for _, record in ran], jobs)
         return found
+
+    def _report(self, records, jobs):
+        """One progress line a batch on standard error, since a study runs for long."""
+        with self._lock:
+            self.batches += 1
+            run = sum(not record["cached"] for record in self.records)
+            cpu = sum(record["cpu_s"] for record in self.records)
+            decks, points = len(self.records), sum(record["points"] for record in self.records)
+        kinds = ", ".join(dict.fromkeys(kind for kind, _, _, _ in jobs))
+        fresh = sum(not record["cached"] for record in records)
+        print(f"batch {self.batches} ({kinds}): {len(records)} decks, {fresh} run, "
+              f"{sum(record['points'] for record in records)} points; so far {decks} decks ({run} run), "
+              f"{points} points, {cpu:.1f} CPU s", file=self.progress, flush=True)

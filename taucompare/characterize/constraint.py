@@ -21,6 +21,7 @@ PICOSECOND = 1e-12
 PICOFARAD  = 1e-12
 TAG        = "judged"
 SAME_S     = 1e-15    # two printed crossings this close are one crossing
+CROSSINGS  = ("first_ps", "last_ps", "reference_ps")
 
 
 # ---- Arcs ------------------------------------------------------------------
@@ -214,17 +215,29 @@ class Verdict:
 
 def judge(values, judged, thresholds, limit=math.inf):
     """The verdict of one point: a setup or flip-flop hold point must capture with one
-    crossing within `limit`, and a latch hold point must keep the held value."""
+    crossing within `limit`, and a latch hold point must keep the held value.
+
+    A captured point whose crossings are missing, unreadable or not after the
+    reference crossing raises MeasureError, since no verdict can rest on it.
+    """
     found = outcome(values, judged.output_rising, thresholds)
     if judged.disturbance:
         return Verdict(found is Outcome.KEPT, f"Q {found.value} after closing")
     if found is not Outcome.CAPTURED:
         return Verdict(False, f"Q {found.value}")
-    missing = [key for key in ("first_ps", "last_ps", "reference_ps") if key not in values]
+    missing = [key for key in CROSSINGS if key not in values]
     if missing:
         raise MeasureError(f"a captured point printed no {missing[0]}")
+    unreadable = [key for key in CROSSINGS if not math.isfinite(values[key])]
+    if unreadable:
+        raise MeasureError(f"a captured point printed {unreadable[0]} {values[unreadable[0]]}, not a number")
     first, last = values["first_ps"] * PICOSECOND, values["last_ps"] * PICOSECOND
     delay = last - values["reference_ps"] * PICOSECOND
+
+    # Q moves only after its reference, so a crossing at or before it is a fault of the measure
+    if not delay > 0:
+        raise MeasureError(f"Q crossed at {last / PICOSECOND:.3f} ps, a delay of {delay / PICOSECOND:.3f} ps from "
+                           f"its reference at {values['reference_ps']:.3f} ps, which is not positive")
     if abs(last - first) > SAME_S:
         return Verdict(False, f"Q crossed more than once, first at {first / PICOSECOND:.2f} ps and last at "
                               f"{last / PICOSECOND:.2f} ps", delay)

@@ -4,17 +4,20 @@
 
 import dataclasses
 import math
+import re
 
 import numpy as np
 
 from ..measure import Thresholds, edge_name
 from ..spice.deck import INSTANCE, Point, node, render
+from ..spice.runner import SimulationError
 from ..stimulus import Stimulus
 from . import constraint
-from .bisection import Search, lockstep
+from .bisection import Search, Terms, lockstep
 from .common import CharacterizationError, inverted
 
 SIDES      = ("new", "old")   # where Q ends at the data edge's value, and where it keeps the other
+KIND       = "metastability"
 TAG        = "tail"
 DIGITS     = 15               # printed time digits, for offsets of 1e-19 s on a few ns
 NANOSECOND = 1e-9
@@ -147,40 +150,69 @@ def read(values, edge, offset, vdd):
     return Sample(offset, values["end"], new, delay)
 
 
+# The runner names a failed point only in its message, by deck and index
+FAILED_POINT = re.compile(rf"^(\S+) {KIND}: point (\d+) ")
+
+
+def point_name(edge, side, offset):
+    """A point named by cell, data edge, side and offset; side is None in the balance search."""
+    where = "balance search" if side is None else f"{side} side"
+    return f"{edge.name} {where} at offset {offset!r} s"
+
+
 def simulate(requests, study, header, simulator):
-    """[Sample] of (data edge, offset) requests, all in one batch of decks."""
-    jobs = {}
-    for edge, offset in requests:
+    """[Sample] of (data edge, side, offset) requests, all in one batch of decks, side None in the balance search."""
+    jobs, point_names = {}, {}
+    for edge, side, offset in requests:
         cell, points = jobs.setdefault(edge.cell.name, (edge.cell, []))
         sources, reference_at = stimulus(edge, offset, study, header)
         index = len(points)
         rising = bool(_arc(edge, study).reference_level)
         points.append(Point(index, sources, measures(index, edge, rising, reference_at, sources.stop, header),
-                            (TAG,), {"edge": edge.name, "offset": offset}))
+                            (TAG,), {"edge": edge.name, "side": side, "offset": offset}))
+        point_names[(edge.cell.name, index)] = point_name(edge, side, offset)
     names = list(jobs)
-    results = simulator.batch([("metastability", jobs[name][0], jobs[name][1], jobs[name][0].outputs)
-                               for name in names])
+    try:
+        results = simulator.batch([(KIND, jobs[name][0], jobs[name][1], jobs[name][0].outputs) for name in names])
+    except SimulationError as error:
+        match = FAILED_POINT.match(str(error))
+        key = (match[1], int(match[2])) if match else None
+        if key not in point_names:
+            raise
+        raise MetastabilityError(f"{point_names[key]}: {error}") from error
     found = dict(zip(names, results))
+
     samples, position = [], dict.fromkeys(names, 0)
-    for edge, offset in requests:
+    for edge, side, offset in requests:
         number = position[edge.cell.name]
         position[edge.cell.name] += 1
-        samples.append(read(found[edge.cell.name][number][TAG], edge, offset, header.nom_voltage))
+        values = found.get(edge.cell.name, {}).get(number, {}).get(TAG)
+        if values is None:
+            raise MetastabilityError(f"{point_name(edge, side, offset)}: the simulator gave no {TAG} result "
+                                     f"for point {number}")
+        samples.append(read(values, edge, offset, header.nom_voltage))
     return samples
 
 
 # ---- Balance point ---------------------------------------------------------
+
+# The search's passing end is where Q captures, and its failing end where Q keeps
+BALANCE_TERMS = Terms(passing="capturing", failing="keeping", passed="captured", failed="kept")
+
+# Far from balance Q settles within the time, and near it Q settles late
+WINDOW_TERMS = Terms(passing="far", failing="near", passed="in time", failed="late")
+
 
 def balance(edges, study, header, simulator):
     """{data edge: Balance} of every edge, searched in lockstep to `resolution_s`."""
     settings = study.metastability
     keeping, capturing = (value * PICOSECOND for value in settings.bracket_ps)
     searches = {edge.name: Search(name=edge.name, passing=capturing, failing=keeping,
-                                  resolution=settings.resolution_s) for edge in edges}
+                                  resolution=settings.resolution_s, terms=BALANCE_TERMS) for edge in edges}
     by_name = {edge.name: edge for edge in edges}
 
     def evaluate(requests):
-        chosen = [(by_name[search.name], offset) for search, offset in requests]
+        chosen = [(by_name[search.name], None, offset) for search, offset in requests]
         return [(sample.new, f"Q at {sample.end:.4g} V") for sample in simulate(chosen, study, header, simulator)]
 
     lockstep(list(searches.values()), evaluate, settings.widenings)
@@ -210,7 +242,7 @@ def tails(balances, distances, study, header, simulator):
     for edge, found in balances.items():
         for side in SIDES:
             for distance in distances:
-                requests.append((edge, found.at(side, distance)))
+                requests.append((edge, side, found.at(side, distance)))
                 keys.append((edge, side, distance))
     try:
         samples = simulate(requests, study, header, simulator)
@@ -478,11 +510,11 @@ def direct_window(found, settling, study, header, simulator):
     last crossing comes `settling` after the reference, by lockstep bisection on ln d."""
     sides = {fit.name: fit for fit in found.fitted}
     searches = [Search(name=name, passing=math.log(max(fit.distances)), failing=math.log(min(fit.distances)),
-                       resolution=WINDOW_RESOLUTION) for name, fit in sides.items()]
+                       resolution=WINDOW_RESOLUTION, terms=WINDOW_TERMS) for name, fit in sides.items()]
 
     def evaluate(requests):
         chosen = [sides[search.name] for search, _ in requests]
-        points = [(fit.edge, found.balances[fit.edge].at(fit.side, math.exp(x)))
+        points = [(fit.edge, fit.side, found.balances[fit.edge].at(fit.side, math.exp(x)))
                   for fit, (_, x) in zip(chosen, requests)]
         verdicts = []
         for fit, (_, x), sample in zip(chosen, requests, simulate(points, study, header, simulator)):

@@ -6,7 +6,7 @@ import pandas as pd
 
 from .. import flow
 from ..characterize import constraint
-from ..lookup import bilinear, read_tables
+from ..lookup import TableError, bilinear, read_tables
 
 BOUND_PS   = 3.0     # architecture, Table 6
 PICOSECOND = 1e-12
@@ -32,22 +32,40 @@ def finished_arcs(cells, study, results):
     return found
 
 
-def measure(cells, study, header, simulator, results, library):
-    """One row for each arc at each unseen pair: the direct search against the written table."""
-    grid = {arc: value * header.seconds for arc, value in finished_arcs(cells, study, results).items()}
-    unseen = [arc for cell in cells for arc in constraint.arcs(cell, study, study.unseen)]
-    delays = constraint.relaxed(unseen, study, header, simulator)
-    direct = constraint.search(unseen, grid, study, header, simulator, delays)
-
-    tables = read_tables(library)
-    rows = []
+def _tables(library, unseen):
+    """{arc: (index_1, index_2, values)} of the written table of each unseen arc."""
+    try:
+        tables = read_tables(library)
+    except TableError as error:
+        raise constraint.CharacterizationError(str(error)) from None
+    found = {}
     for arc in unseen:
         key = (arc.cell.name, arc.cell.data, arc.cell.clock, arc.timing_type, arc.figure)
         if key not in tables:
             raise constraint.CharacterizationError(f"{library} has no {arc.timing_type} {arc.figure} table "
                                                    f"of {arc.cell.name} {arc.cell.data}")
-        index_1, index_2, values = tables[key]
-        table = bilinear(index_1, index_2, values, arc.data_slew, arc.clock_slew) * header.seconds
+        found[arc] = tables[key]
+    return found
+
+
+def measure(cells, study, header, simulator, results, library):
+    """One row for each arc at each unseen pair: the direct search against the written table."""
+    unseen = [arc for cell in cells for arc in constraint.arcs(cell, study, study.unseen)]
+    tables = _tables(library, unseen)
+
+    # Direct searches, seeded from the grid
+    grid = {arc: value * header.seconds for arc, value in finished_arcs(cells, study, results).items()}
+    delays = constraint.relaxed(unseen, study, header, simulator)
+    direct = constraint.search(unseen, grid, study, header, simulator, delays)
+
+    rows = []
+    for arc in unseen:
+        index_1, index_2, values = tables[arc]
+        try:
+            table = bilinear(index_1, index_2, values, arc.data_slew, arc.clock_slew) * header.seconds
+        except TableError as error:
+            raise constraint.CharacterizationError(f"{library}: {arc.timing_type} {arc.figure} table of "
+                                                   f"{arc.cell.name} {arc.cell.data}: {error}") from None
         error = (table - direct[arc]) / PICOSECOND
         rows.append({"cell": arc.cell.name, "timing_type": arc.timing_type, "figure": arc.figure,
                      "data_slew": arc.data_slew, "clock_slew": arc.clock_slew,

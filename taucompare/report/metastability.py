@@ -1,20 +1,24 @@
 # ----------------------------------------------------------------------------
-# metastability.py  Tau tables, summary, MTBF curves and the tau check
+# metastability.py  Tau tables, summary, second sources and MTBF curves
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import io
 import math
 
 import numpy as np
 import pandas as pd
 
+from ..characterize.common import CharacterizationError
 from ..characterize.metastability import (MASTER, NANOSECOND, PICOSECOND, SIDES, MetastabilityError, data_edges,
                                           direct_window, failure_window, growth, growth_tau, settling_inside)
 
 MOVE_SHARE   = 0.05   # the committed tau may move by 5%
-WINDOW_SHARE = 0.30   # T0 against the direct failure window
+WINDOW_SHARE = 0.30   # fitted failure window against the direct one
 GROWTH_SHARE = 0.20   # tau against the growth of the master latch
-SUMMARY_COLUMNS = ("cell", "data_edge", "side", "tau_ps", "a_ps", "residual_ps", "t0_s", "mtbf_s")
+SUMMARY_COLUMNS  = ("cell", "data_edge", "side", "tau_ps", "a_ps", "residual_ps", "t0_s", "mtbf_s")
+FIGURE_COLUMNS   = ("tau_ps", "a_ps", "residual_ps", "t0_s", "mtbf_s")
+POSITIVE_COLUMNS = ("tau_ps", "t0_s", "mtbf_s")
 
 
 # ---- Results table ---------------------------------------------------------
@@ -26,9 +30,9 @@ def rows(results, study):
     for name, result in results.items():
         try:
             cell_figures = {"cell_tau_ps": result.tau / PICOSECOND, "t0_s": result.t0,
-                            "mtbf_s": result.mtbf(scenario)}
-        except MetastabilityError:
-            cell_figures = {"cell_tau_ps": math.nan, "t0_s": math.nan, "mtbf_s": math.nan}
+                            "mtbf_s": result.mtbf(scenario), "cell_error": ""}
+        except MetastabilityError as error:
+            cell_figures = {"cell_tau_ps": math.nan, "t0_s": math.nan, "mtbf_s": math.nan, "cell_error": str(error)}
         for edge in data_edges(result.cell):
             for side in SIDES:
                 fit = result.fits.get((edge, side))
@@ -64,8 +68,7 @@ def render(frame):
     for name, group in frame.groupby("cell", sort=False):
         first = group.iloc[0]
         if math.isnan(first["t0_s"]):
-            reasons = [text for text in group["error"] if text]
-            lines.append(f"{name}: no tau, T0 or MTBF. {' '.join(reasons)}")
+            lines.append(f"{name}: no tau, T0 or MTBF. {first['cell_error']}")
         else:
             lines.append(f"{name}: tau {first['cell_tau_ps']:.2f} ps, T0 {first['t0_s']:.4g} s, MTBF "
                          f"{first['mtbf_s']:.4g} s at {first['resolution_ns']:g} ns, {first['clock_hz']:.4g} Hz "
@@ -89,7 +92,7 @@ def summary(frame, provenance):
 
 
 def read_summary(path):
-    """The committed summary, every column present and every figure readable."""
+    """The committed summary, every column present, every figure readable and one row a side."""
     try:
         frame = pd.read_csv(path, comment="#")
     except FileNotFoundError:
@@ -99,10 +102,29 @@ def read_summary(path):
     missing = [column for column in SUMMARY_COLUMNS if column not in frame.columns]
     if missing:
         raise MetastabilityError(f"{path}: the summary has no column {missing[0]}")
-    figures = frame[["tau_ps", "a_ps", "t0_s"]].apply(pd.to_numeric, errors="coerce")
+    figures = frame[list(FIGURE_COLUMNS)].apply(pd.to_numeric, errors="coerce")
     if frame.empty or not np.all(np.isfinite(figures.to_numpy(dtype=float, na_value=np.nan))):
         raise MetastabilityError(f"{path}: the summary holds no rows or a figure that is not a number")
     frame[list(figures.columns)] = figures
+
+    # Signs of the figures
+    for column in POSITIVE_COLUMNS:
+        if not (frame[column] > 0).all():
+            raise MetastabilityError(f"{path}: the summary holds a {column} that is not positive")
+    if not (frame["residual_ps"] >= 0).all():
+        raise MetastabilityError(f"{path}: the summary holds a negative residual_ps")
+
+    # One row a side
+    strange = frame[~frame["data_edge"].isin(("rise", "fall")) | ~frame["side"].isin(SIDES)]
+    if not strange.empty:
+        row = strange.iloc[0]
+        raise MetastabilityError(f"{path}: the summary names data edge {row['data_edge']!r} and side "
+                                 f"{row['side']!r}, not rise or fall and {' or '.join(SIDES)}")
+    repeated = frame[frame.duplicated(["cell", "data_edge", "side"])]
+    if not repeated.empty:
+        row = repeated.iloc[0]
+        raise MetastabilityError(f"{path}: the summary holds {row['cell']} {row['data_edge']} {row['side']} "
+                                 "more than once")
     return frame
 
 
@@ -131,40 +153,176 @@ def moves(committed, result):
 
 # ---- Second sources --------------------------------------------------------
 
+def _window(result, study, header, simulator):
+    """(settling time, direct window, fitted window, sides) at a settling time inside every
+    fitted side, where sides holds (side name, fitted, direct) of each fitted side."""
+    fits = result.fitted
+    settling = settling_inside(fits)
+    direct = direct_window(result, settling, study, header, simulator)
+    sides = tuple((fit.name, fit.window(settling), direct[(fit.edge, fit.side)]) for fit in fits)
+    return settling, sum(direct.values()), failure_window(fits, settling), sides
+
+
+def _growth(result, study, header, simulator):
+    """[(side name, fitted tau, growth tau)] of each data edge with a fitted side, or None
+    where the master latch nodes of the cell are not known."""
+    nodes = MASTER.get(result.cell.name)
+    if nodes is None:
+        return None
+    fits = result.fitted
+
+    # Nearest the balance point, the differential stays small longest
+    distance = min(study.metastability.fit_offsets)
+    found = []
+    for edge, balance in result.balances.items():
+        sides = [fit for fit in fits if fit.edge == edge]
+        if not sides:
+            continue
+        times, volts = growth(edge, balance, distance, nodes, study, header, simulator)
+        measured = growth_tau(times, volts, header.nom_voltage)
+        found += [(fit.name, fit.tau, measured) for fit in sides]
+    return found
+
+
 def second_sources(result, study, header, simulator):
     """The direct failure window at one settling time, and, for a cell whose master
     latch nodes are known, the growth tau of each data edge against its fitted sides.
 
     Returns {"window": (settling, direct, fitted), "growth": [(side name, fitted tau, growth tau)]}.
     """
-    fits = result.fitted
-    settling = settling_inside(fits)
-    direct = direct_window(result, settling, study, header, simulator)
-    found = {"window": (settling, sum(direct.values()), failure_window(fits, settling)), "growth": []}
-    nodes = MASTER.get(result.cell.name)
-    if nodes is None:
-        return found
-    distance = study.metastability.fit_offsets[0]
-    for edge, balance in result.balances.items():
-        times, volts = growth(edge, balance, distance, nodes, study, header, simulator)
-        measured = growth_tau(times, volts, header.nom_voltage)
-        found["growth"] += [(fit.name, fit.tau, measured) for fit in fits if fit.edge == edge]
-    return found
+    settling, direct, fitted, sides = _window(result, study, header, simulator)
+    return {"window": (settling, direct, fitted), "window_sides": sides,
+            "growth": _growth(result, study, header, simulator) or []}
 
 
 def share(measured, reference):
     return (measured - reference) / reference
 
 
-def render_second_sources(found):
+def _figure(value):
+    return isinstance(value, (int, float, np.floating)) and not isinstance(value, bool) \
+        and math.isfinite(value) and value > 0
+
+
+@dataclasses.dataclass(frozen=True)
+class Agreement:
+    """A fitted figure of one cell against its second source, with the bound on their share."""
+
+    cell:     str
+    kind:     str             # "window" or "growth"
+    name:     str             # what is compared
+    bound:    float           # largest share of the fitted figure off the second source
+    fitted:   float | None    # seconds, a failure window or a tau
+    measured: float | None
+    reason:   str = ""        # why the check could not be made
+    sides:    tuple = ()      # (side name, fitted, direct) of a window, printed and not judged
+
+    @property
+    def error(self):
+        """Share of the fitted figure off the second source, NaN where either figure is unusable."""
+        if not (_figure(self.fitted) and _figure(self.measured)):
+            return math.nan
+        return share(self.fitted, self.measured)
+
+    @property
+    def passed(self):
+        return not self.reason and abs(self.error) <= self.bound
+
+    @property
+    def verdict(self):
+        if self.passed:
+            return "pass"
+        if self.reason:
+            return f"miss, {self.reason}"
+        if math.isnan(self.error):
+            return f"miss, no usable figure (fitted {self.fitted!r}, measured {self.measured!r})"
+        return "miss"
+
+
+def _window_name(cell, settling):
+    return " ".join(part for part in (cell, f"failure window at {settling / PICOSECOND:.2f} ps") if part)
+
+
+def _reason(error):
+    return " ".join([str(error), *getattr(error, "__notes__", ())])
+
+
+def agreements(cell, found):
+    """[Agreement] of one cell's second sources as second_sources gives them."""
     settling, direct, fitted = found["window"]
-    error = share(fitted, direct)
-    lines = [f"failure window at {settling / PICOSECOND:.2f} ps: fitted {fitted:.4g} s, direct {direct:.4g} s, "
-             f"{100 * error:+.2f}% (bound {100 * WINDOW_SHARE:g}%)"]
-    for name, fitted_tau, measured in found["growth"]:
-        lines.append(f"{name}: tau {fitted_tau / PICOSECOND:.2f} ps, master growth {measured / PICOSECOND:.2f} ps, "
-                     f"{100 * share(fitted_tau, measured):+.2f}% (bound {100 * GROWTH_SHARE:g}%)")
+    rows_found = [Agreement(cell, "window", _window_name(cell, settling), WINDOW_SHARE, fitted, direct,
+                            sides=tuple(found.get("window_sides", ())))]
+    rows_found += [Agreement(cell, "growth", name, GROWTH_SHARE, fitted_tau, measured)
+                   for name, fitted_tau, measured in found["growth"]]
+    return rows_found
+
+
+def second_source_checks(results, study, header, simulator):
+    """[Agreement] of the second sources of every cell in {cell name: Result}.
+
+    A check that cannot be made, as where a search or the growth fit fails,
+    is a missed row with its reason, so the caller can judge every cell before
+    writing anything.
+    """
+    found = []
+    for name, result in results.items():
+        try:
+            settling, direct, fitted, sides = _window(result, study, header, simulator)
+            found.append(Agreement(name, "window", _window_name(name, settling), WINDOW_SHARE, fitted, direct,
+                                   sides=sides))
+        except CharacterizationError as error:
+            found.append(Agreement(name, "window", f"{name} failure window", WINDOW_SHARE, None, None,
+                                   _reason(error)))
+        try:
+            measured = _growth(result, study, header, simulator)
+        except CharacterizationError as error:
+            found.append(Agreement(name, "growth", f"{name} master growth", GROWTH_SHARE, None, None,
+                                   _reason(error)))
+            continue
+        found += [Agreement(name, "growth", side, GROWTH_SHARE, tau, growth_found)
+                  for side, tau, growth_found in measured or ()]
+    return found
+
+
+def all_passed(checks):
+    """True only where there is a check and every one passed."""
+    checks = list(checks)
+    return bool(checks) and all(found.passed for found in checks)
+
+
+def _scaled(value, unit):
+    return f"{value / unit:.2f}" if _figure(value) else "none"
+
+
+def render_checks(checks):
+    """Plain-text lines of second-source checks, one a row with its verdict."""
+    lines = []
+    for found in checks:
+        error = "none" if math.isnan(found.error) else f"{100 * found.error:+.2f}%"
+        if found.reason:
+            lines.append(f"{found.name}: bound {100 * found.bound:g}%, {found.verdict}")
+        elif found.kind == "window":
+            fitted, direct = (f"{value:.4g} s" if _figure(value) else "none"
+                              for value in (found.fitted, found.measured))
+            lines.append(f"{found.name}: fitted {fitted}, direct {direct}, {error}, "
+                         f"bound {100 * found.bound:g}%, {found.verdict}")
+            for side, side_fitted, side_direct in found.sides:
+                lines.append(f"    {side}: fitted {side_fitted:.4g} s, direct {side_direct:.4g} s, "
+                             f"{100 * share(side_fitted, side_direct):+.2f}%, not judged alone")
+        else:
+            lines.append(f"{found.name}: tau {_scaled(found.fitted, PICOSECOND)} ps, master growth "
+                         f"{_scaled(found.measured, PICOSECOND)} ps, {error}, bound {100 * found.bound:g}%, "
+                         f"{found.verdict}")
+    for cell in dict.fromkeys(found.cell for found in checks):
+        if not any(found.cell == cell and found.kind == "growth" for found in checks):
+            lines.append(f"{cell or 'the cell'}: growth not checked, since the nodes of its master latch are "
+                         "not known")
     return lines
+
+
+def render_second_sources(found, cell=""):
+    """Lines of one cell's second sources, each with its bound and verdict."""
+    return render_checks(agreements(cell, found))
 
 
 # ---- MTBF curve ------------------------------------------------------------
