@@ -39,7 +39,7 @@ The findings of the architecture review are listed below, in its own order.
      - The feedback-length fault could fail no check, since every tau check compared the patched circuit with itself.
      - high
      - The committed summary keeps the per-edge tau of ``sg13g2_dfrbp_1``, an own check recomputes it, and the patch goes into the project's netlist code.
-     - ``tests/faults/feedback_length_doubled.patch`` doubles L of MP5 in the CDL reader, and its ``[[fault]]`` entry runs ``python -m taucompare tau-check`` against ``doc/metastability.csv``. On a patched copy tau of the rising D of ``sg13g2_dfrbp_1`` moved from 63.22 to 77.09 ps (+21.9%). ``tests/test_metastability_gate.py::test_committed_tau_of_the_flip_flop_holds`` runs the same comparison on the tree in CI.
+     - ``tests/faults/feedback_length_doubled.patch`` doubles L of MP5 in the CDL reader, and its ``[[fault]]`` entry runs ``python -m taucompare tau-check`` against ``doc/metastability.csv``. On a patched copy at commit c42c321, ``tau-check`` gave tau of the rising D of ``sg13g2_dfrbp_1`` 77.09 ps against 63.22 ps (+21.9%). ``tests/test_metastability_gate.py::test_committed_tau_of_the_flip_flop_holds`` runs the same comparison on the tree in CI.
    * - A4, C1
      - The setup and hold budget was two to three times too low for the windows that the slowest ramps and the write cycle need.
      - high
@@ -124,7 +124,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - T0 read with each edge's own tau (68 and 65 ps, clock-to-Q 200 ps at d = 1 ps) is 4.06e-11 s, and read with the common tau of 68 ps it is 8.30e-11 s, a ratio of 2.04. No check would see the difference. The case holds.
      - medium
      - T0 is the sum over both edges of exp(a_e / tau_e), each with its own tau, and it is checked at one settling time against a failure window found directly by ngspice bisection, within 30%.
-     - ``tests/test_metastability.py::test_failure_window_t0_and_mtbf_by_hand`` checks T0 and MTBF against a hand calculation with two sides of different tau, where a common tau of 60 ps would give a window about 150 times larger. ``tests/test_metastability_gate.py::test_t0_against_the_direct_failure_window`` compares the window of ``sg13g2_dfrbp_1`` at 843.65 ps with one found by ngspice bisection, within 0.01%.
+     - ``tests/test_metastability.py::test_failure_window_t0_and_mtbf_by_hand`` checks T0 and MTBF against a hand calculation with two sides of different tau, where a common tau of 60 ps would give a window about 150 times larger. ``tests/test_metastability_gate.py::test_t0_against_the_direct_failure_window`` compares the window of ``sg13g2_dfrbp_1`` at 843.65 ps with one found by ngspice bisection, within its bound of 30%. The sides differ by +1.14% and -1.50% and cancel in the sum, and the bisection places each side within 0.34% (``python -m taucompare tau-summary --cellset sample`` at commit f9cc7f3).
 
 4 Review of stage 1
 ===================
@@ -291,7 +291,7 @@ Stage 3 builds the balance search, the tail fit, T0, MTBF and their checks on th
      - Fix
      - Cover
    * - M1
-     - With fit offsets from 1e-17 to 1e-13 s, the rising D of ``sg13g2_dfrbp_1`` missed the residual bound of 2 ps by 0.09 ps, since the local slope of its tail is 60.8 ps between 3.16e-14 and 1e-13 s against 63.8 ps next to balance.
+     - With fit offsets from 1e-17 to 1e-13 s, the rising D of ``sg13g2_dfrbp_1`` gave a residual of 2.09 ps, 0.09 ps past the bound of 2 ps, since the local slope of its tail is 61.2 ps between 1e-14 and 1e-13 s against 63.7 ps between 1e-17 and 1e-16 s (``tau-check`` at commit c42c321 with the fit offsets extended to 1e-13 s).
      - high
      - The fit starts at 1e-14 s, inside the architecture's limit of 1e-13 s, and its residual is then 0.72 ps. The bound was not changed.
      - ``tests/test_metastability_gate.py::test_tails_fit_within_their_bound``.
@@ -376,3 +376,134 @@ Stage 4 builds the MOTIS kernel, its ITA variant and the level 1 chain, and prov
      - low
      - Each fails by name before the first step. A method of one sweep and one Newton step takes no tolerance.
      - ``tests/test_motis_kernel.py``: ``test_node_that_no_channel_touches_fails_naming_it``, ``test_boolean_capacitance_fails``, ``test_device_listed_twice_fails_in_the_arrays`` and ``test_a_repeated_method_of_one_repeat_fails``.
+
+9 Repairs from the review of stages 2 and 3
+===========================================
+
+A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A mutation probe tried 61 changes of the stage 2 and 3 code against the tests of bisection, constraint, metastability, look-up, configuration, measure, latch capture and thresholds, and 28 changes of behaviour passed them. A bad-input probe and a first hour with the README found the other cases. The rows below give each case with its fix and cover. A rerun of the same 28 mutations on a copy of the tree at commit f9cc7f3 killed all 28. Two of them, in the gate, are killed only by the fast tests of ``tests/test_constraint_gate.py``, which run beside its three tests that need the sample's cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - In the constraint search, the load taken without its unit conversion, the seeded bracket reversed or twice as wide, the pushout limit changed, a missing ``last_ps`` met by a raw ``KeyError``, and the 1 fs rule made non-strict, all passed the tests.
+     - high
+     - Tests without ngspice on the made-up header in ps and fF, and a fake simulator for ``search``. The judgement names each missing crossing.
+     - ``tests/test_constraint.py``: ``test_settling_counts_the_load_in_picofarads``, ``test_search_brackets_round_seeds_and_stops_at_the_pushout_limit``, ``test_each_missing_crossing_is_named``, ``test_crossings_exactly_one_femtosecond_apart_are_one`` and ``test_crossings_just_past_one_femtosecond_apart_are_two``.
+   * - R2
+     - In the metastability decks, the output direction flipped, ``1 - input_fall`` read as ``input_fall``, the reference time moved by 10 ps, the 0.01 pF load dropped, the two slews swapped, the reference edge taken from the data edge, and times printed with too few digits to part 1e-19 from 2e-19 s, all passed. So did ``<=`` for ``<`` on ``min_points``, equal delays taken as growth, a residual on the bound refused, and a direct window that reported its failing end or began from a wrong bracket.
+     - high
+     - Tests without ngspice on the made-up header, with a value exactly on each limit and one just past it, and a fake simulator for ``direct_window`` checked against a hand calculation.
+     - ``tests/test_metastability.py``: ``test_measures_take_the_thresholds_of_their_edges``, ``test_reference_crossing_lies_on_the_input_threshold``, ``test_slews_and_load_are_the_metastability_settings``, ``test_offsets_a_tenth_of_an_attosecond_apart_print_apart``, ``test_crossings_at_exactly_min_points_fit``, ``test_equal_delays_do_not_grow``, ``test_residual_bound``, ``test_direct_window_by_hand`` and ``test_direct_window_outside_the_fitted_range_fails``.
+   * - R3
+     - In the metastability report, T0 compared in place of the window at the settling time, the growth run at the wrong offset, ``.any()`` for ``.all()`` in the summary's cell filter, the first side's tau printed as the cell's, and ``t0_s`` dropped from the summary reader's check, all passed.
+     - high
+     - Tests with made-up results and a fake simulator. ``second_sources`` is checked by hand, tightly enough to catch a factor of 2 or a swapped edge. The growth run takes the fit offset nearest the balance point by value, and the reader checks every figure, its sign, its edge and side names, and one row a side.
+     - ``tests/test_metastability_report.py``: ``test_second_source_window_by_hand``, ``test_second_source_growth_by_hand``, ``test_summary_keeps_a_cell_only_when_every_tail_passed_its_gate``, ``test_render_gives_the_cell_tau`` and ``test_read_summary_fails_on_a_figure_that_is_not_a_number``.
+   * - R4
+     - In the setup and hold gate, the look-up axes swapped and the grid seeds left in library units passed, and the finite-point check of the look-up could be removed. ``constraint_gate.measure`` ran only in the tests that need the sample's cache.
+     - high
+     - A fast test of ``measure`` with a fake simulator on the made-up header and a table whose values all differ. The gate reads and checks the library before its first run.
+     - ``tests/test_constraint_gate.py::test_gate_on_a_made_up_device`` and ``tests/test_lookup.py::test_look_up_off_the_finite_plane``.
+   * - R5
+     - An end level exactly on the rail band and a peak exactly on the output threshold were never tried, so ``<`` for ``<=`` and ``>`` for ``>=`` passed.
+     - medium
+     - Tests with both values exactly on their limits, on the falling output, where the levels are exact floats.
+     - ``tests/test_measure.py``: ``test_end_exactly_on_band_captures``, ``test_end_exactly_on_band_keeps``, ``test_peak_exactly_on_threshold_crosses`` and ``test_peak_exactly_on_threshold_returns``.
+   * - R6
+     - A Liberty table holding ``nan`` or ``inf`` was read, since the parser takes them for numbers, and the look-up then returned NaN, so the gate printed a miss with no cause.
+     - medium
+     - The table reader refuses a value or index that is not finite and names cell, pin, related pin, timing type, figure and the grid point. The look-up refuses one as well, and the command line reports either error in one line.
+     - ``tests/test_lookup.py``: ``test_values_not_finite``, ``test_index_not_finite`` and the two- and one-axis cases, ``tests/test_constraint_gate.py::test_table_holding_no_number_fails_before_any_run``, and ``tests/test_flow.py::test_known_errors_end_in_one_line``.
+   * - R7
+     - A metastability deck whose output lacked one point's result line named the edge but not the side and offset. A simulator that returned no result for a point raised a bare ``KeyError``.
+     - medium
+     - The error names cell, data edge, side and offset of the point.
+     - ``tests/test_metastability.py``: ``test_missing_tail_line_names_edge_side_and_offset``, ``test_missing_balance_line_names_edge_and_offset`` and ``test_result_missing_from_the_simulator_names_the_point``.
+   * - R8
+     - The balance search's error said "failing end" where it meant the end at which Q keeps its value, and the direct window's said "passing" and "failing" for the ends far from and near the balance point.
+     - low
+     - A search carries the words for its ends and verdicts. The balance search speaks of the capturing and keeping ends, and the direct window of the far and near ends.
+     - ``tests/test_bisection.py``: ``test_terms_name_the_ends_of_a_search_without_bracket``, ``test_terms_name_the_ends_of_a_search_that_is_not_monotonic`` and ``test_terms_name_the_ends_at_the_round_limit``, and ``tests/test_metastability.py::test_no_bracket_names_the_capturing_or_keeping_end``.
+   * - R9
+     - ``tau-summary`` wrote the summary and the curves before its second sources ran, and exited 0 when the window or growth check missed its bound.
+     - high
+     - The second sources of every cell run first, each with a verdict against its bound, and a miss, a check that cannot be made or no check at all writes nothing and exits 1.
+     - ``tests/test_flow.py``: ``test_tau_summary_writes_nothing_when_a_check_misses``, ``test_tau_summary_writes_into_the_build_when_every_check_passes`` and ``test_tau_summary_without_checks_fails``, and ``tests/test_metastability_report.py``: ``test_agreement_bound`` and ``test_checks_that_miss_or_cannot_be_made_fail``.
+   * - R10
+     - ``index-error --cell sg13g2_bogus`` ended in a ``KeyError``. ``--workers abc`` printed Python's ``int()`` message and ``--workers -1`` named the option twice. ``--cellset bogus`` did not list the sets, and ``bench --cellset bogus`` left ``build/bench/netlists/`` behind.
+     - low
+     - An unknown cell fails in one line that lists the configured cells, before any netlist is written. The option's check states the rule once. ``--cellset`` takes only the configured sets and lists them.
+     - ``tests/test_flow.py``: ``test_unknown_cell_lists_the_cells``, ``test_bad_workers_option_fails``, ``test_unknown_cellset_lists_the_sets`` and ``test_unknown_cellset_in_the_study_lists_the_sets``.
+   * - R11
+     - ``judge()`` accepted a clock-to-Q of zero or less, and a crossing printed as ``nan`` gave a verdict with a NaN delay.
+     - medium
+     - A captured point whose last crossing is not after its reference, or whose crossings are not finite, raises an error that names arc and offset.
+     - ``tests/test_constraint.py``: ``test_capture_at_or_before_its_reference_fails``, ``test_capture_just_after_its_reference_passes``, ``test_capture_before_its_reference_names_arc_and_offset`` and ``test_unreadable_crossing_is_named``.
+   * - R12
+     - The whole-file write of the netlists (case S11) had no test.
+     - low
+     - None was needed in the code.
+     - ``tests/test_flow.py::test_netlists_are_written_whole``.
+   * - R13
+     - ``flow.py`` read ``config/cells.toml`` whatever ``--config`` named.
+     - medium
+     - The study configuration names its cell descriptions in the key ``descriptions``, relative to its own folder.
+     - ``tests/test_flow.py``: ``test_descriptions_come_from_the_configuration`` and ``test_missing_descriptions_fail_naming_the_file``.
+   * - R14
+     - ``WORKERS`` reached neither the tests nor the faults check of ``signoff``.
+     - low
+     - The Makefile exports it as ``TAUCOMPARE_WORKERS``, which the set-up of every command and the tests read when ``--workers`` is not given. A value that is not a count fails by the variable's name.
+     - ``tests/test_flow.py``: ``test_workers_from_the_environment``, ``test_bad_workers_from_the_environment_fail``, ``test_environment_workers_reach_the_setup`` and ``test_makefile_passes_workers_to_every_target``.
+   * - R15
+     - ``tau-summary`` and ``index-error`` rewrote committed files by default.
+     - medium
+     - Both write under ``build/doc/`` by default. The ``refresh`` targets of the Makefile run every generator on a clean tree and copy the outputs over the committed files.
+     - ``tests/test_flow.py::test_outputs_go_to_the_build_by_default``.
+   * - R16
+     - Options had no stated defaults or choices, long runs printed nothing until the end, and ``tau-check`` printed no headings and no verdict line.
+     - low
+     - Every option states its default and choices, each batch of decks prints a line of progress on standard error, and ``tau-check`` prints headings and ends with PASS or FAIL.
+     - ``tests/test_flow.py::test_every_option_states_its_default`` and ``tests/test_batch.py::test_each_batch_reports_its_progress``. The tau-check lines are read in CI's faults check, whose fault must say "tau moved".
+   * - R17
+     - The committed Liberty headers named "with uncommitted changes" and commits before stage 3, and ``doc/index_error.md`` lacked the column of the related pin that the command writes.
+     - low
+     - Both were written again by their generators at a clean commit.
+     - The first lines of ``lib/sample``, ``lib/all`` and ``doc/index_error.md``, and signoff's ``rebuilt`` check of the committed library.
+   * - R18
+     - ``scipy`` was pinned and never imported.
+     - low
+     - The pin is gone.
+     - ``tests/test_flow.py::test_every_pinned_package_is_imported``.
+   * - R19
+     - Figures stood without the run that made them: the hang voltages of ``sg13g2_dlhq_1``, the MN6 probe and the summary's commit in ``doc/metastability.rst``, the 53 swaps and cases S1, S6 and S8 here, and the probe deck, the 58.1% run and the 50.9 s in ``doc/budget.rst``.
+     - medium
+     - The MN6 probe, the planted fault's move and the gate of case S8 were run again at commit c42c321 and are named. The summary's commit is named. Figures whose runs were not kept were removed, and the text says so.
+     - The runs named in the documents.
+   * - R20
+     - ``doc/metastability.rst`` said that a fit from 1e-13 s missed its bound by 2.09 ps, where case M1 said 0.09 ps.
+     - low
+     - The residual was 2.09 ps, 0.09 ps past the bound of 2 ps. The text now gives the residual and the run, ``tau-check`` at commit c42c321 with the fit offsets extended to 1e-13 s.
+     - The run named in ``doc/metastability.rst``, section 3.
+   * - R21
+     - The direct window was said to agree with the fit within 0.01%, which the two sides meet only by cancelling.
+     - low
+     - The sides are printed under the judged sum, and the documents give them, +1.14% and -1.50%, with the bisection's resolution of 0.34% a side.
+     - ``tests/test_metastability_report.py::test_window_sides_by_hand``, and the run named in ``doc/metastability.rst``, section 5.
+   * - R22
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless told otherwise, which is a picosecond on a figure in seconds, so many comparisons of times and capacitances were far looser than their relative tolerance.
+     - medium
+     - Every comparison of a figure in seconds or farads gives ``abs=0``.
+     - The tests of every module, which still pass.
+   * - R23
+     - The growth check of tau against the master latch runs only for ``sg13g2_dfrbp_1``, whose master nodes are known.
+     - low
+     - None in this repair. Table 7 of the architecture asks for one point, and the report prints "growth not checked" for each other cell rather than a pass.
+     - ``tests/test_metastability_report.py::test_checks_of_every_cell``.
+

@@ -9,7 +9,7 @@ taucompare metastability datasheet
 1 Scope
 =======
 
-This note gives the metastability constants tau and T0, and the MTBF at the study's scenario, of the five cells by ngspice with the kit's PSP models at ``tt_1p20V_25C``. It describes the method of ``taucompare/characterize/metastability.py``, the own gate and checks that judge it, and the cases where the last output crossing does not give a log-linear tail. Every figure below comes from ``python -m taucompare tau-summary --cellset all``, whose run is named in section 8. The committed summary ``doc/metastability.csv`` and the curves in ``doc/figures/`` are written by that command.
+This note gives the metastability constants tau and T0, and the MTBF at the study's scenario, of the five cells by ngspice with the kit's PSP models at ``tt_1p20V_25C``. It describes the method of ``taucompare/characterize/metastability.py``, the own gate and checks that judge it, and the cases where the last output crossing does not give a log-linear tail. Every figure below comes from ``python -m taucompare tau-summary --cellset all``, whose run is named in section 8. That command writes its summary and curves under ``build/doc/`` only after its second sources pass, and ``make refresh-metastability`` copies them over the committed summary ``doc/metastability.csv`` and the curves in ``doc/figures/``.
 
 2 Method
 ========
@@ -244,7 +244,7 @@ Each figure that signoff does not simulate again is compared at one point with a
      - Test
    * - T0 of ``sg13g2_dfrbp_1``
      - the failure window at 843.65 ps found directly by lockstep bisection on ln d, on each fitted side, to 1%
-     - fitted 7.307e-16 s against direct 7.307e-16 s, within 0.01%. The sides alone differ by +1.1% (rise) and -1.5% (fall).
+     - fitted 7.307e-16 s against direct 7.307e-16 s. The sides differ from their direct windows by +1.14% (rise) and -1.50% (fall) in ``python -m taucompare tau-summary --cellset sample`` at commit f9cc7f3, and their sum agrees closely only because the two cancel. The bisection halves the fit span of ln 1000 in ln d until the bracket is narrower than 0.01, which leaves 0.0067 and places each side's direct window within 0.34%.
      - 30%
      - ``test_t0_against_the_direct_failure_window``
    * - tau of ``sg13g2_dfrbp_1``

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,7 @@ from . import liberty
 from .bench import Timed, bench, work
 from .characterize import delay
 from .characterize.common import CharacterizationError
-from .config import STUDY, WORKERS_ENVIRONMENT, WORKERS_RULE, ConfigError, environment_workers
+from .config import STUDY, WORKERS_ENVIRONMENT, WORKERS_RULE, ConfigError
 from .flow import ROOT, Setup, commit, relative, run, tau
 from .kit import KitError
 from .lookup import TableError
@@ -262,8 +261,6 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     started = time.perf_counter()
     try:
-        if getattr(arguments, "workers", 0) is None:
-            arguments.workers = environment_workers(os.environ)
         commands = {"netlists": command_netlists, "characterize": command_characterize,
                     "index-error": command_index_error, "bench": bench,
                     "constraint-gate": command_constraint_gate, "tau-summary": command_tau_summary,

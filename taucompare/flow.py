@@ -12,7 +12,7 @@ import pandas as pd
 from . import liberty
 from .characterize import capacitance, constraint, delay, metastability
 from .characterize.common import Ngspice
-from .config import ConfigError, check_workers, load_cells, load_study
+from .config import ConfigError, check_workers, environment_workers, load_cells, load_study
 from .kit import Kit
 from .netlist import read_cdl, write_spice
 from .pending import covering_row
@@ -33,6 +33,8 @@ class Setup:
     def __init__(self, config, build, workers=None):
         self.kit = Kit()
         self.study = load_study(config, self.kit)
+        if workers is None:
+            workers = environment_workers(os.environ)
         if workers is not None:
             self.study = dataclasses.replace(self.study, workers=check_workers(workers, "--workers"))
         self.header = self.kit.header(self.study.liberty)

@@ -203,14 +203,12 @@ def test_bad_workers_from_the_environment_fail(text):
         environment_workers({"TAUCOMPARE_WORKERS": text})
 
 
-def test_environment_workers_reach_a_command(tmp_path, monkeypatch):
-    seen = []
+def test_environment_workers_reach_the_setup(tmp_path, monkeypatch):
     monkeypatch.setenv("TAUCOMPARE_WORKERS", "3")
-    monkeypatch.setattr(flow.Setup, "__init__", lambda self, config, build, workers=None: seen.append(workers)
-                        or (_ for _ in ()).throw(ConfigError("stopped after the set-up's arguments")))
-    assert main(["--build", str(tmp_path), "characterize"]) == 1
-    assert main(["--build", str(tmp_path), "characterize", "--workers", "2"]) == 1
-    assert seen == [3, 2]
+    assert flow.Setup(STUDY, tmp_path).ngspice().workers == 3
+    assert flow.Setup(STUDY, tmp_path, 2).ngspice().workers == 2
+    monkeypatch.setenv("TAUCOMPARE_WORKERS", "")
+    assert flow.Setup(STUDY, tmp_path).study.workers == 0
 
 
 def test_bad_environment_workers_fail_a_command(tmp_path, monkeypatch, capsys):
