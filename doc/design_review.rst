@@ -424,8 +424,8 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
    * - R7
      - A metastability deck whose output lacked one point's result line named the edge but not the side and offset. A simulator that returned no result for a point raised a bare ``KeyError``.
      - medium
-     - The error names cell, data edge, side and offset of the point.
-     - ``tests/test_metastability.py``: ``test_missing_tail_line_names_edge_side_and_offset``, ``test_missing_balance_line_names_edge_and_offset`` and ``test_result_missing_from_the_simulator_names_the_point``.
+     - The runner's error carries the cell, kind and index of the failed point, and the metastability step names its cell, data edge, side and offset.
+     - ``tests/test_runner.py::test_parse_names_the_failed_point``, and ``tests/test_metastability.py``: ``test_missing_tail_line_names_edge_side_and_offset``, ``test_missing_balance_line_names_edge_and_offset`` and ``test_result_missing_from_the_simulator_names_the_point``.
    * - R8
      - The balance search's error said "failing end" where it meant the end at which Q keeps its value, and the direct window's said "passing" and "failing" for the ends far from and near the balance point.
      - low

@@ -176,6 +176,16 @@ def test_parse_refuses_garbled_lines(name):
         parse(GARBLED[name], one_point_deck("Q_rise"))
 
 
+# A point's own fault names the point, and the unknown point names none
+@pytest.mark.parametrize("name, point", [("tag printed twice", 0), ("not a number", 0), ("key given twice", 0),
+                                         ("no done line", 0), ("no line of a tag", 0), ("unknown point", None)])
+def test_parse_names_the_failed_point(name, point):
+    with pytest.raises(SimulationError) as error:
+        parse(GARBLED[name], one_point_deck("Q_rise"))
+    assert (error.value.cell, error.value.kind, error.value.point) == \
+        ((LATCH, "delay", point) if point is not None else (None, None, None))
+
+
 # ---- Cache -----------------------------------------------------------------
 
 def test_cache_hit_is_checked_as_a_fresh_run(tmp_path, capsys, kit, study, header, netlists, written, thresholds):

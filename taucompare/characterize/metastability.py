@@ -4,7 +4,6 @@
 
 import dataclasses
 import math
-import re
 
 import numpy as np
 
@@ -150,10 +149,6 @@ def read(values, edge, offset, vdd):
     return Sample(offset, values["end"], new, delay)
 
 
-# The runner names a failed point only in its message, by deck and index
-FAILED_POINT = re.compile(rf"^(\S+) {KIND}: point (\d+) ")
-
-
 def point_name(edge, side, offset):
     """A point named by cell, data edge, side and offset; side is None in the balance search."""
     where = "balance search" if side is None else f"{side} side"
@@ -175,8 +170,7 @@ def simulate(requests, study, header, simulator):
     try:
         results = simulator.batch([(KIND, jobs[name][0], jobs[name][1], jobs[name][0].outputs) for name in names])
     except SimulationError as error:
-        match = FAILED_POINT.match(str(error))
-        key = (match[1], int(match[2])) if match else None
+        key = (error.cell, error.point) if error.kind == KIND else None
         if key not in point_names:
             raise
         raise MetastabilityError(f"{point_names[key]}: {error}") from error

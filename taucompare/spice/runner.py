@@ -23,6 +23,10 @@ DIGEST   = re.compile(r"sha256 ([0-9a-f]{64})")
 class SimulationError(RuntimeError):
     """A run or point that failed; it leaves no result and no cache entry."""
 
+    def __init__(self, message, cell=None, kind=None, point=None):
+        super().__init__(message)
+        self.cell, self.kind, self.point = cell, kind, point    # the failed point, where one is known
+
 
 @functools.cache
 def ngspice_version():
@@ -70,7 +74,8 @@ def parse(lines, deck):
         if index not in found:
             raise SimulationError(f"{deck.cell} {deck.kind}: result line for unknown point {index}: {line}")
         if tag in found[index]:
-            raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed {tag} twice")
+            raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed {tag} twice",
+                                  deck.cell, deck.kind, index)
         values = {}
         for word in rest:
             key, sign, text = word.partition("=")
@@ -79,18 +84,22 @@ def parse(lines, deck):
             except ValueError:
                 value = math.nan
             if not key or not sign or not math.isfinite(value):
-                raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed an unreadable value: {line}")
+                raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed an unreadable value: {line}",
+                                      deck.cell, deck.kind, index)
             if key in values:
-                raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed {key} twice: {line}")
+                raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed {key} twice: {line}",
+                                      deck.cell, deck.kind, index)
             values[key] = value
         found[index][tag] = values
     for point in deck.points:
         seen = found[point.index]
         if "done" not in seen:
-            raise SimulationError(f"{deck.cell} {deck.kind}: point {point.index} printed no result line")
+            raise SimulationError(f"{deck.cell} {deck.kind}: point {point.index} printed no result line",
+                                  deck.cell, deck.kind, point.index)
         missing = [tag for tag in point.tags if tag not in seen]
         if missing:
-            raise SimulationError(f"{deck.cell} {deck.kind}: point {point.index} printed no {missing[0]} line")
+            raise SimulationError(f"{deck.cell} {deck.kind}: point {point.index} printed no {missing[0]} line",
+                                  deck.cell, deck.kind, point.index)
         del seen["done"]
     return found
 
