@@ -111,9 +111,11 @@ The same run split the work by cell as follows.
 
 Table 8 of the architecture planned 1,440 setup and hold points and 1,300 CPU seconds for a flip-flop on a 6 by 6 index. The index now has 10 data slews and 9 clock slews, 2.5 times the pairs, because six slews an axis missed the 3 ps gate (design review, case S8). A search took 11.0 points on the mean, against the plan's 10, since the first searches start from the wide bracket and some seeded ones widen. The relaxed points add 2 for each slew pair of each cell. ``sg13g2_dfrbp_1`` thus took about 3.3 times the plan's CPU seconds for setup and hold, and its points cost 1.02 CPU s each, where the plan assumed 0.9.
 
-``python -m taucompare bench --cellset sample --workers 6`` at commit 7f6a599, confined to six cores by ``taskset`` while the two-core run of section 4 used the other two, ran the same 8,294 constraint points in 6,146.5 CPU s, with 0.198 CPU s per ns of window net of start-up and 68.4% efficiency. The identical work took 6,121.4 and 6,146.5 CPU s in the two runs.
+``python -m taucompare bench --cellset sample --workers 6`` at commit 7f6a599, confined to six cores by ``taskset`` while the two-core run of section 4 used the other two, ran the same 8,294 constraint points in 6,146.5 CPU s, with 0.198 CPU s per ns of window net of start-up and 68.4% efficiency. The identical work took 6,121.4 and 6,146.5 CPU s in the two runs. ``make bench`` at commit 8c238cb, on a clean clone with 8 workers and no other job running, ran the sample's 8,663 points in 16.8 minutes and 5,209.7 CPU s at 65.4% efficiency, with the same 8,294 constraint points in 4,931.4 CPU s at 67.2%.
 
 Parallel efficiency stays below the 85% of stage 1 because the first waves of searches hold fewer open searches than there are workers, and each round waits for its slowest deck. ``make study`` at commit 84aef1b characterised the five cells in 47.5 minutes on 8 cores, with 21,113 points and 16,788 CPU s at 73.8% efficiency. The architecture planned about 8,200 CPU s and 19 minutes for the five cells.
+
+``make study`` was run again at commit 8c238cb, with the metastability of stage 3, on a clean clone with an empty HOME, no cache and 8 cores. It took 46.5 minutes. Its characterisation of the five cells took 44.3 minutes for 21,603 points in 911 decks and 15,981.7 CPU s at 75.3% efficiency, of which setup and hold took 20,704 points and 14,988.4 CPU s at 76.7%. The tau summary took 0.4 minutes from the cache and ``signoff`` on the five cells the rest, with SIGNOFF PASS.
 
 4 CI items
 ==========
@@ -159,6 +161,8 @@ The architecture's budget gives CI 60 minutes on 2 cores. A run of ``.ci/run`` a
      - 77.8
 
 CI therefore misses the budget on 2 cores, and the miss stands on the pending list as ``miss:ci:two-core-minutes``. The sample used 6,251.8 CPU s, close to the 8-core run's 6,294.7 CPU s, but the setup and hold rounds ran at 72.1% efficiency. With two workers each round gave each cell one deck, and a deck of ``sg13g2_dfrbp_1`` costs about twice one of ``sg13g2_dlhq_1``. At full efficiency the sample alone would still take 52 minutes. Setup and hold take 97% of the sample's CPU seconds, and their index cannot shrink without missing the 3 ps gate (design review, case S8). One test of that run failed, because it took one worker for every core of the machine rather than of the process. It was mended before the final commit.
+
+The same steps were timed again at commit c42c321, after stages 3 and 4, on a clean clone with an empty HOME and no cache, confined to cores 6 and 7 by ``taskset`` while other ngspice jobs ran on the remaining six cores. ``make sample``, which made ``.venv`` first, took 66.2 minutes, ``make test`` 5.8 minutes and ``make signoff CELLSET=sample`` 3.3 minutes. These three alone come to 75.3 minutes, so the miss stands.
 
 Stage 3 adds the metastability of the sample to its characterisation, the gate, checks and tau check to the tests, and the feedback-length fault to signoff. A run of ``.ci/run`` on a clean clone of main at commit e708adb, with an empty HOME on 8 cores, gave the minutes below. It ended with CI PASS.
 

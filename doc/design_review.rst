@@ -470,7 +470,7 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
      - Options had no stated defaults or choices, long runs printed nothing until the end, and ``tau-check`` printed no headings and no verdict line.
      - low
      - Every option states its default and choices, each batch of decks prints a line of progress on standard error, and ``tau-check`` prints headings and ends with PASS or FAIL.
-     - ``tests/test_flow.py::test_every_option_states_its_default`` and ``tests/test_batch.py::test_each_batch_reports_its_progress``. The tau-check lines are read in CI's faults check, whose fault must say "tau moved".
+     - ``tests/test_flow.py``: ``test_every_option_states_its_default``, ``test_tau_check_on_the_bound_passes``, ``test_tau_check_past_the_bound_fails``, ``test_tau_check_of_a_cell_without_figures_fails`` and ``test_tau_check_with_nothing_to_compare_fails``, and ``tests/test_batch.py::test_each_batch_reports_its_progress``.
    * - R17
      - The committed Liberty headers named "with uncommitted changes" and commits before stage 3, and ``doc/index_error.md`` lacked the column of the related pin that the command writes.
      - low

@@ -164,7 +164,7 @@ def command_tau_check(arguments):
     print(f"{'side':<36} {'committed':>11} {'now':>11} {'move':>9}")
     for name, before, now, move in found:
         print(f"{name:<36} {before / 1e-12:>8.2f} ps {now / 1e-12:>8.2f} ps {100 * move:>+8.2f}%")
-    failed = []
+    failed = [] if found or result.errors else ["nothing to compare"]
     for text in result.errors.values():
         print(f"tau moved: the cell gives no figure now. {text}", file=sys.stderr)
         failed.append("no figure")

@@ -388,3 +388,55 @@ def test_tau_summary_without_checks_fails(tmp_path, monkeypatch):
     plotted = summary_stubs(monkeypatch, [])
     assert main(["--build", str(tmp_path), "tau-summary", "--cellset", "sample"]) == 1
     assert not (tmp_path / "doc").exists() and plotted == []
+
+
+# ---- Check of tau ----------------------------------------------------------
+
+class Found:
+    """A made-up metastability result with only what tau-check reads."""
+
+    def __init__(self, errors=None):
+        self.errors = errors or {}
+
+
+def check_stubs(monkeypatch, found, result):
+    from taucompare import cli
+    monkeypatch.setattr(cli.tau_report, "read_summary", lambda path: pd.DataFrame())
+    monkeypatch.setattr(cli, "tau", lambda setup, built, simulator: {built[0].name: result})
+    monkeypatch.setattr(cli.tau_report, "moves", lambda committed, result: found)
+
+
+@pytest.mark.parametrize("move", [0.05, -0.05])
+def test_tau_check_on_the_bound_passes(move, tmp_path, monkeypatch, capsys):
+    found = [("sg13g2_dfrbp_1 D rise new side", 60e-12, 60e-12 * (1 + move), move),
+             ("sg13g2_dfrbp_1 D fall new side", 58e-12, 58e-12, 0.0)]
+    check_stubs(monkeypatch, found, Found())
+    assert main(["--build", str(tmp_path), "tau-check"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["side", "committed", "now", "move"]
+    assert lines[-1] == "PASS: tau of sg13g2_dfrbp_1 within 5% on all 2 figures"
+
+
+@pytest.mark.parametrize("order", ["moved_first", "moved_last"])
+def test_tau_check_past_the_bound_fails(order, tmp_path, monkeypatch, capsys):
+    found = [("sg13g2_dfrbp_1 D rise new side", 60e-12, 63.1e-12, 0.0517),
+             ("sg13g2_dfrbp_1 D fall new side", 58e-12, 58e-12, 0.0)]
+    check_stubs(monkeypatch, found if order == "moved_first" else found[::-1], Found())
+    assert main(["--build", str(tmp_path), "tau-check"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1] == "FAIL: tau of sg13g2_dfrbp_1, 1 of 2 moved"
+    assert "tau moved by more than 5% on sg13g2_dfrbp_1 D rise new side" in captured.err
+
+
+def test_tau_check_of_a_cell_without_figures_fails(tmp_path, monkeypatch, capsys):
+    check_stubs(monkeypatch, [], Found({("rise", "new"): "made-up fit miss"}))
+    assert main(["--build", str(tmp_path), "tau-check"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines()[-1] == "FAIL: tau of sg13g2_dfrbp_1, no figure"
+    assert "tau moved: the cell gives no figure now. made-up fit miss" in captured.err
+
+
+def test_tau_check_with_nothing_to_compare_fails(tmp_path, monkeypatch, capsys):
+    check_stubs(monkeypatch, [], Found())
+    assert main(["--build", str(tmp_path), "tau-check"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "FAIL: tau of sg13g2_dfrbp_1, nothing to compare"

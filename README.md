@@ -2,28 +2,57 @@
 
 taucompare characterises the IHP SG13G2 flip-flops and latches `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhq_1` and `sg13g2_dllrq_1` three ways. The reference is ngspice with the kit's PSP models, and its results become a small Liberty library that OpenSTA and Yosys read. The second method is a MOTIS timing simulator of the project's own, and the third is the same solver with iterated timing analysis. The study measures clock-to-Q, setup, hold and the metastability constants tau and T0, and states with numbers where the cheap method breaks on a regenerating latch.
 
-## 1 Commands
+## 1 What is built
 
-Two commands do all the set-up on a fresh machine and then the work. The table below says what each builds in the current release, which has the reference tables and the metastability constants of the five cells at the typical corner, and the MOTIS solver proved on a square-law inverter chain (stages 1 to 4 of the build order). The `motis` and `ita` methods on the cells are not built yet, and each stands as a row of `signoff/pending`.
-
-| Command | What it does today |
-|---|---|
-| `make test` | makes `.venv` from Debian's Python, installs the pinned packages of `pyproject.toml`, and runs the tests |
-| `make study` | the same set-up, then characterises the five cells at the typical corner into `build/`, writes `build/lib/all/taucompare_tt_1p20V_25C.lib`, writes the metastability summary `doc/metastability.csv` with its MTBF curves, and runs `signoff` on the library |
+The current release has the reference tables and the metastability constants of the five cells at the typical corner, and the MOTIS solver proved on a square-law inverter chain (stages 1 to 4 of the build order). The `motis` and `ita` methods on the cells are not built yet, and each stands as a row of `signoff/pending`.
 
 The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at ten data slews and nine clock slews. That many keep the tables within 3 ps of ngspice between grid points.
 
-Each characterisation also searches the balance point of each data edge to 1e-19 s, fits the tail of clock-to-Q on both sides of it, and writes tau, T0 and the MTBF of the configured scenario to `build/results/CELLSET_metastability.csv`. `doc/metastability.rst` describes the method and gives the figures. `python -m taucompare tau-check` searches `sg13g2_dfrbp_1` again and fails when its tau moves by more than 5% from the committed summary.
+Each characterisation also searches the balance point of each data edge to 1e-19 s, fits the tail of clock-to-Q on both sides of it, and writes tau, T0 and the MTBF of the configured scenario to `build/results/CELLSET_metastability.csv`. `doc/metastability.rst` describes the method and gives the figures.
 
 The MOTIS solver in `taucompare/motis/` is a compiled kernel (numba) of backward Euler with one Newton step a node in a given order, event skipping with a threshold eps, and iterated timing analysis (ITA), which repeats the sweep of each step until it converges. `make test` proves it on the four-inverter example of the reference page (Timing simulation, section Example) against a Runge-Kutta reference, a full backward Euler Newton solve and the same chain in ngspice with a level 1 model. `doc/motis.rst` gives the method and the proof's figures.
 
-`make sample` characterises the fixed sample of `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`, which is what CI builds. `make signoff CELLSET=sample` signs the sample off. `make bench` times the MOTIS kernel on an eight-inverter chain and then the sample's reference runs afresh, and `python -m taucompare bench --part kernel` times the kernel alone. `python -m taucompare constraint-gate` searches setup and hold again at four slew pairs between grid points and compares them with the written tables, within 3 ps. The tests run the same gate on the sample, and after `make sample` they read the grid's decks from the cache. `.ci/run` is the CI job, and it passes with an empty HOME.
+## 2 Make targets
 
-The commands run as many ngspice processes at once as the machine has cores, one thread each. `WORKERS=N` on any of the make targets above, or `--workers N` on `python -m taucompare characterize`, `bench`, `index-error`, `constraint-gate`, `tau-summary` and `tau-check`, sets another number, and 0 means one for each core that the command may run on, so that `taskset -c 0,1` gives two. Without it the count is the `workers` key of the study configuration, which is 0. Two commands that share a build folder take turns at each batch of decks.
+Each target below makes `.venv` from Debian's Python and installs the pinned packages of `pyproject.toml` first, where that is not done yet. The table gives what each target does and its wall time on 8 and on 2 cores, with the run that measured it under the table.
 
-CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the `motis` and `ita` methods on the cells, which `signoff` does not judge, the three cells whose metastable tail misses its fit, and the CI budget on two cores, which this release misses. The study is therefore not complete. Everything unmet stands on `signoff/pending`.
+| Target | What it does | 8 cores (min) | 2 cores (min) |
+|---|---|---|---|
+| `make test` | runs the tests | 2.0 | 5.8 |
+| `make sample` | characterises `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`, the sample that CI builds, into `build/lib/sample/` | 16.7 | 66.2 |
+| `make library CELLSET=all` | characterises a cell set, `sample` or `all`, into `build/lib/CELLSET/` | 44.3 | not measured |
+| `make signoff CELLSET=sample` | runs `signoff` on the written library of a cell set | 1.6 | 3.3 |
+| `make study` | characterises the five cells, writes their metastability summary into `build/doc/`, and signs them off | 46.5 | not measured |
+| `make bench` | times the MOTIS kernel, then the sample's reference runs afresh into `build/bench/` | 16.8 | not measured |
+| `make refresh` | runs the generators of the committed outputs at a clean commit and copies their outputs over the committed files (section 4) | not measured | not measured |
 
-## 2 Tools
+The 8-core figures of `make test`, `make sample` and `make signoff` are the items tests, sample and signoff of `.ci/run` on a clean clone of main at commit c42c321 with an empty HOME, whose signoff item runs the command of `make signoff CELLSET=sample`, where `make test` read the sample's decks from the cache that `make sample` had just filled. `make study` was run on a clean clone at commit 8c238cb with an empty HOME and no cache, after `.venv` was made, and `make library CELLSET=all` is the time of its first step, `characterize --cellset all`. `make bench` was run on the same clone after it, and ended with exit status 1 from the command, since the sample misses both targets of stage 1 that stand on the pending list. The 2-core figures come from one clean clone at commit c42c321 with an empty HOME and no cache, confined to two cores by `taskset` while other ngspice jobs ran on the remaining six, which ran `make sample`, `make test` and `make signoff CELLSET=sample` in turn. Its `make sample` includes the making of `.venv`. `make library CELLSET=all`, `make study` and `make bench` were not run on 2 cores.
+
+`make test` reads the decks of the setup and hold gate and of the metastability gate from the cache of `make sample`. Without that cache the gate tests run the same decks as `make sample` themselves before they judge anything. `make signoff` builds nothing. It judges `build/lib/CELLSET/taucompare_tt_1p20V_25C.lib` and `build/netlists/`, so `make sample` or `make library` must run first, and its faults check rebuilds the library of the cell set on patched copies.
+
+The commands run as many ngspice processes at once as the machine has cores, one thread each. `WORKERS=N` on any target sets another number, and 0 means one for each core that the command may run on, so that `taskset -c 0,1` gives two. The Makefile passes it on as `TAUCOMPARE_WORKERS`, which every command, the tests and the faults check of `signoff` read. Without it the count is the `workers` key of the study configuration, which is 0. Two commands that share a build folder take turns at each batch of decks, and each batch prints one line of progress on standard error.
+
+## 3 Commands
+
+`python -m taucompare COMMAND` runs one step. `--help` on each command gives its options with their defaults and choices. `--config` names the study configuration and `--build` the build folder, which are `config/sg13g2_tt.toml` and `build` by default. The commands are listed below.
+
+| Command | What it does | Writes |
+|---|---|---|
+| `netlists` | writes the ngspice netlists of the configured cells from the kit's CDL | `build/netlists/` |
+| `characterize --cellset S` | characterises a cell set, with the tau of each side of each data edge | `build/lib/S/`, `build/results/` |
+| `index-error --cell C` | simulates every delay table of a cell again halfway between grid points and compares each with its bilinear look-up, within 5% or 2 ps | `build/doc/index_error.md` |
+| `bench` | times the MOTIS kernel and the characterisation of a cell set with no cache, against the targets of stage 1 | `build/bench/` |
+| `constraint-gate --cellset S` | characterises the cell set again into a library of its own, then searches setup and hold by direct ngspice bisection at the unseen slew pairs and compares them with that library's tables, within 3 ps | `build/gate/S/library.lib` |
+| `tau-summary --cellset S` | runs the second sources of tau and T0 of each cell, and only when all pass writes the summary and the MTBF curves | `build/doc/metastability.csv`, `build/doc/figures/` |
+| `tau-check --cell C` | searches tau of one cell again and compares it with the committed summary `doc/metastability.csv`, within 5%, and ends with a line of PASS or FAIL | nothing |
+
+Each command fails with one line of error and a non-zero exit status when a run, a check or an input fails. `--output`, `--figures` and `--library` write elsewhere.
+
+## 4 Committed outputs
+
+The Liberty samples in `lib/`, the summary `doc/metastability.csv` with the curves in `doc/figures/`, and `doc/index_error.md` are outputs of the commands above, committed with the commit that made them in their first lines. No command writes them by default. `make refresh-libraries`, `make refresh-metastability` and `make refresh-index-error` each run their generator into `build/` and then copy the outputs over the committed files, and `make refresh` does all three. Each refuses to start on a tree with uncommitted changes, since the outputs name the commit.
+
+## 5 Tools
 
 The project needs the tools below on PATH and the process kit under `$PDK_ROOT`.
 
@@ -34,12 +63,26 @@ The project needs the tools below on PATH and the process kit under `$PDK_ROOT`.
 | Yosys | reads the written Liberty in `signoff`; maps designs in later stages |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | cell netlists, device models, the typical Liberty header and the LEF areas |
 | `signoff` | the project's sign-off of the written Liberty |
-| Debian's `python3-venv` and `patch` | the virtual environment, and the planted-fault copies |
+| Debian's `python3-venv`, `make`, `git` and `patch` | the virtual environment, the targets, the commit of each output, and the planted-fault copies |
 
-## 3 Sign-off
+## 6 Sign-off
 
-`signoff run signoff/taucompare.toml -D cellset=sample` judges the sample, and `-D cellset=all` the five cells. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, and the work is not signed off.
+`signoff` is the project's sign-off, and the project needs it. `signoff run signoff/taucompare.toml -D cellset=sample` judges the sample, and `-D cellset=all` the five cells, once their library is built. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, and the work is not signed off.
 
-## 4 Layout
+CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the `motis` and `ita` methods on the cells, which `signoff` does not judge, the three cells whose metastable tail misses its fit, and the CI budget on two cores, which this release misses. The study is therefore not complete.
 
-The package is `taucompare/`, with the MOTIS solver in `taucompare/motis/`. The study configuration is `config/sg13g2_tt.toml`, the cell descriptions are `config/cells.toml`, and the square-law example of the solver proof is `config/square_law_example.toml`. The committed Liberty samples are in `lib/`, written by the project's own runs. The metastability summary `doc/metastability.csv` and the curves in `doc/figures/` are written by `python -m taucompare tau-summary`. The design review table is `doc/design_review.rst`.
+## 7 Documents
+
+The documents below describe the design and give the measured figures, each with the run that made it.
+
+| Document | Contents |
+|---|---|
+| `doc/metastability.rst` | the balance search, the tail fit, T0 and MTBF, their checks, and the figures of the five cells |
+| `doc/motis.rst` | the MOTIS kernel and its proof on the square-law inverter chain |
+| `doc/budget.rst` | the measured CPU and wall time of each stage against the architecture's budget, and the CI minutes |
+| `doc/index_error.md` | the interpolation error of the delay index of `sg13g2_dfrbp_1`, written by `index-error` |
+| `doc/design_review.rst` | every finding of the reviews, with its severity, fix and covering test or run |
+
+## 8 Layout
+
+The package is `taucompare/`, with the MOTIS solver in `taucompare/motis/`. The study configuration is `config/sg13g2_tt.toml`, and the cell descriptions are `config/cells.toml`, which the configuration's `descriptions` key names. The square-law example of the solver proof is `config/square_law_example.toml`. `.ci/run` is the CI job, and it passes with an empty HOME.
