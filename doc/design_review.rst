@@ -404,7 +404,7 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
    * - R3
      - In the metastability report, T0 compared in place of the window at the settling time, the growth run at the wrong offset, ``.any()`` for ``.all()`` in the summary's cell filter, the first side's tau printed as the cell's, and ``t0_s`` dropped from the summary reader's check, all passed.
      - high
-     - Tests with made-up results and a fake simulator. ``second_sources`` is checked by hand, tightly enough to catch a factor of 2 or a swapped edge. The growth run takes the fit offset nearest the balance point by value, and the reader checks every figure, its sign, its edge and side names, and one row a side.
+     - Tests with made-up results and a fake simulator. The second sources are checked by hand, tightly enough to catch a factor of 2 or a swapped edge. They are built once, by ``second_source_checks``, which ``tau-summary`` and the gate tests both call. The growth run takes the fit offset nearest the balance point by value, and the reader checks every figure, its sign, its edge and side names, and one row a side.
      - ``tests/test_metastability_report.py``: ``test_second_source_window_by_hand``, ``test_second_source_growth_by_hand``, ``test_summary_keeps_a_cell_only_when_every_tail_passed_its_gate``, ``test_render_gives_the_cell_tau`` and ``test_read_summary_fails_on_a_figure_that_is_not_a_number``.
    * - R4
      - In the setup and hold gate, the look-up axes swapped and the grid seeds left in library units passed, and the finite-point check of the look-up could be removed. ``constraint_gate.measure`` ran only in the tests that need the sample's cache.

@@ -72,20 +72,22 @@ def test_only_the_new_side_shows_a_tail_on_the_flip_flop(sample):
 @pytest.fixture(scope="module")
 def second(sample):
     setup, simulator, results = sample
-    return report.second_sources(results[FLOP], setup.study, setup.header, simulator)
+    checks = report.second_source_checks({FLOP: results[FLOP]}, setup.study, setup.header, simulator)
+    for line in report.render_checks(checks):
+        print(line)
+    return checks
 
 
 def test_t0_against_the_direct_failure_window(second):
-    settling, direct, fitted = second["window"]
-    print(f"\nfailure window at {settling / PS:.2f} ps: fitted {fitted:.4g} s, direct {direct:.4g} s")
-    assert abs(report.share(fitted, direct)) <= report.WINDOW_SHARE
+    window, = [check for check in second if check.kind == "window"]
+    assert window.passed, window.verdict
 
 
 def test_tau_against_the_growth_of_the_master_latch(second):
-    assert len(second["growth"]) == 2
-    for name, fitted, measured in second["growth"]:
-        print(f"\n{name}: tau {fitted / PS:.2f} ps, master growth {measured / PS:.2f} ps")
-        assert abs(report.share(fitted, measured)) <= report.GROWTH_SHARE, name
+    grown = [check for check in second if check.kind == "growth"]
+    assert len(grown) == 2
+    for check in grown:
+        assert check.passed, f"{check.name}: {check.verdict}"
 
 
 # ---- Committed tau ---------------------------------------------------------

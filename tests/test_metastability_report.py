@@ -237,14 +237,16 @@ def flop_sources(study, header, cells):
     cell = cells[FLOP]
     fake = Fake([cell], header.nom_voltage)
     result = made_result(cell, study, fitted_lines())
-    return result, fake, report.second_sources(result, study, header, fake)
+    return result, fake, report.second_source_checks({FLOP: result}, study, header, fake)
 
 
 # Settling in the middle of 628.17 to 934.35 ps, the far end of the rise new
 # side and the near end of the rise old side.
 def test_second_source_window_by_hand(study, flop_sources):
     result, _, found = flop_sources
-    settling, direct, fitted = found["window"]
+    window = found[0]
+    settling, direct, fitted = window.settling, window.measured, window.fitted
+    assert window.kind == "window"
     assert settling == pytest.approx(common_settling(study, fitted_lines()), abs=1e-18)
     assert settling == pytest.approx(781.26 * PS, abs=0.01 * PS)
 
@@ -258,10 +260,11 @@ def test_second_source_window_by_hand(study, flop_sources):
 def test_second_source_growth_by_hand(study, header, cells, flop_sources):
     result, fake, found = flop_sources
     rise, fall = data_edges(cells[FLOP])
-    assert [(name, fitted) for name, fitted, _ in found["growth"]] == [
+    grown = [check for check in found if check.kind == "growth"]
+    assert [(check.name, check.fitted) for check in grown] == [
         (f"{rise.name} new side", 60 * PS), (f"{rise.name} old side", 58 * PS), (f"{fall.name} new side", 50 * PS)]
-    for (_, _, measured), expected in zip(found["growth"], (66 * PS, 66 * PS, 45 * PS)):
-        assert measured == pytest.approx(expected, rel=1e-4, abs=0)
+    for check, expected in zip(grown, (66 * PS, 66 * PS, 45 * PS)):
+        assert check.measured == pytest.approx(expected, rel=1e-4, abs=0)
 
     # Each growth run lies on the new side at the fit offset nearest the balance point
     near = min(study.metastability.fit_offsets)
@@ -276,18 +279,19 @@ def test_no_growth_run_for_an_edge_without_a_fitted_side(study, header, cells):
     rise = data_edges(cell)[0]
     fake = Fake([cell], header.nom_voltage)
     lines = {key: value for key, value in fitted_lines().items() if key[0]}
-    found = report.second_sources(made_result(cell, study, lines), study, header, fake)
+    found = report.second_source_checks({FLOP: made_result(cell, study, lines)}, study, header, fake)
     assert list(fake.growth_points) == [rise.name]
-    assert [name for name, _, _ in found["growth"]] == [f"{rise.name} new side", f"{rise.name} old side"]
+    assert [check.name for check in found if check.kind == "growth"] == [f"{rise.name} new side",
+                                                                         f"{rise.name} old side"]
 
 
 def test_second_sources_of_a_cell_without_master_nodes(study, header, cells):
     cell = cells[SECOND]
     assert SECOND not in metastability.MASTER
     fake = Fake([cell], header.nom_voltage)
-    found = report.second_sources(made_result(cell, study, fitted_lines()), study, header, fake)
-    assert found["growth"] == [] and fake.growth_points == {}
-    assert report.render_second_sources(found, SECOND)[-1] == \
+    found = report.second_source_checks({SECOND: made_result(cell, study, fitted_lines())}, study, header, fake)
+    assert [check.kind for check in found] == ["window"] and fake.growth_points == {}
+    assert report.render_checks(found)[-1] == \
         f"{SECOND}: growth not checked, since the nodes of its master latch are not known"
 
 
@@ -344,11 +348,11 @@ def test_checks_of_every_cell(study, header, cells, flop_sources):
     checks = report.second_source_checks(results, study, header, Fake([cells[FLOP], cells[SECOND]], header.nom_voltage))
     assert [(check.cell, check.kind) for check in checks] == [
         (FLOP, "window"), (FLOP, "growth"), (FLOP, "growth"), (FLOP, "growth"), (SECOND, "window")]
-    assert checks[:4] == report.agreements(FLOP, found)
+    assert checks[:4] == found
     assert all(check.passed for check in checks) and report.all_passed(checks)
 
     # The window bound is 30% and each fitted side lies 6 ps early
-    assert checks[0].error == pytest.approx(found["window"][2] / found["window"][1] - 1)
+    assert checks[0].error == pytest.approx(found[0].fitted / found[0].measured - 1, rel=1e-6, abs=0)
     assert [check.error for check in checks[1:4]] == pytest.approx([60 / 66 - 1, 58 / 66 - 1, 50 / 45 - 1])
     lines = [line for line in report.render_checks(checks) if not line.startswith("    ")]
     assert len(lines) == 6 and all(line.endswith(", pass") for line in lines[:5])
@@ -357,18 +361,17 @@ def test_checks_of_every_cell(study, header, cells, flop_sources):
 
 def test_window_sides_by_hand(study, flop_sources):
     result, _, found = flop_sources
-    settling = found["window"][0]
-    sides = found["window_sides"]
+    settling, sides = found[0].settling, found[0].sides
     assert [name for name, _, _ in sides] == [fit.name for fit in result.fitted]
     for (name, fitted, direct), fit in zip(sides, result.fitted):
         tau, a = fitted_lines()[(fit.edge.rising, fit.side)]
         assert fitted == pytest.approx(math.exp((a - settling) / tau), rel=1e-9, abs=0)
         tau, a = TRUE[(fit.edge.rising, fit.side)]
         assert direct == pytest.approx(math.exp((a - settling) / tau), rel=6e-3, abs=0)
-    assert sum(direct for _, _, direct in sides) == pytest.approx(found["window"][1], rel=1e-12, abs=0)
+    assert sum(direct for _, _, direct in sides) == pytest.approx(found[0].measured, rel=1e-12, abs=0)
 
     # Each side is printed under the judged sum with its own share
-    lines = report.render_second_sources(found, FLOP)
+    lines = report.render_checks(found)
     for number, (name, fitted, direct) in enumerate(sides, start=1):
         assert lines[number] == (f"    {name}: fitted {fitted:.4g} s, direct {direct:.4g} s, "
                                  f"{100 * (fitted / direct - 1):+.2f}%, not judged alone")

@@ -153,48 +153,6 @@ def moves(committed, result):
 
 # ---- Second sources --------------------------------------------------------
 
-def _window(result, study, header, simulator):
-    """(settling time, direct window, fitted window, sides) at a settling time inside every
-    fitted side, where sides holds (side name, fitted, direct) of each fitted side."""
-    fits = result.fitted
-    settling = settling_inside(fits)
-    direct = direct_window(result, settling, study, header, simulator)
-    sides = tuple((fit.name, fit.window(settling), direct[(fit.edge, fit.side)]) for fit in fits)
-    return settling, sum(direct.values()), failure_window(fits, settling), sides
-
-
-def _growth(result, study, header, simulator):
-    """[(side name, fitted tau, growth tau)] of each data edge with a fitted side, or None
-    where the master latch nodes of the cell are not known."""
-    nodes = MASTER.get(result.cell.name)
-    if nodes is None:
-        return None
-    fits = result.fitted
-
-    # Nearest the balance point, the differential stays small longest
-    distance = min(study.metastability.fit_offsets)
-    found = []
-    for edge, balance in result.balances.items():
-        sides = [fit for fit in fits if fit.edge == edge]
-        if not sides:
-            continue
-        times, volts = growth(edge, balance, distance, nodes, study, header, simulator)
-        measured = growth_tau(times, volts, header.nom_voltage)
-        found += [(fit.name, fit.tau, measured) for fit in sides]
-    return found
-
-
-def second_sources(result, study, header, simulator):
-    """The direct failure window at one settling time, and, for a cell whose master
-    latch nodes are known, the growth tau of each data edge against its fitted sides.
-
-    Returns {"window": (settling, direct, fitted), "growth": [(side name, fitted tau, growth tau)]}.
-    """
-    settling, direct, fitted, sides = _window(result, study, header, simulator)
-    return {"window": (settling, direct, fitted), "window_sides": sides,
-            "growth": _growth(result, study, header, simulator) or []}
-
-
 def share(measured, reference):
     return (measured - reference) / reference
 
@@ -216,6 +174,7 @@ class Agreement:
     measured: float | None
     reason:   str = ""        # why the check could not be made
     sides:    tuple = ()      # (side name, fitted, direct) of a window, printed and not judged
+    settling: float | None = None    # seconds, the settling time of a window
 
     @property
     def error(self):
@@ -240,21 +199,49 @@ class Agreement:
 
 
 def _window_name(cell, settling):
-    return " ".join(part for part in (cell, f"failure window at {settling / PICOSECOND:.2f} ps") if part)
+    return f"{cell} failure window at {settling / PICOSECOND:.2f} ps"
 
 
 def _reason(error):
     return " ".join([str(error), *getattr(error, "__notes__", ())])
 
 
-def agreements(cell, found):
-    """[Agreement] of one cell's second sources as second_sources gives them."""
-    settling, direct, fitted = found["window"]
-    rows_found = [Agreement(cell, "window", _window_name(cell, settling), WINDOW_SHARE, fitted, direct,
-                            sides=tuple(found.get("window_sides", ())))]
-    rows_found += [Agreement(cell, "growth", name, GROWTH_SHARE, fitted_tau, measured)
-                   for name, fitted_tau, measured in found["growth"]]
-    return rows_found
+def _window_check(name, result, study, header, simulator):
+    """The failure window against its direct search, at a settling time inside every fitted side."""
+    try:
+        fits = result.fitted
+        settling = settling_inside(fits)
+        direct = direct_window(result, settling, study, header, simulator)
+        fitted = failure_window(fits, settling)
+    except CharacterizationError as error:
+        return Agreement(name, "window", f"{name} failure window", WINDOW_SHARE, None, None, _reason(error))
+    sides = tuple((fit.name, fit.window(settling), direct[(fit.edge, fit.side)]) for fit in fits)
+    return Agreement(name, "window", _window_name(name, settling), WINDOW_SHARE, fitted, sum(direct.values()),
+                     sides=sides, settling=settling)
+
+
+def _growth_checks(name, result, study, header, simulator):
+    """tau of each fitted side against the growth of its master latch, none where the
+    nodes of the master latch are not known."""
+    nodes = MASTER.get(result.cell.name)
+    if nodes is None:
+        return []
+
+    # Nearest the balance point, the differential stays small longest
+    distance = min(study.metastability.fit_offsets)
+    found = []
+    try:
+        fits = result.fitted
+        for edge, balance in result.balances.items():
+            sides = [fit for fit in fits if fit.edge == edge]
+            if not sides:
+                continue
+            times, volts = growth(edge, balance, distance, nodes, study, header, simulator)
+            measured = growth_tau(times, volts, header.nom_voltage)
+            found += [Agreement(name, "growth", fit.name, GROWTH_SHARE, fit.tau, measured) for fit in sides]
+    except CharacterizationError as error:
+        return [Agreement(name, "growth", f"{name} master growth", GROWTH_SHARE, None, None, _reason(error))]
+    return found
 
 
 def second_source_checks(results, study, header, simulator):
@@ -266,21 +253,8 @@ def second_source_checks(results, study, header, simulator):
     """
     found = []
     for name, result in results.items():
-        try:
-            settling, direct, fitted, sides = _window(result, study, header, simulator)
-            found.append(Agreement(name, "window", _window_name(name, settling), WINDOW_SHARE, fitted, direct,
-                                   sides=sides))
-        except CharacterizationError as error:
-            found.append(Agreement(name, "window", f"{name} failure window", WINDOW_SHARE, None, None,
-                                   _reason(error)))
-        try:
-            measured = _growth(result, study, header, simulator)
-        except CharacterizationError as error:
-            found.append(Agreement(name, "growth", f"{name} master growth", GROWTH_SHARE, None, None,
-                                   _reason(error)))
-            continue
-        found += [Agreement(name, "growth", side, GROWTH_SHARE, tau, growth_found)
-                  for side, tau, growth_found in measured or ()]
+        found.append(_window_check(name, result, study, header, simulator))
+        found += _growth_checks(name, result, study, header, simulator)
     return found
 
 
@@ -315,14 +289,9 @@ def render_checks(checks):
                          f"{found.verdict}")
     for cell in dict.fromkeys(found.cell for found in checks):
         if not any(found.cell == cell and found.kind == "growth" for found in checks):
-            lines.append(f"{cell or 'the cell'}: growth not checked, since the nodes of its master latch are "
+            lines.append(f"{cell}: growth not checked, since the nodes of its master latch are "
                          "not known")
     return lines
-
-
-def render_second_sources(found, cell=""):
-    """Lines of one cell's second sources, each with its bound and verdict."""
-    return render_checks(agreements(cell, found))
 
 
 # ---- MTBF curve ------------------------------------------------------------
