@@ -7,6 +7,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from .netlist import NetlistError, check_loop
+
 
 class ConfigError(ValueError):
     """A configuration that can't be used, named by its key."""
@@ -47,6 +49,7 @@ CELL = {
     "reset":    str,
     "storage":  dict,
     "function": dict,
+    "loop":     list,
 }
 
 CELL_KINDS = ("flip-flop", "latch")
@@ -380,6 +383,7 @@ class Cell:
     reset:    str
     storage:  dict
     function: dict
+    loop:     tuple    # storage nets, the one at D first
 
     @property
     def inputs(self):
@@ -415,7 +419,16 @@ def load_cells(path, netlists, study=None):
         for pin in entry["function"]:
             if pin not in entry["outputs"]:
                 raise ConfigError(f"{where}: function.{pin} is not an output")
+
+        loop = entry["loop"]
+        if len(loop) != 2 or not all(isinstance(net, str) for net in loop):
+            raise ConfigError(f"{where}: loop must be a list of two net names, not {loop!r}")
+        try:
+            loop = check_loop(netlists[name], loop)
+        except NetlistError as error:
+            raise ConfigError(f"{where}: {error}") from None
+
         found[name] = Cell(name=name, kind=entry["kind"], clock=entry["clock"], data=entry["data"],
                            outputs=tuple(entry["outputs"]), held=dict(entry["held"]), reset=entry["reset"],
-                           storage=dict(entry["storage"]), function=dict(entry["function"]))
+                           storage=dict(entry["storage"]), function=dict(entry["function"]), loop=loop)
     return found

@@ -141,6 +141,65 @@ def read_cdl(path, names=None):
     return found
 
 
+# ---- Loop pair -------------------------------------------------------------
+
+# The supply ports of the kit cells. Each function below takes them as its
+# rails argument, and a channel path stops at them.
+RAILS = ("VDD", "VSS")
+
+
+def _channels(netlist, rails):
+    """{net: nets one drain-source channel away}, with the rails left out."""
+    joined = {}
+    for device in netlist.devices:
+        if device.drain in rails or device.source in rails:
+            continue
+        joined.setdefault(device.drain, set()).add(device.source)
+        joined.setdefault(device.source, set()).add(device.drain)
+    return joined
+
+
+def channel_group(netlist, net, rails=RAILS):
+    """The nets joined to a net through drain-source channels, never through a rail."""
+    if net in rails:
+        return frozenset()
+    joined = _channels(netlist, rails)
+    found, waiting = {net}, [net]
+    while waiting:
+        for neighbour in joined.get(waiting.pop(), ()):
+            if neighbour not in found:
+                found.add(neighbour)
+                waiting.append(neighbour)
+    return frozenset(found)
+
+
+def reaches(netlist, source, target, rails=RAILS):
+    """Whether source gates a device whose drain or source is channel-joined to target."""
+    for device in netlist.devices:
+        if device.gate != source:
+            continue
+        for end in (device.drain, device.source):
+            if target in channel_group(netlist, end, rails):
+                return True
+    return False
+
+
+def check_loop(netlist, pair, rails=RAILS):
+    """The two storage nets of a regenerating loop, each reaching the other, as a tuple."""
+    first, second = pair
+    wired = {net for device in netlist.devices for net in device.terminals}
+    for net in (first, second):
+        if net not in wired:
+            raise NetlistError(f"loop net {net} is not a net of any device of {netlist.name}")
+    if first == second:
+        raise NetlistError(f"loop names {first} twice, where it needs two nets of {netlist.name}")
+    for start, end in ((first, second), (second, first)):
+        if not reaches(netlist, start, end, rails):
+            raise NetlistError(f"loop net {start} does not reach {end} through a device gate and a channel "
+                               f"of {netlist.name}")
+    return (first, second)
+
+
 # ---- Writer ----------------------------------------------------------------
 
 BANNER = "* " + "-" * 76

@@ -823,3 +823,37 @@ def test_cell_outside_study_list_names_the_list(tmp_path, netlists):
 def test_cell_descriptions_match_ports(cells, netlists):
     for name, cell in cells.items():
         assert set(cell.inputs) | set(cell.outputs) <= set(netlists[name].ports)
+
+
+# ---- Loop pair -------------------------------------------------------------
+
+def test_cells_carry_their_loop_pair(cells):
+    assert cells["sg13g2_sdfbbp_1"].loop == ("DbLatchM", "DbbTG")
+    assert cells["sg13g2_dllrq_1"].loop == ("qint", "qint_b")
+
+
+# On sg13g2_dfrbp_1, D reaches Db through the input NAND, and Db gates no device
+BROKEN_LOOPS = [
+    # case                   cell               change                      named
+    ("net_absent",           "sg13g2_dfrbp_1",  ["net4", "net99"],          "loop net net99 is not a net"),
+    ("data_first",           "sg13g2_dfrbp_1",  ["D", "Db"],                "loop net Db does not reach D"),
+    ("data_second",          "sg13g2_dfrbp_1",  ["Db", "D"],                "loop net Db does not reach D"),
+    ("neither_way",          "sg13g2_dlhq_1",   ["D", "Q"],                 "loop net D does not reach Q"),
+    ("rail",                 "sg13g2_dlhq_1",   ["qint", "VDD"],            "loop net qint does not reach VDD"),
+    ("same_net",             "sg13g2_dlhq_1",   ["qint", "qint"],           "loop names qint twice"),
+    ("one_net",              "sg13g2_dllrq_1",  ["qint"],                   "loop must be a list of two"),
+    ("three_nets",           "sg13g2_dllrq_1",  ["qint", "qint_b", "Db"],   "loop must be a list of two"),
+    ("number_entry",         "sg13g2_dllrq_1",  ["qint", 4],                "loop must be a list of two"),
+    ("text",                 "sg13g2_sdfbbp_1", "DbLatchM",                 "loop must be a list"),
+    ("missing",              "sg13g2_sdfbbp_1", DROP,                       "missing key loop"),
+]
+
+
+@pytest.mark.parametrize("cell, change, named", [case[1:] for case in BROKEN_LOOPS],
+                         ids=[case[0] for case in BROKEN_LOOPS])
+def test_broken_loop_names_the_cell(tmp_path, netlists, cell, change, named):
+    with pytest.raises(ConfigError) as raised:
+        load_cells(changed(tmp_path, CELLS, f"{cell}.loop", change), netlists)
+    message = str(raised.value)
+    assert message.startswith(f"{tmp_path / CELLS.name} [{cell}]: ")
+    assert named in message

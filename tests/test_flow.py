@@ -354,10 +354,15 @@ def test_known_errors_end_in_one_line(error, tmp_path, monkeypatch, capsys):
 def summary_stubs(monkeypatch, checks):
     """tau-summary with made-up results and checks, so that no deck runs."""
     from taucompare import cli
+
+    def summary(frame, provenance, found=()):
+        blank = sorted({check.cell for check in found if not check.passed and check.kind in cli.tau_report.T0_KINDS})
+        return "cell,tau_ps\n", [], blank
+
     plotted = []
     monkeypatch.setattr(cli, "tau", lambda setup, built, simulator: {name.name: name for name in built})
     monkeypatch.setattr(cli.tau_report, "rows", lambda found, study: pd.DataFrame())
-    monkeypatch.setattr(cli.tau_report, "summary", lambda frame, provenance: ("cell,tau_ps\n", []))
+    monkeypatch.setattr(cli.tau_report, "summary", summary)
     monkeypatch.setattr(cli.tau_report, "render", lambda frame: [])
     monkeypatch.setattr(cli.tau_report, "second_source_checks", lambda kept, study, header, simulator: checks)
     monkeypatch.setattr(cli.tau_report, "plot_mtbf",
@@ -365,20 +370,31 @@ def summary_stubs(monkeypatch, checks):
     return plotted
 
 
-@pytest.mark.parametrize("order", ["miss_first", "miss_last"])
-def test_tau_summary_writes_nothing_when_a_check_misses(order, tmp_path, monkeypatch, capsys):
-    checks = [Agreement("sg13g2_dfrbp_1", "window", "window", 0.30, 1.0e-15, 1.0e-15),
-              Agreement("sg13g2_dfrbp_1", "growth", "growth", 0.20, 60e-12, 49.9e-12)]
-    plotted = summary_stubs(monkeypatch, checks if order == "miss_last" else checks[::-1])
+WINDOW = Agreement("sg13g2_dfrbp_1", "window", "window", 0.30, 1.0e-15, 1.0e-15)
+GROWTH = Agreement("sg13g2_dfrbp_1", "growth", "growth", 0.20, 60e-12, 50.5e-12)
+
+
+@pytest.mark.parametrize("order", ["unmade_first", "unmade_last"])
+def test_tau_summary_writes_nothing_when_a_check_cannot_be_made(order, tmp_path, monkeypatch, capsys):
+    unmade = Agreement("sg13g2_dlhq_1", "growth", "growth", 0.20, None, None, "never left small signal")
+    checks = [WINDOW, unmade]
+    plotted = summary_stubs(monkeypatch, checks if order == "unmade_last" else checks[::-1])
     assert main(["--build", str(tmp_path), "tau-summary", "--cellset", "sample"]) == 1
-    assert "1 of 2 second-source checks missed, so nothing was written" in capsys.readouterr().err
+    assert "1 of 2 second-source checks could not be made, so nothing was written" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists() and plotted == []
 
 
+def test_tau_summary_leaves_out_the_t0_of_a_cell_whose_window_missed(tmp_path, monkeypatch, capsys):
+    missed = Agreement("sg13g2_dfrbp_1", "window", "window", 0.30, 1.0e-15, 1.5e-15)
+    plotted = summary_stubs(monkeypatch, [missed, GROWTH])
+    assert main(["--build", str(tmp_path), "tau-summary", "--cellset", "sample"]) == 0
+    assert "sg13g2_dfrbp_1 is written without T0 and MTBF" in capsys.readouterr().out
+    assert (tmp_path / "doc" / "metastability.csv").exists()
+    assert plotted == ["mtbf_sg13g2_dlhq_1.png"]
+
+
 def test_tau_summary_writes_into_the_build_when_every_check_passes(tmp_path, monkeypatch):
-    checks = [Agreement("sg13g2_dfrbp_1", "window", "window", 0.30, 1.0e-15, 1.0e-15),
-              Agreement("sg13g2_dfrbp_1", "growth", "growth", 0.20, 60e-12, 50.5e-12)]
-    plotted = summary_stubs(monkeypatch, checks)
+    plotted = summary_stubs(monkeypatch, [WINDOW, GROWTH])
     assert main(["--build", str(tmp_path), "tau-summary", "--cellset", "sample"]) == 0
     assert (tmp_path / "doc" / "metastability.csv").read_text() == "cell,tau_ps\n"
     assert plotted == ["mtbf_sg13g2_dfrbp_1.png", "mtbf_sg13g2_dlhq_1.png"]

@@ -2,7 +2,7 @@
 # test_metastability_gate.py  Tau gate, fits and checks of the sample
 # ----------------------------------------------------------------------------
 # These tests search the sample's balance points in the project's build
-# folder, so after `make sample` they read its decks from the cache.
+# folder, so after `make sample` they read its tail decks from the cache.
 
 import pytest
 
@@ -41,11 +41,14 @@ def test_tau_at_unseen_offsets(sample):
     print()
     print("\n".join(report.render(frame)))
     checks = [check for result in results.values() for check in result.checks.values()]
-    assert {check.fit.edge.cell.name for check in checks} == set(setup.study.cellset("sample"))
+    assert sorted((check.fit.edge.cell.name, check.fit.edge.rising, check.fit.side) for check in checks) == \
+        sorted((cell, rising, side) for cell in setup.study.cellset("sample") for rising in (True, False)
+               for side in metastability.SIDES)
     for check in checks:
         assert not check.reason, f"{check.fit.name}: {check.reason}"
         error, bound = check.worst
-        assert abs(error) <= bound, f"{check.fit.name}: clock-to-Q {error / PS:+.2f} ps from the line, bound {bound / PS:.2f} ps"
+        assert abs(error) <= bound, \
+            f"{check.fit.name}: t_r {error / PS:+.2f} ps from the line, bound {bound / PS:.2f} ps"
         assert abs(check.tau_error) <= metastability.TAU_SHARE, \
             f"{check.fit.name}: tau of the check points {100 * check.tau_error:+.2f}% from the fit"
 
@@ -55,16 +58,17 @@ def test_tails_fit_within_their_bound(sample, cell, edge):
     _, _, results = sample
     result = results[cell]
     fitted = [found for _, found in sides(result, edge) if found is not None]
-    errors = [text for key, text in result.errors.items() if key is not None and
-              ("rise" if key[0].rising else "fall") == edge]
+    errors = [text for key, text in result.errors.items() if ("rise" if key[0].rising else "fall") == edge]
     assert errors == []
-    assert fitted, f"{cell} {edge}: no side shows a tail"
+    assert [found.side for found in fitted] == list(metastability.SIDES)
 
 
-def test_only_the_new_side_shows_a_tail_on_the_flip_flop(sample):
+# Q of the flip-flop keeps its old rail while the loop hangs on the keeping side
+def test_keeping_side_of_the_flip_flop_takes_the_capturing_lag(sample):
     _, _, results = sample
-    shown = sorted((key[0].rising, key[1]) for key, found in results[FLOP].fits.items() if found is not None)
-    assert shown == [(False, "new"), (True, "new")]
+    for (edge, side), found in results[FLOP].fits.items():
+        assert found.lag_side == "new", found.name
+        assert found.lag == results[FLOP].fits[(edge, "new")].lag
 
 
 # ---- Second sources --------------------------------------------------------
@@ -72,19 +76,47 @@ def test_only_the_new_side_shows_a_tail_on_the_flip_flop(sample):
 @pytest.fixture(scope="module")
 def second(sample):
     setup, simulator, results = sample
-    checks = report.second_source_checks({FLOP: results[FLOP]}, setup.study, setup.header, simulator)
+    checks = report.second_source_checks(results, setup.study, setup.header, simulator)
     for line in report.render_checks(checks):
         print(line)
     return checks
 
 
-def test_t0_against_the_direct_failure_window(second):
-    window, = [check for check in second if check.kind == "window"]
-    assert window.passed, window.verdict
+def chosen(checks, kind, cell, edge=None):
+    """The checks of one kind of one cell, of one data edge where given."""
+    found = [check for check in checks if check.kind == kind and check.cell == cell]
+    return found if edge is None else [check for check in found if f" D {edge}" in check.name]
 
 
-def test_tau_against_the_growth_of_the_master_latch(second):
-    grown = [check for check in second if check.kind == "growth"]
+@pytest.mark.parametrize("cell, edge", EDGES, ids=[f"{cell}-{edge}" for cell, edge in EDGES])
+def test_failure_window_against_the_direct_search(second, cell, edge):
+    window, = chosen(second, "window", cell, edge)
+    assert window.passed, f"{window.name}: {window.verdict}"
+
+
+@pytest.mark.parametrize("cell", (FLOP, LATCH))
+def test_mtbf_by_hand_from_the_direct_windows(second, cell):
+    found, = chosen(second, "mtbf", cell)
+    assert found.passed, f"{found.name}: {found.verdict}"
+
+
+# The specification compares the window on each side, while Q keeps its
+# rail on some keeping sides, which the model counts by design
+@pytest.mark.parametrize("cell", (FLOP, LATCH))
+def test_every_side_has_a_direct_window(second, cell):
+    quiet = [name for check in chosen(second, "window", cell) for name, _, direct, _ in check.sides if direct is None]
+    assert quiet == [], f"Q shows no failure on {', '.join(quiet)}"
+
+
+@pytest.mark.parametrize("cell, edge", EDGES, ids=[f"{cell}-{edge}" for cell, edge in EDGES])
+def test_lag_against_a_direct_crossing_of_q(second, cell, edge):
+    lag, = chosen(second, "lag", cell, edge)
+    assert lag.passed, f"{lag.name}: {lag.verdict}"
+
+
+@pytest.mark.parametrize("cell, edge", EDGES, ids=[f"{cell}-{edge}" for cell, edge in EDGES])
+def test_tau_against_the_growth_of_the_loop_pair(second, cell, edge):
+    grown = chosen(second, "growth", cell, edge)
     assert len(grown) == 2
     for check in grown:
         assert check.passed, f"{check.name}: {check.verdict}"
@@ -95,7 +127,7 @@ def test_tau_against_the_growth_of_the_master_latch(second):
 def test_committed_tau_of_the_flip_flop_holds(sample):
     _, _, results = sample
     found = report.moves(report.read_summary(SUMMARY), results[FLOP])
-    assert len(found) == 2
+    assert len(found) == 4
     for name, before, now, move in found:
         print(f"\n{name}: committed {before / PS:.2f} ps, now {now / PS:.2f} ps, {100 * move:+.2f}%")
         assert abs(move) <= report.MOVE_SHARE, name

@@ -8,7 +8,7 @@ import re
 import pytest
 
 from conftest import CASES, FIXTURES
-from taucompare.netlist import NetlistError, number, read_cdl, write_spice
+from taucompare.netlist import Device, Netlist, NetlistError, check_loop, number, reaches, read_cdl, write_spice
 
 FIVE = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1")
 
@@ -123,3 +123,62 @@ def test_broken_cdl_names_line(name, message):
 def test_missing_cell_fails_naming_it():
     with pytest.raises(NetlistError, match="sg13g2_nocell_1"):
         read_cdl(FIXTURES / "sg13g2_five.cdl", ["sg13g2_dfrbp_1", "sg13g2_nocell_1"])
+
+
+# ---- Loop pair -------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", FIVE)
+def test_configured_loop_reaches_both_ways(netlists, cells, cell):
+    first, second = cells[cell].loop
+    assert reaches(netlists[cell], first, second)
+    assert reaches(netlists[cell], second, first)
+
+
+def transistor(name, drain, gate, source):
+    model, bulk = ("sg13_lv_pmos", "VDD") if name.startswith("MP") else ("sg13_lv_nmos", "VSS")
+    return Device(name, model, drain, gate, source, bulk, 1e-6, 130e-9, 1, 1)
+
+
+# B is driven from A by a clocked inverter, and A from B by a plain one
+CLOCKED = Netlist("tc_clocked", ("A", "B", "CLK", "CLK_B", "SPARE", "VDD", "VSS"), (
+    transistor("MP0", "up", "A", "VDD"),
+    transistor("MP1", "B", "CLK_B", "up"),
+    transistor("MN1", "B", "CLK", "down"),
+    transistor("MN0", "down", "A", "VSS"),
+    transistor("MP2", "A", "B", "VDD"),
+    transistor("MN2", "A", "B", "VSS"),
+))
+
+# A pulls X to VSS, and B sits on another device at VSS, so only the rail joins them
+RAIL = Netlist("tc_rail", ("A", "B", "C", "VDD", "VSS"), (
+    transistor("MN0", "X", "A", "VSS"),
+    transistor("MN1", "B", "C", "VSS"),
+    transistor("MP0", "B", "C", "VDD"),
+    transistor("MP2", "A", "B", "VDD"),
+    transistor("MN2", "A", "B", "VSS"),
+))
+
+
+def test_loop_through_a_channel_chain_passes():
+    assert reaches(CLOCKED, "A", "B")
+    assert check_loop(CLOCKED, ["A", "B"]) == ("A", "B")
+
+
+def test_path_through_a_rail_fails():
+    assert not reaches(RAIL, "A", "B")
+    with pytest.raises(NetlistError, match="loop net A does not reach B .*tc_rail"):
+        check_loop(RAIL, ["A", "B"])
+
+
+def test_rails_are_an_argument():
+    assert reaches(RAIL, "A", "B", rails=("VDD",))
+
+
+@pytest.mark.parametrize("pair, message", [
+    (["A", "SPARE"], "loop net SPARE is not a net of any device of tc_clocked"),
+    (["NONE", "B"],  "loop net NONE is not a net of any device of tc_clocked"),
+    (["A", "A"],     "loop names A twice"),
+], ids=["port_only", "absent", "twice"])
+def test_loop_pair_fails_naming_the_net(pair, message):
+    with pytest.raises(NetlistError, match=message):
+        check_loop(CLOCKED, pair)

@@ -8,10 +8,12 @@ import pytest
 
 from conftest import ROOT
 from taucompare.pending import GATES, defines_test, gate_of_test, parked_gates, rows, stale_gate_rows
+from taucompare.report.metastability import T0_COLUMNS, read_summary
 
 pytest_plugins = ("pytester",)
 
 PENDING = ROOT / "signoff" / "pending"
+SUMMARY = ROOT / "doc" / "metastability.csv"
 KEY     = re.compile(r"taucompare(-(sample|all))?:\w+(:\S+)?|todo:[1-8]:[\w-]+|miss:[\w-]+:\S+|test:\S+")
 SETUP   = GATES[0]
 
@@ -45,6 +47,14 @@ def test_listed_tests_exist(listed):
     for key in listed:
         if key.startswith("test:"):
             assert defines_test(ROOT, key.removeprefix("test:")), f"{key} names no test"
+
+
+# A cell whose T0 missed its second source is written without it and listed
+def test_cells_without_t0_are_listed_by_name(listed):
+    frame = read_summary(SUMMARY)
+    blank = sorted(set(frame[frame[list(T0_COLUMNS)].isna().all(axis=1)]["cell"]))
+    rows_of_t0 = sorted(key.removeprefix("miss:tau-t0:") for key in listed if key.startswith("miss:tau-t0:"))
+    assert rows_of_t0 == blank
 
 
 # ---- Gate rules on made-up rows --------------------------------------------

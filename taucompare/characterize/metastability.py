@@ -12,20 +12,18 @@ from ..spice.deck import INSTANCE, Point, node, render
 from ..spice.runner import SimulationError
 from ..stimulus import Stimulus
 from . import constraint
-from .bisection import Search, Terms, lockstep
+from .bisection import Search, SearchError, Terms, lockstep
 from .common import CharacterizationError, inverted
 
-SIDES      = ("new", "old")   # where Q ends at the data edge's value, and where it keeps the other
-KIND       = "metastability"
-TAG        = "tail"
-DIGITS     = 15               # printed time digits, for offsets of 1e-19 s on a few ns
-NANOSECOND = 1e-9
-PICOSECOND = 1e-12
-REFERENCE_LEAD = 10e-12      # the reference measure starts this far ahead of the planned crossing
-
-# The master latch of sg13g2_dfrbp_1 stores on net6, and its inverter drives
-# net4, which feeds back to net6 through the clocked MN6 and MP5.
-MASTER = {"sg13g2_dfrbp_1": ("net6", "net4")}
+SIDES          = ("new", "old")   # where the loop takes the data edge's value, and where it keeps the other
+KIND           = "metastability"
+TAG            = "tail"
+PAIR_TAG       = "tail_pair"
+HALF_SUPPLY    = 0.5       # the loop pair's level, an internal one and not a header threshold
+DIGITS         = 15        # printed time digits, for offsets of 1e-19 s on a few ns
+NANOSECOND     = 1e-9
+PICOSECOND     = 1e-12
+REFERENCE_LEAD = 10e-12    # the reference measure starts this far ahead of the planned crossing
 
 
 class MetastabilityError(CharacterizationError):
@@ -62,7 +60,7 @@ def data_edges(cell):
 
 @dataclasses.dataclass(frozen=True)
 class Balance:
-    """The last bracket of a balance search: Q takes the new value at one end and keeps the old at the other."""
+    """The last bracket of a balance search: the loop takes the new value at one end and keeps the old at the other."""
 
     edge:      DataEdge
     capturing: float    # data-to-reference offsets in seconds
@@ -84,12 +82,16 @@ class Balance:
 
 @dataclasses.dataclass(frozen=True)
 class Sample:
-    """The output of one point: its final level and, if it crossed, its last crossing."""
+    """One point: where its loop pair ended and when it left half the supply, and what Q did."""
 
-    offset: float            # seconds, data crossing ahead of the reference crossing
-    end:    float            # volts at the window end
-    new:    bool             # Q ended on the new value's side of half the supply
-    delay:  float | None     # seconds from the reference crossing to the last crossing
+    offset:     float           # seconds, data crossing ahead of the reference crossing
+    pair:       float           # volts of the pair's differential where the loop opens again or the window ends
+    new:        bool | None     # the pair ended on the new value's side, None where it stayed within half the supply
+    resolution: float | None    # t_r, seconds from the reference crossing to the pair's last outward crossing
+    end:        float           # volts of Q at the window end
+    delay:      float | None    # seconds from the reference crossing to Q's last crossing of the output threshold
+    settled:    float           # seconds from the reference crossing after which Q stays within the far slew
+                                # threshold of the rail it ends at, -inf if it never left and inf if it never came
 
 
 def _arc(edge, study):
@@ -120,39 +122,112 @@ def stimulus(edge, offset, study, header):
     return Stimulus(sources, found.load, stop), reference_at
 
 
-def measures(index, edge, reference_rising, reference_at, until, header):
+def loop_until(sources, clock, reference_at):
+    """End of the loop pair's search: the start of the clock's next edge after the reference crossing,
+    where the loop opens again and its pair follows D, or the window end."""
+    later = [item.start for item in sources.source(clock).edges if item.start > reference_at]
+    return min([sources.stop, *later])
+
+
+def levels(header):
+    """{tag: volts} of Q's crossings that a point prints."""
+    thresholds = Thresholds.from_header(header)
+    return {"upper": thresholds.upper_rise * thresholds.vdd, "lower": thresholds.lower_fall * thresholds.vdd}
+
+
+def measures(index, edge, reference_rising, reference_at, until, header, pair_until=None):
     thresholds = Thresholds.from_header(header)
     output = edge.cell.outputs[0]
     output_rising = bool(edge.new) != inverted(edge.cell, output)
     share = thresholds.input_rise if reference_rising else thresholds.input_fall
     output_share = thresholds.output_rise if output_rising else thresholds.output_fall
+    first, second = (f"v({INSTANCE}.{node(net)})" for net in edge.cell.loop)
+    half = HALF_SUPPLY * thresholds.vdd
+    far = levels(header)
     return render("metastability.edge.sp", index=index, tag=TAG, output=node(output),
                   reference=node(edge.cell.clock), since=f"{reference_at:.15e}", until=f"{until:.15e}",
                   reference_since=f"{reference_at - REFERENCE_LEAD:.15e}",
                   input_volts=f"{share * thresholds.vdd:.6g}", reference_edge=edge_name(reference_rising),
-                  output_volts=f"{output_share * thresholds.vdd:.6g}")
+                  output_volts=f"{output_share * thresholds.vdd:.6g}", upper_volts=f"{far['upper']:.6g}",
+                  lower_volts=f"{far['lower']:.6g}", first=first, second=second,
+                  loop_until=f"{until if pair_until is None else pair_until:.15e}",
+                  half_volts=f"{half:.6g}", negative_half_volts=f"{-half:.6g}")
 
 
-def read(values, edge, offset, vdd):
-    """A Sample from one point's printed values."""
-    for key in ("end", "high", "low", "reference_ps"):
-        if key not in values:
-            raise MetastabilityError(f"{edge.name} at offset {offset!r} s: the point printed no {key}")
-    output = edge.cell.outputs[0]
-    high = (values["end"] > vdd / 2) != inverted(edge.cell, output)
-    new = high == bool(edge.new)
-    crossed = "last_ps" in values
-    if crossed != (values["high"] > vdd / 2 > values["low"]):
-        raise MetastabilityError(f"{edge.name} at offset {offset!r} s: the crossing and the output's range "
-                                 f"{values['low']:.4g} to {values['high']:.4g} V disagree")
-    delay = (values["last_ps"] - values["reference_ps"]) * PICOSECOND if crossed else None
-    return Sample(offset, values["end"], new, delay)
+def _crossing(found, tag, volts, values, where):
+    """Seconds of a last crossing printed on its own line, None where the range never spanned `volts`."""
+    spans = values["high"] > volts > values["low"]
+    printed = found.get(tag)
+    if (printed is not None) != spans:
+        raise MetastabilityError(f"{where}: the {tag} crossing of {volts:.4g} V and the range {values['low']:.4g} "
+                                 f"to {values['high']:.4g} V disagree")
+    if printed is None:
+        return None
+    if "at_ps" not in printed:
+        raise MetastabilityError(f"{where}: the {tag} line printed no at_ps")
+    return printed["at_ps"] * PICOSECOND
+
+
+def read(found, edge, offset, header, where=None):
+    """A Sample from one point's printed lines, {tag: {key: value}}, its errors named by `where`."""
+    where = where or f"{edge.name} at offset {offset!r} s"
+    vdd = header.nom_voltage
+    for tag, keys in ((TAG, ("end", "high", "low", "reference_ps")), (PAIR_TAG, ("end", "high", "low"))):
+        if tag not in found:
+            raise MetastabilityError(f"{where}: the point printed no {tag} line")
+        for key in keys:
+            if key not in found[tag]:
+                raise MetastabilityError(f"{where}: the {tag} line printed no {key}")
+    output, pair = found[TAG], found[PAIR_TAG]
+    reference = output["reference_ps"] * PICOSECOND
+
+    # Q at the output threshold and at the far slew threshold of the rail it ends at
+    thresholds = Thresholds.from_header(header)
+    high = output["end"] > vdd / 2
+    rising = bool(edge.new) != inverted(edge.cell, edge.cell.outputs[0])
+    output_volts = (thresholds.output_rise if rising else thresholds.output_fall) * vdd
+    last = _crossing(found, f"{TAG}_last", output_volts, output, where)
+    crossings = {name: _crossing(found, f"{TAG}_{name}", volts, output, where)
+                 for name, volts in levels(header).items()}
+    far = levels(header)["upper" if high else "lower"]
+    if (output["end"] > far) != high or output["end"] == far:
+        settled = math.inf
+    elif crossings["upper" if high else "lower"] is None:
+        settled = -math.inf
+    else:
+        settled = crossings["upper" if high else "lower"] - reference
+
+    # The loop pair
+    half = HALF_SUPPLY * vdd
+    resolved = abs(pair["end"]) > half
+    stored = pair["end"] > 0
+    new = (stored == bool(edge.new)) if resolved else None
+    crossing = None
+    if resolved:
+        spans = pair["low"] < half if stored else pair["high"] > -half
+        crossing = found.get(f"{PAIR_TAG}_last")
+        if (crossing is not None) != spans:
+            raise MetastabilityError(f"{where}: the loop pair's crossing of {'' if stored else '-'}{half:.4g} V and "
+                                     f"its range {pair['low']:.4g} to {pair['high']:.4g} V disagree")
+        if crossing is not None and "at_ps" not in crossing:
+            raise MetastabilityError(f"{where}: the {PAIR_TAG}_last line printed no at_ps")
+    elif f"{PAIR_TAG}_last" in found:
+        raise MetastabilityError(f"{where}: the loop pair ended within half the supply, {pair['end']:.4g} V, and "
+                                 "still printed a last crossing")
+    resolution = None if crossing is None else crossing["at_ps"] * PICOSECOND - reference
+    return Sample(offset, pair["end"], new, resolution, output["end"],
+                  None if last is None else last - reference, settled)
 
 
 def point_name(edge, side, offset):
     """A point named by cell, data edge, side and offset; side is None in the balance search."""
     where = "balance search" if side is None else f"{side} side"
     return f"{edge.name} {where} at offset {offset!r} s"
+
+
+def unresolved(edge, side, sample):
+    return (f"{point_name(edge, side, sample.offset)}: the loop pair {' and '.join(edge.cell.loop)} ended at "
+            f"{sample.pair:.4g} V, within half the supply, so the point is unresolved")
 
 
 def simulate(requests, study, header, simulator):
@@ -163,8 +238,10 @@ def simulate(requests, study, header, simulator):
         sources, reference_at = stimulus(edge, offset, study, header)
         index = len(points)
         rising = bool(_arc(edge, study).reference_level)
-        points.append(Point(index, sources, measures(index, edge, rising, reference_at, sources.stop, header),
-                            (TAG,), {"edge": edge.name, "side": side, "offset": offset}))
+        text = measures(index, edge, rising, reference_at, sources.stop, header,
+                        loop_until(sources, edge.cell.clock, reference_at))
+        points.append(Point(index, sources, text, (TAG, PAIR_TAG), {"edge": edge.name, "side": side,
+                                                                    "offset": offset}))
         point_names[(edge.cell.name, index)] = point_name(edge, side, offset)
     names = list(jobs)
     try:
@@ -180,17 +257,18 @@ def simulate(requests, study, header, simulator):
     for edge, side, offset in requests:
         number = position[edge.cell.name]
         position[edge.cell.name] += 1
-        values = found.get(edge.cell.name, {}).get(number, {}).get(TAG)
-        if values is None:
-            raise MetastabilityError(f"{point_name(edge, side, offset)}: the simulator gave no {TAG} result "
+        values = found.get(edge.cell.name, {}).get(number)
+        missing = [tag for tag in (TAG, PAIR_TAG) if tag not in (values or {})]
+        if missing:
+            raise MetastabilityError(f"{point_name(edge, side, offset)}: the simulator gave no {missing[0]} result "
                                      f"for point {number}")
-        samples.append(read(values, edge, offset, header.nom_voltage))
+        samples.append(read(values, edge, offset, header, point_name(edge, side, offset)))
     return samples
 
 
 # ---- Balance point ---------------------------------------------------------
 
-# The search's passing end is where Q captures, and its failing end where Q keeps
+# The search's passing end is where the loop captures, and its failing end where it keeps
 BALANCE_TERMS = Terms(passing="capturing", failing="keeping", passed="captured", failed="kept")
 
 # Far from balance Q settles within the time, and near it Q settles late
@@ -198,7 +276,7 @@ WINDOW_TERMS = Terms(passing="far", failing="near", passed="in time", failed="la
 
 
 def balance(edges, study, header, simulator):
-    """{data edge: Balance} of every edge, searched in lockstep to `resolution_s`."""
+    """{data edge: Balance} of every edge, searched in lockstep to `resolution_s` and classed by the loop pair."""
     settings = study.metastability
     keeping, capturing = (value * PICOSECOND for value in settings.bracket_ps)
     searches = {edge.name: Search(name=edge.name, passing=capturing, failing=keeping,
@@ -207,7 +285,12 @@ def balance(edges, study, header, simulator):
 
     def evaluate(requests):
         chosen = [(by_name[search.name], None, offset) for search, offset in requests]
-        return [(sample.new, f"Q at {sample.end:.4g} V") for sample in simulate(chosen, study, header, simulator)]
+        verdicts = []
+        for (edge, _, _), sample in zip(chosen, simulate(chosen, study, header, simulator)):
+            if sample.new is None:
+                raise MetastabilityError(unresolved(edge, None, sample))
+            verdicts.append((sample.new, f"loop pair at {sample.pair:.4g} V"))
+        return verdicts
 
     lockstep(list(searches.values()), evaluate, settings.widenings)
     return {edge: Balance(edge, searches[edge.name].passing, searches[edge.name].failing) for edge in edges}
@@ -217,12 +300,14 @@ def balance(edges, study, header, simulator):
 
 @dataclasses.dataclass(frozen=True)
 class Tail:
-    """Last crossings on one side of one balance point, at rising distances from it."""
+    """Resolution times of the loop pair and last crossings of Q on one side of one balance
+    point, at rising distances from it."""
 
-    edge:      DataEdge
-    side:      str
-    distances: tuple
-    delays:    tuple    # seconds, None where Q did not cross after the reference
+    edge:        DataEdge
+    side:        str
+    distances:   tuple
+    resolutions: tuple    # t_r in seconds, None where the pair never came within half the supply
+    delays:      tuple    # Q's last crossing in seconds, None where Q did not cross after the reference
 
     @property
     def name(self):
@@ -244,13 +329,18 @@ def tails(balances, distances, study, header, simulator):
         error.add_note("Raised while simulating the tails of " + ", ".join(
             f"{edge.name} {side} side" for edge in balances for side in SIDES))
         raise
-    delays = {}
+    points = {}
     for (edge, side, distance), sample in zip(keys, samples):
+        if sample.new is None:
+            raise MetastabilityError(unresolved(edge, side, sample))
         if sample.new != (side == "new"):
             raise MetastabilityError(f"{edge.name} {side} side: the point {distance:.3g} s from the balance point "
-                                     f"ended {'on' if sample.new else 'off'} the new value, Q at {sample.end:.4g} V")
-        delays[(edge, side, distance)] = sample.delay
-    return {(edge, side): Tail(edge, side, distances, tuple(delays[(edge, side, d)] for d in distances))
+                                     f"ended {'on' if sample.new else 'off'} the new value, the loop pair at "
+                                     f"{sample.pair:.4g} V")
+        points[(edge, side, distance)] = sample
+    return {(edge, side): Tail(edge, side, distances,
+                               tuple(points[(edge, side, d)].resolution for d in distances),
+                               tuple(points[(edge, side, d)].delay for d in distances))
             for edge in balances for side in SIDES}
 
 
@@ -258,7 +348,7 @@ def tails(balances, distances, study, header, simulator):
 
 @dataclasses.dataclass(frozen=True)
 class Fit:
-    """t_cq = a - tau ln(d / 1 s) on one side of one data edge."""
+    """t_r = a - tau ln(d / 1 s) on one side of one data edge, with the side's output lag."""
 
     edge:      DataEdge
     side:      str
@@ -266,18 +356,22 @@ class Fit:
     a:         float
     residual:  float    # largest distance of a fitted point from the line, seconds
     distances: tuple
-    delays:    tuple
+    delays:    tuple    # t_r of the fitted points
+    lag:       float = 0.0    # seconds from the loop's crossing to Q's, the largest over the fit offsets
+    lag_side:  str = ""       # the side whose points gave the lag
+    lag_least: float = 0.0    # the least of those delays
 
     @property
     def name(self):
         return f"{self.edge.name} {self.side} side"
 
     def delay(self, distance):
+        """t_r at a distance from the balance point."""
         return self.a - self.tau * math.log(distance)
 
     def window(self, settling):
-        """Offset band on this side whose last crossing comes after `settling` seconds."""
-        return math.exp((self.a - settling) / self.tau)
+        """Offset band on this side whose Q crosses after `settling` seconds."""
+        return math.exp((self.a + self.lag - settling) / self.tau)
 
     def within(self, bound_ps):
         return self.residual <= bound_ps * PICOSECOND
@@ -297,27 +391,24 @@ def line(distances, delays):
 
 
 def fit_line(tail, study):
-    """The least-squares Fit of one side before its residual is judged, or None where
-    Q never crossed after the reference at a fit offset."""
+    """The least-squares Fit of one side before its residual is judged, without its lag."""
     settings = study.metastability
-    chosen = [(d, t) for d, t in zip(tail.distances, tail.delays) if d in settings.fit_offsets]
-    if all(t is None for _, t in chosen):
-        return None
+    chosen = [(d, t) for d, t in zip(tail.distances, tail.resolutions) if d in settings.fit_offsets]
 
-    # The tail runs outward from the balance point until Q stops crossing
+    # The tail runs outward from the balance point until the pair stops crossing
     used = []
-    for distance, delay in chosen:
-        if delay is None:
+    for distance, resolution in chosen:
+        if resolution is None:
             break
-        used.append((distance, delay))
+        used.append((distance, resolution))
     if len(used) < settings.min_points:
-        raise MetastabilityError(f"{tail.name}: Q crossed after the reference at only {len(used)} fit offsets "
-                                 f"next to the balance point, fewer than {settings.min_points}. "
-                                 + _figures(chosen))
+        raise MetastabilityError(f"{tail.name}: the loop pair crossed half the supply after the reference at only "
+                                 f"{len(used)} fit offsets next to the balance point, fewer than "
+                                 f"{settings.min_points}. " + _figures(chosen))
     distances, delays = zip(*used)
     if any(later >= earlier for earlier, later in zip(delays, delays[1:])):
-        raise MetastabilityError(f"{tail.name}: the last crossing does not grow at every step toward the balance "
-                                 f"point. " + _figures(used))
+        raise MetastabilityError(f"{tail.name}: the resolution time does not grow at every step toward the "
+                                 f"balance point. " + _figures(used))
     tau, a, residual = line(distances, delays)
     return Fit(tail.edge, tail.side, tau, a, residual, distances, delays)
 
@@ -333,8 +424,37 @@ def judged(found, study):
 
 
 def _figures(pairs):
-    return "Clock-to-Q " + ", ".join(f"{'none' if t is None else f'{t / PICOSECOND:.2f} ps'} at {d:.3g} s"
-                                     for d, t in pairs)
+    return "Resolution time " + ", ".join(f"{'none' if t is None else f'{t / PICOSECOND:.2f} ps'} at {d:.3g} s"
+                                          for d, t in pairs)
+
+
+# ---- Output lag ------------------------------------------------------------
+
+def lag_span(tail, study):
+    """(least, largest) delay from the loop's crossing to Q's over the fit offsets, None where Q never crossed."""
+    lags = [delay - resolution for d, resolution, delay in zip(tail.distances, tail.resolutions, tail.delays)
+            if d in study.metastability.fit_offsets and resolution is not None and delay is not None]
+    return (min(lags), max(lags)) if lags else None
+
+
+def side_lag(tail, study):
+    """The largest delay from the loop's crossing to Q's over the side's fit offsets, None where Q never crossed."""
+    span = lag_span(tail, study)
+    return None if span is None else span[1]
+
+
+def lags(capturing, keeping, study):
+    """{side: (lag, side that gave it)} of one data edge from the tails of its two sides.
+
+    Where Q does not cross on the keeping side it shows at most a runt, which
+    can still upset the next stage, so that side takes the capturing side's lag.
+    """
+    new = side_lag(capturing, study)
+    if new is None:
+        raise MetastabilityError(f"{capturing.name}: Q never crossed the output threshold after the reference at a "
+                                 "fit offset, so the output lag cannot be measured")
+    old = side_lag(keeping, study)
+    return {"new": (new, "new"), "old": (new, "new") if old is None else (old, "old")}
 
 
 # ---- Check at unseen offsets -----------------------------------------------
@@ -378,11 +498,11 @@ class Check:
 def check(found, tail, study):
     """The Check of a fitted side at the configured check offsets inside its range."""
     low, high = min(found.distances), max(found.distances)
-    pairs = [(d, t) for d, t in zip(tail.distances, tail.delays)
+    pairs = [(d, t) for d, t in zip(tail.distances, tail.resolutions)
              if d in study.metastability.check_offsets and low < d < high]
     reason = ""
     if any(t is None for _, t in pairs):
-        reason = f"Q did not cross after the reference at a check offset. {_figures(pairs)}"
+        reason = f"the loop pair did not cross half the supply at a check offset. {_figures(pairs)}"
         pairs = [(d, t) for d, t in pairs if t is not None]
     if len(pairs) < 2:
         reason = reason or f"only {len(pairs)} check offsets lie inside the fitted range {low:.3g} to {high:.3g} s"
@@ -392,25 +512,45 @@ def check(found, tail, study):
     return Check(found, distances, delays, tuple(found.delay(d) for d in distances), tau, reason)
 
 
-# ---- T0 and MTBF -----------------------------------------------------------
+# ---- Failure window, T0 and MTBF -------------------------------------------
 
-def failure_window(fits, settling):
-    """W(t), the offset band whose last crossing comes after `settling`, summed over the fitted sides."""
+def _grouped(fits):
     if not fits:
         raise MetastabilityError("no fitted side, so there is no failure window")
-    return sum(found.window(settling) for found in fits)
+    found = {}
+    for fit in fits:
+        found.setdefault(fit.edge, []).append(fit)
+    return found
 
 
-def t0(fits):
-    return failure_window(fits, 0.0)
+def edge_window(fits, settling):
+    """W_e(t), the offset band of one data edge whose Q crosses after `settling`, summed over its sides."""
+    edges = _grouped(fits)
+    if len(edges) != 1:
+        raise MetastabilityError("an edge's window takes the sides of one data edge, not of "
+                                 + ", ".join(edge.name for edge in edges))
+    return sum(fit.window(settling) for fit in fits)
+
+
+def failure_window(fits, settling):
+    """W(t), the mean of the data edges' windows, since the data rate counts transitions of either sense."""
+    edges = _grouped(fits)
+    return sum(edge_window(sides, settling) for sides in edges.values()) / len(edges)
 
 
 def mtbf(fits, settling, clock_hz, data_hz):
-    """Mean time between failures in seconds, with `data_hz` data cycles of one rising and one falling edge."""
+    """Mean time between failures in seconds, with `data_hz` data transitions a second."""
     for name, value in (("clock rate", clock_hz), ("data rate", data_hz)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                and value > 0):
             raise MetastabilityError(f"the {name} {value!r} Hz is not a positive number")
     return 1.0 / (clock_hz * data_hz * failure_window(fits, settling))
+
+
+def t0(fits, settling):
+    """T0 that with the largest tau gives the failure window, and so the MTBF, at `settling`."""
+    window = failure_window(fits, settling)
+    return window * math.exp(settling / max(fit.tau for fit in fits))
 
 
 # ---- Cells -----------------------------------------------------------------
@@ -421,15 +561,15 @@ class Result:
 
     A side's line is kept with its residual even where the residual misses its
     bound, so that the check at unseen offsets still judges it, while the
-    cell's figures are given only when every side with a tail passed.
+    cell's figures are given only when every side passed.
     """
 
     cell:     object
     balances: dict      # {data edge: Balance}
     tails:    dict      # {(data edge, side): Tail}
-    fits:     dict      # {(data edge, side): Fit or None where Q showed no tail}
+    fits:     dict      # {(data edge, side): Fit with its lag, or None where the side has no line}
     checks:   dict      # {(data edge, side): Check} of the sides with a line
-    errors:   dict      # {(data edge, side): error} of the sides with no figure
+    errors:   dict      # {(data edge, side) or (data edge, None): error} of what gives no figure
 
     @property
     def fitted(self):
@@ -441,12 +581,16 @@ class Result:
     def tau(self):
         return max(found.tau for found in self.fitted)
 
-    @property
-    def t0(self):
-        return t0(self.fitted)
+    def edge_t0(self, edge):
+        """T0_e = W_e(0) of one data edge."""
+        return edge_window([found for found in self.fitted if found.edge == edge], 0.0)
 
-    def mtbf(self, scenario):
-        return mtbf(self.fitted, scenario.resolution_ns * NANOSECOND, scenario.clock_hz, scenario.data_hz)
+    def t0(self, scenario):
+        return t0(self.fitted, scenario.resolution_ns * NANOSECOND)
+
+    def mtbf(self, scenario, settling=None):
+        settling = scenario.resolution_ns * NANOSECOND if settling is None else settling
+        return mtbf(self.fitted, settling, scenario.clock_hz, scenario.data_hz)
 
 
 def result(cell, balances, found_tails, study):
@@ -460,16 +604,23 @@ def result(cell, balances, found_tails, study):
             except MetastabilityError as error:
                 fits[(edge, side)], errors[(edge, side)] = None, str(error)
                 continue
-            if found is None:
-                continue
             checks[(edge, side)] = check(found, tail, study)
             try:
                 judged(found, study)
             except MetastabilityError as error:
                 errors[(edge, side)] = str(error)
-    if not any(fits.values()) and not errors:
-        errors[None] = (f"{cell.name}: Q did not cross after the reference on any side of either data edge, so "
-                        "there is no tail to fit")
+        try:
+            found_lags = lags(found_tails[(edge, "new")], found_tails[(edge, "old")], study)
+        except MetastabilityError as error:
+            errors[(edge, None)] = str(error)
+            continue
+        for side in SIDES:
+            if fits[(edge, side)] is not None:
+                lag, source = found_lags[side]
+                least, _ = lag_span(found_tails[(edge, source)], study)
+                fits[(edge, side)] = dataclasses.replace(fits[(edge, side)], lag=lag, lag_side=source,
+                                                         lag_least=least)
+                checks[(edge, side)] = dataclasses.replace(checks[(edge, side)], fit=fits[(edge, side)])
     return Result(cell, {edge: balances[edge] for edge in data_edges(cell)},
                   {key: found_tails[key] for key in fits}, fits, checks, errors)
 
@@ -489,19 +640,41 @@ WINDOW_RESOLUTION = 0.01   # in ln d, a 1% step of the offset
 
 
 def settling_inside(fits):
-    """A settling time inside the fitted range of every side: the middle of their common span."""
-    low = max(min(found.delays) for found in fits)
-    high = min(max(found.delays) for found in fits)
+    """A settling time inside the clock-to-Q range of every side, t_r plus lag: the middle of their common span."""
+    low = max(min(found.delays) + found.lag for found in fits)
+    high = min(max(found.delays) + found.lag for found in fits)
     if not low < high:
         raise MetastabilityError("the fitted sides share no span of clock-to-Q: "
-                                 + ", ".join(f"{found.name} {min(found.delays) / PICOSECOND:.2f} to "
-                                             f"{max(found.delays) / PICOSECOND:.2f} ps" for found in fits))
+                                 + ", ".join(f"{found.name} {(min(found.delays) + found.lag) / PICOSECOND:.2f} to "
+                                             f"{(max(found.delays) + found.lag) / PICOSECOND:.2f} ps"
+                                             for found in fits))
     return (low + high) / 2
 
 
+def final_high(edge, side):
+    """Whether Q ends high on one side of a data edge."""
+    value = edge.new if side == "new" else 1 - edge.new
+    return bool(value) != inverted(edge.cell, edge.cell.outputs[0])
+
+
+@dataclasses.dataclass(frozen=True)
+class Direct:
+    """The direct failure window of one side, or why the search gave none."""
+
+    fit:      Fit
+    distance: float | None    # offset from the balance point out to which Q settles late
+    quiet:    bool            # Q settled in time at every offset seen, the nearest fit offset included
+    reason:   str
+
+    @property
+    def name(self):
+        return self.fit.name
+
+
 def direct_window(found, settling, study, header, simulator):
-    """{(data edge, side): distance} on each fitted side of a cell's Result at which the
-    last crossing comes `settling` after the reference, by lockstep bisection on ln d."""
+    """{(data edge, side): Direct} on each fitted side of a cell's Result: the distance out to
+    which Q is not within the far slew threshold of its final rail `settling` after the
+    reference, by lockstep bisection on ln d with each offset classed by Q itself."""
     sides = {fit.name: fit for fit in found.fitted}
     searches = [Search(name=name, passing=math.log(max(fit.distances)), failing=math.log(min(fit.distances)),
                        resolution=WINDOW_RESOLUTION, terms=WINDOW_TERMS) for name, fit in sides.items()]
@@ -512,18 +685,33 @@ def direct_window(found, settling, study, header, simulator):
                   for fit, (_, x) in zip(chosen, requests)]
         verdicts = []
         for fit, (_, x), sample in zip(chosen, requests, simulate(points, study, header, simulator)):
-            if sample.delay is None or sample.new != (fit.side == "new"):
-                raise MetastabilityError(f"{fit.name}: the point {math.exp(x):.3g} s from the balance point "
-                                         f"left the tail, Q at {sample.end:.4g} V")
-            verdicts.append((sample.delay <= settling, f"last crossing {sample.delay / PICOSECOND:.2f} ps"))
+            high = final_high(fit.edge, fit.side)
+            if (sample.end > header.nom_voltage / 2) != high:
+                raise MetastabilityError(f"{fit.name}: the point {math.exp(x):.3g} s from the balance point ended "
+                                         f"with Q at {sample.end:.4g} V, not at the side's {'high' if high else 'low'}"
+                                         " rail")
+            text = "never" if sample.settled == math.inf else "throughout" if sample.settled == -math.inf \
+                else f"{sample.settled / PICOSECOND:.2f} ps"
+            verdicts.append((sample.settled <= settling, f"Q settled {text}"))
         return verdicts
 
-    lockstep(searches, evaluate, 0)
-    return {(sides[search.name].edge, sides[search.name].side): math.exp((search.passing + search.failing) / 2)
-            for search in searches}
+    try:
+        lockstep(searches, evaluate, 0)
+    except SearchError:
+        pass
+    # A side is quiet only where Q was in time at every offset seen, the nearest one included
+    windows = {}
+    for search in searches:
+        fit = sides[search.name]
+        if search.reason is None:
+            windows[(fit.edge, fit.side)] = Direct(fit, math.exp((search.passing + search.failing) / 2), False, "")
+        else:
+            quiet = bool(search.seen) and all(passed for _, passed, _ in search.seen)
+            windows[(fit.edge, fit.side)] = Direct(fit, None, quiet, search.reason)
+    return windows
 
 
-# ---- Growth of the master latch --------------------------------------------
+# ---- Growth of the loop pair -----------------------------------------------
 
 GROWTH_TAG   = "growth"
 GROWTH_LINE  = 16      # samples on one result line
