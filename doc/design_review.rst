@@ -109,7 +109,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - Only one data edge would show the metastable tail on the capturing side. For ``sg13g2_dfrbp_1`` both data edges showed a capturing-side clock-to-Q that grows with ln(1/d), the keeping side never crossed, and the first crossing equalled the last. The case does not hold for this cell at 10 fF. The slopes of Q over 1e-12 to 1e-15 s were 60.9 and 58.4 ps against 64.2 ps at the master node, so the fit offsets must lie nearer the balance point.
      - medium
      - The tail is read from the last crossing, both sides of each edge are simulated, a side is fitted only where its last crossing grows, and the fit starts no further than 1e-13 s from balance.
-     - ``tests/test_metastability.py`` covers the last crossing, a side with no crossing, too few crossings and a tail that does not grow. ``tests/test_metastability_gate.py::test_only_the_new_side_shows_a_tail_on_the_flip_flop`` checks the sides of ``sg13g2_dfrbp_1`` in ngspice. The fit starts at 1e-14 s (case M1 of section 7).
+     - ``tests/test_metastability.py`` covers too few crossings and a tail that does not grow. ``tests/test_metastability_gate.py::test_tails_fit_within_their_bound`` checks both sides of each data edge of the sample in ngspice. The fit starts at 1e-14 s (case M1 of section 7). Section 10 moved the tail from the last crossing of Q to the loop pair, on which every side of the five cells fits.
    * - 3
      - With event skipping the balance search lands on an edge of the frozen band. On a three-node square-law model in numpy with tau 68 ps, h 1 ps and eps 1 mV, the search converged 0.512 ps from the true balance and the tail from it was flat (307 to 374 ps against 332 to 790 ps without skipping). The case holds on the model and cannot be shown on the cells before the solver exists.
      - high
@@ -124,7 +124,7 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - T0 read with each edge's own tau (68 and 65 ps, clock-to-Q 200 ps at d = 1 ps) is 4.06e-11 s, and read with the common tau of 68 ps it is 8.30e-11 s, a ratio of 2.04. No check would see the difference. The case holds.
      - medium
      - T0 is the sum over both edges of exp(a_e / tau_e), each with its own tau, and it is checked at one settling time against a failure window found directly by ngspice bisection, within 30%.
-     - ``tests/test_metastability.py::test_failure_window_t0_and_mtbf_by_hand`` checks T0 and MTBF against a hand calculation with two sides of different tau, where a common tau of 60 ps would give a window about 150 times larger. ``tests/test_metastability_gate.py::test_t0_against_the_direct_failure_window`` compares the window of ``sg13g2_dfrbp_1`` at 843.65 ps with one found by ngspice bisection, within its bound of 30%. The sides differ by +1.14% and -1.50% and cancel in the sum, and the bisection places each side within 0.34% (``python -m taucompare tau-summary --cellset sample`` at commit f9cc7f3).
+     - ``tests/test_metastability.py::test_windows_t0_and_mtbf_by_hand`` checks T0 and MTBF against a hand calculation with sides of different tau, and ``test_swapped_edge_taus_change_the_mtbf`` shows a swap of the edges' taus moving the MTBF by more than a factor of 2. ``tests/test_metastability_gate.py::test_failure_window_against_the_direct_search`` compares the window of each data edge of the sample with one found by ngspice bisection, within its bound of 30% (section 10, cases E3 and L2). Before section 10, the window of ``sg13g2_dfrbp_1`` at 843.65 ps agreed with its direct search. The sides differ by +1.14% and -1.50% and cancel in the sum, and the bisection places each side within 0.34% (``python -m taucompare tau-summary --cellset sample`` at commit f9cc7f3).
 
 4 Review of stage 1
 ===================
@@ -304,7 +304,7 @@ Stage 3 builds the balance search, the tail fit, T0, MTBF and their checks on th
      - A balance bracket widened on its keeping side put the data edge after the end of the window, and the stimulus refused the point instead of the search failing by name.
      - medium
      - The window runs ``window_ns`` past the reference crossing or the end of the data edge, whichever is later.
-     - ``tests/test_metastability.py::test_q_always_new_gives_search_error_by_edge`` with the configured six widenings.
+     - ``tests/test_metastability.py::test_loop_always_new_gives_search_error_by_edge`` with the configured six widenings.
    * - M4
      - A committed summary holding a figure that is not a number raised a bare ``ValueError``.
      - low
@@ -400,12 +400,12 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
      - In the metastability decks, the output direction flipped, ``1 - input_fall`` read as ``input_fall``, the reference time moved by 10 ps, the 0.01 pF load dropped, the two slews swapped, the reference edge taken from the data edge, and times printed with too few digits to part 1e-19 from 2e-19 s, all passed. So did ``<=`` for ``<`` on ``min_points``, equal delays taken as growth, a residual on the bound refused, and a direct window that reported its failing end or began from a wrong bracket.
      - high
      - Tests without ngspice on the made-up header, with a value exactly on each limit and one just past it, and a fake simulator for ``direct_window`` checked against a hand calculation.
-     - ``tests/test_metastability.py``: ``test_measures_take_the_thresholds_of_their_edges``, ``test_reference_crossing_lies_on_the_input_threshold``, ``test_slews_and_load_are_the_metastability_settings``, ``test_offsets_a_tenth_of_an_attosecond_apart_print_apart``, ``test_crossings_at_exactly_min_points_fit``, ``test_equal_delays_do_not_grow``, ``test_residual_bound``, ``test_direct_window_by_hand`` and ``test_direct_window_outside_the_fitted_range_fails``.
+     - ``tests/test_metastability.py``: ``test_measures_take_the_thresholds_of_their_edges``, ``test_reference_crossing_lies_on_the_input_threshold``, ``test_slews_and_load_are_the_metastability_settings``, ``test_offsets_a_tenth_of_an_attosecond_apart_print_apart``, ``test_crossings_at_exactly_min_points_fit``, ``test_equal_delays_do_not_grow``, ``test_residual_bound``, ``test_direct_window_by_hand`` and ``test_direct_window_outside_the_fitted_range_gives_none``.
    * - R3
      - In the metastability report, T0 compared in place of the window at the settling time, the growth run at the wrong offset, ``.any()`` for ``.all()`` in the summary's cell filter, the first side's tau printed as the cell's, and ``t0_s`` dropped from the summary reader's check, all passed.
      - high
      - Tests with made-up results and a fake simulator. The second sources are checked by hand, tightly enough to catch a factor of 2 or a swapped edge. They are built once, by ``second_source_checks``, which ``tau-summary`` and the gate tests both call. The growth run takes the fit offset nearest the balance point by value, and the reader checks every figure, its sign, its edge and side names, and one row a side.
-     - ``tests/test_metastability_report.py``: ``test_second_source_window_by_hand``, ``test_second_source_growth_by_hand``, ``test_summary_keeps_a_cell_only_when_every_tail_passed_its_gate``, ``test_render_gives_the_cell_tau`` and ``test_read_summary_fails_on_a_figure_that_is_not_a_number``.
+     - ``tests/test_metastability_report.py``: ``test_direct_window_of_each_edge_by_hand``, ``test_growth_of_every_side_by_hand``, ``test_summary_keeps_a_cell_only_when_every_tail_passed_its_gate``, ``test_render_gives_the_cell_tau`` and ``test_read_summary_fails_on_a_figure_that_is_not_a_number``.
    * - R4
      - In the setup and hold gate, the look-up axes swapped and the grid seeds left in library units passed, and the finite-point check of the look-up could be removed. ``constraint_gate.measure`` ran only in the tests that need the sample's cache.
      - high
@@ -435,7 +435,7 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
      - ``tau-summary`` wrote the summary and the curves before its second sources ran, and exited 0 when the window or growth check missed its bound.
      - high
      - The second sources of every cell run first, each with a verdict against its bound, and a miss, a check that cannot be made or no check at all writes nothing and exits 1.
-     - ``tests/test_flow.py``: ``test_tau_summary_writes_nothing_when_a_check_misses``, ``test_tau_summary_writes_into_the_build_when_every_check_passes`` and ``test_tau_summary_without_checks_fails``, and ``tests/test_metastability_report.py``: ``test_agreement_bound`` and ``test_checks_that_miss_or_cannot_be_made_fail``.
+     - ``tests/test_flow.py``: ``test_tau_summary_writes_nothing_when_a_check_cannot_be_made``, ``test_tau_summary_writes_into_the_build_when_every_check_passes`` and ``test_tau_summary_without_checks_fails``, and ``tests/test_metastability_report.py``: ``test_agreement_bound`` and ``test_no_growth_is_a_check_that_could_not_be_made``. Section 10, case L7, changed what a measured miss writes.
    * - R10
      - ``index-error --cell sg13g2_bogus`` ended in a ``KeyError``. ``--workers abc`` printed Python's ``int()`` message and ``--workers -1`` named the option twice. ``--cellset bogus`` did not list the sets, and ``bench --cellset bogus`` left ``build/bench/netlists/`` behind.
      - low
@@ -495,7 +495,7 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
      - The direct window was said to agree with the fit within 0.01%, which the two sides meet only by cancelling.
      - low
      - The sides are printed under the judged sum, and the documents give them, +1.14% and -1.50%, with the bisection's resolution of 0.34% a side.
-     - ``tests/test_metastability_report.py::test_window_sides_by_hand``, and the run named in ``doc/metastability.rst``, section 5.
+     - ``tests/test_metastability_report.py``: ``test_direct_window_of_each_edge_by_hand`` and ``test_render_of_the_checks_of_one_cell``, and the run named in ``doc/metastability.rst``, section 5.
    * - R22
      - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless told otherwise, which is a picosecond on a figure in seconds, so many comparisons of times and capacitances were far looser than their relative tolerance.
      - medium
@@ -507,3 +507,91 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
      - None in this repair. Table 7 of the architecture asks for one point, and the report prints "growth not checked" for each other cell rather than a pass.
      - ``tests/test_metastability_report.py::test_checks_of_every_cell``.
 
+
+
+10 Review of the change to the metastable tail
+==============================================
+
+Section 6.4 of the architecture was changed at the review of stage 3 to time the tail on the loop pair, and that change was reviewed in turn. Its findings E1 to E5 are listed below with the fix built for each. Figures name the run that made them, ``python -m taucompare tau-summary --cellset all`` at commit b07045d, which also wrote ``doc/metastability.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - E1
+     - The output lag could be wrong by any amount and no check would see it. A lag measured from the clock instead of the loop multiplies T0 by about 500, while a direct window that used the same lag, and a hand calculation that starts from T0, both pass.
+     - high
+     - The direct window classes each offset by Q itself, as a failure unless Q lies within the far slew threshold of its final rail at the settling time and stays there. The lag has a second source of its own, a direct run at the middle check offset of each data edge whose Q crossing must lie between t_r plus the least and t_r plus the largest lag over the fit offsets, widened by the fit's residual bound of 2 ps.
+     - ``tests/test_metastability_report.py``: ``test_lag_from_the_clock_fails_the_lag_and_window_checks`` and ``test_lags_of_the_two_edges_swapped_fail_the_lag_checks``. ``tests/test_metastability_gate.py``: ``test_lag_against_a_direct_crossing_of_q`` and ``test_failure_window_against_the_direct_search`` on the sample.
+   * - E2
+     - The last crossing of the pair picks the entry crossing of an unresolved point, so a frozen loop gives t_r at or below zero and a frozen Q is classed as captured.
+     - high
+     - t_r runs to the pair's last crossing of half the supply on the side where the pair ends, searched only before the next clock edge after the reference crossing, where the loop opens again. A point whose pair ends within half the supply is unresolved whatever Q shows, and it stops the balance search and the tail with its cell, data edge, side and offset.
+     - ``tests/test_metastability.py``: ``test_read_resolves_the_pair_past_half_the_supply``, ``test_unresolved_point_stops_the_balance_search``, ``test_unresolved_tail_point_fails_by_name`` and ``test_loop_until_the_next_clock_edge_or_the_window_end``. The skip tests of stage 5 stand on ``signoff/pending`` as ``todo:5:skip-band``.
+   * - E3
+     - The reported tau and T0 did not reproduce the reported MTBF, and the data rate could be read as cycles, which doubled T0 against the usual formula.
+     - medium
+     - ``mtbf.data_hz`` counts data transitions a second. The cell's window is the mean of the windows of its two data edges, each edge reports T0_e = W_e(0), and the cell reports tau, the largest of its sides, with T0 = W(t) exp(t / tau) at the scenario's settling time t, so that the pair gives the reported MTBF there.
+     - ``tests/test_metastability.py``: ``test_windows_t0_and_mtbf_by_hand`` and ``test_cell_tau_and_t0_reproduce_the_mtbf``. ``tests/test_metastability_gate.py::test_mtbf_by_hand_from_the_direct_windows`` on the sample.
+   * - E4
+     - The study report's explanation predicted the wrong failure of one Gauss-Seidel sweep a step on the loop.
+     - medium
+     - None in this stage. The explanation belongs to the study report of stage 7.
+     - ``todo:7:study-report`` on ``signoff/pending``.
+   * - E5
+     - Q's crossings in the tail used half the supply instead of the header's output threshold, and the budget left out the direct window of the T0 check.
+     - low
+     - Q's last crossing is measured at the header's output threshold of the edge's sense, and only the loop pair keeps half the supply as an internal level. ``doc/budget.rst`` gives the points of the direct windows from the run above.
+     - ``tests/test_metastability.py``: ``test_measures_take_the_thresholds_of_their_edges`` and ``test_read_takes_the_output_threshold_of_the_edge``.
+
+The runs of this change found the further cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - On the keeping side of both data edges of the three flip-flops, and after a falling D of both latches, Q stays within the far slew threshold of its old rail at every fit offset while the loop hangs. Q therefore shows no failure there, while section 6.4 counts that side as a failure with the capturing side's lag, so the model's window of such an edge is about twice the window that Q shows.
+     - medium
+     - None. Counting both sides is the specification's choice, and it errs on the safe side by a factor of at most 2 in MTBF. The window check judges the sides where Q itself fails and prints each quiet side as counted by design. A side without a direct window that is not quiet, or a quiet side with a lag of its own, still misses.
+     - ``tests/test_metastability_report.py::test_quiet_keeping_side_is_printed_and_not_judged``. ``tests/test_metastability_gate.py::test_every_side_has_a_direct_window`` keeps the specification's reading and stands on ``signoff/pending`` as a listed miss for both sample cells, and ``miss:tau-window:quiet-keeping-sides`` names the sides of the other cells.
+   * - L2
+     - The model's window counts an offset as a failure when t_r plus the largest lag, timed to Q's crossing of the output threshold, comes after the settling time. The direct window waits for Q's far slew threshold instead. The two differ by the time Q takes from one level to the other, less the excess of the largest lag over the lag near the settling time, and the lag spreads over 1.8 to 134.5 ps of the fit offsets on the capturing sides. The fitted window lies from 1.87% to 49.42% below the direct one on nine of the ten edges, and six of the ten edges miss the bound of 30%.
+     - high
+     - None. Both definitions are the specification's own, the output threshold from E5 and the far slew threshold from E1, and a window 30% below the direct one is 0.36 tau of settling, 20 to 23 ps. A choice between them belongs to section 6.4. The cells whose windows miss keep tau, a, the residual and the lags in ``doc/metastability.csv``, and their T0 and MTBF are left out.
+     - ``tests/test_metastability_gate.py::test_failure_window_against_the_direct_search`` and ``test_mtbf_by_hand_from_the_direct_windows``, listed misses on ``signoff/pending`` for the sample, and the rows ``miss:tau-t0:CELL`` for each cell left without T0, which ``tests/test_pending_list.py::test_cells_without_t0_are_listed_by_name`` keeps in step with the summary.
+   * - L3
+     - A side of the direct search was taken as quiet from the verdict at its nearest offset alone, so a side where Q settles late far from balance and in time near it would be skipped as counted by design.
+     - high
+     - A side is quiet only where Q settled in time at every offset that its search saw.
+     - ``tests/test_metastability_report.py::test_side_late_far_and_in_time_near_is_not_quiet``.
+   * - L4
+     - A bound on the lag check as a share of clock-to-Q, 5% or 10%, could not tell a right lag from the other data edge's. The largest lag stands 39.0 ps above the lag at the check offset on the rising D of ``sg13g2_dlhq_1``, 6.6% of its crossing, while the lags of the two edges of ``sg13g2_dfrbp_1`` differ by 36.7 ps on about 860 ps, 4.3%.
+     - medium
+     - The direct crossing must lie in the band between t_r plus the least and t_r plus the largest lag of the fit offsets, widened by the residual bound. The band follows from the definition of the lag and reads no measured figure. The other edge's lags fall outside the band on every edge of the five cells.
+     - ``tests/test_metastability_report.py``: ``test_lag_band`` and ``test_lags_of_the_two_edges_swapped_fail_the_lag_checks``, and the lag checks of the run above.
+   * - L5
+     - The growth of the loop was checked against tau only for ``sg13g2_dfrbp_1``, whose master nodes were known (R23).
+     - low
+     - Every cell names its loop pair, so every side of every cell is checked against the growth of its loop.
+     - ``tests/test_metastability_gate.py::test_tau_against_the_growth_of_the_loop_pair`` on the sample, and the growth checks of the run above on all five cells.
+   * - L6
+     - The three tails that missed their fit at Q (M2) and the tau of the falling D of ``sg13g2_dfrbp_1``, 58.34 ps against 64.02 ps of loop growth.
+     - high
+     - Timed on the loop pair, every side of the five cells fits within 0.97 ps, and the falling D of ``sg13g2_dfrbp_1`` gives 64.37 ps on its capturing side.
+     - ``tests/test_metastability_gate.py::test_tails_fit_within_their_bound`` and ``test_tau_at_unseen_offsets`` on the sample, and the run above.
+   * - L7
+     - ``tau-summary`` wrote nothing when any second source missed its bound. The windows of six edges miss (case L2), so no cell would have a committed tau, and the planted fault's tau check would have no summary to compare with.
+     - high
+     - A check that cannot be made, or no check at all, still writes nothing and exits 1. A cell whose growth check misses is left out of the summary. A cell whose window, MTBF or lag misses keeps tau, a, the residual and the lags, and its T0 and MTBF are left blank and stand on ``signoff/pending`` as ``miss:tau-t0:CELL``.
+     - ``tests/test_flow.py``: ``test_tau_summary_writes_nothing_when_a_check_cannot_be_made`` and ``test_tau_summary_leaves_out_the_t0_of_a_cell_whose_window_missed``. ``tests/test_metastability_report.py::test_summary_after_a_missed_check``, and ``tests/test_pending_list.py::test_cells_without_t0_are_listed_by_name``.

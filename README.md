@@ -8,7 +8,7 @@ The current release has the reference tables and the metastability constants of 
 
 The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at ten data slews and nine clock slews. That many keep the tables within 3 ps of ngspice between grid points.
 
-Each characterisation also searches the balance point of each data edge to 1e-19 s, fits the tail of clock-to-Q on both sides of it, and writes tau, T0 and the MTBF of the configured scenario to `build/results/CELLSET_metastability.csv`. `doc/metastability.rst` describes the method and gives the figures.
+Each characterisation also searches the balance point of each data edge to 1e-19 s, times the tail on the cell's regenerating loop, whose two storage nets `config/cells.toml` names, fits the resolution time of that loop pair on both sides of the balance point, measures the lag from the loop to Q, and writes tau, T0 and the MTBF of the configured scenario to `build/results/CELLSET_metastability.csv`. `doc/metastability.rst` describes the method and gives the figures.
 
 The MOTIS solver in `taucompare/motis/` is a compiled kernel (numba) of backward Euler with one Newton step a node in a given order, event skipping with a threshold eps, and iterated timing analysis (ITA), which repeats the sweep of each step until it converges. `make test` proves it on the four-inverter example of the reference page (Timing simulation, section Example) against a Runge-Kutta reference, a full backward Euler Newton solve and the same chain in ngspice with a level 1 model. `doc/motis.rst` gives the method and the proof's figures.
 
@@ -43,7 +43,7 @@ The commands run as many ngspice processes at once as the machine has cores, one
 | `index-error --cell C` | simulates every delay table of a cell again halfway between grid points and compares each with its bilinear look-up, within 5% or 2 ps | `build/doc/index_error.md` |
 | `bench` | times the MOTIS kernel and the characterisation of a cell set with no cache, against the targets of stage 1 | `build/bench/` |
 | `constraint-gate --cellset S` | characterises the cell set again into a library of its own, then searches setup and hold by direct ngspice bisection at the unseen slew pairs and compares them with that library's tables, within 3 ps | `build/gate/S/library.lib` |
-| `tau-summary --cellset S` | runs the second sources of tau and T0 of each cell, and only when all pass writes the summary and the MTBF curves | `build/doc/metastability.csv`, `build/doc/figures/` |
+| `tau-summary --cellset S` | runs the second sources of tau, the lags, the failure windows and the MTBF of each cell, writes the summary with T0 and MTBF only for the cells whose windows passed, draws their MTBF curves, and writes nothing when a check cannot be made | `build/doc/metastability.csv`, `build/doc/figures/` |
 | `tau-check --cell C` | searches tau of one cell again and compares it with the committed summary `doc/metastability.csv`, within 5%, and ends with a line of PASS or FAIL | nothing |
 
 Each command fails with one line of error and a non-zero exit status when a run, a check or an input fails. `--output`, `--figures` and `--library` write elsewhere.
@@ -69,7 +69,7 @@ The project needs the tools below on PATH and the process kit under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off, and the project needs it. `signoff run signoff/taucompare.toml -D cellset=sample` judges the sample, and `-D cellset=all` the five cells, once their library is built. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, and the work is not signed off.
 
-CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the `motis` and `ita` methods on the cells, which `signoff` does not judge, the three cells whose metastable tail misses its fit, and the CI budget on two cores, which this release misses. The study is therefore not complete.
+CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the `motis` and `ita` methods on the cells, which `signoff` does not judge, the T0 and MTBF of four cells, whose failure window misses its second source, the keeping sides on which Q shows no failure, and the CI budget on two cores, which this release misses. The study is therefore not complete.
 
 ## 7 Documents
 
@@ -77,7 +77,7 @@ The documents below describe the design and give the measured figures, each with
 
 | Document | Contents |
 |---|---|
-| `doc/metastability.rst` | the balance search, the tail fit, T0 and MTBF, their checks, and the figures of the five cells |
+| `doc/metastability.rst` | the loop pair, the balance search, the fit of the resolution time, the output lag, T0 and MTBF, their second sources, and the figures of the five cells |
 | `doc/motis.rst` | the MOTIS kernel and its proof on the square-law inverter chain |
 | `doc/budget.rst` | the measured CPU and wall time of each stage against the architecture's budget, and the CI minutes |
 | `doc/index_error.md` | the interpolation error of the delay index of `sg13g2_dfrbp_1`, written by `index-error` |
