@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from . import flow
+from .characterize import constraint
 from .characterize.common import CharacterizationError
 from .motis import kernel
 from .motis.example import inverter_chain, read_example
@@ -270,6 +271,8 @@ def bench(arguments):
         if arguments.part == "all":
             print()
         status = max(status, ngspice_bench(arguments))
+    if arguments.part == "search":
+        status = search_bench(arguments)
     return status
 
 
@@ -318,3 +321,82 @@ def ngspice_bench(arguments):
     for target, figure, met in verdicts:
         print(f"{target:<48} {figure:<28} {'met' if met else 'MISSED'}")
     return 0 if all(met for _, _, met in verdicts) else 1
+
+
+# ---- Setup and hold before and after ---------------------------------------
+
+# The searches of stage 2: a fixed seed bracket, one deck a worker shared by
+# simulated time alone
+BEFORE = "before"
+AFTER  = "after"
+
+
+@dataclasses.dataclass(frozen=True)
+class SearchRun:
+    """The setup and hold of a cell set in one way, run afresh."""
+
+    name:    str
+    rows:    tuple       # results rows of the constraint tables
+    tally:   dict        # {wave level: [points of each search]}
+    figures: Figures
+
+
+def search_run(arguments, name, folder):
+    """The SearchRun of the sample's setup and hold, the stage-2 way `before` or the configured way `after`."""
+    setup = flow.Setup(arguments.config, folder, arguments.workers)
+    if name == BEFORE:
+        setup.study = dataclasses.replace(setup.study, seed_widths=None, decks_per_worker=1)
+    built = [setup.cells[cell] for cell in setup.study.cellset(arguments.cellset)]
+    setup.write_netlists()
+    simulator = setup.ngspice()
+    simulator.weighted = name != BEFORE
+    timed = Timed(simulator)
+    tally = {}
+    started = time.perf_counter()
+    rows = constraint.characterize_cells(built, setup.study, setup.header, timed, tally, flow.log)
+    wall = time.perf_counter() - started
+    cells = sorted({record["cell"] for call in timed.calls for record in call.records})
+    startup = {cell: startup_cost(setup, setup.cells[cell], folder / "runs" / "startup" / cell) for cell in cells}
+    return SearchRun(name, tuple(rows), tally, figures(timed.calls, worker_count(setup.study.workers), startup, wall))
+
+
+def search_lines(runs):
+    """Lines of the points, CPU and efficiency of each run and its points a search by wave."""
+    lines = render([(run.name, run.figures) for run in runs])
+    levels = sorted({level for run in runs for level in run.tally})
+    lines += ["", f"{'wave':<6} {'searches':>9} " + " ".join(f"{run.name + ' points':>14}" for run in runs)]
+    for level in levels:
+        counts = [run.tally.get(level, []) for run in runs]
+        means = " ".join(f"{sum(count) / len(count):>14.2f}" if count else f"{'-':>14}" for count in counts)
+        lines.append(f"{level:<6} {len(counts[-1]):>9} {means}")
+    every = [[points for level in levels for points in run.tally.get(level, [])] for run in runs]
+    lines.append(f"{'all':<6} {len(every[-1]):>9} " + " ".join(f"{sum(count) / len(count):>14.2f}" for count in every))
+    return lines
+
+
+def search_bench(arguments):
+    """Setup and hold of the sample the stage-2 way and the configured way, and their tables compared."""
+    from .report.table_change import compare_rows, render as render_change
+    folder = Path(arguments.build) / "bench"
+    if folder.exists():
+        shutil.rmtree(folder)
+    load = os.getloadavg()
+    runs = [search_run(arguments, name, folder / name) for name in (BEFORE, AFTER)]
+    study = flow.Setup(arguments.config, folder / AFTER, arguments.workers).study
+    changes = compare_rows(runs[0].rows, runs[1].rows, study.resolution_ps)
+
+    print(f"setup and hold of cell set {arguments.cellset} on {worker_count(study.workers)} workers, every deck run "
+          f"afresh, load average {load[0]:.2f} {load[1]:.2f} {load[2]:.2f} at the start")
+    print(f"{BEFORE}: the fixed seed bracket of {study.seed_ps:g} ps and one deck a worker shared by simulated time")
+    print(f"{AFTER}: seed brackets of each wave from seed_widths and {study.decks_per_worker} decks a worker "
+          "shared by simulated time and devices, longest first")
+    print()
+    for line in search_lines(runs):
+        print(line)
+    print()
+    for line in render_change(changes, study.resolution_ps):
+        print(line)
+    saved = 1 - runs[1].figures.cpu_s / runs[0].figures.cpu_s
+    print(f"CPU seconds {100 * saved:+.1f}% saved, wall time {runs[1].figures.wall_s / 60:.1f} against "
+          f"{runs[0].figures.wall_s / 60:.1f} minutes")
+    return 0 if changes["within"].all() else 1

@@ -21,6 +21,7 @@ STUDY = {
     "cells":    list,
     "descriptions": str,
     "workers":  int,
+    "decks_per_worker": int,
     "cellsets": {"sample": list, "all": list},
     "corner":   {"name": str, "section": str, "liberty": str},
     "delay":    {"slews": list, "loads": list, "lead_slew": float,
@@ -28,7 +29,7 @@ STUDY = {
     "capacitance": {"slew": float, "settle_ns": float},
     "constraint": {"data_slews": list, "clock_slews": list, "load": float, "gap_ns": float, "pushout": float,
                    "relaxed_ns": float, "resolution_ps": float, "bracket_ps": list, "seed_ps": float,
-                   "widenings": int, "unseen": list},
+                   "seed_widths": str, "widenings": int, "unseen": list},
     "metastability": {"data_slew": float, "clock_slew": float, "load": float, "window_ns": float,
                       "bracket_ps": list, "widenings": int, "resolution_s": float, "fit_offsets_s": list,
                       "check_offsets_s": list, "min_points": int, "residual_ps": float},
@@ -255,6 +256,7 @@ class Study:
     cells:       tuple
     descriptions: Path    # cell descriptions, beside the configuration unless absolute
     workers:     int
+    decks_per_worker: int    # decks of each batch for each worker, run longest first
     cellsets:    dict
     corner:      str
     section:     str
@@ -276,6 +278,7 @@ class Study:
     resolution_ps: float
     bracket_ps:  tuple    # failing end, passing end
     seed_ps:     float
+    seed_widths: tuple | None    # half seed brackets in ps of waves 1 and on, None for the fixed seed_ps
     widenings:   int
     unseen:      tuple    # (data slew, clock slew) pairs
     metastability: Metastability
@@ -299,6 +302,20 @@ def read_toml(path):
         raise ConfigError(f"{path}: {error}") from None
 
 
+def read_seed_widths(path):
+    """Half seed brackets in ps of the constraint waves 1 and on, from their generated file."""
+    table = read_toml(path)
+    seed = table.get("seed")
+    widths = seed.get("half_widths_ps") if isinstance(seed, dict) else None
+    if not isinstance(widths, list) or not widths:
+        raise ConfigError(f"{path}: needs [seed] half_widths_ps, a list of one or more numbers")
+    for value in widths:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or value <= 0:
+            raise ConfigError(f"{path}: half_widths_ps holds {value!r}, not a positive number")
+    return tuple(float(value) for value in widths)
+
+
 def load_study(path, kit):
     """The study configuration, checked against its schema and the kit's ranges."""
     path = Path(path)
@@ -313,6 +330,9 @@ def load_study(path, kit):
             if name not in table["cells"]:
                 raise ConfigError(f"{where}: cellsets.{set_name} names {name}, which is not in cells")
     check_workers(table["workers"], where)
+    if isinstance(table["decks_per_worker"], bool) or table["decks_per_worker"] < 1:
+        raise ConfigError(f"{where}: decks_per_worker must be a whole number of at least 1, "
+                          f"not {table['decks_per_worker']!r}")
 
     header = kit.header(table["corner"]["liberty"])
     slew_low, slew_high = header.slew_range
@@ -341,7 +361,7 @@ def load_study(path, kit):
 
     return Study(
         path=path, cells=tuple(table["cells"]), descriptions=path.parent / table["descriptions"],
-        workers=table["workers"],
+        workers=table["workers"], decks_per_worker=table["decks_per_worker"],
         cellsets={name: tuple(names) for name, names in table["cellsets"].items()},
         corner=corner["name"], section=corner["section"], liberty=corner["liberty"],
         slews=tuple(float(v) for v in delay["slews"]), loads=tuple(float(v) for v in delay["loads"]),
@@ -354,6 +374,7 @@ def load_study(path, kit):
         pushout=float(constraint["pushout"]),
         relaxed_ns=float(constraint["relaxed_ns"]), resolution_ps=float(constraint["resolution_ps"]),
         bracket_ps=tuple(float(v) for v in constraint["bracket_ps"]), seed_ps=float(constraint["seed_ps"]),
+        seed_widths=read_seed_widths(path.parent / constraint["seed_widths"]),
         widenings=constraint["widenings"], unseen=tuple(tuple(float(v) for v in pair) for pair in constraint["unseen"]),
         metastability=_read_metastability(table["metastability"]),
         mtbf=Mtbf(**{key: float(value) for key, value in table["mtbf"].items()}),

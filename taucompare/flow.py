@@ -5,6 +5,7 @@
 import dataclasses
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pandas as pd
@@ -87,8 +88,12 @@ def commit():
 
 # ---- Characterisation ------------------------------------------------------
 
-def characterize(setup, cellset, simulator):
-    """Results rows of the built cells of a set, and the names left to the pending list."""
+def characterize(setup, cellset, simulator, tally=None):
+    """Results rows of the built cells of a set, and the names left to the pending list.
+
+    The points of each setup and hold search are added to `tally`, {wave level:
+    [points]}, where one is given.
+    """
     built, open_cells = [], []
     for name in setup.study.cellset(cellset):
         cell = setup.cells[name]
@@ -109,8 +114,13 @@ def characterize(setup, cellset, simulator):
         for cell, found, result in zip(chosen, points, results):
             rows += procedure.reduce(cell, setup.header, found, result)
     if built:
-        rows += constraint.characterize_cells(built, setup.study, setup.header, simulator)
+        rows += constraint.characterize_cells(built, setup.study, setup.header, simulator, tally, log)
     return pd.DataFrame(rows), built, open_cells
+
+
+def log(line):
+    """One line of the run log, on standard error beside the progress of the batches."""
+    print(line, file=sys.stderr, flush=True)
 
 
 def write_library(setup, cellset, results, built, command, path=None):

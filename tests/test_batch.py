@@ -34,22 +34,74 @@ class Recorder:
                 for number, deck in enumerate(decks)]
 
 
-def simulator(tmp_path, kit, study, header, netlists, written, workers):
-    return Ngspice(kit, dataclasses.replace(study, workers=workers), header, netlists, dict(written), tmp_path)
+def simulator(tmp_path, kit, study, header, netlists, written, workers, decks_per_worker=1):
+    chosen = dataclasses.replace(study, workers=workers, decks_per_worker=decks_per_worker)
+    return Ngspice(kit, chosen, header, netlists, dict(written), tmp_path)
 
 
-def test_workers_are_shared_by_simulated_time(tmp_path, monkeypatch, kit, study, header, netlists, cells, written):
+# The flip-flop has 34 devices and the latch 18, so 12 points of the one and
+# 12 of the other cost 34 to 18 and share 8 workers as 5.2 to 2.8 decks
+def test_decks_are_shared_by_simulated_time_and_devices(tmp_path, monkeypatch, kit, study, header, netlists, cells,
+                                                        written):
     recorder = Recorder()
     monkeypatch.setattr(common, "run_decks", recorder)
     ngspice = simulator(tmp_path, kit, study, header, netlists, written, 8)
-    long, short = still_points(cells[FLOP], 12, 3e-9), still_points(cells[LATCH], 4, 3e-9)
-    found = ngspice.batch([("constraint", cells[FLOP], long, ("Q",)), ("constraint", cells[LATCH], short, ("Q",))])
+    assert [len(netlists[name].devices) for name in (FLOP, LATCH)] == [34, 18]
+    flop, latch = still_points(cells[FLOP], 12, 3e-9), still_points(cells[LATCH], 12, 3e-9)
+    found = ngspice.batch([("constraint", cells[FLOP], flop, ("Q",)), ("constraint", cells[LATCH], latch, ("Q",))])
 
     decks, folders, count = recorder.calls[0]
     assert count == 8
-    assert [deck.cell for deck in decks].count(FLOP) == 6 and [deck.cell for deck in decks].count(LATCH) == 2
+    assert [deck.cell for deck in decks].count(FLOP) == 5 and [deck.cell for deck in decks].count(LATCH) == 3
     assert len(set(folders)) == len(folders)
-    assert sorted(found[0]) == list(range(12)) and sorted(found[1]) == list(range(4))
+    assert sorted(found[0]) == list(range(12)) and sorted(found[1]) == list(range(12))
+
+
+# Unweighted, as the bench runs stage 2, the same points share the workers 4 to 4
+def test_unweighted_decks_are_shared_by_simulated_time(tmp_path, monkeypatch, kit, study, header, netlists, cells,
+                                                      written):
+    recorder = Recorder()
+    monkeypatch.setattr(common, "run_decks", recorder)
+    ngspice = simulator(tmp_path, kit, study, header, netlists, written, 8)
+    ngspice.weighted = False
+    ngspice.batch([("constraint", cells[FLOP], still_points(cells[FLOP], 12, 3e-9), ("Q",)),
+                   ("constraint", cells[LATCH], still_points(cells[LATCH], 12, 3e-9), ("Q",))])
+    decks, _, _ = recorder.calls[0]
+    assert [deck.cell for deck in decks].count(FLOP) == 4 and [deck.cell for deck in decks].count(LATCH) == 4
+
+
+# Three decks a worker on 2 workers give the two cells 4 and 2 decks, which run
+# longest first, and each result still reaches its own job and point
+def test_decks_run_longest_first(tmp_path, monkeypatch, kit, study, header, netlists, cells, written):
+    recorder = Recorder()
+    monkeypatch.setattr(common, "run_decks", recorder)
+    ngspice = simulator(tmp_path, kit, study, header, netlists, written, 2, decks_per_worker=3)
+    flop = [Point(index, Stimulus(point.stimulus.sources, 1e-15, (1 + index) * 1e-9), "", ())
+            for index, point in enumerate(still_points(cells[FLOP], 8, 1e-9))]
+    latch = still_points(cells[LATCH], 6, 4e-9)
+    found = ngspice.batch([("delay", cells[FLOP], flop, ("Q",)), ("delay", cells[LATCH], latch, ("Q",))])
+
+    decks, _, _ = recorder.calls[0]
+    costs = [sum(point.stimulus.stop for point in deck.points) * len(netlists[deck.cell].devices) for deck in decks]
+    assert costs == sorted(costs, reverse=True) and len(set(costs)) > 1
+    assert [deck.cell for deck in decks].count(FLOP) == 4 and [deck.cell for deck in decks].count(LATCH) == 2
+    assert sorted(found[0]) == list(range(8)) and sorted(found[1]) == list(range(6))
+
+
+@pytest.mark.parametrize("costs, workers, decks_per_worker, expected", [
+    ((3.0, 1.0), 2, 1, [2, 1]),
+    ((1.0, 3.0), 2, 1, [1, 2]),
+    ((3.0, 1.0), 2, 3, [4, 2]),
+    ((1.0, 1000.0), 2, 3, [1, 6]),
+])
+def test_deck_counts_follow_the_cost(costs, workers, decks_per_worker, expected):
+    assert common.deck_counts(costs, workers, decks_per_worker) == expected
+
+
+@pytest.mark.parametrize("costs", ((0.0, 0.0), (float("nan"), 1.0)))
+def test_deck_counts_of_no_cost_fail(costs):
+    with pytest.raises(CharacterizationError, match="cannot be shared"):
+        common.deck_counts(costs, 2, 1)
 
 
 def test_small_job_still_gets_a_deck(tmp_path, monkeypatch, kit, study, header, netlists, cells, written):

@@ -16,6 +16,7 @@ from taucompare.kit import KitError
 
 STUDY = ROOT / "config" / "sg13g2_tt.toml"
 CELLS = ROOT / "config" / "cells.toml"
+SEEDS = ROOT / "config" / "seed_widths.toml"
 PAST  = 1e-6      # share of a range end by which a value lies outside it
 DROP  = object()  # removes the key
 
@@ -57,6 +58,9 @@ def changed(tmp_path, source, dotted, change):
         group[key] = change
     path = tmp_path / source.name
     path.write_text(toml_text(table))
+    seeds = source.parent / SEEDS.name
+    if source == STUDY and not (tmp_path / SEEDS.name).exists():
+        (tmp_path / SEEDS.name).write_text(seeds.read_text())
     return path
 
 
@@ -757,6 +761,50 @@ def test_kit_liberty_missing_fails_naming_it(tmp_path, kit):
     path = changed(tmp_path, STUDY, "corner.liberty", "sg13g2_stdcell_nokit")
     with fails(KitError, "sg13g2_stdcell_nokit.lib"):
         load_study(path, kit)
+
+
+def test_seed_widths_are_read_in_order(study):
+    assert study.seed_widths == tuple(tomllib.loads(SEEDS.read_text())["seed"]["half_widths_ps"])
+    assert len(study.seed_widths) >= 1 and all(width > 0 for width in study.seed_widths)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None,                                   "no such file"),
+    ("[seed\n",                              "seed_widths.toml"),
+    ("[seed]\n",                             "needs [seed] half_widths_ps"),
+    ("[seed]\nhalf_widths_ps = []\n",        "needs [seed] half_widths_ps"),
+    ("[seed]\nhalf_widths_ps = 1.3\n",       "needs [seed] half_widths_ps"),
+    ("[seed]\nhalf_widths_ps = [1.3, 0.0]\n", "holds 0.0, not a positive number"),
+    ("[seed]\nhalf_widths_ps = [-1.3]\n",    "holds -1.3, not a positive number"),
+    ("[seed]\nhalf_widths_ps = [nan]\n",     "holds nan, not a positive number"),
+    ("[seed]\nhalf_widths_ps = [true]\n",    "holds True, not a positive number"),
+    ("[seed]\nhalf_widths_ps = [\"1.3\"]\n", "holds '1.3', not a positive number"),
+])
+def test_missing_or_garbled_seed_widths_fail(tmp_path, kit, text, message):
+    (tmp_path / SEEDS.name).write_text(text or "")
+    if text is None:
+        (tmp_path / SEEDS.name).unlink()
+    path = tmp_path / STUDY.name
+    path.write_text(STUDY.read_text())
+    with fails(ConfigError, message):
+        load_study(path, kit)
+
+
+def test_seed_widths_of_a_small_number_load(tmp_path, kit):
+    (tmp_path / SEEDS.name).write_text("[seed]\nhalf_widths_ps = [0.001, 3]\n")
+    path = tmp_path / STUDY.name
+    path.write_text(STUDY.read_text())
+    assert load_study(path, kit).seed_widths == (0.001, 3.0)
+
+
+@pytest.mark.parametrize("value", (0, -1, True, DROP))
+def test_decks_per_worker_must_be_a_whole_number_of_at_least_one(tmp_path, kit, value):
+    with fails(ConfigError, "decks_per_worker"):
+        load_study(changed(tmp_path, STUDY, "decks_per_worker", value), kit)
+
+
+def test_one_deck_per_worker_loads(tmp_path, kit):
+    assert load_study(changed(tmp_path, STUDY, "decks_per_worker", 1), kit).decks_per_worker == 1
 
 
 def test_missing_configuration_file_fails(tmp_path, kit):

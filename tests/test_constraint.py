@@ -359,8 +359,10 @@ def test_search_brackets_round_seeds_and_stops_at_the_pushout_limit(header, stud
     delays = {arc.relaxed_key: relaxed[arc.new] for arc in arcs.values()}
     found = constraint.search([rise, fall, hold], finished, study, header, device, delays)
 
-    # Seeded brackets round the interpolated value, the passing end first
-    half = study.seed_ps / 2 * PS
+    # Seeded brackets round the interpolated value, the passing end first, with
+    # the width of the last wave, since a search between grid points has no wave
+    half = study.seed_widths[-1] * PS
+    assert constraint.half_width(study, None) == half
     first = device.rounds[0]
     for name, centre in centres.items():
         assert first[name] == pytest.approx([centre + half, centre - half], abs=1e-18)
@@ -405,7 +407,7 @@ def test_simulator_failure_inside_a_search_leaves_no_value_and_no_cache(tmp_path
                                                                          cells, written):
     from taucompare.characterize.common import Ngspice
     cell = cells[LATCH]
-    one = dataclasses.replace(study, workers=1)
+    one = dataclasses.replace(study, workers=1, decks_per_worker=1)
     simulator = Ngspice(kit, one, header, netlists, dict(written), tmp_path / "build")
     arc = Arc(cell, "setup", True, 0.0186, 0.0186)
     failing = Failing(simulator, broken_call=3)
@@ -435,13 +437,14 @@ def test_waves_hold_each_arc_once_and_seed_from_full_subgrids(cells, study, data
     grid = dataclasses.replace(study, data_slews=data, clock_slews=clock)
     every = [arc for name in (FLOP, LATCH) for arc in constraint.arcs(cells[name], grid)]
     found = constraint.waves(every, grid)
-    assert sorted(arc.name for wave in found for arc in wave) == sorted(arc.name for arc in every)
-    assert {(arc.data_slew, arc.clock_slew) for arc in found[0]} == {(d, c) for d in (data[0], data[-1])
-                                                                     for c in (clock[0], clock[-1])}
+    assert sorted(arc.name for _, wave in found for arc in wave) == sorted(arc.name for arc in every)
+    assert found[0][0] == 0 and [level for level, _ in found] == sorted({level for level, _ in found})
+    assert {(arc.data_slew, arc.clock_slew) for arc in found[0][1]} == {(d, c) for d in (data[0], data[-1])
+                                                                        for c in (clock[0], clock[-1])}
 
     # Every arc of a later wave gets a seed from the waves before it
     finished = {}
-    for wave in found:
+    for _, wave in found:
         if finished:
             assert all(constraint.seed(arc, finished) is not None for arc in wave)
         finished |= {arc: 0.0 for arc in wave}

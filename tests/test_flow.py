@@ -237,11 +237,17 @@ def test_bad_workers_fail_in_setup(tmp_path, workers):
 
 # ---- Study list ------------------------------------------------------------
 
+def seeds_beside(folder):
+    """The seed widths that a copy of the study names beside itself."""
+    (folder / "seed_widths.toml").write_text((ROOT / "config" / "seed_widths.toml").read_text())
+
+
 def test_described_cell_outside_the_study_names_the_list(tmp_path, capsys):
     text = STUDY.read_text()
     text = re.sub(r"^cells\s*=.*$", 'cells = ["sg13g2_dfrbp_1"]', text, count=1, flags=re.M)
     text = re.sub(r"^(sample|all)\s*=.*$", r'\1 = ["sg13g2_dfrbp_1"]', text, flags=re.M)
     text = re.sub(r"^descriptions\s*=.*$", f'descriptions = "{ROOT / "config" / "cells.toml"}"', text, flags=re.M)
+    seeds_beside(tmp_path)
     study = tmp_path / "one_cell.toml"
     study.write_text(text)
     assert main(["--config", str(study), "--build", str(tmp_path / "build"), "netlists"]) == 1
@@ -257,6 +263,7 @@ def test_descriptions_come_from_the_configuration(tmp_path, capsys):
     kept = described[:described.index("[sg13g2_dllrq_1]")] if described.index("[sg13g2_dllrq_1]") > 0 else ""
     (tmp_path / "four.toml").write_text(kept)
     text = re.sub(r"^descriptions\s*=.*$", 'descriptions = "four.toml"', STUDY.read_text(), flags=re.M)
+    seeds_beside(tmp_path)
     (tmp_path / "study.toml").write_text(text)
     with pytest.raises(ConfigError, match=r"four.toml describes no sg13g2_dllrq_1"):
         flow.Setup(tmp_path / "study.toml", tmp_path / "build")
@@ -264,6 +271,7 @@ def test_descriptions_come_from_the_configuration(tmp_path, capsys):
 
 def test_missing_descriptions_fail_naming_the_file(tmp_path):
     text = re.sub(r"^descriptions\s*=.*$", 'descriptions = "absent.toml"', STUDY.read_text(), flags=re.M)
+    seeds_beside(tmp_path)
     (tmp_path / "study.toml").write_text(text)
     with pytest.raises(ConfigError, match=r"absent.toml: no such file"):
         flow.Setup(tmp_path / "study.toml", tmp_path / "build")

@@ -57,6 +57,14 @@ def split(points, count):
     return [sorted(group, key=lambda point: point.index) for group in groups if group]
 
 
+def deck_counts(costs, workers, decks_per_worker):
+    """Decks of each job, in proportion to its cost, `decks_per_worker` a worker in all and one at least."""
+    total = sum(costs)
+    if not total > 0:
+        raise CharacterizationError(f"jobs of cost {total!r} cannot be shared among workers")
+    return [max(1, round(workers * decks_per_worker * cost / total)) for cost in costs]
+
+
 class Ngspice:
     """The reference method: decks of many points, one worker a deck."""
 
@@ -67,6 +75,8 @@ class Ngspice:
         self.netlists, self.netlist_paths, self.build = netlists, netlist_paths, build
         self.cache = Cache(build / "cache", kit)
         self.workers = workers(study.workers)
+        self.decks_per_worker = study.decks_per_worker
+        self.weighted = True    # decks shared by simulated time and devices, False by simulated time alone
         self.records, self._lock = [], threading.Lock()
         self.progress = sys.stderr
         self.batches = 0
@@ -74,23 +84,32 @@ class Ngspice:
     def __call__(self, kind, cell, points, outputs):
         return self.batch([(kind, cell, points, outputs)])[0]
 
+    def cost(self, cell, points):
+        """Simulated time of some points times the devices of their cell, a measure of CPU seconds."""
+        devices = len(self.netlists[cell.name].devices) if self.weighted else 1
+        return sum(point.stimulus.stop for point in points) * devices
+
     def batch(self, jobs):
         """[{index: results}] of (kind, cell, points, outputs) jobs whose decks share one pool.
 
-        Each job gets a share of the workers in proportion to its simulated time,
-        and at least one deck.
+        Each job gets decks in proportion to its cost, `decks_per_worker` for each
+        worker in all and at least one, and the decks run longest first, so that
+        the slowest deck of a batch no longer sets its length.
         """
-        total = sum(point.stimulus.stop for _, _, points, _ in jobs for point in points)
-        built, folders, owners = [], [], []
-        for number, (kind, cell, points, outputs) in enumerate(jobs):
+        for kind, cell, points, _ in jobs:
             if not points:
                 raise CharacterizationError(f"{cell.name} {kind}: a simulator call with no point")
-            share = sum(point.stimulus.stop for point in points) / total
-            for group in split(points, max(1, round(self.workers * share))):
+        counts = deck_counts([self.cost(cell, points) for _, cell, points, _ in jobs], self.workers,
+                             self.decks_per_worker)
+        built, folders, owners, costs = [], [], [], []
+        for number, ((kind, cell, points, outputs), count) in enumerate(zip(jobs, counts)):
+            for group in split(points, count):
                 built.append(decks.build(kind, self.netlists[cell.name], self.netlist_paths[cell.name], group,
                                          outputs, self.kit, self.study.section, self.header))
                 folders.append(self.build / "runs" / kind / cell.name / f"w{len(built) - 1}")
                 owners.append(number)
+                costs.append(self.cost(cell, group))
+        order = sorted(range(len(built)), key=lambda number: -costs[number])
 
         # Another process on the same build folder would empty these run folders
         # under a running ngspice, so batches of both take turns
@@ -98,7 +117,11 @@ class Ngspice:
         lock.parent.mkdir(parents=True, exist_ok=True)
         with lock.open("w") as held:
             fcntl.flock(held, fcntl.LOCK_EX)
-            ran = run_decks(built, folders, self.kit, self.cache, self.workers)
+            done = run_decks([built[number] for number in order], [folders[number] for number in order], self.kit,
+                             self.cache, self.workers)
+        ran = [None] * len(built)
+        for number, outcome in zip(order, done):
+            ran[number] = outcome
 
         found = [{} for _ in jobs]
         for owner, (results, record) in zip(owners, ran):

@@ -321,17 +321,56 @@ def seed(arc, finished):
     return bilinear(data, clock, grid, arc.data_slew, arc.clock_slew)
 
 
-def search(wave, finished, study, header, simulator, delays):
-    """{arc: seconds} of the arcs of one wave, each seeded from the finished arcs where it can be."""
+def half_width(study, level):
+    """Half the seed bracket of a search of one wave level, None where no width is known.
+
+    Without measured widths every seeded search takes the fixed seed_ps. A
+    level of None is a search between points of the whole index, which takes
+    the width of the last wave.
+    """
+    if study.seed_widths is None:
+        return study.seed_ps * PICOSECOND / 2
+    if not study.seed_widths:
+        return None
+    if level is None:
+        return study.seed_widths[-1] * PICOSECOND
+    if 1 <= level <= len(study.seed_widths):
+        return study.seed_widths[level - 1] * PICOSECOND
+    return None
+
+
+def bracket(arc, finished, study, level, log=None):
+    """(failing, passing) of the first bracket of an arc's search, and why it is wide where it is."""
+    failing, passing = (value * PICOSECOND for value in study.bracket_ps)
+    wide = f"the wide bracket {study.bracket_ps[0]:g} to {study.bracket_ps[1]:g} ps"
+    centre = seed(arc, finished)
+    half = half_width(study, level)
+    reason = ""
+    if centre is None:
+        reason = "it has no finished neighbour"
+    elif not math.isfinite(centre):
+        reason = f"its prediction {centre!r} from its neighbours is not finite"
+    elif half is None:
+        reason = f"no seed width is measured for wave {level}"
+    elif not 2 * half > study.resolution_ps * PICOSECOND:
+        reason = (f"its seed bracket of {2 * half / PICOSECOND:g} ps is not wider than the resolution of "
+                  f"{study.resolution_ps:g} ps")
+    if reason:
+        if log is not None and level != 0:
+            log(f"{arc.name}: {wide}, since {reason}")
+        return failing, passing
+    return centre - half, centre + half
+
+
+def search(wave, finished, study, header, simulator, delays, level=None, tally=None, log=None):
+    """{arc: seconds} of the arcs of one wave, each seeded from the finished arcs where it can be.
+
+    The points that each search took are added to `tally`, a list, where one is given.
+    """
     resolution = study.resolution_ps * PICOSECOND
     searches, by_name = [], {}
     for arc in wave:
-        centre = seed(arc, finished)
-        if centre is None:
-            failing, passing = (value * PICOSECOND for value in study.bracket_ps)
-        else:
-            half = study.seed_ps * PICOSECOND / 2
-            failing, passing = centre - half, centre + half
+        failing, passing = bracket(arc, finished, study, level, log)
         found = Search(name=arc.name, passing=passing, failing=failing, resolution=resolution)
         searches.append(found)
         by_name[arc.name] = arc
@@ -343,7 +382,11 @@ def search(wave, finished, study, header, simulator, delays):
         chosen = [(by_name[item.name], offset) for item, offset in requests]
         return [(verdict.passed, verdict.detail) for verdict in simulate(chosen, study, header, simulator, limits)]
 
-    values = lockstep(searches, evaluate, study.widenings)
+    try:
+        values = lockstep(searches, evaluate, study.widenings)
+    finally:
+        if tally is not None:
+            tally += [len(found.seen) for found in searches]
     return {by_name[name]: value for name, value in values.items()}
 
 
@@ -360,7 +403,7 @@ def subgrid(count, level):
 
 
 def waves(all_arcs, study):
-    """The arcs in waves, each pair in the first wave whose subgrid holds it."""
+    """[(level, arcs)] of the arcs in waves, each pair in the first wave whose subgrid holds it."""
     stray = [arc.name for arc in all_arcs
              if arc.data_slew not in study.data_slews or arc.clock_slew not in study.clock_slews]
     if stray:
@@ -371,7 +414,7 @@ def waves(all_arcs, study):
         clock = {study.clock_slews[i] for i in subgrid(len(study.clock_slews), level)}
         wave = [arc for arc in all_arcs if arc.data_slew in data and arc.clock_slew in clock and arc not in done]
         if wave:
-            found.append(wave)
+            found.append((level, wave))
             done.update(wave)
         if len(done) == len(set(all_arcs)):
             return found
@@ -383,16 +426,18 @@ def rows(found, header):
              "index_2": arc.clock_slew, "value": value / header.seconds} for arc, value in found.items()]
 
 
-def characterize_cells(cells, study, header, simulator):
+def characterize_cells(cells, study, header, simulator, tally=None, log=None):
     """Results rows of the setup and hold tables of several cells, searched together.
 
     The corners of each table are searched first from the wide bracket. Each
     later wave adds the pairs halfway between those finished, from brackets
-    round their interpolation.
+    round their interpolation whose width is measured for the wave. The points
+    of each search are added to `tally`, {level: [points]}, where one is given.
     """
     all_arcs = [arc for cell in cells for arc in arcs(cell, study)]
     delays = relaxed(all_arcs, study, header, simulator)
     finished = {}
-    for wave in waves(all_arcs, study):
-        finished |= search(wave, finished, study, header, simulator, delays)
+    for level, wave in waves(all_arcs, study):
+        spent = None if tally is None else tally.setdefault(level, [])
+        finished |= search(wave, finished, study, header, simulator, delays, level, spent, log)
     return rows({arc: finished[arc] for arc in all_arcs}, header)
