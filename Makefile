@@ -55,8 +55,10 @@ TAU      := rm -rf build/doc/metastability.csv build/doc/figures && \
 TAU_CP   := cp build/doc/metastability.csv doc/ && rm -f doc/figures/*.png && cp build/doc/figures/*.png doc/figures/
 INDEX    := $(PYTHON) -m taucompare index-error --cell sg13g2_dfrbp_1
 INDEX_CP := cp build/doc/index_error.md doc/
+SEEDS    := $(PYTHON) -m taucompare seed-widths
+SEEDS_CP := cp build/config/seed_widths.toml config/
 
-.PHONY: refresh-libraries refresh-metastability refresh-index-error
+.PHONY: refresh-libraries refresh-metastability refresh-index-error refresh-seed-widths
 
 refresh: .venv/ready
 	@$(CLEAN)
@@ -77,3 +79,10 @@ refresh-index-error: .venv/ready
 	@$(CLEAN)
 	$(INDEX)
 	$(INDEX_CP)
+
+# The seed widths are measured on lib/all, so they follow a refresh of the
+# libraries at a later commit
+refresh-seed-widths: .venv/ready
+	@$(CLEAN)
+	$(SEEDS)
+	$(SEEDS_CP)

@@ -345,7 +345,7 @@ def search_run(arguments, name, folder):
     """The SearchRun of the sample's setup and hold, the stage-2 way `before` or the configured way `after`."""
     setup = flow.Setup(arguments.config, folder, arguments.workers)
     if name == BEFORE:
-        setup.study = dataclasses.replace(setup.study, seed_widths=None, decks_per_worker=1)
+        setup.study = dataclasses.replace(setup.study, seed_widths=None, decks_per_worker=1, decided_windows=False)
     built = [setup.cells[cell] for cell in setup.study.cellset(arguments.cellset)]
     setup.write_netlists()
     simulator = setup.ngspice()
@@ -387,9 +387,10 @@ def search_bench(arguments):
 
     print(f"setup and hold of cell set {arguments.cellset} on {worker_count(study.workers)} workers, every deck run "
           f"afresh, load average {load[0]:.2f} {load[1]:.2f} {load[2]:.2f} at the start")
-    print(f"{BEFORE}: the fixed seed bracket of {study.seed_ps:g} ps and one deck a worker shared by simulated time")
-    print(f"{AFTER}: seed brackets of each wave from seed_widths and {study.decks_per_worker} decks a worker "
-          "shared by simulated time and devices, longest first")
+    print(f"{BEFORE}: the fixed seed bracket of {study.seed_ps:g} ps, one deck a worker shared by simulated time, "
+          "and windows to the settling after the last edge")
+    print(f"{AFTER}: seed brackets of each wave from seed_widths, {study.decks_per_worker} decks a worker shared by "
+          f"simulated time and devices, longest first, and windows {'ended once decided' if study.decided_windows else 'to the settling after the last edge'}")
     print()
     for line in search_lines(runs):
         print(line)

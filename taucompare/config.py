@@ -29,7 +29,7 @@ STUDY = {
     "capacitance": {"slew": float, "settle_ns": float},
     "constraint": {"data_slews": list, "clock_slews": list, "load": float, "gap_ns": float, "pushout": float,
                    "relaxed_ns": float, "resolution_ps": float, "bracket_ps": list, "seed_ps": float,
-                   "seed_widths": str, "widenings": int, "unseen": list},
+                   "seed_widths": str, "decided_windows": bool, "widenings": int, "unseen": list},
     "metastability": {"data_slew": float, "clock_slew": float, "load": float, "window_ns": float,
                       "bracket_ps": list, "widenings": int, "resolution_s": float, "fit_offsets_s": list,
                       "check_offsets_s": list, "min_points": int, "residual_ps": float},
@@ -58,7 +58,7 @@ CELL_KINDS = ("flip-flop", "latch")
 
 def _type_name(kind):
     return {list: "a list", int: "a whole number", float: "a number",
-            str: "a string", dict: "a table"}[kind]
+            str: "a string", dict: "a table", bool: "true or false"}[kind]
 
 
 def _check(table, schema, prefix, where):
@@ -75,9 +75,12 @@ def _check(table, schema, prefix, where):
                 raise ConfigError(f"{where}: {name} must be a table")
             _check(value, kind, name + ".", where)
             continue
-        good = (isinstance(value, (int, float)) and not isinstance(value, bool)
-                if kind is float else
-                isinstance(value, kind) and not isinstance(value, bool))
+        if kind is float:
+            good = isinstance(value, (int, float)) and not isinstance(value, bool)
+        elif kind is bool:
+            good = isinstance(value, bool)
+        else:
+            good = isinstance(value, kind) and not isinstance(value, bool)
         if not good:
             raise ConfigError(f"{where}: {name} must be {_type_name(kind)}")
         if kind is float and not math.isfinite(value):
@@ -279,6 +282,7 @@ class Study:
     bracket_ps:  tuple    # failing end, passing end
     seed_ps:     float
     seed_widths: tuple | None    # half seed brackets in ps of waves 1 and on, None for the fixed seed_ps
+    decided_windows: bool        # a flip-flop's window ends once its point is decided
     widenings:   int
     unseen:      tuple    # (data slew, clock slew) pairs
     metastability: Metastability
@@ -375,6 +379,7 @@ def load_study(path, kit):
         relaxed_ns=float(constraint["relaxed_ns"]), resolution_ps=float(constraint["resolution_ps"]),
         bracket_ps=tuple(float(v) for v in constraint["bracket_ps"]), seed_ps=float(constraint["seed_ps"]),
         seed_widths=read_seed_widths(path.parent / constraint["seed_widths"]),
+        decided_windows=constraint["decided_windows"],
         widenings=constraint["widenings"], unseen=tuple(tuple(float(v) for v in pair) for pair in constraint["unseen"]),
         metastability=_read_metastability(table["metastability"]),
         mtbf=Mtbf(**{key: float(value) for key, value in table["mtbf"].items()}),

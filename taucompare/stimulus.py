@@ -66,13 +66,14 @@ class Stimulus:
     sources: tuple
     load:    float    # farads on each measured output
     stop:    float    # seconds, window end
+    decided: bool = False    # the window ends once the point is decided, so an edge may run past it
 
     def __post_init__(self):
         pins = [source.pin for source in self.sources]
         if len(set(pins)) != len(pins):
             raise ValueError(f"a pin has two sources: {pins}")
         for source in self.sources:
-            if source.edges and source.edges[-1].start + source.edges[-1].ramp > self.stop:
+            if not self.decided and source.edges and source.edges[-1].start + source.edges[-1].ramp > self.stop:
                 raise ValueError(f"{source.pin}: an edge ends after the window")
 
     def source(self, pin):

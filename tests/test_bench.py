@@ -5,7 +5,7 @@
 import pytest
 
 from taucompare.bench import (Call, Figures, KernelFigures, Timed, figures, kernel_figures, render,
-                              render_kernel, targets, work)
+                              render_kernel, SearchRun, search_lines, targets, work)
 from taucompare.characterize.common import CharacterizationError
 from taucompare.motis.example import read_example
 
@@ -191,3 +191,30 @@ def test_kernel_table_gives_each_share_of_the_first_row():
     lines = render_kernel(rows)
     assert len(lines) == 3 and "100.0%" in lines[1] and "25.0%" in lines[2]
     assert len({len(line) for line in lines}) == 1
+
+
+# ---- Setup and hold before and after ---------------------------------------
+
+def made_run(name, tally, cpu_s):
+    found = Figures(points=sum(sum(counts) for counts in tally.values()), decks=8, cpu_s=cpu_s, wall_s=100.0,
+                    rate=0.2, net_rate=0.18, efficiency=0.7, peak_kb=1024, concurrent_kb=8192)
+    return SearchRun(name, (), tally, found)
+
+
+# Wave 0 of four searches, then a wave of two that only the after run finished
+def test_search_lines_give_the_points_a_search_by_wave():
+    before = made_run("before", {0: [17, 17, 16, 18], 1: [12, 13]}, 400.0)
+    after = made_run("after", {0: [17, 17, 16, 18], 1: [10, 9]}, 300.0)
+    lines = search_lines([before, after])
+    assert lines[0].startswith(" " * 12) and "points" in lines[0]
+    assert lines[1].split()[:4] == ["before", "93", "8", "400.0"]
+    assert lines[2].split()[:4] == ["after", "87", "8", "300.0"]
+    assert lines[4].split() == ["wave", "searches", "before", "points", "after", "points"]
+    assert lines[5].split() == ["0", "4", "17.00", "17.00"]
+    assert lines[6].split() == ["1", "2", "12.50", "9.50"]
+    assert lines[7].split() == ["all", "6", "15.50", "14.50"]
+
+
+def test_search_lines_mark_a_wave_that_one_run_lacks():
+    lines = search_lines([made_run("before", {0: [17, 17]}, 40.0), made_run("after", {0: [17, 15], 1: [9]}, 30.0)])
+    assert lines[6].split() == ["1", "1", "-", "9.00"]

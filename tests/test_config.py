@@ -803,6 +803,12 @@ def test_decks_per_worker_must_be_a_whole_number_of_at_least_one(tmp_path, kit, 
         load_study(changed(tmp_path, STUDY, "decks_per_worker", value), kit)
 
 
+@pytest.mark.parametrize("value", (1, "true", DROP))
+def test_decided_windows_must_be_true_or_false(tmp_path, kit, value):
+    with fails(ConfigError, "decided_windows"):
+        load_study(changed(tmp_path, STUDY, "constraint.decided_windows", value), kit)
+
+
 def test_one_deck_per_worker_loads(tmp_path, kit):
     assert load_study(changed(tmp_path, STUDY, "decks_per_worker", 1), kit).decks_per_worker == 1
 

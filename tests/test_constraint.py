@@ -153,6 +153,65 @@ def test_latch_points_judge_the_right_pin_and_direction(header, study, cells):
     assert (flop.reference, flop.reference_rising, flop.output_rising, flop.disturbance) == ("CLK", True, True, False)
 
 
+# ---- Decided windows -------------------------------------------------------
+
+def settling(study, header):
+    picofarads = study.constraint_load * header.farads / 1e-12
+    return (study.settle_ns + study.settle_ns_per_pf * picofarads) * 1e-9
+
+
+def crossing_of(source, thresholds, edge):
+    share = thresholds.input_rise if edge.level else 1 - thresholds.input_fall
+    return edge.start + share * edge.ramp
+
+
+# A slow clock of 2.5 ns leaves about 2 ns of ramp after its crossing, which a
+# limit of 300 ps cuts, while a limit past the ramp changes nothing
+@pytest.mark.parametrize("kind", ("setup", "hold"))
+@pytest.mark.parametrize("rising", (True, False))
+def test_flip_flop_window_ends_once_decided(study, header, cells, thresholds, kind, rising):
+    arc = Arc(cells[FLOP], kind, rising, 0.08, 2.5074)
+    offset = 40 * PS
+    full, judged = constraint.stimulus(arc, offset, study, header)
+    cut, cut_judged = constraint.stimulus(arc, offset, study, header, 300 * PS)
+    clock, data = cut.source("CLK"), cut.source("D")
+    reference = crossing_of(clock, thresholds, clock.edges[-1])
+    data_at = crossing_of(data, thresholds, data.edges[-1])
+    expected = max(reference, data_at) + 300 * PS + settling(study, header)
+    assert cut.stop == pytest.approx(expected, rel=1e-12, abs=0) and cut.stop < full.stop - 1e-9
+    assert cut_judged.until == cut.stop and judged.until == full.stop
+    assert cut.sources == full.sources
+    assert constraint.stimulus(arc, offset, study, header, 10e-9)[0].stop == full.stop
+
+
+def test_hold_window_waits_for_a_late_data_crossing(study, header, cells, thresholds):
+    arc = Arc(cells[FLOP], "hold", True, 2.5074, 0.0186)
+    cut, _ = constraint.stimulus(arc, 300 * PS, study, header, 100 * PS)
+    data = cut.source("D")
+    data_at = crossing_of(data, thresholds, data.edges[-1])
+    reference = crossing_of(cut.source("CLK"), thresholds, cut.source("CLK").edges[-1])
+    assert data_at > reference
+    assert cut.stop == pytest.approx(min(data.edges[-1].start + data.edges[-1].ramp + settling(study, header),
+                                         data_at + 100 * PS + settling(study, header)), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("decided", (True, False))
+def test_points_end_their_windows_only_where_configured(study, header, cells, decided):
+    arc = Arc(cells[FLOP], "setup", True, 0.08, 2.5074)
+    chosen = dataclasses.replace(study, decided_windows=decided)
+    jobs = constraint._points([(arc, 40 * PS)], chosen, header, lambda arc: 300 * PS)
+    point, = jobs[FLOP][1]
+    full, _ = constraint.stimulus(arc, 40 * PS, study, header)
+    assert (point.stimulus.stop < full.stop) == decided and point.stimulus.decided == decided
+
+
+@pytest.mark.parametrize("kind", ("setup", "hold"))
+def test_latch_window_is_never_cut(study, header, cells, kind):
+    arc = Arc(cells[LATCH], kind, True, 0.08, 2.5074)
+    full, _ = constraint.stimulus(arc, 40 * PS, study, header)
+    assert constraint.stimulus(arc, 40 * PS, study, header, 100 * PS)[0].stop == full.stop
+
+
 # ---- Judging ---------------------------------------------------------------
 
 JUDGED = Judgement("Q", True, 0.0, 1e-9, "CLK", True, 0.0, False)
@@ -257,6 +316,82 @@ def test_seed_interpolates_the_finished_corners(cells):
     assert constraint.seed(arc, corners) is None
 
 
+# ---- Seed brackets ---------------------------------------------------------
+
+# Corners of 10, 30, 50 and 110 ps give 42.5 ps at (0.6, 0.85), as above
+def corners_of(cell, values=(10.0, 30.0, 50.0, 110.0)):
+    pairs = ((0.1, 0.1), (0.1, 1.1), (2.1, 0.1), (2.1, 1.1))
+    return {Arc(cell, "setup", True, data, clock): value * PS for (data, clock), value in zip(pairs, values)}
+
+
+def seeded(study, widths):
+    return dataclasses.replace(study, seed_widths=widths, resolution_ps=0.1, bracket_ps=(-900.0, 1100.0))
+
+
+@pytest.mark.parametrize("widths, level, expected_ps", [
+    (None,            1,    10.0),     # the fixed seed_ps of 20 ps
+    (None,            None, 10.0),
+    ((4.0, 2.0, 1.0), 1,    4.0),
+    ((4.0, 2.0, 1.0), 3,    1.0),
+    ((4.0, 2.0, 1.0), None, 1.0),      # between grid points, the last wave's
+    ((4.0, 2.0, 1.0), 4,    None),
+    ((4.0, 2.0, 1.0), 0,    None),
+    ((),              1,    None),
+])
+def test_half_width_of_each_wave(study, widths, level, expected_ps):
+    found = constraint.half_width(dataclasses.replace(study, seed_ps=20.0, seed_widths=widths), level)
+    assert found == (None if expected_ps is None else pytest.approx(expected_ps * PS, rel=1e-12, abs=0))
+
+
+def test_bracket_round_the_prediction(study, cells):
+    lines = []
+    arc = Arc(cells[FLOP], "setup", True, 0.6, 0.85)
+    failing, passing = constraint.bracket(arc, corners_of(cells[FLOP]), seeded(study, (3.0,)), 1, lines.append)
+    assert (failing, passing) == pytest.approx((39.5 * PS, 45.5 * PS), rel=1e-9, abs=0)
+    assert lines == []
+
+
+# A bracket of 0.1 ps, the resolution, falls back, and one a hair wider does not
+@pytest.mark.parametrize("half_ps, wide", [(0.05, True), (0.0500001, False), (0.04, True)])
+def test_bracket_not_wider_than_the_resolution_falls_back(study, cells, half_ps, wide):
+    lines = []
+    arc = Arc(cells[FLOP], "setup", True, 0.6, 0.85)
+    found = constraint.bracket(arc, corners_of(cells[FLOP]), seeded(study, (half_ps,)), 1, lines.append)
+    if wide:
+        assert found == pytest.approx((-900 * PS, 1100 * PS), rel=1e-12, abs=0)
+        assert lines == [f"{arc.name}: the wide bracket -900 to 1100 ps, since its seed bracket of {2 * half_ps:g} ps "
+                         "is not wider than the resolution of 0.1 ps"]
+    else:
+        assert found[1] - found[0] == pytest.approx(2 * half_ps * PS, rel=1e-6, abs=0) and lines == []
+
+
+@pytest.mark.parametrize("finished, level, reason", [
+    ({},                                     1, "it has no finished neighbour"),
+    ("nan",                                  1, "its prediction from its neighbours is not finite"),
+    ("inf",                                  2, "its prediction from its neighbours is not finite"),
+    (None,                                   2, "no seed width is measured for wave 2"),
+])
+def test_bracket_falls_back_with_a_line_in_the_log(study, cells, finished, level, reason):
+    lines = []
+    arc = Arc(cells[FLOP], "setup", True, 0.6, 0.85)
+    known = corners_of(cells[FLOP])
+    if finished in ("nan", "inf"):
+        known = corners_of(cells[FLOP], (10.0, float(finished), 50.0, 110.0))
+    elif finished == {}:
+        known = {}
+    found = constraint.bracket(arc, known, seeded(study, (3.0,)), level, lines.append)
+    assert found == pytest.approx((-900 * PS, 1100 * PS), rel=1e-12, abs=0)
+    assert lines == [f"{arc.name}: the wide bracket -900 to 1100 ps, since {reason}"]
+
+
+def test_corners_take_the_wide_bracket_without_a_line(study, cells):
+    lines = []
+    arc = Arc(cells[FLOP], "setup", True, 0.1, 0.1)
+    assert constraint.bracket(arc, {}, seeded(study, (3.0,)), 0, lines.append) == \
+        pytest.approx((-900 * PS, 1100 * PS), rel=1e-12, abs=0)
+    assert lines == []
+
+
 # ---- Searches on a made-up simulator ---------------------------------------
 
 class Threshold:
@@ -357,7 +492,8 @@ def test_search_brackets_round_seeds_and_stops_at_the_pushout_limit(header, stud
 
     device = Device(thresholds.vdd, delay)
     delays = {arc.relaxed_key: relaxed[arc.new] for arc in arcs.values()}
-    found = constraint.search([rise, fall, hold], finished, study, header, device, delays)
+    spent = []
+    found = constraint.search([rise, fall, hold], finished, study, header, device, delays, tally=spent)
 
     # Seeded brackets round the interpolated value, the passing end first, with
     # the width of the last wave, since a search between grid points has no wave
@@ -371,6 +507,10 @@ def test_search_brackets_round_seeds_and_stops_at_the_pushout_limit(header, stud
     # Each value lies on its knee, where a later capture meets the limit
     for arc in arcs.values():
         assert 0 <= found[arc] - knees[arc.name] <= study.resolution_ps * PS
+
+    # The tally holds the points that each search asked for
+    asked = [sum(len(round_.get(arc.name, [])) for round_ in device.rounds) for arc in (rise, fall, hold)]
+    assert spent == asked and all(count > 2 for count in asked)
 
 
 def test_rows_are_in_library_units(header, study, cells):

@@ -101,6 +101,11 @@ def test_edge_past_window_fails(clock):
         Stimulus((clock,), 1e-15, (last.start + last.ramp) * (1 - 1e-9))
 
 
+def test_edge_past_a_decided_window_passes(clock):
+    end = clock.edges[-1].start + clock.edges[-1].ramp
+    assert Stimulus((clock,), 1e-15, end - 1e-12, decided=True).stop == end - 1e-12
+
+
 def test_pin_with_two_sources_fails(clock):
     with pytest.raises(ValueError, match="two sources"):
         Stimulus((clock, Source("CLK", 0)), 1e-15, 5 * NS)

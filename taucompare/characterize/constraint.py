@@ -8,7 +8,7 @@ import math
 
 import numpy as np
 
-from ..lookup import bilinear
+from ..lookup import TableError, bilinear
 from ..measure import MeasureError, Outcome, Thresholds, constraint_measures, edge_name, outcome
 from ..spice.deck import Point
 from ..stimulus import Edge, Source, Stimulus
@@ -113,11 +113,13 @@ def relaxed_offset(arc, study, header):
     return study.relaxed_ns * NANOSECOND + (1 - _share(thresholds, bool(arc.new))) * ramp
 
 
-def stimulus(arc, offset, study, header):
+def stimulus(arc, offset, study, header, limit=math.inf):
     """(Stimulus, Judgement) of one arc at one offset in seconds.
 
     Times are first laid out round the reference crossing at 0 and then moved
     so that the measured section starts after the reset and the write cycle.
+    A flip-flop's window ends once its point is decided, the pushout `limit`
+    and the settling after the reference crossing or the last data crossing.
     """
     cell, thresholds = arc.cell, Thresholds.from_header(header)
     seconds = header.seconds
@@ -181,9 +183,19 @@ def stimulus(arc, offset, study, header):
     data = Source(cell.data, 0 if write_data else data_initial,
                   (*write_data, *(_moved(edge, shift) for edge in data_edges)))
     stop = max(edge.start + edge.ramp for edge in (*clock.edges, *data.edges)) + settle
+    reference_at = reference_start + shift
+
+    # Q crossing after the limit fails, and a data edge disturbs Q within it.
+    # The reference edge crosses its threshold at 0 before the shift.
+    decided = False
+    if not latch and math.isfinite(limit):
+        last = data_edges[-1]
+        data_at = last.start + _share(thresholds, bool(last.level)) * last.ramp
+        end = shift + max(0.0, data_at) + limit + settle
+        decided = end < stop
+        stop = min(stop, end)
 
     output = cell.outputs[0]
-    reference_at = reference_start + shift
     if arc.kind == "hold" and latch:
         # Q must not move from the closing edge or the data edge, whichever is first
         since = min(reference_at, data_edges[-1].start + shift)
@@ -197,7 +209,7 @@ def stimulus(arc, offset, study, header):
         judged = Judgement(output, bool(new) != inverted(cell, output), reference_at, stop,
                            cell.clock, bool(arc.reference_level), reference_at, False)
     sources = (clock, data, *held)
-    return Stimulus(sources, study.constraint_load * header.farads, stop), judged
+    return Stimulus(sources, study.constraint_load * header.farads, stop, decided), judged
 
 
 def _moved(edge, shift):
@@ -247,13 +259,14 @@ def judge(values, judged, thresholds, limit=math.inf):
     return Verdict(True, f"Q captured {delay / PICOSECOND:.2f} ps after its reference", delay)
 
 
-def _points(requests, study, header):
+def _points(requests, study, header, limits):
     """{cell name: (cell, [Point], [Judgement])} of (arc, offset) requests, in order."""
     thresholds = Thresholds.from_header(header)
     jobs = {}
     for arc, offset in requests:
         cell, points, judged = jobs.setdefault(arc.cell.name, (arc.cell, [], []))
-        sources, judgement = stimulus(arc, offset, study, header)
+        sources, judgement = stimulus(arc, offset, study, header,
+                                      limits(arc) if study.decided_windows else math.inf)
         index = len(points)
         measures = constraint_measures(index, TAG, judgement.output, judgement.output_rising, judgement.since,
                                        judgement.until, judgement.reference, judgement.reference_rising,
@@ -266,7 +279,7 @@ def _points(requests, study, header):
 def simulate(requests, study, header, simulator, limits):
     """[Verdict] of (arc, offset) requests, all simulated in one batch of decks."""
     thresholds = Thresholds.from_header(header)
-    jobs = _points(requests, study, header)
+    jobs = _points(requests, study, header, limits)
     names = list(jobs)
     results = simulator.batch([("constraint", jobs[name][0], jobs[name][1], jobs[name][0].outputs)
                                for name in names])
@@ -343,13 +356,16 @@ def bracket(arc, finished, study, level, log=None):
     """(failing, passing) of the first bracket of an arc's search, and why it is wide where it is."""
     failing, passing = (value * PICOSECOND for value in study.bracket_ps)
     wide = f"the wide bracket {study.bracket_ps[0]:g} to {study.bracket_ps[1]:g} ps"
-    centre = seed(arc, finished)
+    try:
+        centre = seed(arc, finished)
+    except TableError:
+        centre = math.nan
     half = half_width(study, level)
     reason = ""
     if centre is None:
         reason = "it has no finished neighbour"
     elif not math.isfinite(centre):
-        reason = f"its prediction {centre!r} from its neighbours is not finite"
+        reason = "its prediction from its neighbours is not finite"
     elif half is None:
         reason = f"no seed width is measured for wave {level}"
     elif not 2 * half > study.resolution_ps * PICOSECOND:

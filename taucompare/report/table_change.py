@@ -16,7 +16,10 @@ COLUMNS = (*KEY, "before_ps", "after_ps", "change_ps", "within")
 
 def _frame(entries, resolution_ps):
     frame = pd.DataFrame(entries, columns=list(COLUMNS[:-1]))
-    frame["within"] = frame["change_ps"].abs() <= resolution_ps
+
+    # Two searches end within one resolution of each other, which the
+    # difference of their printed values meets only to rounding
+    frame["within"] = frame["change_ps"].abs().round(6) <= resolution_ps
     return frame
 
 
