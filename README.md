@@ -41,16 +41,18 @@ The commands run as many ngspice processes at once as the machine has cores, one
 | `netlists` | writes the ngspice netlists of the configured cells from the kit's CDL | `build/netlists/` |
 | `characterize --cellset S` | characterises a cell set, with the tau of each side of each data edge | `build/lib/S/`, `build/results/` |
 | `index-error --cell C` | simulates every delay table of a cell again halfway between grid points and compares each with its bilinear look-up, within 5% or 2 ps | `build/doc/index_error.md` |
-| `bench` | times the MOTIS kernel and the characterisation of a cell set with no cache, against the targets of stage 1 | `build/bench/` |
+| `bench` | times the MOTIS kernel and the characterisation of a cell set with no cache, against the targets of stage 1. `--part search` runs the cell set's setup and hold the stage-2 way and the configured way, gives the points, CPU seconds and efficiency of each and the points a search by wave, and compares their tables | `build/bench/` |
 | `constraint-gate --cellset S` | characterises the cell set again into a library of its own, then searches setup and hold by direct ngspice bisection at the unseen slew pairs and compares them with that library's tables, within 3 ps | `build/gate/S/library.lib` |
 | `tau-summary --cellset S` | runs the second sources of tau, the lags, the failure windows and the MTBF of each cell, writes the summary with T0 and MTBF only for the cells whose windows passed, draws their MTBF curves, and writes nothing when a check cannot be made | `build/doc/metastability.csv`, `build/doc/figures/` |
 | `tau-check --cell C` | searches tau of one cell again and compares it with the committed summary `doc/metastability.csv`, within 5%, and ends with a line of PASS or FAIL | nothing |
+| `seed-widths` | measures how well the bilinear interpolation of each wave predicts the next in the committed setup and hold tables, and sizes each wave's seed bracket for the fewest points a search | `build/config/seed_widths.toml` |
+| `compare-tables BEFORE AFTER` | compares the setup and hold tables of two Liberty files entry by entry, within the search's resolution of 0.1 ps, and ends with a line of PASS or FAIL | nothing |
 
 Each command fails with one line of error and a non-zero exit status when a run, a check or an input fails. `--output`, `--figures` and `--library` write elsewhere.
 
 ## 4 Committed outputs
 
-The Liberty samples in `lib/`, the summary `doc/metastability.csv` with the curves in `doc/figures/`, and `doc/index_error.md` are outputs of the commands above, committed with the commit that made them in their first lines. No command writes them by default. `make refresh-libraries`, `make refresh-metastability` and `make refresh-index-error` each run their generator into `build/` and then copy the outputs over the committed files, and `make refresh` does all three. Each refuses to start on a tree with uncommitted changes, since the outputs name the commit.
+The Liberty samples in `lib/`, the summary `doc/metastability.csv` with the curves in `doc/figures/`, `doc/index_error.md` and the seed widths `config/seed_widths.toml` are outputs of the commands above, committed with the commit that made them in their first lines. No command writes them by default. `make refresh-libraries`, `make refresh-metastability`, `make refresh-index-error` and `make refresh-seed-widths` each run their generator into `build/` and then copy the outputs over the committed files, and `make refresh` does the first three. The seed widths are measured on `lib/all`, so they are refreshed after the libraries, at a later commit, and a test checks that the committed widths are those of the committed tables. Each refuses to start on a tree with uncommitted changes, since the outputs name the commit.
 
 ## 5 Tools
 
