@@ -249,3 +249,74 @@ Stage 4 builds the MOTIS kernel and proves it on the square-law inverter chain o
 The update counts are those of the reference page's section Complexity, 8000 without skipping and 3319 with eps = 1e-4 V. Solving the two medians for a cost a node update and a cost a step gives about 48 ns an update and 0.47 us a step. So skipping 59% of the updates saves only 26% of the time on this small chain, since each step still records every node and visits every node of the order. Three runs at commit e30ad0f, before the device, node and sweep functions were inlined into the run, took 1.18, 1.24 and 1.62 ms a run without skipping. The kernel compiles in about 10 s the first time it runs in a checkout, and numba keeps the result in the package's ``__pycache__`` for later runs.
 
 The architecture budgets a MOTIS run of a flip-flop over 3 ns at h = 1 ps at 50 ms. At the costs above, a circuit of 30 solved nodes with square-law devices would take about 3000 (0.47 + 30 x 0.048) us, or 6 ms. The table device of stage 5 costs more an update than the square law, and it is not measured here.
+
+7 Setup and hold made cheaper
+=============================
+
+Setup and hold took 97% of the sample's CPU seconds at stage 2. Three changes make their searches cheaper without changing what they find. Each later wave seeds its bracket with a width measured on the committed tables (``config/seed_widths.toml``), each batch runs three decks a worker shared by simulated time and device count, longest first, and a flip-flop's window ends at the pushout limit and the settling after the reference crossing or the last data crossing, whichever is later. ``python -m taucompare bench --part search --cellset sample --workers 8`` runs the sample's setup and hold afresh the stage-2 way and then the configured way, and compares their tables. Its run at commit 57b0757 on a clean clone, with no other job running, gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - Points
+     - Decks
+     - CPU (s)
+     - Wall (s)
+     - CPU s a ns
+     - CPU s a ns, net
+     - Parallel efficiency
+   * - stage 2
+     - 8294
+     - 504
+     - 4894.8
+     - 913.1
+     - 0.161
+     - 0.156
+     - 67.0%
+   * - configured
+     - 7706
+     - 1458
+     - 4414.6
+     - 623.6
+     - 0.169
+     - 0.151
+     - 88.5%
+
+The configured way took 9.8% fewer CPU seconds and 32% less wall time. Its points simulated 26,100 ns of window against 30,400 ns, 3.39 ns a point against 3.67 ns, for the decided windows. The start-up of the PSP models in each of three times as many decks took about 470 CPU s, against about 150 CPU s at stage 2. The points of a search by wave were as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wave
+     - Searches
+     - Points, stage 2
+     - Points, configured
+   * - 0
+     - 32
+     - 17.00
+     - 17.00
+   * - 1
+     - 40
+     - 12.40
+     - 12.35
+   * - 2
+     - 88
+     - 12.20
+     - 11.73
+   * - 3
+     - 272
+     - 10.81
+     - 10.10
+   * - 4
+     - 288
+     - 10.00
+     - 8.78
+   * - all
+     - 720
+     - 11.02
+     - 10.20
+
+``python -m taucompare seed-widths`` at commit df1630a measured the bilinear prediction of each wave on the 20 setup and hold tables of ``lib/all``. The medians of the error run from 33.95 ps in wave 1 to 4.22 ps in wave 4, and the largest from 75.47 to 6.72 ps. A bisection to 0.1 ps costs two ends and the logarithm of its bracket, so a bracket that holds the largest error costs more than one that now and then widens. The widths chosen for the fewest points are 10.763, 5.382, 1.345 and 1.345 ps a side, which the measured tables put at 12.34, 11.79, 10.11 and 8.72 points a search, against 12.40, 12.23, 10.76 and 10.00 with the fixed 20 ps. The run above came within 0.1 point of each. The aim of half the CPU seconds of stage 2 is therefore not met by these three changes, and the miss stands on ``signoff/pending`` as ``miss:constraint:half-the-cpu``.
+
+The tables of the two ways agree within the resolution of 0.1 ps at 719 of the 720 entries of the sample. One hold entry of ``sg13g2_dfrbp_1`` moved by 0.100144 ps, which ``doc/design_review.rst``, case P6, explains and ``signoff/pending`` lists.

@@ -595,3 +595,49 @@ The runs of this change found the further cases below.
      - high
      - A check that cannot be made, or no check at all, still writes nothing and exits 1. A cell whose growth check misses is left out of the summary. A cell whose window, MTBF or lag misses keeps tau, a, the residual and the lags, and its T0 and MTBF are left blank and stand on ``signoff/pending`` as ``miss:tau-t0:CELL``.
      - ``tests/test_flow.py``: ``test_tau_summary_writes_nothing_when_a_check_cannot_be_made`` and ``test_tau_summary_leaves_out_the_t0_of_a_cell_whose_window_missed``. ``tests/test_metastability_report.py::test_summary_after_a_missed_check``, and ``tests/test_pending_list.py::test_cells_without_t0_are_listed_by_name``.
+
+
+11 Review of the cheaper setup and hold search
+==============================================
+
+The setup and hold searches were made cheaper without changing what they find, by seed brackets sized from measured prediction errors, decks shared by cost with three a worker run longest first, and windows that end once a flip-flop's point is decided. Figures name their runs, ``python -m taucompare bench --part search --cellset sample --workers 8`` at commit 57b0757 on a clean clone (the bench run) and ``python -m taucompare seed-widths`` at commit df1630a. The cases below were found in those runs and in the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P1
+     - A seed bracket sized to hold the largest prediction error of its wave costs more points than the fixed bracket of 20 ps, since a bisection's cost grows with the logarithm of its bracket while a widening costs one point. Sized to the largest error, the later waves would take 11.35 points a search on the committed tables against 10.72 with the fixed bracket.
+     - medium
+     - ``seed-widths`` simulates the lockstep search on every pair of the committed tables for half widths of the resolution times a quarter power of two, and keeps for each wave the one with the fewest points a search. Its file states the median and largest error of each wave beside the chosen width.
+     - ``tests/test_seed_widths.py``: ``test_points_of_a_bracket``, ``test_choose_takes_the_cheapest_bracket`` and ``test_committed_widths_come_from_the_committed_tables``.
+   * - P2
+     - A bracket of exactly 2^n resolutions ends a hair wider than the resolution in floating point and costs one more midpoint.
+     - low
+     - None in the search. The choice of widths runs the search itself, so it counts that point, and the tests give the widths a little under a power of two.
+     - ``tests/test_seed_widths.py::test_points_of_a_bracket``.
+   * - P3
+     - A window that ends during a slow clock ramp was refused, since a stimulus whose edge runs past its window was taken for an error.
+     - low
+     - The stimulus of a decided window says so, and only that one may end before its edges.
+     - ``tests/test_stimulus.py``: ``test_edge_past_window_fails`` and ``test_edge_past_a_decided_window_passes``.
+   * - P4
+     - The first cut of a flip-flop's window started from the start of the reference ramp, which the stimulus calls ``reference_at``, instead of its crossing, and ended the window 40 ps early at a slow clock.
+     - high
+     - The cut counts from the reference crossing, which lies at the origin of the stimulus before its shift.
+     - ``tests/test_constraint.py::test_flip_flop_window_ends_once_decided`` computes the window end by hand from the crossings.
+   * - P5
+     - Three decks a worker add a start-up of the PSP models to each deck. The bench run gave 0.169 CPU s per ns of window against 0.151 net of start-up, where one deck a worker gave 0.161 and 0.156, so the start-up took about 470 CPU s of 4,415.
+     - medium
+     - None. The fuller rounds raised the efficiency from 67.0% to 88.5% on 8 workers, which shortened the wall time by 32%.
+     - The bench run, and ``doc/budget.rst``, section 7.
+   * - P6
+     - The tables of the two ways in the bench run agree within the resolution at 719 of 720 entries. One hold entry of ``sg13g2_dfrbp_1`` (rising D, data slew 1.5 ns, clock slew 0.07 ns) moved by 0.100144 ps. A lockstep search to 0.0005 ps of that entry and of its neighbour at a clock slew of 0.16 ns, run in the bench run's clone with the decided window on and off, gave the same boundaries, -231.7756 and -243.3457 ps, both times. The move therefore does not come from the window. The before run passed that entry at -231.765 ps and the after run failed at -231.765 ps or above, so the same offset gave two verdicts in the two runs, whose points and relaxed clock-to-Q, which sets the pushout limit, lay in other decks. The runs did not isolate which difference of the decks moved it.
+     - medium
+     - None. Two searches end within one resolution of each other only where every point repeats its verdict exactly, which a point in another deck did not here by 0.144 fs of offset. The miss stands on ``signoff/pending`` with its figure.
+     - The bench run, ``python -m taucompare compare-tables`` on the libraries before and after, and ``miss:constraint:same-tables``.
