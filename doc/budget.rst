@@ -320,3 +320,5 @@ The configured way took 9.8% fewer CPU seconds and 32% less wall time. Its point
 ``python -m taucompare seed-widths`` at commit df1630a measured the bilinear prediction of each wave on the 20 setup and hold tables of ``lib/all``. The medians of the error run from 33.95 ps in wave 1 to 4.22 ps in wave 4, and the largest from 75.47 to 6.72 ps. A bisection to 0.1 ps costs two ends and the logarithm of its bracket, so a bracket that holds the largest error costs more than one that now and then widens. The widths chosen for the fewest points are 10.763, 5.382, 1.345 and 1.345 ps a side, which the measured tables put at 12.34, 11.79, 10.11 and 8.72 points a search, against 12.40, 12.23, 10.76 and 10.00 with the fixed 20 ps. The run above came within 0.1 point of each. The aim of half the CPU seconds of stage 2 is therefore not met by these three changes, and the miss stands on ``signoff/pending`` as ``miss:constraint:half-the-cpu``.
 
 The tables of the two ways agree within the resolution of 0.1 ps at 719 of the 720 entries of the sample. One hold entry of ``sg13g2_dfrbp_1`` moved by 0.100144 ps, which ``doc/design_review.rst``, case P6, explains and ``signoff/pending`` lists.
+
+``make study`` at commit df1630a, on a clean clone with an empty HOME, no cache and 8 cores, took 34.4 minutes, of which about a minute made ``.venv``. Its characterisation of the five cells took 30.0 minutes for 20,149 points in 1,894 decks and 12,948.8 CPU s at 90.0% efficiency, of which setup and hold took 19,250 points and 12,077.3 CPU s at 90.6%. At commit 8c238cb the same step took 44.3 minutes, and setup and hold 20,704 points and 14,988.4 CPU s at 76.7%, so the five cells' setup and hold took 19.4% fewer CPU seconds and 7.0% fewer points. The tau summary took 1.5 minutes and ``signoff`` on the five cells ended with SIGNOFF PASS. ``python -m taucompare compare-tables`` of its ``lib/all`` against the committed one kept 1,798 of 1,800 entries within 0.1 ps, and moved two setup entries by -0.110 and +0.108 ps (design review, case P6).

@@ -637,7 +637,7 @@ The setup and hold searches were made cheaper without changing what they find, b
      - None. The fuller rounds raised the efficiency from 67.0% to 88.5% on 8 workers, which shortened the wall time by 32%.
      - The bench run, and ``doc/budget.rst``, section 7.
    * - P6
-     - The tables of the two ways in the bench run agree within the resolution at 719 of 720 entries. One hold entry of ``sg13g2_dfrbp_1`` (rising D, data slew 1.5 ns, clock slew 0.07 ns) moved by 0.100144 ps. A lockstep search to 0.0005 ps of that entry and of its neighbour at a clock slew of 0.16 ns, run in the bench run's clone with the decided window on and off, gave the same boundaries, -231.7756 and -243.3457 ps, both times. The move therefore does not come from the window. The before run passed that entry at -231.765 ps and the after run failed at -231.765 ps or above, so the same offset gave two verdicts in the two runs, whose points and relaxed clock-to-Q, which sets the pushout limit, lay in other decks. The runs did not isolate which difference of the decks moved it.
+     - The tables of the two ways in the bench run agree within the resolution at 719 of 720 entries. One hold entry of ``sg13g2_dfrbp_1`` (rising D, data slew 1.5 ns, clock slew 0.07 ns) moved by 0.100144 ps. A lockstep search to 0.0005 ps of that entry and of its neighbour at a clock slew of 0.16 ns, run in the bench run's clone with the decided window on and off, gave the same boundaries, -231.7756 and -243.3457 ps, both times. The move therefore does not come from the window. The before run passed that entry at -231.765 ps and the after run failed at -231.765 ps or above, so the same offset gave two verdicts in the two runs, whose points and relaxed clock-to-Q, which sets the pushout limit, lay in other decks. The runs did not isolate which difference of the decks moved it. ``make study`` at commit df1630a, against the committed ``lib/all``, gave 1,798 of 1,800 entries within the resolution, and moved the setup of ``sg13g2_dllrq_1`` after a rising D at data slew 2 ns and clock slew 0.0186 ns by -0.110 ps and that of ``sg13g2_dfrbpq_2`` at 2.5074 and 0.07 ns by +0.108 ps. A latch's window is never cut, so the first of these moved with the decks alone.
      - medium
-     - None. Two searches end within one resolution of each other only where every point repeats its verdict exactly, which a point in another deck did not here by 0.144 fs of offset. The miss stands on ``signoff/pending`` with its figure.
+     - None. Two searches end within one resolution of each other only where every point repeats its verdict exactly, which a point in another deck did not here, by 0.144 fs of offset in the sample and by up to 10 fs in the five cells. The miss stands on ``signoff/pending`` with its figures.
      - The bench run, ``python -m taucompare compare-tables`` on the libraries before and after, and ``miss:constraint:same-tables``.
