@@ -196,10 +196,11 @@ def test_gate_on_a_made_up_device(made_up, made_up_header, cells):
         assert row["error_ps"] == pytest.approx(row["table_ps"] - row["direct_ps"])
         assert row["within"]
 
-    # The searches start round the grid's interpolation, in seconds
+    # The searches start round the grid's interpolation, in seconds, with the
+    # seed width of the last wave, since they lie between grid points
     relaxed, first = device.rounds[:2]
     assert len(relaxed) == 2 * len(UNSEEN)
-    half = study.seed_ps / 2 * PS
+    half = study.seed_widths[-1] * PS
     for arc in constraint.arcs(cells[FLOP], study, UNSEEN):
         assert first[arc.name] == pytest.approx([value_ps(arc) * PS + half, value_ps(arc) * PS - half],
                                                 abs=1e-18)
