@@ -160,7 +160,7 @@ The architecture's budget gives CI 60 minutes on 2 cores. A run of ``.ci/run`` a
    * - total
      - 77.8
 
-CI therefore misses the budget on 2 cores, and the miss stands on the pending list as ``miss:ci:two-core-minutes``. The sample used 6,251.8 CPU s, close to the 8-core run's 6,294.7 CPU s, but the setup and hold rounds ran at 72.1% efficiency. With two workers each round gave each cell one deck, and a deck of ``sg13g2_dfrbp_1`` costs about twice one of ``sg13g2_dlhq_1``. At full efficiency the sample alone would still take 52 minutes. Setup and hold take 97% of the sample's CPU seconds, and their index cannot shrink without missing the 3 ps gate (design review, case S8). One test of that run failed, because it took one worker for every core of the machine rather than of the process. It was mended before the final commit.
+CI therefore missed the budget on 2 cores, and the miss stood on the pending list as ``miss:ci:two-core-minutes`` until the run at the end of section 7. The sample used 6,251.8 CPU s, close to the 8-core run's 6,294.7 CPU s, but the setup and hold rounds ran at 72.1% efficiency. With two workers each round gave each cell one deck, and a deck of ``sg13g2_dfrbp_1`` costs about twice one of ``sg13g2_dlhq_1``. At full efficiency the sample alone would still take 52 minutes. Setup and hold take 97% of the sample's CPU seconds, and their index cannot shrink without missing the 3 ps gate (design review, case S8). One test of that run failed, because it took one worker for every core of the machine rather than of the process. It was mended before the final commit.
 
 The same steps were timed again at commit c42c321, after stages 3 and 4, on a clean clone with an empty HOME and no cache, confined to cores 6 and 7 by ``taskset`` while other ngspice jobs ran on the remaining six cores. ``make sample``, which made ``.venv`` first, took 66.2 minutes, ``make test`` 5.8 minutes and ``make signoff CELLSET=sample`` 3.3 minutes. These three alone come to 75.3 minutes, so the miss stands.
 
@@ -322,3 +322,23 @@ The configured way took 9.8% fewer CPU seconds and 32% less wall time. Its point
 The tables of the two ways agree within the resolution of 0.1 ps at 719 of the 720 entries of the sample. One hold entry of ``sg13g2_dfrbp_1`` moved by 0.100144 ps, which ``doc/design_review.rst``, case P6, explains and ``signoff/pending`` lists.
 
 ``make study`` at commit df1630a, on a clean clone with an empty HOME, no cache and 8 cores, took 34.4 minutes, of which about a minute made ``.venv``. Its characterisation of the five cells took 30.0 minutes for 20,149 points in 1,894 decks and 12,948.8 CPU s at 90.0% efficiency, of which setup and hold took 19,250 points and 12,077.3 CPU s at 90.6%. At commit 8c238cb the same step took 44.3 minutes, and setup and hold 20,704 points and 14,988.4 CPU s at 76.7%, so the five cells' setup and hold took 19.4% fewer CPU seconds and 7.0% fewer points. The tau summary took 1.5 minutes and ``signoff`` on the five cells ended with SIGNOFF PASS. ``python -m taucompare compare-tables`` of its ``lib/all`` against the committed one kept 1,798 of 1,800 entries within 0.1 ps, and moved two setup entries by -0.110 and +0.108 ps (design review, case P6).
+
+A run of ``.ci/run`` on a clean clone of main at commit 2b8ffd7, with an empty HOME and no cache, confined to cores 0 and 1 by ``taskset`` with no other job running, gave the minutes below. It ended with CI PASS, 1,778 tests passed with the six listed misses, and SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Minutes, 2 cores
+   * - install (apt check, venv, PyPI)
+     - 0.7
+   * - ngspice characterisation of the sample
+     - 32.1
+   * - tests
+     - 3.2
+   * - signoff, whole, on the sample
+     - 2.0
+   * - total
+     - 38.0
+
+CI therefore meets the architecture's 60 minutes on 2 cores, and ``miss:ci:two-core-minutes`` has left the pending list. On 2 workers the sample's setup and hold took 7,706 points and 3,439.4 CPU s at 97.8% efficiency, against 72.1% in the two-core run at commit 7f6a599. Each batch holds six decks for two workers, so a round no longer waits on one deck of ``sg13g2_dfrbp_1``. The 2 workers spent fewer CPU seconds than the 8 of the bench run, 3,439.4 against 4,414.6, and started 374 decks against 1,458. The runs did not part the start-up of the decks from the other causes of the difference.

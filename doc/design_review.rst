@@ -641,3 +641,8 @@ The setup and hold searches were made cheaper without changing what they find, b
      - medium
      - None. Two searches end within one resolution of each other only where every point repeats its verdict exactly, which a point in another deck did not here, by 0.144 fs of offset in the sample and by up to 10 fs in the five cells. The miss stands on ``signoff/pending`` with its figures.
      - The bench run, ``python -m taucompare compare-tables`` on the libraries before and after, and ``miss:constraint:same-tables``.
+   * - P7
+     - ngspice prints each crossing of a constraint point to six significant digits, 0.01 ps on a time of a few nanoseconds, as in ``first_ps=3058.26`` and ``reference_ps=2581.33``. The pushout compares a delay and a limit rounded so, and near its boundary a delay changes by a fraction of a picosecond for each picosecond of offset, so a rounding step of the limit or the delay can move the boundary by several hundredths of a picosecond. This may be what moved the entries of case P6.
+     - medium
+     - None in this change. The printed digits are the same in every way that the bench compares, and more digits would change every deck and every table.
+     - A run of one setup point of ``sg13g2_dllrq_1`` at data slew 2 ns and clock slew 0.0186 ns after none, one and two other points in its deck, which printed the same crossings each time at this precision. No test covers it.

@@ -18,15 +18,15 @@ Each target below makes `.venv` from Debian's Python and installs the pinned pac
 
 | Target | What it does | 8 cores (min) | 2 cores (min) |
 |---|---|---|---|
-| `make test` | runs the tests | 2.0 | 5.8 |
-| `make sample` | characterises `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`, the sample that CI builds, into `build/lib/sample/` | 16.7 | 66.2 |
+| `make test` | runs the tests | 2.0 | 3.2 |
+| `make sample` | characterises `sg13g2_dfrbp_1` and `sg13g2_dlhq_1`, the sample that CI builds, into `build/lib/sample/` | 16.7 | 32.1 |
 | `make library CELLSET=all` | characterises a cell set, `sample` or `all`, into `build/lib/CELLSET/` | 30.0 | not measured |
-| `make signoff CELLSET=sample` | runs `signoff` on the written library of a cell set | 1.6 | 3.3 |
+| `make signoff CELLSET=sample` | runs `signoff` on the written library of a cell set | 1.6 | 2.0 |
 | `make study` | characterises the five cells, writes their metastability summary into `build/doc/`, and signs them off | 34.4 | not measured |
 | `make bench` | times the MOTIS kernel, then the sample's reference runs afresh into `build/bench/` | 16.8 | not measured |
 | `make refresh` | runs the generators of the committed outputs at a clean commit and copies their outputs over the committed files (section 4) | not measured | not measured |
 
-The 8-core figures of `make test`, `make sample` and `make signoff` are the items tests, sample and signoff of `.ci/run` on a clean clone of main at commit c42c321 with an empty HOME, whose signoff item runs the command of `make signoff CELLSET=sample`, where `make test` read the sample's decks from the cache that `make sample` had just filled. `make study` was run on a clean clone at commit df1630a with an empty HOME and no cache, and its 34.4 minutes include about one for making `.venv`. `make library CELLSET=all` is the time of its first step, `characterize --cellset all`. `make bench` was run on a clean clone at commit 8c238cb after a `make study` of that commit, and ended with exit status 1 from the command, since the sample misses both targets of stage 1 that stand on the pending list. The 2-core figures come from one clean clone at commit c42c321 with an empty HOME and no cache, confined to two cores by `taskset` while other ngspice jobs ran on the remaining six, which ran `make sample`, `make test` and `make signoff CELLSET=sample` in turn. Its `make sample` includes the making of `.venv`. `make library CELLSET=all`, `make study` and `make bench` were not run on 2 cores.
+The 8-core figures of `make test`, `make sample` and `make signoff` are the items tests, sample and signoff of `.ci/run` on a clean clone of main at commit c42c321 with an empty HOME, whose signoff item runs the command of `make signoff CELLSET=sample`, where `make test` read the sample's decks from the cache that `make sample` had just filled. `make study` was run on a clean clone at commit df1630a with an empty HOME and no cache, and its 34.4 minutes include about one for making `.venv`. `make library CELLSET=all` is the time of its first step, `characterize --cellset all`. `make bench` was run on a clean clone at commit 8c238cb after a `make study` of that commit, and ended with exit status 1 from the command, since the sample misses both targets of stage 1 that stand on the pending list. The 2-core figures are the items of `.ci/run` on a clean clone of main at commit 2b8ffd7 with an empty HOME and no cache, confined to cores 0 and 1 by `taskset` with no other job running, which took 38.0 minutes in all and ended with CI PASS. Its sample item makes no `.venv`, which its install item of 0.7 minutes made. `make library CELLSET=all`, `make study` and `make bench` were not run on 2 cores. The 8-core figures of `make test`, `make sample` and `make signoff` are older than the cheaper setup and hold search, whose own figures `doc/budget.rst`, section 7, gives.
 
 `make test` reads the decks of the setup and hold gate and of the metastability gate from the cache of `make sample`. Without that cache the gate tests run the same decks as `make sample` themselves before they judge anything. `make signoff` builds nothing. It judges `build/lib/CELLSET/taucompare_tt_1p20V_25C.lib` and `build/netlists/`, so `make sample` or `make library` must run first, and its faults check rebuilds the library of the cell set on patched copies.
 
@@ -71,7 +71,7 @@ The project needs the tools below on PATH and the process kit under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off, and the project needs it. `signoff run signoff/taucompare.toml -D cellset=sample` judges the sample, and `-D cellset=all` the five cells, once their library is built. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, and the work is not signed off.
 
-CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the `motis` and `ita` methods on the cells, which `signoff` does not judge, the T0 and MTBF of four cells, whose failure window misses its second source, the keeping sides on which Q shows no failure, and the CI budget on two cores, which this release misses. The study is therefore not complete.
+CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the `motis` and `ita` methods on the cells, which `signoff` does not judge, the T0 and MTBF of four cells, whose failure window misses its second source, the keeping sides on which Q shows no failure, and two misses of the cheaper setup and hold search, half the CPU seconds and three table entries a few femtoseconds past the resolution. The study is therefore not complete.
 
 ## 7 Documents
 
