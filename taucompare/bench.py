@@ -276,11 +276,16 @@ def bench(arguments):
     return status
 
 
-def ngspice_bench(arguments):
+def fresh_folder(arguments):
+    """The bench's folder, emptied, and the load average at the start."""
     folder = Path(arguments.build) / "bench"
     if folder.exists():
         shutil.rmtree(folder)
-    load = os.getloadavg()
+    return folder, os.getloadavg()
+
+
+def ngspice_bench(arguments):
+    folder, load = fresh_folder(arguments)
 
     setup = flow.Setup(arguments.config, folder, arguments.workers)
     setup.study.cellset(arguments.cellset)
@@ -377,10 +382,7 @@ def search_lines(runs):
 def search_bench(arguments):
     """Setup and hold of the sample the stage-2 way and the configured way, and their tables compared."""
     from .report.table_change import compare_rows, render as render_change
-    folder = Path(arguments.build) / "bench"
-    if folder.exists():
-        shutil.rmtree(folder)
-    load = os.getloadavg()
+    folder, load = fresh_folder(arguments)
     runs = [search_run(arguments, name, folder / name) for name in (BEFORE, AFTER)]
     study = flow.Setup(arguments.config, folder / AFTER, arguments.workers).study
     changes = compare_rows(runs[0].rows, runs[1].rows, study.resolution_ps)
