@@ -330,8 +330,8 @@ def ngspice_bench(arguments):
 
 # ---- Setup and hold before and after ---------------------------------------
 
-# The searches of stage 2: a fixed seed bracket, one deck a worker shared by
-# simulated time alone
+# Before is the stage-2 way, a fixed seed bracket, one deck a worker shared by
+# simulated time alone and windows to the settling after the last edge
 BEFORE = "before"
 AFTER  = "after"
 
@@ -347,7 +347,7 @@ class SearchRun:
 
 
 def search_run(arguments, name, folder):
-    """The SearchRun of the sample's setup and hold, the stage-2 way `before` or the configured way `after`."""
+    """The SearchRun of a cell set's setup and hold, the stage-2 way `before` or the configured way `after`."""
     setup = flow.Setup(arguments.config, folder, arguments.workers)
     if name == BEFORE:
         setup.study = dataclasses.replace(setup.study, seed_widths=None, decks_per_worker=1, decided_windows=False)
@@ -380,7 +380,7 @@ def search_lines(runs):
 
 
 def search_bench(arguments):
-    """Setup and hold of the sample the stage-2 way and the configured way, and their tables compared."""
+    """Setup and hold of a cell set the stage-2 way and the configured way, and their tables compared."""
     from .report.table_change import compare_rows, render as render_change
     folder, load = fresh_folder(arguments)
     runs = [search_run(arguments, name, folder / name) for name in (BEFORE, AFTER)]
@@ -391,8 +391,9 @@ def search_bench(arguments):
           f"afresh, load average {load[0]:.2f} {load[1]:.2f} {load[2]:.2f} at the start")
     print(f"{BEFORE}: the fixed seed bracket of {study.seed_ps:g} ps, one deck a worker shared by simulated time, "
           "and windows to the settling after the last edge")
+    windows = "ended once decided" if study.decided_windows else "to the settling after the last edge"
     print(f"{AFTER}: seed brackets of each wave from seed_widths, {study.decks_per_worker} decks a worker shared by "
-          f"simulated time and devices, longest first, and windows {'ended once decided' if study.decided_windows else 'to the settling after the last edge'}")
+          f"simulated time and devices, longest first, and windows {windows}")
     print()
     for line in search_lines(runs):
         print(line)

@@ -88,12 +88,8 @@ def commit():
 
 # ---- Characterisation ------------------------------------------------------
 
-def characterize(setup, cellset, simulator, tally=None):
-    """Results rows of the built cells of a set, and the names left to the pending list.
-
-    The points of each setup and hold search are added to `tally`, {wave level:
-    [points]}, where one is given.
-    """
+def characterize(setup, cellset, simulator):
+    """Results rows of the built cells of a set, and the names left to the pending list."""
     built, open_cells = [], []
     for name in setup.study.cellset(cellset):
         cell = setup.cells[name]
@@ -114,7 +110,7 @@ def characterize(setup, cellset, simulator, tally=None):
         for cell, found, result in zip(chosen, points, results):
             rows += procedure.reduce(cell, setup.header, found, result)
     if built:
-        rows += constraint.characterize_cells(built, setup.study, setup.header, simulator, tally, log)
+        rows += constraint.characterize_cells(built, setup.study, setup.header, simulator, log=log)
     return pd.DataFrame(rows), built, open_cells
 
 

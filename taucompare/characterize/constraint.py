@@ -353,7 +353,8 @@ def half_width(study, level):
 
 
 def bracket(arc, finished, study, level, log=None):
-    """(failing, passing) of the first bracket of an arc's search, and why it is wide where it is."""
+    """(failing, passing) of the first bracket of an arc's search, the wide one with a line in the
+    log where no seed can be had, except in wave 0, which is wide by design."""
     failing, passing = (value * PICOSECOND for value in study.bracket_ps)
     wide = f"the wide bracket {study.bracket_ps[0]:g} to {study.bracket_ps[1]:g} ps"
     try:

@@ -187,15 +187,15 @@ def read(found, edge, offset, header, where=None):
     rising = bool(edge.new) != inverted(edge.cell, edge.cell.outputs[0])
     output_volts = (thresholds.output_rise if rising else thresholds.output_fall) * vdd
     last = _crossing(found, f"{TAG}_last", output_volts, output, where)
-    crossings = {name: _crossing(found, f"{TAG}_{name}", volts, output, where)
-                 for name, volts in levels(header).items()}
-    far = levels(header)["upper" if high else "lower"]
-    if (output["end"] > far) != high or output["end"] == far:
+    far_levels = levels(header)
+    crossings = {name: _crossing(found, f"{TAG}_{name}", volts, output, where) for name, volts in far_levels.items()}
+    rail = "upper" if high else "lower"
+    if (output["end"] > far_levels[rail]) != high or output["end"] == far_levels[rail]:
         settled = math.inf
-    elif crossings["upper" if high else "lower"] is None:
+    elif crossings[rail] is None:
         settled = -math.inf
     else:
-        settled = crossings["upper" if high else "lower"] - reference
+        settled = crossings[rail] - reference
 
     # The loop pair
     half = HALF_SUPPLY * vdd

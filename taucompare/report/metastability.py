@@ -262,8 +262,8 @@ def _window_checks(name, result, study, header, simulator):
     the direct windows, at one settling time inside every fitted side.
 
     Both are judged on the sides where Q itself fails. A side that the model
-    counts by design while Q settles in time there is printed with the factor
-    that it adds to the model's window, and not judged.
+    counts by design while Q settles in time there is printed with its fitted
+    window, and not judged.
     """
     scenario = study.mtbf
     try:
@@ -286,7 +286,7 @@ def _window_checks(name, result, study, header, simulator):
             reasons.append(reason)
             found.append(Agreement(name, "window", title, WINDOW_SHARE, None, None, reason, printed, settling))
             continue
-        fitted = sum(side.fit.window(settling) for side in judged)
+        fitted = edge_window([side.fit for side in judged], settling)
         measured = sum(side.distance for side in judged)
         fitted_windows.append(fitted)
         direct_windows.append(measured)
