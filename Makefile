@@ -4,6 +4,7 @@
 
 PYTHON  := .venv/bin/python
 CELLSET ?= all
+POINTS  ?= all
 WORKERS ?=
 
 # Every command, test and sign-off fault below reads the count from here
@@ -11,7 +12,7 @@ ifneq ($(WORKERS),)
 export TAUCOMPARE_WORKERS := $(WORKERS)
 endif
 
-.PHONY: test study sample library signoff bench refresh
+.PHONY: test study sample library tables motis signoff bench refresh
 
 # ---- Set-up ----------------------------------------------------------------
 # Debian's Python makes the environment, since the pyenv shims need HOME.
@@ -35,6 +36,15 @@ study: .venv/ready
 	$(PYTHON) -m taucompare characterize --cellset all
 	$(PYTHON) -m taucompare tau-summary --cellset all
 	$(MAKE) signoff CELLSET=all
+	$(PYTHON) -m taucompare tables --cellset sample
+	$(PYTHON) -m taucompare motis --cellset sample --points all
+
+# The motis and ita methods run on the sample's cells in this release
+tables: .venv/ready
+	$(PYTHON) -m taucompare tables --cellset $(CELLSET)
+
+motis: .venv/ready
+	$(PYTHON) -m taucompare motis --cellset $(CELLSET) --points $(POINTS)
 
 signoff:
 	signoff run signoff/taucompare.toml -D cellset=$(CELLSET)

@@ -32,6 +32,9 @@ RATE_BAND         = 0.20    # allowed fraction either side of RATE_TARGET
 STARTUP_WINDOW = 1e-11
 STARTUP_RUNS   = 3
 
+# Aims of stage 5: CPU seconds a clock-to-Q point of ngspice over those of each method
+METHOD_AIMS = {"motis": 100.0, "ita": 20.0}
+
 # Kernel: the eight-inverter chain of Timing simulation, section Complexity
 KERNEL_STAGES  = 8
 KERNEL_EPS     = (0.0, 1e-4)    # V
@@ -273,6 +276,8 @@ def bench(arguments):
         status = max(status, ngspice_bench(arguments))
     if arguments.part == "search":
         status = search_bench(arguments)
+    if arguments.part == "methods":
+        status = methods_bench(arguments)
     return status
 
 
@@ -404,3 +409,104 @@ def search_bench(arguments):
     print(f"CPU seconds {100 * saved:+.1f}% saved, wall time {runs[1].figures.wall_s / 60:.1f} against "
           f"{runs[0].figures.wall_s / 60:.1f} minutes")
     return 0 if changes["within"].all() else 1
+
+
+# ---- Methods against ngspice -----------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class MethodCost:
+    name:   str
+    points: int
+    cpu_s:  float
+
+    @property
+    def per_point(self):
+        return self.cpu_s / self.points
+
+
+def method_costs(ngspice_records, method_records):
+    """[MethodCost] of ngspice and of each method from their run records."""
+    rows = []
+    for name, records in (("ngspice", ngspice_records), *method_records.items()):
+        if not records:
+            raise CharacterizationError(f"bench: {name} ran no point")
+        if name == "ngspice":
+            for record in records:
+                _checked(record)
+            points = sum(record["points"] for record in records)
+        else:
+            points = len(records)
+        cpu = sum(record["cpu_s"] for record in records)
+        if not cpu > 0:
+            raise CharacterizationError(f"bench: {name} took {cpu!r} CPU s")
+        rows.append(MethodCost(name, points, cpu))
+    counts = {row.points for row in rows}
+    if len(counts) != 1:
+        raise CharacterizationError(f"bench: the methods ran unequal numbers of points, {sorted(counts)}")
+    return rows
+
+
+def method_verdicts(rows):
+    """[(method, ratio, aim, met)] of ngspice's CPU seconds a point over each method's."""
+    reference = next(row for row in rows if row.name == "ngspice")
+    found = []
+    for row in rows:
+        if row.name == "ngspice":
+            continue
+        ratio = reference.per_point / row.per_point
+        aim = METHOD_AIMS[row.name.split()[0]]
+        found.append((row.name, ratio, aim, ratio >= aim))
+    return found
+
+
+def methods_bench(arguments):
+    """Tables timed on their own, then the same clock-to-Q points by ngspice
+    afresh and by motis and ita at their default settings."""
+    from . import methods
+    from .measure import Thresholds
+    from .motis.simulator import Motis
+    folder, load = fresh_folder(arguments)
+    setup = flow.Setup(arguments.config, folder, arguments.workers)
+    names = setup.study.cellset(arguments.cellset)
+    cells = [setup.cells[name] for name in names]
+    setup.write_netlists()
+
+    built = methods.build_tables(setup, names)
+    points = {cell.name: methods.chosen_points(cell, setup.study, setup.header, arguments.points) for cell in cells}
+    jobs = [("delay", cell, points[cell.name], cell.outputs) for cell in cells]
+    simulator = setup.ngspice()
+    started = time.perf_counter()
+    simulator.batch(jobs)
+    ngspice_wall = time.perf_counter() - started
+
+    settings = methods.Settings.of(setup.study)
+    models = methods.cell_models(setup, cells, lambda line: None)
+    thresholds = Thresholds.from_header(setup.header)
+    method_records, walls = {}, {}
+    for setting in (settings.cheap, settings.iterated):
+        run = Motis(setting, models, thresholds, setup.study)
+        started = time.perf_counter()
+        run.batch(jobs)
+        walls[setting.label] = time.perf_counter() - started
+        method_records[setting.label] = run.records
+    rows = method_costs(simulator.records, method_records)
+
+    count = worker_count(setup.study.workers)
+    print(f"bench of the methods on cell set {arguments.cellset}, {arguments.points} points of the delay index: "
+          f"{count} workers, every deck run afresh, load average {load[0]:.2f} {load[1]:.2f} {load[2]:.2f} "
+          "at the start")
+    for name, records in built.records.items():
+        cpu = sum(record["cpu_s"] for record in records)
+        print(f"{name}: {len(records)} decks, {cpu:.1f} CPU s, {built.wall_s[name]:.1f} s wall")
+    print()
+    print(f"{'method':<34} {'points':>7} {'CPU s':>9} {'CPU s a point':>14} {'wall s':>8}")
+    for row in rows:
+        wall = ngspice_wall if row.name == "ngspice" else walls[row.name]
+        print(f"{row.name:<34} {row.points:>7} {row.cpu_s:>9.2f} {row.per_point:>14.4f} {wall:>8.1f}")
+    print("ngspice's CPU seconds are those of its processes, start-up included; a method's those of its kernel")
+    print("runs, the relaxation to the state at t = 0 included.")
+    print()
+    verdicts = method_verdicts(rows)
+    for name, ratio, aim, met in verdicts:
+        print(f"{name:<34} {ratio:>8.1f} times cheaper than ngspice a point, aim {aim:g}  {'met' if met else 'MISSED'}")
+    return 0 if all(met for *_, met in verdicts) else 1

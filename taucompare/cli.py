@@ -18,6 +18,7 @@ from .flow import ROOT, Setup, commit, relative, run, tau
 from .kit import KitError
 from .lookup import TableError
 from .motis.circuit import MotisError
+from .motis.devices import DeviceError
 from .netlist import NetlistError
 from .pending import PendingError
 from .report import metastability as tau_report
@@ -214,6 +215,88 @@ def command_tau_check(arguments):
     return 0
 
 
+def command_motis(arguments):
+    from . import methods
+    from .flow import log
+    from .report import motis_error
+    setup = Setup(arguments.config, arguments.build, arguments.workers)
+    cells = [setup.cells[name] for name in setup.study.cellset(arguments.cellset)]
+    folder = setup.build / "results"
+    points_path = folder / f"{arguments.cellset}_motis.csv"
+    split_path = folder / f"{arguments.cellset}_motis_split.csv"
+    for path in (points_path, split_path):
+        path.unlink(missing_ok=True)
+    setup.write_netlists()
+    if arguments.part == "defaults":
+        return motis_defaults(setup, cells, arguments)
+    found = methods.compare(setup, cells, arguments.points, setup.ngspice(), log)
+
+    settings = found.settings
+    print(f"clock-to-Q and data-to-Q of {arguments.cellset} at the {arguments.points} points of the delay index "
+          "by ngspice and each setting, against ngspice")
+    for line in motis_error.render_summary(found.summary):
+        print(line)
+    print("Updates are node updates and sweeps the sweeps of one point's run, CPU s its kernel's, "
+          "each the mean over the points.")
+    print()
+    print(f"error split: model error is {settings.reference.label} against ngspice, solver error "
+          f"{settings.cheap.label} against {settings.reference.label}")
+    for line in motis_error.render_split(found.split):
+        print(line)
+    folder.mkdir(parents=True, exist_ok=True)
+    found.frame.to_csv(points_path, index=False)
+    found.split.to_csv(split_path, index=False)
+    print(f"wrote {points_path} and {split_path}")
+    return 0
+
+
+def command_tables(arguments):
+    from . import methods
+    from .motis import charges
+    setup = Setup(arguments.config, arguments.build, arguments.workers)
+    built = methods.build_tables(setup, setup.study.cellset(arguments.cellset))
+    grid, found = built.grid, built.capacitance
+
+    print(f"{len(built.shapes)} device geometries of {arguments.cellset}, each table {grid.points} points a side "
+          f"from {grid.low:g} V to {grid.high:g} V, terminal capacitances in fF")
+    print(f"{'geometry':<36} {'points':>8} {'D':>8} {'G':>8} {'S':>8}")
+    for shape in built.shapes:
+        farads = " ".join(f"{found[shape][terminal] * 1e15:>8.4f}" for terminal in charges.TERMINALS)
+        print(f"{shape.name:<36} {grid.points ** 3:>8} {farads}")
+    for name, records in built.records.items():
+        fresh = sum(not record["cached"] for record in records)
+        cpu = sum(record["cpu_s"] for record in records)
+        print(f"{name}: {len(records)} decks ({fresh} run, the rest cached), {cpu:.1f} CPU s and "
+              f"{built.wall_s[name]:.1f} s wall on {built.workers} workers")
+    folder = setup.build / "motis"
+    print(f"wrote {len(built.written)} tables to {relative(folder / 'tables' / setup.study.section)}, their "
+          f"netlists to {relative(folder / 'devices')} and the terminal capacitances to {relative(built.path)}")
+    return 0
+
+
+def motis_defaults(setup, cells, arguments):
+    from . import methods
+    from .flow import log
+    motis = setup.study.motis
+    steps, thresholds = methods.defaults(setup, cells, arguments.points, log)
+    print(f"ita without skipping on the {arguments.points} points of {arguments.cellset}: the largest and median "
+          "change of any delay or transition when the step halves")
+    print(f"{'h (ps)':>8} {'half (ps)':>10} {'largest (ps)':>13} {'median (ps)':>12}")
+    for _, row in steps.iterrows():
+        print(f"{row['h_ps']:>8g} {row['half_ps']:>10g} {row['largest_change_ps']:>13.4f} "
+              f"{row['median_change_ps']:>12.4f}")
+    print()
+    print(f"motis at h {motis.default_h_ps:g} ps against ita at the finest step of {motis.finest_h_ps:g} ps, each "
+          "skip threshold of motis.eps_v")
+    print(f"{'eps (V)':>9} {'median (ps)':>12} {'worst (ps)':>11} {'updates a point':>16}")
+    for _, row in thresholds.iterrows():
+        if row["failed"]:
+            print(f"{row['eps_v']:>9g} failed: {row['failed']}")
+            continue
+        print(f"{row['eps_v']:>9g} {row['median_ps']:>12.3f} {row['worst_ps']:>11.3f} {row['updates']:>16.0f}")
+    return 0
+
+
 # ---- Parser ----------------------------------------------------------------
 
 def described_cell(setup, name):
@@ -262,9 +345,13 @@ def parser():
     one = commands.add_parser("bench", help="time the MOTIS kernel and the characterisation of a cell set, "
                                             "with no cache")
     one.add_argument("--cellset", choices=CELLSETS, default="sample", help="cells to characterise (default: sample)")
-    one.add_argument("--part", choices=("all", "kernel", "ngspice", "search"), default="all",
+    one.add_argument("--part", choices=("all", "kernel", "ngspice", "search", "methods"), default="all",
                      help="what is timed, where search runs setup and hold the stage-2 way and the configured "
-                          "way and compares their tables (default: all)")
+                          "way and compares their tables, and methods times the device tables, then the "
+                          "same clock-to-Q points by ngspice, motis and ita (default: all)")
+    one.add_argument("--points", choices=("ci", "all"), default="all",
+                     help="the delay points of the methods part, those of motis.ci_points or every one "
+                          "(default: all)")
 
     one = commands.add_parser("constraint-gate", help="characterise a cell set again, then search setup and hold "
                                                       "at the unseen slew pairs against its tables")
@@ -294,7 +381,23 @@ def parser():
     one.add_argument("--summary", default=str(ROOT / "doc" / "metastability.csv"),
                      help="summary read (default: doc/metastability.csv)")
 
-    for name in ("characterize", "index-error", "bench", "constraint-gate", "tau-summary", "tau-check"):
+    one = commands.add_parser("motis", help="clock-to-Q and data-to-Q of a cell set by motis and ita against "
+                                            "ngspice, with the split of their error")
+    one.add_argument("--cellset", choices=CELLSETS, default="sample", help="cells to run (default: sample)")
+    one.add_argument("--points", choices=("ci", "all"), default="ci",
+                     help="the delay points of motis.ci_points, or every point of the index (default: ci)")
+    one.add_argument("--part", choices=("compare", "defaults"), default="compare",
+                     help="compare runs ngspice and each setting and splits the error, and defaults runs ita at "
+                          "halving steps and motis at each skip threshold, which choose motis.finest_h_ps and "
+                          "motis.default_eps_v (default: compare)")
+
+    one = commands.add_parser("tables", help="drain current tables and terminal capacitances of the device "
+                                             "geometries of a cell set")
+    one.add_argument("--cellset", choices=CELLSETS, default="sample", help="cells whose devices are built "
+                                                                           "(default: sample)")
+
+    for name in ("characterize", "index-error", "bench", "constraint-gate", "tau-summary", "tau-check", "motis",
+                 "tables"):
         commands.choices[name].add_argument(
             "--workers", type=workers, default=None,
             help=f"parallel ngspice runs, 0 for one a core (default: ${WORKERS_ENVIRONMENT} where set, "
@@ -310,10 +413,11 @@ def main(argv=None):
                     "index-error": command_index_error, "bench": bench,
                     "constraint-gate": command_constraint_gate, "tau-summary": command_tau_summary,
                     "tau-check": command_tau_check, "seed-widths": command_seed_widths,
-                    "compare-tables": command_compare_tables}
+                    "compare-tables": command_compare_tables, "motis": command_motis,
+                    "tables": command_tables}
         status = commands[arguments.command](arguments) or 0
     except (ConfigError, KitError, NetlistError, SimulationError, CharacterizationError,
-            liberty.LibertyError, PendingError, MotisError, TableError) as error:
+            liberty.LibertyError, PendingError, MotisError, TableError, DeviceError) as error:
         print(f"error: {error}", file=sys.stderr)
         for note in getattr(error, "__notes__", ()):
             print(f"       {note}", file=sys.stderr)

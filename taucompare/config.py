@@ -35,6 +35,10 @@ STUDY = {
                       "check_offsets_s": list, "min_points": int, "residual_ps": float},
     "mtbf": {"clock_hz": float, "data_hz": float, "resolution_ns": float},
     "ita":  {"tolerance_v": float, "max_sweeps": int},
+    "motis": {"h_ps": list, "eps_v": list, "default_h_ps": float, "default_eps_v": float, "finest_h_ps": float,
+              "ci_points": list, "relax_step_ns": float, "relax_longest_ns": float, "relax_reach_v": float,
+              "relax_tolerance_v": float, "relax_sweeps": int},
+    "tables": {"step_v": float, "margin_v": float, "charge_ramp_ns": float, "charge_settle_ns": float},
 }
 
 FIT_START_S      = 1e-13   # furthest fit offset from the balance point
@@ -216,6 +220,69 @@ def _mtbf(table, where):
         _positive(table[name], f"mtbf.{name}", where)
 
 
+def _steps(values, name, where):
+    if (not values or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                              for v in values)):
+        raise ConfigError(f"{where}: {name} must be a list of finite numbers")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise ConfigError(f"{where}: {name} is not sorted in rising order")
+
+
+def _motis(table, slews, loads, where):
+    """The step sizes, skip thresholds, CI points and relaxation of the MOTIS methods."""
+    _steps(table["h_ps"], "motis.h_ps", where)
+    _steps(table["eps_v"], "motis.eps_v", where)
+    if table["h_ps"][0] <= 0:
+        raise ConfigError(f"{where}: motis.h_ps must hold positive steps")
+    if table["eps_v"][0] < 0:
+        raise ConfigError(f"{where}: motis.eps_v must not hold a negative threshold")
+    for name, values in (("default_h_ps", table["h_ps"]), ("default_eps_v", table["eps_v"])):
+        if table[name] not in values:
+            raise ConfigError(f"{where}: motis.{name} {table[name]} is not one of motis.{name.removeprefix('default_')}")
+    # A reference at a study step would give that step no solver error by construction
+    _positive(table["finest_h_ps"], "motis.finest_h_ps", where)
+    if table["finest_h_ps"] >= table["h_ps"][0]:
+        raise ConfigError(f"{where}: motis.finest_h_ps {table['finest_h_ps']} is not finer than every step of "
+                          "motis.h_ps")
+    for name in ("relax_step_ns", "relax_longest_ns", "relax_reach_v", "relax_tolerance_v"):
+        _positive(table[name], f"motis.{name}", where)
+    if table["relax_longest_ns"] < table["relax_step_ns"]:
+        raise ConfigError(f"{where}: motis.relax_longest_ns is shorter than motis.relax_step_ns")
+    if table["relax_reach_v"] <= table["relax_tolerance_v"]:
+        raise ConfigError(f"{where}: motis.relax_reach_v is not above motis.relax_tolerance_v")
+    if table["relax_sweeps"] < 1:
+        raise ConfigError(f"{where}: motis.relax_sweeps must be 1 or more")
+
+    points = table["ci_points"]
+    if not points:
+        raise ConfigError(f"{where}: motis.ci_points must hold [slew, load] pairs")
+    for pair in points:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
+            raise ConfigError(f"{where}: motis.ci_points holds {pair!r}, not a [slew, load] pair")
+        if pair[0] not in slews or pair[1] not in loads:
+            raise ConfigError(f"{where}: motis.ci_points pair {pair} is not a point of delay.slews and delay.loads")
+    if len({tuple(pair) for pair in points}) != len(points):
+        raise ConfigError(f"{where}: motis.ci_points names a pair twice")
+
+
+def _tables(table, vdd, where):
+    """The grid of the device current tables and the swing of the charge runs."""
+    for name in ("step_v", "margin_v", "charge_ramp_ns", "charge_settle_ns"):
+        _positive(table[name], f"tables.{name}", where)
+    span = vdd + 2 * table["margin_v"]
+    intervals = span / table["step_v"]
+    if abs(intervals - round(intervals)) > 1e-9 * intervals:
+        raise ConfigError(f"{where}: tables.step_v {table['step_v']} does not divide the span of {span:g} V "
+                          "from the rail less the margin to the supply plus it")
+
+    # Nodes rest at the rails, so both rails must be grid points and read no interpolation
+    below = table["margin_v"] / table["step_v"]
+    if abs(below - round(below)) > 1e-9 * intervals:
+        raise ConfigError(f"{where}: tables.step_v {table['step_v']} does not divide tables.margin_v "
+                          f"{table['margin_v']}, so the rails would fall between grid points")
+
+
 def _ita(table, where):
     _positive(table["tolerance_v"], "ita.tolerance_v", where)
     if table["max_sweeps"] < ITA_LEAST_SWEEPS:
@@ -254,6 +321,29 @@ class Ita:
 
 
 @dataclasses.dataclass(frozen=True)
+class Motis:
+    h_ps:              tuple    # steps of the study sweeps
+    eps_v:             tuple    # skip thresholds of the study sweeps
+    default_h_ps:      float
+    default_eps_v:     float
+    finest_h_ps:       float    # the step of the ita runs that split the error
+    ci_points:         tuple    # (slew, load) pairs of the delay index that CI runs
+    relax_step_ns:     float    # first pseudo-time step of the relaxation to the state at t = 0
+    relax_longest_ns:  float    # its steps double up to this one
+    relax_reach_v:     float    # largest move of a node in one of its sweeps
+    relax_tolerance_v: float
+    relax_sweeps:      int
+
+
+@dataclasses.dataclass(frozen=True)
+class Tables:
+    step_v:           float    # grid step of the device current tables
+    margin_v:         float    # the grid runs from -margin to the supply plus margin
+    charge_ramp_ns:   float    # ramp of a terminal in the charge runs
+    charge_settle_ns: float    # settling after each ramp
+
+
+@dataclasses.dataclass(frozen=True)
 class Study:
     path:        Path
     cells:       tuple
@@ -288,6 +378,8 @@ class Study:
     metastability: Metastability
     mtbf:        Mtbf
     ita:         Ita
+    motis:       Motis
+    tables:      Tables
 
     def cellset(self, name):
         if name not in self.cellsets:
@@ -358,6 +450,8 @@ def load_study(path, kit):
     _metastability(table["metastability"], (slew_low, slew_high), (load_low, load_high), where)
     _mtbf(table["mtbf"], where)
     _ita(table["ita"], where)
+    _motis(table["motis"], delay["slews"], delay["loads"], where)
+    _tables(table["tables"], header.nom_voltage, where)
 
     corner = table["corner"]
     if corner["section"] not in kit.model_sections():
@@ -383,7 +477,20 @@ def load_study(path, kit):
         widenings=constraint["widenings"], unseen=tuple(tuple(float(v) for v in pair) for pair in constraint["unseen"]),
         metastability=_read_metastability(table["metastability"]),
         mtbf=Mtbf(**{key: float(value) for key, value in table["mtbf"].items()}),
-        ita=Ita(tolerance_v=float(table["ita"]["tolerance_v"]), max_sweeps=table["ita"]["max_sweeps"]))
+        ita=Ita(tolerance_v=float(table["ita"]["tolerance_v"]), max_sweeps=table["ita"]["max_sweeps"]),
+        motis=_read_motis(table["motis"]),
+        tables=Tables(**{key: float(value) for key, value in table["tables"].items()}))
+
+
+def _read_motis(table):
+    return Motis(
+        h_ps=tuple(float(v) for v in table["h_ps"]), eps_v=tuple(float(v) for v in table["eps_v"]),
+        default_h_ps=float(table["default_h_ps"]), default_eps_v=float(table["default_eps_v"]),
+        finest_h_ps=float(table["finest_h_ps"]),
+        ci_points=tuple(tuple(float(v) for v in pair) for pair in table["ci_points"]),
+        relax_step_ns=float(table["relax_step_ns"]), relax_longest_ns=float(table["relax_longest_ns"]),
+        relax_reach_v=float(table["relax_reach_v"]), relax_tolerance_v=float(table["relax_tolerance_v"]),
+        relax_sweeps=table["relax_sweeps"])
 
 
 def _read_metastability(table):

@@ -51,6 +51,69 @@ def edge_name(rising):
 
 # ---- Deck measures ---------------------------------------------------------
 
+@dataclasses.dataclass(frozen=True)
+class DelayMeasure:
+    """Delay and slew of one output edge after one reference edge, which a
+    deck measures with .measure and a MOTIS run on its waveforms."""
+
+    tag:              str
+    reference:        str
+    reference_rising: bool
+    output:           str
+    output_rising:    bool
+    since:            float    # s, where the edge's crossings are looked for
+    until:            float    # s, where the output's end level is read
+
+    def deck(self, index, thresholds):
+        return delay_measures(index, self.tag, self.reference, self.reference_rising, self.output,
+                              self.output_rising, self.since, self.until, thresholds)
+
+    def evaluate(self, times, waves, thresholds):
+        """The values that the deck prints, from waveforms sampled at `times`,
+        by straight lines between samples as .measure reads them."""
+        t = thresholds
+        output = waves[self.output]
+        window = (times > self.since) & (times < self.until)
+        span = np.concatenate(([np.interp(self.since, times, output)], output[window],
+                               [np.interp(self.until, times, output)]))
+        end = float(span[-1])
+        peak = float(span.max() if self.output_rising else span.min())
+        values = {"end": end, "peak": peak}
+        band = (1 - RAIL_BAND if self.output_rising else RAIL_BAND) * t.vdd
+        if not (end > band if self.output_rising else end < band):
+            return values
+
+        input_share = t.input_rise if self.reference_rising else t.input_fall
+        output_share = t.output_rise if self.output_rising else t.output_fall
+        if self.output_rising:
+            first, second = t.lower_rise, t.upper_rise
+        else:
+            first, second = t.upper_fall, t.lower_fall
+        trigger = _crossing_after(times, waves[self.reference], input_share * t.vdd, self.reference_rising,
+                                  self.since, self.reference)
+        target = _crossing_after(times, output, output_share * t.vdd, self.output_rising, self.since, self.output)
+        slew_from = _crossing_after(times, output, first * t.vdd, self.output_rising, self.since, self.output)
+        slew_to = _crossing_after(times, output, second * t.vdd, self.output_rising, self.since, self.output)
+        values["delay_ps"] = (target - trigger) * 1e12
+        values["slew_ps"] = (slew_to - slew_from) * 1e12
+        return values
+
+
+def _crossing_after(times, volts, level, rising, since, name):
+    """First crossing of a level in one direction after `since`, as .measure with td."""
+    # From the last sample before `since` that lies off the level, which
+    # keeps the side of a sample on the level as the whole waveform gives it
+    start = max(int(np.searchsorted(times, since, side="right")) - 1, 0)
+    while start > 0 and volts[start] == level:
+        start -= 1
+    found, direction = crossings(times[start:], volts[start:], level)
+    chosen = found[(direction == rising) & (found >= since)]
+    if len(chosen) == 0:
+        raise MeasureError(f"{name} never {'rises' if rising else 'falls'} through {level:.4g} V after "
+                           f"{since * 1e9:.4f} ns")
+    return float(chosen[0])
+
+
 def delay_measures(index, tag, reference, reference_rising, output, output_rising, since, until, thresholds):
     """The measure lines of one output edge after one reference edge."""
     t = thresholds

@@ -4,8 +4,8 @@
 
 import pytest
 
-from taucompare.bench import (Call, Figures, KernelFigures, Timed, figures, kernel_figures, render,
-                              render_kernel, SearchRun, search_lines, targets, work)
+from taucompare.bench import (Call, Figures, KernelFigures, Timed, figures, kernel_figures, method_costs,
+                              method_verdicts, render, render_kernel, SearchRun, search_lines, targets, work)
 from taucompare.characterize.common import CharacterizationError
 from taucompare.motis.example import read_example
 
@@ -218,3 +218,65 @@ def test_search_lines_give_the_points_a_search_by_wave():
 def test_search_lines_mark_a_wave_that_one_run_lacks():
     lines = search_lines([made_run("before", {0: [17, 17]}, 40.0), made_run("after", {0: [17, 15], 1: [9]}, 30.0)])
     assert lines[6].split() == ["1", "1", "-", "9.00"]
+
+
+# ---- Methods against ngspice -----------------------------------------------
+
+MOTIS_LABEL = "motis h 1 ps eps 1e-06 V"
+ITA_LABEL   = "ita h 1 ps eps 1e-06 V"
+
+
+def method_records(count, cpu_s):
+    """`count` point records of one method, their CPU seconds summing to cpu_s."""
+    return [{"cpu_s": cpu_s / count} for _ in range(count)]
+
+
+def four_points(motis_cpu_s=1.0, ita_cpu_s=5.0):
+    """ngspice's 100 CPU s over two decks of two points each, 25 s a point."""
+    decks = [record(points=2, cpu_s=40.0), record(points=2, cpu_s=60.0)]
+    return method_costs(decks, {MOTIS_LABEL: method_records(4, motis_cpu_s), ITA_LABEL: method_records(4, ita_cpu_s)})
+
+
+def test_method_costs_count_points_and_cpu_seconds():
+    rows = four_points()
+    assert [(row.name, row.points) for row in rows] == [("ngspice", 4), (MOTIS_LABEL, 4), (ITA_LABEL, 4)]
+    assert [row.per_point for row in rows] == pytest.approx([25.0, 0.25, 1.25], rel=1e-12)
+
+
+@pytest.mark.parametrize("count", [3, 5], ids=["fewer", "more"])
+def test_method_costs_of_unequal_point_counts_fail(count):
+    decks = [record(points=2, cpu_s=40.0), record(points=2, cpu_s=60.0)]
+    counts = sorted((count, 4))
+    with pytest.raises(CharacterizationError, match=rf"unequal numbers of points, \[{counts[0]}, {counts[1]}\]"):
+        method_costs(decks, {MOTIS_LABEL: method_records(4, 1.0), ITA_LABEL: method_records(count, 5.0)})
+
+
+def test_method_without_a_run_fails_naming_it():
+    with pytest.raises(CharacterizationError, match=f"bench: {ITA_LABEL} ran no point"):
+        method_costs([record(points=4)], {MOTIS_LABEL: method_records(4, 1.0), ITA_LABEL: []})
+    with pytest.raises(CharacterizationError, match="bench: ngspice ran no point"):
+        method_costs([], {MOTIS_LABEL: method_records(4, 1.0)})
+
+
+def test_method_of_no_cpu_time_fails_naming_it():
+    with pytest.raises(CharacterizationError, match=f"bench: {MOTIS_LABEL} took 0.0 CPU s"):
+        method_costs([record(points=4)], {MOTIS_LABEL: method_records(4, 0.0)})
+
+
+def test_method_costs_check_ngspice_records():
+    with pytest.raises(CharacterizationError, match="came from the cache"):
+        method_costs([record(points=4, cached=True)], {MOTIS_LABEL: method_records(4, 1.0)})
+
+
+# 25 s a point over 0.25 s is 100 and over 1.25 s is 20, each exact in binary
+@pytest.mark.parametrize("motis_cpu_s, ita_cpu_s, met", [
+    (1.0,              5.0,              (True, True)),
+    (1.0 * (1 + 1e-9), 5.0,              (False, True)),
+    (1.0,              5.0 * (1 + 1e-9), (True, False)),
+], ids=["at_both_aims", "motis_just_below", "ita_just_below"])
+def test_method_verdicts_at_and_just_below_each_aim(motis_cpu_s, ita_cpu_s, met):
+    verdicts = method_verdicts(four_points(motis_cpu_s, ita_cpu_s))
+    assert [(name, aim, found) for name, _, aim, found in verdicts] == \
+        [(MOTIS_LABEL, 100.0, met[0]), (ITA_LABEL, 20.0, met[1])]
+    assert [ratio for _, ratio, _, _ in verdicts] == \
+        pytest.approx([100.0 / (motis_cpu_s / 1.0), 20.0 / (ita_cpu_s / 5.0)], rel=1e-12)

@@ -749,6 +749,374 @@ def test_ita_value_at_its_limit_passes(tmp_path, kit, key, value):
     assert getattr(load_study(changed(tmp_path, STUDY, key, value), kit).ita, key.partition(".")[2]) == value
 
 
+# ---- MOTIS and ITA on the cells --------------------------------------------
+
+MOTIS = tomllib.loads(STUDY.read_text())["motis"]
+H     = MOTIS["h_ps"]
+EPS   = MOTIS["eps_v"]
+SLEWS = tomllib.loads(STUDY.read_text())["delay"]["slews"]
+LOADS = tomllib.loads(STUDY.read_text())["delay"]["loads"]
+
+
+def with_changes(tmp_path, changes):
+    """A copy of the study with several keys changed in turn."""
+    path = STUDY
+    for key, change in changes:
+        path = changed(tmp_path, path, key, change)
+    return path
+
+
+def test_study_carries_the_motis_settings(study):
+    motis = study.motis
+    assert (motis.h_ps, motis.eps_v) == (tuple(H), tuple(EPS))
+    assert (motis.default_h_ps, motis.default_eps_v, motis.finest_h_ps) == \
+        (MOTIS["default_h_ps"], MOTIS["default_eps_v"], MOTIS["finest_h_ps"])
+    assert motis.ci_points == tuple(tuple(pair) for pair in MOTIS["ci_points"])
+    assert (motis.relax_step_ns, motis.relax_tolerance_v, motis.relax_sweeps) == \
+        (MOTIS["relax_step_ns"], MOTIS["relax_tolerance_v"], MOTIS["relax_sweeps"])
+    assert (motis.relax_longest_ns, motis.relax_reach_v) == (MOTIS["relax_longest_ns"], MOTIS["relax_reach_v"])
+    assert isinstance(motis.relax_sweeps, int)
+
+
+def test_whole_motis_numbers_are_floats(tmp_path, kit):
+    changes = [("motis.h_ps", [1, 2, 4]), ("motis.default_h_ps", 2), ("motis.eps_v", [0, 1]),
+               ("motis.default_eps_v", 0), ("motis.finest_h_ps", 0.5), ("motis.relax_step_ns", 1),
+               ("motis.relax_tolerance_v", 1), ("motis.relax_longest_ns", 100000), ("motis.relax_reach_v", 2)]
+    motis = load_study(with_changes(tmp_path, changes), kit).motis
+    carried = (*motis.h_ps, motis.default_h_ps, *motis.eps_v, motis.default_eps_v, motis.relax_step_ns,
+               motis.relax_tolerance_v, motis.relax_longest_ns, motis.relax_reach_v)
+    assert carried == (1.0, 2.0, 4.0, 2.0, 0.0, 1.0, 0.0, 1.0, 1.0, 100000.0, 2.0)
+    assert all(isinstance(value, float) for value in carried)
+    assert all(isinstance(value, float) for pair in motis.ci_points for value in pair)
+
+
+DEFAULT_H   = MOTIS["default_h_ps"]
+DEFAULT_EPS = MOTIS["default_eps_v"]
+FINEST      = MOTIS["finest_h_ps"]
+RELAX_STEP  = MOTIS["relax_step_ns"]
+LONGEST     = MOTIS["relax_longest_ns"]
+REACH       = MOTIS["relax_reach_v"]
+SETTLED     = MOTIS["relax_tolerance_v"]
+SLEW, LOAD  = SLEWS[1], LOADS[1]    # a point of the delay index
+
+
+def pair_plus(pair):
+    return lambda pairs: [*pairs, pair]
+
+
+def first_again(pairs):
+    return [*pairs, pairs[0]]
+
+
+# The temporary folder is named after the test, so a bare "motis" would
+# match its path whatever the message said
+BROKEN_MOTIS = [
+    # case                       key                        change                                named key
+    ("missing_table",            "motis",                   DROP,                                 "key motis"),
+    ("missing_h",                "motis.h_ps",              DROP,                                 "motis.h_ps"),
+    ("missing_eps",              "motis.eps_v",             DROP,                                 "motis.eps_v"),
+    ("missing_default_h",        "motis.default_h_ps",      DROP,                                 "motis.default_h_ps"),
+    ("missing_default_eps",      "motis.default_eps_v",     DROP,                                 "motis.default_eps_v"),
+    ("missing_finest",           "motis.finest_h_ps",       DROP,                                 "motis.finest_h_ps"),
+    ("missing_ci_points",        "motis.ci_points",         DROP,                                 "motis.ci_points"),
+    ("missing_relax_step",       "motis.relax_step_ns",     DROP,                                 "motis.relax_step_ns"),
+    ("missing_relax_tolerance",  "motis.relax_tolerance_v", DROP,                                 "motis.relax_tolerance_v"),
+    ("missing_relax_sweeps",     "motis.relax_sweeps",      DROP,                                 "motis.relax_sweeps"),
+    ("missing_relax_longest",    "motis.relax_longest_ns",  DROP,                                 "motis.relax_longest_ns"),
+    ("missing_relax_reach",      "motis.relax_reach_v",     DROP,                                 "motis.relax_reach_v"),
+    ("unknown_key",              "motis.step_ps",           1.0,                                  "motis.step_ps"),
+    ("motis_not_table",          "motis",                   "fast",                               "motis must"),
+
+    # Wrong types
+    ("h_number",                 "motis.h_ps",              first,                                "motis.h_ps"),
+    ("h_text",                   "motis.h_ps",              "1.0",                                "motis.h_ps"),
+    ("h_text_entry",             "motis.h_ps",              first_as_text,                        "motis.h_ps"),
+    ("h_boolean_entry",          "motis.h_ps",              starting(True),                       "motis.h_ps"),
+    ("eps_number",               "motis.eps_v",             first,                                "motis.eps_v"),
+    ("eps_text_entry",           "motis.eps_v",             first_as_text,                        "motis.eps_v"),
+    ("eps_boolean_entry",        "motis.eps_v",             starting(False),                      "motis.eps_v"),
+    ("default_h_text",           "motis.default_h_ps",      "1.0",                                "motis.default_h_ps"),
+    ("default_h_boolean",        "motis.default_h_ps",      True,                                 "motis.default_h_ps"),
+    ("default_h_list",           "motis.default_h_ps",      [1.0],                                "motis.default_h_ps"),
+    ("default_eps_text",         "motis.default_eps_v",     "1e-4",                               "motis.default_eps_v"),
+    ("default_eps_boolean",      "motis.default_eps_v",     False,                                "motis.default_eps_v"),
+    ("finest_text",              "motis.finest_h_ps",       "0.125",                              "motis.finest_h_ps"),
+    ("finest_boolean",           "motis.finest_h_ps",       True,                                 "motis.finest_h_ps"),
+    ("finest_list",              "motis.finest_h_ps",       [0.125],                              "motis.finest_h_ps"),
+    ("ci_points_text",           "motis.ci_points",         "0.07 0.004",                         "motis.ci_points"),
+    ("ci_points_number",         "motis.ci_points",         0.07,                                 "motis.ci_points"),
+    ("relax_step_text",          "motis.relax_step_ns",     "1.0",                                "motis.relax_step_ns"),
+    ("relax_step_boolean",       "motis.relax_step_ns",     True,                                 "motis.relax_step_ns"),
+    ("relax_tolerance_text",     "motis.relax_tolerance_v", "1e-6",                               "motis.relax_tolerance_v"),
+    ("relax_tolerance_boolean",  "motis.relax_tolerance_v", True,                                 "motis.relax_tolerance_v"),
+    ("relax_sweeps_float",       "motis.relax_sweeps",      2000.0,                               "motis.relax_sweeps"),
+    ("relax_sweeps_fraction",    "motis.relax_sweeps",      2000.5,                               "motis.relax_sweeps"),
+    ("relax_sweeps_text",        "motis.relax_sweeps",      "2000",                               "motis.relax_sweeps"),
+    ("relax_sweeps_boolean",     "motis.relax_sweeps",      True,                                 "motis.relax_sweeps"),
+    ("relax_longest_text",       "motis.relax_longest_ns",  "1e5",                                "motis.relax_longest_ns"),
+    ("relax_longest_boolean",    "motis.relax_longest_ns",  True,                                 "motis.relax_longest_ns"),
+    ("relax_longest_list",       "motis.relax_longest_ns",  [LONGEST],                            "motis.relax_longest_ns"),
+    ("relax_reach_text",         "motis.relax_reach_v",     "0.05",                               "motis.relax_reach_v"),
+    ("relax_reach_boolean",      "motis.relax_reach_v",     True,                                 "motis.relax_reach_v"),
+    ("relax_reach_list",         "motis.relax_reach_v",     [REACH],                              "motis.relax_reach_v"),
+
+    # Non-finite numbers
+    ("h_nan",                    "motis.h_ps",              starting(math.nan),                   "motis.h_ps"),
+    ("h_infinite",               "motis.h_ps",              ending(math.inf),                     "motis.h_ps"),
+    ("eps_nan",                  "motis.eps_v",             starting(math.nan),                   "motis.eps_v"),
+    ("eps_infinite",             "motis.eps_v",             ending(math.inf),                     "motis.eps_v"),
+    ("default_h_nan",            "motis.default_h_ps",      math.nan,                             "motis.default_h_ps"),
+    ("default_h_infinite",       "motis.default_h_ps",      math.inf,                             "motis.default_h_ps"),
+    ("default_eps_nan",          "motis.default_eps_v",     math.nan,                             "motis.default_eps_v"),
+    ("default_eps_infinite",     "motis.default_eps_v",     math.inf,                             "motis.default_eps_v"),
+    ("finest_nan",               "motis.finest_h_ps",       math.nan,                             "motis.finest_h_ps"),
+    ("finest_infinite",          "motis.finest_h_ps",       math.inf,                             "motis.finest_h_ps"),
+    ("relax_step_nan",           "motis.relax_step_ns",     math.nan,                             "motis.relax_step_ns"),
+    ("relax_step_infinite",      "motis.relax_step_ns",     math.inf,                             "motis.relax_step_ns"),
+    ("relax_tolerance_nan",      "motis.relax_tolerance_v", math.nan,                             "motis.relax_tolerance_v"),
+    ("relax_tolerance_infinite", "motis.relax_tolerance_v", math.inf,                             "motis.relax_tolerance_v"),
+    ("relax_longest_nan",        "motis.relax_longest_ns",  math.nan,                             "motis.relax_longest_ns"),
+    ("relax_longest_infinite",   "motis.relax_longest_ns",  math.inf,                             "motis.relax_longest_ns"),
+    ("relax_reach_nan",          "motis.relax_reach_v",     math.nan,                             "motis.relax_reach_v"),
+    ("relax_reach_infinite",     "motis.relax_reach_v",     math.inf,                             "motis.relax_reach_v"),
+    ("ci_points_nan",            "motis.ci_points",         pair_plus([math.nan, LOAD]),          "motis.ci_points"),
+
+    # Step and threshold lists
+    ("h_empty",                  "motis.h_ps",              [],                                   "motis.h_ps"),
+    ("h_unsorted",               "motis.h_ps",              swapped,                              "motis.h_ps"),
+    ("h_repeated",               "motis.h_ps",              repeated,                             "motis.h_ps"),
+    ("h_zero",                   "motis.h_ps",              starting(0.0),                        "h_ps must hold positive"),
+    ("h_negative",               "motis.h_ps",              starting(-H[0]),                      "h_ps must hold positive"),
+    ("eps_empty",                "motis.eps_v",             [],                                   "motis.eps_v"),
+    ("eps_unsorted",             "motis.eps_v",             swapped,                              "motis.eps_v"),
+    ("eps_repeated",             "motis.eps_v",             repeated,                             "motis.eps_v"),
+    ("eps_just_negative",        "motis.eps_v",             starting(-PAST),                      "motis.eps_v"),
+
+    # Defaults and the finest step
+    ("default_h_off_list",       "motis.default_h_ps",      DEFAULT_H * (1 + PAST),               "motis.default_h_ps"),
+    ("default_h_between",        "motis.default_h_ps",      (H[1] + H[2]) / 2,                    "motis.default_h_ps"),
+    ("default_h_below_list",     "motis.default_h_ps",      H[0] / 2,                             "motis.default_h_ps"),
+    ("default_eps_off_list",     "motis.default_eps_v",     DEFAULT_EPS * (1 + PAST),             "motis.default_eps_v"),
+    ("default_eps_negative",     "motis.default_eps_v",     -DEFAULT_EPS,                         "motis.default_eps_v"),
+    ("eps_without_default",      "motis.eps_v",             [0.0, 1e-5],                          "motis.default_eps_v"),
+    ("h_without_default",        "motis.h_ps",              [0.25, 0.5],                          "motis.default_h_ps"),
+    ("finest_zero",              "motis.finest_h_ps",       0.0,                                  "motis.finest_h_ps"),
+    ("finest_negative",          "motis.finest_h_ps",       -FINEST,                              "motis.finest_h_ps"),
+    ("finest_at_finest_h",       "motis.finest_h_ps",       H[0],                                 "motis.finest_h_ps"),
+    ("finest_just_coarser",      "motis.finest_h_ps",       H[0] * (1 + PAST),                    "motis.finest_h_ps"),
+    ("finest_at_default",        "motis.finest_h_ps",       DEFAULT_H,                            "motis.finest_h_ps"),
+
+    # Relaxation to the state at t = 0
+    ("relax_step_zero",          "motis.relax_step_ns",     0.0,                                  "motis.relax_step_ns"),
+    ("relax_step_negative",      "motis.relax_step_ns",     -1.0,                                 "motis.relax_step_ns"),
+    ("relax_tolerance_zero",     "motis.relax_tolerance_v", 0.0,                                  "motis.relax_tolerance_v"),
+    ("relax_tolerance_negative", "motis.relax_tolerance_v", -1e-6,                                "motis.relax_tolerance_v"),
+    ("relax_sweeps_zero",        "motis.relax_sweeps",      0,                                    "motis.relax_sweeps"),
+    ("relax_sweeps_negative",    "motis.relax_sweeps",      -1,                                   "motis.relax_sweeps"),
+    ("relax_longest_zero",       "motis.relax_longest_ns",  0.0,                                  "motis.relax_longest_ns"),
+    ("relax_longest_negative",   "motis.relax_longest_ns",  -LONGEST,                             "motis.relax_longest_ns"),
+    ("relax_reach_zero",         "motis.relax_reach_v",     0.0,                                  "motis.relax_reach_v"),
+    ("relax_reach_negative",     "motis.relax_reach_v",     -REACH,                               "motis.relax_reach_v"),
+    ("relax_longest_just_short", "motis.relax_longest_ns",  RELAX_STEP * (1 - PAST),
+     "motis.relax_longest_ns is shorter than motis.relax_step_ns"),
+    ("relax_step_just_long",     "motis.relax_step_ns",     LONGEST * (1 + PAST),
+     "motis.relax_longest_ns is shorter than motis.relax_step_ns"),
+    ("relax_reach_at_tolerance", "motis.relax_reach_v",     SETTLED,
+     "motis.relax_reach_v is not above motis.relax_tolerance_v"),
+    ("relax_reach_just_below",   "motis.relax_reach_v",     SETTLED * (1 - PAST),
+     "motis.relax_reach_v is not above motis.relax_tolerance_v"),
+    ("relax_tolerance_at_reach", "motis.relax_tolerance_v", REACH,
+     "motis.relax_reach_v is not above motis.relax_tolerance_v"),
+
+    # CI points
+    ("ci_empty",                 "motis.ci_points",         [],                                   "motis.ci_points"),
+    ("ci_twice",                 "motis.ci_points",         first_again,                          "motis.ci_points"),
+    ("ci_slew_off_index",        "motis.ci_points",         pair_plus([SLEW * (1 + PAST), LOAD]), "motis.ci_points"),
+    ("ci_load_off_index",        "motis.ci_points",         pair_plus([SLEW, LOAD * (1 + PAST)]), "motis.ci_points"),
+    ("ci_slew_beyond_index",     "motis.ci_points",         pair_plus([SLEWS[-1] * 2, LOAD]),     "motis.ci_points"),
+    ("ci_load_below_index",      "motis.ci_points",         pair_plus([SLEW, LOADS[0] / 2]),      "motis.ci_points"),
+    ("ci_load_first",            "motis.ci_points",         pair_plus([LOAD, SLEW]),              "motis.ci_points"),
+    ("ci_one_value",             "motis.ci_points",         pair_plus([SLEW]),                    "motis.ci_points"),
+    ("ci_three_values",          "motis.ci_points",         pair_plus([SLEW, LOAD, LOADS[2]]),    "motis.ci_points"),
+    ("ci_bare_value",            "motis.ci_points",         pair_plus(SLEW),                      "motis.ci_points"),
+    ("ci_text_value",            "motis.ci_points",         pair_plus([str(SLEW), LOAD]),         "motis.ci_points"),
+    ("ci_boolean_value",         "motis.ci_points",         pair_plus([SLEW, True]),              "motis.ci_points"),
+]
+
+
+@pytest.mark.parametrize("key, change, named", [case[1:] for case in BROKEN_MOTIS],
+                         ids=[case[0] for case in BROKEN_MOTIS])
+def test_broken_motis_names_key(tmp_path, kit, key, change, named):
+    with fails(ConfigError, named):
+        load_study(changed(tmp_path, STUDY, key, change), kit)
+
+
+CORNERS  = [[SLEWS[0], LOADS[-1]], [SLEWS[-1], LOADS[0]]]
+ONE_SLEW = [[SLEWS[2], LOADS[0]], [SLEWS[2], LOADS[1]]]
+
+PASSING_MOTIS = [
+    # case                        key                        value                 Motis field
+    ("one_step",                  "motis.h_ps",              [DEFAULT_H],          "h_ps"),
+    ("eps_without_zero",          "motis.eps_v",             [DEFAULT_EPS],        "eps_v"),
+    ("eps_from_zero",             "motis.eps_v",             [0.0, DEFAULT_EPS],   "eps_v"),
+    ("default_h_finest",          "motis.default_h_ps",      H[0],                 "default_h_ps"),
+    ("default_h_coarsest",        "motis.default_h_ps",      H[-1],                "default_h_ps"),
+    ("default_eps_least",         "motis.default_eps_v",     EPS[0],               "default_eps_v"),
+    ("default_eps_greatest",      "motis.default_eps_v",     EPS[-1],              "default_eps_v"),
+    ("finest_just_finer",         "motis.finest_h_ps",       H[0] * (1 - PAST),    "finest_h_ps"),
+    ("finest_just_above_zero",    "motis.finest_h_ps",       PAST,                 "finest_h_ps"),
+    ("relax_step_above_zero",     "motis.relax_step_ns",     PAST,                 "relax_step_ns"),
+    ("relax_tolerance_above_zero", "motis.relax_tolerance_v", PAST,                "relax_tolerance_v"),
+    ("relax_one_sweep",           "motis.relax_sweeps",      1,                    "relax_sweeps"),
+    ("relax_longest_at_step",     "motis.relax_longest_ns",  RELAX_STEP,           "relax_longest_ns"),
+    ("relax_step_at_longest",     "motis.relax_step_ns",     LONGEST,              "relax_step_ns"),
+    ("relax_reach_just_above",    "motis.relax_reach_v",     SETTLED * (1 + PAST), "relax_reach_v"),
+    ("relax_tolerance_just_below", "motis.relax_tolerance_v", REACH * (1 - PAST),  "relax_tolerance_v"),
+    ("ci_one_point",              "motis.ci_points",         CORNERS[:1],          "ci_points"),
+    ("ci_index_corners",          "motis.ci_points",         CORNERS,              "ci_points"),
+    ("ci_one_slew_two_loads",     "motis.ci_points",         ONE_SLEW,             "ci_points"),
+]
+
+
+def as_carried(value):
+    return tuple(as_carried(item) for item in value) if isinstance(value, list) else value
+
+
+@pytest.mark.parametrize("key, value, field", [case[1:] for case in PASSING_MOTIS],
+                         ids=[case[0] for case in PASSING_MOTIS])
+def test_motis_value_at_its_limit_passes(tmp_path, kit, key, value, field):
+    assert getattr(load_study(changed(tmp_path, STUDY, key, value), kit).motis, field) == as_carried(value)
+
+
+def test_first_step_just_above_zero_passes(tmp_path, kit):
+    path = with_changes(tmp_path, [("motis.finest_h_ps", PAST / 2), ("motis.h_ps", starting(PAST))])
+    motis = load_study(path, kit).motis
+    assert (motis.h_ps, motis.finest_h_ps) == ((PAST, *H[1:]), PAST / 2)
+
+
+# ---- Device tables and node charges ----------------------------------------
+
+TABLES = tomllib.loads(STUDY.read_text())["tables"]
+STEP   = TABLES["step_v"]
+MARGIN = TABLES["margin_v"]
+
+
+def test_study_carries_the_table_settings(study):
+    tables = study.tables
+    assert (tables.step_v, tables.margin_v, tables.charge_ramp_ns, tables.charge_settle_ns) == \
+        (STEP, MARGIN, TABLES["charge_ramp_ns"], TABLES["charge_settle_ns"])
+
+
+def test_whole_table_numbers_are_floats(tmp_path, kit):
+    changes = [("tables.margin_v", 1), ("tables.charge_ramp_ns", 1), ("tables.charge_settle_ns", 2)]
+    tables = load_study(with_changes(tmp_path, changes), kit).tables
+    carried = (tables.margin_v, tables.charge_ramp_ns, tables.charge_settle_ns)
+    assert carried == (1.0, 1.0, 2.0)
+    assert all(isinstance(value, float) for value in carried)
+
+
+def test_study_grid_puts_both_rails_on_grid_points(study, header):
+    assert round(MARGIN / STEP) * STEP == pytest.approx(MARGIN, rel=1e-12, abs=0)
+    assert round(header.nom_voltage / STEP) * STEP == pytest.approx(header.nom_voltage, rel=1e-12, abs=0)
+
+
+BROKEN_TABLES = [
+    # case                      key                        change              named key
+    ("missing_table",           "tables",                  DROP,               "key tables"),
+    ("missing_step",            "tables.step_v",           DROP,               "tables.step_v"),
+    ("missing_margin",          "tables.margin_v",         DROP,               "tables.margin_v"),
+    ("missing_ramp",            "tables.charge_ramp_ns",   DROP,               "tables.charge_ramp_ns"),
+    ("missing_settle",          "tables.charge_settle_ns", DROP,               "tables.charge_settle_ns"),
+    ("unknown_key",             "tables.points",           57,                 "tables.points"),
+    ("tables_not_table",        "tables",                  0.025,              "tables must"),
+
+    # Wrong types
+    ("step_text",               "tables.step_v",           "0.025",            "tables.step_v"),
+    ("step_boolean",            "tables.step_v",           True,               "tables.step_v"),
+    ("step_list",               "tables.step_v",           [0.025],            "tables.step_v"),
+    ("margin_text",             "tables.margin_v",         "0.1",              "tables.margin_v"),
+    ("margin_boolean",          "tables.margin_v",         True,               "tables.margin_v"),
+    ("ramp_text",               "tables.charge_ramp_ns",   "0.1",              "tables.charge_ramp_ns"),
+    ("ramp_boolean",            "tables.charge_ramp_ns",   True,               "tables.charge_ramp_ns"),
+    ("settle_text",             "tables.charge_settle_ns", "0.2",              "tables.charge_settle_ns"),
+    ("settle_list",             "tables.charge_settle_ns", [0.2],              "tables.charge_settle_ns"),
+
+    # Non-finite numbers
+    ("step_nan",                "tables.step_v",           math.nan,           "tables.step_v"),
+    ("step_infinite",           "tables.step_v",           math.inf,           "tables.step_v"),
+    ("margin_nan",              "tables.margin_v",         math.nan,           "tables.margin_v"),
+    ("margin_infinite",         "tables.margin_v",         math.inf,           "tables.margin_v"),
+    ("ramp_nan",                "tables.charge_ramp_ns",   math.nan,           "tables.charge_ramp_ns"),
+    ("ramp_infinite",           "tables.charge_ramp_ns",   math.inf,           "tables.charge_ramp_ns"),
+    ("settle_nan",              "tables.charge_settle_ns", math.nan,           "tables.charge_settle_ns"),
+    ("settle_infinite",         "tables.charge_settle_ns", math.inf,           "tables.charge_settle_ns"),
+
+    # Signs
+    ("step_zero",               "tables.step_v",           0.0,                "tables.step_v"),
+    ("step_negative",           "tables.step_v",           -STEP,              "tables.step_v"),
+    ("margin_zero",             "tables.margin_v",         0.0,                "tables.margin_v"),
+    ("margin_negative",         "tables.margin_v",         -MARGIN,            "tables.margin_v"),
+    ("ramp_zero",               "tables.charge_ramp_ns",   0.0,                "tables.charge_ramp_ns"),
+    ("ramp_negative",           "tables.charge_ramp_ns",   -0.1,               "tables.charge_ramp_ns"),
+    ("settle_zero",             "tables.charge_settle_ns", 0.0,                "tables.charge_settle_ns"),
+    ("settle_negative",         "tables.charge_settle_ns", -0.2,               "tables.charge_settle_ns"),
+
+    # Grid
+    ("step_just_past_divisor",  "tables.step_v",           STEP * (1 + PAST),  "does not divide the span"),
+    ("step_not_divisor",        "tables.step_v",           0.03,               "does not divide the span"),
+    ("step_beyond_span",        "tables.step_v",           2.0,                "does not divide the span"),
+    ("margin_just_past",        "tables.margin_v",         MARGIN * (1 + PAST), "does not divide the span"),
+    ("margin_half_step",        "tables.margin_v",         STEP / 2,           "does not divide tables.margin_v"),
+    ("margin_off_grid",         "tables.margin_v",         MARGIN + STEP / 2,  "does not divide tables.margin_v"),
+]
+
+
+@pytest.mark.parametrize("key, change, named", [case[1:] for case in BROKEN_TABLES],
+                         ids=[case[0] for case in BROKEN_TABLES])
+def test_broken_tables_names_key(tmp_path, kit, key, change, named):
+    with fails(ConfigError, named):
+        load_study(changed(tmp_path, STUDY, key, change), kit)
+
+
+# 0.02 V and 0.05 V divide the 1.2 V supply and the 0.1 V margin. A step
+# within floating-point error of the study's still divides the span.
+PASSING_TABLES = [
+    # case                      key                        value                Tables field
+    ("step_of_20_mv",           "tables.step_v",           0.02,                "step_v"),
+    ("step_of_50_mv",           "tables.step_v",           0.05,                "step_v"),
+    ("step_within_rounding",    "tables.step_v",           STEP * (1 + 1e-12),  "step_v"),
+    ("margin_of_one_step",      "tables.margin_v",         STEP,                "margin_v"),
+    ("margin_of_many_steps",    "tables.margin_v",         STEP * 12,           "margin_v"),
+    ("ramp_just_above_zero",    "tables.charge_ramp_ns",   PAST,                "charge_ramp_ns"),
+    ("settle_just_above_zero",  "tables.charge_settle_ns", PAST,                "charge_settle_ns"),
+]
+
+
+@pytest.mark.parametrize("key, value, field", [case[1:] for case in PASSING_TABLES],
+                         ids=[case[0] for case in PASSING_TABLES])
+def test_tables_value_at_its_limit_passes(tmp_path, kit, key, value, field):
+    assert getattr(load_study(changed(tmp_path, STUDY, key, value), kit).tables, field) == value
+
+
+# A step of 0.25 V divides a margin of 0.25 V but not the 1.2 V supply
+def test_step_that_divides_the_margin_but_not_the_supply_fails(tmp_path, kit, header):
+    assert (header.nom_voltage / 0.25) % 1 == pytest.approx(0.8, rel=1e-12, abs=0)
+    path = with_changes(tmp_path, [("tables.margin_v", 0.25), ("tables.step_v", 0.25)])
+    with fails(ConfigError, "tables.step_v 0.25 does not divide the span"):
+        load_study(path, kit)
+
+
+# A margin of 0.0125 V makes the span 1.225 V, 49 steps of 0.025 V, with
+# each rail half a step off the grid
+def test_step_that_divides_the_span_but_not_the_margin_names_both(tmp_path, kit, header):
+    margin = STEP / 2
+    assert (header.nom_voltage + 2 * margin) / STEP == pytest.approx(49, rel=1e-12, abs=0)
+    with pytest.raises(ConfigError) as raised:
+        load_study(changed(tmp_path, STUDY, "tables.margin_v", margin), kit)
+    assert "tables.step_v" in str(raised.value) and "tables.margin_v" in str(raised.value)
+    assert "rails would fall between grid points" in str(raised.value)
+
+
 # ---- Cells and files -------------------------------------------------------
 
 def test_cell_missing_from_kit_fails_naming_cell(tmp_path, kit):

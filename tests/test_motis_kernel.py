@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# test_motis_kernel.py  Device model, sweeps, skipping and bad input
+# test_motis_kernel.py  Device model, sweeps, skipping, relaxation and bad input
 # ----------------------------------------------------------------------------
 
 import math
 import random
+import re
 
 import numpy as np
 import pytest
@@ -11,7 +12,7 @@ import pytest
 from taucompare.motis import kernel
 from taucompare.motis.circuit import Circuit, Conductance, MotisError, SquareLaw
 from taucompare.motis.example import inverter_chain, read_example
-from taucompare.motis.solver import MOTIS, Method, exact, ita, simulate
+from taucompare.motis.solver import MOTIS, Method, Relaxation, exact, ita, simulate
 
 H  = 1e-12
 C  = 10e-15
@@ -83,13 +84,11 @@ def test_node_slope_with_the_gate_on_the_node_against_central_differences(name):
     def current(volts):
         v = arrays.initial.copy()
         v[0] = volts
-        return kernel.node_current(0, v, arrays.device_kind, arrays.device_polarity, arrays.device_terminals,
-                                   arrays.device_values, arrays.node_start, arrays.node_devices)
+        return kernel.node_current(0, v, arrays.compiled, np.zeros(4), 0)
 
     for volts in np.linspace(-0.1, 1.9, 41):
-        _, slope, bad = current(volts)
+        _, slope = current(volts)
         difference = (current(volts + step)[0] - current(volts - step)[0]) / (2 * step)
-        assert bad == -1
         assert slope == pytest.approx(difference, abs=1e-3 * K), volts
         assert slope <= 0.0
 
@@ -129,10 +128,8 @@ def test_ita_keeps_the_step_start_voltage_in_every_sweep():
     updates = np.zeros(arrays.solved, dtype=np.int64)
     found = []
     for _ in range(3):
-        status, _, _ = kernel.sweep(v, v_old, arrays.capacitance, arrays.order, awake, awake_next, False, 0.0, H,
-                                    1, 0.0, arrays.device_kind, arrays.device_polarity, arrays.device_terminals,
-                                    arrays.device_values, arrays.node_start, arrays.node_devices,
-                                    arrays.reader_start, arrays.readers, updates)
+        status, _, _ = kernel.sweep(v, v_old, arrays.compiled, awake, awake_next, False, 0.0, H, 1, 0.0, updates,
+                                    np.zeros(4), 1, 0.0)
         assert status == kernel.DONE
         found.append(v[0])
     # Backward Euler: v1 = v0 / (1 + h g / C). Repeating L7 as written would give 0.826 and 0.751 V.
@@ -264,6 +261,173 @@ def test_square_law_latch_freezes_at_a_large_eps_and_resolves_at_zero():
     assert frozen.updates == {"a": 1, "b": 1}
 
 
+# ---- Relaxation to the state at t = 0 --------------------------------------
+# A node of 10 fF tied to a source through g = C / H relaxes at a pseudo-time
+# step of LONG = 1e6 H, where one backward Euler step leaves 1 / (1 + 1e6) of
+# the distance to the source. With a reach of 0.25 V a node 1 V away moves
+# by the reach three times, then by all but 0.25 / (1 + 1e6) V, and settles
+# within 1e-6 V in the fifth sweep.
+
+LONG   = 1e6 * H
+RATIO  = LONG / H    # s g / C at the pseudo-time step
+REACH  = 0.25
+SETTLE = 1e-6
+
+
+def held(targets, drop=False):
+    """Nodes from 0 V, each tied through C / H to a source held at its target;
+    with drop, each source falls to 0 V over the first step."""
+    circuit = Circuit("held")
+    for name, target in targets.items():
+        circuit.add_node(name, C, 0.0)
+        circuit.add_fixed(f"{name}_source", [0.0, H] if drop else [0.0], [target, 0.0] if drop else [target])
+        circuit.add_device(Conductance(f"g_{name}", f"{name}_source", name, C / H))
+    return circuit
+
+
+def relaxed(circuit, h, longest, reach, tolerance, limit):
+    """(voltages, status, node, value, sweeps) after kernel.relax."""
+    arrays = circuit.arrays()
+    v = arrays.initial.copy()
+    status, node, value, sweeps = kernel.relax(v, arrays.compiled, h, longest, reach, tolerance, limit, np.zeros(4))
+    return v, status, node, value, sweeps
+
+
+def test_relaxation_moves_each_node_by_no_more_than_the_reach():
+    far = 0.25 / (1 + RATIO)
+    expected = [0.25, 0.5, 0.75, 1 - far, 1 - far / (1 + RATIO)]
+    for limit in range(1, 6):
+        v, status, _, _, sweeps = relaxed(held({"x": 1.0}), LONG, LONG, REACH, SETTLE, limit)
+        assert v[0] == pytest.approx(expected[limit - 1], abs=1e-12), limit
+        assert (status, sweeps) == ((kernel.DONE, 5) if limit == 5 else (kernel.UNSETTLED, limit))
+
+
+# Pseudo-time steps of H, 2 H, 4 H and so on on a node with h g / C = 1 at H
+# leave 1 / 2, 1 / 3, 1 / 5, 1 / 9 and 1 / 17 of the distance a sweep, until
+# the step reaches the longest and the share stays put.
+@pytest.mark.parametrize("longest, shares", [
+    (H,     [2, 2, 2, 2, 2]),
+    (4 * H, [2, 3, 5, 5, 5]),
+    (8 * H, [2, 3, 5, 9, 9]),
+], ids=["no_doubling", "stops_at_4h", "stops_at_8h"])
+def test_relaxation_step_doubles_up_to_the_longest(longest, shares):
+    distance = 1.0
+    for limit, share in enumerate(shares, 1):
+        distance /= share
+        v, status, *_ = relaxed(held({"x": 1.0}), H, longest, 10.0, 1e-15, limit)
+        assert status == kernel.UNSETTLED
+        assert v[0] == pytest.approx(1 - distance, abs=1e-12), limit
+
+
+def relaxation(study):
+    motis = study.motis
+    return Relaxation(motis.relax_step_ns * 1e-9, motis.relax_longest_ns * 1e-9, motis.relax_reach_v,
+                      motis.relax_tolerance_v, motis.relax_sweeps)
+
+
+def divider():
+    """Node x between a 1 V rail through 3 g and ground through g, 0.75 V at DC."""
+    circuit = Circuit("divider")
+    circuit.add_node("x", C, 0.0)
+    circuit.add_fixed("vdd", [0.0], [1.0])
+    circuit.add_fixed("gnd", [0.0], [0.0])
+    circuit.add_device(Conductance("up", "vdd", "x", 3 * C / H))
+    circuit.add_device(Conductance("down", "x", "gnd", C / H))
+    return circuit
+
+
+def test_relaxation_settles_a_divider_at_its_dc_voltage(study):
+    run = simulate(divider(), H, 3 * H, relaxation=relaxation(study))
+    assert abs(run.waves["x"][0] - 0.75) <= study.motis.relax_tolerance_v
+    assert run.waves["x"] == pytest.approx([0.75] * 4, abs=study.motis.relax_tolerance_v)
+    # 0.75 V at a reach of 0.05 V takes 15 sweeps at least
+    assert run.settled >= round(0.75 / study.motis.relax_reach_v)
+
+
+@pytest.mark.parametrize("level", [0, 1], ids=["input_low", "input_high"])
+def test_relaxation_settles_an_inverter_chain_at_its_rails(study, level):
+    example = read_example()
+    circuit = inverter_chain(example, 4)
+    circuit.fixed["in"] = (np.array([0.0]), np.array([level * example.supply]))
+    for name in circuit.initial:
+        circuit.initial[name] = example.supply / 2
+    run = simulate(circuit, H, H, relaxation=relaxation(study))
+    for stage in range(1, 5):
+        rail = example.supply * ((stage + level) % 2)
+        assert abs(run.waves[f"y{stage}"][0] - rail) <= study.motis.relax_tolerance_v, stage
+    assert run.settled > 1
+
+
+def test_relaxation_one_sweep_short_fails_naming_the_node():
+    # x reaches its 0.25 V in the first sweep, y its 1 V in the fifth
+    circuit = held({"x": 0.25, "y": 1.0})
+    assert simulate(circuit, H, H, relaxation=Relaxation(LONG, LONG, REACH, SETTLE, 5)).settled == 5
+    with pytest.raises(MotisError, match=r"^held: node y at 0\.0000 ns \(motis, h 1 ps\): the relaxation to the "
+                                         r"state at t = 0 still moved it by 0\.25 V after 4 sweeps$"):
+        simulate(circuit, H, H, relaxation=Relaxation(LONG, LONG, REACH, SETTLE, 4))
+
+
+def test_reach_bounds_no_transient_step():
+    # The source falls from 1 V to 0 V in step 1, where h g / C = 1 halves the node
+    run = simulate(held({"x": 1.0}, drop=True), H, 3 * H, relaxation=Relaxation(LONG, LONG, REACH, SETTLE, 5))
+    assert run.waves["x"] == pytest.approx([1.0, 0.5, 0.25, 0.125], abs=1e-9)
+
+
+def test_relaxation_updates_are_not_counted_with_the_run():
+    run = simulate(held({"x": 1.0}), H, 3 * H, relaxation=Relaxation(LONG, LONG, REACH, SETTLE, 5))
+    assert (run.settled, run.sweeps, run.updates) == (5, 3, {"x": 3})
+
+
+def test_run_without_a_relaxation_starts_from_the_initial_voltages():
+    circuit = divider()
+    circuit.initial["x"] = 0.25
+    run = simulate(circuit, H, H)
+    # Backward Euler with h (3 g + g) / C = 4 toward 0.75 V: 0.25 + 4 (0.75 - 0.25) / 5
+    assert run.waves["x"] == pytest.approx([0.25, 0.65], abs=1e-12)
+    assert run.settled == 0
+
+
+def test_device_kind_is_checked_before_the_relaxation():
+    arrays = held({"x": 0.25, "y": 1.0}).arrays()
+    kinds = arrays.compiled.device_kind.copy()
+    kinds[1] = 7
+    found = kernel.run(arrays.compiled._replace(device_kind=kinds), arrays.initial, H, 3, 0.0, 1, 1, 0.0,
+                       LONG, LONG, REACH, SETTLE, 5)
+    _, updates, sweeps, status, node, step, value, _, settled = found
+    assert (status, arrays.names[node], step, value) == (kernel.UNKNOWN_DEVICE, "y", 0, 7.0)
+    assert (settled, sweeps, list(updates)) == (0, 0, [0, 0])
+
+
+@pytest.mark.parametrize("arguments, named", [
+    ((0.0, LONG, REACH, SETTLE, 5),              "relaxation step 0.0 s is not positive"),
+    ((-LONG, LONG, REACH, SETTLE, 5),            "relaxation step -1e-06 s is not positive"),
+    ((math.nan, LONG, REACH, SETTLE, 5),         "relaxation step nan s is not positive"),
+    ((LONG, LONG * (1 - 1e-9), REACH, SETTLE, 5), "longest step 9.99999999e-07 s is shorter than its first"),
+    ((LONG, math.inf, REACH, SETTLE, 5),         "longest step inf s"),
+    ((LONG, LONG, SETTLE, SETTLE, 5),            "reach 1e-06 V is not above its tolerance"),
+    ((LONG, LONG, math.nan, SETTLE, 5),          "reach nan V is not above its tolerance"),
+    ((LONG, LONG, REACH, 0.0, 5),                "relaxation tolerance 0.0 V is not positive"),
+    ((LONG, LONG, REACH, -SETTLE, 5),            "relaxation tolerance -1e-06 V is not positive"),
+    ((LONG, LONG, REACH, math.nan, 5),           "relaxation tolerance nan V is not positive"),
+    ((LONG, LONG, REACH, SETTLE, 0),             "whole number of 1 or more sweeps, not 0"),
+    ((LONG, LONG, REACH, SETTLE, True),          "whole number of 1 or more sweeps, not True"),
+    ((LONG, LONG, REACH, SETTLE, 5.0),           "whole number of 1 or more sweeps, not 5.0"),
+], ids=["step_zero", "step_negative", "step_nan", "longest_just_short", "longest_infinite", "reach_at_tolerance",
+        "reach_nan", "tolerance_zero", "tolerance_negative", "tolerance_nan", "no_sweep", "sweeps_boolean",
+        "sweeps_float"])
+def test_bad_relaxation_fails_naming_its_setting(arguments, named):
+    with pytest.raises(MotisError, match=re.escape(named)):
+        Relaxation(*arguments)
+
+
+def test_relaxation_at_its_limits_runs():
+    # The longest step equal to the first, the reach just above the tolerance, one sweep
+    found = Relaxation(LONG, LONG, SETTLE * (1 + 1e-9), SETTLE, 1)
+    assert (found.longest_s, found.sweeps) == (LONG, 1)
+    run = simulate(held({"x": 1e-7}), H, H, relaxation=found)
+    assert run.settled == 1
+
+
 # ---- Bad input -------------------------------------------------------------
 
 @pytest.mark.parametrize("farads", [0.0, -1e-15, math.nan, math.inf], ids=["zero", "negative", "nan", "inf"])
@@ -365,13 +529,11 @@ def test_device_of_unknown_kind_fails_in_the_circuit():
 
 def test_device_of_unknown_kind_fails_in_the_kernel():
     arrays = discharge().arrays()
-    kinds = arrays.device_kind.copy()
+    kinds = arrays.compiled.device_kind.copy()
     kinds[0] = 7
-    *_, status, node, step, value = kernel.run(
-        arrays.capacitance, arrays.initial, arrays.order, arrays.fixed_start, arrays.fixed_times,
-        arrays.fixed_volts, kinds, arrays.device_polarity, arrays.device_terminals, arrays.device_values,
-        arrays.node_start, arrays.node_devices, arrays.reader_start, arrays.readers, H, 3, 0.0, 1, 1, 0.0)
-    assert (status, node, step, value) == (kernel.UNKNOWN_DEVICE, 0, 1, 7.0)
+    _, _, _, status, node, step, value, _, _ = kernel.run(
+        arrays.compiled._replace(device_kind=kinds), arrays.initial, H, 3, 0.0, 1, 1, 0.0, 0.0, 0.0, 0.0, 0.0, 0)
+    assert (status, node, step, value) == (kernel.UNKNOWN_DEVICE, 0, 0, 7.0)
 
 
 @pytest.mark.parametrize("device, named", [

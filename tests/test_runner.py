@@ -176,6 +176,29 @@ def test_parse_refuses_garbled_lines(name):
         parse(GARBLED[name], one_point_deck("Q_rise"))
 
 
+def test_parse_reads_a_row_of_bare_numbers():
+    lines = ["tc 0 g3 -1.202E-11 5.28005E-06 2.5 0", "tc 0 done"]
+    assert parse(lines, one_point_deck("g3")) == {0: {"g3": (-1.202e-11, 5.28005e-06, 2.5, 0.0)}}
+
+
+GARBLED_ROWS = {
+    "bare number, then a key":  ["tc 0 g3 1.0 end=2.0", "tc 0 done"],
+    "key, then a bare number":  ["tc 0 g3 end=2.0 1.0", "tc 0 done"],
+    "not a number":             ["tc 0 g3 1.0 nan 2.0", "tc 0 done"],
+    "infinite":                 ["tc 0 g3 1.0 -inf", "tc 0 done"],
+    "unexpanded vector":        ["tc 0 g3 $&row", "tc 0 done"],
+    "number with a stray unit": ["tc 0 g3 1.0 2.0x", "tc 0 done"],
+    "row printed twice":        ["tc 0 g3 1.0", "tc 0 g3 1.0", "tc 0 done"],
+}
+
+
+@pytest.mark.parametrize("name", GARBLED_ROWS)
+def test_parse_refuses_garbled_rows_naming_the_point(name):
+    with pytest.raises(SimulationError) as error:
+        parse(GARBLED_ROWS[name], one_point_deck("g3"))
+    assert (error.value.cell, error.value.kind, error.value.point) == (LATCH, "delay", 0)
+
+
 # A point's own fault names the point, and the unknown point names none
 @pytest.mark.parametrize("name, point", [("tag printed twice", 0), ("not a number", 0), ("key given twice", 0),
                                          ("no done line", 0), ("no line of a tag", 0), ("unknown point", None)])

@@ -4,7 +4,7 @@
 
 import itertools
 
-from ..measure import Thresholds, delay_measures, edge_figures, edge_name
+from ..measure import DelayMeasure, Thresholds, edge_figures, edge_name
 from ..spice.deck import Point
 from ..stimulus import Edge, Source, Stimulus
 from .common import CharacterizationError, active_level, held_sources, inverted
@@ -86,15 +86,14 @@ def _data_timeline(cell, study, header, slew, load):
 # ---- Points and rows -------------------------------------------------------
 
 def _point(index, cell, related_pin, stimulus, phases, thresholds, values):
-    measures, tags = [], []
+    specs = []
     for since, until, data, reference_rising in phases:
         for output in cell.outputs:
             rising = bool(data) != inverted(cell, output)
-            tag = f"{output}_{edge_name(rising)}"
-            measures.append(delay_measures(index, tag, related_pin, reference_rising, output, rising,
-                                           since, until, thresholds))
-            tags.append(tag)
-    return Point(index, stimulus, "\n".join(measures), tuple(tags), values)
+            specs.append(DelayMeasure(f"{output}_{edge_name(rising)}", related_pin, reference_rising, output, rising,
+                                      since, until))
+    measures = "\n".join(spec.deck(index, thresholds) for spec in specs)
+    return Point(index, stimulus, measures, tuple(spec.tag for spec in specs), values, tuple(specs))
 
 
 def points(cell, study, header):

@@ -4,12 +4,14 @@
 
 import dataclasses
 import math
+import typing
 
 import numpy as np
 
 # Device kinds of the kernel's switch
 CONDUCTANCE = 0
 SQUARE_LAW  = 1
+TABLE       = 2
 
 POLARITY = {"n": 1.0, "p": -1.0}
 
@@ -51,29 +53,70 @@ class Conductance:
         return self.first, self.second
 
 
-# ---- Compiled arrays -------------------------------------------------------
+@dataclasses.dataclass(frozen=True)
+class TableDevice:
+    """Transistor whose drain current is looked up in a table over the gate,
+    drain and source voltages, with its bulk on a fixed rail."""
+
+    name:   str
+    gate:   str
+    drain:  str
+    source: str
+    table:  str     # name of a table of the circuit
+
+    @property
+    def channel(self):
+        return self.drain, self.source
+
 
 @dataclasses.dataclass(frozen=True)
-class Arrays:
-    """The circuit as the kernel reads it. Solved nodes come first, in the
-    order of the circuit's nodes, and fixed nodes follow."""
+class Grid:
+    """The voltage axis shared by every table of a circuit, the same for the
+    gate, drain and source."""
 
-    names:            tuple
-    solved:           int
+    low:    float    # V
+    step:   float    # V
+    points: int
+
+    @property
+    def high(self):
+        return self.low + (self.points - 1) * self.step
+
+
+# ---- Compiled arrays -------------------------------------------------------
+
+class Compiled(typing.NamedTuple):
+    """The circuit as the kernel reads it, one tuple so that no two arrays of
+    one type can be passed in each other's place."""
+
     capacitance:      np.ndarray    # F, one a solved node
-    initial:          np.ndarray    # V, every node at t = 0
     order:            np.ndarray    # solved node indices, in update order
     fixed_start:      np.ndarray    # corners of fixed node j lie in [start[j], start[j + 1])
     fixed_times:      np.ndarray
     fixed_volts:      np.ndarray
     device_kind:      np.ndarray
-    device_polarity:  np.ndarray    # 1 for n, -1 for p, 0 for a conductance
+    device_polarity:  np.ndarray    # 1 for n, -1 for p, 0 for a conductance or a table
     device_terminals: np.ndarray    # gate, first and second channel terminal; gate -1 if none
     device_values:    np.ndarray    # k and threshold, or siemens and 0
+    device_table:     np.ndarray    # table of a table device, -1 for the others
     node_start:       np.ndarray    # devices whose channel touches solved node i
     node_devices:     np.ndarray
     reader_start:     np.ndarray    # solved nodes whose current reads node j
     readers:          np.ndarray
+    tables:           np.ndarray    # A into the drain, [table, gate, drain, source]
+    table_low:        float         # V at the first grid point
+    table_inverse:    float         # grid points a volt
+
+
+@dataclasses.dataclass(frozen=True)
+class Arrays:
+    """Solved nodes come first, in the order of the circuit's nodes, and fixed
+    nodes follow."""
+
+    names:    tuple
+    solved:   int
+    initial:  np.ndarray    # V, every node at t = 0
+    compiled: Compiled
 
 
 # ---- Circuit ---------------------------------------------------------------
@@ -89,6 +132,32 @@ class Circuit:
         self.fixed = {}
         self.devices = []
         self.order = []
+        self.tables = {}      # {name: position in the stack}
+        self.stack = None
+        self.grid = None
+
+    def add_table(self, name, current, grid):
+        """A cube of drain currents in A over the grid of gate, drain and source voltages."""
+        self.add_tables((name,), np.asarray(current, dtype=float)[np.newaxis], grid)
+
+    def add_tables(self, names, stack, grid, checked=False):
+        """Cubes of drain currents stacked on a first axis, one a name. Circuits
+        of one cell share a stack, so that no point copies the tables, and a
+        stack that its owner has found finite once comes as checked."""
+        if self.tables:
+            raise MotisError(f"{self.name}: the tables are given once, and {', '.join(self.tables)} stand already")
+        if len(set(names)) != len(names):
+            raise MotisError(f"{self.name}: a table name stands twice in {', '.join(names)}")
+        if not isinstance(stack, np.ndarray) or stack.dtype != np.float64 or \
+                stack.shape != (len(names),) + (grid.points,) * 3:
+            raise MotisError(f"{self.name}: the tables {', '.join(names)} need a float64 array of shape "
+                             f"{(len(names),) + (grid.points,) * 3}, not {_described(stack)}")
+        if not checked and not np.isfinite(stack).all():
+            bad = names[int(np.argwhere(~np.isfinite(stack))[0][0])]
+            raise MotisError(f"{self.name}: table {bad} holds a current that is not finite")
+        self.grid = grid
+        self.tables = {name: number for number, name in enumerate(names)}
+        self.stack = np.ascontiguousarray(stack)
 
     def add_fixed(self, name, times, volts):
         """A node driven by straight lines through (times, volts), held outside them."""
@@ -144,9 +213,10 @@ class Circuit:
                 raise MotisError(f"{self.name}: node {name} at t = 0 is left out of the order")
 
     def _check_device(self, device):
-        if not isinstance(device, (SquareLaw, Conductance)):
+        if not isinstance(device, (SquareLaw, Conductance, TableDevice)):
             raise MotisError(f"{self.name}: device {device!r} is of no kind that the kernel knows")
-        terminals = (device.gate, *device.channel) if isinstance(device, SquareLaw) else device.channel
+        gated = isinstance(device, (SquareLaw, TableDevice))
+        terminals = (device.gate, *device.channel) if gated else device.channel
         for terminal in terminals:
             if terminal not in self.capacitance and terminal not in self.fixed:
                 raise MotisError(f"{self.name}: device {device.name} reaches {terminal}, which is no node")
@@ -157,6 +227,10 @@ class Circuit:
                 raise MotisError(f"{self.name}: device {device.name} has k {device.k!r}, not positive")
             if not math.isfinite(device.threshold):
                 raise MotisError(f"{self.name}: device {device.name} has threshold {device.threshold!r}")
+        elif isinstance(device, TableDevice):
+            if device.table not in self.tables:
+                raise MotisError(f"{self.name}: device {device.name} reads table {device.table}, which the circuit "
+                                 "does not hold")
         elif not (math.isfinite(device.siemens) and device.siemens != 0):
             raise MotisError(f"{self.name}: device {device.name} has conductance {device.siemens!r} S")
 
@@ -196,6 +270,7 @@ class Circuit:
         polarity = np.zeros(count)
         terminals = np.full((count, 3), -1, dtype=np.int64)
         values = np.zeros((count, 2))
+        table = np.full(count, -1, dtype=np.int64)
         for number, device in enumerate(self.devices):
             terminals[number, 1:] = [index[terminal] for terminal in device.channel]
             if isinstance(device, SquareLaw):
@@ -203,6 +278,10 @@ class Circuit:
                 polarity[number] = POLARITY[device.polarity]
                 terminals[number, 0] = index[device.gate]
                 values[number] = device.k, device.threshold
+            elif isinstance(device, TableDevice):
+                kind[number] = TABLE
+                terminals[number, 0] = index[device.gate]
+                table[number] = self.tables[device.table]
             else:
                 kind[number] = CONDUCTANCE
                 values[number] = device.siemens, 0.0
@@ -220,16 +299,28 @@ class Circuit:
         node_start, node_devices = _packed([sorted(devices) for devices in at])
         reader_start, readers = _packed([sorted(found) for found in reads])
 
-        return Arrays(names=names, solved=solved,
-                      capacitance=np.array([self.capacitance[name] for name in names[:solved]], dtype=float),
-                      initial=initial, order=order, fixed_start=fixed_start, fixed_times=fixed_times,
-                      fixed_volts=fixed_volts, device_kind=kind, device_polarity=polarity,
-                      device_terminals=terminals, device_values=values, node_start=node_start,
-                      node_devices=node_devices, reader_start=reader_start, readers=readers)
+        if self.tables:
+            tables, low, step = self.stack, float(self.grid.low), float(self.grid.step)
+        else:
+            tables, low, step = np.zeros((0, 2, 2, 2)), 0.0, 1.0
+        compiled = Compiled(
+            capacitance=np.array([self.capacitance[name] for name in names[:solved]], dtype=float),
+            order=order, fixed_start=fixed_start, fixed_times=fixed_times, fixed_volts=fixed_volts,
+            device_kind=kind, device_polarity=polarity, device_terminals=terminals, device_values=values,
+            device_table=table, node_start=node_start, node_devices=node_devices, reader_start=reader_start,
+            readers=readers, tables=tables, table_low=low, table_inverse=1.0 / step)
+        return Arrays(names=names, solved=solved, initial=initial, compiled=compiled)
 
 
 def _number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _described(stack):
+    """Type and shape of an array, or the type of anything else."""
+    if isinstance(stack, np.ndarray):
+        return f"{stack.dtype} of shape {stack.shape}"
+    return type(stack).__name__
 
 
 def _packed(lists):

@@ -62,6 +62,7 @@ class Run:
     waves:   dict      # name: volts at each time, every node
     updates: dict      # name: node updates, every solved node
     sweeps:  int
+    settled: int = 0   # sweeps of the relaxation to the state at t = 0
 
     @property
     def total_updates(self):
@@ -74,11 +75,40 @@ FAILURES = {
     kernel.SWEEPS_EXHAUSTED: "ITA still moved it by {value:.3g} V after {sweeps} sweeps of the step",
     kernel.NEWTON_EXHAUSTED: "its node equation still moved by {value:.3g} V after {newton} Newton steps",
     kernel.UNKNOWN_DEVICE:   "a device of kind {value:g} at the node is of no kind that the kernel knows",
+    kernel.UNSETTLED:        "the relaxation to the state at t = 0 still moved it by {value:.3g} V after {settled} "
+                             "sweeps",
 }
 
 
-def prepare(circuit, h, stop, eps=0.0, method=MOTIS):
-    """(arrays, steps, arguments of kernel.run) of a checked run."""
+@dataclasses.dataclass(frozen=True)
+class Relaxation:
+    """Pseudo-time steps with the inputs held at their t = 0 values, from h_s
+    and doubling a sweep up to longest_s, each node's move bounded by
+    reach_v, until no node moves by more than tolerance_v in a step, within
+    a count of sweeps."""
+
+    h_s:         float
+    longest_s:   float
+    reach_v:     float
+    tolerance_v: float
+    sweeps:      int
+
+    def __post_init__(self):
+        if not (math.isfinite(self.h_s) and self.h_s > 0):
+            raise MotisError(f"relaxation step {self.h_s!r} s is not positive")
+        if not (math.isfinite(self.longest_s) and self.longest_s >= self.h_s):
+            raise MotisError(f"relaxation's longest step {self.longest_s!r} s is shorter than its first")
+        if not (math.isfinite(self.tolerance_v) and self.tolerance_v > 0):
+            raise MotisError(f"relaxation tolerance {self.tolerance_v!r} V is not positive")
+        if not (math.isfinite(self.reach_v) and self.reach_v > self.tolerance_v):
+            raise MotisError(f"relaxation's reach {self.reach_v!r} V is not above its tolerance")
+        if isinstance(self.sweeps, bool) or not isinstance(self.sweeps, int) or self.sweeps < 1:
+            raise MotisError(f"relaxation needs a whole number of 1 or more sweeps, not {self.sweeps!r}")
+
+
+def prepare(circuit, h, stop, eps=0.0, method=MOTIS, relaxation=None):
+    """(arrays, steps, arguments of kernel.run) of a checked run. Without a
+    relaxation the run starts from the circuit's initial voltages."""
     if not (math.isfinite(h) and h > 0):
         raise MotisError(f"{circuit.name}: step {h!r} s is not positive")
     if not (math.isfinite(stop) and stop >= h):
@@ -90,28 +120,41 @@ def prepare(circuit, h, stop, eps=0.0, method=MOTIS):
         raise MotisError(f"{circuit.name}: window {stop:.6g} s is not a whole number of {h:.6g} s steps")
 
     arrays = circuit.arrays()
-    arguments = (arrays.capacitance, arrays.initial, arrays.order, arrays.fixed_start, arrays.fixed_times,
-                 arrays.fixed_volts, arrays.device_kind, arrays.device_polarity, arrays.device_terminals,
-                 arrays.device_values, arrays.node_start, arrays.node_devices, arrays.reader_start,
-                 arrays.readers, float(h), int(steps), float(eps), method.sweeps, method.newton_steps,
-                 float(method.tolerance_v))
+    if relaxation is None:
+        settle = (0.0, 0.0, 0.0, 0.0, 0)
+    else:
+        settle = (relaxation.h_s, relaxation.longest_s, relaxation.reach_v, relaxation.tolerance_v,
+                  relaxation.sweeps)
+    arguments = (arrays.compiled, arrays.initial, float(h), int(steps), float(eps), method.sweeps,
+                 method.newton_steps, float(method.tolerance_v), *(float(value) for value in settle[:4]),
+                 int(settle[4]))
     return arrays, steps, arguments
 
 
-def finish(circuit, arrays, steps, h, eps, method, found):
+def _where(circuit, arrays, node, step, h, method):
+    return f"{circuit.name}: node {arrays.names[node]} at {step * h * 1e9:.4f} ns ({method.name}, h {h * 1e12:g} ps)"
+
+
+def finish(circuit, arrays, steps, h, eps, method, found, relaxation=None):
     """The run of what kernel.run returned, or the error that it reported."""
-    waves, updates, sweeps, status, node, step, value = found
+    waves, updates, sweeps, status, node, step, value, clamps, settled = found
     if status != kernel.DONE:
-        text = FAILURES[status].format(value=value, sweeps=method.sweeps, newton=method.newton_steps)
-        raise MotisError(f"{circuit.name}: node {arrays.names[node]} at {step * h * 1e9:.4f} ns "
-                         f"({method.name}, h {h * 1e12:g} ps): {text}")
+        text = FAILURES[status].format(value=value, sweeps=method.sweeps, newton=method.newton_steps,
+                                       settled=relaxation.sweeps if relaxation else 0)
+        raise MotisError(f"{_where(circuit, arrays, node, step, h, method)}: {text}")
+    if clamps[kernel.CLAMP_COUNT] > 0:
+        grid = circuit.grid
+        where = _where(circuit, arrays, int(clamps[kernel.CLAMP_NODE]), int(clamps[kernel.CLAMP_STEP]), h, method)
+        raise MotisError(f"{where}: the voltage {clamps[kernel.CLAMP_VOLTS]:.4g} V lies outside the tables' range of "
+                         f"{grid.low:g} to {grid.high:g} V, and {int(clamps[kernel.CLAMP_COUNT])} look-ups of the "
+                         "run were clamped, so the run is out of range")
     return Run(method=method, h=h, eps=eps, times=np.arange(steps + 1) * h,
                waves={name: waves[:, number] for number, name in enumerate(arrays.names)},
                updates={name: int(updates[number]) for number, name in enumerate(arrays.names[:arrays.solved])},
-               sweeps=int(sweeps))
+               sweeps=int(sweeps), settled=int(settled))
 
 
-def simulate(circuit, h, stop, eps=0.0, method=MOTIS):
+def simulate(circuit, h, stop, eps=0.0, method=MOTIS, relaxation=None):
     """Waveforms of a circuit from t = 0 to `stop` with step h and skip threshold eps."""
-    arrays, steps, arguments = prepare(circuit, h, stop, eps, method)
-    return finish(circuit, arrays, steps, h, eps, method, kernel.run(*arguments))
+    arrays, steps, arguments = prepare(circuit, h, stop, eps, method, relaxation)
+    return finish(circuit, arrays, steps, h, eps, method, kernel.run(*arguments), relaxation)

@@ -27,13 +27,16 @@ def render(name, banner=False, **values):
 
 @dataclasses.dataclass(frozen=True)
 class Point:
-    """One measurement point: its stimulus and the tags it must print."""
+    """One measurement point: its stimulus and the tags it must print. The
+    measures are the deck's text, and specs the same measures as objects
+    that a MOTIS run evaluates on its waveforms, where the kind has them."""
 
     index:    int
     stimulus: object
     measures: str
     tags:     tuple
     values:   dict = dataclasses.field(default_factory=dict)
+    specs:    tuple = ()
 
 
 @dataclasses.dataclass(frozen=True)

@@ -64,7 +64,13 @@ def check_log(lines, where="log"):
 # ---- Result lines ----------------------------------------------------------
 
 def parse(lines, deck):
-    """{index: {tag: {key: value}}}, every point with its done line and tags."""
+    """{index: {tag: {key: value}}}, every point with its done line and tags.
+
+    A line whose words after the tag are all bare numbers, such as a row that
+    ngspice echoes from a vector, gives the tuple of those numbers in place of
+    the dict. A line that mixes bare numbers with key=value words, or holds a
+    number that is not finite, fails as any unreadable value does.
+    """
     found = {point.index: {} for point in deck.points}
     for line in lines:
         match = RESULT.match(line.strip())
@@ -76,6 +82,9 @@ def parse(lines, deck):
         if tag in found[index]:
             raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed {tag} twice",
                                   deck.cell, deck.kind, index)
+        if rest and tag != "done" and not any("=" in word for word in rest):
+            found[index][tag] = _vector(rest, line, deck, index)
+            continue
         values = {}
         for word in rest:
             key, sign, text = word.partition("=")
@@ -102,6 +111,17 @@ def parse(lines, deck):
                                   deck.cell, deck.kind, point.index)
         del seen["done"]
     return found
+
+
+def _vector(words, line, deck, index):
+    try:
+        values = tuple(float(word) for word in words)
+    except ValueError:
+        values = (math.nan,)
+    if not all(math.isfinite(value) for value in values):
+        raise SimulationError(f"{deck.cell} {deck.kind}: point {index} printed an unreadable value: {line}",
+                              deck.cell, deck.kind, index)
+    return values
 
 
 # ---- Cache -----------------------------------------------------------------
