@@ -503,8 +503,12 @@ def methods_bench(arguments):
     for row in rows:
         wall = ngspice_wall if row.name == "ngspice" else walls[row.name]
         print(f"{row.name:<34} {row.points:>7} {row.cpu_s:>9.2f} {row.per_point:>14.4f} {wall:>8.1f}")
-    print("ngspice's CPU seconds are those of its processes, start-up included; a method's those of its kernel")
-    print("runs, the relaxation to the state at t = 0 included.")
+    print("ngspice's CPU seconds are those of its processes, start-up included. A method's are the thread's CPU")
+    print("seconds of each point, its circuit, kernel run, relaxation to the state at t = 0 and measures.")
+    for label, records in method_records.items():
+        kernel_s = sum(record["kernel_s"] for record in records)
+        print(f"{label}: the kernel took {kernel_s / len(records):.4f} CPU s a point of "
+              f"{sum(record['cpu_s'] for record in records) / len(records):.4f}")
     print()
     verdicts = method_verdicts(rows)
     for name, ratio, aim, met in verdicts:

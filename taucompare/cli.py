@@ -236,8 +236,8 @@ def command_motis(arguments):
           "by ngspice and each setting, against ngspice")
     for line in motis_error.render_summary(found.summary):
         print(line)
-    print("Updates are node updates and sweeps the sweeps of one point's run, CPU s its kernel's, "
-          "each the mean over the points.")
+    print("Updates are node updates and sweeps the sweeps of one point's run, and CPU s the thread's CPU seconds of "
+          "the point, each the mean over the points.")
     print()
     print(f"error split: model error is {settings.reference.label} against ngspice, solver error "
           f"{settings.cheap.label} against {settings.reference.label}")
