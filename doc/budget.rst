@@ -342,3 +342,38 @@ A run of ``.ci/run`` on a clean clone of main at commit 2b8ffd7, with an empty H
      - 38.0
 
 CI therefore meets the architecture's 60 minutes on 2 cores, and ``miss:ci:two-core-minutes`` has left the pending list. On 2 workers the sample's setup and hold took 7,706 points and 3,439.4 CPU s at 97.8% efficiency, against 72.1% in the two-core run at commit 7f6a599. Each batch holds six decks for two workers, so a round no longer waits on one deck of ``sg13g2_dfrbp_1``. The 2 workers spent fewer CPU seconds than the 8 of the bench run, 3,439.4 against 4,414.6, and started 374 decks against 1,458. The runs did not part the start-up of the decks from the other causes of the difference.
+
+8 Methods on the cells
+======================
+
+Stage 5 adds the device tables and node charges of the sample's geometries and the ``motis`` and ``ita`` methods on three clock-to-Q points of each sample cell to CI, in the items of Table 9 that earlier stages left unbuilt. A run of ``.ci/run`` on a clean clone of main at commit 94e5bf8, with an empty HOME and no cache on 8 cores, gave the minutes below. Its sign-off ended with SIGNOFF FAIL, since the patch of the planted fault ``denominator_sign_flipped`` no longer applied to the kernel (design review, case N8). The patch was written again at the next commit, and the minutes of the other items stand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Minutes, 8 cores
+     - Budget, 8 cores
+   * - install (apt check, venv, PyPI)
+     - 1.1
+     - 2
+   * - ngspice characterisation of the sample
+     - 12.8
+     - 8
+   * - tests
+     - 4.2
+     - 3
+   * - device tables and node charges
+     - 0.3
+     - 1
+   * - MOTIS and ITA sample
+     - 0.1
+     - 1
+   * - signoff, whole, on the sample
+     - 2.2
+     - 6
+   * - total
+     - 20.7
+     - 21
+
+The device tables of the seven geometries took 81.1 CPU s and 18.2 s of wall time there, 1.30 million DC points, and the charges 2.5 CPU s for 84 points. Table 9 planned about 2.0 million DC points and 300 charge runs, since it counted a geometry's tables over the whole cube rather than the half with the drain above the source. The MOTIS and ITA item ran the nine CI points of the sample by ngspice afresh and by four settings of the methods in 5.2 s. A ``motis`` point of ``sg13g2_dfrbp_1`` at h = 1 ps and eps = 1e-6 V took 48 ms over a mean window of 7.0 ns in ``python -m taucompare motis --cellset sample --points all`` at commit d70b4f6, and an ``ita`` point 66 ms, against the architecture's 50 ms and 250 ms for a window of 3 ns. ``doc/motis.rst``, section 14, gives the cost of a point of each method against ngspice.

@@ -646,3 +646,58 @@ The setup and hold searches were made cheaper without changing what they find, b
      - medium
      - None in this change. The printed digits are the same in every way that the bench compares, and more digits would change every deck and every table.
      - A run of one setup point of ``sg13g2_dllrq_1`` at data slew 2 ns and clock slew 0.0186 ns after none, one and two other points in its deck, which printed the same crossings each time at this precision. No test covers it.
+
+12 Review of stage 5, first part
+================================
+
+Stage 5 builds the device current tables, the terminal and node capacitances, the node order, and the ``motis`` and ``ita`` methods on the clock-to-Q and data-to-Q points of the sample cells, with the split of their error against ngspice. It adds to the architecture a third device kind of the kernel, a relaxation to the state at t = 0 with growing and bounded pseudo-time steps, measures that a method evaluates on its waveforms beside the deck text, and a rule that orders the depth-first search of the node order. Figures name their runs, ``python -m taucompare motis --cellset sample --points all`` with and without ``--part defaults`` at commit d70b4f6 and ``python -m taucompare bench --cellset sample --part methods`` at commit 94e5bf8. The cases below were found in those runs, in the tests and in probes of the kernel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N1
+     - The grounded node capacitance of an input pin lies a third below the pin capacitance of the committed Liberty, against the bound of 20% of the architecture's Table 7: 1.1289 against 1.7163 fF on D of ``sg13g2_dfrbp_1`` (-34.2%), and -33.9%, -33.8% and -33.8% on CLK, on D of ``sg13g2_dlhq_1`` and on GATE. Each terminal's figure is the mean over the four rail states of the other terminals, two of which never form a gate's channel, and the Miller charge of a drain that swings against its gate is not counted (section 5.2). A probe deck, not kept, gave an inverter of the same two devices with its output free to switch 1.726 and 1.712 fF, so the Liberty's figure holds. The methods' delays lie 32 to 48 ps short of ngspice on the median, and this is the likeliest cause.
+     - high
+     - None in this stage. The method is the architecture's, and a change of its rail states or a count of the Miller charge is a change of section 5.2 that needs a review of its own. The four cases stay as listed misses.
+     - ``tests/test_node_capacitance.py::test_pin_node_capacitance_against_the_liberty`` on its four pins, each a ``test:`` row of ``signoff/pending``.
+   * - N2
+     - A relaxation to the state at t = 0 by pseudo-time steps of 1 ns from 0 V left net3 of ``sg13g2_dfrbp_1``, between two off devices, moving by 6.9 uV a sweep after 2,000 sweeps. Steps doubled from 1 ns overshot clkneg to 4.4 V, and steps doubled from 1 ps overshot net4 to -0.19 V, outside the tables' range, since a Newton step on a subthreshold current overshoots at a long step.
+     - medium
+     - Pseudo-time steps start at 1 ps and double each sweep up to 100 us, each node moving by at most 50 mV a sweep, until no node moves by more than 1 uV in a step. The configuration states each value.
+     - ``tests/test_motis_kernel.py``: the relaxation tests of a settling state, of a count one sweep short, of the bound on each move, of the doubling and of the uncounted updates.
+   * - N3
+     - With skipping, an output that settles into a large load falls asleep where its move in a step first drops to eps, about eps tau / h short of its rail, and nothing wakes it. At eps = 1e-4 V, Q of ``sg13g2_dfrbp_1`` into 0.3 pF stopped 54 mV below the supply, its next fall crossed 52 ps early, and the worst solver error of the delay index was -52.4 ps. At 1e-3 V an edge was lost outright.
+     - high
+     - The default threshold is 1e-6 V, the largest of the study's list whose worst solver error equals the error without skipping (3.51 ps), with 2.8 times fewer node updates. The study of stage 7 measures the error against eps.
+     - ``tests/test_motis_skipping.py`` on one node charged through a conductance, whose frozen shortfall lies between eps / (r (1 + r)) and eps / r with r = h / tau, and the runs of ``--part defaults``.
+   * - N4
+     - The kernel's exit for a device of unknown kind inside the loop over a node's devices kept the compiler from simplifying the loop. A sweep of ``sg13g2_dfrbp_1`` took 7.3 us in a probe with that exit and 2.3 us without it.
+     - medium
+     - Every device kind is checked once before the relaxation and the first step, and the run fails there naming the node.
+     - ``tests/test_motis_kernel.py::test_device_of_unknown_kind_fails_in_the_kernel``, now at step 0.
+   * - N5
+     - A depth-first search of the components in netlist order from the clock reaches the slave of ``sg13g2_dfrbp_1`` before its master, since clkneg gates MN10 of the slave first, so the loop broke at net6 and the slave read its master a step late, the failure of case A5.
+     - high
+     - From each component the search visits first the components nearest the switching inputs, ties in netlist order. The printed order puts the master at level 3 and the slave at level 4, with the loops broken at net4 and net2.
+     - ``tests/test_node_order.py`` on the printed orders of both sample cells along their clock-to-Q and data-to-Q paths, and on a small master and slave netlist with the rule on and off.
+   * - N6
+     - The methods missed the aim of 100 times fewer CPU seconds a clock-to-Q point than ngspice. ``motis`` took 0.0314 CPU s a point against ngspice's 1.1794 s, 37.5 times fewer, and its kernel alone 0.0157 s. The first cut copied the 10 MB stack of tables and checked it for finite values at every point, and evaluated each crossing over the whole waveform.
+     - medium
+     - The circuits of a cell share one stack, checked once, and a crossing is searched from the last sample before its start. ``ita`` met its aim of 20 times at 26.4. The ``motis`` miss stands on the pending list with its figure.
+     - The bench run, ``doc/motis.rst``, section 14, and ``miss:bench:motis-cost``.
+   * - N7
+     - The tables fill the half with the drain below the source by exchanging the two, which holds for a symmetric device. The kit gives a device with an even finger count unequal source and drain areas, and ``sg13g2_dfrbpq_2`` holds two devices of two fingers.
+     - low
+     - None in this stage, whose sample cells hold devices of one finger only. Stage 6 must check that half against ngspice before it runs those cells.
+     - ``todo:6:motis-remaining-cells`` on ``signoff/pending``.
+   * - N8
+     - The planted fault ``denominator_sign_flipped`` no longer applied after the kernel's device check moved, so signoff's faults check could not plant it and ``.ci/run`` at commit 94e5bf8 ended with SIGNOFF FAIL. No test read the patches, so the stale patch showed only in sign-off, 20 minutes into CI.
+     - high
+     - The patch was written again against the kernel, and a test applies every patch of ``tests/faults/`` to the tree as a dry run and checks its first words.
+     - ``tests/test_planted_faults.py``, which fails on the patch of commit 94e5bf8.

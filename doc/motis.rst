@@ -9,7 +9,7 @@ taucompare MOTIS datasheet
 1 Scope
 =======
 
-This note describes the project's MOTIS timing solver in ``taucompare/motis/`` and gives the figures of its proof on the square-law example of the reference page (Timing simulation, sections The algorithm, Example and Correctness). The solver serves the ``motis`` and ``ita`` methods of the study. Those methods on the cells, with device tables and node capacitances from ngspice, are stage 5 of the build order and are not built yet. Section 8 names the runs that gave every figure.
+This note describes the project's MOTIS timing solver in ``taucompare/motis/`` and gives the figures of its proof on the square-law example of the reference page (Timing simulation, sections The algorithm, Example and Correctness). The solver serves the ``motis`` and ``ita`` methods of the study. Sections 8 to 14 describe those methods on the cells, with device tables and node capacitances from ngspice, and give their clock-to-Q and data-to-Q on the sample cells ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1`` against ngspice. Setup, hold and tau by the two methods are the next part of stage 5 and are not built yet. Section 15 names the runs that gave every figure.
 
 2 Method
 ========
@@ -17,7 +17,7 @@ This note describes the project's MOTIS timing solver in ``taucompare/motis/`` a
 2.1 Circuit
 -----------
 
-A circuit holds solved nodes, each with one grounded capacitance and a voltage at t = 0, fixed nodes driven by piecewise-linear sources, and devices between nodes. The kernel knows two device kinds through one switch. The square-law device is the Shichman-Hodges transistor of the reference page, with a k, a threshold, no body effect and no channel-length modulation. The conductance is a linear element between two nodes, which may be negative, so that a linearised regenerating node can be built. The table device of stage 5 becomes a third kind of the same switch.
+A circuit holds solved nodes, each with one grounded capacitance and a voltage at t = 0, fixed nodes driven by piecewise-linear sources, and devices between nodes. The kernel knows three device kinds through one switch. The square-law device is the Shichman-Hodges transistor of the reference page, with a k, a threshold, no body effect and no channel-length modulation. The conductance is a linear element between two nodes, which may be negative, so that a linearised regenerating node can be built. The table device looks up the drain current of a kit transistor over its gate, drain and source voltages (section 8). The kernel receives the circuit as one named tuple of arrays, so that no two arrays of one type can take each other's place.
 
 2.2 Step
 --------
@@ -86,6 +86,10 @@ A run gives waveforms or fails with an error that names the circuit, the node, t
      - at the end of the step
    * - an exact node solve still moving after its count of Newton steps
      - at the node
+   * - a voltage outside the range of the device tables, which the look-up clamps and counts
+     - at the end of the run, naming the node and time of the first clamp and the count
+   * - a relaxation to the state at t = 0 still moving after its count of sweeps
+     - before the first step
 
 3 Configuration
 ===============
@@ -104,6 +108,48 @@ The study configuration ``config/sg13g2_tt.toml`` holds the keys of the ``ita`` 
    * - ``ita.max_sweeps``
      - 50
      - sweeps after which a step fails, at least 2
+
+The keys of the methods on the cells are listed below. Section 12 gives the runs that chose the finest step and the default skip threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Meaning
+   * - ``motis.h_ps``
+     - 0.25, 0.5, 1, 2, 4 ps
+     - steps of the study sweeps
+   * - ``motis.eps_v``
+     - 0, 1e-6, 1e-5, 1e-4, 1e-3 V
+     - skip thresholds of the study sweeps
+   * - ``motis.default_h_ps``
+     - 1 ps
+     - step of the methods in CI and in the error split
+   * - ``motis.default_eps_v``
+     - 1e-6 V
+     - skip threshold of the methods in CI and in the error split
+   * - ``motis.finest_h_ps``
+     - 0.125 ps
+     - step of ``ita`` without skipping, the solver's reference in the error split
+   * - ``motis.ci_points``
+     - (0.07 ns, 0.004 pF), (0.34 ns, 0.025 pF), (1.4 ns, 0.1 pF)
+     - slew and load pairs of the delay index that CI runs
+   * - ``motis.relax_step_ns``, ``motis.relax_longest_ns``
+     - 0.001 ns, 1e5 ns
+     - first and longest pseudo-time step of the relaxation to the state at t = 0
+   * - ``motis.relax_reach_v``
+     - 0.05 V
+     - largest move of a node in one relaxation sweep
+   * - ``motis.relax_tolerance_v``, ``motis.relax_sweeps``
+     - 1e-6 V, 2000
+     - the relaxation's settling bound and its count of sweeps
+   * - ``tables.step_v``, ``tables.margin_v``
+     - 25 mV, 0.1 V
+     - grid of the device tables, from -0.1 V to 1.3 V at the typical supply
+   * - ``tables.charge_ramp_ns``, ``tables.charge_settle_ns``
+     - 0.1 ns, 0.2 ns
+     - ramp and settling of the charge runs
 
 The square-law example of the proof is ``config/square_law_example.toml``, with the reference page's figures: a supply of 1.8 V, a threshold of 0.5 V, k = 200 uA/V2 for both device types, 10 fF on each output, an input ramp from 0.10 to 0.15 ns, h = 1 ps and a window of 1 ns.
 
@@ -249,7 +295,349 @@ Two faults of the architecture's section 8.4 test the solver. Each is a patch in
 
 The update counts equal the reference page's 8000 and 3319. The largest change that skipping makes on any node is 3.86 mV, where the page gives 3.9 mV.
 
-8 Runs
-======
+8 Device tables
+===============
 
-The figures of sections 4 and 5, and the largest change of section 7, come from ``python -m pytest -s tests/test_motis_proof.py tests/test_level1_chain.py`` at commit 5c10fb4. The figures of section 6 come from ``python -m pytest tests/test_motis_proof.py`` on copies of that commit with each patch applied, and signoff's faults check caught both faults in ``signoff run signoff/taucompare.toml -D cellset=sample`` on the same code. The figures of section 7 come from five runs of ``python -m taucompare bench --part kernel`` at commit 5c10fb4 on an unloaded machine of 8 cores.
+``python -m taucompare tables --cellset sample`` builds one current table for each device geometry of the cells, the model, W, L, ng and m of the kit's instance line. The sample cells hold seven geometries, three of ``sg13_lv_nmos`` and four of ``sg13_lv_pmos``, all of L = 130 nm and one finger. For each geometry one ngspice deck holds the transistor between the sources of its drain, gate and source, with its bulk on its rail. For each source voltage of the grid it alters the source and runs a DC sweep of the drain inside a sweep of the gate, from -0.1 V to 1.3 V in steps of 25 mV, and prints each gate voltage's row of drain currents as one result line. That is 57 points an axis and 185,193 points a table, built through the project's runner and cache like every other deck. The half with the drain below the source is filled from the other by exchanging drain and source, I(g, d, s) = -I(g, s, d), so the kernel reads one cube. Each table is written to ``build/motis/tables/mos_tt/`` with its grid and the deck's cache key.
+
+The kernel looks the current up by trilinear interpolation and takes as derivatives the slopes of the grid cell in which the point lies. A voltage outside the grid is clamped to its end and counted, and a run with any clamp fails, naming the node and time of the first. A table file that is missing, truncated or garbled, has another grid or holds a current that is not finite fails by the geometry's name, and a DC run that fails leaves no table and no cache entry.
+
+The table's second source (the architecture's Table 7) is a direct ngspice DC point of the same transistor halfway between grid points on all three axes, in strong inversion, three points for each of the four geometries of the sample's clock inverters, one of them with the drain below the source. The look-up lay within 0.080% of ngspice at all twelve points, against a bound of 1% (``tests/test_device_tables.py``).
+
+9 Node capacitances
+===================
+
+The same command measures each terminal's capacitance of each geometry by charge over swing. One deck a geometry ramps the drain, the gate and the source in turn from 0 V to the supply over 0.1 ns and back, with the two other terminals at each of their four rail states in turn and the bulk on its rail. Channel conduction draws the same charge on the rising and the falling ramp, so the capacitance is the difference of the two charges that the source delivers, divided by twice the supply, and the terminal's figure is the mean of its four runs. A test recovers plain capacitors with a resistor on each terminal within 0.25% by the same decks. A solved node's grounded capacitance is the sum over the drain, gate and source terminals on it, plus the load on an output pin. A node with no terminal, or whose sum is not positive, fails the build of the circuit by name.
+
+The terminal capacitances of the sample's geometries are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Geometry
+     - Drain (fF)
+     - Gate (fF)
+     - Source (fF)
+   * - ``sg13_lv_nmos`` W 420 nm
+     - 0.4324
+     - 0.6220
+     - 0.4324
+   * - ``sg13_lv_nmos`` W 550 nm
+     - 0.5606
+     - 0.8130
+     - 0.5606
+   * - ``sg13_lv_nmos`` W 740 nm
+     - 0.7478
+     - 1.0924
+     - 0.7478
+   * - ``sg13_lv_pmos`` W 420 nm
+     - 0.3625
+     - 0.5069
+     - 0.3625
+   * - ``sg13_lv_pmos`` W 840 nm
+     - 0.7102
+     - 1.0247
+     - 0.7102
+   * - ``sg13_lv_pmos`` W 1000 nm
+     - 0.8427
+     - 1.2220
+     - 0.8427
+   * - ``sg13_lv_pmos`` W 1120 nm
+     - 0.9420
+     - 1.3699
+     - 0.9420
+
+The second source of the node capacitance is the pin capacitance of the same input pin in the committed Liberty, within 20%. It misses on all four pins tried, as the table below shows. Two of the four rail states never form the gate's channel, and the Miller charge of a drain that swings against the gate is not counted, so the grounded sum lies a third below the charge that a switching input draws. A probe deck, which was not kept, gave an inverter of the two 420 nm devices of the D pin of ``sg13g2_dfrbp_1``, its output free to switch, 1.726 fF on a rising input and 1.712 fF on a falling one, against the Liberty's 1.716 fF, so the pin figure itself holds. The four cases stand on the pending list (design review, case N1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Node sum (fF)
+     - Liberty (fF)
+     - Error
+   * - ``sg13g2_dfrbp_1``
+     - D
+     - 1.1289
+     - 1.7163
+     - -34.2%
+   * - ``sg13g2_dfrbp_1``
+     - CLK
+     - 2.4623
+     - 3.7256
+     - -33.9%
+   * - ``sg13g2_dlhq_1``
+     - D
+     - 1.8377
+     - 2.7761
+     - -33.8%
+   * - ``sg13g2_dlhq_1``
+     - GATE
+     - 2.1170
+     - 3.1996
+     - -33.8%
+
+10 Node order
+=============
+
+Input pins and rails are fixed nodes and every other net is solved. Nets joined through device channels form channel-connected components, which are levelled from the switching inputs, the clock or enable and the data, through gate-to-channel edges. Held pins are constants and give no level. A depth-first search from the clock, then the data, visits from each component the components nearest the switching inputs first, and drops the edges that reach a component on its current path, so each loop is broken where the search first meets it. The remaining graph is levelled by its longest path. Within a component, nodes with fewer channel hops to a rail come first, ties in the netlist's order. The order is printed in the run log of every command that runs the methods, as below for the two sample cells.
+
+.. code-block:: text
+
+   sg13g2_dfrbp_1 node order, switching CLK then D, held RESET_B
+     level 1  c1 (clkneg)
+     level 2  c2 (clkpos)
+     level 3  c3 (Db net10 net6 net8 net7 net9)
+     level 4  c4 (net12 net4 net3 net5)
+     level 5  c5 (Q_N)  c6 (net2 net11)  c7 (net1)
+     level 6  c8 (Q)
+     loops broken at net4 into c3, net2 into c4
+
+   sg13g2_dlhq_1 node order, switching GATE then D, held none
+     level 1  c1 (Db)  c2 (GATE_B)
+     level 2  c3 (GATE_BB)
+     level 3  c4 (net8 net4 net9 net7 qint)
+     level 4  c5 (qint_b)
+     level 5  c6 (Q)
+     loops broken at qint_b into c4
+
+The master latch of ``sg13g2_dfrbp_1`` comes after both clock nets and before the slave, and the two loops that close are the master's feedback through net4 and the slave's through net2. ``tests/test_node_order.py`` reads these orders back from the printed text and checks each node along the clock-to-Q and data-to-Q paths after the gate nets of its devices, except at the two broken edges.
+
+11 Methods on the cells
+=======================
+
+``python -m taucompare motis --cellset sample`` runs the delay points of ``taucompare/characterize/delay.py``, the same stimuli, held pins and loads as the ngspice decks, built from the same CDL reader, by ngspice and by four settings of the solver. The points carry their measures both as deck text and as objects, which the ``motis`` and ``ita`` methods evaluate on their waveforms with the header's thresholds, by straight lines between samples as ``.measure`` does. The delay procedure then reduces the values of every method alike. ``tests/test_methods.py`` gives one point's MOTIS waveforms of CLK and Q to ngspice as PWL sources with the point's own measure text, and the delays and slews agree within 0.002 ps, against a bound of 0.1 ps (the architecture's Table 7).
+
+Each run first relaxes to its state at t = 0 with the inputs held at their t = 0 values, from 0 V on every solved node. Pseudo-time steps start at 1 ps and double each sweep up to 100 us, and each node moves by at most 50 mV a sweep, until no node moves by more than 1 uV in a step. A first cut with a fixed step of 1 ns left net3 of ``sg13g2_dfrbp_1``, which sits between two off devices, moving by 6.9 uV a sweep after 2,000 sweeps, and longer steps without the bound overshot the tables' range (design review, case N2). The run's window is the point's window plus the decks' tail of 10 ps, rounded up to a whole number of steps.
+
+The four settings are ``motis`` at the default step and skip threshold, the same without skipping, ``ita`` at the default step and skip threshold, and ``ita`` without skipping at the finest step. Their figures go to ``build/results/sample_motis.csv``, one row for each figure, point and setting, with ngspice's figure, the error, the step, the threshold, the node updates, the sweeps and the CPU seconds of the point. The error split goes to ``build/results/sample_motis_split.csv``. ``--points ci`` runs the three slew and load pairs of ``motis.ci_points``, which CI runs, and ``--points all`` the whole index.
+
+12 Step and skip threshold
+==========================
+
+``python -m taucompare motis --cellset sample --points all --part defaults`` runs ``ita`` without skipping at halving steps and ``motis`` at the default step at each skip threshold of the study, over the whole delay index of both sample cells. The table below gives the largest and the median change of any delay or transition when the step halves. ``ita`` converges at first order, and at 0.125 ps a halving moves no figure by more than 0.094 ps. That step is the finest step of the configuration, the solver's reference in the error split.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (ps)
+     - Halved (ps)
+     - Largest change (ps)
+     - Median change (ps)
+   * - 1
+     - 0.5
+     - 0.7514
+     - 0.2552
+   * - 0.5
+     - 0.25
+     - 0.3746
+     - 0.1260
+   * - 0.25
+     - 0.125
+     - 0.1875
+     - 0.0628
+   * - 0.125
+     - 0.0625
+     - 0.0938
+     - 0.0314
+
+The table below gives ``motis`` at h = 1 ps against ``ita`` at the finest step, for each skip threshold. The default of 1e-6 V is the largest threshold whose worst error equals the error without skipping, with 2.8 times fewer node updates. From 1e-5 V an output that settles into a large load falls asleep short of its rail, where its move in a step first drops to eps, about eps tau / h below it. At 1e-4 V Q of ``sg13g2_dfrbp_1`` into 0.3 pF stopped 54 mV below the supply, and its next fall crossed 52 ps early. At 1e-3 V a clock inverter fed by the slowest edge never wakes, and the point loses its edge (design review, case N3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - eps (V)
+     - Median error (ps)
+     - Worst error (ps)
+     - Node updates a point
+   * - 0
+     - 0.294
+     - 3.510
+     - 90,916
+   * - 1e-6
+     - 0.294
+     - 3.510
+     - 32,820
+   * - 1e-5
+     - 0.294
+     - -5.505
+     - 26,278
+   * - 1e-4
+     - 0.304
+     - -52.408
+     - 15,500
+   * - 1e-3
+     - no figure
+     - no figure
+     - a lost edge of Q
+
+13 Error split
+==============
+
+The error of a method's figure against ngspice splits in two parts (the architecture's section 5.6). The model error is ``ita`` without skipping at the finest step of 0.125 ps against ngspice, the error of the tables and the grounded capacitances. The solver error is ``motis`` at h = 1 ps and eps = 1e-6 V against that reference, the error of one sweep a step and of skipping. The table below gives both over the 56 points of each arc of the sample's delay index, in ps, the worst being the error of largest magnitude with its sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Figure
+     - Model median
+     - Model worst
+     - Solver median
+     - Solver worst
+   * - ``sg13g2_dfrbp_1``
+     - CLK to Q
+     - ``cell_rise``
+     - -38.00
+     - -78.40
+     - -0.32
+     - -0.80
+   * - ``sg13g2_dfrbp_1``
+     - CLK to Q
+     - ``cell_fall``
+     - -33.95
+     - -46.60
+     - -0.14
+     - -1.02
+   * - ``sg13g2_dfrbp_1``
+     - CLK to Q
+     - ``rise_transition``
+     - -1.90
+     - -6.71
+     - 0.30
+     - 0.42
+   * - ``sg13g2_dfrbp_1``
+     - CLK to Q
+     - ``fall_transition``
+     - -2.99
+     - -3.86
+     - 0.22
+     - 0.37
+   * - ``sg13g2_dfrbp_1``
+     - CLK to Q_N
+     - ``cell_rise``
+     - -32.10
+     - -45.68
+     - 0.39
+     - 1.04
+   * - ``sg13g2_dfrbp_1``
+     - CLK to Q_N
+     - ``cell_fall``
+     - -44.00
+     - -85.04
+     - 0.31
+     - 1.03
+   * - ``sg13g2_dfrbp_1``
+     - CLK to Q_N
+     - ``rise_transition``
+     - -4.15
+     - -8.42
+     - 0.48
+     - 0.87
+   * - ``sg13g2_dfrbp_1``
+     - CLK to Q_N
+     - ``fall_transition``
+     - -10.15
+     - -18.64
+     - 0.44
+     - 0.79
+   * - ``sg13g2_dlhq_1``
+     - GATE to Q
+     - ``cell_rise``
+     - -34.72
+     - -72.14
+     - -0.42
+     - -0.86
+   * - ``sg13g2_dlhq_1``
+     - GATE to Q
+     - ``cell_fall``
+     - -35.79
+     - -54.36
+     - 0.34
+     - 0.73
+   * - ``sg13g2_dlhq_1``
+     - GATE to Q
+     - ``rise_transition``
+     - -1.56
+     - -4.37
+     - 0.30
+     - 0.45
+   * - ``sg13g2_dlhq_1``
+     - GATE to Q
+     - ``fall_transition``
+     - -2.68
+     - -3.12
+     - 0.24
+     - 0.37
+   * - ``sg13g2_dlhq_1``
+     - D to Q
+     - ``cell_rise``
+     - -47.92
+     - -73.74
+     - 2.75
+     - 3.51
+   * - ``sg13g2_dlhq_1``
+     - D to Q
+     - ``cell_fall``
+     - -44.54
+     - -70.17
+     - 0.82
+     - 1.55
+   * - ``sg13g2_dlhq_1``
+     - D to Q
+     - ``rise_transition``
+     - -1.54
+     - -3.48
+     - 0.30
+     - 0.45
+   * - ``sg13g2_dlhq_1``
+     - D to Q
+     - ``fall_transition``
+     - -2.65
+     - -3.05
+     - 0.24
+     - 0.37
+
+The model error dominates. Every delay of the methods is 32 to 48 ps short of ngspice on the median, which is 15 to 20% of the delays, while the transitions lie within a few picoseconds. The grounded node capacitances of section 9 lie a third below the charge that a switching node draws, and that is the likeliest cause. The solver error stays within 1.1 ps on every arc but one. On the data arc of the open latch, ``motis`` lags ``ita`` by up to 3.51 ps at the slowest data slew, where D drives qint through a transmission gate whose two nodes one sweep a step solves one after the other. That is the third prediction of the architecture's section 7.2 and is the same without skipping.
+
+Skipping at the default threshold cut the node updates of a point from 118,864 to 46,127 on ``sg13g2_dfrbp_1`` and from 76,941 to 26,166 on ``sg13g2_dlhq_1``, the means over the 56 and 112 points of each cell, with the figures unchanged. ``ita`` at the default settings made 2.2 sweeps a step on ``sg13g2_dfrbp_1`` and 2.0 on ``sg13g2_dlhq_1``.
+
+14 Cost against ngspice
+=======================
+
+``python -m taucompare bench --cellset sample --part methods`` builds the device tables and node charges afresh, then runs the 168 delay points of the sample by ngspice with no cache and by ``motis`` and ``ita`` at their default settings, on 8 workers. The table below gives the CPU seconds a point. ngspice's are those of its processes, start-up included, and a method's are those of the thread that ran the point, its circuit, kernel run and measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - CPU s a point
+     - Kernel CPU s a point
+     - Cheaper than ngspice
+     - Aim
+   * - ngspice
+     - 1.1794
+     -
+     -
+     -
+   * - ``motis``, h 1 ps, eps 1e-6 V
+     - 0.0314
+     - 0.0157
+     - 37.5 times
+     - 100 times, missed
+   * - ``ita``, h 1 ps, eps 1e-6 V
+     - 0.0447
+     - 0.0322
+     - 26.4 times
+     - 20 times, met
+
+The kernel takes half of a ``motis`` point. The other half is the point's circuit and its measures in Python, so even the kernel alone would be 75 times cheaper than ngspice, short of the aim. The miss stands on the pending list. The tables took 73.1 CPU s and 17.8 s of wall time for the seven geometries, and the charges 2.4 CPU s and 0.6 s.
+
+15 Runs
+=======
+
+The figures of sections 4 and 5, and the largest change of section 7, come from ``python -m pytest -s tests/test_motis_proof.py tests/test_level1_chain.py`` at commit 5c10fb4. The figures of section 6 come from ``python -m pytest tests/test_motis_proof.py`` on copies of that commit with each patch applied, and signoff's faults check caught both faults in ``signoff run signoff/taucompare.toml -D cellset=sample`` on the same code. The figures of section 7 come from five runs of ``python -m taucompare bench --part kernel`` at commit 5c10fb4 on an unloaded machine of 8 cores. The kernel has since taken the table device and the relaxation, and section 7 was not measured again.
+
+The terminal capacitances of section 9 and the orders of section 10 were printed by ``python -m taucompare tables --cellset sample`` and ``python -m taucompare motis --cellset sample --points all`` at commit d70b4f6. The second sources of sections 8, 9 and 11 come from ``tests/test_device_tables.py``, ``tests/test_node_capacitance.py`` and ``tests/test_methods.py`` in the tests of ``.ci/run`` at commit 94e5bf8. The figures of section 12 come from ``python -m taucompare motis --cellset sample --points all --part defaults`` and those of section 13 from ``python -m taucompare motis --cellset sample --points all``, both at commit d70b4f6, whose solver is that of commit 94e5bf8. The figures of section 14 come from ``python -m taucompare bench --cellset sample --part methods`` at commit 94e5bf8, with a load average of 1.57 at its start and no other job running.
