@@ -376,4 +376,4 @@ Stage 5 adds the device tables and node charges of the sample's geometries and t
      - 20.7
      - 21
 
-The device tables of the seven geometries took 81.1 CPU s and 18.2 s of wall time there, 1.30 million DC points, and the charges 2.5 CPU s for 84 points. Table 9 planned about 2.0 million DC points and 300 charge runs, since it counted a geometry's tables over the whole cube rather than the half with the drain above the source. The MOTIS and ITA item ran the nine CI points of the sample by ngspice afresh and by four settings of the methods in 5.2 s. A ``motis`` point of ``sg13g2_dfrbp_1`` at h = 1 ps and eps = 1e-6 V took 48 ms over a mean window of 7.0 ns in ``python -m taucompare motis --cellset sample --points all`` at commit d70b4f6, and an ``ita`` point 66 ms, against the architecture's 50 ms and 250 ms for a window of 3 ns. ``doc/motis.rst``, section 14, gives the cost of a point of each method against ngspice.
+The device tables of the seven geometries took 81.1 CPU s and 18.2 s of wall time there, 1.30 million DC points, and the charges 2.5 CPU s for 84 points. Table 9 planned about 2.0 million DC points and 300 charge runs, since it counted a geometry's tables over the whole cube rather than the half with the drain above the source. The MOTIS and ITA item ran the nine CI points of the sample by ngspice afresh and by four settings of the methods in 5.2 s. A ``motis`` point of ``sg13g2_dfrbp_1`` at h = 1 ps and eps = 1e-6 V took 48 ms of CPU, its circuit, run and measures, over a mean window of 7.0 ns in ``python -m taucompare motis --cellset sample --points all`` at commit 9dfd028, and an ``ita`` point 67 ms, against the architecture's 50 ms and 250 ms for a run of 3 ns. ``doc/motis.rst``, section 14, gives the cost of a point of each method against ngspice.
