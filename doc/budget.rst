@@ -377,3 +377,35 @@ Stage 5 adds the device tables and node charges of the sample's geometries and t
      - 21
 
 The device tables of the seven geometries took 81.1 CPU s and 18.2 s of wall time there, 1.30 million DC points, and the charges 2.5 CPU s for 84 points. Table 9 planned about 2.0 million DC points and 300 charge runs, since it counted a geometry's tables over the whole cube rather than the half with the drain above the source. The MOTIS and ITA item ran the nine CI points of the sample by ngspice afresh and by four settings of the methods in 5.2 s. A ``motis`` point of ``sg13g2_dfrbp_1`` at h = 1 ps and eps = 1e-6 V took 48 ms of CPU, its circuit, run and measures, over a mean window of 7.0 ns in ``python -m taucompare motis --cellset sample --points all`` at commit 9dfd028, and an ``ita`` point 67 ms, against the architecture's 50 ms and 250 ms for a run of 3 ns. ``doc/motis.rst``, section 14, gives the cost of a point of each method against ngspice.
+
+A run of ``.ci/run`` on a clean clone of main at commit 9dfd028, with an empty HOME and no cache, confined to cores 0 and 1 by ``taskset``, gave the minutes below. It ended with CI PASS, 2,280 tests passed with the ten listed misses, and SIGNOFF PASS with the four planted faults caught in 171 s. For 17.6 minutes of its sample item, signoff's faults check of the working tree ran on the other six cores, so the sample's minutes carry that load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Minutes, 2 cores
+     - Budget, 2 cores
+   * - install (apt check, venv, PyPI)
+     - 1.1
+     - 3
+   * - ngspice characterisation of the sample
+     - 46.3
+     - 29
+   * - tests
+     - 5.7
+     - 5
+   * - device tables and node charges
+     - 1.0
+     - 2
+   * - MOTIS and ITA sample
+     - 0.2
+     - 1
+   * - signoff, whole, on the sample
+     - 3.2
+     - 10
+   * - total
+     - 57.5
+     - 50
+
+CI thus ends within the specification's 60 minutes on 2 cores with 2.5 minutes to spare. The items of this stage take 1.2 of them. The sample took 46.3 minutes against 32.1 at commit 2b8ffd7, on a machine that was not otherwise idle, and 44.3 in the two-core run of the review of stages 3b and 4 at commit 6084417, so the margin rests on the sample's setup and hold, which the next issue of the setup and hold search makes cheaper.
