@@ -463,8 +463,6 @@ def methods_bench(arguments):
     """Tables timed on their own, then the same clock-to-Q points by ngspice
     afresh and by motis and ita at their default settings."""
     from . import methods
-    from .measure import Thresholds
-    from .motis.simulator import Motis
     folder, load = fresh_folder(arguments)
     setup = flow.Setup(arguments.config, folder, arguments.workers)
     names = setup.study.cellset(arguments.cellset)
@@ -472,8 +470,7 @@ def methods_bench(arguments):
     setup.write_netlists()
 
     built = methods.build_tables(setup, names)
-    points = {cell.name: methods.chosen_points(cell, setup.study, setup.header, arguments.points) for cell in cells}
-    jobs = [("delay", cell, points[cell.name], cell.outputs) for cell in cells]
+    jobs = methods.delay_jobs(setup, cells, arguments.points)
     simulator = setup.ngspice()
     started = time.perf_counter()
     simulator.batch(jobs)
@@ -481,14 +478,11 @@ def methods_bench(arguments):
 
     settings = methods.Settings.of(setup.study)
     models = methods.cell_models(setup, cells, lambda line: None)
-    thresholds = Thresholds.from_header(setup.header)
     method_records, walls = {}, {}
     for setting in (settings.cheap, settings.iterated):
-        run = Motis(setting, models, thresholds, setup.study)
         started = time.perf_counter()
-        run.batch(jobs)
+        _, method_records[setting.label] = methods.run_setting(setting, models, jobs, setup, lambda line: None)
         walls[setting.label] = time.perf_counter() - started
-        method_records[setting.label] = run.records
     rows = method_costs(simulator.records, method_records)
 
     count = worker_count(setup.study.workers)

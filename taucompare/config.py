@@ -129,6 +129,17 @@ def _positive(value, name, where):
         raise ConfigError(f"{where}: {name} must be positive")
 
 
+def _pairs(pairs, name, shape, where):
+    """A list of one or more pairs of numbers, each a list of two."""
+    if not pairs:
+        raise ConfigError(f"{where}: {name} must hold {shape} pairs")
+    for pair in pairs:
+        if (not isinstance(pair, list) or len(pair) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
+            raise ConfigError(f"{where}: {name} holds {pair!r}, not a {shape} pair")
+    return pairs
+
+
 def _between(value, index):
     """Whether a value lies strictly inside the index and on no grid point."""
     return index[0] < value < index[-1] and value not in index
@@ -163,13 +174,7 @@ def _constraint(table, slew_range, load_range, where):
             raise ConfigError(f"{where}: constraint.resolution_ps {table['resolution_ps']} is not below "
                               f"the width {width} of constraint.{name}")
 
-    pairs = table["unseen"]
-    if not pairs:
-        raise ConfigError(f"{where}: constraint.unseen must hold slew pairs")
-    for pair in pairs:
-        if (not isinstance(pair, list) or len(pair) != 2
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
-            raise ConfigError(f"{where}: constraint.unseen holds {pair!r}, not a [data, clock] slew pair")
+    for pair in _pairs(table["unseen"], "constraint.unseen", "[data, clock] slew", where):
         if not (_between(pair[0], table["data_slews"]) and _between(pair[1], table["clock_slews"])):
             raise ConfigError(f"{where}: constraint.unseen pair {pair} is not between grid points in both axes")
 
@@ -253,13 +258,8 @@ def _motis(table, slews, loads, where):
     if table["relax_sweeps"] < 1:
         raise ConfigError(f"{where}: motis.relax_sweeps must be 1 or more")
 
-    points = table["ci_points"]
-    if not points:
-        raise ConfigError(f"{where}: motis.ci_points must hold [slew, load] pairs")
+    points = _pairs(table["ci_points"], "motis.ci_points", "[slew, load]", where)
     for pair in points:
-        if (not isinstance(pair, list) or len(pair) != 2
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in pair)):
-            raise ConfigError(f"{where}: motis.ci_points holds {pair!r}, not a [slew, load] pair")
         if pair[0] not in slews or pair[1] not in loads:
             raise ConfigError(f"{where}: motis.ci_points pair {pair} is not a point of delay.slews and delay.loads")
     if len({tuple(pair) for pair in points}) != len(points):

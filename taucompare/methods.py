@@ -120,6 +120,26 @@ def chosen_points(cell, study, header, which):
     return chosen
 
 
+def delay_jobs(setup, cells, which):
+    """The simulator jobs of the chosen delay points of some cells."""
+    return [("delay", cell, chosen_points(cell, setup.study, setup.header, which), cell.outputs) for cell in cells]
+
+
+def delay_rows(simulator, jobs, header):
+    """Results rows of the delay jobs as one simulator ran them."""
+    rows = []
+    for (_, cell, points, _), result in zip(jobs, simulator.batch(jobs)):
+        rows += delay.reduce(cell, header, points, result)
+    return rows
+
+
+def run_setting(setting, models, jobs, setup, log):
+    """(rows, run records) of the delay jobs by one setting of the methods."""
+    simulator = Motis(setting, models, Thresholds.from_header(setup.header), setup.study)
+    log(f"running {setting.label} on {sum(len(points) for _, _, points, _ in jobs)} points")
+    return delay_rows(simulator, jobs, setup.header), simulator.records
+
+
 # ---- Comparison ------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
@@ -134,27 +154,17 @@ class Comparison:
 def compare(setup, cells, which, ngspice, log):
     """Clock-to-Q and data-to-Q of some cells by ngspice and by each setting."""
     settings = Settings.of(setup.study)
-    thresholds = Thresholds.from_header(setup.header)
     models = cell_models(setup, cells, log)
-    points = {cell.name: chosen_points(cell, setup.study, setup.header, which) for cell in cells}
+    jobs = delay_jobs(setup, cells, which)
     index = {(cell.name, point.index): (point.values["slew"], point.values["load"],
                                         point.values.get("related_pin", cell.clock))
-             for cell in cells for point in points[cell.name]}
+             for _, cell, points, _ in jobs for point in points}
 
-    def reduced(simulator):
-        results = simulator.batch([("delay", cell, points[cell.name], cell.outputs) for cell in cells])
-        rows = []
-        for cell, result in zip(cells, results):
-            rows += delay.reduce(cell, setup.header, points[cell.name], result)
-        return rows
-
-    reference = reduced(ngspice)
+    reference = delay_rows(ngspice, jobs, setup.header)
     runs, records = {}, {}
     for setting in settings.all():
-        simulator = Motis(setting, models, thresholds, setup.study)
-        log(f"running {setting.label} on {sum(len(found) for found in points.values())} points")
-        runs[setting.label] = (setting, reduced(simulator))
-        records[setting.label] = simulator.records
+        rows, records[setting.label] = run_setting(setting, models, jobs, setup, log)
+        runs[setting.label] = (setting, rows)
 
     frame = motis_error.compare(reference, runs, setup.header.seconds)
     frame = motis_error.attach_work(frame, [record for found in records.values() for record in found], index)
@@ -177,18 +187,12 @@ def defaults(setup, cells, which, log):
     of the study, each against ita at the finest step. Returns (steps, thresholds)
     tables in ps."""
     motis = setup.study.motis
-    thresholds = Thresholds.from_header(setup.header)
     models = cell_models(setup, cells, log)
-    points = {cell.name: chosen_points(cell, setup.study, setup.header, which) for cell in cells}
-    jobs = [("delay", cell, points[cell.name], cell.outputs) for cell in cells]
+    jobs = delay_jobs(setup, cells, which)
 
     def figures(setting):
-        simulator = Motis(setting, models, thresholds, setup.study)
-        log(f"running {setting.label} on {sum(len(found) for found in points.values())} points")
-        rows = []
-        for (_, cell, chosen, _), result in zip(jobs, simulator.batch(jobs)):
-            rows += delay.reduce(cell, setup.header, chosen, result)
-        return figure_table(rows) * setup.header.seconds * 1e12, simulator.records
+        rows, records = run_setting(setting, models, jobs, setup, log)
+        return figure_table(rows) * setup.header.seconds * 1e12, records
 
     steps = [motis.finest_h_ps / 2]
     while steps[-1] < motis.default_h_ps:

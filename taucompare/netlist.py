@@ -205,13 +205,17 @@ def check_loop(netlist, pair, rails=RAILS):
 BANNER = "* " + "-" * 76
 
 
+def device_line(device):
+    """The X instance of a kit device, whose models are subcircuits."""
+    return (f"X{device.name} {' '.join(device.terminals)} {device.model} "
+            f"w={device.w:.6g} l={device.l:.6g} ng={device.ng} m={device.m}")
+
+
 def write_spice(netlist, source):
     """ngspice text of the cell, each kit device an X instance of its subcircuit model."""
     lines = [BANNER, f"* {netlist.name}.sp  ngspice netlist of the kit cell", BANNER,
              f"* Written by python -m taucompare netlists from {source}.",
              f".subckt {netlist.name} {' '.join(netlist.ports)}"]
-    for device in netlist.devices:
-        lines.append(f"X{device.name} {' '.join(device.terminals)} {device.model} "
-                     f"w={device.w:.6g} l={device.l:.6g} ng={device.ng} m={device.m}")
+    lines += [device_line(device) for device in netlist.devices]
     lines += [f".ends {netlist.name}", ""]
     return "\n".join(lines)

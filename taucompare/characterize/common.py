@@ -2,12 +2,11 @@
 # common.py  Simulator interface shared by the procedures
 # ----------------------------------------------------------------------------
 
-import fcntl
 import sys
 import threading
 
 from ..spice import deck as decks
-from ..spice.runner import Cache, run_decks, workers
+from ..spice.runner import Cache, run_decks, runs_lock, workers
 from ..stimulus import Edge, Source
 
 
@@ -111,12 +110,7 @@ class Ngspice:
                 costs.append(self.cost(cell, group))
         order = sorted(range(len(built)), key=lambda number: -costs[number])
 
-        # Another process on the same build folder would empty these run folders
-        # under a running ngspice, so batches of both take turns
-        lock = self.build / "runs" / "batch.lock"
-        lock.parent.mkdir(parents=True, exist_ok=True)
-        with lock.open("w") as held:
-            fcntl.flock(held, fcntl.LOCK_EX)
+        with runs_lock(self.build / "runs"):
             done = run_decks([built[number] for number in order], [folders[number] for number in order], self.kit,
                              self.cache, self.workers)
         ran = [None] * len(built)

@@ -11,10 +11,10 @@ from pathlib import Path
 from ..netlist import RAILS
 from ..spice import deck as decks
 from ..spice.deck import Point, node, render
-from ..spice.runner import SimulationError, run_decks
+from ..spice.runner import SimulationError, run_decks, runs_lock
 from ..stimulus import Edge, Source, Stimulus
 from .devices import DeviceError, geometry
-from .tables import device_netlist, failed_runs, runs_lock, write_device
+from .tables import device_netlist, failed_runs, write_device
 
 TERMINALS = ("D", "G", "S")
 COLUMNS = ("geometry", "model", "w", "l", "ng", "m", "drain_farads", "gate_farads", "source_farads", "deck")

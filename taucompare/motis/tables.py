@@ -2,17 +2,15 @@
 # tables.py  Drain current tables of the device geometries
 # ----------------------------------------------------------------------------
 
-import contextlib
-import fcntl
 import os
 import zipfile
 from pathlib import Path
 
 import numpy as np
 
-from ..netlist import BANNER, Device, Netlist
+from ..netlist import BANNER, Device, Netlist, device_line
 from ..spice.deck import INSTANCE, Deck, Point, node, render
-from ..spice.runner import SimulationError, run_decks
+from ..spice.runner import SimulationError, run_decks, runs_lock
 from ..stimulus import Stimulus
 from .circuit import Grid
 from .devices import DeviceError
@@ -40,11 +38,8 @@ def device_netlist(geometry):
 
 def device_text(geometry):
     netlist = device_netlist(geometry)
-    device = netlist.devices[0]
     return "\n".join([BANNER, f"* {geometry.name}.sp  One transistor of a table geometry", BANNER,
-                      f".subckt {netlist.name} {' '.join(netlist.ports)}",
-                      f"X{device.name} {' '.join(device.terminals)} {device.model} "
-                      f"w={device.w:.6g} l={device.l:.6g} ng={device.ng} m={device.m}",
+                      f".subckt {netlist.name} {' '.join(netlist.ports)}", device_line(netlist.devices[0]),
                       f".ends {netlist.name}", ""])
 
 
@@ -60,16 +55,6 @@ def write_device(folder, geometry):
     partial.write_text(device_text(geometry))
     partial.replace(path)
     return path
-
-
-@contextlib.contextmanager
-def runs_lock(runs):
-    """Two commands on one build folder take turns, since each empties the run folders."""
-    runs = Path(runs)
-    runs.mkdir(parents=True, exist_ok=True)
-    with (runs / "batch.lock").open("w") as held:
-        fcntl.flock(held, fcntl.LOCK_EX)
-        yield
 
 
 def failed_runs(geometries, decks, cache):

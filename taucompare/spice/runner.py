@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import concurrent.futures
+import contextlib
+import fcntl
 import functools
 import hashlib
 import math
@@ -226,6 +228,18 @@ def run_deck(deck, folder, kit, cache=None):
     if cache is not None:
         cache.put(deck, lines)
     return found, record
+
+
+@contextlib.contextmanager
+def runs_lock(runs):
+    """Held while decks run under a folder of run folders. Another command on
+    the same build folder would empty those folders under a running ngspice,
+    so the batches of both take turns."""
+    runs = Path(runs)
+    runs.mkdir(parents=True, exist_ok=True)
+    with (runs / "batch.lock").open("w") as held:
+        fcntl.flock(held, fcntl.LOCK_EX)
+        yield
 
 
 def run_decks(decks, folders, kit, cache, count):
