@@ -38,6 +38,7 @@ study: .venv/ready
 	$(MAKE) signoff CELLSET=all
 	$(PYTHON) -m taucompare tables --cellset sample
 	$(PYTHON) -m taucompare motis --cellset sample --points all
+	$(PYTHON) -m taucompare motis --cellset sample --part tau-sweep
 
 # The motis and ita methods run on the sample's cells in this release
 tables: .venv/ready

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 import time
 from pathlib import Path
@@ -229,6 +230,8 @@ def command_motis(arguments):
     setup.write_netlists()
     if arguments.part == "defaults":
         return motis_defaults(setup, cells, arguments)
+    if arguments.part == "tau-sweep":
+        return motis_tau_sweep(setup, cells, arguments)
     found = methods.compare(setup, cells, arguments.points, setup.ngspice(), log)
 
     settings = found.settings
@@ -247,6 +250,61 @@ def command_motis(arguments):
     found.frame.to_csv(points_path, index=False)
     found.split.to_csv(split_path, index=False)
     print(f"wrote {points_path} and {split_path}")
+    print()
+    return motis_loop(setup, cells, arguments, settings)
+
+
+def reference_tables(setup, cellset):
+    """(results, metastability) tables of the ngspice characterisation of a cell set in the build."""
+    found = []
+    for path in (setup.results_path(cellset), setup.metastability_path(cellset)):
+        if not path.exists():
+            raise CharacterizationError(f"{relative(path)} does not exist, so run python -m taucompare characterize "
+                                        f"--cellset {cellset} first")
+        found.append(pd.read_csv(path, keep_default_na=False, na_values=[""]))
+    return found
+
+
+def motis_loop(setup, cells, arguments, settings):
+    """Setup, hold, tau and the cost of resolution by the methods against ngspice."""
+    from . import methods
+    from .flow import log
+    from .report import loop_error
+    folder = setup.build / "results"
+    paths = {name: folder / f"{arguments.cellset}_motis_{name}.csv" for name in ("constraint", "tau", "resolution")}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+    results, metastability_table = reference_tables(setup, arguments.cellset)
+
+    frame, _ = methods.compare_constraints(setup, cells, arguments.points, results, settings.searched(), log)
+    which = "setup of both data edges at data slew {:g} and clock slew {:g}".format(
+        *setup.study.motis.ci_constraint_pair) if arguments.points == "ci" else "every arc of the constraint index"
+    print(f"setup and hold of {arguments.cellset} by each method, {which}, against ngspice")
+    for line in loop_error.render_constraints(loop_error.constraint_summary(frame)):
+        print(line)
+    for row in frame[frame["stopped"] != ""].itertuples():
+        print(f"stopped: {row.stopped}")
+    print()
+
+    taus, found = methods.compare_tau(setup, cells, metastability_table, settings.timed(), log)
+    print(f"tau of {arguments.cellset} by each method against ngspice, d* the largest fit or check offset that did "
+          "not resolve on its side")
+    for line in loop_error.render_tau(taus):
+        print(line)
+    print()
+
+    cost = methods.resolution_cost(setup, cells, found, metastability_table, log)
+    print(f"cost of resolution: one point {methods.RESOLUTION_DISTANCE:g} s from each method's own balance point "
+          "after a rising D, ngspice's deck with its start-up")
+    print(f"{'cell':<16} {'setting':<28} {'updates':>9} {'CPU s':>8}")
+    for row in cost.itertuples():
+        updates = "" if math.isnan(row.updates) else f"{row.updates:.0f}"
+        print(f"{row.cell:<16} {row.setting:<28} {updates:>9} {row.cpu_s:>8.3f}")
+
+    frame.to_csv(paths["constraint"], index=False)
+    taus.to_csv(paths["tau"], index=False)
+    cost.to_csv(paths["resolution"], index=False)
+    print(f"wrote {', '.join(str(path) for path in paths.values())}")
     return 0
 
 
@@ -294,6 +352,37 @@ def motis_defaults(setup, cells, arguments):
             print(f"{row['eps_v']:>9g} failed: {row['failed']}")
             continue
         print(f"{row['eps_v']:>9g} {row['median_ps']:>12.3f} {row['worst_ps']:>11.3f} {row['updates']:>16.0f}")
+    return 0
+
+
+def motis_tau_sweep(setup, cells, arguments):
+    from . import methods
+    from .flow import log
+    path = setup.build / "results" / f"{arguments.cellset}_motis_tau_sweep.csv"
+    path.unlink(missing_ok=True)
+    _, metastability_table = reference_tables(setup, arguments.cellset)
+    sweep, reference = methods.tau_sweep(setup, cells, metastability_table, log)
+    motis = setup.study.motis
+    for column, against in (("error_pct", "ngspice"), ("solver_error_pct", reference.label)):
+        print(f"error of the cell's tau by motis in percent against {against}, each step h (rows) and skip "
+              f"threshold eps (columns); {methods.RESIDUAL} where a side's fit misses its residual bound and "
+              f"{methods.NOT_MEASURABLE} where a side has no line")
+        for cell in cells:
+            print(cell.name)
+            print(f"{'h ps':>6} " + " ".join(f"{eps:>9g}" for eps in motis.eps_v))
+            for h in motis.h_ps:
+                chosen = sweep[(sweep["cell"] == cell.name) & (sweep["h_ps"] == h)]
+                rows = [chosen[chosen["eps_v"] == eps].iloc[0] for eps in motis.eps_v]
+                print(f"{h:>6g} " + " ".join(f"{methods.NOT_MEASURABLE:>9}" if math.isnan(row[column])
+                                             else f"{row[column]:>8.2f}{row['mark'] or ' '}" for row in rows))
+        for cell, found in methods.largest_within(sweep, column).items():
+            text = "none" if found is None else f"h {found[0]:g} ps and eps {found[1]:g} V"
+            print(f"{cell}: the largest step, and the largest threshold at it, with tau within "
+                  f"{100 * methods.TAU_SHARE:g}% of {against}: {text}")
+        print()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    sweep.to_csv(path, index=False)
+    print(f"wrote {path}")
     return 0
 
 
@@ -386,10 +475,12 @@ def parser():
     one.add_argument("--cellset", choices=CELLSETS, default="sample", help="cells to run (default: sample)")
     one.add_argument("--points", choices=("ci", "all"), default="ci",
                      help="the delay points of motis.ci_points, or every point of the index (default: ci)")
-    one.add_argument("--part", choices=("compare", "defaults"), default="compare",
-                     help="compare runs ngspice and each setting and splits the error, and defaults runs ita at "
-                          "halving steps and motis at each skip threshold, which choose motis.finest_h_ps and "
-                          "motis.default_eps_v (default: compare)")
+    one.add_argument("--part", choices=("compare", "defaults", "tau-sweep"), default="compare",
+                     help="compare runs ngspice and each setting on clock-to-Q, splits the error and then "
+                          "searches setup and hold and measures tau by each method; defaults runs ita at halving "
+                          "steps and motis at each skip threshold, which choose motis.finest_h_ps and "
+                          "motis.default_eps_v; tau-sweep measures tau by motis at every step and threshold of "
+                          "the study (default: compare)")
 
     one = commands.add_parser("tables", help="drain current tables and terminal capacitances of the device "
                                              "geometries of a cell set")

@@ -36,7 +36,7 @@ STUDY = {
     "mtbf": {"clock_hz": float, "data_hz": float, "resolution_ns": float},
     "ita":  {"tolerance_v": float, "max_sweeps": int},
     "motis": {"h_ps": list, "eps_v": list, "default_h_ps": float, "default_eps_v": float, "finest_h_ps": float,
-              "ci_points": list, "relax_step_ns": float, "relax_longest_ns": float, "relax_reach_v": float,
+              "ci_points": list, "ci_constraint_pair": list, "relax_step_ns": float, "relax_longest_ns": float, "relax_reach_v": float,
               "relax_tolerance_v": float, "relax_sweeps": int},
     "tables": {"step_v": float, "margin_v": float, "charge_ramp_ns": float, "charge_settle_ns": float},
 }
@@ -233,7 +233,7 @@ def _steps(values, name, where):
         raise ConfigError(f"{where}: {name} is not sorted in rising order")
 
 
-def _motis(table, slews, loads, where):
+def _motis(table, slews, loads, data_slews, clock_slews, where):
     """The step sizes, skip thresholds, CI points and relaxation of the MOTIS methods."""
     _steps(table["h_ps"], "motis.h_ps", where)
     _steps(table["eps_v"], "motis.eps_v", where)
@@ -264,6 +264,10 @@ def _motis(table, slews, loads, where):
             raise ConfigError(f"{where}: motis.ci_points pair {pair} is not a point of delay.slews and delay.loads")
     if len({tuple(pair) for pair in points}) != len(points):
         raise ConfigError(f"{where}: motis.ci_points names a pair twice")
+    pair, = _pairs([table["ci_constraint_pair"]], "motis.ci_constraint_pair", "[data slew, clock slew]", where)
+    if pair[0] not in data_slews or pair[1] not in clock_slews:
+        raise ConfigError(f"{where}: motis.ci_constraint_pair {pair} is not a pair of constraint.data_slews and "
+                          "constraint.clock_slews")
 
 
 def _tables(table, vdd, where):
@@ -328,6 +332,7 @@ class Motis:
     default_eps_v:     float
     finest_h_ps:       float    # the step of the ita runs that split the error
     ci_points:         tuple    # (slew, load) pairs of the delay index that CI runs
+    ci_constraint_pair: tuple   # (data slew, clock slew) of the setup searches that CI runs
     relax_step_ns:     float    # first pseudo-time step of the relaxation to the state at t = 0
     relax_longest_ns:  float    # its steps double up to this one
     relax_reach_v:     float    # largest move of a node in one of its sweeps
@@ -450,7 +455,8 @@ def load_study(path, kit):
     _metastability(table["metastability"], (slew_low, slew_high), (load_low, load_high), where)
     _mtbf(table["mtbf"], where)
     _ita(table["ita"], where)
-    _motis(table["motis"], delay["slews"], delay["loads"], where)
+    _motis(table["motis"], delay["slews"], delay["loads"], constraint["data_slews"], constraint["clock_slews"],
+           where)
     _tables(table["tables"], header.nom_voltage, where)
 
     corner = table["corner"]
@@ -488,6 +494,7 @@ def _read_motis(table):
         default_h_ps=float(table["default_h_ps"]), default_eps_v=float(table["default_eps_v"]),
         finest_h_ps=float(table["finest_h_ps"]),
         ci_points=tuple(tuple(float(v) for v in pair) for pair in table["ci_points"]),
+        ci_constraint_pair=tuple(float(v) for v in table["ci_constraint_pair"]),
         relax_step_ns=float(table["relax_step_ns"]), relax_longest_ns=float(table["relax_longest_ns"]),
         relax_reach_v=float(table["relax_reach_v"]), relax_tolerance_v=float(table["relax_tolerance_v"]),
         relax_sweeps=table["relax_sweeps"])

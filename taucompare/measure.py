@@ -73,9 +73,7 @@ class DelayMeasure:
         by straight lines between samples as .measure reads them."""
         t = thresholds
         output = waves[self.output]
-        window = (times > self.since) & (times < self.until)
-        span = np.concatenate(([np.interp(self.since, times, output)], output[window],
-                               [np.interp(self.until, times, output)]))
+        span = window(times, output, self.since, self.until)
         end = float(span[-1])
         peak = float(span.max() if self.output_rising else span.min())
         values = {"end": end, "peak": peak}
@@ -89,29 +87,100 @@ class DelayMeasure:
             first, second = t.lower_rise, t.upper_rise
         else:
             first, second = t.upper_fall, t.lower_fall
-        trigger = _crossing_after(times, waves[self.reference], input_share * t.vdd, self.reference_rising,
+        trigger = crossing_after(times, waves[self.reference], input_share * t.vdd, self.reference_rising,
                                   self.since, self.reference)
-        target = _crossing_after(times, output, output_share * t.vdd, self.output_rising, self.since, self.output)
-        slew_from = _crossing_after(times, output, first * t.vdd, self.output_rising, self.since, self.output)
-        slew_to = _crossing_after(times, output, second * t.vdd, self.output_rising, self.since, self.output)
+        target = crossing_after(times, output, output_share * t.vdd, self.output_rising, self.since, self.output)
+        slew_from = crossing_after(times, output, first * t.vdd, self.output_rising, self.since, self.output)
+        slew_to = crossing_after(times, output, second * t.vdd, self.output_rising, self.since, self.output)
         values["delay_ps"] = (target - trigger) * 1e12
         values["slew_ps"] = (slew_to - slew_from) * 1e12
         return values
 
+    @property
+    def tags(self):
+        return (self.tag,)
 
-def _crossing_after(times, volts, level, rising, since, name):
-    """First crossing of a level in one direction after `since`, as .measure with td."""
+    def printed(self, times, waves, thresholds):
+        """{tag: values} of the lines that the deck prints."""
+        return {self.tag: self.evaluate(times, waves, thresholds)}
+
+
+@dataclasses.dataclass(frozen=True)
+class ConstraintMeasure:
+    """End, peak and first and last crossing of an output judged toward one
+    rail, and the crossing of its reference edge, as a setup or hold point
+    prints them."""
+
+    tag:              str
+    output:           str
+    output_rising:    bool
+    since:            float    # s, where the output is judged from
+    until:            float    # s, where its end level is read
+    reference:        str
+    reference_rising: bool
+    reference_since:  float    # s, where the reference crossing is looked for
+
+    def deck(self, index, thresholds):
+        return constraint_measures(index, self.tag, self.output, self.output_rising, self.since, self.until,
+                                   self.reference, self.reference_rising, self.reference_since, thresholds)
+
+    def evaluate(self, times, waves, thresholds):
+        t = thresholds
+        output = waves[self.output]
+        span = window(times, output, self.since, self.until)
+        end = float(span[-1])
+        peak = float(span.max() if self.output_rising else span.min())
+        values = {"end": end, "peak": peak}
+        band = (1 - RAIL_BAND if self.output_rising else RAIL_BAND) * t.vdd
+        output_volts = (t.output_rise if self.output_rising else t.output_fall) * t.vdd
+        toward = (lambda value, level: value > level) if self.output_rising else (lambda value, level: value < level)
+        if not (toward(end, band) and toward(peak, output_volts)):
+            return values
+
+        # As the deck, the output's crossings run on past the judged window
+        input_volts = (t.input_rise if self.reference_rising else t.input_fall) * t.vdd
+        first = crossing_after(times, output, output_volts, self.output_rising, self.since, self.output)
+        last = crossing_after(times, output, output_volts, self.output_rising, self.since, self.output, last=True)
+        reference = crossing_after(times, waves[self.reference], input_volts, self.reference_rising,
+                                    self.reference_since, self.reference)
+        values |= {"first_ps": first * 1e12, "last_ps": last * 1e12, "reference_ps": reference * 1e12}
+        return values
+
+    @property
+    def tags(self):
+        return (self.tag,)
+
+    def printed(self, times, waves, thresholds):
+        return {self.tag: self.evaluate(times, waves, thresholds)}
+
+
+def window(times, volts, since, until):
+    """Samples of a waveform from `since` to `until`, with its values at both ends
+    by straight lines, over which .measure takes a maximum or minimum."""
+    inside = (times > since) & (times < until)
+    return np.concatenate(([np.interp(since, times, volts)], volts[inside], [np.interp(until, times, volts)]))
+
+
+def crossing_after(times, volts, level, rising, since, name, last=False, until=None):
+    """First crossing of a level after `since`, or the last with `last`, in one
+    direction or in either where `rising` is None, as .measure with td, and
+    before `until` where one is given, as .measure with to."""
     # From the last sample before `since` that lies off the level, which
     # keeps the side of a sample on the level as the whole waveform gives it
     start = max(int(np.searchsorted(times, since, side="right")) - 1, 0)
     while start > 0 and volts[start] == level:
         start -= 1
     found, direction = crossings(times[start:], volts[start:], level)
-    chosen = found[(direction == rising) & (found >= since)]
-    if len(chosen) == 0:
-        raise MeasureError(f"{name} never {'rises' if rising else 'falls'} through {level:.4g} V after "
-                           f"{since * 1e9:.4f} ns")
-    return float(chosen[0])
+    chosen = found >= since
+    if rising is not None:
+        chosen &= direction == rising
+    if until is not None:
+        chosen &= found <= until
+    found = found[chosen]
+    if len(found) == 0:
+        way = "crosses" if rising is None else "rises" if rising else "falls"
+        raise MeasureError(f"{name} never {way} through {level:.4g} V after {since * 1e9:.4f} ns")
+    return float(found[-1] if last else found[0])
 
 
 def delay_measures(index, tag, reference, reference_rising, output, output_rising, since, until, thresholds):

@@ -4,18 +4,20 @@
 
 import dataclasses
 import math
+import shutil
 import time
 
 import pandas as pd
 
-from .characterize import delay
-from .characterize.common import CharacterizationError
+from .characterize import constraint, delay, metastability
+from .characterize.common import CharacterizationError, Ngspice
 from .measure import Thresholds
 from .motis import charges, order, tables
 from .motis.cell import CellModel
 from .motis.devices import geometries
+from .motis.circuit import MotisError
 from .motis.simulator import Motis, Setting
-from .report import motis_error
+from .report import loop_error, motis_error
 from .spice.runner import Cache, workers as worker_count
 
 PICOSECOND = 1e-12
@@ -38,6 +40,14 @@ class Settings:
                    Setting("ita", motis.finest_h_ps * PICOSECOND, 0.0))
 
     def all(self):
+        return dict.fromkeys((self.cheap, self.unskipped, self.iterated, self.reference))
+
+    def searched(self):
+        """The settings whose setup and hold are searched: each method at the default step and threshold."""
+        return dict.fromkeys((self.cheap, self.iterated))
+
+    def timed(self):
+        """The settings whose tau is measured: those searched, motis without skipping and the solver's reference."""
         return dict.fromkeys((self.cheap, self.unskipped, self.iterated, self.reference))
 
 
@@ -219,3 +229,194 @@ def defaults(setup, cells, which, log):
                                "updates": sum(record["updates"] for record in records) / len(records),
                                "failed": ""})
     return pd.DataFrame(step_rows), pd.DataFrame(threshold_rows)
+
+
+# ---- Setup and hold --------------------------------------------------------
+
+def constraint_arcs(cells, study, which):
+    """The arcs that the methods search: setup of both data edges at
+    motis.ci_constraint_pair, or every arc of the constraint index."""
+    if which == "all":
+        return [arc for cell in cells for arc in constraint.arcs(cell, study)]
+    if which != "ci":
+        raise CharacterizationError(f"points {which!r} are neither all nor ci")
+    return [arc for cell in cells for arc in constraint.arcs(cell, study, [study.motis.ci_constraint_pair])
+            if arc.kind == "setup"]
+
+
+def checked_setting(setting, names):
+    """A Setting, or one of (method, h, eps), whose errors name the data edges that it was meant for."""
+    if isinstance(setting, Setting):
+        return setting
+    try:
+        return Setting(*setting)
+    except MotisError as error:
+        raise CharacterizationError(f"{', '.join(names)}: {error}") from None
+
+
+def search_constraints(setting, models, arcs, setup, log):
+    """({arc: s}, {arc: reason of a stopped search}, run records) of some arcs by one setting."""
+    setting = checked_setting(setting, dict.fromkeys(f"{arc.cell.name} {arc.cell.data} "
+                                                     f"{'rise' if arc.rising else 'fall'}" for arc in arcs))
+    simulator = Motis(setting, models, Thresholds.from_header(setup.header), setup.study)
+    log(f"searching {len(arcs)} setup and hold arcs by {setting.label}")
+    stopped = {}
+    values = constraint.search_arcs(arcs, setup.study, setup.header, simulator, log=log, stopped=stopped)
+    return values, stopped, simulator.records
+
+
+def compare_constraints(setup, cells, which, reference, settings, log):
+    """One row an arc and setting, against the ngspice rows of `reference`."""
+    models = cell_models(setup, cells, log)
+    arcs = constraint_arcs(cells, setup.study, which)
+    table = loop_error.reference_constraints(reference)
+    frames, records = [], {}
+    for setting in settings:
+        values, stopped, records[setting.label] = search_constraints(setting, models, arcs, setup, log)
+        frames.append(loop_error.constraint_frame(values, stopped, setting, table, setup.header.seconds))
+    return pd.concat(frames, ignore_index=True), records
+
+
+# ---- Tau -------------------------------------------------------------------
+
+def whole_steps(setting, study, names):
+    """Whether h divides the metastability window, which must hold a whole number of steps."""
+    window = study.metastability.window_ns * 1e-9
+    steps = window / setting.h
+    if abs(steps - round(steps)) > 1e-6 * steps:
+        raise CharacterizationError(f"{', '.join(names)} ({setting.label}): the step does not divide the "
+                                    f"metastability window of {study.metastability.window_ns:g} ns")
+
+
+def measure_tau(setting, models, cells, setup, log):
+    """({cell name: metastability Result}, run records) by one setting, whose
+    balance points are searched at eps = 0 and the same step."""
+    names = [edge.name for cell in cells for edge in metastability.data_edges(cell)]
+    setting = checked_setting(setting, names)
+    whole_steps(setting, setup.study, names)
+    thresholds = Thresholds.from_header(setup.header)
+    simulator = Motis(setting, models, thresholds, setup.study)
+    balancing = None
+    if setting.eps > 0:
+        balancing = Motis(Setting(setting.method, setting.h, 0.0), models, thresholds, setup.study)
+    log(f"measuring tau of {', '.join(cell.name for cell in cells)} by {setting.label}")
+    results = metastability.characterize_cells(cells, setup.study, setup.header, simulator, balancing)
+    return results, simulator.records + ([] if balancing is None else balancing.records)
+
+
+def compare_tau(setup, cells, reference, settings, log):
+    """One row a side, data edge, cell and setting, against ngspice's metastability table."""
+    models = cell_models(setup, cells, log)
+    frames, results = [], {}
+    for setting in settings:
+        results[setting], _ = measure_tau(setting, models, cells, setup, log)
+        frames.append(loop_error.tau_frame(results[setting], setup.study, setting, reference))
+    return pd.concat(frames, ignore_index=True), results
+
+
+TAU_SHARE = 0.05    # the study's bound of tau against ngspice
+
+
+# Marks of a cell's tau in the sweep
+FITTED         = ""     # every side fitted within its residual bound
+RESIDUAL       = "r"    # every side has a line, and one misses its residual bound
+NOT_MEASURABLE = "n"    # a side has no line
+
+
+def cell_taus(frame):
+    """{(setting, cell): (tau in ps, mark, largest d* in s or NaN, first error or "")}
+    of a tau_frame, tau the largest over the sides with a line and NaN where one has none."""
+    found = {}
+    for (label, cell), group in frame.groupby(["setting", "cell"], sort=False):
+        errors = [text for text in group["error"] if isinstance(text, str) and text]
+        lined = group["tau_ps"].notna().all()
+        mark = FITTED if not errors else RESIDUAL if lined else NOT_MEASURABLE
+        tau = group["tau_ps"].max() if lined else math.nan
+        found[(label, cell)] = (tau, mark, group["d_star_s"].max(), errors[0] if errors else "")
+    return found
+
+
+def tau_sweep(setup, cells, reference, log):
+    """One row a cell and motis setting of the study's steps and thresholds:
+    the cell's tau against ngspice's and against ita at the finest step."""
+    settings = Settings.of(setup.study)
+    motis = setup.study.motis
+    chosen = [Setting("motis", h * PICOSECOND, eps) for h in motis.h_ps for eps in motis.eps_v]
+    frame, _ = compare_tau(setup, cells, reference, [settings.reference, *chosen], log)
+    taus = cell_taus(frame)
+    rows = []
+    for setting in chosen:
+        for cell in cells:
+            tau, mark, d_star, error = taus[(setting.label, cell.name)]
+            ngspice = frame[frame["cell"] == cell.name]["ngspice_cell_tau_ps"].iloc[0]
+            finest, finest_mark, _, _ = taus[(settings.reference.label, cell.name)]
+            if finest_mark != FITTED:
+                raise CharacterizationError(f"{cell.name}: {settings.reference.label}, the solver's reference, gives "
+                                            "no tau within the fit's bounds")
+            rows.append({"cell": cell.name, "method": setting.method, "h_ps": setting.h / PICOSECOND,
+                         "eps_v": setting.eps, "tau_ps": tau, "mark": mark, "ngspice_tau_ps": ngspice,
+                         "error_pct": 100 * (tau - ngspice) / ngspice, "finest_tau_ps": finest,
+                         "solver_error_pct": 100 * (tau - finest) / finest, "d_star_s": d_star, "error": error})
+    return pd.DataFrame(rows), settings.reference
+
+
+def largest_within(sweep, column, share=TAU_SHARE):
+    """{cell: (h, eps) of the largest step, then the largest threshold at it, whose tau
+    lies within `share` by `column`, or None where no setting does}."""
+    found = {}
+    for cell, group in sweep.groupby("cell", sort=False):
+        inside = group[(group["mark"] == FITTED) & (group[column].abs() <= 100 * share)]
+        if inside.empty:
+            found[cell] = None
+            continue
+        best = inside.sort_values(["h_ps", "eps_v"]).iloc[-1]
+        found[cell] = (float(best["h_ps"]), float(best["eps_v"]))
+    return found
+
+
+# ---- Cost of resolution ----------------------------------------------------
+
+RESOLUTION_DISTANCE = 1e-15    # s from balance, on the new side of a rising D
+
+
+def resolution_cost(setup, cells, results, reference, log):
+    """Node updates and CPU seconds of one point at RESOLUTION_DISTANCE from each
+    method's own balance point, and ngspice's CPU seconds for its own, run afresh.
+
+    `results` is {Setting: {cell name: Result}} and `reference` the ngspice
+    metastability table, whose balance points it takes.
+    """
+    models = cell_models(setup, cells, log)
+    thresholds = Thresholds.from_header(setup.header)
+    rows = []
+    for setting, found in results.items():
+        simulator = Motis(setting, models, thresholds, setup.study)
+        for cell in cells:
+            edge = metastability.DataEdge(cell, True)
+            balance = found[cell.name].balances[edge]
+            metastability.simulate([(edge, "new", balance.at("new", RESOLUTION_DISTANCE))], setup.study,
+                                   setup.header, simulator)
+            record, = simulator.records[-1:]
+            rows.append({"cell": cell.name, "setting": setting.label, "updates": record["updates"],
+                         "cpu_s": record["cpu_s"], "steps": record["steps"]})
+
+    # ngspice in a folder of its own, so that no cached deck stands in for a run
+    folder = setup.build / "motis" / "resolution"
+    if folder.exists():
+        shutil.rmtree(folder)
+    ngspice = Ngspice(setup.kit, setup.study, setup.header, setup.netlists, setup.netlist_paths, folder)
+    for cell in cells:
+        chosen = reference[(reference["cell"] == cell.name) & (reference["data_edge"] == "rise")]
+        if chosen.empty:
+            raise CharacterizationError(f"the ngspice metastability table has no balance point of {cell.name}")
+        offset = float(chosen["balance_ps"].iloc[0]) * PICOSECOND
+        edge = metastability.DataEdge(cell, True)
+        balance = metastability.Balance(edge, offset + RESOLUTION_DISTANCE / 2, offset - RESOLUTION_DISTANCE / 2)
+        metastability.simulate([(edge, "new", balance.at("new", RESOLUTION_DISTANCE))], setup.study, setup.header,
+                               ngspice)
+        record = ngspice.records[-1]
+        if record["cached"]:
+            raise CharacterizationError(f"{cell.name}: the ngspice point of the cost of resolution came from a cache")
+        rows.append({"cell": cell.name, "setting": "ngspice", "updates": math.nan, "cpu_s": record["cpu_s"],
+                     "steps": math.nan})
+    return pd.DataFrame(rows)

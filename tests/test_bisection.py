@@ -249,3 +249,65 @@ def test_search_runs_once():
     lockstep([found], Fake(), widenings=0)
     with pytest.raises(ValueError, match="has already run"):
         lockstep([found], Fake(), widenings=0)
+
+
+# ---- Undecided points ------------------------------------------------------
+
+class Undecided(Fake):
+    """The Fake, whose points between `low` and the threshold are undecided."""
+
+    def __init__(self, low, direction=1):
+        super().__init__(direction)
+        self.low = low
+
+    def __call__(self, requests):
+        verdicts = super().__call__(requests)
+        return [Verdict(None, "Q unresolved") if self.low <= self.direction * offset < self.threshold else verdict
+                for (_, offset), verdict in zip(requests, verdicts)]
+
+
+@pytest.mark.parametrize("direction", (1, -1))
+def test_an_undecided_midpoint_stops_its_search_there(direction):
+    found = search(direction, 64.0, 0.0)
+    with pytest.raises(SearchError) as error:
+        lockstep([found], Undecided(30.0, direction), widenings=1)
+    assert found.rounds == 2 and found.value is None
+    assert found.seen[-1] == (direction * 32.0, None, "Q unresolved")
+    assert f"the point at {direction * 32.0!r} is undecided, so the search stops there" in str(error.value)
+    assert f"{direction * 32.0!r} undecided (Q unresolved)" in str(error.value)
+
+
+def test_an_undecided_end_stops_its_search_before_any_bisection():
+    found = search(1, 64.0, 32.0)
+    with pytest.raises(SearchError) as error:
+        lockstep([found], Undecided(30.0), widenings=1)
+    assert found.rounds == 1 and len(found.seen) == 2
+    assert "the point at 32.0 is undecided" in str(error.value)
+
+
+def test_a_search_beside_an_undecided_one_finishes():
+    stopped, finished = search(1, 64.0, 0.0, name="stopped"), search(1, 64.0, 0.0, name="finished")
+    evaluate = Undecided(30.0)
+
+    def split(requests):
+        verdicts = evaluate(requests)
+        return [verdict if item.name == "stopped" else Verdict(offset >= THRESHOLD, "")
+                for (item, offset), verdict in zip(requests, verdicts)]
+
+    with pytest.raises(SearchError) as error:
+        lockstep([stopped, finished], split, widenings=1)
+    assert error.value.values == {"finished": EXPECTED}
+    assert set(error.value.failures) == {"stopped"}
+
+
+# The search visits 32, 48, 40, 36, 38 and then 37, the last midpoint below the threshold
+def test_a_band_that_holds_the_last_midpoint_stops_the_search():
+    found = search(1, 64.0, 0.0)
+    with pytest.raises(SearchError):
+        lockstep([found], Undecided(37.0), widenings=1)
+    assert [offset for offset, _, _ in found.seen] == [64.0, 0.0, 32.0, 48.0, 40.0, 36.0, 38.0, 37.0]
+
+
+def test_a_band_just_past_the_last_midpoint_leaves_the_search_its_value():
+    found = search(1, 64.0, 0.0)
+    assert lockstep([found], Undecided(math.nextafter(37.0, 38.0)), widenings=1) == {found.name: EXPECTED}

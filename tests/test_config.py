@@ -197,9 +197,10 @@ def between(index, lower):
 
 
 def with_grids(tmp_path, data, clock, pairs):
-    """A copy with both constraint indexes and the unseen pairs replaced."""
+    """A copy with both constraint indexes, the unseen pairs and the CI pair replaced."""
     path = changed(tmp_path, STUDY, "constraint.data_slews", data)
     path = changed(tmp_path, path, "constraint.clock_slews", clock)
+    path = changed(tmp_path, path, "motis.ci_constraint_pair", [data[0], clock[0]])
     return changed(tmp_path, path, "constraint.unseen", pairs)
 
 
@@ -772,6 +773,7 @@ def test_study_carries_the_motis_settings(study):
     assert (motis.default_h_ps, motis.default_eps_v, motis.finest_h_ps) == \
         (MOTIS["default_h_ps"], MOTIS["default_eps_v"], MOTIS["finest_h_ps"])
     assert motis.ci_points == tuple(tuple(pair) for pair in MOTIS["ci_points"])
+    assert motis.ci_constraint_pair == tuple(MOTIS["ci_constraint_pair"])
     assert (motis.relax_step_ns, motis.relax_tolerance_v, motis.relax_sweeps) == \
         (MOTIS["relax_step_ns"], MOTIS["relax_tolerance_v"], MOTIS["relax_sweeps"])
     assert (motis.relax_longest_ns, motis.relax_reach_v) == (MOTIS["relax_longest_ns"], MOTIS["relax_reach_v"])
@@ -941,6 +943,17 @@ BROKEN_MOTIS = [
     ("ci_bare_value",            "motis.ci_points",         pair_plus(SLEW),                      "motis.ci_points"),
     ("ci_text_value",            "motis.ci_points",         pair_plus([str(SLEW), LOAD]),         "motis.ci_points"),
     ("ci_boolean_value",         "motis.ci_points",         pair_plus([SLEW, True]),              "motis.ci_points"),
+
+    # CI pair of the setup searches
+    ("ci_pair_missing",          "motis.ci_constraint_pair", DROP,                   "motis.ci_constraint_pair"),
+    ("ci_pair_data_off_index",   "motis.ci_constraint_pair", [DATA[1] * (1 + PAST), CLOCK[1]],
+     "motis.ci_constraint_pair"),
+    ("ci_pair_clock_off_index",  "motis.ci_constraint_pair", [DATA[1], CLOCK[1] * (1 + PAST)],
+     "motis.ci_constraint_pair"),
+    ("ci_pair_swapped",          "motis.ci_constraint_pair", [CLOCK[1], DATA[1]],    "motis.ci_constraint_pair"),
+    ("ci_pair_one_value",        "motis.ci_constraint_pair", [DATA[1]],              "motis.ci_constraint_pair"),
+    ("ci_pair_text",             "motis.ci_constraint_pair", [str(DATA[1]), CLOCK[1]], "motis.ci_constraint_pair"),
+    ("ci_pair_nested",           "motis.ci_constraint_pair", [[DATA[1], CLOCK[1]]],  "motis.ci_constraint_pair"),
 ]
 
 

@@ -4,15 +4,17 @@
 
 import dataclasses
 import math
+import types
 
 import pytest
 
 from conftest import FLOP, LATCH
 from taucompare.characterize import constraint
 from taucompare.characterize.bisection import SearchError
-from taucompare.characterize.common import CharacterizationError
+from taucompare.characterize.common import (UNRESOLVED_ERROR, UNRESOLVED_FAILS, UNRESOLVED_STOPS,
+                                            CharacterizationError)
 from taucompare.characterize.constraint import Arc, Judgement, judge
-from taucompare.measure import MeasureError, Thresholds
+from taucompare.measure import MeasureError, Outcome, Thresholds
 from taucompare.spice.runner import SimulationError
 
 PS = 1e-12
@@ -707,3 +709,99 @@ def test_point_without_its_crossings_names_arc_and_offset(header, study, cells):
 def test_arc_off_the_index_has_no_wave(cells, study):
     with pytest.raises(CharacterizationError, match="off the constraint index"):
         constraint.waves(constraint.arcs(cells[FLOP], study, [study.unseen[0]]), study)
+
+
+# ---- Unresolved points by the simulator's kind -----------------------------
+
+class Hanging(Threshold):
+    """The Threshold simulator, whose Q hangs between its rails from `hung_from`
+    up to the passing offset, under one rule for unresolved points."""
+
+    def __init__(self, header, study, passing_from, hung_from, rule, label="motis h 1 ps eps 1e-06 V"):
+        super().__init__(header, study, passing_from)
+        self.hung_from, self.on_unresolved, self.label = hung_from, rule, label
+
+    def batch(self, jobs):
+        found = super().batch(jobs)
+        for (_, _, points, _), results in zip(jobs, found):
+            for point in points:
+                offset, name = point.values["offset"], point.values["arc"]
+                if self.hung_from(name) <= offset < self.passing_from(name):
+                    results[point.index] = {"judged": {"end": 0.6, "peak": 0.6}}
+        return found
+
+
+def unresolved_verdict():
+    return constraint.Verdict(False, "Q unresolved", outcome=Outcome.UNRESOLVED)
+
+
+@pytest.mark.parametrize("rule, expected", [
+    (UNRESOLVED_FAILS, (False, "Q unresolved")),
+    (UNRESOLVED_STOPS, (None, "Q unresolved under motis h 1 ps eps 1e-06 V")),
+])
+def test_an_unresolved_point_fails_or_stops_by_the_simulator(cells, rule, expected):
+    simulator = types.SimpleNamespace(on_unresolved=rule, label="motis h 1 ps eps 1e-06 V")
+    arc = Arc(cells[FLOP], "setup", True, 0.08, 0.07)
+    assert constraint.decided(arc, 12e-12, unresolved_verdict(), simulator) == expected
+
+
+def test_an_unresolved_point_of_a_method_without_skipping_names_cell_edge_method_h_and_eps(cells):
+    simulator = types.SimpleNamespace(on_unresolved=UNRESOLVED_ERROR, label="ita h 1 ps eps 0 V")
+    arc = Arc(cells[FLOP], "setup", False, 0.08, 0.07)
+    with pytest.raises(CharacterizationError) as error:
+        constraint.decided(arc, 12e-12, unresolved_verdict(), simulator)
+    for word in ("sg13g2_dfrbp_1", "D", "setup_rising", "fall_constraint", "12.0000 ps", "ita", "h 1 ps",
+                 "eps 0 V", "cannot leave a point unresolved"):
+        assert word in str(error.value)
+
+
+@pytest.mark.parametrize("rule", [UNRESOLVED_FAILS, UNRESOLVED_STOPS, UNRESOLVED_ERROR])
+@pytest.mark.parametrize("outcome", [Outcome.CAPTURED, Outcome.KEPT, Outcome.RETURNED, None])
+def test_a_decided_point_passes_through_under_every_rule(cells, rule, outcome):
+    simulator = types.SimpleNamespace(on_unresolved=rule, label="motis h 1 ps eps 0 V")
+    arc = Arc(cells[FLOP], "hold", True, 0.08, 0.07)
+    for passed in (True, False):
+        verdict = constraint.Verdict(passed, "Q said so", outcome=outcome)
+        assert constraint.decided(arc, 0.0, verdict, simulator) == (passed, "Q said so")
+
+
+def test_judge_carries_the_outcome(thresholds):
+    judged = Judgement("Q", True, 0.0, 1e-9, "CLK", True, 0.0, False)
+    assert judge({"end": 0.6, "peak": 0.6}, judged, thresholds).outcome is Outcome.UNRESOLVED
+    assert judge({"end": 0.0, "peak": 0.0}, judged, thresholds).outcome is Outcome.KEPT
+
+
+def hanging_wave(cells):
+    cell = cells[FLOP]
+    return [Arc(cell, "setup", True, 0.0186, 0.0186), Arc(cell, "setup", False, 0.0186, 0.0186)]
+
+
+def test_a_search_that_meets_an_unresolved_point_stops_and_the_others_finish(header, study, cells):
+    wave = hanging_wave(cells)
+    targets = {wave[0].name: 123.456 * PS, wave[1].name: -42.0 * PS}
+    hung = {wave[0].name: 0.0, wave[1].name: math.inf}
+    simulator = Hanging(header, study, lambda name: targets[name], lambda name: hung[name], UNRESOLVED_STOPS)
+    stopped = {}
+    found = constraint.search_arcs(wave, study, header, simulator, stopped=stopped)
+    assert set(found) == {wave[1]} and 0 <= found[wave[1]] - targets[wave[1].name] <= study.resolution_ps * PS
+    assert set(stopped) == {wave[0]}
+    assert "undecided, so the search stops there" in stopped[wave[0]]
+    assert "Q unresolved under motis h 1 ps eps 1e-06 V" in stopped[wave[0]]
+
+
+def test_a_stopped_search_raises_where_no_list_is_kept(header, study, cells):
+    wave = hanging_wave(cells)
+    simulator = Hanging(header, study, lambda name: 100 * PS, lambda name: 0.0, UNRESOLVED_STOPS)
+    with pytest.raises(SearchError) as error:
+        constraint.search_arcs(wave, study, header, simulator)
+    assert set(error.value.failures) == {arc.name for arc in wave}
+
+
+def test_an_unresolved_point_fails_an_ngspice_search_as_before(header, study, cells):
+    wave = hanging_wave(cells)
+    simulator = Hanging(header, study, lambda name: 100 * PS, lambda name: 0.0, UNRESOLVED_FAILS, "ngspice")
+    stopped = {}
+    found = constraint.search_arcs(wave, study, header, simulator, stopped=stopped)
+    assert stopped == {}
+    for arc in wave:
+        assert 0 <= found[arc] - 100 * PS <= study.resolution_ps * PS

@@ -7,17 +7,22 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import FLOP, LATCH
 from taucompare.characterize import metastability
 from taucompare.characterize.bisection import SearchError
+from taucompare.characterize.common import (UNRESOLVED_ERROR, UNRESOLVED_FAILS, UNRESOLVED_STOPS,
+                                            CharacterizationError)
 from taucompare.characterize.metastability import (Balance, Check, Fit, MetastabilityError, Result, Tail, check,
                                                    data_edges, edge_window, failure_window, fit_line, growth_tau,
                                                    judged, lag_span, lags, line, loop_until, mtbf, read,
                                                    settling_inside, side_lag, t0)
 from taucompare.config import Mtbf
 from taucompare.measure import Thresholds
+from taucompare.motis.simulator import Setting
+from taucompare.report import loop_error
 from taucompare.report import metastability as report
 from taucompare.spice.deck import Deck
 from taucompare.spice.runner import SimulationError, parse
@@ -70,6 +75,10 @@ class Fake:
     data edge comes before its balance point, its pair crosses half the supply
     on the line, and Q follows one lag later. Within `hung` of the balance
     point the pair still hangs when its search ends."""
+
+    label            = "the fake simulator"
+    on_unresolved    = UNRESOLVED_FAILS
+    lists_other_side = False
 
     def __init__(self, vdd, always_new=False, never_new=False, raise_in_call=None, hung=0.0):
         self.vdd, self.always_new, self.never_new, self.raise_in_call = vdd, always_new, never_new, raise_in_call
@@ -696,7 +705,7 @@ def test_unresolved_point_stops_the_balance_search(study, header, edges):
     assert name in {edge.name for edge in edges}
     assert abs(offset - BEHAVIOUR[name].balance) < 1e-16
     assert error.value.args == (f"{name} balance search at offset {offset!r} s: the loop pair net4 and net6 ended "
-                                f"at {HUNG:g} V, within half the supply, so the point is unresolved",)
+                                f"at {HUNG:g} V under the fake simulator, within half the supply, so the point is unresolved",)
 
 
 # A balance point 1e-17 s off puts the nearest point of one side on the made-up balance point
@@ -711,7 +720,7 @@ def test_unresolved_tail_point_fails_by_name(study, header, edges, side, shift):
         metastability.tails(balances, study.metastability.fit_offsets, study, header, fake)
     assert fake.unresolved == [(edge.name, offset)]
     assert error.value.args == (f"{edge.name} {side} side at offset {offset!r} s: the loop pair net4 and net6 "
-                                f"ended at {HUNG:g} V, within half the supply, so the point is unresolved",)
+                                f"ended at {HUNG:g} V under the fake simulator, within half the supply, so the point is unresolved",)
 
 
 @pytest.mark.parametrize("shift, side", ((-5e-17, "new"), (5e-17, "old")))
@@ -1508,3 +1517,129 @@ def test_moves_fail_for_a_cell_absent_from_the_summary(written, results):
 def test_mtbf_plot_is_written(results, tmp_path):
     path = report.plot_mtbf(results[FLOP], SCENARIO, tmp_path / "figures" / "mtbf.png", PROVENANCE[0])
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# ---- Points that a MOTIS method did not resolve on their side --------------
+
+class Skipping(Fake):
+    """The Fake under a method with skipping: a hung pair and a pair on the
+    wrong side are the method's misses, listed toward d*(eps)."""
+
+    label            = "motis h 1 ps eps 1e-06 V"
+    on_unresolved    = UNRESOLVED_STOPS
+    lists_other_side = True
+
+
+class Unskipped(Skipping):
+    on_unresolved = UNRESOLVED_ERROR
+    label         = "motis h 1 ps eps 0 V"
+
+
+def test_points_that_hang_are_listed_and_d_star_is_the_largest(study, header, edges):
+    edge = edges[1]
+    made_up = BEHAVIOUR[edge.name].balance
+    balances = {edge: Balance(edge, made_up + 0.5e-19, made_up - 0.5e-19)}
+    found = metastability.tails(balances, study.metastability.fit_offsets, study, header,
+                                Skipping(header.nom_voltage, hung=2e-16))
+    for side in metastability.SIDES:
+        tail = found[(edge, side)]
+        assert tail.missed == (1e-17, 1e-16) and tail.d_star == 1e-16
+        assert tail.resolutions[:2] == (None, None) and None not in tail.resolutions[2:]
+
+
+@pytest.mark.parametrize("shift, side", ((-5e-17, "new"), (5e-17, "old")))
+def test_a_point_on_the_other_side_is_listed_under_a_motis_method(study, header, edges, shift, side):
+    edge = edges[0]
+    made_up = BEHAVIOUR[edge.name].balance + shift
+    balances = {edge: Balance(edge, made_up + 0.5e-19, made_up - 0.5e-19)}
+    found = metastability.tails(balances, study.metastability.fit_offsets, study, header,
+                                Unskipped(header.nom_voltage))
+    assert found[(edge, side)].d_star == 1e-17
+    assert found[(edge, "old" if side == "new" else "new")].d_star is None
+
+
+def test_a_hung_point_of_a_method_without_skipping_fails_by_method(study, header, edges):
+    edge = edges[1]
+    made_up = BEHAVIOUR[edge.name].balance
+    balances = {edge: Balance(edge, made_up + 0.5e-19, made_up - 0.5e-19)}
+    with pytest.raises(MetastabilityError, match="under motis h 1 ps eps 0 V, within half the supply"):
+        metastability.tails(balances, study.metastability.fit_offsets, study, header,
+                            Unskipped(header.nom_voltage, hung=2e-16))
+
+
+def test_a_balance_search_that_meets_a_hung_point_under_skipping_stops_by_method(study, header, edges):
+    with pytest.raises(SearchError) as error:
+        metastability.balance(list(edges), study, header, Skipping(header.nom_voltage, hung=1e-16))
+    assert "is undecided, so the search stops there" in str(error.value)
+    assert error.value.__notes__[-1] == "Balance points searched by motis h 1 ps eps 1e-06 V"
+
+
+def missed_tail(edge, study, missed):
+    found = tail_of(edge, "new", study)
+    resolutions = tuple(None if d in missed else t for d, t in zip(found.distances, found.resolutions))
+    return dataclasses.replace(found, resolutions=resolutions, missed=tuple(missed))
+
+
+# Four fit offsets and three points a line: d* at the nearest leaves three, at the second two
+def test_the_fit_takes_the_offsets_beyond_d_star(study, edges):
+    settings = study.metastability
+    found = fit_line(missed_tail(edges[0], study, (settings.fit_offsets[0],)), study)
+    assert found.distances == tuple(settings.fit_offsets[1:])
+    assert found.tau == pytest.approx(TAU, rel=1e-9)
+
+
+def test_d_star_that_leaves_one_point_too_few_is_not_measurable(study, edges):
+    settings = study.metastability
+    missed = (settings.fit_offsets[0], settings.check_offsets[0], settings.fit_offsets[1])
+    with pytest.raises(MetastabilityError) as error:
+        fit_line(missed_tail(edges[0], study, missed), study)
+    assert error.value.args == (f"{edges[0].name} new side: tau is not measurable, since the loop did not resolve "
+                                f"on this side out to d*(eps) = {settings.fit_offsets[1]:.3g} s and only 2 fit "
+                                f"offsets lie beyond it, fewer than {settings.min_points}",)
+
+
+def test_d_star_is_the_largest_missed_offset_in_either_order(edges, study):
+    for missed in ((1e-17, 3.16e-16), (3.16e-16, 1e-17)):
+        assert missed_tail(edges[0], study, missed).d_star == 3.16e-16
+    assert tail_of(edges[0], "new", study).d_star is None
+
+
+# ---- Tau of a method against ngspice's table -------------------------------
+
+def test_tau_frame_gives_the_error_against_ngspice_and_d_star(results, study):
+    reference = report.rows(results, study)
+    reference["tau_ps"] *= 1.1
+    reference["cell_tau_ps"] *= 1.25
+    frame = loop_error.tau_frame(results, study, Setting("motis", 1e-12, 0.0), reference)
+    fitted = frame[frame["tau_ps"].notna()]
+    assert len(fitted) > 0
+    assert fitted["tau_error_pct"].to_numpy() == pytest.approx(100 * (1 / 1.1 - 1), rel=1e-9)
+    assert frame["cell_tau_error_pct"].dropna().to_numpy() == pytest.approx(100 * (1 / 1.25 - 1), rel=1e-9)
+    assert frame["d_star_s"].isna().all() and set(frame["setting"]) == {"motis h 1 ps eps 0 V"}
+
+
+def test_tau_frame_without_a_side_of_ngspice_fails_by_name(results, study):
+    reference = report.rows(results, study)
+    reference = reference[~((reference["data_edge"] == "fall") & (reference["side"] == "old"))]
+    with pytest.raises(CharacterizationError, match="ngspice gives no tau of .* after a fall on the old side"):
+        loop_error.tau_frame(results, study, Setting("motis", 1e-12, 0.0), reference)
+
+
+# ---- Growth samples of a MOTIS run -----------------------------------------
+
+# 20 samples fill one line of 16 and one of 4, read off a straight differential
+def test_growth_samples_are_read_off_the_waveforms_between_time_points():
+    times = np.arange(0.0, 200e-12, 1e-12)
+    waves = {"net4": 0.6 + 1e9 * times, "net6": 0.6 - 2e9 * times}
+    wanted = tuple(10.5e-12 + 5e-12 * k for k in range(20))
+    found = metastability.GrowthMeasure(("net4", "net6"), wanted).printed(times, waves, None)
+    assert list(found) == ["growth0", "growth1"]
+    assert [len(values) for values in found.values()] == [16, 4]
+    assert found["growth1"]["v19"] == pytest.approx(3e9 * wanted[19], rel=1e-12)
+    assert found["growth0"]["v0"] == pytest.approx(3e9 * 10.5e-12, rel=1e-12)
+
+
+def test_growth_samples_of_a_missing_node_fail():
+    times = np.arange(0.0, 20e-12, 1e-12)
+    with pytest.raises(KeyError):
+        metastability.GrowthMeasure(("net4", "net6"), (5e-12,)).printed(times, {"net4": times}, None)

@@ -2,8 +2,10 @@
 # test_methods.py  Settings, points and cell models of the methods
 # ----------------------------------------------------------------------------
 
+import copy
 import dataclasses
 import itertools
+import math
 
 import pytest
 
@@ -145,3 +147,31 @@ def test_python_crossings_of_a_motis_run_against_measure(tmp_path, setup, models
             assert abs(ours[key] - theirs[spec.tag][key]) <= MEASURE_PS, (spec.tag, key)
         for key in ("end", "peak"):
             assert ours[key] == pytest.approx(theirs[spec.tag][key], abs=1e-5), (spec.tag, key)
+
+
+# ---- Bad input of the setup, hold and tau runs -----------------------------
+
+def test_a_step_that_ita_leaves_unsettled_names_cell_edge_method_h_and_eps(setup, models):
+    found, _ = models
+    study = dataclasses.replace(setup.study, ita=dataclasses.replace(setup.study.ita, max_sweeps=2))
+    local = copy.copy(setup)
+    local.study = study
+    arcs = [arc for arc in methods.constraint_arcs([setup.cells[FLOP]], study, "ci") if arc.rising]
+    with pytest.raises(CharacterizationError) as error:
+        methods.search_constraints(Setting("ita", 1e-12, 1e-6), found, arcs, local, lambda line: None)
+    for word in (FLOP, "D setup_rising rise_constraint", "(ita h 1 ps eps 1e-06 V)", "after 2 sweeps of the step"):
+        assert word in str(error.value)
+
+
+@pytest.mark.parametrize("setting, complaint", [
+    (("motis", 1e-12, -1e-6), "skip threshold -1e-06 V is not a finite number of 0 or more"),
+    (("ita", 1e-12, math.nan), "skip threshold nan V is not a finite number of 0 or more"),
+    (("motis", 0.7e-12, 1e-6), "does not divide the metastability window of 3 ns"),
+])
+def test_a_bad_tau_setting_fails_before_any_run_by_edge(setup, models, setting, complaint):
+    found, _ = models
+    cells = [setup.cells[FLOP]]
+    with pytest.raises(CharacterizationError) as error:
+        methods.measure_tau(setting, found, cells, setup, lambda line: None)
+    assert complaint in str(error.value)
+    assert f"{FLOP} D rise" in str(error.value) and f"{FLOP} D fall" in str(error.value)

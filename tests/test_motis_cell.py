@@ -261,3 +261,23 @@ def test_failed_run_names_cell_point_and_setting(netlists, cells, grid, header, 
     with pytest.raises(CharacterizationError, match=pattern):
         simulator("delay", cells[LATCH], [point], ("Q",))
     assert simulator.records == []
+
+
+# ---- Names of failing points -----------------------------------------------
+
+@pytest.mark.parametrize("values, expected", [
+    ({}, "sg13g2_dlhq_1 delay point 3"),
+    ({"arc": "sg13g2_dlhq_1 D setup_falling rise_constraint at data slew 0.08 and clock slew 0.07",
+      "offset": 1.5e-11},
+     "sg13g2_dlhq_1 D setup_falling rise_constraint at data slew 0.08 and clock slew 0.07 delay point 3 at "
+     "offset 1.5e-11 s"),
+    ({"edge": "sg13g2_dlhq_1 D fall", "side": "old", "offset": 2.5e-11},
+     "sg13g2_dlhq_1 D fall old side delay point 3 at offset 2.5e-11 s"),
+    ({"edge": "sg13g2_dlhq_1 D rise", "side": None, "offset": 2.5e-11},
+     "sg13g2_dlhq_1 D rise delay point 3 at offset 2.5e-11 s"),
+])
+def test_a_failing_point_is_named_by_its_arc_or_data_edge(cells, values, expected):
+    from taucompare.motis.simulator import described
+    from taucompare.spice.deck import Point
+    point = Point(3, None, "", (), values)
+    assert described(cells[LATCH], "delay", point) == expected

@@ -21,8 +21,8 @@ class SearchError(CharacterizationError):
 
 
 class Verdict(NamedTuple):
-    passed: bool
-    detail: str = ""    # for error messages only
+    passed: bool | None    # None where the point is undecided, which stops its search
+    detail: str = ""       # for error messages only
 
 
 class Terms(NamedTuple):
@@ -82,7 +82,8 @@ class Search:
 
     def history(self):
         terms = self.terms
-        return "; ".join(f"{offset!r} {terms.passed if passed else terms.failed}" + (f" ({detail})" if detail else "")
+        said = {True: terms.passed, False: terms.failed, None: "undecided"}
+        return "; ".join(f"{offset!r} {said[passed]}" + (f" ({detail})" if detail else "")
                          for offset, passed, detail in self.seen)
 
 
@@ -114,6 +115,10 @@ def _widen(search, side, widenings):
 
 def _advance(search, results, widenings, limit):
     """Take one round's results ({offset: passed}) and decide the next step."""
+    undecided = [offset for offset, passed in results.items() if passed is None]
+    if undecided:
+        _fail(search, f"the point at {undecided[0]!r} is undecided, so the search stops there")
+        return
     if search.checking:
         behaved = {end: results[getattr(search, end)] == (end == "passing") for end in search.checking}
         if behaved.get("passing") is False and behaved.get("failing") is False:
@@ -156,9 +161,10 @@ def _verdicts(answer, requests, round_number):
         if not (isinstance(verdict, tuple) and len(verdict) == 2):
             raise TypeError(f"{search.name}: the verdict at {offset!r} is {verdict!r}, not (passed, detail)")
         passed, detail = verdict
-        if not isinstance(passed, (bool, np.bool_)) or not isinstance(detail, str):
-            raise TypeError(f"{search.name}: the verdict at {offset!r} is {verdict!r}, not a bool and a text")
-        verdicts.append(Verdict(bool(passed), detail))
+        if not (passed is None or isinstance(passed, (bool, np.bool_))) or not isinstance(detail, str):
+            raise TypeError(f"{search.name}: the verdict at {offset!r} is {verdict!r}, not a bool or None and a "
+                            "text")
+        verdicts.append(Verdict(None if passed is None else bool(passed), detail))
     return verdicts
 
 
@@ -166,7 +172,8 @@ def lockstep(searches, evaluate, widenings, rounds=None):
     """{name: passing end} of every search, all advanced one round per call of evaluate.
 
     evaluate takes a list of (search, offset), the searches in the order given, and
-    returns a Verdict or a (passed, detail) pair for each, in the same order.
+    returns a Verdict or a (passed, detail) pair for each, in the same order. A
+    point whose passed is None is undecided, and its search stops and fails there.
     """
     searches = list(searches)
     names = [search.name for search in searches]

@@ -9,11 +9,12 @@ import math
 import numpy as np
 
 from ..lookup import TableError, bilinear
-from ..measure import MeasureError, Outcome, Thresholds, constraint_measures, edge_name, outcome
+from ..measure import ConstraintMeasure, MeasureError, Outcome, Thresholds, edge_name, outcome
 from ..spice.deck import Point
 from ..stimulus import Edge, Source, Stimulus
-from .bisection import Search, lockstep
-from .common import CharacterizationError, active_level, held_sources, inverted
+from .bisection import Search, SearchError, lockstep
+from .common import (UNRESOLVED_FAILS, UNRESOLVED_STOPS, CharacterizationError, active_level,
+                     held_sources, inverted)
 
 KINDS      = ("setup", "hold")
 NANOSECOND = 1e-9
@@ -220,9 +221,10 @@ def _moved(edge, shift):
 
 @dataclasses.dataclass(frozen=True)
 class Verdict:
-    passed: bool
-    detail: str
-    delay:  float = math.nan    # seconds from the reference crossing to the last output crossing
+    passed:  bool
+    detail:  str
+    delay:   float = math.nan    # seconds from the reference crossing to the last output crossing
+    outcome: Outcome | None = None
 
 
 def judge(values, judged, thresholds, limit=math.inf):
@@ -234,9 +236,9 @@ def judge(values, judged, thresholds, limit=math.inf):
     """
     found = outcome(values, judged.output_rising, thresholds)
     if judged.disturbance:
-        return Verdict(found is Outcome.KEPT, f"Q {found.value} after closing")
+        return Verdict(found is Outcome.KEPT, f"Q {found.value} after closing", outcome=found)
     if found is not Outcome.CAPTURED:
-        return Verdict(False, f"Q {found.value}")
+        return Verdict(False, f"Q {found.value}", outcome=found)
     missing = [key for key in CROSSINGS if key not in values]
     if missing:
         raise MeasureError(f"a captured point printed no {missing[0]}")
@@ -252,11 +254,11 @@ def judge(values, judged, thresholds, limit=math.inf):
                            f"its reference at {values['reference_ps']:.3f} ps, which is not positive")
     if abs(last - first) > SAME_S:
         return Verdict(False, f"Q crossed more than once, first at {first / PICOSECOND:.2f} ps and last at "
-                              f"{last / PICOSECOND:.2f} ps", delay)
+                              f"{last / PICOSECOND:.2f} ps", delay, found)
     if delay > limit:
         return Verdict(False, f"Q captured {delay / PICOSECOND:.2f} ps after its reference, past the "
-                              f"pushout limit of {limit / PICOSECOND:.2f} ps", delay)
-    return Verdict(True, f"Q captured {delay / PICOSECOND:.2f} ps after its reference", delay)
+                              f"pushout limit of {limit / PICOSECOND:.2f} ps", delay, found)
+    return Verdict(True, f"Q captured {delay / PICOSECOND:.2f} ps after its reference", delay, found)
 
 
 def _points(requests, study, header, limits):
@@ -265,13 +267,14 @@ def _points(requests, study, header, limits):
     jobs = {}
     for arc, offset in requests:
         cell, points, judged = jobs.setdefault(arc.cell.name, (arc.cell, [], []))
-        sources, judgement = stimulus(arc, offset, study, header,
-                                      limits(arc) if study.decided_windows else math.inf)
+        # A latch's window is never cut, and its hold point has no relaxed delay
+        cut = study.decided_windows and arc.cell.kind == "flip-flop"
+        sources, judgement = stimulus(arc, offset, study, header, limits(arc) if cut else math.inf)
         index = len(points)
-        measures = constraint_measures(index, TAG, judgement.output, judgement.output_rising, judgement.since,
-                                       judgement.until, judgement.reference, judgement.reference_rising,
-                                       judgement.reference_since, thresholds)
-        points.append(Point(index, sources, measures, (TAG,), {"arc": arc.name, "offset": offset}))
+        spec = ConstraintMeasure(TAG, judgement.output, judgement.output_rising, judgement.since, judgement.until,
+                                 judgement.reference, judgement.reference_rising, judgement.reference_since)
+        points.append(Point(index, sources, spec.deck(index, thresholds), (TAG,),
+                            {"arc": arc.name, "offset": offset}, (spec,)))
         judged.append(judgement)
     return jobs
 
@@ -310,6 +313,8 @@ def relaxed(all_arcs, study, header, simulator):
         if key not in chosen:
             chosen[key] = Arc(arc.cell, "setup", bool(arc.new), arc.data_slew, arc.clock_slew)
     requests = [(arc, relaxed_offset(arc, study, header)) for arc in chosen.values()]
+    if not requests:
+        return {}
     verdicts = simulate(requests, study, header, simulator, lambda arc: math.inf)
     found = {}
     for (key, arc), verdict in zip(chosen.items(), verdicts):
@@ -397,7 +402,8 @@ def search(wave, finished, study, header, simulator, delays, level=None, tally=N
 
     def evaluate(requests):
         chosen = [(by_name[item.name], offset) for item, offset in requests]
-        return [(verdict.passed, verdict.detail) for verdict in simulate(chosen, study, header, simulator, limits)]
+        verdicts = simulate(chosen, study, header, simulator, limits)
+        return [decided(arc, offset, verdict, simulator) for (arc, offset), verdict in zip(chosen, verdicts)]
 
     try:
         values = lockstep(searches, evaluate, study.widenings)
@@ -405,6 +411,21 @@ def search(wave, finished, study, header, simulator, delays, level=None, tally=N
         if tally is not None:
             tally += [len(found.seen) for found in searches]
     return {by_name[name]: value for name, value in values.items()}
+
+
+def decided(arc, offset, verdict, simulator):
+    """(passed, detail) of a point for the search, None where an unresolved point stops it.
+
+    A point that ngspice leaves unresolved resolves too late and fails. A
+    method with skipping leaves one unresolved where its loop freezes, which
+    stops the search, and a method without skipping cannot leave one.
+    """
+    if verdict.outcome is not Outcome.UNRESOLVED or simulator.on_unresolved == UNRESOLVED_FAILS:
+        return verdict.passed, verdict.detail
+    if simulator.on_unresolved == UNRESOLVED_STOPS:
+        return None, f"{verdict.detail} under {simulator.label}"
+    raise CharacterizationError(f"{arc.name} at offset {offset / PICOSECOND:.4f} ps: Q ended unresolved under "
+                                f"{simulator.label}, a method that cannot leave a point unresolved")
 
 
 def subgrid(count, level):
@@ -443,18 +464,33 @@ def rows(found, header):
              "index_2": arc.clock_slew, "value": value / header.seconds} for arc, value in found.items()]
 
 
-def characterize_cells(cells, study, header, simulator, tally=None, log=None):
-    """Results rows of the setup and hold tables of several cells, searched together.
+def search_arcs(all_arcs, study, header, simulator, tally=None, log=None, stopped=None):
+    """{arc: seconds} of arcs of the constraint index, searched in waves.
 
     The corners of each table are searched first from the wide bracket. Each
     later wave adds the pairs halfway between those finished, from brackets
     round their interpolation whose width is measured for the wave. The points
     of each search are added to `tally`, {level: [points]}, where one is given.
+    Where `stopped` is a dict, a search that ends without a value is entered
+    there by arc with its reason and the others go on, else it raises.
     """
-    all_arcs = [arc for cell in cells for arc in arcs(cell, study)]
     delays = relaxed(all_arcs, study, header, simulator)
     finished = {}
     for level, wave in waves(all_arcs, study):
         spent = None if tally is None else tally.setdefault(level, [])
-        finished |= search(wave, finished, study, header, simulator, delays, level, spent, log)
+        try:
+            finished |= search(wave, finished, study, header, simulator, delays, level, spent, log)
+        except SearchError as error:
+            if stopped is None:
+                raise
+            by_name = {arc.name: arc for arc in wave}
+            finished |= {by_name[name]: value for name, value in error.values.items()}
+            stopped |= {by_name[name]: reason for name, reason in error.failures.items()}
+    return finished
+
+
+def characterize_cells(cells, study, header, simulator, tally=None, log=None):
+    """Results rows of the setup and hold tables of several cells, searched together."""
+    all_arcs = [arc for cell in cells for arc in arcs(cell, study)]
+    finished = search_arcs(all_arcs, study, header, simulator, tally, log)
     return rows({arc: finished[arc] for arc in all_arcs}, header)

@@ -7,13 +7,13 @@ import math
 
 import numpy as np
 
-from ..measure import Thresholds, edge_name
+from ..measure import Thresholds, crossing_after, edge_name, window
 from ..spice.deck import INSTANCE, Point, node, render
 from ..spice.runner import SimulationError
 from ..stimulus import Stimulus
 from . import constraint
 from .bisection import Search, SearchError, Terms, lockstep
-from .common import CharacterizationError, inverted
+from .common import UNRESOLVED_STOPS, CharacterizationError, inverted
 
 SIDES          = ("new", "old")   # where the loop takes the data edge's value, and where it keeps the other
 KIND           = "metastability"
@@ -154,6 +154,60 @@ def measures(index, edge, reference_rising, reference_at, until, header, pair_un
                   half_volts=f"{half:.6g}", negative_half_volts=f"{-half:.6g}")
 
 
+@dataclasses.dataclass(frozen=True)
+class TailMeasure:
+    """Q and the loop pair of one point, which a deck measures with the
+    lines of `measures` and a MOTIS run on its waveforms."""
+
+    edge:             DataEdge
+    reference_rising: bool
+    reference_at:     float    # s, the planned crossing of the reference edge
+    until:            float    # s, the window end
+    pair_until:       float    # s, where the loop opens again or the window ends
+
+    tags = (TAG, PAIR_TAG)
+
+    def deck(self, index, header):
+        return measures(index, self.edge, self.reference_rising, self.reference_at, self.until, header,
+                        self.pair_until)
+
+    def printed(self, times, waves, thresholds):
+        """{tag: values} of the lines that the deck prints, by straight lines between samples."""
+        t, cell = thresholds, self.edge.cell
+        output = cell.outputs[0]
+        volts = waves[output]
+        output_rising = bool(self.edge.new) != inverted(cell, output)
+        output_volts = (t.output_rise if output_rising else t.output_fall) * t.vdd
+        input_volts = (t.input_rise if self.reference_rising else t.input_fall) * t.vdd
+        span = window(times, volts, self.reference_at, self.until)
+        high, low = float(span.max()), float(span.min())
+        reference = crossing_after(times, waves[cell.clock], input_volts, self.reference_rising,
+                                    self.reference_at - REFERENCE_LEAD, cell.clock)
+        found = {TAG: {"end": float(span[-1]), "high": high, "low": low, "reference_ps": reference * 1e12}}
+
+        # Last crossings of Q, in either direction and on past the window end, as the deck's
+        far = {"upper": t.upper_rise * t.vdd, "lower": t.lower_fall * t.vdd}
+        for name, level in (("last", output_volts), *far.items()):
+            if high > level > low:
+                at = crossing_after(times, volts, level, None, self.reference_at, output, last=True)
+                found[f"{TAG}_{name}"] = {"at_ps": at * 1e12}
+
+        # Loop pair from the start of the run
+        first, second = cell.loop
+        pair = waves[first] - waves[second]
+        span = window(times, pair, 0.0, self.pair_until)
+        end = float(span[-1])
+        found[PAIR_TAG] = {"end": end, "high": float(span.max()), "low": float(span.min())}
+        half = HALF_SUPPLY * t.vdd
+        for level in (half, -half):
+            outward = end > level > float(span.min()) if level > 0 else end < level < float(span.max())
+            if outward:
+                at = crossing_after(times, pair, level, None, 0.0, f"the loop pair {first} - {second}", last=True,
+                                     until=self.pair_until)
+                found[f"{PAIR_TAG}_last"] = {"at_ps": at * 1e12}
+        return found
+
+
 def _crossing(found, tag, volts, values, where):
     """Seconds of a last crossing printed on its own line, None where the range never spanned `volts`."""
     spans = values["high"] > volts > values["low"]
@@ -225,9 +279,9 @@ def point_name(edge, side, offset):
     return f"{edge.name} {where} at offset {offset!r} s"
 
 
-def unresolved(edge, side, sample):
+def unresolved(edge, side, sample, simulator):
     return (f"{point_name(edge, side, sample.offset)}: the loop pair {' and '.join(edge.cell.loop)} ended at "
-            f"{sample.pair:.4g} V, within half the supply, so the point is unresolved")
+            f"{sample.pair:.4g} V under {simulator.label}, within half the supply, so the point is unresolved")
 
 
 def simulate(requests, study, header, simulator):
@@ -237,11 +291,10 @@ def simulate(requests, study, header, simulator):
         cell, points = jobs.setdefault(edge.cell.name, (edge.cell, []))
         sources, reference_at = stimulus(edge, offset, study, header)
         index = len(points)
-        rising = bool(_arc(edge, study).reference_level)
-        text = measures(index, edge, rising, reference_at, sources.stop, header,
-                        loop_until(sources, edge.cell.clock, reference_at))
-        points.append(Point(index, sources, text, (TAG, PAIR_TAG), {"edge": edge.name, "side": side,
-                                                                    "offset": offset}))
+        spec = TailMeasure(edge, bool(_arc(edge, study).reference_level), reference_at, sources.stop,
+                           loop_until(sources, edge.cell.clock, reference_at))
+        points.append(Point(index, sources, spec.deck(index, header), spec.tags,
+                            {"edge": edge.name, "side": side, "offset": offset}, (spec,)))
         point_names[(edge.cell.name, index)] = point_name(edge, side, offset)
     names = list(jobs)
     try:
@@ -283,16 +336,21 @@ def balance(edges, study, header, simulator):
                                   resolution=settings.resolution_s, terms=BALANCE_TERMS) for edge in edges}
     by_name = {edge.name: edge for edge in edges}
 
+    # A method with skipping stops where its loop freezes, and one without it cannot freeze
     def evaluate(requests):
         chosen = [(by_name[search.name], None, offset) for search, offset in requests]
         verdicts = []
         for (edge, _, _), sample in zip(chosen, simulate(chosen, study, header, simulator)):
-            if sample.new is None:
-                raise MetastabilityError(unresolved(edge, None, sample))
+            if sample.new is None and simulator.on_unresolved != UNRESOLVED_STOPS:
+                raise MetastabilityError(unresolved(edge, None, sample, simulator))
             verdicts.append((sample.new, f"loop pair at {sample.pair:.4g} V"))
         return verdicts
 
-    lockstep(list(searches.values()), evaluate, settings.widenings)
+    try:
+        lockstep(list(searches.values()), evaluate, settings.widenings)
+    except SearchError as error:
+        error.add_note(f"Balance points searched by {simulator.label}")
+        raise
     return {edge: Balance(edge, searches[edge.name].passing, searches[edge.name].failing) for edge in edges}
 
 
@@ -308,10 +366,16 @@ class Tail:
     distances:   tuple
     resolutions: tuple    # t_r in seconds, None where the pair never came within half the supply
     delays:      tuple    # Q's last crossing in seconds, None where Q did not cross after the reference
+    missed:      tuple = ()    # distances at which a MOTIS method did not resolve on this side
 
     @property
     def name(self):
         return f"{self.edge.name} {self.side} side"
+
+    @property
+    def d_star(self):
+        """d*(eps), the largest distance that did not resolve on this side, None where every one did."""
+        return max(self.missed) if self.missed else None
 
 
 def tails(balances, distances, study, header, simulator):
@@ -329,18 +393,28 @@ def tails(balances, distances, study, header, simulator):
         error.add_note("Raised while simulating the tails of " + ", ".join(
             f"{edge.name} {side} side" for edge in balances for side in SIDES))
         raise
-    points = {}
+    # Under skipping a frozen loop stays between the rails or, woken by
+    # another node, resolves to the other side. A MOTIS method without
+    # skipping can resolve to the other side too. Both count toward d*(eps).
+    points, missed = {}, {}
     for (edge, side, distance), sample in zip(keys, samples):
-        if sample.new is None:
-            raise MetastabilityError(unresolved(edge, side, sample))
-        if sample.new != (side == "new"):
+        other = sample.new is not None and sample.new != (side == "new")
+        listed = (sample.new is None and simulator.on_unresolved == UNRESOLVED_STOPS) \
+            or (other and simulator.lists_other_side)
+        if listed:
+            missed.setdefault((edge, side), []).append(distance)
+            sample = dataclasses.replace(sample, resolution=None, delay=None)
+        elif sample.new is None:
+            raise MetastabilityError(unresolved(edge, side, sample, simulator))
+        elif other:
             raise MetastabilityError(f"{edge.name} {side} side: the point {distance:.3g} s from the balance point "
-                                     f"ended {'on' if sample.new else 'off'} the new value, the loop pair at "
-                                     f"{sample.pair:.4g} V")
+                                     f"ended {'on' if sample.new else 'off'} the new value under {simulator.label}, "
+                                     f"the loop pair at {sample.pair:.4g} V")
         points[(edge, side, distance)] = sample
     return {(edge, side): Tail(edge, side, distances,
                                tuple(points[(edge, side, d)].resolution for d in distances),
-                               tuple(points[(edge, side, d)].delay for d in distances))
+                               tuple(points[(edge, side, d)].delay for d in distances),
+                               tuple(missed.get((edge, side), ())))
             for edge in balances for side in SIDES}
 
 
@@ -394,6 +468,15 @@ def fit_line(tail, study):
     """The least-squares Fit of one side before its residual is judged, without its lag."""
     settings = study.metastability
     chosen = [(d, t) for d, t in zip(tail.distances, tail.resolutions) if d in settings.fit_offsets]
+
+    # Under skipping only the offsets beyond d*(eps) are fitted
+    d_star = tail.d_star
+    if d_star is not None:
+        chosen = [(d, t) for d, t in chosen if d > d_star]
+        if len(chosen) < settings.min_points:
+            raise MetastabilityError(f"{tail.name}: tau is not measurable, since the loop did not resolve on this "
+                                     f"side out to d*(eps) = {d_star:.3g} s and only {len(chosen)} fit offsets lie "
+                                     f"beyond it, fewer than {settings.min_points}")
 
     # The tail runs outward from the balance point until the pair stops crossing
     used = []
@@ -625,10 +708,14 @@ def result(cell, balances, found_tails, study):
                   {key: found_tails[key] for key in fits}, fits, checks, errors)
 
 
-def characterize_cells(cells, study, header, simulator):
-    """{cell name: Result} of several cells, whose searches and tails run together."""
+def characterize_cells(cells, study, header, simulator, balancing=None):
+    """{cell name: Result} of several cells, whose searches and tails run together.
+
+    A method with skipping searches its balance points with `balancing`, the
+    same method at eps = 0, since its own loop freezes in a band round them.
+    """
     edges = [edge for cell in cells for edge in data_edges(cell)]
-    balances = balance(edges, study, header, simulator)
+    balances = balance(edges, study, header, simulator if balancing is None else balancing)
     settings = study.metastability
     found_tails = tails(balances, settings.fit_offsets + settings.check_offsets, study, header, simulator)
     return {cell.name: result(cell, balances, found_tails, study) for cell in cells}
@@ -735,14 +822,36 @@ def growth_measures(index, nodes, times):
     return text, tuple(tags)
 
 
+@dataclasses.dataclass(frozen=True)
+class GrowthMeasure:
+    """Samples of the differential of two nodes at given times, which a deck
+    prints with `growth_measures` and a MOTIS run reads off its waveforms."""
+
+    nodes: tuple
+    times: tuple
+
+    @property
+    def tags(self):
+        return tuple(f"{GROWTH_TAG}{start // GROWTH_LINE}" for start in range(0, len(self.times), GROWTH_LINE))
+
+    def deck(self, index):
+        return growth_measures(index, self.nodes, self.times)[0]
+
+    def printed(self, times, waves, thresholds):
+        first, second = self.nodes
+        volts = np.interp(self.times, times, waves[first] - waves[second])
+        return {tag: {f"v{k}": float(volts[k]) for k in range(start, min(start + GROWTH_LINE, len(self.times)))}
+                for tag, start in zip(self.tags, range(0, len(self.times), GROWTH_LINE))}
+
+
 def growth(edge, balance_found, distance, nodes, study, header, simulator):
     """(times after the reference, volts) of the differential of two internal nodes in one
     run `distance` from the balance point on the new side."""
     sources, reference_at = stimulus(edge, balance_found.at("new", distance), study, header)
     count = int((sources.stop - reference_at) / GROWTH_STEP)
     times = [reference_at + k * GROWTH_STEP for k in range(count)]
-    text, tags = growth_measures(0, nodes, times)
-    point = Point(0, sources, text, tags, {"edge": edge.name, "distance": distance})
+    spec = GrowthMeasure(tuple(nodes), tuple(times))
+    point = Point(0, sources, spec.deck(0), spec.tags, {"edge": edge.name, "distance": distance}, (spec,))
     found, = simulator.batch([("growth", edge.cell, [point], edge.cell.outputs)])
     volts = []
     for k in range(count):

@@ -8,7 +8,7 @@ import math
 import threading
 import time
 
-from ..characterize.common import CharacterizationError
+from ..characterize.common import UNRESOLVED_ERROR, UNRESOLVED_STOPS, CharacterizationError
 from ..measure import MeasureError
 from ..spice.deck import TAIL
 from ..spice.runner import workers as worker_count
@@ -48,12 +48,28 @@ def steps_of(window, h):
     return max(steps, 1)
 
 
+def described(cell, kind, point):
+    """A point named by its cell and, where the point carries them, its arc or data edge and offset."""
+    values = point.values
+    where = values.get("arc") or values.get("edge")
+    if where is None:
+        return f"{cell.name} {kind} point {point.index}"
+    side = f" {values['side']} side" if values.get("side") else ""
+    offset = f" at offset {values['offset']!r} s" if "offset" in values else ""
+    return f"{where}{side} {kind} point {point.index}{offset}"
+
+
 class Motis:
     """A MOTIS method on the cells, one run a point, runs shared among threads."""
 
     def __init__(self, setting, models, thresholds, study, workers=None):
         self.setting, self.models, self.thresholds = setting, models, thresholds
-        self.name = setting.method
+        self.name, self.label = setting.method, setting.label
+        self.on_unresolved = UNRESOLVED_STOPS if setting.eps > 0 else UNRESOLVED_ERROR
+
+        # A tail point that resolves to the other side of the balance point
+        # is a measured miss of the method, even at eps = 0
+        self.lists_other_side = True
         self.method = MOTIS if setting.method == "motis" else ita(study.ita.tolerance_v, study.ita.max_sweeps)
         settings = study.motis
         self.relaxation = Relaxation(settings.relax_step_ns * 1e-9, settings.relax_longest_ns * 1e-9,
@@ -67,6 +83,8 @@ class Motis:
 
     def batch(self, jobs):
         """[{index: {tag: values}}] of (kind, cell, points, outputs) jobs, as ngspice's decks print them."""
+        if not jobs:
+            raise CharacterizationError(f"the {self.name} method was called with no job")
         work = []
         for number, (kind, cell, points, outputs) in enumerate(jobs):
             if cell.name not in self.models:
@@ -74,7 +92,8 @@ class Motis:
             if not points:
                 raise CharacterizationError(f"{cell.name} {kind}: a simulator call with no point")
             for point in points:
-                if not point.specs or len(point.specs) != len(point.tags):
+                covered = {tag for spec in point.specs for tag in spec.tags}
+                if not point.specs or not set(point.tags) <= covered:
                     raise CharacterizationError(f"{cell.name} {kind}: point {point.index} has no measure that "
                                                 f"the {self.name} method can evaluate")
                 work.append((number, kind, cell, point, outputs))
@@ -119,15 +138,15 @@ class Motis:
         try:
             result, record = self.run(cell, point, outputs)
         except MotisError as error:
-            raise CharacterizationError(f"{cell.name} {kind} point {point.index} ({self.setting.label}): "
-                                        f"{error}") from None
+            raise CharacterizationError(f"{described(cell, kind, point)} ({self.setting.label}): {error}") from None
         values = {}
         for spec in point.specs:
             try:
-                values[spec.tag] = spec.evaluate(result.times, result.waves, self.thresholds)
+                values |= spec.printed(result.times, result.waves, self.thresholds)
             except (MeasureError, KeyError) as error:
-                raise CharacterizationError(f"{cell.name} {kind} point {point.index} {spec.tag} "
-                                            f"({self.setting.label}): {error}") from None
+                tags = " and ".join(spec.tags)
+                raise CharacterizationError(f"{described(cell, kind, point)} {tags} ({self.setting.label}): "
+                                            f"{error}") from None
         record["cpu_s"] = time.thread_time() - started
         with self._lock:
             self.records.append(record)
