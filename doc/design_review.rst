@@ -49,7 +49,7 @@ The findings of the architecture review are listed below, in its own order.
      - Levelling from every pin put the reset-driven nets first and the slave a step late.
      - medium
      - Levels over channel-connected components from the switching inputs, held pins as constants, one stated rule inside a component.
-     - Not built yet: ``todo:5:node-order``.
+     - ``tests/test_node_order.py`` on the printed orders of both sample cells (section 12, case N5).
    * - B1
      - A point that keeps the old value failed its measure and stopped the search before its first round.
      - high
@@ -64,7 +64,7 @@ The findings of the architecture review are listed below, in its own order.
      - With event skipping, the loop nodes of a latch near balance fall asleep and every tail point freezes.
      - high
      - An unresolved run is a measured outcome, and the study reports the frozen offset d*(eps).
-     - ``tests/test_motis_kernel.py::test_square_law_latch_freezes_at_a_large_eps_and_resolves_at_zero`` shows the freeze on two cross-coupled square-law inverters started 1 mV either side of balance, which resolve at eps = 0 and stay within 2.1 mV of each other at eps = 1 mV. The skip band of the cells stands as ``todo:5:skip-band``.
+     - ``tests/test_motis_kernel.py::test_square_law_latch_freezes_at_a_large_eps_and_resolves_at_zero`` shows the freeze on two cross-coupled square-law inverters started 1 mV either side of balance, which resolve at eps = 0 and stay within 2.1 mV of each other at eps = 1 mV. On the cells, d*(eps) is built in stage 5 (section 13, cases L1 and L2).
    * - B5
      - A corner change kept the typical supply and temperature.
      - medium
@@ -114,12 +114,12 @@ A second review filed five cases against the plan by reading it. Each was tried 
      - With event skipping the balance search lands on an edge of the frozen band. On a three-node square-law model in numpy with tau 68 ps, h 1 ps and eps 1 mV, the search converged 0.512 ps from the true balance and the tail from it was flat (307 to 374 ps against 332 to 790 ps without skipping). The case holds on the model and cannot be shown on the cells before the solver exists.
      - high
      - The balance point is searched at eps = 0 with the same h, skipping runs are measured only from it, d*(eps) is the largest offset that ends unresolved, and a search that meets an unresolved point stops and reports it.
-     - Not built yet: ``todo:5:skip-band``.
+     - ``tests/test_skip_band.py`` on a three-node square-law loop, whose bisection at eps = 1e-3 V ends on the edge of a frozen band 4.4e-13 s wide while the search at eps = 0 ends within its resolution of the balance point. Section 13 gives the cells (cases L1 to L3).
    * - 4
      - Repeating the stated update inside a step converges to DC. For one node with h g / C = 0.1 from 1 V, the sweeps gave 0.909091, 0.826446 and 0.751315 V and ran on towards 0 V. The corrected update gave the backward Euler value 0.909091 V at every sweep. The case holds.
      - high
      - Each sweep keeps the step's start voltage, v <- v + (h I - C (v - v_old)) / (C - h D), and ``ita`` is tested against a full backward Euler solve.
-     - ``tests/test_motis_kernel.py::test_ita_keeps_the_step_start_voltage_in_every_sweep`` repeats the case with the kernel's sweep and gets 0.909091 V after each of three sweeps. ``tests/test_motis_proof.py::test_ita_equals_the_full_backward_euler_solve`` compares ``ita`` with a full backward Euler Newton solve of the four-inverter chain within 1e-9 V. The ``ita`` method on the cells stands as ``todo:5:ita``.
+     - ``tests/test_motis_kernel.py::test_ita_keeps_the_step_start_voltage_in_every_sweep`` repeats the case with the kernel's sweep and gets 0.909091 V after each of three sweeps. ``tests/test_motis_proof.py::test_ita_equals_the_full_backward_euler_solve`` compares ``ita`` with a full backward Euler Newton solve of the four-inverter chain within 1e-9 V. The ``ita`` method on the cells was built in stage 5 (section 12).
    * - 5
      - T0 read with each edge's own tau (68 and 65 ps, clock-to-Q 200 ps at d = 1 ps) is 4.06e-11 s, and read with the common tau of 68 ps it is 8.30e-11 s, a ratio of 2.04. No check would see the difference. The case holds.
      - medium
@@ -532,7 +532,7 @@ Section 6.4 of the architecture was changed at the review of stage 3 to time the
      - The last crossing of the pair picks the entry crossing of an unresolved point, so a frozen loop gives t_r at or below zero and a frozen Q is classed as captured.
      - high
      - t_r runs to the pair's last crossing of half the supply on the side where the pair ends, searched only before the next clock edge after the reference crossing, where the loop opens again. A point whose pair ends within half the supply is unresolved whatever Q shows, and it stops the balance search and the tail with its cell, data edge, side and offset.
-     - ``tests/test_metastability.py``: ``test_read_resolves_the_pair_past_half_the_supply``, ``test_unresolved_point_stops_the_balance_search``, ``test_unresolved_tail_point_fails_by_name`` and ``test_loop_until_the_next_clock_edge_or_the_window_end``. The skip tests of stage 5 stand on ``signoff/pending`` as ``todo:5:skip-band``.
+     - ``tests/test_metastability.py``: ``test_read_resolves_the_pair_past_half_the_supply``, ``test_unresolved_point_stops_the_balance_search``, ``test_unresolved_tail_point_fails_by_name`` and ``test_loop_until_the_next_clock_edge_or_the_window_end``. The skip tests of stage 5 are ``tests/test_skip_band.py`` and the tests of section 13.
    * - E3
      - The reported tau and T0 did not reproduce the reported MTBF, and the data rate could be read as cycles, which doubled T0 against the usual formula.
      - medium

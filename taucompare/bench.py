@@ -61,6 +61,19 @@ class Timed:
     def __call__(self, kind, cell, points, outputs):
         return self.batch([(kind, cell, points, outputs)])[0]
 
+    # What the searches ask of the simulator itself
+    @property
+    def label(self):
+        return self.simulator.label
+
+    @property
+    def on_unresolved(self):
+        return self.simulator.on_unresolved
+
+    @property
+    def lists_other_side(self):
+        return self.simulator.lists_other_side
+
     def batch(self, jobs):
         kinds = {kind for kind, _, _, _ in jobs}
         if len(kinds) != 1:

@@ -737,22 +737,13 @@ def unresolved_verdict():
 
 @pytest.mark.parametrize("rule, expected", [
     (UNRESOLVED_FAILS, (False, "Q unresolved")),
-    (UNRESOLVED_STOPS, (None, "Q unresolved under motis h 1 ps eps 1e-06 V")),
+    (UNRESOLVED_ERROR, (False, "Q unresolved")),
+    (UNRESOLVED_STOPS, (None, "Q unresolved under motis h 1 ps eps 1e-06 V at offset 12.0000 ps")),
 ])
 def test_an_unresolved_point_fails_or_stops_by_the_simulator(cells, rule, expected):
     simulator = types.SimpleNamespace(on_unresolved=rule, label="motis h 1 ps eps 1e-06 V")
     arc = Arc(cells[FLOP], "setup", True, 0.08, 0.07)
     assert constraint.decided(arc, 12e-12, unresolved_verdict(), simulator) == expected
-
-
-def test_an_unresolved_point_of_a_method_without_skipping_names_cell_edge_method_h_and_eps(cells):
-    simulator = types.SimpleNamespace(on_unresolved=UNRESOLVED_ERROR, label="ita h 1 ps eps 0 V")
-    arc = Arc(cells[FLOP], "setup", False, 0.08, 0.07)
-    with pytest.raises(CharacterizationError) as error:
-        constraint.decided(arc, 12e-12, unresolved_verdict(), simulator)
-    for word in ("sg13g2_dfrbp_1", "D", "setup_rising", "fall_constraint", "12.0000 ps", "ita", "h 1 ps",
-                 "eps 0 V", "cannot leave a point unresolved"):
-        assert word in str(error.value)
 
 
 @pytest.mark.parametrize("rule", [UNRESOLVED_FAILS, UNRESOLVED_STOPS, UNRESOLVED_ERROR])
@@ -786,7 +777,7 @@ def test_a_search_that_meets_an_unresolved_point_stops_and_the_others_finish(hea
     assert set(found) == {wave[1]} and 0 <= found[wave[1]] - targets[wave[1].name] <= study.resolution_ps * PS
     assert set(stopped) == {wave[0]}
     assert "undecided, so the search stops there" in stopped[wave[0]]
-    assert "Q unresolved under motis h 1 ps eps 1e-06 V" in stopped[wave[0]]
+    assert "Q unresolved under motis h 1 ps eps 1e-06 V at offset" in stopped[wave[0]]
 
 
 def test_a_stopped_search_raises_where_no_list_is_kept(header, study, cells):

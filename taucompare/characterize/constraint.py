@@ -13,8 +13,7 @@ from ..measure import ConstraintMeasure, MeasureError, Outcome, Thresholds, edge
 from ..spice.deck import Point
 from ..stimulus import Edge, Source, Stimulus
 from .bisection import Search, SearchError, lockstep
-from .common import (UNRESOLVED_FAILS, UNRESOLVED_STOPS, CharacterizationError, active_level,
-                     held_sources, inverted)
+from .common import UNRESOLVED_STOPS, CharacterizationError, active_level, held_sources, inverted
 
 KINDS      = ("setup", "hold")
 NANOSECOND = 1e-9
@@ -416,16 +415,14 @@ def search(wave, finished, study, header, simulator, delays, level=None, tally=N
 def decided(arc, offset, verdict, simulator):
     """(passed, detail) of a point for the search, None where an unresolved point stops it.
 
-    A point that ngspice leaves unresolved resolves too late and fails. A
-    method with skipping leaves one unresolved where its loop freezes, which
-    stops the search, and a method without skipping cannot leave one.
+    Q left between its rails at the window end by ngspice or by a method
+    without skipping resolves too late, so the point fails, as four latch
+    hold points of the sample's ngspice searches do. A method with skipping
+    leaves one there where its loop freezes, which stops the search.
     """
-    if verdict.outcome is not Outcome.UNRESOLVED or simulator.on_unresolved == UNRESOLVED_FAILS:
-        return verdict.passed, verdict.detail
-    if simulator.on_unresolved == UNRESOLVED_STOPS:
-        return None, f"{verdict.detail} under {simulator.label}"
-    raise CharacterizationError(f"{arc.name} at offset {offset / PICOSECOND:.4f} ps: Q ended unresolved under "
-                                f"{simulator.label}, a method that cannot leave a point unresolved")
+    if verdict.outcome is Outcome.UNRESOLVED and simulator.on_unresolved == UNRESOLVED_STOPS:
+        return None, f"{verdict.detail} under {simulator.label} at offset {offset / PICOSECOND:.4f} ps"
+    return verdict.passed, verdict.detail
 
 
 def subgrid(count, level):
