@@ -701,3 +701,78 @@ Stage 5 builds the device current tables, the terminal and node capacitances, th
      - high
      - The patch was written again against the kernel, and a test applies every patch of ``tests/faults/`` to the tree as a dry run and checks its first words.
      - ``tests/test_planted_faults.py``, which fails on the patch of commit 94e5bf8.
+
+13 Review of stage 5, second part
+=================================
+
+The second part of stage 5 searches setup and hold and measures tau by ``motis`` and ``ita`` on the sample cells. It adds to the architecture an undecided verdict that stops a search, a rule for an unresolved point that depends on the simulator, a list of tail points that a MOTIS method did not resolve on their side, from which d*(eps) follows, a balance search by a second simulator at eps = 0, and measure objects for the setup and hold points, the tail points and the growth samples. Figures name their runs, ``python -m taucompare motis --cellset sample --points all`` and ``--part tau-sweep`` at commit 38fbb7b. The cases below were found in those runs, in the tests and in probes of the methods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - With skipping, the loop near balance froze, but many frozen loops did not stay within half the supply. Woken by another node, they resolved to the other side of the balance point found at eps = 0. Under ``motis`` at 1e-6 V the keeping side of a falling D of ``sg13g2_dfrbp_1`` resolved to the new value at every offset out to 3.16e-16 s, which the tail of stage 3 reports as an error that stops the run.
+     - high
+     - A MOTIS method lists a tail point that ends within half the supply under skipping, or on the other side under any eps. d*(eps) is the largest listed offset of a side, only the fit offsets beyond it are fitted, and a side with fewer than three is reported as not measurable with its d*(eps). ngspice keeps the error.
+     - ``tests/test_metastability.py``: the listed points, d*(eps) in either order, the fit beyond d*(eps) and one offset too few. ``tests/test_motis_loop.py::test_d_star_lies_where_a_point_did_not_resolve_on_its_side`` on the sample.
+   * - L2
+     - Beyond d*(eps) the tail of a method with skipping stops growing toward balance, with no point that fails to resolve. On the capturing side of a falling D of ``sg13g2_dfrbp_1`` at 1e-6 V no point was listed and the fit gave 20.82 ps with a residual of 23.07 ps. d*(eps) alone does not guard the fit.
+     - high
+     - None to the method, since this is the behaviour that the study measures. The residual bound and the check at unseen offsets judge every side of every method, and the misses stand on the pending list by cell.
+     - The tau runs, ``doc/motis.rst``, sections 16 and 17, and ``miss:motis-tau:sg13g2_dfrbp_1`` and ``miss:motis-tau:sg13g2_dlhq_1``.
+   * - L3
+     - ``motis`` without skipping gave irregular tails. On the new side of a rising D of ``sg13g2_dfrbp_1`` at 1 ps the loop resolved at 609.81 ps at 1e-16 s, where its neighbours put about 640 ps, a residual of 19.23 ps, and at 0.25 ps a check point of ``sg13g2_dlhq_1`` resolved to the other side. The same sweep with each node's equation solved to 1e-12 V fits all eight sides within 0.92 ps. The single Newton step takes the slope of the table cell in which the node lies.
+     - high
+     - None in this stage. The single Newton step is the method under study, and the irregular tail is a finding of where it breaks. The missed sides stand on the pending list.
+     - ``tests/test_motis_loop.py::test_solved_node_equations_give_a_regular_tail`` and the tau runs.
+   * - L4
+     - The issue that ordered this part held that ``ita`` cannot leave a point unresolved. With skipping it freezes as ``motis`` does, since the sleep rule is the same. At 1e-6 V ``ita`` listed the same d*(eps) of 3.16e-16 s on the keeping side of a falling D of ``sg13g2_dfrbp_1``.
+     - medium
+     - The rule for an unresolved point follows eps and not the method. A method with eps above zero stops or lists the point, and a method at eps = 0 fails the run with its cell, data edge, side, method, h and eps.
+     - ``tests/test_metastability.py``: a hung balance point under skipping stops the search, and a hung tail point without skipping fails by method.
+   * - L5
+     - An unresolved setup or hold point is not always a fault of the method. In the sample's ngspice searches four latch hold points of ``sg13g2_dlhq_1`` left Q between its rails at the window end. The issue asked that such a point fail the run under a method without skipping, which would stop a correct hold search.
+     - medium
+     - In a setup or hold search an unresolved point fails under ngspice and under a method without skipping, and stops the search under a method with skipping. The balance search and the tail keep the error.
+     - ``tests/test_constraint.py``: the verdict under each rule, a search that stops while its neighbour finishes, and the ngspice search as before.
+   * - L6
+     - The measures of a MOTIS run read a window's edges otherwise than ngspice. Python takes the value at ``from`` and ``to`` by straight lines and any crossing after ``td``, while ngspice reads only its own time points inside the window. A peak at a moving window end differed by 1.45e-4 to 1.49e-4 V, and a crossing 0.1 ps inside the window was missed by ngspice, which took the next one 80 to 99 ps later. Where Q crossed less than one ngspice step after the window opened, the deck's range spanned the level and its ``when`` found no crossing, so the deck failed.
+     - low
+     - None. The architecture's section 6.1 defines the measures by straight lines between time points, and the points of the study lie far from these edges, with Q crossing 100 ps or more after its reference. A failing deck is reported by ``check_log``, never read as a value.
+     - ``tests/test_constraint_measure.py`` and ``tests/test_tail_measure.py``, with the ten cases as ``test:`` rows of ``signoff/pending``.
+   * - L7
+     - A latch hold arc searched without its setup arc failed. ``relaxed`` called the simulator with no point, which ``Motis.batch`` met with an index error, and each point asked for a relaxed delay that a latch hold point never uses.
+     - medium
+     - ``relaxed`` returns nothing for no request, a latch's window takes no pushout limit, and ``Motis.batch`` refuses a call with no job by name.
+     - ``tests/test_motis_loop.py::test_hold_by_ita_passes_at_its_value_and_fails_short_of_it`` on the hold arc of each sample cell alone.
+   * - L8
+     - The growth run of the tau check carried deck text only, so a MOTIS method could not run it.
+     - low
+     - The growth samples are a measure object with deck text and an evaluation on waveforms.
+     - ``tests/test_metastability.py``: growth samples by hand and a missing node. ``tests/test_motis_loop.py::test_unskipped_tau_against_the_growth_of_the_loop_pair`` within 20%.
+   * - L9
+     - The bench's timing wrapper of the simulator did not pass on the simulator's rule for an unresolved point, so ``characterize`` at commit bf0c3f3 crashed at the first latch hold point that ngspice left unresolved, and removed the sample's results.
+     - high
+     - The wrapper passes on the simulator's name and rules.
+     - ``tests/test_bench.py::test_timed_passes_on_the_simulator_rules``.
+   * - L10
+     - The model error of the loop is large. ``ita`` at 0.125 ps without skipping gives tau 29.3% below ngspice on ``sg13g2_dfrbp_1`` and 31.6% below on ``sg13g2_dlhq_1``, and both methods give setup about 30 ps shorter and hold about 30 ps longer than ngspice. The grounded capacitances of case N1 and the coupling of the two loop nodes counted once to ground are the likeliest causes.
+     - high
+     - None in this stage, for the reason of case N1.
+     - ``doc/motis.rst``, sections 15 to 17, and the two ``miss:motis-tau`` rows.
+   * - L11
+     - On the three-node square-law loop of the skip test the frozen band narrows as eps squared, 4.4e-13, 3.9e-14 and 4.4e-15 s at 1e-3, 3e-4 and 1e-4 V, where the sleep bound x < eps tau / h of the architecture's section 7.2 would predict a linear fall. There the frozen pair stays within 0.05 V to the window end.
+     - medium
+     - None in this stage. The study report of stage 7 must derive d*(eps) from the measured band, not from the linear bound alone.
+     - ``tests/test_skip_band.py`` and ``todo:7:study-report``.
+   * - L12
+     - A step that does not divide the metastability window of 3 ns would end the tail's window between steps.
+     - low
+     - The tau run checks that h divides the window before any run, and fails naming the data edges, method, h and eps. A setup or hold window changes with the offset and is covered by whole steps past its end.
+     - ``tests/test_loop_error.py::test_the_step_must_divide_the_window`` and ``tests/test_methods.py::test_a_bad_tau_setting_fails_before_any_run_by_edge``.

@@ -9,7 +9,7 @@ taucompare MOTIS datasheet
 1 Scope
 =======
 
-This note describes the project's MOTIS timing solver in ``taucompare/motis/`` and gives the figures of its proof on the square-law example of the reference page (Timing simulation, sections The algorithm, Example and Correctness). The solver serves the ``motis`` and ``ita`` methods of the study. Sections 8 to 14 describe those methods on the cells, with device tables and node capacitances from ngspice, and give their clock-to-Q and data-to-Q on the sample cells ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1`` against ngspice. Setup, hold and tau by the two methods are the next part of stage 5 and are not built yet. Section 15 names the runs that gave every figure.
+This note describes the project's MOTIS timing solver in ``taucompare/motis/`` and gives the figures of its proof on the square-law example of the reference page (Timing simulation, sections The algorithm, Example and Correctness). The solver serves the ``motis`` and ``ita`` methods of the study. Sections 8 to 14 describe those methods on the cells, with device tables and node capacitances from ngspice, and give their clock-to-Q and data-to-Q on the sample cells ``sg13g2_dfrbp_1`` and ``sg13g2_dlhq_1`` against ngspice. Sections 15 to 19 give setup, hold and tau by the two methods, the frozen band of event skipping, where ``motis`` breaks on the regenerating loop and the cost of a point near balance. Section 20 names the runs that gave every figure.
 
 2 Method
 ========
@@ -411,7 +411,7 @@ The master latch of ``sg13g2_dfrbp_1`` comes after both clock nets and before th
 
 Each run first relaxes to its state at t = 0 with the inputs held at their t = 0 values, from 0 V on every solved node. Pseudo-time steps start at 1 ps and double each sweep up to 100 us, and each node moves by at most 50 mV a sweep, until no node moves by more than 1 uV in a step. A first cut with a fixed step of 1 ns left net3 of ``sg13g2_dfrbp_1``, which sits between two off devices, moving by 6.9 uV a sweep after 2,000 sweeps, and longer steps without the bound overshot the tables' range (design review, case N2). The run's window is the point's window plus the decks' tail of 10 ps, rounded up to a whole number of steps.
 
-The four settings are ``motis`` at the default step and skip threshold, the same without skipping, ``ita`` at the default step and skip threshold, and ``ita`` without skipping at the finest step. Their figures go to ``build/results/sample_motis.csv``, one row for each figure, point and setting, with ngspice's figure, the error, the step, the threshold, the node updates, the sweeps and the CPU seconds of the point. The error split goes to ``build/results/sample_motis_split.csv``. ``--points ci`` runs the three slew and load pairs of ``motis.ci_points``, which CI runs, and ``--points all`` the whole index.
+The four settings are ``motis`` at the default step and skip threshold, the same without skipping, ``ita`` at the default step and skip threshold, and ``ita`` without skipping at the finest step. Their figures go to ``build/results/sample_motis.csv``, one row for each figure, point and setting, with ngspice's figure, the error, the step, the threshold, the node updates, the sweeps and the CPU seconds of the point. The error split goes to ``build/results/sample_motis_split.csv``. ``--points ci`` runs the three slew and load pairs of ``motis.ci_points``, which CI runs, and ``--points all`` the whole index. The same command then searches setup and hold and measures tau (sections 15 to 19).
 
 12 Step and skip threshold
 ==========================
@@ -635,9 +635,359 @@ Skipping at the default threshold cut the node updates of a point from 118,864 t
 
 The kernel takes half of a ``motis`` point. The other half is the point's circuit and its measures in Python, so even the kernel alone would be 75 times cheaper than ngspice, short of the aim. The miss stands on the pending list. The tables took 73.1 CPU s and 17.8 s of wall time for the seven geometries, and the charges 2.4 CPU s and 0.6 s.
 
-15 Runs
+15 Setup and hold by the methods
+================================
+
+``python -m taucompare motis`` searches setup and hold by ``motis`` and ``ita`` at h = 1 ps and eps = 1e-6 V with the lockstep bisection of the ngspice reference. Each method takes its own relaxed clock-to-Q, the same pushout of 10%, the same capture rule (a latch is judged at the window end) and the same resolution of 0.1 ps. With ``--points ci`` it searches setup of both data edges at data slew 0.08 ns and clock slew 0.07 ns (``motis.ci_constraint_pair``), and with ``--points all`` every arc of the constraint index, 720 searches a method. The errors against the ngspice tables of the same build go to ``build/results/CELLSET_motis_constraint.csv``.
+
+A point that a method with skipping leaves between the rails of Q stops its search, which is then reported by name and gives no value. A point that ngspice or a method without skipping leaves there resolves too late and fails, as four latch hold points of ``sg13g2_dlhq_1`` do in the sample's ngspice searches (design review, case L5). No search of either method stopped.
+
+The table below gives the error against ngspice over the 180 arcs of each cell and constraint, in ps, the worst being the error of largest magnitude with its sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Constraint
+     - ``motis`` median
+     - ``motis`` worst
+     - ``ita`` median
+     - ``ita`` worst
+   * - ``sg13g2_dfrbp_1``
+     - setup
+     - -31.38
+     - -64.15
+     - -34.37
+     - -73.45
+   * - ``sg13g2_dfrbp_1``
+     - hold
+     - 31.85
+     - 70.94
+     - 31.30
+     - 72.68
+   * - ``sg13g2_dlhq_1``
+     - setup
+     - -26.86
+     - -120.43
+     - -29.07
+     - -125.80
+   * - ``sg13g2_dlhq_1``
+     - hold
+     - 27.58
+     - 104.68
+     - 28.83
+     - 111.15
+
+Both methods give setup about 30 ps shorter than ngspice and hold about 30 ps longer, from the same model error that shortens their clock-to-Q (section 13). The medians of the two methods differ by 0.5 to 3.0 ps, so the solver's share is small against the model's.
+
+16 Tau and the frozen band
+==========================
+
+The balance point of each data edge is searched by the method at eps = 0 and the same h, to the resolution of 1e-19 s. The tail is then simulated at the fit and check offsets of the ngspice method on both sides, at the setting's own eps, and fitted on the loop pair with the same residual bound of 2 ps.
+
+A point that a method with skipping leaves within half the supply, and a point of either method whose loop resolves to the other side of the balance point, did not resolve on its side. d*(eps) is the largest offset of a side at which that happened. Only the fit offsets beyond d*(eps) are fitted, and a side with fewer than three of them gives no tau and is reported as not measurable, with its d*(eps). A point left within half the supply by a method without skipping fails the run with its cell, data edge, side, method, h and eps.
+
+Some frozen loops of the sample stayed within half the supply to the window end, such as the keeping sides of ``sg13g2_dlhq_1`` at 3.16e-17 s, and others, woken by another node, resolved to the other side, such as the keeping side of a falling D of ``sg13g2_dfrbp_1`` out to 3.16e-16 s. Beyond d*(eps) the resolution time stops growing toward balance without any point failing to resolve, so the residual bound and not d*(eps) catches that part of the band (design review, cases L1 and L2). ``ita`` with skipping freezes in the same way as ``motis``.
+
+The table below gives tau of each side in ps by each setting, with ngspice's from the sample's metastability table, for ``sg13g2_dfrbp_1``. A mark gives a side whose fit misses its residual bound (r) or that is not measurable (n).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data edge, side
+     - ngspice
+     - ``ita`` 0.125 ps, eps 0
+     - ``motis`` 1 ps, eps 0
+     - ``motis`` 1 ps, eps 1e-6 V
+     - ``ita`` 1 ps, eps 1e-6 V
+   * - rise, new
+     - 64.56
+     - 45.65
+     - 45.83 r
+     - 42.04 r
+     - 47.77 r
+   * - rise, old
+     - 64.59
+     - 45.00
+     - 46.15
+     - 38.47 r
+     - 37.14 r
+   * - fall, new
+     - 64.37
+     - 44.91
+     - 46.12
+     - 20.82 r
+     - 20.89 r
+   * - fall, old
+     - 64.45
+     - 45.26
+     - 45.95
+     - n, d* 3.16e-16 s
+     - n, d* 3.16e-16 s
+
+The table below gives the same for ``sg13g2_dlhq_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data edge, side
+     - ngspice
+     - ``ita`` 0.125 ps, eps 0
+     - ``motis`` 1 ps, eps 0
+     - ``motis`` 1 ps, eps 1e-6 V
+     - ``ita`` 1 ps, eps 1e-6 V
+   * - rise, new
+     - 55.13
+     - 37.71
+     - 37.80
+     - 30.14 r
+     - 29.27 r
+   * - rise, old
+     - 55.23
+     - 37.77
+     - 37.88
+     - 41.16 r, d* 3.16e-17 s
+     - 41.07 r, d* 3.16e-17 s
+   * - fall, new
+     - 55.05
+     - 37.77
+     - 37.68 r
+     - 30.17 r
+     - 30.49 r
+   * - fall, old
+     - 55.12
+     - 37.70
+     - 37.78
+     - 40.88 r, d* 3.16e-17 s
+     - 39.88 r, d* 1e-17 s
+
+The rising D of ``sg13g2_dfrbp_1`` on the new side also has d* = 1e-17 s under both settings with skipping. ``ita`` at 0.125 ps without skipping, the solver's reference, lies 29.3% below ngspice on ``sg13g2_dfrbp_1`` and 31.6% below on ``sg13g2_dlhq_1``. That is the model error of the loop, the grounded capacitances of section 9 and the coupling of the two loop nodes counted once to ground. ``motis`` without skipping lies within 2.7% of that reference on every side of ``sg13g2_dfrbp_1`` and within 0.3% on ``sg13g2_dlhq_1``, but its tail is irregular on two sides. On the new side of a rising D of ``sg13g2_dfrbp_1`` it resolves at 609.81 ps at 1e-16 s where its neighbours put about 640 ps, a miss of 19.23 ps. The same sweep with each node's equation solved to 1e-12 V fits every side of both cells within 0.92 ps, so the irregular points come from the single Newton step of ``motis``, whose slope is that of the table cell in which the node lies (design review, case L3).
+
+17 Where motis breaks on the loop
+=================================
+
+``python -m taucompare motis --part tau-sweep`` measures the cell's tau, the largest over its four sides, by ``motis`` at every step and threshold of the study. The table below gives its error against ngspice in percent for ``sg13g2_dfrbp_1``, with the marks of section 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - h (ps)
+     - eps 0
+     - 1e-6 V
+     - 1e-5 V
+     - 1e-4 V
+     - 1e-3 V
+   * - 0.25
+     - -28.76 r
+     - n
+     - n
+     - n
+     - n
+   * - 0.5
+     - -28.01 r
+     - n
+     - n
+     - n
+     - n
+   * - 1
+     - -28.55 r
+     - n
+     - n
+     - n
+     - n
+   * - 2
+     - -26.03 r
+     - n
+     - n
+     - n
+     - n
+   * - 4
+     - -15.38 r
+     - 33.58 r
+     - n
+     - n
+     - n
+
+The table below gives the same for ``sg13g2_dlhq_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - h (ps)
+     - eps 0
+     - 1e-6 V
+     - 1e-5 V
+     - 1e-4 V
+     - 1e-3 V
+   * - 0.25
+     - -24.16 r
+     - n
+     - n
+     - n
+     - n
+   * - 0.5
+     - -31.30
+     - n
+     - n
+     - n
+     - n
+   * - 1
+     - -31.41 r
+     - -25.47 r
+     - n
+     - n
+     - n
+   * - 2
+     - -26.89 r
+     - -21.20 r
+     - n
+     - n
+     - n
+   * - 4
+     - -23.72 r
+     - -7.24 r
+     - n
+     - n
+     - n
+
+No step and threshold of the study brings tau by ``motis`` within 5% of ngspice's on either cell. The model error of about -30% comes first. Against ``ita`` at the finest step, which has the same tables and capacitances, ``motis`` lies within 5% only on ``sg13g2_dlhq_1`` at h = 0.5 ps and eps = 0, with an error of 0.47%. On ``sg13g2_dfrbp_1`` every step misses at eps = 0 through the irregular tail of case L3, although its cell tau lies within 1.9% of the reference's from 0.25 to 1 ps. Any eps from 1e-6 V up breaks the tail. The largest d*(eps) over the four sides of a cell grows with eps, as the table below gives at h = 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - eps (V)
+     - ``sg13g2_dfrbp_1``
+     - ``sg13g2_dlhq_1``
+   * - 0
+     - none
+     - none
+   * - 1e-6
+     - 3.16e-16 s
+     - 3.16e-17 s
+   * - 1e-5
+     - 1e-15 s
+     - 1e-15 s
+   * - 1e-4
+     - 1e-14 s
+     - 1e-14 s
+   * - 1e-3
+     - 1e-14 s
+     - 1e-14 s
+
+At 1e-4 V and above every fit offset of some side failed to resolve on its side, so d*(eps) reaches the largest offset tried.
+
+18 Cost of resolution
+=====================
+
+The table below gives the node updates and CPU seconds of one point 1e-15 s from each method's own balance point on the new side of a rising D. ngspice ran the point at its own balance point in a deck of its own without cache, and its CPU seconds include the start-up of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - ``sg13g2_dfrbp_1`` updates
+     - CPU s
+     - ``sg13g2_dlhq_1`` updates
+     - CPU s
+   * - ``motis``, 1 ps, eps 1e-6 V
+     - 18,422
+     - 0.014
+     - 15,517
+     - 0.011
+   * - ``motis``, 1 ps, eps 0
+     - 62,169
+     - 0.024
+     - 39,720
+     - 0.015
+   * - ``ita``, 1 ps, eps 1e-6 V
+     - 58,857
+     - 0.027
+     - 41,528
+     - 0.029
+   * - ``ita``, 0.125 ps, eps 0
+     - 1,002,388
+     - 0.284
+     - 657,420
+     - 0.177
+   * - ngspice
+     -
+     - 0.976
+     -
+     - 0.852
+
+A point near balance costs ``motis`` about a seventieth of ngspice's CPU seconds and ``ita`` at the default settings about a thirtieth. Skipping cuts the node updates of ``motis`` by 3.4 and 2.6 times, while it breaks the tail (section 17). An earlier run of the command on the same kernel gave 0.006 to 0.020 CPU s for the three settings at 1 ps, so these figures move with the load of the machine.
+
+19 Setup, hold and tau at one slew pair
+=======================================
+
+The table below gives setup and hold at data slew 0.08 ns and clock slew 0.07 ns and the cell's tau, the largest over its sides, by each method at its default settings, in ps. A tau in brackets is the largest over sides of which at least one misses its residual bound, and n/m marks a cell with a side that is not measurable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - ngspice
+     - ``motis``
+     - ``ita``
+   * - ``sg13g2_dfrbp_1``
+     - setup, rising D
+     - 122.12
+     - 103.12
+     - 101.09
+   * - ``sg13g2_dfrbp_1``
+     - setup, falling D
+     - 120.69
+     - 99.25
+     - 95.59
+   * - ``sg13g2_dfrbp_1``
+     - hold, rising D
+     - -55.69
+     - -37.30
+     - -40.15
+   * - ``sg13g2_dfrbp_1``
+     - hold, falling D
+     - -28.73
+     - -23.81
+     - -23.40
+   * - ``sg13g2_dfrbp_1``
+     - tau
+     - 64.59
+     - n/m
+     - n/m
+   * - ``sg13g2_dlhq_1``
+     - setup, rising D
+     - 109.07
+     - 90.55
+     - 87.31
+   * - ``sg13g2_dlhq_1``
+     - setup, falling D
+     - 45.33
+     - 31.20
+     - 30.92
+   * - ``sg13g2_dlhq_1``
+     - hold, rising D
+     - -102.52
+     - -83.21
+     - -79.77
+   * - ``sg13g2_dlhq_1``
+     - hold, falling D
+     - -38.26
+     - -25.23
+     - -24.86
+   * - ``sg13g2_dlhq_1``
+     - tau
+     - 55.23
+     - (41.16)
+     - (41.07)
+
+Without skipping, ``motis`` at 1 ps gives (46.15) ps on ``sg13g2_dfrbp_1`` and (37.88) ps on ``sg13g2_dlhq_1``, and ``ita`` at 0.125 ps gives 45.65 and 37.77 ps with every side within its bound.
+
+20 Runs
 =======
 
 The figures of sections 4 and 5, and the largest change of section 7, come from ``python -m pytest -s tests/test_motis_proof.py tests/test_level1_chain.py`` at commit 5c10fb4. The figures of section 6 come from ``python -m pytest tests/test_motis_proof.py`` on copies of that commit with each patch applied, and signoff's faults check caught both faults in ``signoff run signoff/taucompare.toml -D cellset=sample`` on the same code. The figures of section 7 come from five runs of ``python -m taucompare bench --part kernel`` at commit 5c10fb4 on an unloaded machine of 8 cores. The kernel has since taken the table device and the relaxation, and section 7 was not measured again.
 
 The terminal capacitances of section 9 and the orders of section 10 were printed by ``python -m taucompare tables --cellset sample`` and ``python -m taucompare motis --cellset sample --points all`` at commit d70b4f6. The second sources of sections 8, 9 and 11 come from ``tests/test_device_tables.py``, ``tests/test_node_capacitance.py`` and ``tests/test_methods.py`` in the tests of ``.ci/run`` at commit 94e5bf8. The figures of section 12 come from ``python -m taucompare motis --cellset sample --points all --part defaults`` and those of section 13 from ``python -m taucompare motis --cellset sample --points all``, both at commit d70b4f6, whose solver is that of commit 94e5bf8. The figures of section 14 come from ``python -m taucompare bench --cellset sample --part methods`` at commit 94e5bf8, with a load average of 1.57 at its start and no other job running.
+
+The figures of sections 15, 16, 18 and 19 come from ``python -m taucompare motis --cellset sample --points all`` at commit 38fbb7b, after ``python -m taucompare characterize --cellset sample`` at the same commit, whose ngspice tables they compare with. Those of section 17 come from ``python -m taucompare motis --cellset sample --part tau-sweep`` at commit 38fbb7b, and the fit of every side with each node's equation solved from ``tests/test_motis_loop.py::test_solved_node_equations_give_a_regular_tail``. The four unresolved ngspice points of section 15 were counted by a probe at commit bf0c3f3 that wrapped the judging of the sample's ngspice searches, and was not kept.

@@ -47,6 +47,15 @@ def test_timed_keeps_the_records_of_each_call():
     assert [record["cell"] for record in timed.calls[1].records] == ["cell_b"]
 
 
+# The bench's characterisation crashed at the first unresolved point of a search without these
+@pytest.mark.parametrize("rule", ["fails", "stops"])
+def test_timed_passes_on_the_simulator_rules(rule):
+    simulator = Fake()
+    simulator.label, simulator.on_unresolved, simulator.lists_other_side = "ngspice", rule, rule == "stops"
+    timed = Timed(simulator)
+    assert (timed.label, timed.on_unresolved, timed.lists_other_side) == ("ngspice", rule, rule == "stops")
+
+
 def test_timed_refuses_overlapping_calls():
     class Nested(Fake):
         def batch(self, jobs):

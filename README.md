@@ -4,7 +4,7 @@ taucompare characterises the IHP SG13G2 flip-flops and latches `sg13g2_dfrbp_1`,
 
 ## 1 What is built
 
-The current release has the reference tables and the metastability constants of the five cells at the typical corner, the MOTIS solver checked on a square-law inverter chain (stages 1 to 4 of the build order), and the first part of stage 5: device current tables and node capacitances from ngspice, the node order of each cell, and the `motis` and `ita` methods on the clock-to-Q and data-to-Q points of the sample cells with the split of their error against ngspice. Setup, hold and tau by `motis` and `ita`, and the methods on the other three cells, are not built yet, and each stands as a row of `signoff/pending`.
+The current release has the reference tables and the metastability constants of the five cells at the typical corner, the MOTIS solver checked on a square-law inverter chain (stages 1 to 4 of the build order), and stage 5: device current tables and node capacitances from ngspice, the node order of each cell, and the `motis` and `ita` methods on the sample cells, with their clock-to-Q, setup, hold and tau against ngspice, the frozen band of event skipping and where `motis` breaks on the regenerating loop. The methods on the other three cells are not built yet and stand as a row of `signoff/pending`.
 
 The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at ten data slews and nine clock slews. That many keep the tables within 3 ps of ngspice between grid points.
 
@@ -23,8 +23,8 @@ Each target below makes `.venv` from Debian's Python and installs the pinned pac
 | `make library CELLSET=all` | characterises a cell set, `sample` or `all`, into `build/lib/CELLSET/` | 30.0 | not measured |
 | `make signoff CELLSET=sample` | runs `signoff` on the written library of a cell set | 1.6 | 2.0 |
 | `make tables CELLSET=sample` | builds the device current tables and terminal capacitances of a cell set's geometries into `build/motis/` | 0.3 | 1.0 |
-| `make motis CELLSET=sample POINTS=ci` | runs the delay points of a cell set, `ci` or `all`, by ngspice, `motis` and `ita`, and splits the error | 0.1 | 0.2 |
-| `make study` | characterises the five cells, writes their metastability summary into `build/doc/`, signs them off, and runs `motis` and `ita` on the whole delay index of the sample | 34.4 | not measured |
+| `make motis CELLSET=sample POINTS=ci` | runs the delay points of a cell set, `ci` or `all`, by ngspice, `motis` and `ita` and splits the error, then searches setup and hold and measures tau by both methods against the ngspice tables of `make sample` | 0.1 | 0.2 |
+| `make study` | characterises the five cells, writes their metastability summary into `build/doc/`, signs them off, runs `motis` and `ita` on the whole delay and constraint index of the sample, and measures tau by `motis` at every step and skip threshold of the study | 34.4 | not measured |
 | `make bench` | times the MOTIS kernel, then the sample's reference runs afresh into `build/bench/` | 16.8 | not measured |
 | `make refresh` | runs the generators of the committed outputs at a clean commit and copies their outputs over the committed files (section 4) | not measured | not measured |
 
@@ -50,7 +50,7 @@ The commands run as many ngspice processes at once as the machine has cores, one
 | `seed-widths` | measures how well the bilinear interpolation of each wave predicts the next in the committed setup and hold tables, and sizes each wave's seed bracket for the fewest points a search | `build/config/seed_widths.toml` |
 | `compare-tables BEFORE AFTER` | compares the setup and hold tables of two Liberty files entry by entry, within the search's resolution of 0.1 ps, and ends with a line of PASS or FAIL | nothing |
 | `tables --cellset S` | runs the DC sweeps and charge runs of every device geometry of the cell set and writes its current tables and terminal capacitances | `build/motis/` |
-| `motis --cellset S --points P` | prints each cell's node order, runs the delay points `ci` or `all` by ngspice and by four settings of `motis` and `ita`, and prints their errors and the split into model and solver error. `--part defaults` runs the sweeps of step and skip threshold that chose the configuration's finest step and default threshold | `build/results/S_motis.csv`, `build/results/S_motis_split.csv` |
+| `motis --cellset S --points P` | prints each cell's node order, runs the delay points `ci` or `all` by ngspice and by four settings of `motis` and `ita`, and prints their errors and the split into model and solver error. It then searches setup and hold (`ci`: setup of both data edges at `motis.ci_constraint_pair`, `all`: the whole constraint index) and measures tau by each method, with d*(eps), against the ngspice tables of `characterize --cellset S`, and times one point near balance by each method and by ngspice. `--part defaults` runs the sweeps of step and skip threshold that chose the configuration's finest step and default threshold, and `--part tau-sweep` measures tau by `motis` at every step and skip threshold of the study | `build/results/S_motis.csv`, `S_motis_split.csv`, `S_motis_constraint.csv`, `S_motis_tau.csv`, `S_motis_resolution.csv`, `S_motis_tau_sweep.csv` |
 
 Each command fails with one line of error and a non-zero exit status when a run, a check or an input fails. `--output`, `--figures` and `--library` write elsewhere.
 
@@ -75,7 +75,7 @@ The project needs the tools below on PATH and the process kit under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off, and the project needs it. `signoff run signoff/taucompare.toml -D cellset=sample` judges the sample, and `-D cellset=all` the five cells, once their library is built. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, and the work is not signed off.
 
-CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds setup, hold and tau by `motis` and `ita` and the methods on three cells, which `signoff` does not judge, the node capacitances of four input pins that lie a third below their Liberty pin capacitance, the cost of `motis` a point against its aim, the T0 and MTBF of four cells, whose failure window misses its second source, the keeping sides on which Q shows no failure, and two misses of the cheaper setup and hold search, half the CPU seconds and three table entries a few femtoseconds past the resolution. The study is therefore not complete.
+CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the tails of `motis` and `ita` that miss their residual bound or give no tau, and the methods on three cells, which `signoff` does not judge, ten cases in which the measures of a MOTIS run read a window's edge otherwise than ngspice does, the node capacitances of four input pins that lie a third below their Liberty pin capacitance, the cost of `motis` a point against its aim, the T0 and MTBF of four cells, whose failure window misses its second source, the keeping sides on which Q shows no failure, and two misses of the cheaper setup and hold search, half the CPU seconds and three table entries a few femtoseconds past the resolution. The study is therefore not complete.
 
 ## 7 Documents
 
@@ -84,7 +84,7 @@ The documents below describe the design and give the measured figures, each with
 | Document | Contents |
 |---|---|
 | `doc/metastability.rst` | the loop pair, the balance search, the fit of the resolution time, the output lag, T0 and MTBF, their second sources, and the figures of the five cells |
-| `doc/motis.rst` | the MOTIS kernel, its check on the square-law inverter chain, the device tables, node capacitances and node order of the cells, and the error and cost of `motis` and `ita` against ngspice |
+| `doc/motis.rst` | the MOTIS kernel, its check on the square-law inverter chain, the device tables, node capacitances and node order of the cells, the error and cost of `motis` and `ita` against ngspice on clock-to-Q, setup, hold and tau, and where `motis` breaks on the loop |
 | `doc/budget.rst` | the measured CPU and wall time of each stage against the architecture's budget, and the CI minutes |
 | `doc/index_error.md` | the interpolation error of the delay index of `sg13g2_dfrbp_1`, written by `index-error` |
 | `doc/design_review.rst` | every finding of the reviews, with its severity, fix and covering test or run |
