@@ -411,7 +411,7 @@ The master latch of ``sg13g2_dfrbp_1`` comes after both clock nets and before th
 
 Each run first relaxes to its state at t = 0 with the inputs held at their t = 0 values, from 0 V on every solved node. Pseudo-time steps start at 1 ps and double each sweep up to 100 us, and each node moves by at most 50 mV a sweep, until no node moves by more than 1 uV in a step. A first cut with a fixed step of 1 ns left net3 of ``sg13g2_dfrbp_1``, which sits between two off devices, moving by 6.9 uV a sweep after 2,000 sweeps, and longer steps without the bound overshot the tables' range (design review, case N2). The run's window is the point's window plus the decks' tail of 10 ps, rounded up to a whole number of steps.
 
-The four settings are ``motis`` at the default step and skip threshold, the same without skipping, ``ita`` at the default step and skip threshold, and ``ita`` without skipping at the finest step. Their figures go to ``build/results/sample_motis.csv``, one row for each figure, point and setting, with ngspice's figure, the error, the step, the threshold, the node updates, the sweeps and the CPU seconds of the point. The error split goes to ``build/results/sample_motis_split.csv``. ``--points ci`` runs the three slew and load pairs of ``motis.ci_points``, which CI runs, and ``--points all`` the whole index. The same command then searches setup and hold and measures tau (sections 15 to 19).
+The four settings are ``motis`` at the default step and skip threshold, the same without skipping, ``ita`` at the default step and skip threshold, and ``ita`` without skipping at the finest step. Their figures go to ``build/results/sample_motis.csv``, one row for each figure, point and setting, with ngspice's figure, the error, the step, the threshold, the node updates, the sweeps and the CPU seconds of the point. The error split goes to ``build/results/sample_motis_split.csv``. ``--points ci`` runs the three slew and load pairs of ``motis.ci_points``, which CI runs, and ``--points all`` the whole index. The same command then searches setup and hold and measures tau (sections 15 to 19). With ``--points ci`` it measures tau by the two settings at the default step and threshold only, and with ``--points all`` by all four.
 
 12 Step and skip threshold
 ==========================

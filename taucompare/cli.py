@@ -286,7 +286,7 @@ def motis_loop(setup, cells, arguments, settings):
         print(f"stopped: {row.stopped}")
     print()
 
-    taus, found = methods.compare_tau(setup, cells, metastability_table, settings.timed(), log)
+    taus, found = methods.compare_tau(setup, cells, metastability_table, settings.timed(arguments.points), log)
     print(f"tau of {arguments.cellset} by each method against ngspice, d* the largest fit or check offset that did "
           "not resolve on its side")
     for line in loop_error.render_tau(taus):

@@ -51,8 +51,26 @@ def edge_name(rising):
 
 # ---- Deck measures ---------------------------------------------------------
 
+class OneLine:
+    """A measure that prints one line of values under its tag."""
+
+    @property
+    def tags(self):
+        return (self.tag,)
+
+    def printed(self, times, waves, thresholds):
+        """{tag: values} of the line that the deck prints."""
+        return {self.tag: self.evaluate(times, waves, thresholds)}
+
+
+def end_and_peak(times, volts, since, until, rising):
+    """The level at `until` and the peak toward the rail that the output moves to."""
+    span = window(times, volts, since, until)
+    return float(span[-1]), float(span.max() if rising else span.min())
+
+
 @dataclasses.dataclass(frozen=True)
-class DelayMeasure:
+class DelayMeasure(OneLine):
     """Delay and slew of one output edge after one reference edge, which a
     deck measures with .measure and a MOTIS run on its waveforms."""
 
@@ -73,9 +91,7 @@ class DelayMeasure:
         by straight lines between samples as .measure reads them."""
         t = thresholds
         output = waves[self.output]
-        span = window(times, output, self.since, self.until)
-        end = float(span[-1])
-        peak = float(span.max() if self.output_rising else span.min())
+        end, peak = end_and_peak(times, output, self.since, self.until, self.output_rising)
         values = {"end": end, "peak": peak}
         band = (1 - RAIL_BAND if self.output_rising else RAIL_BAND) * t.vdd
         if not (end > band if self.output_rising else end < band):
@@ -88,7 +104,7 @@ class DelayMeasure:
         else:
             first, second = t.upper_fall, t.lower_fall
         trigger = crossing_after(times, waves[self.reference], input_share * t.vdd, self.reference_rising,
-                                  self.since, self.reference)
+                                 self.since, self.reference)
         target = crossing_after(times, output, output_share * t.vdd, self.output_rising, self.since, self.output)
         slew_from = crossing_after(times, output, first * t.vdd, self.output_rising, self.since, self.output)
         slew_to = crossing_after(times, output, second * t.vdd, self.output_rising, self.since, self.output)
@@ -96,17 +112,10 @@ class DelayMeasure:
         values["slew_ps"] = (slew_to - slew_from) * 1e12
         return values
 
-    @property
-    def tags(self):
-        return (self.tag,)
-
-    def printed(self, times, waves, thresholds):
-        """{tag: values} of the lines that the deck prints."""
-        return {self.tag: self.evaluate(times, waves, thresholds)}
 
 
 @dataclasses.dataclass(frozen=True)
-class ConstraintMeasure:
+class ConstraintMeasure(OneLine):
     """End, peak and first and last crossing of an output judged toward one
     rail, and the crossing of its reference edge, as a setup or hold point
     prints them."""
@@ -127,9 +136,7 @@ class ConstraintMeasure:
     def evaluate(self, times, waves, thresholds):
         t = thresholds
         output = waves[self.output]
-        span = window(times, output, self.since, self.until)
-        end = float(span[-1])
-        peak = float(span.max() if self.output_rising else span.min())
+        end, peak = end_and_peak(times, output, self.since, self.until, self.output_rising)
         values = {"end": end, "peak": peak}
         band = (1 - RAIL_BAND if self.output_rising else RAIL_BAND) * t.vdd
         output_volts = (t.output_rise if self.output_rising else t.output_fall) * t.vdd
@@ -142,16 +149,9 @@ class ConstraintMeasure:
         first = crossing_after(times, output, output_volts, self.output_rising, self.since, self.output)
         last = crossing_after(times, output, output_volts, self.output_rising, self.since, self.output, last=True)
         reference = crossing_after(times, waves[self.reference], input_volts, self.reference_rising,
-                                    self.reference_since, self.reference)
+                                   self.reference_since, self.reference)
         values |= {"first_ps": first * 1e12, "last_ps": last * 1e12, "reference_ps": reference * 1e12}
         return values
-
-    @property
-    def tags(self):
-        return (self.tag,)
-
-    def printed(self, times, waves, thresholds):
-        return {self.tag: self.evaluate(times, waves, thresholds)}
 
 
 def window(times, volts, since, until):

@@ -46,8 +46,13 @@ class Settings:
         """The settings whose setup and hold are searched: each method at the default step and threshold."""
         return dict.fromkeys((self.cheap, self.iterated))
 
-    def timed(self):
-        """The settings whose tau is measured: those searched, motis without skipping and the solver's reference."""
+    def timed(self, which):
+        """The settings whose tau is measured: those searched, and with every point of
+        the study motis without skipping and the solver's reference beside them."""
+        if which == "ci":
+            return self.searched()
+        if which != "all":
+            raise CharacterizationError(f"points {which!r} are neither all nor ci")
         return dict.fromkeys((self.cheap, self.unskipped, self.iterated, self.reference))
 
 

@@ -8,15 +8,11 @@ import numpy as np
 import pytest
 
 from conftest import run_plain_deck
+from sampled_edges import NS, PS, STOP, edge, index, sample_times
 from taucompare.measure import ConstraintMeasure, MeasureError, Thresholds
 from taucompare.spice.deck import RULE
 from taucompare.spice.runner import RESULT
 
-NS              = 1e-9
-PS              = 1e-12
-SAMPLE          = 1 * PS
-STOP            = 2 * NS
-EDGE            = 0.1 * NS
 CLOCK_AT        = 1.0004 * NS    # edge starts off the sample grid, so crossings fall between samples
 OUTPUT_AT       = 1.2004 * NS
 SINCE           = 1.1 * NS
@@ -37,19 +33,6 @@ OUTPUT_PS    = {True: 1260.4, False: 1230.4}    # output 60% rising, 70% falling
 @pytest.fixture(scope="module")
 def made_up(made_up_header):
     return Thresholds.from_header(made_up_header)
-
-
-def sample_times():
-    return np.arange(0, STOP + SAMPLE / 2, SAMPLE)
-
-
-def index(at):
-    return int(round(at / SAMPLE))
-
-
-def edge(times, start, rising, vdd):
-    ramp = np.interp(times, [start, start + EDGE], [0.0, vdd])
-    return ramp if rising else vdd - ramp
 
 
 def ramps(thresholds, output_rising, reference_rising=True):

@@ -175,3 +175,12 @@ def test_a_bad_tau_setting_fails_before_any_run_by_edge(setup, models, setting, 
         methods.measure_tau(setting, found, cells, setup, lambda line: None)
     assert complaint in str(error.value)
     assert f"{FLOP} D rise" in str(error.value) and f"{FLOP} D fall" in str(error.value)
+
+
+def test_ci_times_tau_by_the_searched_settings_and_all_adds_the_unskipped_and_the_reference(study):
+    settings = methods.Settings.of(study)
+    assert list(settings.searched()) == [settings.cheap, settings.iterated]
+    assert list(settings.timed("ci")) == [settings.cheap, settings.iterated]
+    assert list(settings.timed("all")) == [settings.cheap, settings.unskipped, settings.iterated, settings.reference]
+    with pytest.raises(CharacterizationError, match="'some' are neither all nor ci"):
+        settings.timed("some")

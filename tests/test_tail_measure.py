@@ -9,16 +9,12 @@ import numpy as np
 import pytest
 
 from conftest import run_plain_deck
+from sampled_edges import EDGE, NS, PS, SAMPLE, STOP, edge, index, sample_times
 from taucompare.characterize.metastability import PAIR_TAG, TAG, DataEdge, TailMeasure
 from taucompare.measure import MeasureError, Thresholds
 from taucompare.spice.deck import INSTANCE, RULE
 from taucompare.spice.runner import RESULT
 
-NS         = 1e-9
-PS         = 1e-12
-SAMPLE     = 1 * PS
-STOP       = 2 * NS
-EDGE       = 0.1 * NS
 CLOCK_AT   = 1.0004 * NS    # edges start off the sample grid, so crossings fall between samples
 PAIR_AT    = 1.1004 * NS
 OUTPUT_AT  = 1.2004 * NS
@@ -63,19 +59,6 @@ def spec(data_rising=True, inverted=False, reference_rising=True, reference_at=N
     reference_at = REFERENCE_PS[reference_rising] * PS if reference_at is None else reference_at
     return TailMeasure(DataEdge(made_up_cell(inverted), data_rising), reference_rising, reference_at, until,
                        pair_until)
-
-
-def sample_times():
-    return np.arange(0, STOP + SAMPLE / 2, SAMPLE)
-
-
-def index(at):
-    return int(round(at / SAMPLE))
-
-
-def edge(times, start, rising, vdd):
-    ramp = np.interp(times, [start, start + EDGE], [0.0, vdd])
-    return ramp if rising else vdd - ramp
 
 
 def loop_nets(pair, vdd):
@@ -333,16 +316,20 @@ def test_window_in_the_last_interval_is_interpolated_at_both_ends(made_up):
     assert f"{TAG}_last" not in found and f"{TAG}_upper" not in found
 
 
-# Q and the pair return to their old state at the second last sample, so
-# their last crossings lie in the last interval
-@SENSES
-def test_last_crossings_in_the_last_interval(made_up, output_rising):
-    vdd = made_up.vdd
-    times, waves = ramps(made_up, output_rising, output_rising)
+def returned_at_the_end(times, waves, vdd, output_rising):
+    """The waveforms with Q and the pair back at their old state at the second last sample."""
     waves["Q"][-2] = 0.0 if output_rising else vdd
     pair = pair_of(waves)
     pair[-2] = -pair[-1]
     set_pair(waves, pair, vdd)
+    return times, waves
+
+
+# Q and the pair return to their old state at the second last sample, so
+# their last crossings lie in the last interval
+@SENSES
+def test_last_crossings_in_the_last_interval(made_up, output_rising):
+    times, waves = returned_at_the_end(*ramps(made_up, output_rising, output_rising), made_up.vdd, output_rising)
     found = spec(output_rising, pair_until=STOP - 0.1 * PS).printed(times, waves, made_up)
 
     expected = {"last": 1999.6, "upper": 1999.8, "lower": 1999.2} if output_rising else \
@@ -453,12 +440,7 @@ def test_python_against_measure_of_a_pair_that_returns(tmp_path, kit, made_up, m
 # end is read 0.3 ps and the pair's 0.1 ps before the last one
 @SENSES
 def test_python_against_measure_in_the_last_interval(tmp_path, kit, made_up, made_up_header, output_rising):
-    vdd = made_up.vdd
-    times, waves = bent(made_up, output_rising, output_rising)
-    waves["Q"][-2] = 0.0 if output_rising else vdd
-    pair = pair_of(waves)
-    pair[-2] = -pair[-1]
-    set_pair(waves, pair, vdd)
+    times, waves = returned_at_the_end(*bent(made_up, output_rising, output_rising), made_up.vdd, output_rising)
     measure = spec(output_rising, reference_at=REPLAY_AT, until=STOP - 0.3 * PS, pair_until=STOP - 0.1 * PS)
     ours = measure.printed(times, waves, made_up)
     compare(ours, replay(tmp_path / "replay", kit, times, waves, measure, made_up_header))

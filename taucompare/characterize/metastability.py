@@ -182,7 +182,7 @@ class TailMeasure:
         span = window(times, volts, self.reference_at, self.until)
         high, low = float(span.max()), float(span.min())
         reference = crossing_after(times, waves[cell.clock], input_volts, self.reference_rising,
-                                    self.reference_at - REFERENCE_LEAD, cell.clock)
+                                   self.reference_at - REFERENCE_LEAD, cell.clock)
         found = {TAG: {"end": float(span[-1]), "high": high, "low": low, "reference_ps": reference * 1e12}}
 
         # Last crossings of Q, in either direction and on past the window end, as the deck's
