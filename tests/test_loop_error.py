@@ -2,8 +2,8 @@
 # test_loop_error.py  Setup, hold and tau of the methods against ngspice
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import math
+from types import SimpleNamespace
 
 import pandas as pd
 import pytest
@@ -11,6 +11,7 @@ import pytest
 from conftest import FLOP, LATCH
 from taucompare import methods
 from taucompare.characterize.common import CharacterizationError
+from taucompare.cli import reference_tables
 from taucompare.characterize.constraint import Arc
 from taucompare.motis.simulator import Setting
 from taucompare.report import loop_error
@@ -174,9 +175,6 @@ def test_ci_arcs_are_setup_of_both_edges_at_the_ci_pair(study, cells):
 # ---- ngspice tables of the build -------------------------------------------
 
 def test_the_comparison_needs_the_ngspice_tables_of_the_build(tmp_path):
-    from types import SimpleNamespace
-
-    from taucompare.cli import reference_tables
     results, metastability = tmp_path / "sample.csv", tmp_path / "sample_metastability.csv"
     setup = SimpleNamespace(results_path=lambda cellset: results, metastability_path=lambda cellset: metastability)
     results.write_text("cell,value\nsg13g2_dfrbp_1,1.0\n")

@@ -10,15 +10,16 @@ import numpy as np
 import pytest
 
 from conftest import FLOP, LATCH
-from taucompare.characterize import delay
+from taucompare.characterize import constraint, delay
 from taucompare.characterize.common import CharacterizationError
 from taucompare.motis import order, tables
 from taucompare.motis.cell import CellModel
-from taucompare.motis.circuit import MotisError, TableDevice
+from taucompare.motis.circuit import Grid, MotisError, TableDevice
 from taucompare.motis.devices import geometry
-from taucompare.motis.simulator import Motis, Setting, steps_of
+from taucompare.motis.simulator import Motis, Setting, described, steps_of
 from taucompare.motis.solver import MOTIS
 from taucompare.netlist import RAILS
+from taucompare.spice.deck import Point
 from taucompare.stimulus import Source, Stimulus
 
 H    = 1e-12
@@ -277,7 +278,20 @@ def test_failed_run_names_cell_point_and_setting(netlists, cells, grid, header, 
      "sg13g2_dlhq_1 D rise delay point 3 at offset 2.5e-11 s"),
 ])
 def test_a_failing_point_is_named_by_its_arc_or_data_edge(cells, values, expected):
-    from taucompare.motis.simulator import described
-    from taucompare.spice.deck import Point
     point = Point(3, None, "", (), values)
     assert described(cells[LATCH], "delay", point) == expected
+
+
+def test_a_clamped_setup_point_names_its_arc_method_h_and_eps(netlists, cells, header, thresholds, study):
+    # Tables up to 0.5 V clamp every look-up of a device on the supply, and
+    # no current lets the relaxation settle first
+    narrow = Grid(-0.1, 0.025, 25)
+    cubes = {name: np.zeros((narrow.points,) * 3) for name in synthetic(netlists[LATCH], narrow)}
+    model = model_of(LATCH, netlists, cells, narrow, header, tables=cubes)
+    simulator = Motis(Setting("motis", H, EPS), {LATCH: model}, thresholds, study)
+    arc = constraint.Arc(cells[LATCH], "setup", True, 0.08, 0.07)
+    with pytest.raises(CharacterizationError) as error:
+        constraint.simulate([(arc, 50e-12)], study, header, simulator, lambda arc: math.inf)
+    for word in (arc.name, "at offset 5e-11 s", "(motis h 1 ps eps 1e-06 V)",
+                 "outside the tables' range of -0.1 to 0.5 V"):
+        assert word in str(error.value)
