@@ -232,6 +232,9 @@ def command_motis(arguments):
         return motis_defaults(setup, cells, arguments)
     if arguments.part == "tau-sweep":
         return motis_tau_sweep(setup, cells, arguments)
+
+    # The ngspice tables must be there before the long runs start
+    tables = reference_tables(setup, arguments.cellset)
     found = methods.compare(setup, cells, arguments.points, setup.ngspice(), log)
 
     settings = found.settings
@@ -251,7 +254,7 @@ def command_motis(arguments):
     found.split.to_csv(split_path, index=False)
     print(f"wrote {points_path} and {split_path}")
     print()
-    return motis_loop(setup, cells, arguments, settings)
+    return motis_loop(setup, cells, arguments, settings, found.models, tables)
 
 
 def reference_tables(setup, cellset):
@@ -265,7 +268,7 @@ def reference_tables(setup, cellset):
     return found
 
 
-def motis_loop(setup, cells, arguments, settings):
+def motis_loop(setup, cells, arguments, settings, models, tables):
     """Setup, hold, tau and the cost of resolution by the methods against ngspice."""
     from . import methods
     from .flow import log
@@ -274,9 +277,10 @@ def motis_loop(setup, cells, arguments, settings):
     paths = {name: folder / f"{arguments.cellset}_motis_{name}.csv" for name in ("constraint", "tau", "resolution")}
     for path in paths.values():
         path.unlink(missing_ok=True)
-    results, metastability_table = reference_tables(setup, arguments.cellset)
+    results, metastability_table = tables
 
-    frame, _ = methods.compare_constraints(setup, cells, arguments.points, results, settings.searched(), log)
+    frame, _ = methods.compare_constraints(setup, models, cells, arguments.points, results, settings.searched(),
+                                           log)
     which = "setup of both data edges at data slew {:g} and clock slew {:g}".format(
         *setup.study.motis.ci_constraint_pair) if arguments.points == "ci" else "every arc of the constraint index"
     print(f"setup and hold of {arguments.cellset} by each method, {which}, against ngspice")
@@ -286,14 +290,15 @@ def motis_loop(setup, cells, arguments, settings):
         print(f"stopped: {row.stopped}")
     print()
 
-    taus, found = methods.compare_tau(setup, cells, metastability_table, settings.timed(arguments.points), log)
+    taus, found = methods.compare_tau(setup, models, cells, metastability_table,
+                                      settings.timed(arguments.points), log)
     print(f"tau of {arguments.cellset} by each method against ngspice, d* the largest fit or check offset that did "
           "not resolve on its side")
     for line in loop_error.render_tau(taus):
         print(line)
     print()
 
-    cost = methods.resolution_cost(setup, cells, found, metastability_table, log)
+    cost = methods.resolution_cost(setup, models, cells, found, metastability_table)
     print(f"cost of resolution: one point {methods.RESOLUTION_DISTANCE:g} s from each method's own balance point "
           "after a rising D, ngspice's deck with its start-up")
     print(f"{'cell':<16} {'setting':<28} {'updates':>9} {'CPU s':>8}")

@@ -164,6 +164,7 @@ class Comparison:
     summary:  pd.DataFrame    # error and work per cell and setting
     settings: Settings
     records:  dict            # {setting label: [run records]}
+    models:   dict            # {cell name: CellModel}
 
 
 def compare(setup, cells, which, ngspice, log):
@@ -184,7 +185,7 @@ def compare(setup, cells, which, ngspice, log):
     frame = motis_error.compare(reference, runs, setup.header.seconds)
     frame = motis_error.attach_work(frame, [record for found in records.values() for record in found], index)
     split = motis_error.split(frame, settings.cheap.label, settings.reference.label)
-    return Comparison(frame, split, motis_error.summary(frame), settings, records)
+    return Comparison(frame, split, motis_error.summary(frame), settings, records, models)
 
 
 # ---- Defaults --------------------------------------------------------------
@@ -270,9 +271,8 @@ def search_constraints(setting, models, arcs, setup, log):
     return values, stopped, simulator.records
 
 
-def compare_constraints(setup, cells, which, reference, settings, log):
+def compare_constraints(setup, models, cells, which, reference, settings, log):
     """One row an arc and setting, against the ngspice rows of `reference`."""
-    models = cell_models(setup, cells, log)
     arcs = constraint_arcs(cells, setup.study, which)
     table = loop_error.reference_constraints(reference)
     frames, records = [], {}
@@ -309,9 +309,8 @@ def measure_tau(setting, models, cells, setup, log):
     return results, simulator.records + ([] if balancing is None else balancing.records)
 
 
-def compare_tau(setup, cells, reference, settings, log):
+def compare_tau(setup, models, cells, reference, settings, log):
     """One row a side, data edge, cell and setting, against ngspice's metastability table."""
-    models = cell_models(setup, cells, log)
     frames, results = [], {}
     for setting in settings:
         results[setting], _ = measure_tau(setting, models, cells, setup, log)
@@ -347,7 +346,8 @@ def tau_sweep(setup, cells, reference, log):
     settings = Settings.of(setup.study)
     motis = setup.study.motis
     chosen = [Setting("motis", h * PICOSECOND, eps) for h in motis.h_ps for eps in motis.eps_v]
-    frame, _ = compare_tau(setup, cells, reference, [settings.reference, *chosen], log)
+    models = cell_models(setup, cells, log)
+    frame, _ = compare_tau(setup, models, cells, reference, [settings.reference, *chosen], log)
     taus = cell_taus(frame)
     rows = []
     for setting in chosen:
@@ -384,14 +384,13 @@ def largest_within(sweep, column, share=TAU_SHARE):
 RESOLUTION_DISTANCE = 1e-15    # s from balance, on the new side of a rising D
 
 
-def resolution_cost(setup, cells, results, reference, log):
+def resolution_cost(setup, models, cells, results, reference):
     """Node updates and CPU seconds of one point at RESOLUTION_DISTANCE from each
     method's own balance point, and ngspice's CPU seconds for its own, run afresh.
 
     `results` is {Setting: {cell name: Result}} and `reference` the ngspice
     metastability table, whose balance points it takes.
     """
-    models = cell_models(setup, cells, log)
     thresholds = Thresholds.from_header(setup.header)
     rows = []
     for setting, found in results.items():
