@@ -409,3 +409,40 @@ A run of ``.ci/run`` on a clean clone of main at commit 9dfd028, with an empty H
      - 50
 
 CI thus ends within the specification's 60 minutes on 2 cores with 2.5 minutes to spare. The items of this stage take 1.2 of them. The sample took 46.3 minutes against 32.1 at commit 2b8ffd7, on a machine that was not otherwise idle, and 44.3 in the two-core run of the review of stages 3b and 4 at commit 6084417, so the margin rests on the sample's setup and hold, which the next issue of the setup and hold search makes cheaper.
+
+9 Setup, hold and tau by the methods
+====================================
+
+The second part of stage 5 adds to the MOTIS and ITA item of CI two setup searches a cell and method from the wide bracket, the tau of each cell by both methods at their default settings, with its balance searches at eps = 0, and one point near balance by each method and by ngspice. A run of ``.ci/run`` on a clean clone of main at commit edc385a, with an empty HOME and no cache on 8 cores, gave the minutes below. It ended with CI PASS, 2,507 tests passed with the twenty listed misses, and SIGNOFF PASS with the four planted faults caught in 93 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Minutes, 8 cores
+     - Budget, 8 cores
+   * - install (apt check, venv, PyPI)
+     - 1.1
+     - 2
+   * - ngspice characterisation of the sample
+     - 11.9
+     - 8
+   * - tests
+     - 3.6
+     - 3
+   * - device tables and node charges
+     - 0.3
+     - 1
+   * - MOTIS and ITA sample
+     - 0.2
+     - 1
+   * - signoff, whole, on the sample
+     - 1.8
+     - 6
+   * - total
+     - 18.9
+     - 21
+
+The MOTIS and ITA item, ``make motis CELLSET=sample POINTS=ci`` at commit 756e06b, which prints each cell's node order once, took 17.4 s of wall time when confined to cores 0 and 1 by ``taskset`` in that clone, with the nine ngspice delay points run afresh. The whole of ``.ci/run`` was not run on 2 cores for this stage. Its 2-core total of section 8, 57.5 minutes, grows by this item's 0.1 minute and by the five new test files, which took 20.7 s of wall time in one process at commit 756e06b, so the margin to the specification's 60 minutes shrinks below two minutes and rests on the sample's setup and hold as before.
+
+``python -m taucompare motis --cellset sample --points all`` at commit 38fbb7b, with the ngspice points from the cache, took 116 s of wall time on 8 cores for 1,440 setup and hold searches and the tau of four settings, and ``--part tau-sweep`` 75 s for the 25 settings of the study and the reference.

@@ -23,12 +23,12 @@ Each target below makes `.venv` from Debian's Python and installs the pinned pac
 | `make library CELLSET=all` | characterises a cell set, `sample` or `all`, into `build/lib/CELLSET/` | 30.0 | not measured |
 | `make signoff CELLSET=sample` | runs `signoff` on the written library of a cell set | 1.6 | 2.0 |
 | `make tables CELLSET=sample` | builds the device current tables and terminal capacitances of a cell set's geometries into `build/motis/` | 0.3 | 1.0 |
-| `make motis CELLSET=sample POINTS=ci` | runs the delay points of a cell set, `ci` or `all`, by ngspice, `motis` and `ita` and splits the error, then searches setup and hold and measures tau by both methods against the ngspice tables of `make sample` | 0.1 | 0.2 |
+| `make motis CELLSET=sample POINTS=ci` | runs the delay points of a cell set, `ci` or `all`, by ngspice, `motis` and `ita` and splits the error, then searches setup and hold and measures tau by both methods against the ngspice tables of `make sample` | 0.2 | 0.3 |
 | `make study` | characterises the five cells, writes their metastability summary into `build/doc/`, signs them off, runs `motis` and `ita` on the whole delay and constraint index of the sample, and measures tau by `motis` at every step and skip threshold of the study | 34.4 | not measured |
 | `make bench` | times the MOTIS kernel, then the sample's reference runs afresh into `build/bench/` | 16.8 | not measured |
 | `make refresh` | runs the generators of the committed outputs at a clean commit and copies their outputs over the committed files (section 4) | not measured | not measured |
 
-The 8-core figures of `make test`, `make sample` and `make signoff` are the items tests, sample and signoff of `.ci/run` on a clean clone of main at commit c42c321 with an empty HOME, whose signoff item runs the command of `make signoff CELLSET=sample`, where `make test` read the sample's decks from the cache that `make sample` had just filled. `make study` was run on a clean clone at commit df1630a with an empty HOME and no cache, and its 34.4 minutes include about one for making `.venv`. Its steps that build the sample's device tables and run `motis --points all` came later and were not timed within it. On their own they took 0.3 minutes in CI and 16.0 s at commit d70b4f6 with the ngspice points from the cache. `make library CELLSET=all` is the time of its first step, `characterize --cellset all`. `make bench` was run on a clean clone at commit 8c238cb after a `make study` of that commit, and ended with exit status 1 from the command, since the sample misses both targets of stage 1 that stand on the pending list. The 2-core figures are the items of `.ci/run` on a clean clone of main at commit 2b8ffd7 with an empty HOME and no cache, confined to cores 0 and 1 by `taskset` with no other job running, which took 38.0 minutes in all and ended with CI PASS. Its sample item makes no `.venv`, which its install item of 0.7 minutes made. `make library CELLSET=all`, `make study` and `make bench` were not run on 2 cores. The 8-core figures of `make test`, `make sample` and `make signoff` are older than the cheaper setup and hold search, whose own figures `doc/budget.rst`, section 7, gives. The 8-core figures of `make tables` and `make motis` are the items of `.ci/run` on a clean clone of main at commit 94e5bf8 with an empty HOME, where `make tables` ran its decks with no cache. Their 2-core figures are the items of `.ci/run` on a clean clone of main at commit 9dfd028, confined to cores 0 and 1, which ended with CI PASS in 57.5 minutes (`doc/budget.rst`, section 8).
+The 8-core figures of `make test`, `make sample` and `make signoff` are the items tests, sample and signoff of `.ci/run` on a clean clone of main at commit c42c321 with an empty HOME, whose signoff item runs the command of `make signoff CELLSET=sample`, where `make test` read the sample's decks from the cache that `make sample` had just filled. `make study` was run on a clean clone at commit df1630a with an empty HOME and no cache, and its 34.4 minutes include about one for making `.venv`. Its steps that build the sample's device tables and run `motis --points all` came later and were not timed within it. On their own they took 0.3 minutes in CI and 16.0 s at commit d70b4f6 with the ngspice points from the cache. `make library CELLSET=all` is the time of its first step, `characterize --cellset all`. `make bench` was run on a clean clone at commit 8c238cb after a `make study` of that commit, and ended with exit status 1 from the command, since the sample misses both targets of stage 1 that stand on the pending list. The 2-core figures are the items of `.ci/run` on a clean clone of main at commit 2b8ffd7 with an empty HOME and no cache, confined to cores 0 and 1 by `taskset` with no other job running, which took 38.0 minutes in all and ended with CI PASS. Its sample item makes no `.venv`, which its install item of 0.7 minutes made. `make library CELLSET=all`, `make study` and `make bench` were not run on 2 cores. The 8-core figures of `make test`, `make sample` and `make signoff` are older than the cheaper setup and hold search, whose own figures `doc/budget.rst`, section 7, gives. The 8-core figure of `make tables` is the item of `.ci/run` on a clean clone of main at commit 94e5bf8 with an empty HOME, where it ran its decks with no cache, and its 2-core figure the item of `.ci/run` on a clean clone of main at commit 9dfd028, confined to cores 0 and 1, which ended with CI PASS in 57.5 minutes (`doc/budget.rst`, section 8). The 8-core figure of `make motis` is the item of `.ci/run` on a clean clone of main at commit edc385a, and its 2-core figure the command confined to cores 0 and 1 at commit 756e06b (`doc/budget.rst`, section 9).
 
 `make test` reads the decks of the setup and hold gate and of the metastability gate from the cache of `make sample`. Without that cache the gate tests run the same decks as `make sample` themselves before they judge anything. `make signoff` builds nothing. It judges `build/lib/CELLSET/taucompare_tt_1p20V_25C.lib` and `build/netlists/`, so `make sample` or `make library` must run first, and its faults check rebuilds the library of the cell set on patched copies.
 
