@@ -36,8 +36,8 @@ STUDY = {
     "mtbf": {"clock_hz": float, "data_hz": float, "resolution_ns": float},
     "ita":  {"tolerance_v": float, "max_sweeps": int},
     "motis": {"h_ps": list, "eps_v": list, "default_h_ps": float, "default_eps_v": float, "finest_h_ps": float,
-              "ci_points": list, "ci_constraint_pair": list, "relax_step_ns": float, "relax_longest_ns": float, "relax_reach_v": float,
-              "relax_tolerance_v": float, "relax_sweeps": int},
+              "ci_points": list, "ci_constraint_pair": list, "relax_step_ns": float, "relax_longest_ns": float,
+              "relax_reach_v": float, "relax_tolerance_v": float, "relax_sweeps": int},
     "tables": {"step_v": float, "margin_v": float, "charge_ramp_ns": float, "charge_settle_ns": float},
 }
 
@@ -326,18 +326,18 @@ class Ita:
 
 @dataclasses.dataclass(frozen=True)
 class Motis:
-    h_ps:              tuple    # steps of the study sweeps
-    eps_v:             tuple    # skip thresholds of the study sweeps
-    default_h_ps:      float
-    default_eps_v:     float
-    finest_h_ps:       float    # the step of the ita runs that split the error
-    ci_points:         tuple    # (slew, load) pairs of the delay index that CI runs
-    ci_constraint_pair: tuple   # (data slew, clock slew) of the setup searches that CI runs
-    relax_step_ns:     float    # first pseudo-time step of the relaxation to the state at t = 0
-    relax_longest_ns:  float    # its steps double up to this one
-    relax_reach_v:     float    # largest move of a node in one of its sweeps
-    relax_tolerance_v: float
-    relax_sweeps:      int
+    h_ps:               tuple    # steps of the study sweeps
+    eps_v:              tuple    # skip thresholds of the study sweeps
+    default_h_ps:       float
+    default_eps_v:      float
+    finest_h_ps:        float    # the step of the ita runs that split the error
+    ci_points:          tuple    # (slew, load) pairs of the delay index that CI runs
+    ci_constraint_pair: tuple    # (data slew, clock slew) of the setup searches that CI runs
+    relax_step_ns:      float    # first pseudo-time step of the relaxation to the state at t = 0
+    relax_longest_ns:   float    # its steps double up to this one
+    relax_reach_v:      float    # largest move of a node in one of its sweeps
+    relax_tolerance_v:  float
+    relax_sweeps:       int
 
 
 @dataclasses.dataclass(frozen=True)

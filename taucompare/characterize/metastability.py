@@ -202,8 +202,8 @@ class TailMeasure:
         for level in (half, -half):
             outward = end > level > float(span.min()) if level > 0 else end < level < float(span.max())
             if outward:
-                at = crossing_after(times, pair, level, None, 0.0, f"the loop pair {first} - {second}", last=True,
-                                     until=self.pair_until)
+                name = f"the loop pair {first} - {second}"
+                at = crossing_after(times, pair, level, None, 0.0, name, last=True, until=self.pair_until)
                 found[f"{PAIR_TAG}_last"] = {"at_ps": at * 1e12}
         return found
 

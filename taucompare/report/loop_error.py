@@ -89,8 +89,8 @@ def tau_frame(results, study, setting, reference):
     joined = frame.merge(base, on=SIDE_KEYS, how="left")
     if joined["ngspice_tau_ps"].isna().any():
         row = joined[joined["ngspice_tau_ps"].isna()].iloc[0]
-        raise CharacterizationError(f"{setting.label}: ngspice gives no tau of {row['cell']} after a {row['data_edge']} "
-                                    f"on the {row['side']} side")
+        raise CharacterizationError(f"{setting.label}: ngspice gives no tau of {row['cell']} after a "
+                                    f"{row['data_edge']} on the {row['side']} side")
     d_star = {}
     for name, result in results.items():
         for edge in data_edges(result.cell):
