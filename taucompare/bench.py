@@ -67,8 +67,8 @@ class Timed:
         return self.simulator.label
 
     @property
-    def on_unresolved(self):
-        return self.simulator.on_unresolved
+    def freezes(self):
+        return self.simulator.freezes
 
     @property
     def lists_other_side(self):

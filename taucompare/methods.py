@@ -21,6 +21,14 @@ from .report import loop_error, motis_error
 from .spice.runner import Cache, workers as worker_count
 
 PICOSECOND = 1e-12
+POINTS     = ("ci", "all")
+
+
+def whole(which):
+    """Whether the points are every point of the study, all, rather than those of CI."""
+    if which not in POINTS:
+        raise CharacterizationError(f"points {which!r} are neither all nor ci")
+    return which == "all"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,10 +57,8 @@ class Settings:
     def timed(self, which):
         """The settings whose tau is measured: those searched, and with every point of
         the study motis without skipping and the solver's reference beside them."""
-        if which == "ci":
+        if not whole(which):
             return self.searched()
-        if which != "all":
-            raise CharacterizationError(f"points {which!r} are neither all nor ci")
         return dict.fromkeys((self.cheap, self.unskipped, self.iterated, self.reference))
 
 
@@ -119,10 +125,8 @@ def cell_models(setup, cells, log):
 def chosen_points(cell, study, header, which):
     """The delay points of a cell, all of them or those of motis.ci_points."""
     points = delay.points(cell, study, header)
-    if which == "all":
+    if whole(which):
         return points
-    if which != "ci":
-        raise CharacterizationError(f"points {which!r} are neither all nor ci")
     wanted = set(study.motis.ci_points)
     chosen = [point for point in points if (point.values["slew"], point.values["load"]) in wanted]
 
@@ -242,10 +246,8 @@ def defaults(setup, cells, which, log):
 def constraint_arcs(cells, study, which):
     """The arcs that the methods search: setup of both data edges at
     motis.ci_constraint_pair, or every arc of the constraint index."""
-    if which == "all":
+    if whole(which):
         return [arc for cell in cells for arc in constraint.arcs(cell, study)]
-    if which != "ci":
-        raise CharacterizationError(f"points {which!r} are neither all nor ci")
     return [arc for cell in cells for arc in constraint.arcs(cell, study, [study.motis.ci_constraint_pair])
             if arc.kind == "setup"]
 
@@ -285,7 +287,7 @@ def compare_constraints(setup, models, cells, which, reference, settings, log):
 # ---- Tau -------------------------------------------------------------------
 
 def whole_steps(setting, study, names):
-    """Whether h divides the metastability window, which must hold a whole number of steps."""
+    """Fails where h does not divide the metastability window, which must hold a whole number of steps."""
     window = study.metastability.window_ns * 1e-9
     steps = window / setting.h
     if abs(steps - round(steps)) > 1e-6 * steps:
@@ -349,19 +351,23 @@ def tau_sweep(setup, cells, reference, log):
     models = cell_models(setup, cells, log)
     frame, _ = compare_tau(setup, models, cells, reference, [settings.reference, *chosen], log)
     taus = cell_taus(frame)
+    finest, ngspice = {}, {}
+    for cell in cells:
+        finest[cell.name], mark, _, _ = taus[(settings.reference.label, cell.name)]
+        if mark != FITTED:
+            raise CharacterizationError(f"{cell.name}: {settings.reference.label}, the solver's reference, gives no "
+                                        "tau within the fit's bounds")
+        ngspice[cell.name] = frame[frame["cell"] == cell.name]["ngspice_cell_tau_ps"].iloc[0]
     rows = []
     for setting in chosen:
         for cell in cells:
             tau, mark, d_star, error = taus[(setting.label, cell.name)]
-            ngspice = frame[frame["cell"] == cell.name]["ngspice_cell_tau_ps"].iloc[0]
-            finest, finest_mark, _, _ = taus[(settings.reference.label, cell.name)]
-            if finest_mark != FITTED:
-                raise CharacterizationError(f"{cell.name}: {settings.reference.label}, the solver's reference, gives "
-                                            "no tau within the fit's bounds")
             rows.append({"cell": cell.name, "method": setting.method, "h_ps": setting.h / PICOSECOND,
-                         "eps_v": setting.eps, "tau_ps": tau, "mark": mark, "ngspice_tau_ps": ngspice,
-                         "error_pct": 100 * (tau - ngspice) / ngspice, "finest_tau_ps": finest,
-                         "solver_error_pct": 100 * (tau - finest) / finest, "d_star_s": d_star, "error": error})
+                         "eps_v": setting.eps, "tau_ps": tau, "mark": mark, "ngspice_tau_ps": ngspice[cell.name],
+                         "error_pct": 100 * (tau - ngspice[cell.name]) / ngspice[cell.name],
+                         "finest_tau_ps": finest[cell.name],
+                         "solver_error_pct": 100 * (tau - finest[cell.name]) / finest[cell.name],
+                         "d_star_s": d_star, "error": error})
     return pd.DataFrame(rows), settings.reference
 
 
@@ -400,7 +406,7 @@ def resolution_cost(setup, models, cells, results, reference):
             balance = found[cell.name].balances[edge]
             metastability.simulate([(edge, "new", balance.at("new", RESOLUTION_DISTANCE))], setup.study,
                                    setup.header, simulator)
-            record, = simulator.records[-1:]
+            record = simulator.records[-1]
             rows.append({"cell": cell.name, "setting": setting.label, "updates": record["updates"],
                          "cpu_s": record["cpu_s"], "steps": record["steps"]})
 
@@ -413,10 +419,9 @@ def resolution_cost(setup, models, cells, results, reference):
         chosen = reference[(reference["cell"] == cell.name) & (reference["data_edge"] == "rise")]
         if chosen.empty:
             raise CharacterizationError(f"the ngspice metastability table has no balance point of {cell.name}")
-        offset = float(chosen["balance_ps"].iloc[0]) * PICOSECOND
-        edge = metastability.DataEdge(cell, True)
-        balance = metastability.Balance(edge, offset + RESOLUTION_DISTANCE / 2, offset - RESOLUTION_DISTANCE / 2)
-        metastability.simulate([(edge, "new", balance.at("new", RESOLUTION_DISTANCE))], setup.study, setup.header,
+        # The loop captures the new value where D comes earlier than the balance point
+        offset = float(chosen["balance_ps"].iloc[0]) * PICOSECOND + RESOLUTION_DISTANCE
+        metastability.simulate([(metastability.DataEdge(cell, True), "new", offset)], setup.study, setup.header,
                                ngspice)
         record = ngspice.records[-1]
         if record["cached"]:

@@ -48,12 +48,12 @@ def test_timed_keeps_the_records_of_each_call():
 
 
 # The bench's characterisation crashed at the first unresolved point of a search without these
-@pytest.mark.parametrize("rule", ["fails", "stops"])
-def test_timed_passes_on_the_simulator_rules(rule):
+@pytest.mark.parametrize("freezes, lists", [(False, True), (True, False)])
+def test_timed_passes_on_the_simulator_rules(freezes, lists):
     simulator = Fake()
-    simulator.label, simulator.on_unresolved, simulator.lists_other_side = "ngspice", rule, rule == "stops"
+    simulator.label, simulator.freezes, simulator.lists_other_side = "ngspice", freezes, lists
     timed = Timed(simulator)
-    assert (timed.label, timed.on_unresolved, timed.lists_other_side) == ("ngspice", rule, rule == "stops")
+    assert (timed.label, timed.freezes, timed.lists_other_side) == ("ngspice", freezes, lists)
 
 
 def test_timed_refuses_overlapping_calls():

@@ -11,8 +11,7 @@ import pytest
 from conftest import FLOP, LATCH
 from taucompare.characterize import constraint
 from taucompare.characterize.bisection import SearchError
-from taucompare.characterize.common import (UNRESOLVED_ERROR, UNRESOLVED_FAILS, UNRESOLVED_STOPS,
-                                            CharacterizationError)
+from taucompare.characterize.common import CharacterizationError
 from taucompare.characterize.constraint import Arc, Judgement, judge
 from taucompare.measure import MeasureError, Outcome, Thresholds
 from taucompare.spice.runner import SimulationError
@@ -715,11 +714,11 @@ def test_arc_off_the_index_has_no_wave(cells, study):
 
 class Hanging(Threshold):
     """The Threshold simulator, whose Q hangs between its rails from `hung_from`
-    up to the passing offset, under one rule for unresolved points."""
+    up to the passing offset, with or without a loop that freezes."""
 
-    def __init__(self, header, study, passing_from, hung_from, rule, label="motis h 1 ps eps 1e-06 V"):
+    def __init__(self, header, study, passing_from, hung_from, freezes, label="motis h 1 ps eps 1e-06 V"):
         super().__init__(header, study, passing_from)
-        self.hung_from, self.on_unresolved, self.label = hung_from, rule, label
+        self.hung_from, self.freezes, self.label = hung_from, freezes, label
 
     def batch(self, jobs):
         found = super().batch(jobs)
@@ -735,21 +734,20 @@ def unresolved_verdict():
     return constraint.Verdict(False, "Q unresolved", outcome=Outcome.UNRESOLVED)
 
 
-@pytest.mark.parametrize("rule, expected", [
-    (UNRESOLVED_FAILS, (False, "Q unresolved")),
-    (UNRESOLVED_ERROR, (False, "Q unresolved")),
-    (UNRESOLVED_STOPS, (None, "Q unresolved under motis h 1 ps eps 1e-06 V at offset 12.0000 ps")),
+@pytest.mark.parametrize("freezes, expected", [
+    (False, (False, "Q unresolved")),
+    (True,  (None, "Q unresolved under motis h 1 ps eps 1e-06 V at offset 12.0000 ps")),
 ])
-def test_an_unresolved_point_fails_or_stops_by_the_simulator(cells, rule, expected):
-    simulator = types.SimpleNamespace(on_unresolved=rule, label="motis h 1 ps eps 1e-06 V")
+def test_an_unresolved_point_fails_or_stops_by_the_simulator(cells, freezes, expected):
+    simulator = types.SimpleNamespace(freezes=freezes, label="motis h 1 ps eps 1e-06 V")
     arc = Arc(cells[FLOP], "setup", True, 0.08, 0.07)
     assert constraint.decided(arc, 12e-12, unresolved_verdict(), simulator) == expected
 
 
-@pytest.mark.parametrize("rule", [UNRESOLVED_FAILS, UNRESOLVED_STOPS, UNRESOLVED_ERROR])
+@pytest.mark.parametrize("freezes", [False, True])
 @pytest.mark.parametrize("outcome", [Outcome.CAPTURED, Outcome.KEPT, Outcome.RETURNED, None])
-def test_a_decided_point_passes_through_under_every_rule(cells, rule, outcome):
-    simulator = types.SimpleNamespace(on_unresolved=rule, label="motis h 1 ps eps 0 V")
+def test_a_decided_point_passes_through_under_every_rule(cells, freezes, outcome):
+    simulator = types.SimpleNamespace(freezes=freezes, label="motis h 1 ps eps 0 V")
     arc = Arc(cells[FLOP], "hold", True, 0.08, 0.07)
     for passed in (True, False):
         verdict = constraint.Verdict(passed, "Q said so", outcome=outcome)
@@ -771,7 +769,7 @@ def test_a_search_that_meets_an_unresolved_point_stops_and_the_others_finish(hea
     wave = hanging_wave(cells)
     targets = {wave[0].name: 123.456 * PS, wave[1].name: -42.0 * PS}
     hung = {wave[0].name: 0.0, wave[1].name: math.inf}
-    simulator = Hanging(header, study, lambda name: targets[name], lambda name: hung[name], UNRESOLVED_STOPS)
+    simulator = Hanging(header, study, lambda name: targets[name], lambda name: hung[name], True)
     stopped = {}
     found = constraint.search_arcs(wave, study, header, simulator, stopped=stopped)
     assert set(found) == {wave[1]} and 0 <= found[wave[1]] - targets[wave[1].name] <= study.resolution_ps * PS
@@ -782,7 +780,7 @@ def test_a_search_that_meets_an_unresolved_point_stops_and_the_others_finish(hea
 
 def test_a_stopped_search_raises_where_no_list_is_kept(header, study, cells):
     wave = hanging_wave(cells)
-    simulator = Hanging(header, study, lambda name: 100 * PS, lambda name: 0.0, UNRESOLVED_STOPS)
+    simulator = Hanging(header, study, lambda name: 100 * PS, lambda name: 0.0, True)
     with pytest.raises(SearchError) as error:
         constraint.search_arcs(wave, study, header, simulator)
     assert set(error.value.failures) == {arc.name for arc in wave}
@@ -790,7 +788,7 @@ def test_a_stopped_search_raises_where_no_list_is_kept(header, study, cells):
 
 def test_an_unresolved_point_fails_an_ngspice_search_as_before(header, study, cells):
     wave = hanging_wave(cells)
-    simulator = Hanging(header, study, lambda name: 100 * PS, lambda name: 0.0, UNRESOLVED_FAILS, "ngspice")
+    simulator = Hanging(header, study, lambda name: 100 * PS, lambda name: 0.0, False, "ngspice")
     stopped = {}
     found = constraint.search_arcs(wave, study, header, simulator, stopped=stopped)
     assert stopped == {}

@@ -2,13 +2,11 @@
 # test_constraint_measure.py  Judged output edge of sampled waveforms
 # ----------------------------------------------------------------------------
 
-import math
-
 import numpy as np
 import pytest
 
 from conftest import run_plain_deck
-from sampled_edges import NS, PS, STOP, edge, index, sample_times
+from sampled_edges import NS, PS, STOP, bent_edge, edge, index, printing, pwl_sources, sample_times
 from taucompare.measure import ConstraintMeasure, MeasureError, Thresholds
 from taucompare.spice.deck import RULE
 from taucompare.spice.runner import RESULT
@@ -20,7 +18,6 @@ UNTIL           = 1.9 * NS
 REFERENCE_SINCE = 0.95 * NS
 NEAR            = 1e-4           # V, a level just inside or just past a decision
 MEASURE_PS      = 0.1            # Python against ngspice .measure on the same samples, the architecture's Table 7
-VOLTS           = 1e-6
 SENSES          = pytest.mark.parametrize("output_rising", [True, False], ids=["rise", "fall"])
 
 # On paper: an edge that starts at 1000.4 or 1200.4 ps crosses a share s of
@@ -252,20 +249,13 @@ def test_output_at_its_rail_without_a_crossing_fails(made_up, output_rising):
 def bent(thresholds, output_rising, reference_rising=True):
     times = sample_times()
     vdd = thresholds.vdd
-    clock = 0.5 * vdd * (1 + np.tanh((times - 1.0437 * NS) / (0.0211 * NS)))
-    output = 0.5 * vdd * (1 + np.tanh((times - 1.2437 * NS) / (0.0313 * NS)))
+    clock = bent_edge(times, 1.0437 * NS, 0.0211 * NS, vdd)
+    output = bent_edge(times, 1.2437 * NS, 0.0313 * NS, vdd)
     return times, {"CLK": clock if reference_rising else vdd - clock, "Q": output if output_rising else vdd - output}
 
 
-def printing(value):
-    """ngspice echoes six significant digits, so a value is good to half its last one."""
-    digit = 10.0 ** (math.floor(math.log10(abs(value))) - 5) if value else 0.0
-    return VOLTS + digit / 2
-
-
 def replay(folder, kit, times, waves, measure, thresholds):
-    sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in zip(times, volts))
-               + ")" for pin, volts in waves.items()]
+    sources = pwl_sources(times, waves)
     text = "\n".join(["* constraint measure replayed on sampled waveforms", RULE, *sources, ".control",
                       "set num_threads=1", f"tran 1p {times[-1]:.9e} 0 1p", measure.deck(0, thresholds),
                       "quit", ".endc", ".end", ""])

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import run_plain_deck
+from sampled_edges import bent_edge, pwl_sources
 from taucompare.measure import DelayMeasure, MeasureError, Thresholds
 from taucompare.spice.deck import RULE
 from taucompare.spice.runner import RESULT
@@ -123,14 +124,13 @@ def test_missing_waveform_fails(made_up):
 def bent(thresholds, output_rising):
     times, waves = ramps(thresholds, output_rising)
     vdd = thresholds.vdd
-    shape = 0.5 * vdd * (1 + np.tanh((times - 1.2437 * NS) / (0.0313 * NS)))
+    shape = bent_edge(times, 1.2437 * NS, 0.0313 * NS, vdd)
     waves["Q"] = shape if output_rising else vdd - shape
     return times, waves
 
 
 def replay(folder, kit, times, waves, measure, thresholds):
-    sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in zip(times, volts))
-               + ")" for pin, volts in waves.items()]
+    sources = pwl_sources(times, waves)
     text = "\n".join(["* delay measure replayed on sampled waveforms", RULE, *sources, ".control",
                       "set num_threads=1", f"tran 1p {times[-1]:.9e} 0 1p", measure.deck(0, thresholds),
                       "quit", ".endc", ".end", ""])

@@ -13,8 +13,7 @@ import pytest
 from conftest import FLOP, LATCH
 from taucompare.characterize import metastability
 from taucompare.characterize.bisection import SearchError
-from taucompare.characterize.common import (UNRESOLVED_ERROR, UNRESOLVED_FAILS, UNRESOLVED_STOPS,
-                                            CharacterizationError)
+from taucompare.characterize.common import CharacterizationError
 from taucompare.characterize.metastability import (Balance, Check, Fit, MetastabilityError, Result, Tail, check,
                                                    data_edges, edge_window, failure_window, fit_line, growth_tau,
                                                    judged, lag_span, lags, line, loop_until, mtbf, read,
@@ -77,7 +76,7 @@ class Fake:
     point the pair still hangs when its search ends."""
 
     label            = "the fake simulator"
-    on_unresolved    = UNRESOLVED_FAILS
+    freezes          = False
     lists_other_side = False
 
     def __init__(self, vdd, always_new=False, never_new=False, raise_in_call=None, hung=0.0):
@@ -1526,12 +1525,12 @@ class Skipping(Fake):
     wrong side are the method's misses, listed toward d*(eps)."""
 
     label            = "motis h 1 ps eps 1e-06 V"
-    on_unresolved    = UNRESOLVED_STOPS
+    freezes          = True
     lists_other_side = True
 
 
 class Unskipped(Skipping):
-    on_unresolved = UNRESOLVED_ERROR
+    freezes       = False
     label         = "motis h 1 ps eps 0 V"
 
 

@@ -10,12 +10,13 @@ import math
 import pytest
 
 from conftest import FLOP, LATCH, ROOT, run_plain_deck
+from sampled_edges import pwl_sources
 from taucompare import flow, methods
 from taucompare.characterize import delay
 from taucompare.characterize.common import CharacterizationError
 from taucompare.motis import order
 from taucompare.motis.simulator import Motis, Setting
-from taucompare.spice.deck import RULE, node
+from taucompare.spice.deck import RULE
 from taucompare.spice.runner import RESULT
 
 PICOSECOND = 1e-12
@@ -116,8 +117,7 @@ def test_cell_models_print_each_order_and_carry_it(setup, models):
 
 def replay(folder, kit, times, waves, measures):
     """ngspice's values of some measures on waveforms given as PWL corners, one corner a sample."""
-    sources = [f"v{node(pin)} {node(pin)} 0 pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in zip(times, volts))
-               + ")" for pin, volts in waves.items()]
+    sources = pwl_sources(times, waves)
     text = "\n".join(["* MOTIS waveforms replayed for their delay measures", RULE, *sources, ".control",
                       "set num_threads=1", f"tran 1p {times[-1]:.9e} 0 1p", measures, "quit", ".endc", ".end", ""])
     log = run_plain_deck(folder, kit, text)

@@ -2,14 +2,14 @@
 # test_tail_measure.py  Output and loop pair of sampled tail points
 # ----------------------------------------------------------------------------
 
-import math
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from conftest import run_plain_deck
-from sampled_edges import EDGE, NS, PS, SAMPLE, STOP, edge, index, sample_times
+from sampled_edges import (EDGE, NS, PS, SAMPLE, STOP, bent_edge, edge, index, printing, pwl_sources,
+                           sample_times)
 from taucompare.characterize.metastability import PAIR_TAG, TAG, DataEdge, TailMeasure
 from taucompare.measure import MeasureError, Thresholds
 from taucompare.spice.deck import INSTANCE, RULE
@@ -23,7 +23,6 @@ PAIR_UNTIL = 1.5 * NS
 LOOP       = ("master", "master_b")
 NEAR       = 1e-4           # V, a level just inside or just past a decision
 MEASURE_PS = 0.1            # Python against ngspice .measure on the same samples, the architecture's Table 7
-VOLTS      = 1e-6
 REPLAY_AT  = 1.03 * NS      # planned reference crossing, 4.76 ps ahead of the bent clock's
 
 # (data rising, output inverted); Q rises where the two differ, and the loop
@@ -369,21 +368,14 @@ def test_reference_that_crosses_only_before_its_lead_fails(made_up):
 def bent(thresholds, output_rising, pair_positive, output="Q"):
     times = sample_times()
     vdd = thresholds.vdd
-    clock = 0.5 * vdd * (1 + np.tanh((times - 1.0437 * NS) / (0.0211 * NS)))
-    rise = 0.5 * vdd * (1 + np.tanh((times - 1.2437 * NS) / (0.0313 * NS)))
+    clock = bent_edge(times, 1.0437 * NS, 0.0211 * NS, vdd)
+    rise = bent_edge(times, 1.2437 * NS, 0.0313 * NS, vdd)
     pair = vdd * np.tanh((times - 1.3 * NS) / (0.05 * NS)) * (1 if pair_positive else -1)
     return times, {"CLK": clock, output: rise if output_rising else vdd - rise, **loop_nets(pair, vdd)}
 
 
-def printing(value):
-    """ngspice echoes six significant digits, so a value is good to half its last one."""
-    digit = 10.0 ** (math.floor(math.log10(abs(value))) - 5) if value else 0.0
-    return VOLTS + digit / 2
-
-
 def replay(folder, kit, times, waves, measure, header):
-    sources = [f"v{net.lower()} {net.lower()} 0 pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in zip(times, volts))
-               + ")" for net, volts in waves.items()]
+    sources = pwl_sources(times, waves)
 
     # A source cannot drive a node inside an instance, so the loop nets are
     # top-level nodes here and the deck reads them without the instance's name

@@ -14,12 +14,6 @@ class CharacterizationError(RuntimeError):
     """A procedure that could not give its figure, named by cell and point."""
 
 
-# What a search makes of a point that ends unresolved, by the simulator's kind
-UNRESOLVED_FAILS = "fails"    # a slow resolution that is real, as ngspice shows it
-UNRESOLVED_STOPS = "stops"    # a loop frozen by event skipping, which stops the search
-UNRESOLVED_ERROR = "error"    # a method that cannot leave a point unresolved
-
-
 def inverted(cell, output):
     """Whether an output shows the inverted state (IQN)."""
     state = cell.storage["state"]
@@ -73,10 +67,10 @@ def deck_counts(costs, workers, decks_per_worker):
 class Ngspice:
     """The reference method: decks of many points, one worker a deck."""
 
-    name              = "ngspice"
-    label             = "ngspice"
-    on_unresolved     = UNRESOLVED_FAILS
-    lists_other_side  = False    # a tail point on the other side of its balance point is an error
+    name             = "ngspice"
+    label            = "ngspice"
+    freezes          = False    # no event skipping, so an unresolved point resolves too late
+    lists_other_side = False    # a tail point on the other side of its balance point is an error
 
     def __init__(self, kit, study, header, netlists, netlist_paths, build):
         self.kit, self.study, self.header = kit, study, header

@@ -13,7 +13,7 @@ from ..measure import ConstraintMeasure, MeasureError, Outcome, Thresholds, edge
 from ..spice.deck import Point
 from ..stimulus import Edge, Source, Stimulus
 from .bisection import Search, SearchError, lockstep
-from .common import UNRESOLVED_STOPS, CharacterizationError, active_level, held_sources, inverted
+from .common import CharacterizationError, active_level, held_sources, inverted
 
 KINDS      = ("setup", "hold")
 NANOSECOND = 1e-9
@@ -420,7 +420,7 @@ def decided(arc, offset, verdict, simulator):
     hold points of the sample's ngspice searches do. A method with skipping
     leaves one there where its loop freezes, which stops the search.
     """
-    if verdict.outcome is Outcome.UNRESOLVED and simulator.on_unresolved == UNRESOLVED_STOPS:
+    if verdict.outcome is Outcome.UNRESOLVED and simulator.freezes:
         return None, f"{verdict.detail} under {simulator.label} at offset {offset / PICOSECOND:.4f} ps"
     return verdict.passed, verdict.detail
 

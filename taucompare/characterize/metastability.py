@@ -13,7 +13,7 @@ from ..spice.runner import SimulationError
 from ..stimulus import Stimulus
 from . import constraint
 from .bisection import Search, SearchError, Terms, lockstep
-from .common import UNRESOLVED_STOPS, CharacterizationError, inverted
+from .common import CharacterizationError, inverted
 
 SIDES          = ("new", "old")   # where the loop takes the data edge's value, and where it keeps the other
 KIND           = "metastability"
@@ -341,7 +341,7 @@ def balance(edges, study, header, simulator):
         chosen = [(by_name[search.name], None, offset) for search, offset in requests]
         verdicts = []
         for (edge, _, _), sample in zip(chosen, simulate(chosen, study, header, simulator)):
-            if sample.new is None and simulator.on_unresolved != UNRESOLVED_STOPS:
+            if sample.new is None and not simulator.freezes:
                 raise MetastabilityError(unresolved(edge, None, sample, simulator))
             verdicts.append((sample.new, f"loop pair at {sample.pair:.4g} V"))
         return verdicts
@@ -399,8 +399,7 @@ def tails(balances, distances, study, header, simulator):
     points, missed = {}, {}
     for (edge, side, distance), sample in zip(keys, samples):
         other = sample.new is not None and sample.new != (side == "new")
-        listed = (sample.new is None and simulator.on_unresolved == UNRESOLVED_STOPS) \
-            or (other and simulator.lists_other_side)
+        listed = (sample.new is None and simulator.freezes) or (other and simulator.lists_other_side)
         if listed:
             missed.setdefault((edge, side), []).append(distance)
             sample = dataclasses.replace(sample, resolution=None, delay=None)
@@ -469,7 +468,7 @@ def fit_line(tail, study):
     settings = study.metastability
     chosen = [(d, t) for d, t in zip(tail.distances, tail.resolutions) if d in settings.fit_offsets]
 
-    # Under skipping only the offsets beyond d*(eps) are fitted
+    # Only the offsets beyond d*(eps) are fitted
     d_star = tail.d_star
     if d_star is not None:
         chosen = [(d, t) for d, t in chosen if d > d_star]

@@ -8,7 +8,7 @@ import math
 import threading
 import time
 
-from ..characterize.common import UNRESOLVED_ERROR, UNRESOLVED_STOPS, CharacterizationError
+from ..characterize.common import CharacterizationError
 from ..measure import MeasureError
 from ..spice.deck import TAIL
 from ..spice.runner import workers as worker_count
@@ -65,7 +65,7 @@ class Motis:
     def __init__(self, setting, models, thresholds, study, workers=None):
         self.setting, self.models, self.thresholds = setting, models, thresholds
         self.name, self.label = setting.method, setting.label
-        self.on_unresolved = UNRESOLVED_STOPS if setting.eps > 0 else UNRESOLVED_ERROR
+        self.freezes = setting.eps > 0
 
         # A tail point that resolves to the other side of the balance point
         # is a measured miss of the method, even at eps = 0
