@@ -32,7 +32,7 @@ STUDY = {
                    "seed_widths": str, "decided_windows": bool, "widenings": int, "unseen": list},
     "metastability": {"data_slew": float, "clock_slew": float, "load": float, "window_ns": float,
                       "bracket_ps": list, "widenings": int, "resolution_s": float, "fit_offsets_s": list,
-                      "check_offsets_s": list, "min_points": int, "residual_ps": float},
+                      "check_offsets_s": list, "min_points": int, "residual_ps": float, "check_window_s": float},
     "mtbf": {"clock_hz": float, "data_hz": float, "resolution_ns": float},
     "ita":  {"tolerance_v": float, "max_sweeps": int},
     "motis": {"h_ps": list, "eps_v": list, "default_h_ps": float, "default_eps_v": float, "finest_h_ps": float,
@@ -194,7 +194,7 @@ def _metastability(table, slew_range, load_range, where):
     _index([table["data_slew"]], "metastability.data_slew", *slew_range, where)
     _index([table["clock_slew"]], "metastability.clock_slew", *slew_range, where)
     _index([table["load"]], "metastability.load", *load_range, where)
-    for name in ("window_ns", "resolution_s", "residual_ps"):
+    for name in ("window_ns", "resolution_s", "residual_ps", "check_window_s"):
         _positive(table[name], f"metastability.{name}", where)
     bracket = _bracket(table, "metastability", ("keeping", "capturing"), where)
     if table["resolution_s"] >= (bracket[1] - bracket[0]) * 1e-12:
@@ -218,6 +218,9 @@ def _metastability(table, slew_range, load_range, where):
         if not (fit[0] < value < fit[-1]) or value in fit:
             raise ConfigError(f"{where}: metastability.check_offsets_s holds {value}, which does not lie between "
                               "the fit offsets")
+    if not table["check_window_s"] < fit[-1]:
+        raise ConfigError(f"{where}: metastability.check_window_s {table['check_window_s']} s does not lie below the "
+                          "largest fit offset")
 
 
 def _mtbf(table, where):
@@ -309,6 +312,7 @@ class Metastability:
     check_offsets: tuple
     min_points:   int
     residual_ps:  float
+    check_window_s: float    # the model's window at the settling time of the direct check
 
 
 @dataclasses.dataclass(frozen=True)
@@ -507,7 +511,8 @@ def _read_metastability(table):
         widenings=table["widenings"], resolution_s=float(table["resolution_s"]),
         fit_offsets=tuple(float(v) for v in table["fit_offsets_s"]),
         check_offsets=tuple(float(v) for v in table["check_offsets_s"]),
-        min_points=table["min_points"], residual_ps=float(table["residual_ps"]))
+        min_points=table["min_points"], residual_ps=float(table["residual_ps"]),
+        check_window_s=float(table["check_window_s"]))
 
 
 # ---- Cells -----------------------------------------------------------------

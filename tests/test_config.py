@@ -448,6 +448,7 @@ def test_study_carries_the_metastability_table(study):
     # Offsets stay in seconds
     assert isinstance(tail.fit_offsets, tuple) and list(tail.fit_offsets) == FIT
     assert isinstance(tail.check_offsets, tuple) and list(tail.check_offsets) == CHECK
+    assert tail.check_window_s == METASTABILITY["check_window_s"]
 
 
 # The study's bracket is 6e-10 s wide, far more than any resolution the fit
@@ -491,6 +492,7 @@ BROKEN_METASTABILITY = [
     ("missing_check_offsets",      "metastability.check_offsets_s", DROP,                    "metastability.check_offsets_s"),
     ("missing_min_points",         "metastability.min_points",      DROP,                    "metastability.min_points"),
     ("missing_residual",           "metastability.residual_ps",     DROP,                    "metastability.residual_ps"),
+    ("missing_check_window",       "metastability.check_window_s",  DROP,                    "metastability.check_window_s"),
     ("unknown_key",                "metastability.step_s",          1e-19,                   "metastability.step_s"),
     ("metastability_not_table",    "metastability",                 "tail",                  "metastability must"),
 
@@ -523,6 +525,8 @@ BROKEN_METASTABILITY = [
     ("min_points_float",           "metastability.min_points",      3.0,                     "metastability.min_points"),
     ("residual_text",              "metastability.residual_ps",     "2.0",                   "metastability.residual_ps"),
     ("residual_boolean",           "metastability.residual_ps",     True,                    "metastability.residual_ps"),
+    ("check_window_text",          "metastability.check_window_s",  "1.5e-17",               "metastability.check_window_s"),
+    ("check_window_boolean",       "metastability.check_window_s",  True,                    "metastability.check_window_s"),
 
     # Non-finite numbers
     ("data_slew_nan",              "metastability.data_slew",       math.nan,                "metastability.data_slew"),
@@ -537,6 +541,8 @@ BROKEN_METASTABILITY = [
     ("resolution_infinite",        "metastability.resolution_s",    math.inf,                "metastability.resolution_s"),
     ("residual_nan",               "metastability.residual_ps",     math.nan,                "metastability.residual_ps"),
     ("residual_infinite",          "metastability.residual_ps",     math.inf,                "metastability.residual_ps"),
+    ("check_window_nan",           "metastability.check_window_s",  math.nan,                "metastability.check_window_s"),
+    ("check_window_infinite",      "metastability.check_window_s",  math.inf,                "metastability.check_window_s"),
     ("bracket_keeping_nan",        "metastability.bracket_ps",      [math.nan, 300.0],       "metastability.bracket_ps"),
     ("bracket_keeping_infinite",   "metastability.bracket_ps",      [-math.inf, 300.0],      "metastability.bracket_ps"),
     ("bracket_capturing_infinite", "metastability.bracket_ps",      [-300.0, math.inf],      "metastability.bracket_ps"),
@@ -553,6 +559,9 @@ BROKEN_METASTABILITY = [
     ("residual_zero",              "metastability.residual_ps",     0.0,                     "metastability.residual_ps"),
     ("residual_negative",          "metastability.residual_ps",     -2.0,                    "metastability.residual_ps"),
     ("widenings_negative",         "metastability.widenings",       -1,                      "metastability.widenings"),
+    ("check_window_zero",          "metastability.check_window_s",  0.0,                     "metastability.check_window_s"),
+    ("check_window_negative",      "metastability.check_window_s",  -1.5e-17,                "metastability.check_window_s"),
+    ("check_window_at_last_fit",   "metastability.check_window_s",  FIT[-1],                 "metastability.check_window_s"),
 
     # First bracket
     ("bracket_one",                "metastability.bracket_ps",      [300.0],                 "metastability.bracket_ps"),
@@ -612,6 +621,8 @@ PASSING_METASTABILITY = [
     ("min_points_three",           "metastability.min_points",      3,                         "min_points"),
     ("min_points_every_fit",       "metastability.min_points",      len(FIT),                  "min_points"),
     ("check_two",                  "metastability.check_offsets_s", CHECK[:2],                 "check_offsets"),
+    ("check_window_above_zero",    "metastability.check_window_s",  1e-30,                     "check_window_s"),
+    ("check_window_below_fit",     "metastability.check_window_s",  FIT[-1] * (1 - 1e-9),      "check_window_s"),
 ]
 
 

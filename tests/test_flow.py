@@ -374,7 +374,7 @@ def summary_stubs(monkeypatch, checks):
     monkeypatch.setattr(cli.tau_report, "render", lambda frame: [])
     monkeypatch.setattr(cli.tau_report, "second_source_checks", lambda kept, study, header, simulator: checks)
     monkeypatch.setattr(cli.tau_report, "plot_mtbf",
-                        lambda result, scenario, path, note: plotted.append(path.name) or path)
+                        lambda result, scenario, path, note, commit: plotted.append(path.name) or path)
     return plotted
 
 
@@ -425,7 +425,7 @@ class Found:
 
 def check_stubs(monkeypatch, found, result):
     from taucompare import cli
-    monkeypatch.setattr(cli.tau_report, "read_summary", lambda path: pd.DataFrame())
+    monkeypatch.setattr(cli.tau_report, "read_summary", lambda path, fit_offsets: pd.DataFrame())
     monkeypatch.setattr(cli, "tau", lambda setup, built, simulator: {built[0].name: result})
     monkeypatch.setattr(cli.tau_report, "moves", lambda committed, result: found)
 

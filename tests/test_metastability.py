@@ -14,10 +14,10 @@ from conftest import FLOP, LATCH
 from taucompare.characterize import metastability
 from taucompare.characterize.bisection import SearchError
 from taucompare.characterize.common import CharacterizationError
-from taucompare.characterize.metastability import (Balance, Check, Fit, MetastabilityError, Result, Tail, check,
-                                                   data_edges, edge_window, failure_window, fit_line, growth_tau,
-                                                   judged, lag_span, lags, line, loop_until, mtbf, read,
-                                                   settling_inside, side_lag, t0)
+from taucompare.characterize.metastability import (Balance, Check, End, Fit, Lag, MetastabilityError, Result, Side,
+                                                   Tail, check, check_settling, data_edges, edge_window,
+                                                   failure_window, fit_line, growth_tau, judged, line, loop_until,
+                                                   mtbf, read, side_lag, t0)
 from taucompare.config import Mtbf
 from taucompare.measure import Thresholds
 from taucompare.motis.simulator import Setting
@@ -27,61 +27,97 @@ from taucompare.spice.deck import Deck
 from taucompare.spice.runner import SimulationError, parse
 from taucompare.stimulus import Edge, Source, Stimulus
 
-PS        = 1e-12
-NS        = 1e-9
-SECOND    = "sg13g2_dfrbpq_2"
-SCAN      = "sg13g2_sdfbbp_1"
-REFERENCE = 4321.0    # ps, the reference crossing of every fake point
-SETTLE    = 5 * PS    # Q reaches the far slew threshold this long after its output crossing
-HUNG      = 0.05      # volts of a loop pair that still hangs at the end of its search
-SCENARIO  = Mtbf(clock_hz=2e8, data_hz=2e7, resolution_ns=2.0)
+PS          = 1e-12
+NS          = 1e-9
+SECOND      = "sg13g2_dfrbpq_2"
+SCAN        = "sg13g2_sdfbbp_1"
+REFERENCE   = 4321.0    # ps, the reference crossing of every fake point
+LEAVE       = 10 * PS   # an output leaves the band of its old rail this long before it settles
+SHADOW      = 3 * PS    # the second output settles this long before the first
+HUNG        = 0.05      # volts of a loop pair that still hangs at the end of its search
+SCENARIO    = Mtbf(clock_hz=2e8, data_hz=2e7, resolution_ns=2.0)
+FIT_OFFSETS = (1e-17, 1e-16, 1e-15, 1e-14)    # those of the configuration, checked in test_fit_offsets
+END         = 5e-20                           # a balance end point, half the search's resolution out
 
 
 # ---- Made-up cells ---------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
 class Behaviour:
-    """One data edge of a made-up cell: its balance point, the line of its loop pair and the lags of Q."""
+    """One data edge of a made-up cell: its balance point, the line of its loop pair, and the lag of its
+    outputs on each side, linear in ln d from the nearest fit offset to the farthest and held outside."""
 
-    balance:  float            # seconds
-    tau:      float
-    a:        float
-    lag:      float            # Q's crossing after the pair's on the capturing side
-    old_lag:  float | None     # the same on the keeping side, None where Q stays at its rail there
-    noise:    float = 0.0      # added to the pair's crossing near 1e-16 s
+    balance: float     # seconds
+    tau:     float
+    a:       float
+    lags:    dict      # {side: (lag at 1e-17 s, lag at 1e-14 s), or None where the outputs stay in their band}
+    below:   dict = dataclasses.field(default_factory=dict)    # {side: distance below which alone they leave}
+    first:   dict = dataclasses.field(default_factory=dict)    # {side: False where the first output stays put}
+    noise:   float = 0.0    # added to the pair's crossing near 1e-16 s
 
     def resolution(self, distance):
         return self.a - self.tau * math.log(distance)
 
+    def leaves(self, distance, side):
+        return self.lags[side] is not None and distance < self.below.get(side, math.inf)
+
+    def lag(self, distance, side):
+        near, far = self.lags[side]
+        share = (math.log(distance) - math.log(FIT_OFFSETS[0])) / (math.log(FIT_OFFSETS[-1]) - math.log(FIT_OFFSETS[0]))
+        return near + (far - near) * min(max(share, 0.0), 1.0)
+
     def settled(self, distance, side):
-        """Seconds after which Q stays within the far slew threshold, on a side where Q crosses."""
-        return self.resolution(distance) + (self.lag if side == "new" else self.old_lag) + SETTLE
+        """t_q, seconds after the reference when the outputs have settled, on a side where they leave."""
+        return self.resolution(distance) + self.lag(distance, side)
 
 
-# Q of the rising D of the flip-flop lags its loop by 40 ps where it captures
-# and by 25 ps where it keeps. On the falling D it lags by 15 ps and stays low
-# on the keeping side, which so borrows the 15 ps.
+# The rising D of the flip-flop lags its loop by 25 ps next to balance and 40
+# ps far from it where it captures, and runts on the keeping side. On the
+# falling D only Q_N runts on the keeping side, and only below 2e-17 s. The
+# falling D of the second cell keeps Q at its rail on the keeping side.
+RISE_LAGS   = {"new": (25 * PS, 40 * PS), "old": (20 * PS, 30 * PS)}
+FALL_LAGS   = {"new": (15 * PS, 18 * PS), "old": (12 * PS, 12 * PS)}
+SECOND_LAGS = {"new": (30 * PS, 30 * PS), "old": (30 * PS, 30 * PS)}
 BEHAVIOUR = {
-    f"{FLOP} D rise":   Behaviour(37.3 * PS, 60 * PS, -1300 * PS, 40 * PS, 25 * PS),
-    f"{FLOP} D fall":   Behaviour(-21.7 * PS, 50 * PS, -1000 * PS, 15 * PS, None),
-    f"{SECOND} D rise": Behaviour(12.9 * PS, 70 * PS, -1500 * PS, 30 * PS, 30 * PS, noise=10 * PS),
-    f"{SECOND} D fall": Behaviour(5.1 * PS, 55 * PS, -1100 * PS, 20 * PS, 20 * PS),
+    f"{FLOP} D rise":   Behaviour(37.3 * PS, 60 * PS, -1300 * PS, RISE_LAGS),
+    f"{FLOP} D fall":   Behaviour(-21.7 * PS, 50 * PS, -1000 * PS, FALL_LAGS, below={"old": 2e-17},
+                                  first={"old": False}),
+    f"{SECOND} D rise": Behaviour(12.9 * PS, 70 * PS, -1500 * PS, SECOND_LAGS, noise=10 * PS),
+    f"{SECOND} D fall": Behaviour(5.1 * PS, 55 * PS, -1100 * PS, {"new": (20 * PS, 20 * PS), "old": None}),
 }
+
+
+def output_lines(tag, old_high, final_high, settled, vdd):
+    """The band lines of one output: at its old rail throughout where `settled` is None, else leaving
+    the band of its old rail and entering that of its final rail `settled` seconds after the reference,
+    a runt back to the old rail where the two are the same."""
+    old = vdd if old_high else 0.0
+    if settled is None:
+        return {tag: {"end": old, "high": old, "low": old}}
+    at = REFERENCE + settled / PS
+    if final_high == old_high:
+        peak = vdd / 2
+        band = "upper" if old_high else "lower"
+        return {tag: {"end": old, "high": max(old, peak), "low": min(old, peak)}, f"{tag}_{band}": {"at_ps": at}}
+    entered, left = ("upper", "lower") if final_high else ("lower", "upper")
+    return {tag: {"end": vdd - old, "high": vdd, "low": 0.0}, f"{tag}_{entered}": {"at_ps": at},
+            f"{tag}_{left}": {"at_ps": at - LEAVE / PS}}
 
 
 class Fake:
     """A simulator of the made-up cells. The loop takes the new value where the
-    data edge comes before its balance point, its pair crosses half the supply
-    on the line, and Q follows one lag later. Within `hung` of the balance
-    point the pair still hangs when its search ends."""
+    data edge comes before its balance point, and its pair crosses half the
+    supply on the line. The outputs settle one lag later where the side
+    leaves its band, the second output SHADOW earlier than the first. Within
+    `hung` of the balance point the pair still hangs when its search ends."""
 
     label            = "the fake simulator"
     freezes          = False
     lists_other_side = False
 
-    def __init__(self, vdd, always_new=False, never_new=False, raise_in_call=None, hung=0.0):
+    def __init__(self, vdd, always_new=False, never_new=False, raise_in_call=None, hung=0.0, behaviour=None):
         self.vdd, self.always_new, self.never_new, self.raise_in_call = vdd, always_new, never_new, raise_in_call
-        self.hung = hung
+        self.hung, self.behaviour = hung, BEHAVIOUR | (behaviour or {})
         self.calls = 0
         self.rounds = []         # the points of each call
         self.unresolved = []     # (edge name, offset) of each hung point, in the order simulated
@@ -91,42 +127,41 @@ class Fake:
         self.rounds.append([point for _, _, points, _ in jobs for point in points])
         if self.calls == self.raise_in_call:
             raise OSError("ngspice stopped")
-        return [{point.index: self.point(point.values["edge"], point.values["offset"]) for point in points}
-                for _, _, points, _ in jobs]
+        return [{point.index: self.point(cell, point.values["edge"], point.values["offset"]) for point in points}
+                for _, cell, points, _ in jobs]
 
-    def point(self, name, offset):
-        made_up, vdd = BEHAVIOUR[name], self.vdd
+    def outputs(self, cell, rising, new, settled, first=True):
+        found = {}
+        for number, output in enumerate(cell.outputs):
+            inverted = cell.function[output] == cell.storage["state"][1]
+            old_high, final_high = (not rising) != inverted, (rising == new) != inverted
+            moved = None if settled is None or (number == 0 and not first) else settled - number * SHADOW
+            found |= output_lines(f"tail_{output}", old_high, final_high, moved, self.vdd)
+        return found
+
+    def point(self, cell, name, offset):
+        made_up, vdd = self.behaviour[name], self.vdd
         rising = name.endswith("rise")
         old_pair = -vdd if rising else vdd
-        old_q = 0.0 if rising else vdd
         distance = max(abs(offset - made_up.balance), 1e-30)
+        reference = {"tail": {"reference_ps": REFERENCE}}
 
-        # A hung pair, with Q still at its old rail
+        # A hung pair, with the outputs still at their old rails
         if distance < self.hung:
             self.unresolved.append((name, offset))
-            return {"tail":      {"end": old_q, "high": old_q, "low": old_q, "reference_ps": REFERENCE},
-                    "tail_pair": {"end": HUNG, "high": vdd, "low": -vdd}}
+            return reference | {"tail_pair": {"end": HUNG, "high": vdd, "low": -vdd}} | \
+                self.outputs(cell, rising, False, None)
 
         # The pair leaves the old rail, turns at balance and settles on the stored value
         new = not self.never_new and (self.always_new or offset > made_up.balance)
+        side = "new" if offset > made_up.balance else "old"
         stored = rising == new
         resolution = made_up.resolution(distance) + (made_up.noise if 5e-17 < distance < 2e-16 else 0.0)
-        crossing = REFERENCE + resolution / PS
         high, low = (vdd, -vdd) if new else (max(old_pair, 0.0), min(old_pair, 0.0))
-        found = {"tail_pair":      {"end": vdd if stored else -vdd, "high": high, "low": low},
-                 "tail_pair_last": {"at_ps": crossing}}
-
-        # Q crosses its output threshold a lag later, and the far slew threshold of its final rail after that
-        end = vdd if stored else 0.0
-        lag = made_up.lag if new else made_up.old_lag
-        if lag is None:
-            return found | {"tail": {"end": end, "high": end, "low": end, "reference_ps": REFERENCE}}
-        output = crossing + lag / PS
-        near, far = ("tail_lower", "tail_upper") if stored else ("tail_upper", "tail_lower")
-        return found | {"tail":      {"end": end, "high": vdd, "low": 0.0, "reference_ps": REFERENCE},
-                        "tail_last": {"at_ps": output},
-                        near:        {"at_ps": output - SETTLE / PS},
-                        far:         {"at_ps": output + SETTLE / PS}}
+        found = reference | {"tail_pair":      {"end": vdd if stored else -vdd, "high": high, "low": low},
+                             "tail_pair_last": {"at_ps": REFERENCE + resolution / PS}}
+        settled = resolution + made_up.lag(distance, side) if made_up.leaves(distance, side) else None
+        return found | self.outputs(cell, rising, new, settled, made_up.first.get(side, True))
 
 
 @pytest.fixture(scope="module")
@@ -139,6 +174,10 @@ def edges(cells):
     return tuple(data_edges(cells[FLOP]))
 
 
+def test_fit_offsets(study):
+    assert study.metastability.fit_offsets == FIT_OFFSETS
+
+
 # ---- Line and fit ----------------------------------------------------------
 
 TAU = 60 * PS
@@ -146,19 +185,31 @@ A   = -1300 * PS
 LAG = 40 * PS
 
 
-def tail_of(edge, side, study, tau=TAU, a=A, shift=None, missing=(), lag=LAG, uncrossed=()):
-    """A Tail on the line a - tau ln d at every fit and check offset, some points moved or missing,
-    and Q a lag later except where it did not cross."""
+def tail_of(edge, side, study, tau=TAU, a=A, shift=None, missing=(), lags=None, end_lag=LAG):
+    """A Tail on the line a - tau ln d at every fit and check offset, some points moved or missing, the
+    outputs settling `lags[d]` after the pair where given (LAG at every distance where `lags` is None),
+    and at the balance end point END `end_lag` after it, None where no output leaves there."""
     settings = study.metastability
     distances = tuple(sorted(settings.fit_offsets + settings.check_offsets))
-    resolutions = [None if d in missing else a - tau * math.log(d) + (shift or {}).get(d, 0.0) for d in distances]
-    delays = [None if t is None or d in uncrossed else t + lag for d, t in zip(distances, resolutions)]
-    return Tail(edge, side, distances, tuple(resolutions), tuple(delays))
+    resolutions = tuple(None if d in missing else a - tau * math.log(d) + (shift or {}).get(d, 0.0)
+                        for d in distances)
+    lags = dict.fromkeys(distances, LAG) if lags is None else lags
+    left = tuple(d in lags for d in distances)
+    settled = tuple(t + lags[d] if d in lags and t is not None else math.inf if d in lags else None
+                    for d, t in zip(distances, resolutions))
+    resolution = a - tau * math.log(END)
+    end = End(END, resolution, end_lag is not None, None if end_lag is None else resolution + end_lag)
+    return Tail(edge, side, distances, resolutions, left, settled, (), end)
 
 
-def fit_of(edge, side, tau, a, delays=(700 * PS, 1000 * PS), distances=(1e-16, 1e-17), residual=0.0, lag=0.0,
-           lag_side=None):
-    return Fit(edge, side, tau, a, residual, distances, delays, lag, side if lag_side is None else lag_side)
+def same_points(found, expected):
+    """Whether lag points match: the same distances and lags within 1e-9."""
+    return [d for d, _ in found] == [d for d, _ in expected] and \
+        [lag for _, lag in found] == pytest.approx([lag for _, lag in expected], rel=1e-9, abs=0)
+
+
+def fit_of(edge, side, tau, a, delays=(700 * PS, 1000 * PS), distances=(1e-16, 1e-17), residual=0.0):
+    return Fit(edge, side, tau, a, residual, distances, delays)
 
 
 def test_line_recovers_tau_and_a():
@@ -188,11 +239,10 @@ def test_line_needs_two_finite_points(distances, delays):
         line(distances, delays)
 
 
-def test_fit_takes_the_loop_pair_and_not_q(study, edges):
-    found = fit_line(tail_of(edges[0], "old", study, uncrossed=study.metastability.fit_offsets), study)
+def test_fit_takes_the_loop_pair_and_not_the_outputs(study, edges):
+    found = fit_line(tail_of(edges[0], "old", study, lags={}, end_lag=None), study)
     assert found.tau == pytest.approx(TAU, rel=1e-9, abs=0)
     assert found.a == pytest.approx(A, rel=1e-9, abs=0)
-    assert found.lag == 0.0 and found.lag_side == ""
 
 
 @pytest.mark.parametrize("missing, number", [((1e-15,), 2), ((1e-17,), 0), ((1e-17, 1e-16, 1e-15, 1e-14), 0)])
@@ -236,7 +286,7 @@ def test_non_monotonic_tail_fails_by_name(study, edges, number, side):
 def test_equal_delays_do_not_grow(study, edges, delays_ps, grows):
     distances = study.metastability.fit_offsets
     resolutions = tuple(t * PS for t in delays_ps)
-    found = Tail(edges[0], "new", distances, resolutions, tuple(t + LAG for t in resolutions))
+    found = Tail(edges[0], "new", distances, resolutions, (True,) * 4, tuple(t + LAG for t in resolutions))
     if grows:
         assert fit_line(found, study).delays == resolutions
     else:
@@ -262,111 +312,168 @@ def test_residual_bound(study, edges, residual, passes):
 
 # ---- Output lag ------------------------------------------------------------
 
-def lag_tail(edge, side, study, lags_ps):
-    """A Tail on the line with Q `lags_ps[d]` ps after the pair at each listed distance, and no crossing of Q
-    elsewhere."""
-    found = tail_of(edge, side, study)
-    delays = tuple(None if d not in lags_ps else t + lags_ps[d] * PS
-                   for d, t in zip(found.distances, found.resolutions))
-    return dataclasses.replace(found, delays=delays)
+# Lags of 25, 31, 34 and 42 ps at the fit offsets, 99 ps at a check offset
+LAGS = {1e-17: 25 * PS, 1e-16: 31 * PS, 1e-15: 34 * PS, 1e-14: 42 * PS}
 
 
-# Lags of 41, 39, 39 and 40 ps at the fit offsets give 41 ps, and the 60 ps
-# at the check offset 3.16e-16 s, which no lag takes, does not count.
-def test_side_lag_by_hand(study, edges):
-    found = lag_tail(edges[0], "new", study, {1e-17: 41.0, 1e-16: 39.0, 1e-15: 39.0, 1e-14: 40.0, 3.16e-16: 60.0})
-    assert side_lag(found, study) == pytest.approx(41 * PS, rel=1e-9, abs=0)
+def test_lag_points_are_the_fit_offsets_where_an_output_left(study, edges):
+    found = side_lag(tail_of(edges[0], "new", study, lags=LAGS | {3.16e-16: 99 * PS}, end_lag=20 * PS), study)
+    assert same_points(found.points, tuple(LAGS.items()))
+    assert (found.end, found.quiet, found.cap, found.only_at_end) == (END, False, None, False)
+    assert found.end_lag == pytest.approx(20 * PS, rel=1e-9, abs=0)
 
 
-def test_lag_span_by_hand(study, edges):
-    found = lag_tail(edges[0], "new", study, {1e-17: 41.0, 1e-16: 39.0, 1e-15: 39.5, 1e-14: 40.0, 3.16e-16: 20.0})
-    assert lag_span(found, study) == pytest.approx((39 * PS, 41 * PS), rel=1e-9, abs=0)
-    assert lag_span(lag_tail(edges[0], "old", study, {3.16e-16: 30.0}), study) is None
+# By hand: 3e-17 s lies log10(3) = 0.47712 of the first decade out, 25 + 6 x
+# 0.47712 = 27.863 ps; 5e-15 s lies 0.69897 of the last, 34 + 8 x 0.69897 =
+# 39.592 ps. Outside the lag points the end values hold.
+@pytest.mark.parametrize("distance, lag_ps", [
+    (3e-17,  27.8627),
+    (5e-15,  39.5918),
+    (1e-16,  31.0),
+    (1e-18,  25.0),
+    (END,    25.0),
+    (1e-13,  42.0),
+])
+def test_lag_between_points_at_both_held_ends_and_in_the_last_interval(study, edges, distance, lag_ps):
+    found = side_lag(tail_of(edges[0], "new", study, lags=LAGS), study)
+    assert found.at(distance) == pytest.approx(lag_ps * PS, rel=2e-6, abs=0)
 
 
-# The least lag of a side that borrows comes from the side that lent it
-def test_fits_carry_the_least_lag_of_their_lag_side(study, edges):
-    capturing = lag_tail(edges[0], "new", study, {1e-17: 41.0, 1e-16: 39.0, 1e-15: 39.5, 1e-14: 40.0})
-    keeping = lag_tail(edges[0], "old", study, {})
-    balances = {edge: made_up_balance(edge) for edge in edges}
-    tails = {(edges[0], "new"): capturing, (edges[0], "old"): keeping,
-             (edges[1], "new"): lag_tail(edges[1], "new", study, {1e-16: 20.0, 1e-14: 12.0}),
-             (edges[1], "old"): lag_tail(edges[1], "old", study, {1e-15: 8.0})}
-    found = metastability.result(edges[0].cell, balances, tails, study)
-    expected = {(True, "new"): (39.0, 41.0), (True, "old"): (39.0, 41.0),
-                (False, "new"): (12.0, 20.0), (False, "old"): (8.0, 8.0)}
-    for (edge, side), fit in found.fits.items():
-        assert (fit.lag_least, fit.lag) == pytest.approx(tuple(v * PS for v in expected[(edge.rising, side)]),
-                                                         rel=1e-9, abs=0)
+# Tail points in falling order give the same lag points and cap
+@pytest.mark.parametrize("order", (1, -1))
+def test_lag_points_in_either_order(study, edges, order):
+    tail = tail_of(edges[0], "new", study, lags={1e-17: 30 * PS, 1e-15: 20 * PS})
+    reordered = dataclasses.replace(tail, **{name: getattr(tail, name)[::order]
+                                             for name in ("distances", "resolutions", "left", "settled")})
+    found = side_lag(reordered, study)
+    assert same_points(found.points, ((1e-17, 30 * PS), (1e-15, 20 * PS)))
+    assert found.cap == 1e-14
 
 
-@pytest.mark.parametrize("lags_ps", ((30.0, 45.0), (45.0, 30.0)))
-def test_side_lag_is_the_largest_in_both_orders(study, edges, lags_ps):
-    found = lag_tail(edges[0], "new", study, dict(zip((1e-16, 1e-15), lags_ps)))
-    assert side_lag(found, study) == pytest.approx(45 * PS, rel=1e-9, abs=0)
+# T1: Q_N leaves its band at the nearest fit offset only, or a runt stops
+# leaving it above 1e-16 s. Beyond the next fit offset no output leaves, so
+# the window stops there even at a settling time of zero.
+@pytest.mark.parametrize("lags, cap", [({1e-17: 10 * PS}, 1e-16), ({1e-17: 6.51 * PS, 1e-16: -22.45 * PS}, 1e-15)],
+                         ids=["nearest_only", "runt_stops"])
+def test_side_that_stops_leaving_its_band_is_capped(study, edges, lags, cap):
+    found = side_lag(tail_of(edges[1], "old", study, lags=lags), study)
+    assert found.cap == cap and not found.quiet
+    side = Side(fit_of(edges[1], "old", TAU, A), found)
+    assert side.window(0.0) == cap
+    assert side.window(2 * NS) < cap
 
 
-def test_side_lag_skips_points_without_a_pair_crossing(study, edges):
-    found = lag_tail(edges[0], "new", study, {1e-17: 41.0, 1e-14: 30.0})
-    resolutions = tuple(None if d == 1e-17 else t for d, t in zip(found.distances, found.resolutions))
-    found = dataclasses.replace(found, resolutions=resolutions)
-    assert side_lag(found, study) == pytest.approx(30 * PS, rel=1e-9, abs=0)
+def test_quiet_side_has_no_window(study, edges):
+    found = side_lag(tail_of(edges[0], "old", study, lags={}, end_lag=None), study)
+    assert found.quiet and found.points == () and found.end_lag is None and found.cap is None
+    side = Side(fit_of(edges[0], "old", TAU, A), found)
+    assert side.window(0.0) == side.window(2 * NS) == 0.0
+    with pytest.raises(MetastabilityError, match=f"^{edges[0].name} old side: the side is quiet"):
+        found.at(1e-16)
 
 
-def test_side_lag_is_none_where_q_never_crossed(study, edges):
-    assert side_lag(lag_tail(edges[0], "old", study, {3.16e-16: 30.0}), study) is None
+def test_side_that_leaves_only_at_its_end_point_takes_the_lag_there(study, edges):
+    found = side_lag(tail_of(edges[1], "old", study, lags={}, end_lag=10 * PS), study)
+    assert found.only_at_end and not found.quiet
+    assert same_points(found.points, ((END, 10 * PS),))
+    assert found.cap == min(FIT_OFFSETS)
+    assert found.at(1e-15) == pytest.approx(10 * PS, rel=1e-9, abs=0)
 
 
-def test_each_side_keeps_its_own_lag(study, edges):
-    capturing = lag_tail(edges[0], "new", study, {1e-16: 40.0})
-    keeping = lag_tail(edges[0], "old", study, {1e-16: 25.0})
-    found = lags(capturing, keeping, study)
-    assert found["new"] == (pytest.approx(40 * PS, rel=1e-9, abs=0), "new")
-    assert found["old"] == (pytest.approx(25 * PS, rel=1e-9, abs=0), "old")
+# A missing end point, or a fit offset that gave no figure, leaves a side
+# without a lag point undecided
+@pytest.mark.parametrize("unknown", ("end", 1e-16))
+def test_side_neither_quiet_nor_with_a_lag_point_fails_by_name(study, edges, unknown):
+    tail = tail_of(edges[1], "old", study, lags={}, end_lag=None)
+    if unknown == "end":
+        tail = dataclasses.replace(tail, end=None)
+        what = "the balance end point gave no figure"
+    else:
+        tail = dataclasses.replace(tail, left=tuple(None if d == unknown else left
+                                                    for d, left in zip(tail.distances, tail.left)))
+        what = "the fit offset 1e-16 s gave no figure"
+    with pytest.raises(MetastabilityError) as error:
+        side_lag(tail, study)
+    assert error.value.args == (f"{edges[1].name} old side: the side is neither quiet nor has a lag point, since no "
+                                f"output left its band at a fit offset and {what}",)
 
 
-@pytest.mark.parametrize("number", (0, 1))
-def test_keeping_side_borrows_the_capturing_lag(study, edges, number):
-    edge = edges[number]
-    found = lags(lag_tail(edge, "new", study, {1e-16: 15.0}), lag_tail(edge, "old", study, {}), study)
-    assert found == {"new": (pytest.approx(15 * PS, rel=1e-9, abs=0), "new"),
-                     "old": (pytest.approx(15 * PS, rel=1e-9, abs=0), "new")}
+@pytest.mark.parametrize("change, where, cause", [
+    ("missing", "the fit offset 1e-16 s", "the loop pair did not cross half the supply"),
+    ("never",   "the fit offset 1e-16 s", "an output did not settle in its final band"),
+    ("before",  "the fit offset 1e-16 s", "an output settled before the reference"),
+    ("end",     "the balance end point 5e-20 s", "an output did not settle in its final band"),
+])
+def test_lag_that_is_not_finite_fails_by_name(study, edges, change, where, cause):
+    tail = tail_of(edges[0], "new", study, missing=(1e-16,) if change == "missing" else ())
+    changed = {"never": math.inf, "before": -math.inf}
+    if change in changed:
+        tail = dataclasses.replace(tail, settled=tuple(changed[change] if d == 1e-16 else t
+                                                       for d, t in zip(tail.distances, tail.settled)))
+    if change == "end":
+        tail = dataclasses.replace(tail, end=dataclasses.replace(tail.end, settled=math.inf))
+    with pytest.raises(MetastabilityError) as error:
+        side_lag(tail, study)
+    assert error.value.args == (f"{edges[0].name} new side: the lag at {where} is not finite, since {cause}",)
 
 
-@pytest.mark.parametrize("number", (0, 1))
-def test_capturing_side_without_crossing_fails_by_name(study, edges, number):
-    edge = edges[number]
-    with pytest.raises(MetastabilityError, match=f"^{edge.name} new side: Q never crossed the output threshold"):
-        lags(lag_tail(edge, "new", study, {}), lag_tail(edge, "old", study, {1e-16: 25.0}), study)
+# ---- Settling time of a side -----------------------------------------------
+
+# On tau 60 ps and a -1300 ps with the lags above, t_s is 1073.637, 941.482,
+# 806.327 and 676.171 ps at the fit offsets. 1000 ps lies 73.637 / 132.155 =
+# 0.55720 of the first decade out, 3.6074e-17 s; 700 ps lies 106.327 /
+# 130.155 = 0.81692 of the last, 6.5603e-15 s. Beyond the lag points t_s
+# falls by tau: 1200 ps at 1e-17 x exp(-126.363 / 60) = 1.2172e-18 s, 600 ps
+# at 1e-14 x exp(76.171 / 60) = 3.5591e-14 s.
+@pytest.mark.parametrize("settling_ps, window", [
+    (1000.0, 3.6074e-17),
+    (700.0,  6.5603e-15),
+    (1200.0, 1.2172e-18),
+    (600.0,  3.5591e-14),
+    (1073.6367948539269, 1e-17),
+])
+def test_window_of_a_side_by_hand(study, edges, settling_ps, window):
+    side = Side(fit_of(edges[0], "new", TAU, A), side_lag(tail_of(edges[0], "new", study, lags=LAGS), study))
+    assert side.settling(1e-16) == pytest.approx(941.4817 * PS, rel=1e-7, abs=0)
+    assert side.window(settling_ps * PS) == pytest.approx(window, rel=1e-4, abs=0)
+    assert side.settling(side.window(settling_ps * PS)) == pytest.approx(settling_ps * PS, rel=1e-9, abs=0)
 
 
-def test_lags_of_the_made_up_cell(results):
-    found = results[FLOP]
-    expected = {(True, "new"): (40.0, "new"), (True, "old"): (25.0, "old"),
-                (False, "new"): (15.0, "new"), (False, "old"): (15.0, "new")}
-    for (edge, side), fit in found.fits.items():
-        lag_ps, source = expected[(edge.rising, side)]
-        assert fit.lag == pytest.approx(lag_ps * PS, rel=1e-6, abs=0)
-        assert fit.lag_side == source
-        assert found.checks[(edge, side)].fit is fit
+# A lag that grows by more than tau ln 10 over a decade toward the
+# farther offset makes the settling time rise with the offset
+@pytest.mark.parametrize("grown_ps, falls", [(60 * math.log(10) - 0.01, True), (60 * math.log(10) + 0.01, False)])
+def test_settling_time_must_fall_with_the_offset(study, edges, grown_ps, falls):
+    lags = {1e-17: 25 * PS, 1e-16: (25 + grown_ps) * PS}
+    found = side_lag(tail_of(edges[0], "new", study, lags=lags), study)
+    if falls:
+        Side(fit_of(edges[0], "new", TAU, A), found)
+    else:
+        with pytest.raises(MetastabilityError, match=f"^{edges[0].name} new side: the settling time does not fall "
+                                                     "from 1e-17 to 1e-16 s"):
+            Side(fit_of(edges[0], "new", TAU, A), found)
 
 
-def test_lag_error_leaves_the_cell_without_figures(study, cells):
+def test_side_takes_a_line_and_a_lag_of_one_side(study, edges):
+    with pytest.raises(ValueError, match="differ"):
+        Side(fit_of(edges[0], "new", TAU, A), side_lag(tail_of(edges[0], "old", study), study))
+
+
+# A lag that gives no figure leaves the line and tau, and only T0 and MTBF go
+def test_lag_error_leaves_tau_and_takes_t0(study, cells):
     cell = cells[FLOP]
     rise, fall = data_edges(cell)
     balances = {edge: made_up_balance(edge) for edge in (rise, fall)}
-    tails = {(rise, "new"): tail_of(rise, "new", study, uncrossed=study.metastability.fit_offsets),
-             (rise, "old"): tail_of(rise, "old", study, lag=25 * PS),
-             (fall, "new"): tail_of(fall, "new", study, lag=15 * PS),
-             (fall, "old"): tail_of(fall, "old", study, uncrossed=study.metastability.fit_offsets)}
+    tails = {(rise, "new"): dataclasses.replace(tail_of(rise, "new", study, lags={}), end=None),
+             (rise, "old"): tail_of(rise, "old", study, lags={}, end_lag=None),
+             (fall, "new"): tail_of(fall, "new", study, lags=LAGS),
+             (fall, "old"): tail_of(fall, "old", study, tau=50 * PS)}
     found = metastability.result(cell, balances, tails, study)
-    assert set(found.errors) == {(rise, None)}
-    assert found.errors[(rise, None)].startswith(f"{rise.name} new side: Q never crossed")
-    assert found.fits[(rise, "new")].lag_side == found.fits[(rise, "old")].lag_side == ""
-    assert found.fits[(fall, "old")].lag == pytest.approx(15 * PS, rel=1e-9, abs=0)
-    assert found.fits[(fall, "old")].lag_side == "new"
-    with pytest.raises(MetastabilityError, match=f"{rise.name} new side: Q never crossed"):
-        found.t0(SCENARIO)
+    assert not found.errors and set(found.lag_errors) == {(rise, "new")}
+    assert found.lags[(rise, "new")] is None and found.lags[(rise, "old")].quiet
+    assert found.tau == pytest.approx(TAU, rel=1e-9, abs=0)
+    for figure in (lambda: found.t0(SCENARIO), lambda: found.mtbf(SCENARIO), lambda: found.edge_t0(fall)):
+        with pytest.raises(MetastabilityError, match=f"{rise.name} new side: the side is neither quiet"):
+            figure()
 
 
 # ---- Check at unseen offsets -----------------------------------------------
@@ -446,9 +553,9 @@ def test_check_offset_without_pair_crossing_does_not_pass(study, edges):
     assert not result.passed
 
 
-def test_check_ignores_q(study, edges):
+def test_check_ignores_the_outputs(study, edges):
     found = fit_line(tail_of(edges[0], "new", study), study)
-    assert check(found, tail_of(edges[0], "new", study, uncrossed=study.metastability.check_offsets), study).passed
+    assert check(found, tail_of(edges[0], "new", study, lags={}), study).passed
 
 
 # ---- Failure window, T0 and MTBF -------------------------------------------
@@ -472,27 +579,36 @@ MTBF        = 1.10468e8
 T0          = 6.77934e-10
 
 
-def hand_fits(edges, rise_tau=60 * PS, fall_tau=50 * PS):
+def held(edge, side, tau, a, lag, cap=None):
+    """A Side on a line with one lag at every fit offset."""
+    points = tuple((d, lag) for d in FIT_OFFSETS)
+    return Side(fit_of(edge, side, tau, a), Lag(edge, side, points, END, lag, False, cap))
+
+
+def quiet(edge, side, tau, a):
+    return Side(fit_of(edge, side, tau, a), Lag(edge, side, (), END, None, True, None))
+
+
+def hand_sides(edges, rise_tau=60 * PS, fall_tau=50 * PS):
     rise, fall = edges
-    return [fit_of(rise, "new", rise_tau, -1300 * PS, lag=40 * PS),
-            fit_of(rise, "old", rise_tau, -1300 * PS, lag=25 * PS),
-            fit_of(fall, "new", fall_tau, -1000 * PS, lag=15 * PS),
-            fit_of(fall, "old", fall_tau, -1000 * PS, lag=15 * PS, lag_side="new")]
+    return [held(rise, "new", rise_tau, -1300 * PS, 40 * PS), held(rise, "old", rise_tau, -1300 * PS, 25 * PS),
+            held(fall, "new", fall_tau, -1000 * PS, 15 * PS), held(fall, "old", fall_tau, -1000 * PS, 15 * PS)]
 
 
-def hand_result(edges, fits):
-    return Result(edges[0].cell, {}, {}, {(fit.edge, fit.side): fit for fit in fits}, {}, {})
+def hand_result(edges, sides):
+    return Result(edges[0].cell, {}, {}, {(side.edge, side.side): side.fit for side in sides}, {}, {},
+                  {(side.edge, side.side): side.lag for side in sides}, {})
 
 
 def test_windows_t0_and_mtbf_by_hand(edges):
-    fits = hand_fits(edges)
-    assert edge_window(fits[:2], 2 * NS) == pytest.approx(WINDOW_RISE, rel=1e-5, abs=0)
-    assert edge_window(fits[2:], 2 * NS) == pytest.approx(WINDOW_FALL, rel=1e-5, abs=0)
-    assert failure_window(fits, 2 * NS) == pytest.approx(WINDOW, rel=1e-5, abs=0)
-    assert mtbf(fits, 2 * NS, 2e8, 2e7) == pytest.approx(MTBF, rel=1e-5, abs=0)
-    assert t0(fits, 2 * NS) == pytest.approx(T0, rel=1e-5, abs=0)
+    sides = hand_sides(edges)
+    assert edge_window(sides[:2], 2 * NS) == pytest.approx(WINDOW_RISE, rel=1e-5, abs=0)
+    assert edge_window(sides[2:], 2 * NS) == pytest.approx(WINDOW_FALL, rel=1e-5, abs=0)
+    assert failure_window(sides, 2 * NS) == pytest.approx(WINDOW, rel=1e-5, abs=0)
+    assert mtbf(sides, 2 * NS, 2e8, 2e7) == pytest.approx(MTBF, rel=1e-5, abs=0)
+    assert t0(sides, 2 * NS) == pytest.approx(T0, rel=1e-5, abs=0)
 
-    result = hand_result(edges, fits)
+    result = hand_result(edges, sides)
     assert result.tau == pytest.approx(60 * PS, rel=1e-9, abs=0)
     assert result.edge_t0(edges[0]) == pytest.approx(1.34879e-9, rel=1e-5, abs=0)
     assert result.edge_t0(edges[1]) == pytest.approx(5.56453e-9, rel=1e-5, abs=0)
@@ -502,7 +618,7 @@ def test_windows_t0_and_mtbf_by_hand(edges):
 
 
 def test_cell_tau_and_t0_reproduce_the_mtbf(edges):
-    result = hand_result(edges, hand_fits(edges))
+    result = hand_result(edges, hand_sides(edges))
     settling = SCENARIO.resolution_ns * NS
     by_t0 = math.exp(settling / result.tau) / (SCENARIO.clock_hz * SCENARIO.data_hz * result.t0(SCENARIO))
     assert by_t0 == pytest.approx(result.mtbf(SCENARIO), rel=1e-9, abs=0)
@@ -510,36 +626,78 @@ def test_cell_tau_and_t0_reproduce_the_mtbf(edges):
 
 
 def test_swapped_edge_taus_change_the_mtbf(edges):
-    swapped = hand_fits(edges, rise_tau=50 * PS, fall_tau=60 * PS)
+    swapped = hand_sides(edges, rise_tau=50 * PS, fall_tau=60 * PS)
     assert failure_window(swapped, 2 * NS) == pytest.approx(2.47656e-22, rel=1e-5, abs=0)
     assert mtbf(swapped, 2 * NS, 2e8, 2e7) == pytest.approx(1.00946e6, rel=1e-5, abs=0)
-    assert mtbf(hand_fits(edges), 2 * NS, 2e8, 2e7) > 2 * mtbf(swapped, 2 * NS, 2e8, 2e7)
+    assert mtbf(hand_sides(edges), 2 * NS, 2e8, 2e7) > 2 * mtbf(swapped, 2 * NS, 2e8, 2e7)
+
+
+# A quiet fall keeping side halves W_fall(2 ns) to exp(-59.7) = 1.18200e-26 s
+def test_quiet_side_adds_no_window(edges):
+    sides = hand_sides(edges)[:3] + [quiet(edges[1], "old", 50 * PS, -1000 * PS)]
+    assert edge_window(sides[2:], 2 * NS) == pytest.approx(WINDOW_FALL / 2, rel=1e-5, abs=0)
+    assert failure_window(sides, 2 * NS) == pytest.approx((WINDOW_RISE + WINDOW_FALL / 2) / 2, rel=1e-5, abs=0)
+
+
+def test_every_side_quiet_has_no_mtbf(edges):
+    sides = [quiet(edge, side, TAU, A) for edge in edges for side in metastability.SIDES]
+    assert failure_window(sides, 2 * NS) == 0.0
+    with pytest.raises(MetastabilityError, match="every side is quiet"):
+        mtbf(sides, 2 * NS, 2e8, 2e7)
 
 
 def test_window_takes_the_lag(edges):
-    plain, lagged = fit_of(edges[0], "new", TAU, A), fit_of(edges[0], "new", TAU, A, lag=LAG)
+    plain, lagged = held(edges[0], "new", TAU, A, 0.0), held(edges[0], "new", TAU, A, LAG)
     assert lagged.window(2 * NS) == pytest.approx(plain.window(2 * NS) * math.exp(LAG / TAU), rel=1e-9, abs=0)
-    assert lagged.delay(1e-16) == plain.delay(1e-16) == pytest.approx(A - TAU * math.log(1e-16), rel=1e-9, abs=0)
+    assert lagged.settling(1e-16) == pytest.approx(A - TAU * math.log(1e-16) + LAG, rel=1e-9, abs=0)
 
 
 def test_edge_window_takes_the_sides_of_one_edge(edges):
-    fits = hand_fits(edges)
+    sides = hand_sides(edges)
     with pytest.raises(MetastabilityError, match=f"one data edge, not of {edges[0].name}, {edges[1].name}$"):
-        edge_window([fits[0], fits[2]], 2 * NS)
+        edge_window([sides[0], sides[2]], 2 * NS)
 
 
 @pytest.mark.parametrize("clock_hz, data_hz", [(0, 2e7), (2e8, -2e7), (math.nan, 2e7), (2e8, math.inf),
                                                ("2e8", 2e7), (2e8, "2e7"), (True, 2e7), (2e8, True)])
 def test_mtbf_needs_positive_rates(edges, clock_hz, data_hz):
     with pytest.raises(MetastabilityError, match="rate .* is not a positive number"):
-        mtbf(hand_fits(edges), 2 * NS, clock_hz, data_hz)
+        mtbf(hand_sides(edges), 2 * NS, clock_hz, data_hz)
 
 
 @pytest.mark.parametrize("figure", (lambda: edge_window([], 2 * NS), lambda: failure_window([], 2 * NS),
                                     lambda: t0([], 2 * NS), lambda: mtbf([], 2 * NS, 2e8, 2e7)))
-def test_no_fitted_side_fails(figure):
-    with pytest.raises(MetastabilityError, match="no fitted side"):
+def test_no_side_fails(figure):
+    with pytest.raises(MetastabilityError, match="no side, so there is no failure window"):
         figure()
+
+
+# ---- Settling time of the direct check -------------------------------------
+
+# W(1060 ps) = 1.606e-17 s and W(1080 ps) = 1.143e-17 s bracket 1.5e-17 s
+def test_check_settling_puts_the_window_at_its_target(edges):
+    sides = hand_sides(edges)
+    settling = check_settling(sides, 1.5e-17, 3 * NS)
+    assert failure_window(sides, settling) == pytest.approx(1.5e-17, rel=1e-6, abs=0)
+    assert 1060 * PS < settling < 1080 * PS
+
+
+# W(0) is 3.46e-9 s, W(1.2 ns) 1.50e-18 s and W(3 ns) 1.3e-31 s
+@pytest.mark.parametrize("target, latest, where", [
+    (1e-8,  3 * NS,   "before the reference crossing"),
+    (1e-17, 0.9 * NS, "after the simulated range"),
+    (1e-31, 3 * NS,   "after the simulated range"),
+])
+def test_check_settling_outside_the_simulated_range_fails(edges, target, latest, where):
+    with pytest.raises(MetastabilityError, match=f"^{edges[0].name}, {edges[1].name}: the window of {target:.3g} s "
+                                                 f"falls {where}"):
+        check_settling(hand_sides(edges), target, latest)
+
+
+@pytest.mark.parametrize("target", (0.0, -1e-17, math.nan))
+def test_check_settling_needs_a_positive_window(edges, target):
+    with pytest.raises(MetastabilityError, match="is not positive"):
+        check_settling(hand_sides(edges), target, 3 * NS)
 
 
 # ---- Growth of the differential --------------------------------------------
@@ -571,26 +729,7 @@ def test_growth_tau_fails_on_bad_runs(header, change, message):
         growth_tau(times, volts, vdd)
 
 
-# ---- Settling time and balance bracket -------------------------------------
-
-# Each side's span of clock-to-Q is its span of resolution times moved by its lag
-@pytest.mark.parametrize("first, second, expected", [
-    ((1000, 600, 0), (1100, 700, 0), 850.0),
-    ((600, 1100, 0), (700, 1000, 0), 850.0),
-    ((1000, 600, 40), (1100, 700, 15), 877.5),     # 640 to 1040 and 715 to 1115 ps
-    ((700, 600, 0), (900, 800, 0), None),
-    ((800, 600, 0), (900, 800, 0), None),
-    ((700, 600, 0), (690, 620, 100), None),        # 600 to 700 and 720 to 790 ps
-])
-def test_settling_inside_common_span(edges, first, second, expected):
-    fits = [fit_of(edges[0], "new", TAU, A, delays=tuple(t * PS for t in first[:2]), lag=first[2] * PS),
-            fit_of(edges[1], "old", TAU, A, delays=tuple(t * PS for t in second[:2]), lag=second[2] * PS)]
-    if expected is None:
-        with pytest.raises(MetastabilityError, match=f"no span .*{edges[0].name} new side.*{edges[1].name} old"):
-            settling_inside(fits)
-    else:
-        assert settling_inside(fits) == pytest.approx(expected * PS, rel=1e-6, abs=0)
-
+# ---- Balance bracket -----------------------------------------------------
 
 @pytest.mark.parametrize("capturing, keeping", ((10.5 * PS, 10.3 * PS), (-3.2 * PS, -3.0 * PS)))
 def test_balance_offsets_on_both_sides(edges, capturing, keeping):
@@ -601,6 +740,12 @@ def test_balance_offsets_on_both_sides(edges, capturing, keeping):
     assert found.at("old", 1e-15) == pytest.approx(found.offset - toward * 1e-15, abs=1e-27)
     with pytest.raises(ValueError, match=f"{edges[0].name}: no side 'middle'"):
         found.at("middle", 1e-15)
+
+    # The ends of the last bracket, the longest hangs simulated
+    assert (found.end("new"), found.end("old")) == (capturing, keeping)
+    assert found.end_distance == pytest.approx(abs(capturing - keeping) / 2, rel=1e-12, abs=0)
+    with pytest.raises(ValueError, match=f"{edges[0].name}: no side 'middle'"):
+        found.end("middle")
 
 
 # ---- Searches and tails with the fake simulator ----------------------------
@@ -632,18 +777,40 @@ def test_fits_recover_each_edge(results, study):
     assert found.tau == pytest.approx(60 * PS, rel=0.002, abs=0)
 
 
-def test_tails_hold_the_pair_and_q(results, study):
+def test_tails_hold_the_pair_and_the_outputs(results, study):
     found = results[FLOP]
     for (edge, side), tail in found.tails.items():
         made_up = BEHAVIOUR[edge.name]
-        lag = made_up.lag if side == "new" else made_up.old_lag
+        shadow = 0.0 if made_up.first.get(side, True) else SHADOW
         # The found balance point lies up to 1e-19 s off the made-up one, 1% of the nearest distance
-        for distance, resolution, delay in zip(tail.distances, tail.resolutions, tail.delays):
+        for distance, resolution, left, settled in zip(tail.distances, tail.resolutions, tail.left, tail.settled):
             assert resolution == pytest.approx(made_up.resolution(distance), rel=1e-3, abs=0)
-            if lag is None:
-                assert delay is None
+            assert left == made_up.leaves(distance, side)
+            if left:
+                assert settled == pytest.approx(resolution + made_up.lag(distance, side) - shadow, rel=1e-6, abs=0)
             else:
-                assert delay == pytest.approx(resolution + lag, rel=1e-6, abs=0)
+                assert settled is None
+        assert tail.end.distance == found.balances[edge].end_distance
+        assert tail.end.left == made_up.leaves(tail.end.distance, side)
+
+
+# The fall keeping side of the flip-flop leaves its band at the nearest fit
+# offset only, by Q_N, which settles 3 ps before Q would
+def test_lags_of_the_made_up_cell(results):
+    found = results[FLOP]
+    rise, fall = data_edges(found.cell)
+    for side, (near, far) in (("new", (25, 40)), ("old", (20, 30))):
+        lag = found.lags[(rise, side)]
+        assert [d for d, _ in lag.points] == list(FIT_OFFSETS) and lag.cap is None
+        # The found balance point lies up to 1e-19 s off, which moves a lag by 5e-4 ps
+        expected = [near + (far - near) * k / 3 for k in range(4)]
+        assert [value / PS for _, value in lag.points] == pytest.approx(expected, rel=0, abs=1e-3)
+        assert lag.end_lag == pytest.approx(near * PS, rel=1e-6, abs=0)
+    lag = found.lags[(fall, "old")]
+    assert [d for d, _ in lag.points] == [1e-17] and lag.cap == 1e-16
+    assert lag.points[0][1] == pytest.approx(9 * PS, rel=1e-6, abs=0)
+    assert not lag.quiet and not found.lag_errors
+    assert results[SECOND].lags[(data_edges(results[SECOND].cell)[1], "old")].quiet
 
 
 def test_noisy_tail_gives_no_figures(results):
@@ -717,7 +884,7 @@ def test_unresolved_tail_point_fails_by_name(study, header, edges, side, shift):
     fake = Fake(header.nom_voltage, hung=1e-17)
     with pytest.raises(MetastabilityError) as error:
         metastability.tails(balances, study.metastability.fit_offsets, study, header, fake)
-    assert fake.unresolved == [(edge.name, offset)]
+    assert fake.unresolved[0] == (edge.name, offset)
     assert error.value.args == (f"{edge.name} {side} side at offset {offset!r} s: the loop pair net4 and net6 "
                                 f"ended at {HUNG:g} V under the fake simulator, within half the supply, so the point is unresolved",)
 
@@ -733,35 +900,27 @@ def test_tail_point_on_the_wrong_side_fails(study, header, edges, shift, side):
 
 # ---- Direct failure window -------------------------------------------------
 
-# At a settling time of 800 ps Q of the rising D, tau 60 ps, a -1300 ps and
-# lags of 40 and 25 ps, settles 5 ps after its output crossing at
-# exp(-2055 / 60) = exp(-34.25) = 1.33479e-15 s on the new side and at
-# exp(-2070 / 60) = exp(-34.5) = 1.03954e-15 s on the old side. Q of the
-# falling D, tau 50 ps, a -1000 ps and lag 15 ps, meets it at
-# exp(-1780 / 50) = exp(-35.6) = 3.46032e-16 s on its new side, and never
-# leaves its rail on the old side.
-# W = 1.33479e-15 + 1.03954e-15 + 3.46032e-16 = 2.72036e-15 s.
-SETTLING = 800 * PS
-DIRECT   = {(True, "new"): 1.33479e-15, (True, "old"): 1.03954e-15, (False, "new"): 3.46032e-16}
+def made_up_result(cell, study, header, fake):
+    """The Result of a made-up cell on balance points that lie on the made-up ones."""
+    balances = {edge: made_up_balance(edge) for edge in data_edges(cell)}
+    settings = study.metastability
+    tails = metastability.tails(balances, settings.fit_offsets + settings.check_offsets, study, header, fake)
+    return metastability.result(cell, balances, tails, study)
 
 
-def fake_result(cell, study, shift=0.0):
-    """A Result on the lines and lags of BEHAVIOUR, the old side's fit points in falling order, each
-    balance point moved by `shift`."""
-    balances, fits = {}, {}
-    for edge in data_edges(cell):
-        made_up = BEHAVIOUR[edge.name]
-        balances[edge] = Balance(edge, made_up.balance + shift + 0.5e-19, made_up.balance + shift - 0.5e-19)
-        for side in metastability.SIDES:
-            distances = study.metastability.fit_offsets
-            lag, source = made_up.lag, "new"
-            if side == "old":
-                distances = distances[::-1]
-                if made_up.old_lag is not None:
-                    lag, source = made_up.old_lag, "old"
-            fits[(edge, side)] = Fit(edge, side, made_up.tau, made_up.a, 0.0, distances,
-                                     tuple(made_up.resolution(d) for d in distances), lag, source)
-    return Result(cell, balances, {}, fits, {}, {})
+def true_settled(made_up, distance, side):
+    """t_q of a made-up side where it leaves, the second output's where the first stays put."""
+    return made_up.settled(distance, side) - (0.0 if made_up.first.get(side, True) else SHADOW)
+
+
+def true_window(made_up, side, settling):
+    """The offset band of a made-up side whose outputs have not settled, by bisection on ln d."""
+    low, high = math.log(1e-22), math.log(1e-12)
+    for _ in range(200):
+        middle = (low + high) / 2
+        late = made_up.leaves(math.exp(middle), side) and true_settled(made_up, math.exp(middle), side) > settling
+        low, high = (middle, high) if late else (low, middle)
+    return math.exp(low)
 
 
 def asked(fake, edge, side):
@@ -771,60 +930,105 @@ def asked(fake, edge, side):
              if point.values["edge"] == edge.name and point.values["side"] == side] for points in fake.rounds]
 
 
-def test_direct_window_by_hand(study, header, cells):
-    found = fake_result(cells[FLOP], study)
+@pytest.fixture(scope="module")
+def direct(study, header, cells):
+    """The made-up flip-flop's Result, the settling time that puts its window at 1.5e-17 s,
+    the fake and the direct windows there."""
+    result = made_up_result(cells[FLOP], study, header, Fake(header.nom_voltage))
+    settling = check_settling(result.sides, 1.5e-17, study.metastability.window_ns * NS)
     fake = Fake(header.nom_voltage)
-    window = metastability.direct_window(found, SETTLING, study, header, fake)
-    assert {(edge.rising, side) for edge, side in window} == set(DIRECT) | {(False, "old")}
-    assert sum(direct.distance for direct in window.values() if direct.distance is not None) == \
-        pytest.approx(2.72036e-15, rel=0.005, abs=0)
-
-    for (edge, side), direct in window.items():
-        if (edge.rising, side) not in DIRECT:
-            assert direct.distance is None and direct.quiet and direct.reason
-            continue
-        assert direct.distance == pytest.approx(DIRECT[(edge.rising, side)], rel=0.005, abs=0)
-        assert not direct.quiet and not direct.reason
-
-        # The first round asks the ends of the fitted range, in either order of the fit
-        rounds = asked(fake, edge, side)
-        assert sorted(rounds[0]) == pytest.approx([1e-17, 1e-14], rel=1e-6, abs=0)
-
-        # The window is the geometric middle of the last bracket round its true value
-        made_up = BEHAVIOUR[edge.name]
-        seen = [d for points in rounds for d in points]
-        settled = min(d for d in seen if made_up.settled(d, side) <= SETTLING)
-        unsettled = max(d for d in seen if made_up.settled(d, side) > SETTLING)
-        assert unsettled < DIRECT[(edge.rising, side)] < settled
-        assert math.log(settled / unsettled) <= metastability.WINDOW_RESOLUTION
-        assert direct.distance == pytest.approx(math.sqrt(settled * unsettled), rel=1e-6, abs=0)
+    return result, settling, fake, metastability.direct_window(result, settling, study, header, fake)
 
 
-# At 500 ps Q settles late even at the far end of every side where it
-# crosses, and at 1100 ps in time even at the near end.
-@pytest.mark.parametrize("settling_ps, quiet", ((500.0, False), (1100.0, True)))
-def test_direct_window_outside_the_fitted_range_gives_none(study, header, cells, settling_ps, quiet):
-    found = fake_result(cells[FLOP], study)
-    window = metastability.direct_window(found, settling_ps * PS, study, header, Fake(header.nom_voltage))
-    assert set(window) == set(found.fits)
-    for (edge, side), direct in window.items():
-        assert direct.distance is None and "did not behave" in direct.reason
-        assert direct.quiet == (quiet or BEHAVIOUR[edge.name].old_lag is None and side == "old")
+def test_direct_window_by_hand(direct):
+    result, settling, _, windows = direct
+    assert set(windows) == set(result.fits)
+    for (edge, side), found in windows.items():
+        expected = true_window(BEHAVIOUR[edge.name], side, settling)
+        assert abs(math.log(found.distance / expected)) <= metastability.WINDOW_RESOLUTION / 2 + 1e-9
+        assert not found.quiet and not found.reason
+        assert found.settled == pytest.approx(true_settled(BEHAVIOUR[edge.name], END, side), rel=1e-6, abs=0)
+
+    # The model holds the same lags, so it finds the same windows
+    for side in result.sides:
+        assert side.window(settling) == pytest.approx(windows[(side.edge, side.side)].distance,
+                                                      rel=metastability.WINDOW_RESOLUTION)
 
 
-# Balance points 1e-13 s early put every point of the rising D's new side on its old side
-def test_direct_window_fails_where_q_ends_at_the_other_rail(study, header, cells):
-    found = fake_result(cells[FLOP], study, shift=-1e-13)
-    with pytest.raises(MetastabilityError, match=f"^{FLOP} D rise new side: the point 1e-14 s from the balance "
-                                                 "point ended with Q at 0 V, not at the side's high rail"):
-        metastability.direct_window(found, SETTLING, study, header, Fake(header.nom_voltage))
+def test_direct_search_simulates_the_end_points_first(direct):
+    result, settling, fake, _ = direct
+    first = fake.rounds[0]
+    assert len(first) == 4
+    for point in first:
+        edge = next(edge for edge in result.balances if edge.name == point.values["edge"])
+        assert point.values["offset"] == result.balances[edge].end(point.values["side"])
+
+    # Then only each bracket's far end is checked, beyond the model's window
+    for side in result.sides:
+        rounds = asked(fake, side.edge, side.side)
+        assert len(rounds[1]) == 1
+        assert rounds[1][0] == pytest.approx(side.window(settling) * math.exp(metastability.WINDOW_START),
+                                             rel=1e-6)
 
 
-@pytest.mark.parametrize("rising, side, high", ((True, "new", True), (True, "old", False), (False, "new", False),
-                                                (False, "old", True)))
-def test_final_rail_of_each_side(cells, rising, side, high):
-    edge = data_edges(cells[FLOP])[0 if rising else 1]
-    assert metastability.final_high(edge, side) == high
+# T5: a quiet side runs its balance end point and no bisection
+def test_quiet_side_runs_no_bisection(study, header, cells):
+    fall = data_edges(cells[FLOP])[1]
+    behaviour = {fall.name: dataclasses.replace(BEHAVIOUR[fall.name], lags={"new": (15 * PS, 18 * PS), "old": None})}
+    result = made_up_result(cells[FLOP], study, header, Fake(header.nom_voltage, behaviour=behaviour))
+    assert result.lags[(fall, "old")].quiet
+    settling = check_settling(result.sides, 1.5e-17, study.metastability.window_ns * NS)
+    fake = Fake(header.nom_voltage, behaviour=behaviour)
+    windows = metastability.direct_window(result, settling, study, header, fake)
+    found = windows[(fall, "old")]
+    assert (found.distance, found.quiet, found.settled, found.reason) == (0.0, True, None, "")
+    assert [len(points) for points in asked(fake, fall, "old")] == [1] + [0] * (len(fake.rounds) - 1)
+    assert windows[(fall, "new")].distance > 0 and len(fake.rounds) > 3
+
+
+# At 2.9 ns every output has settled even at the balance end point
+def test_side_in_time_at_its_end_point_has_a_window_of_zero(direct, study, header):
+    result, _, _, _ = direct
+    fake = Fake(header.nom_voltage)
+    windows = metastability.direct_window(result, 2.9 * NS, study, header, fake)
+    assert len(fake.rounds) == 1
+    for found in windows.values():
+        assert found.distance == 0.0 and not found.quiet and not found.reason
+
+
+class Unsettled(Fake):
+    """The fake, with Q of the rising D's new side ending between its far slew thresholds."""
+
+    def point(self, cell, name, offset):
+        found = super().point(cell, name, offset)
+        if name.endswith("rise") and offset > self.behaviour[name].balance:
+            found = {tag: values for tag, values in found.items() if tag not in ("tail_Q_upper", "tail_Q_lower")}
+            found["tail_Q"] = {"end": self.vdd / 2, "high": self.vdd / 2, "low": 0.0}
+            found["tail_Q_lower"] = {"at_ps": REFERENCE + 500.0}
+        return found
+
+
+# Q never settles on one side, so even four widenings of the far end leave
+# it late, while the other sides find their windows
+def test_direct_search_without_a_bracket_gives_its_reason(direct, study, header):
+    result, settling, _, _ = direct
+    windows = metastability.direct_window(result, settling, study, header, Unsettled(header.nom_voltage))
+    rise = data_edges(result.cell)[0]
+    found = windows.pop((rise, "new"))
+    assert found.distance is None and not found.quiet and found.settled == math.inf
+    assert f"{found.name}: no bracket after {metastability.WINDOW_WIDENINGS} widenings, the far end" in found.reason
+    assert all(other.distance > 0 and not other.reason for other in windows.values())
+
+
+# Balance points 1e-13 s early put the end point of the rising D's new side on its old side
+def test_direct_window_fails_where_the_loop_ends_on_the_other_side(direct, study, header):
+    result, settling, _, _ = direct
+    rise = data_edges(result.cell)[0]
+    moved = dataclasses.replace(result, balances=result.balances | {
+        rise: Balance(rise, result.balances[rise].capturing - 1e-13, result.balances[rise].keeping - 1e-13)})
+    with pytest.raises(MetastabilityError, match=f"^{FLOP} D rise new side: the direct point at offset .* ended "
+                                                 "with the loop pair at -1.2 V, not on the side's value"):
+        metastability.direct_window(moved, settling, study, header, Fake(header.nom_voltage))
 
 
 # ---- Stimulus and measures -------------------------------------------------
@@ -843,9 +1047,10 @@ class Recorder:
 
     def batch(self, jobs):
         self.points += [point for _, _, points, _ in jobs for point in points]
-        return [{point.index: {"tail":      {"end": 0.0, "high": 0.0, "low": 0.0, "reference_ps": 0.0},
-                               "tail_pair": {"end": 0.0, "high": 0.0, "low": 0.0}}
-                 for point in points} for _, _, points, _ in jobs]
+        return [{point.index: {"tail":      {"reference_ps": 0.0},
+                               "tail_pair": {"end": 0.0, "high": 0.0, "low": 0.0},
+                               **{f"tail_{output}": {"end": 0.0, "high": 0.0, "low": 0.0} for output in cell.outputs}}
+                 for point in points} for _, cell, points, _ in jobs]
 
 
 def recorded(edge, study, header, offset=30 * PS):
@@ -898,25 +1103,39 @@ def test_measures_take_the_thresholds_of_their_edges(made_up_header, study, cell
     assert float(reference[2]) == pytest.approx(input_volts, rel=1e-9, abs=0)
     assert float(reference[4]) == pytest.approx(reference_at - 10 * PS, abs=1e-21)
 
-    last = re.search(r"^\s*meas tran tail_last when v\(q\)=(\S+) cross=LAST td=(\S+)$", text, re.M)
-    assert last and float(last[1]) == pytest.approx(output_volts, rel=1e-9, abs=0)
-    assert float(last[2]) == pytest.approx(reference_at, abs=1e-21)
-    volts = re.escape(last[1])
-    assert re.search(rf"^if tail_high > {volts}\n  if tail_low < {volts}\n    meas tran tail_last ", text, re.M)
+    # Each output's range runs from the planned reference crossing
+    for output in edge.cell.outputs:
+        found = re.search(rf"^meas tran tail_{output}_low min v\({output.lower()}\) from=(\S+) to=\S+$", text, re.M)
+        assert found and float(found[1]) == pytest.approx(reference_at, abs=1e-21)
+    assert "tail_last" not in text and "output_volts" not in text
 
 
-# The far slew thresholds are the rising edge's upper 80% and the falling edge's lower 20% of 1.5 V
-@pytest.mark.parametrize("tag, volts", (("upper", 1.2), ("lower", 0.3)))
+# The far slew thresholds are the rising edge's upper 80% and the falling
+# edge's lower 20% of 1.5 V, on each output of the cell
+@pytest.mark.parametrize("band, volts", (("upper", 1.2), ("lower", 0.3)))
 @pytest.mark.parametrize("rising", (True, False))
-def test_measures_take_the_far_slew_thresholds(made_up_header, study, cells, rising, tag, volts):
+@pytest.mark.parametrize("output", ("Q", "Q_N"))
+def test_measures_take_the_far_slew_thresholds(made_up_header, study, cells, rising, output, band, volts):
     edge = data_edges(cells[FLOP])[0 if rising else 1]
     text, _, reference_at = recorded(edge, made_up_study(study), made_up_header)
-    assert metastability.levels(made_up_header)[tag] == pytest.approx(volts, rel=1e-9, abs=0)
-    found = re.search(rf"^if tail_high > (\S+)\n  if tail_low < \1\n    meas tran tail_{tag} when v\(q\)=\1 "
-                      r"cross=LAST td=(\S+)$", text, re.M)
+    assert metastability.levels(made_up_header)[band] == pytest.approx(volts, rel=1e-9, abs=0)
+    tag = f"tail_{output}"
+    found = re.search(rf"^if {tag}_high > (\S+)\n  if {tag}_low < \1\n    meas tran {tag}_{band} when "
+                      rf"v\({output.lower()}\)=\1 cross=LAST td=(\S+)$", text, re.M)
     assert found and float(found[1]) == pytest.approx(volts, rel=1e-9, abs=0)
     assert float(found[2]) == pytest.approx(reference_at, abs=1e-21)
-    assert f'echo "tc 0 tail_{tag} at_ps=$&tail_{tag}_ps"' in text
+    assert f'echo "tc 0 {tag}_{band} at_ps=$&{tag}_{band}_ps"' in text
+
+
+# Every output of the cell prints its band lines, and only those
+@pytest.mark.parametrize("name, outputs", ((FLOP, ("Q", "Q_N")), (SECOND, ("Q",)), (LATCH, ("Q",))))
+def test_measures_print_the_band_lines_of_every_output(made_up_header, study, cells, name, outputs):
+    edge = data_edges(cells[name])[0]
+    text, _, _ = recorded(edge, made_up_study(study), made_up_header)
+    assert re.findall(r'^echo "tc 0 (tail_\w+) end=', text, re.M) == [f"tail_{output}" for output in outputs] + \
+        ["tail_pair"]
+    spec = metastability.TailMeasure(edge, True, 1 * NS, 2 * NS, 2 * NS)
+    assert spec.tags == ("tail", *(f"tail_{output}" for output in outputs), "tail_pair")
 
 
 # ngspice knows the nets of the instance in lower case only
@@ -947,7 +1166,7 @@ def times_of(text, tag):
 def test_measures_end_the_pair_where_the_loop_opens(made_up_header, cells):
     edge = data_edges(cells[FLOP])[0]
     text = metastability.measures(0, edge, True, 1.0 * NS, 4.0 * NS, made_up_header, 2.5 * NS)
-    for tag in ("tail_end", "tail_high", "tail_low"):
+    for tag in ("tail_Q_end", "tail_Q_high", "tail_Q_low", "tail_Q_N_end"):
         assert times_of(text, tag) == [pytest.approx(4.0 * NS, abs=1e-21)]
     for tag in ("tail_pair_end", "tail_pair_high", "tail_pair_low", "tail_pair_last"):
         assert times_of(text, tag) == [pytest.approx(2.5 * NS, abs=1e-21)] * (2 if tag == "tail_pair_last" else 1)
@@ -970,7 +1189,7 @@ def test_points_end_the_pair_at_the_next_clock_edge(made_up_header, study, cells
 
     monkeypatch.setattr(metastability, "stimulus", reopened)
     text, sources, reference_at = recorded(edge, made_up_study(study), made_up_header)
-    assert times_of(text, "tail_end") == [pytest.approx(sources.stop, abs=1e-21)]
+    assert times_of(text, "tail_Q_end") == [pytest.approx(sources.stop, abs=1e-21)]
     assert times_of(text, "tail_pair_end") == [pytest.approx(reference_at + 500 * PS, abs=1e-21)]
 
 
@@ -1038,10 +1257,13 @@ class Printing(Fake):
         return printed
 
 
-# Tails at the four fit offsets on each side run the new side as points 0 to 3
-# and the old side as points 4 to 7, so points 1 and 5 lie 1e-16 s out.
-@pytest.mark.parametrize("index, side", ((1, "new"), (5, "old")))
+# Tails at the four fit offsets and the end point on each side run the new
+# side as points 0 to 4 and the old side as points 5 to 9, so points 1 and 6
+# lie 1e-16 s out.
+@pytest.mark.parametrize("index, side", ((1, "new"), (6, "old")))
 @pytest.mark.parametrize("tag, message", (("done", "printed no result line"), ("tail", "printed no tail line"),
+                                          ("tail_Q", "printed no tail_Q line"),
+                                          ("tail_Q_N", "printed no tail_Q_N line"),
                                           ("tail_pair", "printed no tail_pair line")))
 def test_missing_tail_line_names_edge_side_and_offset(study, header, edges, index, side, tag, message):
     edge = edges[0]
@@ -1055,19 +1277,27 @@ def test_missing_tail_line_names_edge_side_and_offset(study, header, edges, inde
     assert isinstance(error.value.__cause__, SimulationError)
 
 
-# Q of the rising D rises on the new side and runs up and back on the old
-# side, 0 to 1.2 V on both, while the pair stores 1 on the new side and
-# comes back from 0 V to store 0 on the old side.
-@pytest.mark.parametrize("index, side, pair", ((1, "new", "0.6 V and its range -1.2 to 1.2"),
-                                               (5, "old", "-0.6 V and its range -1.2 to 0")))
-@pytest.mark.parametrize("tag", ("tail_last", "tail_upper", "tail_lower", "tail_pair_last"))
-def test_missing_crossing_line_fails_in_read(study, header, edges, index, side, pair, tag):
+# Q of the rising D rises on the new side and runts up to 0.6 V and back on
+# the old side, while Q_N falls or runts down to 0.6 V, and the pair stores 1
+# on the new side and comes back from 0 V to store 0 on the old side.
+NEW_SIDE = (1, "new", "0.6 V and its range -1.2 to 1.2", {"Q": "0 to 1.2", "Q_N": "0 to 1.2"})
+OLD_SIDE = (6, "old", "-0.6 V and its range -1.2 to 0", {"Q": "0 to 0.6", "Q_N": "0.6 to 1.2"})
+
+
+@pytest.mark.parametrize("point, tag", [
+    *((NEW_SIDE, tag) for tag in ("tail_Q_upper", "tail_Q_lower", "tail_Q_N_upper", "tail_Q_N_lower",
+                                  "tail_pair_last")),
+    *((OLD_SIDE, tag) for tag in ("tail_Q_lower", "tail_Q_N_upper", "tail_pair_last")),
+], ids=lambda value: value if isinstance(value, str) else value[1])
+def test_missing_crossing_line_fails_in_read(study, header, edges, point, tag):
+    index, side, pair, ranges = point
     edge = edges[0]
     balances = {edge: made_up_balance(edge)}
     offset = balances[edge].at(side, 1e-16)
-    volts = {"tail_last": 0.6, "tail_upper": 0.96, "tail_lower": 0.24}
-    expected = (f"the loop pair's crossing of {pair} V disagree" if tag == "tail_pair_last" else
-                f"the {tag} crossing of {volts[tag]:g} V and the range 0 to 1.2 V disagree")
+    output = tag.rsplit("_", 1)[0].removeprefix("tail_")
+    volts = 0.96 if tag.endswith("upper") else 0.24
+    expected = f"the loop pair's crossing of {pair} V disagree" if tag == "tail_pair_last" else \
+        f"the {tag} crossing of {volts:g} V and the range {ranges[output]} V disagree"
     with pytest.raises(MetastabilityError) as error:
         metastability.tails(balances, study.metastability.fit_offsets, study, header,
                             Printing(header.nom_voltage, index, tag))
@@ -1106,11 +1336,24 @@ def test_result_missing_from_the_simulator_names_the_point(study, header, edges,
     edge = edges[1]
     balances = {edge: made_up_balance(edge)}
     offset = balances[edge].at("old", 1e-17)
-    expected = f"{edge.name} old side at offset {offset!r} s: the simulator gave no {named} result for point 4"
+    expected = f"{edge.name} old side at offset {offset!r} s: the simulator gave no {named} result for point 5"
     with pytest.raises(MetastabilityError) as error:
         metastability.tails(balances, study.metastability.fit_offsets, study, header,
-                            Forgetful(header.nom_voltage, 4, tag))
+                            Forgetful(header.nom_voltage, 5, tag))
     assert error.value.args == (expected,)
+
+
+# A deck that lacks the band lines of an output of the cell gives no figure
+@pytest.mark.parametrize("output", ("Q", "Q_N"))
+def test_output_without_its_band_lines_names_the_point(study, header, edges, output):
+    edge = edges[1]
+    balances = {edge: made_up_balance(edge)}
+    offset = balances[edge].at("old", 1e-17)
+    with pytest.raises(MetastabilityError) as error:
+        metastability.tails(balances, study.metastability.fit_offsets, study, header,
+                            Forgetful(header.nom_voltage, 5, f"tail_{output}"))
+    assert error.value.args == (f"{edge.name} old side at offset {offset!r} s: the point printed no tail_{output} "
+                                f"line, the band lines of {output}",)
 
 
 class Failing(Fake):
@@ -1138,59 +1381,114 @@ def test_failure_naming_no_point_of_the_batch_passes_unchanged(study, header, ed
 
 # ---- Printed values --------------------------------------------------------
 
-# The kit's 1.2 V supply puts the output threshold and half the supply at
-# 0.6 V, and the far slew thresholds at 0.96 and 0.24 V.
+# The kit's 1.2 V supply puts half the supply at 0.6 V and the far slew
+# thresholds at 0.96 and 0.24 V.
 OFFSET = 1e-16
 
 
 def captured_lines(vdd, **changes):
-    """Lines of a rising D that the loop captures 600 ps after the reference, with Q crossing its
-    output threshold 40 ps later and its far slew threshold 5 ps after that. A change replaces one
-    line, and None leaves it out."""
-    found = {"tail":           {"end": vdd, "high": vdd, "low": 0.0, "reference_ps": REFERENCE},
-             "tail_last":      {"at_ps": REFERENCE + 640.0},
-             "tail_lower":     {"at_ps": REFERENCE + 635.0},
-             "tail_upper":     {"at_ps": REFERENCE + 645.0},
+    """Lines of a rising D that the loop captures 600 ps after the reference. Q leaves its low band
+    at 635 ps and enters the high one at 645 ps, Q_N leaves its high band at 632 ps and enters the
+    low one at 642 ps. A change replaces one line, and None leaves it out."""
+    found = {"tail":           {"reference_ps": REFERENCE},
+             "tail_Q":         {"end": vdd, "high": vdd, "low": 0.0},
+             "tail_Q_lower":   {"at_ps": REFERENCE + 635.0},
+             "tail_Q_upper":   {"at_ps": REFERENCE + 645.0},
+             "tail_Q_N":       {"end": 0.0, "high": vdd, "low": 0.0},
+             "tail_Q_N_upper": {"at_ps": REFERENCE + 632.0},
+             "tail_Q_N_lower": {"at_ps": REFERENCE + 642.0},
              "tail_pair":      {"end": vdd, "high": vdd, "low": -vdd},
              "tail_pair_last": {"at_ps": REFERENCE + 600.0}}
     found |= changes
     return {tag: values for tag, values in found.items() if values is not None}
 
 
-def flat(volts):
-    """Q at one level throughout, so that it prints no crossing."""
-    return {"tail": {"end": volts, "high": volts, "low": volts, "reference_ps": REFERENCE},
-            "tail_last": None, "tail_lower": None, "tail_upper": None}
+def flat(output, volts):
+    """One output at one level throughout, so that it prints no crossing."""
+    return {f"tail_{output}": {"end": volts, "high": volts, "low": volts}, f"tail_{output}_lower": None,
+            f"tail_{output}_upper": None}
+
+
+def kept(vdd):
+    """Both outputs of a rising D at their old rails."""
+    return flat("Q", 0.0) | flat("Q_N", vdd)
 
 
 def where(edge):
     return re.escape(f"{edge.name} at offset {OFFSET!r} s: ")
 
 
-def test_read_gives_the_pair_and_q(header, edges):
+def test_read_gives_the_pair_and_the_outputs(header, edges):
     vdd = header.nom_voltage
     found = read(captured_lines(vdd), edges[0], OFFSET, header)
-    assert (found.offset, found.pair, found.new, found.end) == (OFFSET, vdd, True, vdd)
+    assert (found.offset, found.pair, found.new) == (OFFSET, vdd, True)
     assert found.resolution == pytest.approx(600 * PS, rel=1e-9, abs=0)
-    assert found.delay == pytest.approx(640 * PS, rel=1e-9, abs=0)
+    assert [(output.output, output.left) for output in found.outputs] == [("Q", True), ("Q_N", True)]
+    assert [output.settled for output in found.outputs] == pytest.approx([645 * PS, 642 * PS], rel=1e-9, abs=0)
+    assert found.left and found.settled == pytest.approx(645 * PS, rel=1e-9, abs=0)
+
+
+# t_q is the latest of the outputs that left, whichever comes first
+@pytest.mark.parametrize("q_ps, q_n_ps, latest_ps", ((645.0, 650.0, 650.0), (655.0, 650.0, 655.0)))
+def test_settling_is_the_latest_output_in_both_orders(header, edges, q_ps, q_n_ps, latest_ps):
+    lines = captured_lines(header.nom_voltage, tail_Q_upper={"at_ps": REFERENCE + q_ps},
+                           tail_Q_N_lower={"at_ps": REFERENCE + q_n_ps})
+    assert read(lines, edges[0], OFFSET, header).settled == pytest.approx(latest_ps * PS, rel=1e-9, abs=0)
+
+
+# An output that stays in its old band takes no part, however late it moves inside it
+def test_settling_takes_only_the_outputs_that_left(header, edges):
+    vdd = header.nom_voltage
+    lines = captured_lines(vdd, **flat("Q_N", vdd))
+    found = read(lines, edges[0], OFFSET, header)
+    assert [output.left for output in found.outputs] == [True, False]
+    assert found.outputs[1].settled == -math.inf
     assert found.settled == pytest.approx(645 * PS, rel=1e-9, abs=0)
 
 
-def test_read_of_a_kept_point_with_q_at_its_rail(header, edges):
+def test_read_of_a_kept_point_with_the_outputs_at_their_rails(header, edges):
     vdd = header.nom_voltage
-    lines = captured_lines(vdd, **flat(0.0), tail_pair={"end": -vdd, "high": 0.0, "low": -vdd},
+    lines = captured_lines(vdd, **kept(vdd), tail_pair={"end": -vdd, "high": 0.0, "low": -vdd},
                            tail_pair_last={"at_ps": REFERENCE + 700.0})
     found = read(lines, edges[0], OFFSET, header)
-    assert (found.pair, found.new, found.end, found.delay, found.settled) == (-vdd, False, 0.0, None, -math.inf)
+    assert (found.pair, found.new, found.left, found.settled) == (-vdd, False, False, None)
+    assert not found.late(0.0)
     assert found.resolution == pytest.approx(700 * PS, rel=1e-9, abs=0)
+
+
+# Q_N runts from its high rail down to 0.6 V and back above 0.96 V at 660 ps
+def test_runt_settles_where_it_comes_back_into_its_old_band(header, edges):
+    vdd = header.nom_voltage
+    lines = captured_lines(vdd, **flat("Q", 0.0), tail_Q_N={"end": vdd, "high": vdd, "low": 0.6},
+                           tail_Q_N_upper={"at_ps": REFERENCE + 660.0}, tail_Q_N_lower=None,
+                           tail_pair={"end": -vdd, "high": 0.0, "low": -vdd})
+    found = read(lines, edges[0], OFFSET, header)
+    assert found.left and found.settled == pytest.approx(660 * PS, rel=1e-9, abs=0)
+    assert found.late(659.9 * PS) and not found.late(660 * PS)
+
+
+# Q starts low and has left its band once its high passes 0.24 V; Q_N starts
+# high and has left once its low falls below 0.96 V
+@pytest.mark.parametrize("output, key, level", (("Q", "high", 0.24), ("Q_N", "low", 0.96)))
+@pytest.mark.parametrize("past", (True, False), ids=("past", "at"))
+def test_an_output_leaves_its_band_just_past_the_far_threshold(header, edges, output, key, level, past):
+    vdd = header.nom_voltage
+    old = 0.0 if output == "Q" else vdd
+    peak = math.nextafter(level, vdd if output == "Q" else 0.0) if past else level
+    band = "lower" if output == "Q" else "upper"
+    moved = {f"tail_{output}": {"end": old, "high": max(old, peak), "low": min(old, peak)},
+             f"tail_{output}_{band}": {"at_ps": REFERENCE + 660.0} if past else None}
+    lines = captured_lines(vdd, **(kept(vdd) | moved), tail_pair={"end": -vdd, "high": 0.0, "low": -vdd})
+    found = read(lines, edges[0], OFFSET, header)
+    assert found.left == past
 
 
 # The pair stores 1 above zero, which is the new value of a rising D only
 @pytest.mark.parametrize("number, sign, new", ((0, 1, True), (0, -1, False), (1, 1, False), (1, -1, True)))
 def test_read_classes_the_pair_by_the_data_edge(header, edges, number, sign, new):
     vdd = header.nom_voltage
-    lines = captured_lines(vdd, **flat(vdd if sign > 0 else 0.0), tail_pair={"end": sign * vdd, "high": vdd,
-                                                                             "low": -vdd})
+    lines = captured_lines(vdd, **flat("Q", vdd if sign > 0 else 0.0), **flat("Q_N", 0.0 if sign > 0 else vdd),
+                           tail_pair={"end": sign * vdd, "high": vdd, "low": -vdd})
     found = read(lines, edges[number], OFFSET, header)
     assert found.new is new and found.pair == sign * vdd
     assert found.resolution == pytest.approx(600 * PS, rel=1e-9, abs=0)
@@ -1208,7 +1506,7 @@ def test_read_classes_the_pair_by_the_data_edge(header, edges, number, sign, new
 def test_read_resolves_the_pair_past_half_the_supply(header, edges, end, new):
     vdd = header.nom_voltage
     printed = {"at_ps": REFERENCE + 600.0} if new is not None else None
-    lines = captured_lines(vdd, **flat(0.0), tail_pair={"end": end(vdd), "high": vdd, "low": -vdd},
+    lines = captured_lines(vdd, **kept(vdd), tail_pair={"end": end(vdd), "high": vdd, "low": -vdd},
                            tail_pair_last=printed)
     found = read(lines, edges[0], OFFSET, header)
     assert found.new is new and found.pair == end(vdd)
@@ -1220,19 +1518,21 @@ def test_read_resolves_the_pair_past_half_the_supply(header, edges, end, new):
 
 def test_pair_that_never_left_its_rail_has_no_resolution(header, edges):
     vdd = header.nom_voltage
-    lines = captured_lines(vdd, **flat(vdd), tail_pair={"end": vdd, "high": vdd, "low": 0.7}, tail_pair_last=None)
+    lines = captured_lines(vdd, tail_pair={"end": vdd, "high": vdd, "low": 0.7}, tail_pair_last=None)
     found = read(lines, edges[0], OFFSET, header)
     assert found.new is True and found.resolution is None
 
 
-@pytest.mark.parametrize("tag", ("tail", "tail_pair"))
-def test_read_fails_on_a_missing_tag(header, edges, tag):
-    with pytest.raises(MetastabilityError, match=f"^{where(edges[0])}the point printed no {tag} line$"):
+@pytest.mark.parametrize("tag, what", (("tail", ""), ("tail_pair", ""), ("tail_Q", ", the band lines of Q"),
+                                       ("tail_Q_N", ", the band lines of Q_N")))
+def test_read_fails_on_a_missing_tag(header, edges, tag, what):
+    with pytest.raises(MetastabilityError, match=f"^{where(edges[0])}the point printed no {tag} line{what}$"):
         read(captured_lines(header.nom_voltage, **{tag: None}), edges[0], OFFSET, header)
 
 
-@pytest.mark.parametrize("tag, key", [("tail", "end"), ("tail", "high"), ("tail", "low"), ("tail", "reference_ps"),
-                                      ("tail_pair", "end"), ("tail_pair", "high"), ("tail_pair", "low")])
+@pytest.mark.parametrize("tag, key", [("tail", "reference_ps"), ("tail_Q", "end"), ("tail_Q", "high"),
+                                      ("tail_Q", "low"), ("tail_Q_N", "end"), ("tail_pair", "end"),
+                                      ("tail_pair", "high"), ("tail_pair", "low")])
 def test_read_fails_on_a_missing_key(header, edges, tag, key):
     lines = captured_lines(header.nom_voltage)
     del lines[tag][key]
@@ -1240,37 +1540,26 @@ def test_read_fails_on_a_missing_key(header, edges, tag, key):
         read(lines, edges[0], OFFSET, header)
 
 
-@pytest.mark.parametrize("tag", ("tail_last", "tail_upper", "tail_lower", "tail_pair_last"))
+@pytest.mark.parametrize("tag", ("tail_Q_upper", "tail_Q_lower", "tail_Q_N_upper", "tail_pair_last"))
 def test_read_fails_on_a_crossing_without_its_time(header, edges, tag):
     lines = captured_lines(header.nom_voltage, **{tag: {"when_ps": REFERENCE}})
     with pytest.raises(MetastabilityError, match=f"^{where(edges[0])}the {tag} line printed no at_ps$"):
         read(lines, edges[0], OFFSET, header)
 
 
-@pytest.mark.parametrize("tag, volts", (("tail_last", "0.6"), ("tail_upper", "0.96"), ("tail_lower", "0.24")))
-def test_read_fails_where_q_crossing_and_range_disagree(header, edges, tag, volts):
+@pytest.mark.parametrize("tag, volts", (("tail_Q_upper", "0.96"), ("tail_Q_lower", "0.24"),
+                                        ("tail_Q_N_upper", "0.96"), ("tail_Q_N_lower", "0.24")))
+def test_read_fails_where_a_crossing_and_its_range_disagree(header, edges, tag, volts):
     vdd = header.nom_voltage
+    output = tag.rsplit("_", 1)[0].removeprefix("tail_")
     missing = captured_lines(vdd, **{tag: None})
     with pytest.raises(MetastabilityError, match=f"^{where(edges[0])}the {tag} crossing of {volts} V and the range "
                                                  "0 to 1.2 V disagree$"):
         read(missing, edges[0], OFFSET, header)
-    extra = captured_lines(vdd, **(flat(vdd) | {tag: {"at_ps": REFERENCE + 640.0}}))
+    extra = captured_lines(vdd, **(flat(output, vdd) | {tag: {"at_ps": REFERENCE + 640.0}}))
     with pytest.raises(MetastabilityError, match=f"^{where(edges[0])}the {tag} crossing of {volts} V and the range "
                                                  "1.2 to 1.2 V disagree$"):
         read(extra, edges[0], OFFSET, header)
-
-
-# Q that reaches the output threshold and turns there did not cross it
-@pytest.mark.parametrize("high, crossed", ((lambda vdd: vdd / 2, False),
-                                           (lambda vdd: math.nextafter(vdd / 2, math.inf), True)))
-def test_q_range_must_pass_the_threshold_to_cross(header, edges, high, crossed):
-    vdd = header.nom_voltage
-    lines = captured_lines(vdd, tail={"end": 0.0, "high": high(vdd), "low": 0.0, "reference_ps": REFERENCE},
-                           tail_last={"at_ps": REFERENCE + 640.0} if crossed else None,
-                           tail_lower={"at_ps": REFERENCE + 650.0}, tail_upper=None)
-    found = read(lines, edges[0], OFFSET, header)
-    assert found.delay == (pytest.approx(640 * PS, rel=1e-9, abs=0) if crossed else None)
-    assert found.settled == pytest.approx(650 * PS, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("pair, printed, message", [
@@ -1286,14 +1575,14 @@ def test_q_range_must_pass_the_threshold_to_cross(header, edges, high, crossed):
                                                      "printed a last crossing"),
 ])
 def test_read_fails_where_pair_crossing_and_range_disagree(header, edges, pair, printed, message):
-    lines = captured_lines(header.nom_voltage, **flat(0.0), tail_pair=pair,
+    lines = captured_lines(header.nom_voltage, **kept(header.nom_voltage), tail_pair=pair,
                            tail_pair_last={"at_ps": REFERENCE + 600.0} if printed else None)
     with pytest.raises(MetastabilityError, match=f"^{where(edges[0])}{re.escape(message)}$"):
         read(lines, edges[0], OFFSET, header)
 
 
 # Q ends high past 0.96 V or low below 0.24 V and settles at its last
-# crossing there, and anywhere between never settles.
+# crossing there, and anywhere between never settles
 @pytest.mark.parametrize("end, settled_ps", [
     (1.2,  645.0),
     (0.0,  635.0),
@@ -1304,34 +1593,25 @@ def test_read_fails_where_pair_crossing_and_range_disagree(header, edges, pair, 
     (0.24, math.inf),
     (0.23, 635.0),
 ])
-def test_read_gives_the_settling_of_q(header, edges, end, settled_ps):
+def test_read_gives_the_settling_of_an_output(header, edges, end, settled_ps):
     vdd = header.nom_voltage
-    lines = captured_lines(vdd, tail={"end": end, "high": vdd, "low": 0.0, "reference_ps": REFERENCE})
+    lines = captured_lines(vdd, tail_Q={"end": end, "high": vdd, "low": 0.0}, **flat("Q_N", vdd))
     found = read(lines, edges[0], OFFSET, header)
-    assert found.end == end
     assert found.settled == (settled_ps if math.isinf(settled_ps) else pytest.approx(settled_ps * PS, rel=1e-9,
                                                                                        abs=0))
 
 
-@pytest.mark.parametrize("volts", (0.0, 1.2))
-def test_q_that_never_left_its_rail_settled_throughout(header, edges, volts):
-    found = read(captured_lines(header.nom_voltage, **flat(volts)), edges[0], OFFSET, header)
-    assert found.settled == -math.inf and found.delay is None
-
-
-# Of the made-up 1.5 V, Q crosses 0.9 V after a rising D and 1.05 V after a
-# falling one, so a Q between 0 and 1 V crossed only after the rise.
-@pytest.mark.parametrize("number, crossed, volts", ((0, True, "0.9"), (1, False, "1.05")))
-def test_read_takes_the_output_threshold_of_the_edge(made_up_header, edges, number, crossed, volts):
-    edge = edges[number]
-    lines = captured_lines(1.5, tail={"end": 1.0, "high": 1.0, "low": 0.0, "reference_ps": REFERENCE},
-                           tail_upper=None, tail_pair={"end": 1.5, "high": 1.5, "low": -1.5})
-    without = {tag: values for tag, values in lines.items() if tag != "tail_last"}
-    readable, garbled = (lines, without) if crossed else (without, lines)
-    found = read(readable, edge, OFFSET, made_up_header)
-    assert found.delay == (pytest.approx(640 * PS, rel=1e-9, abs=0) if crossed else None)
-    with pytest.raises(MetastabilityError, match=f"the tail_last crossing of {volts} V and the range 0 to 1 V "):
-        read(garbled, edge, OFFSET, made_up_header)
+# The made-up header's far slew thresholds of 1.5 V lie at 1.2 and 0.3 V, so
+# Q that rises to 1.1 V has left its low band and not entered the high one
+def test_read_takes_the_far_slew_thresholds_of_the_header(made_up_header, edges):
+    lines = captured_lines(1.5, tail_Q={"end": 1.1, "high": 1.1, "low": 0.0}, tail_Q_upper=None,
+                           tail_Q_lower={"at_ps": REFERENCE + 630.0}, **flat("Q_N", 1.5),
+                           tail_pair={"end": 1.5, "high": 1.5, "low": -1.5})
+    found = read(lines, edges[0], OFFSET, made_up_header)
+    assert found.outputs[0] == metastability.Settling("Q", True, math.inf)
+    garbled = lines | {"tail_Q": {"end": 1.1, "high": 1.1, "low": 0.35}}
+    with pytest.raises(MetastabilityError, match="the tail_Q_lower crossing of 0.3 V and the range 0.35 to 1.1 V "):
+        read(garbled, edges[0], OFFSET, made_up_header)
 
 
 # ---- Report ----------------------------------------------------------------
@@ -1361,7 +1641,7 @@ def blanked(text, row, column):
     lines = text.splitlines()
     header_line = next(number for number, line in enumerate(lines) if not line.startswith("#"))
     fields = lines[header_line + 1 + row].split(",")
-    fields[report.SUMMARY_COLUMNS.index(column)] = ""
+    fields[lines[header_line].split(",").index(column)] = ""
     lines[header_line + 1 + row] = ",".join(fields)
     return "\n".join(lines) + "\n"
 
@@ -1376,23 +1656,34 @@ def test_rows_keep_figures_only_of_a_complete_cell(frame, results, study):
     assert second[second["data_edge"] == "rise"]["error"].str.contains("past the bound").all()
 
 
-def test_rows_give_the_lags_and_the_edge_t0(frame, results):
+def test_rows_give_the_lags_quiet_sides_and_the_edge_t0(frame, results, study):
     flop = frame[frame["cell"] == FLOP]
-    assert list(flop["lag_side"]) == ["new", "old", "new", "new"]
-    assert list(flop["lag_ps"]) == pytest.approx([40.0, 25.0, 15.0, 15.0], rel=1e-6, abs=0)
+    columns = [report.lag_column(d) for d in FIT_OFFSETS]
+    assert [column for _, column in report.lag_columns(frame)] == columns
+    assert list(flop["quiet"]) == ["no"] * 4
+    assert flop.iloc[0][columns].to_numpy(dtype=float) == pytest.approx([25.0, 30.0, 35.0, 40.0], rel=0, abs=1e-3)
+    assert flop.iloc[3][columns[0]] == pytest.approx(9.0, rel=1e-5) and flop.iloc[3][columns[1:]].isna().all()
+    assert list(flop["end_lag_ps"]) == pytest.approx([25.0, 20.0, 15.0, 9.0], rel=1e-5)
+    assert list(flop["end_s"]) == [results[FLOP].balances[edge].end_distance for edge in data_edges(results[FLOP].cell)
+                                   for _ in metastability.SIDES]
     for edge in data_edges(results[FLOP].cell):
         rows_of_edge = flop[flop["data_edge"] == ("rise" if edge.rising else "fall")]
         assert (rows_of_edge["edge_t0_s"] == results[FLOP].edge_t0(edge)).all()
 
+    # The second cell's falling D keeps Q at its rail on the old side
+    second = frame[frame["cell"] == SECOND]
+    assert list(second["quiet"]) == ["no", "no", "no", "yes"]
+    assert second.iloc[3][columns + ["end_lag_ps"]].isna().all()
+
     # The noisy rising D of the second cell leaves it without a T0 of either edge
-    assert frame[frame["cell"] == SECOND]["edge_t0_s"].isna().all()
+    assert second["edge_t0_s"].isna().all()
 
 
-def test_render_marks_a_borrowed_lag(frame):
+def test_render_lists_the_quiet_sides(frame):
     lines = report.render(frame)
-    borrowed = [line for line in lines if line.split()[:3] == [FLOP, "fall", "old"]]
-    assert len(borrowed) == 1 and " 15.00* " in borrowed[0]
-    assert "* the side takes the lag of the new side, since Q did not cross on it" in lines
+    assert f"Quiet sides, which add no window: {SECOND} fall old" in lines
+    flop_fall_old = [line for line in lines if line.split()[:3] == [FLOP, "fall", "old"]]
+    assert len(flop_fall_old) == 1 and flop_fall_old[0].endswith("; 9.00; 9.00")
 
 
 def test_summary_leaves_out_a_cell_with_an_error(frame):
@@ -1411,7 +1702,7 @@ def test_summary_leaves_t0_blank_where_a_second_source_missed(frame, tmp_path, k
     found = report.read_summary(path)
     assert found[list(report.T0_COLUMNS)].isna().all().all()
     assert (found["tau_ps"] > 0).all() and (found["cell_tau_ps"] > 0).all()
-    assert list(found["lag_ps"]) == pytest.approx([40.0, 25.0, 15.0, 15.0], rel=1e-5, abs=0)
+    assert list(found["end_lag_ps"]) == pytest.approx([25.0, 20.0, 15.0, 9.0], rel=1e-5, abs=0)
 
 
 def test_summary_leaves_out_a_cell_whose_growth_missed(frame):
@@ -1420,14 +1711,16 @@ def test_summary_leaves_out_a_cell_whose_growth_missed(frame):
     assert FLOP not in text
 
 
-def test_read_summary_reads_the_written_text(written, results):
+def test_read_summary_reads_the_written_text(written, results, study):
     found = report.read_summary(written)
-    assert list(found.columns) == list(report.SUMMARY_COLUMNS)
+    assert list(found.columns) == list(report.summary_columns(study))
     fits = {("rise" if fit.edge.rising else "fall", fit.side): fit for fit in results[FLOP].fitted}
     for _, row in found.iterrows():
         fit = fits[(row["data_edge"], row["side"])]
+        lag = results[FLOP].lags[(fit.edge, fit.side)]
         assert row["tau_ps"] * PS == pytest.approx(fit.tau, rel=1e-5, abs=0)
-        assert row["lag_ps"] * PS == pytest.approx(fit.lag, rel=1e-5, abs=0)
+        assert row["end_lag_ps"] * PS == pytest.approx(lag.end_lag, rel=1e-5, abs=0)
+        assert row[report.lag_column(1e-17)] * PS == pytest.approx(lag.at(1e-17), rel=1e-5, abs=0)
         assert row["edge_t0_s"] == pytest.approx(results[FLOP].edge_t0(fit.edge), rel=1e-5, abs=0)
         assert row["cell_tau_ps"] * PS == pytest.approx(results[FLOP].tau, rel=1e-5, abs=0)
 
@@ -1448,8 +1741,9 @@ def test_read_summary_fails_on_partly_blank_t0(written, row, column):
 def test_read_summary_fails_on_a_garbled_t0_of_a_blank_cell(frame, tmp_path, value, message):
     text = report.summary(frame, PROVENANCE, [missed("window")])[0]
     lines = text.splitlines()
+    head = next(line for line in lines if not line.startswith("#")).split(",")
     fields = lines[-1].split(",")
-    fields[report.SUMMARY_COLUMNS.index("t0_s")] = value
+    fields[head.index("t0_s")] = value
     path = tmp_path / "metastability.csv"
     path.write_text("\n".join(lines[:-1] + [",".join(fields)]) + "\n")
     with pytest.raises(MetastabilityError, match=message):
@@ -1479,12 +1773,28 @@ def test_read_summary_fails_on_a_garbled_file(written, garble):
         report.read_summary(written)
 
 
-@pytest.mark.parametrize("column", report.SUMMARY_COLUMNS)
+@pytest.mark.parametrize("column", [*report.HEAD_COLUMNS, *report.TAIL_COLUMNS])
 def test_read_summary_fails_on_a_missing_column(written, column):
     frame = report.read_summary(written)
     frame.drop(columns=[column]).to_csv(written, index=False)
     with pytest.raises(MetastabilityError, match=f"no column {column}"):
         report.read_summary(written)
+
+
+def test_read_summary_fails_without_a_lag_column(written):
+    frame = report.read_summary(written)
+    frame.drop(columns=[column for _, column in report.lag_columns(frame)]).to_csv(written, index=False)
+    with pytest.raises(MetastabilityError, match="no column of the lag at a fit offset"):
+        report.read_summary(written)
+
+
+# The configuration's fit offsets name the lag columns, one too many or too few
+@pytest.mark.parametrize("offsets, message", [(FIT_OFFSETS[:3], "are not those of the fit offsets"),
+                                               ((*FIT_OFFSETS, 1e-13), "no column lag_1e-13_ps")])
+def test_read_summary_takes_the_lag_columns_of_the_fit_offsets(written, offsets, message):
+    report.read_summary(written, FIT_OFFSETS)
+    with pytest.raises(MetastabilityError, match=message):
+        report.read_summary(written, offsets)
 
 
 def test_moves_against_the_committed_tau(written, results):
@@ -1514,7 +1824,8 @@ def test_moves_fail_for_a_cell_absent_from_the_summary(written, results):
 
 
 def test_mtbf_plot_is_written(results, tmp_path):
-    path = report.plot_mtbf(results[FLOP], SCENARIO, tmp_path / "figures" / "mtbf.png", PROVENANCE[0])
+    path = report.plot_mtbf(results[FLOP], SCENARIO, tmp_path / "figures" / "mtbf.png", PROVENANCE[0],
+                            "0123456789ab")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
@@ -1544,6 +1855,10 @@ def test_points_that_hang_are_listed_and_d_star_is_the_largest(study, header, ed
         tail = found[(edge, side)]
         assert tail.missed == (1e-17, 1e-16) and tail.d_star == 1e-16
         assert tail.resolutions[:2] == (None, None) and None not in tail.resolutions[2:]
+        assert tail.left[:2] == (None, None) and tail.settled[:2] == (None, None)
+
+        # The hung end point gives no figure and is no offset of the fit
+        assert tail.end is None
 
 
 @pytest.mark.parametrize("shift, side", ((-5e-17, "new"), (5e-17, "old")))

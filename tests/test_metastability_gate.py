@@ -63,12 +63,14 @@ def test_tails_fit_within_their_bound(sample, cell, edge):
     assert [found.side for found in fitted] == list(metastability.SIDES)
 
 
-# Q of the flip-flop keeps its old rail while the loop hangs on the keeping side
-def test_keeping_side_of_the_flip_flop_takes_the_capturing_lag(sample):
+# Every side has a lag point, or is quiet, or leaves only at its balance end point
+@pytest.mark.parametrize("cell", (FLOP, LATCH))
+def test_every_side_has_a_lag_or_is_quiet(sample, cell):
     _, _, results = sample
-    for (edge, side), found in results[FLOP].fits.items():
-        assert found.lag_side == "new", found.name
-        assert found.lag == results[FLOP].fits[(edge, "new")].lag
+    result = results[cell]
+    assert result.lag_errors == {}
+    assert sorted((edge.rising, side) for edge, side in result.lags) == \
+        sorted((rising, side) for rising in (True, False) for side in metastability.SIDES)
 
 
 # ---- Second sources --------------------------------------------------------
@@ -88,10 +90,14 @@ def chosen(checks, kind, cell, edge=None):
     return found if edge is None else [check for check in found if f" D {edge}" in check.name]
 
 
+# Each side's window at the settling time that puts the cell's window at
+# check_window_s, a quiet side's direct end point quiet as well
 @pytest.mark.parametrize("cell, edge", EDGES, ids=[f"{cell}-{edge}" for cell, edge in EDGES])
 def test_failure_window_against_the_direct_search(second, cell, edge):
-    window, = chosen(second, "window", cell, edge)
-    assert window.passed, f"{window.name}: {window.verdict}"
+    windows = chosen(second, "window", cell, edge)
+    assert len(windows) == 2
+    for window in windows:
+        assert window.passed, f"{window.name}: {window.verdict}"
 
 
 @pytest.mark.parametrize("cell", (FLOP, LATCH))
@@ -100,18 +106,10 @@ def test_mtbf_by_hand_from_the_direct_windows(second, cell):
     assert found.passed, f"{found.name}: {found.verdict}"
 
 
-# The specification compares the window on each side, while Q keeps its
-# rail on some keeping sides, which the model counts by design
-@pytest.mark.parametrize("cell", (FLOP, LATCH))
-def test_every_side_has_a_direct_window(second, cell):
-    quiet = [name for check in chosen(second, "window", cell) for name, _, direct, _ in check.sides if direct is None]
-    assert quiet == [], f"Q shows no failure on {', '.join(quiet)}"
-
-
 @pytest.mark.parametrize("cell, edge", EDGES, ids=[f"{cell}-{edge}" for cell, edge in EDGES])
-def test_lag_against_a_direct_crossing_of_q(second, cell, edge):
-    lag, = chosen(second, "lag", cell, edge)
-    assert lag.passed, f"{lag.name}: {lag.verdict}"
+def test_lag_against_a_direct_run(second, cell, edge):
+    for lag in chosen(second, "lag", cell, edge):
+        assert lag.passed, f"{lag.name}: {lag.verdict}"
 
 
 @pytest.mark.parametrize("cell, edge", EDGES, ids=[f"{cell}-{edge}" for cell, edge in EDGES])
@@ -125,8 +123,8 @@ def test_tau_against_the_growth_of_the_loop_pair(second, cell, edge):
 # ---- Committed tau ---------------------------------------------------------
 
 def test_committed_tau_of_the_flip_flop_holds(sample):
-    _, _, results = sample
-    found = report.moves(report.read_summary(SUMMARY), results[FLOP])
+    setup, _, results = sample
+    found = report.moves(report.read_summary(SUMMARY, setup.study.metastability.fit_offsets), results[FLOP])
     assert len(found) == 4
     for name, before, now, move in found:
         print(f"\n{name}: committed {before / PS:.2f} ps, now {now / PS:.2f} ps, {100 * move:+.2f}%")

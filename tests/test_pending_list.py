@@ -50,8 +50,8 @@ def test_listed_tests_exist(listed):
 
 
 # A cell whose T0 missed its second source is written without it and listed
-def test_cells_without_t0_are_listed_by_name(listed):
-    frame = read_summary(SUMMARY)
+def test_cells_without_t0_are_listed_by_name(listed, study):
+    frame = read_summary(SUMMARY, study.metastability.fit_offsets)
     blank = sorted(set(frame[frame[list(T0_COLUMNS)].isna().all(axis=1)]["cell"]))
     rows_of_t0 = sorted(key.removeprefix("miss:tau-t0:") for key in listed if key.startswith("miss:tau-t0:"))
     assert rows_of_t0 == blank

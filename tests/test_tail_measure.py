@@ -10,7 +10,7 @@ import pytest
 from conftest import run_plain_deck
 from sampled_edges import (EDGE, NS, PS, SAMPLE, STOP, bent_edge, edge, index, printing, pwl_sources,
                            sample_times)
-from taucompare.characterize.metastability import PAIR_TAG, TAG, DataEdge, TailMeasure
+from taucompare.characterize.metastability import PAIR_TAG, TAG, DataEdge, TailMeasure, output_tag
 from taucompare.measure import MeasureError, Thresholds
 from taucompare.spice.deck import INSTANCE, RULE
 from taucompare.spice.runner import RESULT
@@ -24,19 +24,22 @@ LOOP       = ("master", "master_b")
 NEAR       = 1e-4           # V, a level just inside or just past a decision
 MEASURE_PS = 0.1            # Python against ngspice .measure on the same samples, the architecture's Table 7
 REPLAY_AT  = 1.03 * NS      # planned reference crossing, 4.76 ps ahead of the bent clock's
+FUNCTION   = {"Q": "IQ", "Q_N": "IQN"}
+BOTH       = ("Q", "Q_N")
+Q          = output_tag("Q")
 
-# (data rising, output inverted); Q rises where the two differ, and the loop
-# pair ends positive where the data rises
-EDGES = pytest.mark.parametrize("data_rising, inverted", [(True, False), (False, False), (True, True), (False, True)],
-                                ids=["rise", "fall", "rise_inverted", "fall_inverted"])
+# Q follows the data edge and Q_N, the inverted output, goes the other way;
+# the loop pair ends positive where the data rises
+DATA   = pytest.mark.parametrize("data_rising", [True, False], ids=["rise", "fall"])
+CELLS  = pytest.mark.parametrize("outputs", [("Q",), ("Q_N",), BOTH], ids=["Q", "Q_N", "Q_and_Q_N"])
 SENSES = pytest.mark.parametrize("output_rising", [True, False], ids=["rise", "fall"])
 
 # On paper: an edge that starts at 1000.4, 1100.4 or 1200.4 ps crosses a share
-# s of its swing s x 100 ps later. Q's levels are the output threshold, 60%
-# rising and 70% falling, and the far slew thresholds 80% rising and 20% falling.
+# s of its swing s x 100 ps later. An output's levels are the far slew
+# thresholds, 80% for the upper and 20% for the lower, crossed either way.
 REFERENCE_PS = {True: 1030.4, False: 1060.4}    # input 30% rising, 40% falling
-OUTPUT_PS    = {True:  {"last": 1260.4, "upper": 1280.4, "lower": 1220.4},
-                False: {"last": 1230.4, "upper": 1220.4, "lower": 1280.4}}
+OUTPUT_PS    = {True:  {"upper": 1280.4, "lower": 1220.4},
+                False: {"upper": 1220.4, "lower": 1280.4}}
 PAIR_PS      = 1175.4                           # -1.5 to +1.5 V passes +0.75 V three quarters of the way
 
 
@@ -46,17 +49,21 @@ def made_up(made_up_header):
     return Thresholds.from_header(made_up_header)
 
 
-def made_up_cell(inverted=False):
-    output = "QN" if inverted else "Q"
-    return SimpleNamespace(name="nokit_flop", kind="flip-flop", clock="CLK", data="D", outputs=(output,),
-                           storage={"state": ["IQ", "IQN"]}, function={output: "IQN" if inverted else "IQ"},
+def made_up_cell(outputs=("Q",)):
+    return SimpleNamespace(name="nokit_flop", kind="flip-flop", clock="CLK", data="D", outputs=outputs,
+                           storage={"state": ["IQ", "IQN"]}, function={output: FUNCTION[output] for output in outputs},
                            loop=LOOP)
 
 
-def spec(data_rising=True, inverted=False, reference_rising=True, reference_at=None, until=UNTIL,
+def rises(output, rising):
+    """Whether an output rises where Q rises with `rising`."""
+    return rising != (FUNCTION[output] == "IQN")
+
+
+def spec(data_rising=True, outputs=("Q",), reference_rising=True, reference_at=None, until=UNTIL,
          pair_until=PAIR_UNTIL):
     reference_at = REFERENCE_PS[reference_rising] * PS if reference_at is None else reference_at
-    return TailMeasure(DataEdge(made_up_cell(inverted), data_rising), reference_rising, reference_at, until,
+    return TailMeasure(DataEdge(made_up_cell(outputs), data_rising), reference_rising, reference_at, until,
                        pair_until)
 
 
@@ -64,14 +71,15 @@ def loop_nets(pair, vdd):
     return {LOOP[0]: vdd / 2 + pair / 2, LOOP[1]: vdd / 2 - pair / 2}
 
 
-def ramps(thresholds, output_rising, pair_positive, reference_rising=True, output="Q"):
-    """CLK, Q and the loop pair, each a straight edge of 100 ps sampled every
-    picosecond; the pair swings across both rails to the stored value."""
+def ramps(thresholds, rising, pair_positive, reference_rising=True, outputs=("Q",)):
+    """CLK, the outputs and the loop pair, each a straight edge of 100 ps sampled
+    every picosecond; Q rises where `rising` and the pair swings across both
+    rails to the stored value."""
     times = sample_times()
     vdd = thresholds.vdd
     pair = np.interp(times, [PAIR_AT, PAIR_AT + EDGE], [-vdd, vdd]) * (1 if pair_positive else -1)
-    return times, {"CLK":  edge(times, CLOCK_AT, reference_rising, vdd),
-                   output: edge(times, OUTPUT_AT, output_rising, vdd),
+    return times, {"CLK": edge(times, CLOCK_AT, reference_rising, vdd),
+                   **{output: edge(times, OUTPUT_AT, rises(output, rising), vdd) for output in outputs},
                    **loop_nets(pair, vdd)}
 
 
@@ -91,22 +99,23 @@ def check(found, expected):
 
 # ---- By hand ---------------------------------------------------------------
 
-@EDGES
-def test_tail_of_straight_ramps_by_hand(made_up, data_rising, inverted):
+@DATA
+@CELLS
+def test_tail_of_straight_ramps_by_hand(made_up, data_rising, outputs):
     vdd = made_up.vdd
-    output_rising = data_rising != inverted
-    output = "QN" if inverted else "Q"
-    times, waves = ramps(made_up, output_rising, data_rising, output=output)
-    found = spec(data_rising, inverted).printed(times, waves, made_up)
+    times, waves = ramps(made_up, data_rising, data_rising, outputs=outputs)
+    found = spec(data_rising, outputs).printed(times, waves, made_up)
 
-    crossings = OUTPUT_PS[output_rising]
-    check(found, {TAG:                {"end": vdd if output_rising else 0.0, "high": vdd, "low": 0.0,
-                                       "reference_ps": REFERENCE_PS[True]},
-                  f"{TAG}_last":      {"at_ps": crossings["last"]},
-                  f"{TAG}_upper":     {"at_ps": crossings["upper"]},
-                  f"{TAG}_lower":     {"at_ps": crossings["lower"]},
-                  PAIR_TAG:           {"end": vdd if data_rising else -vdd, "high": vdd, "low": -vdd},
-                  f"{PAIR_TAG}_last": {"at_ps": PAIR_PS}})
+    expected = {TAG:                {"reference_ps": REFERENCE_PS[True]},
+                PAIR_TAG:           {"end": vdd if data_rising else -vdd, "high": vdd, "low": -vdd},
+                f"{PAIR_TAG}_last": {"at_ps": PAIR_PS}}
+    for output in outputs:
+        rising = rises(output, data_rising)
+        tag = output_tag(output)
+        expected[tag]            = {"end": vdd if rising else 0.0, "high": vdd, "low": 0.0}
+        expected[f"{tag}_upper"] = {"at_ps": OUTPUT_PS[rising]["upper"]}
+        expected[f"{tag}_lower"] = {"at_ps": OUTPUT_PS[rising]["lower"]}
+    check(found, expected)
 
 
 def test_falling_reference_crosses_at_its_own_threshold(made_up):
@@ -115,8 +124,23 @@ def test_falling_reference_crosses_at_its_own_threshold(made_up):
     assert found[TAG]["reference_ps"] == pytest.approx(REFERENCE_PS[False], abs=1e-6)
 
 
-def test_tags_are_both_lines_that_the_point_must_print():
-    assert spec().tags == (TAG, PAIR_TAG)
+def test_tags_are_the_lines_that_the_point_must_print():
+    assert spec().tags == (TAG, "tail_Q", PAIR_TAG)
+
+
+def test_cell_with_two_outputs_prints_the_lines_of_both(made_up, made_up_header):
+    measure = spec(outputs=BOTH)
+    times, waves = ramps(made_up, True, True, outputs=BOTH)
+    found = measure.printed(times, waves, made_up)
+    deck = measure.deck(0, made_up_header)
+
+    assert measure.tags == (TAG, "tail_Q", "tail_Q_N", PAIR_TAG)
+    for output in BOTH:
+        tag = output_tag(output)
+        assert f"v({output.lower()})" in deck
+        for line in (tag, f"{tag}_upper", f"{tag}_lower"):
+            assert line in found
+            assert f'echo "tc 0 {line} ' in deck
 
 
 # ---- Limits ----------------------------------------------------------------
@@ -124,12 +148,11 @@ def test_tags_are_both_lines_that_the_point_must_print():
 # Q steps from its old rail to just short of or just past one level between
 # the samples at 1250 and 1251 ps, so that its range spans the level or not
 @SENSES
-@pytest.mark.parametrize("name", ["last", "upper", "lower"])
+@pytest.mark.parametrize("name", ["upper", "lower"])
 @pytest.mark.parametrize("past", [True, False], ids=["past", "short"])
 def test_range_at_the_edge_of_a_level(made_up, output_rising, name, past):
     t = made_up
-    levels = {"last": (t.output_rise if output_rising else t.output_fall) * t.vdd,
-              "upper": t.upper_rise * t.vdd, "lower": t.lower_fall * t.vdd}
+    levels = {"upper": t.upper_rise * t.vdd, "lower": t.lower_fall * t.vdd}
     times, waves = ramps(made_up, output_rising, output_rising)
     toward = 1 if output_rising else -1
     old = 0.0 if output_rising else t.vdd
@@ -137,11 +160,11 @@ def test_range_at_the_edge_of_a_level(made_up, output_rising, name, past):
     waves["Q"] = np.where(times > 1250.5 * PS, stop, old)
     found = spec(output_rising).printed(times, waves, made_up)
 
-    assert found[TAG]["high" if output_rising else "low"] == pytest.approx(stop, abs=1e-12)
-    assert (f"{TAG}_{name}" in found) == past
+    assert found[Q]["high" if output_rising else "low"] == pytest.approx(stop, abs=1e-12)
+    assert (f"{Q}_{name}" in found) == past
     if past:
         at_ps = 1250 + (levels[name] - old) / (stop - old)
-        assert found[f"{TAG}_{name}"]["at_ps"] == pytest.approx(at_ps, abs=1e-6)
+        assert found[f"{Q}_{name}"]["at_ps"] == pytest.approx(at_ps, abs=1e-6)
 
 
 @pytest.mark.parametrize("positive", [True, False], ids=["positive", "negative"])
@@ -164,9 +187,9 @@ def test_pair_end_at_the_edge_of_half_the_supply(made_up, positive, inside):
         assert found[f"{PAIR_TAG}_last"]["at_ps"] == pytest.approx(PAIR_PS, abs=1e-6)
 
 
-# Q jumps to its new rail between the samples at 1030 and 1031 ps, crossing
-# 0.9 V rising at 1030.6 ps and 1.05 V falling at 1030.3 ps. Where that lies
-# before `since`, Q starts the window past the output threshold.
+# Q jumps to its new rail between the samples at 1030 and 1031 ps and enters
+# that rail's far slew band at 1030.8 ps, 1.2 V rising or 0.3 V falling.
+# Where that lies before `since`, Q starts the window inside the band.
 @SENSES
 @pytest.mark.parametrize("lead_ps", [0.1, -0.1], ids=["before", "after"])
 def test_crossing_just_before_since_is_not_taken(made_up, output_rising, lead_ps):
@@ -174,16 +197,17 @@ def test_crossing_just_before_since_is_not_taken(made_up, output_rising, lead_ps
     times, waves = ramps(made_up, output_rising, output_rising)
     new, old = (vdd, 0.0) if output_rising else (0.0, vdd)
     waves["Q"] = np.where(times > 1030.5 * PS, new, old)
-    crossing_ps = 1030.6 if output_rising else 1030.3
+    crossing_ps = 1030.8
+    band = f"{Q}_{'upper' if output_rising else 'lower'}"
     since = (crossing_ps + lead_ps) * PS
     found = spec(output_rising, reference_at=since).printed(times, waves, made_up)
 
     start = np.interp(since, times, waves["Q"])
-    assert found[TAG]["low" if output_rising else "high"] == pytest.approx(start, abs=1e-12)
+    assert found[Q]["low" if output_rising else "high"] == pytest.approx(start, abs=1e-12)
     if lead_ps > 0:
-        assert f"{TAG}_last" not in found
+        assert band not in found
     else:
-        assert found[f"{TAG}_last"]["at_ps"] == pytest.approx(crossing_ps, abs=1e-6)
+        assert found[band]["at_ps"] == pytest.approx(crossing_ps, abs=1e-6)
 
 
 @pytest.mark.parametrize("lead_ps", [0.1, -0.1], ids=["before", "after"])
@@ -236,7 +260,7 @@ def test_range_holds_the_furthest_of_two_excursions(made_up, output_rising, larg
     set_pair(waves, pair, vdd)
     found = spec(output_rising).printed(times, waves, made_up)
 
-    assert found[TAG]["high" if output_rising else "low"] == pytest.approx(larger, abs=1e-12)
+    assert found[Q]["high" if output_rising else "low"] == pytest.approx(larger, abs=1e-12)
     assert found[PAIR_TAG]["high" if output_rising else "low"] == pytest.approx(toward * (vdd + 0.2), abs=1e-12)
 
 
@@ -248,13 +272,13 @@ def test_last_crossing_in_either_direction(made_up, comes_back):
     waves["Q"][index(1401 * PS):index(1405 * PS) + 1 if comes_back else None] = 0.0
     found = spec().printed(times, waves, made_up)
 
-    # 0.9, 1.2 and 0.3 V lie 0.6, 0.8 and 0.2 of the way up, 0.4, 0.2 and 0.8 down
+    # 1.2 and 0.3 V lie 0.8 and 0.2 of the way up, 0.2 and 0.8 down
     if comes_back:
-        expected = {"last": 1405.6, "upper": 1405.8, "lower": 1405.2}
+        expected = {"upper": 1405.8, "lower": 1405.2}
     else:
-        expected = {"last": 1400.4, "upper": 1400.2, "lower": 1400.8}
+        expected = {"upper": 1400.2, "lower": 1400.8}
     for name, at_ps in expected.items():
-        assert found[f"{TAG}_{name}"]["at_ps"] == pytest.approx(at_ps, abs=1e-6), name
+        assert found[f"{Q}_{name}"]["at_ps"] == pytest.approx(at_ps, abs=1e-6), name
 
 
 # The pair comes back to 0 V from 1300 to 1305 ps and leaves again, passing
@@ -283,7 +307,7 @@ def test_ends_in_the_last_interval_are_interpolated(made_up, output_rising):
     set_pair(waves, pair, vdd)
     found = spec(output_rising, until=STOP - 0.3 * PS, pair_until=STOP - 0.3 * PS).printed(times, waves, made_up)
 
-    assert found[TAG]["end"] == pytest.approx((vdd if output_rising else 0.0) - toward * 0.07, abs=1e-12)
+    assert found[Q]["end"] == pytest.approx((vdd if output_rising else 0.0) - toward * 0.07, abs=1e-12)
     assert found[PAIR_TAG]["end"] == pytest.approx(toward * (vdd - 0.07), abs=1e-12)
 
 
@@ -295,7 +319,7 @@ def test_ends_between_samples_on_moving_edges_are_interpolated(made_up, output_r
     found = measure.printed(times, waves, made_up)
 
     toward = 1 if output_rising else -1
-    assert found[TAG]["end"] == pytest.approx((0.955 if output_rising else 0.045) * vdd, abs=1e-12)
+    assert found[Q]["end"] == pytest.approx((0.955 if output_rising else 0.045) * vdd, abs=1e-12)
     assert found[PAIR_TAG]["end"] == pytest.approx(toward * 0.01 * vdd, abs=1e-12)
     assert f"{PAIR_TAG}_last" not in found
 
@@ -310,9 +334,10 @@ def test_window_in_the_last_interval_is_interpolated_at_both_ends(made_up):
     waves["Q"] = np.where(times < STOP - SAMPLE / 2, vdd, 0.0)
     found = spec(False, reference_at=STOP - 0.5 * PS, until=STOP - 0.1 * PS).printed(times, waves, made_up)
 
-    assert found[TAG] == pytest.approx({"end": 0.15, "high": 0.75, "low": 0.15, "reference_ps": 1992.3}, abs=1e-6)
-    assert found[f"{TAG}_lower"]["at_ps"] == pytest.approx(1999.8, abs=1e-6)
-    assert f"{TAG}_last" not in found and f"{TAG}_upper" not in found
+    assert found[TAG] == pytest.approx({"reference_ps": 1992.3}, abs=1e-6)
+    assert found[Q] == pytest.approx({"end": 0.15, "high": 0.75, "low": 0.15}, abs=1e-6)
+    assert found[f"{Q}_lower"]["at_ps"] == pytest.approx(1999.8, abs=1e-6)
+    assert f"{Q}_upper" not in found
 
 
 def returned_at_the_end(times, waves, vdd, output_rising):
@@ -331,10 +356,9 @@ def test_last_crossings_in_the_last_interval(made_up, output_rising):
     times, waves = returned_at_the_end(*ramps(made_up, output_rising, output_rising), made_up.vdd, output_rising)
     found = spec(output_rising, pair_until=STOP - 0.1 * PS).printed(times, waves, made_up)
 
-    expected = {"last": 1999.6, "upper": 1999.8, "lower": 1999.2} if output_rising else \
-        {"last": 1999.3, "upper": 1999.2, "lower": 1999.8}
+    expected = {"upper": 1999.8, "lower": 1999.2} if output_rising else {"upper": 1999.2, "lower": 1999.8}
     for name, at_ps in expected.items():
-        assert found[f"{TAG}_{name}"]["at_ps"] == pytest.approx(at_ps, abs=1e-6), name
+        assert found[f"{Q}_{name}"]["at_ps"] == pytest.approx(at_ps, abs=1e-6), name
     assert found[f"{PAIR_TAG}_last"]["at_ps"] == pytest.approx(1999.75, abs=1e-6)
 
 
@@ -365,13 +389,18 @@ def test_reference_that_crosses_only_before_its_lead_fails(made_up):
 # Bent edges sampled every picosecond, given to ngspice as PWL corners, so
 # that both read the same straight lines between samples.
 
-def bent(thresholds, output_rising, pair_positive, output="Q"):
+# Q_N switches 9 ps after Q and more slowly, so that each output has figures of its own
+def bent(thresholds, rising, pair_positive, outputs=("Q",)):
     times = sample_times()
     vdd = thresholds.vdd
     clock = bent_edge(times, 1.0437 * NS, 0.0211 * NS, vdd)
-    rise = bent_edge(times, 1.2437 * NS, 0.0313 * NS, vdd)
+    shapes = {"Q": (1.2437 * NS, 0.0313 * NS), "Q_N": (1.2527 * NS, 0.0379 * NS)}
+    waves = {"CLK": clock}
+    for output in outputs:
+        rise = bent_edge(times, *shapes[output], vdd)
+        waves[output] = rise if rises(output, rising) else vdd - rise
     pair = vdd * np.tanh((times - 1.3 * NS) / (0.05 * NS)) * (1 if pair_positive else -1)
-    return times, {"CLK": clock, output: rise if output_rising else vdd - rise, **loop_nets(pair, vdd)}
+    return times, {**waves, **loop_nets(pair, vdd)}
 
 
 def replay(folder, kit, times, waves, measure, header):
@@ -403,14 +432,16 @@ def compare(ours, theirs):
                 assert abs(value - theirs[tag][key]) <= printing(theirs[tag][key]), (tag, key)
 
 
-@EDGES
-def test_python_against_measure_of_bent_edges(tmp_path, kit, made_up, made_up_header, data_rising, inverted):
-    output_rising = data_rising != inverted
-    times, waves = bent(made_up, output_rising, data_rising, output="QN" if inverted else "Q")
-    measure = spec(data_rising, inverted, reference_at=REPLAY_AT)
+@DATA
+@CELLS
+def test_python_against_measure_of_bent_edges(tmp_path, kit, made_up, made_up_header, data_rising, outputs):
+    times, waves = bent(made_up, data_rising, data_rising, outputs=outputs)
+    measure = spec(data_rising, outputs, reference_at=REPLAY_AT)
     ours = measure.printed(times, waves, made_up)
     compare(ours, replay(tmp_path / "replay", kit, times, waves, measure, made_up_header))
-    assert len(ours) == 6
+
+    bands = {f"{output_tag(output)}{name}" for output in outputs for name in ("", "_upper", "_lower")}
+    assert set(ours) == {TAG, PAIR_TAG, f"{PAIR_TAG}_last", *bands}
 
 
 # The pair falls back to 0.3 V at 1.42 ns and leaves again, so its last
@@ -436,12 +467,13 @@ def test_python_against_measure_in_the_last_interval(tmp_path, kit, made_up, mad
     measure = spec(output_rising, reference_at=REPLAY_AT, until=STOP - 0.3 * PS, pair_until=STOP - 0.1 * PS)
     ours = measure.printed(times, waves, made_up)
     compare(ours, replay(tmp_path / "replay", kit, times, waves, measure, made_up_header))
-    assert ours[f"{TAG}_last"]["at_ps"] > 1999 and ours[f"{PAIR_TAG}_last"]["at_ps"] > 1999
+    assert ours[f"{Q}_upper"]["at_ps"] > 1999 and ours[f"{Q}_lower"]["at_ps"] > 1999
+    assert ours[f"{PAIR_TAG}_last"]["at_ps"] > 1999
 
 
-# As the by-hand cases, Q's step 10 ps later: Q crosses 0.1 ps on either side
-# of `since`, and the pair's inward crossing 0.1 ps on either side of where
-# the loop opens
+# As the by-hand cases, Q's step 10 ps later: Q enters the band of its new
+# rail 0.1 ps on either side of `since`, and the pair's inward crossing lies
+# 0.1 ps on either side of where the loop opens
 @SENSES
 @pytest.mark.parametrize("lead_ps", [0.1, -0.1], ids=["before", "after"])
 def test_python_against_measure_of_a_crossing_next_to_since(tmp_path, kit, made_up, made_up_header, output_rising,
@@ -450,7 +482,7 @@ def test_python_against_measure_of_a_crossing_next_to_since(tmp_path, kit, made_
     times, waves = bent(made_up, output_rising, output_rising)
     new, old = (vdd, 0.0) if output_rising else (0.0, vdd)
     waves["Q"] = np.where(times > 1040.5 * PS, new, old)
-    crossing_ps = 1040.6 if output_rising else 1040.3
+    crossing_ps = 1040.8
     measure = spec(output_rising, reference_at=(crossing_ps + lead_ps) * PS)
     ours = measure.printed(times, waves, made_up)
     compare(ours, replay(tmp_path / "replay", kit, times, waves, measure, made_up_header))

@@ -70,6 +70,17 @@ class Balance:
     def offset(self):
         return (self.capturing + self.keeping) / 2
 
+    @property
+    def end_distance(self):
+        """The distance of either end of the last bracket from the balance point."""
+        return abs(self.capturing - self.keeping) / 2
+
+    def end(self, side):
+        """The end of the last bracket on one side, the longest hang simulated there."""
+        if side not in SIDES:
+            raise ValueError(f"{self.edge.name}: no side {side!r}")
+        return self.capturing if side == "new" else self.keeping
+
     def at(self, side, distance):
         """The offset `distance` from the balance point on one side."""
         if side not in SIDES:
@@ -81,17 +92,39 @@ class Balance:
 # ---- Points ----------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
+class Settling:
+    """What one output of the cell did after the reference crossing."""
+
+    output:  str
+    left:    bool     # it left the far slew band of its old rail
+    settled: float    # seconds from the reference crossing to its last entry into the far slew band
+                      # of its final rail, -inf where it was inside throughout, inf where it ends outside
+
+
+@dataclasses.dataclass(frozen=True)
 class Sample:
-    """One point: where its loop pair ended and when it left half the supply, and what Q did."""
+    """One point: where its loop pair ended and when it left half the supply, and what the outputs did."""
 
     offset:     float           # seconds, data crossing ahead of the reference crossing
     pair:       float           # volts of the pair's differential where the loop opens again or the window ends
     new:        bool | None     # the pair ended on the new value's side, None where it stayed within half the supply
     resolution: float | None    # t_r, seconds from the reference crossing to the pair's last outward crossing
-    end:        float           # volts of Q at the window end
-    delay:      float | None    # seconds from the reference crossing to Q's last crossing of the output threshold
-    settled:    float           # seconds from the reference crossing after which Q stays within the far slew
-                                # threshold of the rail it ends at, -inf if it never left and inf if it never came
+    outputs:    tuple = ()      # Settling of each output of the cell
+
+    @property
+    def left(self):
+        """Whether any output left the far slew band of its old rail."""
+        return any(found.left for found in self.outputs)
+
+    @property
+    def settled(self):
+        """t_q, the latest settling of the outputs that left their band, None where none did."""
+        times = [found.settled for found in self.outputs if found.left]
+        return max(times) if times else None
+
+    def late(self, settling):
+        """Whether the point fails at a settling time: an output left its band and is not settled by then."""
+        return self.left and self.settled > settling
 
 
 def _arc(edge, study):
@@ -129,35 +162,45 @@ def loop_until(sources, clock, reference_at):
     return min([sources.stop, *later])
 
 
+
 def levels(header):
-    """{tag: volts} of Q's crossings that a point prints."""
+    """{band: volts} of the far slew thresholds, the upper one of the high rail's band and the lower one of the
+    low rail's."""
     thresholds = Thresholds.from_header(header)
     return {"upper": thresholds.upper_rise * thresholds.vdd, "lower": thresholds.lower_fall * thresholds.vdd}
 
 
+def output_tag(output):
+    return f"{TAG}_{output}"
+
+
+def old_high(edge, output):
+    """Whether an output stands at its high rail before the data edge."""
+    return bool(1 - edge.new) != inverted(edge.cell, output)
+
+
 def measures(index, edge, reference_rising, reference_at, until, header, pair_until=None):
     thresholds = Thresholds.from_header(header)
-    output = edge.cell.outputs[0]
-    output_rising = bool(edge.new) != inverted(edge.cell, output)
     share = thresholds.input_rise if reference_rising else thresholds.input_fall
-    output_share = thresholds.output_rise if output_rising else thresholds.output_fall
     first, second = (f"v({INSTANCE}.{node(net)})" for net in edge.cell.loop)
     half = HALF_SUPPLY * thresholds.vdd
     far = levels(header)
-    return render("metastability.edge.sp", index=index, tag=TAG, output=node(output),
-                  reference=node(edge.cell.clock), since=f"{reference_at:.15e}", until=f"{until:.15e}",
+    since = f"{reference_at:.15e}"
+    outputs = "\n".join(render("metastability.output.sp", index=index, tag=output_tag(output), output=node(output),
+                               since=since, until=f"{until:.15e}", upper_volts=f"{far['upper']:.6g}",
+                               lower_volts=f"{far['lower']:.6g}")
+                        for output in edge.cell.outputs)
+    return render("metastability.edge.sp", index=index, tag=TAG, outputs=outputs, reference=node(edge.cell.clock),
                   reference_since=f"{reference_at - REFERENCE_LEAD:.15e}",
                   input_volts=f"{share * thresholds.vdd:.6g}", reference_edge=edge_name(reference_rising),
-                  output_volts=f"{output_share * thresholds.vdd:.6g}", upper_volts=f"{far['upper']:.6g}",
-                  lower_volts=f"{far['lower']:.6g}", first=first, second=second,
-                  loop_until=f"{until if pair_until is None else pair_until:.15e}",
+                  first=first, second=second, loop_until=f"{until if pair_until is None else pair_until:.15e}",
                   half_volts=f"{half:.6g}", negative_half_volts=f"{-half:.6g}")
 
 
 @dataclasses.dataclass(frozen=True)
 class TailMeasure:
-    """Q and the loop pair of one point, which a deck measures with the
-    lines of `measures` and a MOTIS run on its waveforms."""
+    """The outputs and the loop pair of one point, which a deck measures with
+    the lines of `measures` and a MOTIS run on its waveforms."""
 
     edge:             DataEdge
     reference_rising: bool
@@ -165,7 +208,9 @@ class TailMeasure:
     until:            float    # s, the window end
     pair_until:       float    # s, where the loop opens again or the window ends
 
-    tags = (TAG, PAIR_TAG)
+    @property
+    def tags(self):
+        return (TAG, *(output_tag(output) for output in self.edge.cell.outputs), PAIR_TAG)
 
     def deck(self, index, header):
         return measures(index, self.edge, self.reference_rising, self.reference_at, self.until, header,
@@ -174,23 +219,23 @@ class TailMeasure:
     def printed(self, times, waves, thresholds):
         """{tag: values} of the lines that the deck prints, by straight lines between samples."""
         t, cell = thresholds, self.edge.cell
-        output = cell.outputs[0]
-        volts = waves[output]
-        output_rising = bool(self.edge.new) != inverted(cell, output)
-        output_volts = (t.output_rise if output_rising else t.output_fall) * t.vdd
         input_volts = (t.input_rise if self.reference_rising else t.input_fall) * t.vdd
-        span = window(times, volts, self.reference_at, self.until)
-        high, low = float(span.max()), float(span.min())
         reference = crossing_after(times, waves[cell.clock], input_volts, self.reference_rising,
                                    self.reference_at - REFERENCE_LEAD, cell.clock)
-        found = {TAG: {"end": float(span[-1]), "high": high, "low": low, "reference_ps": reference * 1e12}}
+        found = {TAG: {"reference_ps": reference * 1e12}}
 
-        # Last crossings of Q, in either direction and on past the window end, as the deck's
+        # Last crossings of each far slew threshold, either way and on past the window end, as the deck's
         far = {"upper": t.upper_rise * t.vdd, "lower": t.lower_fall * t.vdd}
-        for name, level in (("last", output_volts), *far.items()):
-            if high > level > low:
-                at = crossing_after(times, volts, level, None, self.reference_at, output, last=True)
-                found[f"{TAG}_{name}"] = {"at_ps": at * 1e12}
+        for output in cell.outputs:
+            volts = waves[output]
+            span = window(times, volts, self.reference_at, self.until)
+            high, low = float(span.max()), float(span.min())
+            tag = output_tag(output)
+            found[tag] = {"end": float(span[-1]), "high": high, "low": low}
+            for name, level in far.items():
+                if high > level > low:
+                    at = crossing_after(times, volts, level, None, self.reference_at, output, last=True)
+                    found[f"{tag}_{name}"] = {"at_ps": at * 1e12}
 
         # Loop pair from the start of the run
         first, second = cell.loop
@@ -222,34 +267,42 @@ def _crossing(found, tag, volts, values, where):
     return printed["at_ps"] * PICOSECOND
 
 
+def _lines(found, tag, keys, where, what):
+    if tag not in found:
+        raise MetastabilityError(f"{where}: the point printed no {tag} line{what}")
+    for key in keys:
+        if key not in found[tag]:
+            raise MetastabilityError(f"{where}: the {tag} line printed no {key}")
+    return found[tag]
+
+
+def settling_of(found, edge, output, reference, header, where):
+    """The Settling of one output from its band lines."""
+    values = _lines(found, output_tag(output), ("end", "high", "low"), where, f", the band lines of {output}")
+    far = levels(header)
+    crossings = {name: _crossing(found, f"{output_tag(output)}_{name}", volts, values, where)
+                 for name, volts in far.items()}
+    left = values["low"] < far["upper"] if old_high(edge, output) else values["high"] > far["lower"]
+
+    # The band of the rail it ends at, entered last after the reference
+    high = values["end"] > header.nom_voltage / 2
+    band = "upper" if high else "lower"
+    if (values["end"] > far[band]) != high or values["end"] == far[band]:
+        settled = math.inf
+    elif crossings[band] is None:
+        settled = -math.inf
+    else:
+        settled = crossings[band] - reference
+    return Settling(output, left, settled)
+
+
 def read(found, edge, offset, header, where=None):
     """A Sample from one point's printed lines, {tag: {key: value}}, its errors named by `where`."""
     where = where or f"{edge.name} at offset {offset!r} s"
     vdd = header.nom_voltage
-    for tag, keys in ((TAG, ("end", "high", "low", "reference_ps")), (PAIR_TAG, ("end", "high", "low"))):
-        if tag not in found:
-            raise MetastabilityError(f"{where}: the point printed no {tag} line")
-        for key in keys:
-            if key not in found[tag]:
-                raise MetastabilityError(f"{where}: the {tag} line printed no {key}")
-    output, pair = found[TAG], found[PAIR_TAG]
-    reference = output["reference_ps"] * PICOSECOND
-
-    # Q at the output threshold and at the far slew threshold of the rail it ends at
-    thresholds = Thresholds.from_header(header)
-    high = output["end"] > vdd / 2
-    rising = bool(edge.new) != inverted(edge.cell, edge.cell.outputs[0])
-    output_volts = (thresholds.output_rise if rising else thresholds.output_fall) * vdd
-    last = _crossing(found, f"{TAG}_last", output_volts, output, where)
-    far_levels = levels(header)
-    crossings = {name: _crossing(found, f"{TAG}_{name}", volts, output, where) for name, volts in far_levels.items()}
-    rail = "upper" if high else "lower"
-    if (output["end"] > far_levels[rail]) != high or output["end"] == far_levels[rail]:
-        settled = math.inf
-    elif crossings[rail] is None:
-        settled = -math.inf
-    else:
-        settled = crossings[rail] - reference
+    reference = _lines(found, TAG, ("reference_ps",), where, "")["reference_ps"] * PICOSECOND
+    pair = _lines(found, PAIR_TAG, ("end", "high", "low"), where, "")
+    outputs = tuple(settling_of(found, edge, output, reference, header, where) for output in edge.cell.outputs)
 
     # The loop pair
     half = HALF_SUPPLY * vdd
@@ -269,8 +322,7 @@ def read(found, edge, offset, header, where=None):
         raise MetastabilityError(f"{where}: the loop pair ended within half the supply, {pair['end']:.4g} V, and "
                                  "still printed a last crossing")
     resolution = None if crossing is None else crossing["at_ps"] * PICOSECOND - reference
-    return Sample(offset, pair["end"], new, resolution, output["end"],
-                  None if last is None else last - reference, settled)
+    return Sample(offset, pair["end"], new, resolution, outputs)
 
 
 def point_name(edge, side, offset):
@@ -357,16 +409,28 @@ def balance(edges, study, header, simulator):
 # ---- Tail ------------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
+class End:
+    """The balance end point of one side, the longest hang simulated there."""
+
+    distance:   float
+    resolution: float | None
+    left:       bool
+    settled:    float | None    # t_q, None where no output left its band
+
+
+@dataclasses.dataclass(frozen=True)
 class Tail:
-    """Resolution times of the loop pair and last crossings of Q on one side of one balance
-    point, at rising distances from it."""
+    """Resolution times of the loop pair and settling of the outputs on one side of one balance
+    point, at rising distances from it, and at the end point of the balance search."""
 
     edge:        DataEdge
     side:        str
     distances:   tuple
     resolutions: tuple    # t_r in seconds, None where the pair never came within half the supply
-    delays:      tuple    # Q's last crossing in seconds, None where Q did not cross after the reference
-    missed:      tuple = ()    # distances at which a MOTIS method did not resolve on this side
+    left:        tuple    # whether an output left its band, None where the point gave no figure
+    settled:     tuple    # t_q in seconds, None where no output left its band
+    missed:      tuple = ()      # distances at which a MOTIS method did not resolve on this side
+    end:         End | None = None    # None where the end point gave no figure
 
     @property
     def name(self):
@@ -379,13 +443,15 @@ class Tail:
 
 
 def tails(balances, distances, study, header, simulator):
-    """{(data edge, side): Tail} at the given distances from each balance point, one batch."""
+    """{(data edge, side): Tail} at the given distances from each balance point and at
+    the end points of each balance search, one batch."""
     distances = tuple(sorted(distances))
     requests, keys = [], []
     for edge, found in balances.items():
         for side in SIDES:
-            for distance in distances:
-                requests.append((edge, side, found.at(side, distance)))
+            for distance in (*distances, None):
+                offset = found.end(side) if distance is None else found.at(side, distance)
+                requests.append((edge, side, offset))
                 keys.append((edge, side, distance))
     try:
         samples = simulate(requests, study, header, simulator)
@@ -400,28 +466,37 @@ def tails(balances, distances, study, header, simulator):
     for (edge, side, distance), sample in zip(keys, samples):
         other = sample.new is not None and sample.new != (side == "new")
         listed = (sample.new is None and simulator.freezes) or (other and simulator.lists_other_side)
+        where = "the balance end point" if distance is None else f"the point {distance:.3g} s from the balance point"
         if listed:
-            missed.setdefault((edge, side), []).append(distance)
-            sample = dataclasses.replace(sample, resolution=None, delay=None)
+            if distance is not None:
+                missed.setdefault((edge, side), []).append(distance)
+            sample = None
         elif sample.new is None:
             raise MetastabilityError(unresolved(edge, side, sample, simulator))
         elif other:
-            raise MetastabilityError(f"{edge.name} {side} side: the point {distance:.3g} s from the balance point "
-                                     f"ended {'on' if sample.new else 'off'} the new value under {simulator.label}, "
-                                     f"the loop pair at {sample.pair:.4g} V")
+            raise MetastabilityError(f"{edge.name} {side} side: {where} ended {'on' if sample.new else 'off'} the new "
+                                     f"value under {simulator.label}, the loop pair at {sample.pair:.4g} V")
         points[(edge, side, distance)] = sample
-    return {(edge, side): Tail(edge, side, distances,
-                               tuple(points[(edge, side, d)].resolution for d in distances),
-                               tuple(points[(edge, side, d)].delay for d in distances),
-                               tuple(missed.get((edge, side), ())))
-            for edge in balances for side in SIDES}
+
+    found = {}
+    for edge, balance_found in balances.items():
+        for side in SIDES:
+            chosen = [points[(edge, side, d)] for d in distances]
+            last = points[(edge, side, None)]
+            end = None if last is None else End(balance_found.end_distance, last.resolution, last.left, last.settled)
+            found[(edge, side)] = Tail(edge, side, distances,
+                                       tuple(None if s is None else s.resolution for s in chosen),
+                                       tuple(None if s is None else s.left for s in chosen),
+                                       tuple(None if s is None else s.settled for s in chosen),
+                                       tuple(missed.get((edge, side), ())), end)
+    return found
 
 
 # ---- Fit -------------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
 class Fit:
-    """t_r = a - tau ln(d / 1 s) on one side of one data edge, with the side's output lag."""
+    """t_r = a - tau ln(d / 1 s) on one side of one data edge."""
 
     edge:      DataEdge
     side:      str
@@ -430,9 +505,6 @@ class Fit:
     residual:  float    # largest distance of a fitted point from the line, seconds
     distances: tuple
     delays:    tuple    # t_r of the fitted points
-    lag:       float = 0.0    # seconds from the loop's crossing to Q's, the largest over the fit offsets
-    lag_side:  str = ""       # the side whose points gave the lag
-    lag_least: float = 0.0    # the least of those delays
 
     @property
     def name(self):
@@ -441,10 +513,6 @@ class Fit:
     def delay(self, distance):
         """t_r at a distance from the balance point."""
         return self.a - self.tau * math.log(distance)
-
-    def window(self, settling):
-        """Offset band on this side whose Q crosses after `settling` seconds."""
-        return math.exp((self.a + self.lag - settling) / self.tau)
 
     def within(self, bound_ps):
         return self.residual <= bound_ps * PICOSECOND
@@ -512,31 +580,146 @@ def _figures(pairs):
 
 # ---- Output lag ------------------------------------------------------------
 
-def lag_span(tail, study):
-    """(least, largest) delay from the loop's crossing to Q's over the fit offsets, None where Q never crossed."""
-    lags = [delay - resolution for d, resolution, delay in zip(tail.distances, tail.resolutions, tail.delays)
-            if d in study.metastability.fit_offsets and resolution is not None and delay is not None]
-    return (min(lags), max(lags)) if lags else None
+@dataclasses.dataclass(frozen=True)
+class Lag:
+    """The output lag L_s(d) = t_q - t_r of one side, from its lag points.
+
+    L_s is linear in ln d between lag points and held at the end values
+    outside them. A quiet side has no lag point and can never fail.
+    """
+
+    edge:    DataEdge
+    side:    str
+    points:  tuple           # ((distance, lag in seconds), ...) by rising distance
+    end:     float           # distance of the balance end point
+    end_lag: float | None    # lag at the end point, None where no output left its band there
+    quiet:   bool
+    cap:     float | None    # the nearest fit offset beyond the farthest lag point, None where there is none
+
+    @property
+    def name(self):
+        return f"{self.edge.name} {self.side} side"
+
+    @property
+    def only_at_end(self):
+        """Whether an output leaves its band only at the balance end point."""
+        return not self.quiet and len(self.points) == 1 and self.points[0][0] == self.end
+
+    def at(self, distance):
+        """L_s at a distance from the balance point."""
+        if self.quiet:
+            raise MetastabilityError(f"{self.name}: the side is quiet and has no lag")
+        distances = np.log([d for d, _ in self.points])
+        lags = [lag for _, lag in self.points]
+        return float(np.interp(math.log(distance), distances, lags))
+
+
+def _lag_of(tail, where, distance, resolution, settled):
+    lag = math.nan if resolution is None or settled is None else settled - resolution
+    if not math.isfinite(lag):
+        state = ("the loop pair did not cross half the supply" if resolution is None
+                 else "an output did not settle in its final band" if settled == math.inf
+                 else "an output settled before the reference")
+        raise MetastabilityError(f"{tail.name}: the lag at {where} {distance:.3g} s is not finite, since {state}")
+    return lag
 
 
 def side_lag(tail, study):
-    """The largest delay from the loop's crossing to Q's over the side's fit offsets, None where Q never crossed."""
-    span = lag_span(tail, study)
-    return None if span is None else span[1]
+    """The Lag of one side from its fit offsets and its balance end point.
 
-
-def lags(capturing, keeping, study):
-    """{side: (lag, side that gave it)} of one data edge from the tails of its two sides.
-
-    Where Q does not cross on the keeping side it shows at most a runt, which
-    can still upset the next stage, so that side takes the capturing side's lag.
+    Lag points are the fit offsets at which an output left its band. A side
+    that leaves its band only at the end point takes the lag there, and a side
+    that never leaves is quiet.
     """
-    new = side_lag(capturing, study)
-    if new is None:
-        raise MetastabilityError(f"{capturing.name}: Q never crossed the output threshold after the reference at a "
-                                 "fit offset, so the output lag cannot be measured")
-    old = side_lag(keeping, study)
-    return {"new": (new, "new"), "old": (new, "new") if old is None else (old, "old")}
+    fit_offsets = study.metastability.fit_offsets
+    chosen = sorted((d, r, left, t) for d, r, left, t in zip(tail.distances, tail.resolutions, tail.left,
+                                                                    tail.settled) if d in fit_offsets)
+    points = tuple((d, _lag_of(tail, "the fit offset", d, r, t)) for d, r, left, t in chosen if left)
+    end = tail.end
+    end_lag = None
+    if end is not None and end.left:
+        end_lag = _lag_of(tail, "the balance end point", end.distance, end.resolution, end.settled)
+    distance = math.nan if end is None else end.distance
+    if points:
+        farther = [d for d, _, _, _ in chosen if d > points[-1][0]]
+        return Lag(tail.edge, tail.side, points, distance, end_lag, False, min(farther) if farther else None)
+
+    # No fit offset left its band
+    unknown = [d for d, _, left, _ in chosen if left is None]
+    if end is None or unknown:
+        what = "the balance end point" if end is None else f"the fit offset {unknown[0]:.3g} s"
+        raise MetastabilityError(f"{tail.name}: the side is neither quiet nor has a lag point, since no output left "
+                                 f"its band at a fit offset and {what} gave no figure")
+    if end_lag is None:
+        return Lag(tail.edge, tail.side, (), end.distance, None, True, None)
+    return Lag(tail.edge, tail.side, ((end.distance, end_lag),), end.distance, end_lag, False, min(fit_offsets))
+
+
+# ---- Settling time of a side -----------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Side:
+    """The settling time t_s(d) = a_s - tau_s ln(d / 1 s) + L_s(d) of one side, and its window."""
+
+    fit: Fit
+    lag: Lag
+
+    def __post_init__(self):
+        if (self.fit.edge, self.fit.side) != (self.lag.edge, self.lag.side):
+            raise ValueError(f"the line of {self.fit.name} and the lag of {self.lag.name} differ")
+        if self.lag.quiet:
+            return
+        for (near, near_lag), (far, far_lag) in zip(self.lag.points, self.lag.points[1:]):
+            if not self.settling(far) < self.settling(near):
+                raise MetastabilityError(
+                    f"{self.name}: the settling time does not fall from {near:.3g} to {far:.3g} s from the balance "
+                    f"point, since the lag grows from {near_lag / PICOSECOND:.2f} to {far_lag / PICOSECOND:.2f} ps")
+
+    @property
+    def name(self):
+        return self.fit.name
+
+    @property
+    def edge(self):
+        return self.fit.edge
+
+    @property
+    def side(self):
+        return self.fit.side
+
+    @property
+    def tau(self):
+        return self.fit.tau
+
+    @property
+    def quiet(self):
+        return self.lag.quiet
+
+    def settling(self, distance):
+        """t_s at a distance from the balance point."""
+        return self.fit.delay(distance) + self.lag.at(distance)
+
+    def window(self, settling):
+        """d_s(t), the offset band on this side that has not settled at `settling`, zero on a quiet side.
+
+        t_s is linear in ln d between lag points and falls with slope -tau
+        outside them, so the band is solved piece by piece.
+        """
+        if self.quiet:
+            return 0.0
+        points = [(math.log(d), self.settling(d)) for d, _ in self.lag.points]
+        (near_x, near_t), (far_x, far_t) = points[0], points[-1]
+        if settling >= near_t:
+            x = near_x - (settling - near_t) / self.tau
+        elif settling <= far_t:
+            x = far_x + (far_t - settling) / self.tau
+        else:
+            for (x0, t0), (x1, t1) in zip(points, points[1:]):
+                if t1 <= settling <= t0:
+                    x = x0 + (t0 - settling) / (t0 - t1) * (x1 - x0)
+                    break
+        distance = math.exp(x)
+        return distance if self.lag.cap is None else min(distance, self.lag.cap)
 
 
 # ---- Check at unseen offsets -----------------------------------------------
@@ -596,62 +779,89 @@ def check(found, tail, study):
 
 # ---- Failure window, T0 and MTBF -------------------------------------------
 
-def _grouped(fits):
-    if not fits:
-        raise MetastabilityError("no fitted side, so there is no failure window")
+def _grouped(sides):
+    if not sides:
+        raise MetastabilityError("no side, so there is no failure window")
     found = {}
-    for fit in fits:
-        found.setdefault(fit.edge, []).append(fit)
+    for side in sides:
+        found.setdefault(side.edge, []).append(side)
     return found
 
 
-def edge_window(fits, settling):
-    """W_e(t), the offset band of one data edge whose Q crosses after `settling`, summed over its sides."""
-    edges = _grouped(fits)
+def edge_window(sides, settling):
+    """W_e(t), the offset band of one data edge that has not settled after `settling`, summed over its sides."""
+    edges = _grouped(sides)
     if len(edges) != 1:
         raise MetastabilityError("an edge's window takes the sides of one data edge, not of "
                                  + ", ".join(edge.name for edge in edges))
-    return sum(fit.window(settling) for fit in fits)
+    return sum(side.window(settling) for side in sides)
 
 
-def failure_window(fits, settling):
+def failure_window(sides, settling):
     """W(t), the mean of the data edges' windows, since the data rate counts transitions of either sense."""
-    edges = _grouped(fits)
-    return sum(edge_window(sides, settling) for sides in edges.values()) / len(edges)
+    edges = _grouped(sides)
+    return sum(edge_window(chosen, settling) for chosen in edges.values()) / len(edges)
 
 
-def mtbf(fits, settling, clock_hz, data_hz):
+def mtbf(sides, settling, clock_hz, data_hz):
     """Mean time between failures in seconds, with `data_hz` data transitions a second."""
     for name, value in (("clock rate", clock_hz), ("data rate", data_hz)):
         if not (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
                 and value > 0):
             raise MetastabilityError(f"the {name} {value!r} Hz is not a positive number")
-    return 1.0 / (clock_hz * data_hz * failure_window(fits, settling))
+    window = failure_window(sides, settling)
+    if not window > 0:
+        raise MetastabilityError("every side is quiet, so no data edge can fail and there is no MTBF")
+    return 1.0 / (clock_hz * data_hz * window)
 
 
-def t0(fits, settling):
+def t0(sides, settling):
     """T0 that with the largest tau gives the failure window, and so the MTBF, at `settling`."""
-    window = failure_window(fits, settling)
-    return window * math.exp(settling / max(fit.tau for fit in fits))
+    window = failure_window(sides, settling)
+    return window * math.exp(settling / max(side.tau for side in sides))
+
+
+def check_settling(sides, target, latest):
+    """The settling time at which the cell's failure window W(t) is `target`, found by bisection.
+
+    It must lie between the reference crossing and `latest`, the end of the
+    simulated range.
+    """
+    if not target > 0:
+        raise MetastabilityError(f"the window {target!r} s of the check is not positive")
+    names = ", ".join(dict.fromkeys(side.edge.name for side in sides))
+    for at, outside in ((0.0, "before the reference crossing"), (latest, "after the simulated range")):
+        window = failure_window(sides, at)
+        if (window < target) == (at == 0.0):
+            raise MetastabilityError(f"{names}: the window of {target:.3g} s falls {outside}, since W is "
+                                     f"{window:.4g} s at {at / PICOSECOND:.2f} ps")
+    low, high = 0.0, latest
+    while high - low > 1e-6 * PICOSECOND:
+        middle = (low + high) / 2
+        low, high = (middle, high) if failure_window(sides, middle) > target else (low, middle)
+    return (low + high) / 2
 
 
 # ---- Cells -----------------------------------------------------------------
 
 @dataclasses.dataclass(frozen=True)
 class Result:
-    """Balance points, tails, lines and checks of one cell.
+    """Balance points, tails, lines, lags and checks of one cell.
 
     A side's line is kept with its residual even where the residual misses its
     bound, so that the check at unseen offsets still judges it, while the
-    cell's figures are given only when every side passed.
+    cell's figures are given only when every side passed. A side's lag is
+    kept apart from its line, so that a lag that gives no figure leaves tau.
     """
 
-    cell:     object
-    balances: dict      # {data edge: Balance}
-    tails:    dict      # {(data edge, side): Tail}
-    fits:     dict      # {(data edge, side): Fit with its lag, or None where the side has no line}
-    checks:   dict      # {(data edge, side): Check} of the sides with a line
-    errors:   dict      # {(data edge, side) or (data edge, None): error} of what gives no figure
+    cell:       object
+    balances:   dict      # {data edge: Balance}
+    tails:      dict      # {(data edge, side): Tail}
+    fits:       dict      # {(data edge, side): Fit, or None where the side has no line}
+    checks:     dict      # {(data edge, side): Check} of the sides with a line
+    errors:     dict      # {(data edge, side): error} of the lines that give no figure
+    lags:       dict = dataclasses.field(default_factory=dict)    # {(data edge, side): Lag or None}
+    lag_errors: dict = dataclasses.field(default_factory=dict)    # {(data edge, side): error} of the lags
 
     @property
     def fitted(self):
@@ -660,51 +870,63 @@ class Result:
         return [found for found in self.fits.values() if found is not None]
 
     @property
+    def sides(self):
+        """Side of every fitted side with its lag, once every line and lag gave a figure."""
+        fitted = self.fitted
+        if self.lag_errors:
+            raise MetastabilityError("; ".join(self.lag_errors.values()))
+        found = []
+        for fit in fitted:
+            lag = self.lags.get((fit.edge, fit.side))
+            if lag is None:
+                raise MetastabilityError(f"{fit.name}: the side has no lag")
+            found.append(Side(fit, lag))
+        return found
+
+    @property
     def tau(self):
         return max(found.tau for found in self.fitted)
 
     def edge_t0(self, edge):
         """T0_e = W_e(0) of one data edge."""
-        return edge_window([found for found in self.fitted if found.edge == edge], 0.0)
+        return edge_window([side for side in self.sides if side.edge == edge], 0.0)
 
     def t0(self, scenario):
-        return t0(self.fitted, scenario.resolution_ns * NANOSECOND)
+        return t0(self.sides, scenario.resolution_ns * NANOSECOND)
 
     def mtbf(self, scenario, settling=None):
         settling = scenario.resolution_ns * NANOSECOND if settling is None else settling
-        return mtbf(self.fitted, settling, scenario.clock_hz, scenario.data_hz)
+        return mtbf(self.sides, settling, scenario.clock_hz, scenario.data_hz)
 
 
 def result(cell, balances, found_tails, study):
     """The Result of one cell from its balance points and tails."""
-    fits, checks, errors = {}, {}, {}
+    fits, checks, errors, lags, lag_errors = {}, {}, {}, {}, {}
     for edge in data_edges(cell):
         for side in SIDES:
-            tail = found_tails[(edge, side)]
+            key = (edge, side)
+            tail = found_tails[key]
             try:
-                fits[(edge, side)] = found = fit_line(tail, study)
+                lags[key] = side_lag(tail, study)
             except MetastabilityError as error:
-                fits[(edge, side)], errors[(edge, side)] = None, str(error)
+                lags[key], lag_errors[key] = None, str(error)
+            try:
+                fits[key] = found = fit_line(tail, study)
+            except MetastabilityError as error:
+                fits[key], errors[key] = None, str(error)
                 continue
-            checks[(edge, side)] = check(found, tail, study)
+            checks[key] = check(found, tail, study)
             try:
                 judged(found, study)
             except MetastabilityError as error:
-                errors[(edge, side)] = str(error)
-        try:
-            found_lags = lags(found_tails[(edge, "new")], found_tails[(edge, "old")], study)
-        except MetastabilityError as error:
-            errors[(edge, None)] = str(error)
-            continue
-        for side in SIDES:
-            if fits[(edge, side)] is not None:
-                lag, source = found_lags[side]
-                least, _ = lag_span(found_tails[(edge, source)], study)
-                fits[(edge, side)] = dataclasses.replace(fits[(edge, side)], lag=lag, lag_side=source,
-                                                         lag_least=least)
-                checks[(edge, side)] = dataclasses.replace(checks[(edge, side)], fit=fits[(edge, side)])
+                errors[key] = str(error)
+            if lags[key] is not None:
+                try:
+                    Side(found, lags[key])
+                except MetastabilityError as error:
+                    lag_errors[key] = str(error)
     return Result(cell, {edge: balances[edge] for edge in data_edges(cell)},
-                  {key: found_tails[key] for key in fits}, fits, checks, errors)
+                  {key: found_tails[key] for key in fits}, fits, checks, errors, lags, lag_errors)
 
 
 def characterize_cells(cells, study, header, simulator, balancing=None):
@@ -723,77 +945,79 @@ def characterize_cells(cells, study, header, simulator, balancing=None):
 # ---- Direct failure window -------------------------------------------------
 
 WINDOW_RESOLUTION = 0.01   # in ln d, a 1% step of the offset
-
-
-def settling_inside(fits):
-    """A settling time inside the clock-to-Q range of every side, t_r plus lag: the middle of their common span."""
-    low = max(min(found.delays) + found.lag for found in fits)
-    high = min(max(found.delays) + found.lag for found in fits)
-    if not low < high:
-        raise MetastabilityError("the fitted sides share no span of clock-to-Q: "
-                                 + ", ".join(f"{found.name} {(min(found.delays) + found.lag) / PICOSECOND:.2f} to "
-                                             f"{(max(found.delays) + found.lag) / PICOSECOND:.2f} ps"
-                                             for found in fits))
-    return (low + high) / 2
-
-
-def final_high(edge, side):
-    """Whether Q ends high on one side of a data edge."""
-    value = edge.new if side == "new" else 1 - edge.new
-    return bool(value) != inverted(edge.cell, edge.cell.outputs[0])
+WINDOW_START      = 0.5    # the far end starts this far beyond the model's window, in ln d
+WINDOW_WIDENINGS  = 4
 
 
 @dataclasses.dataclass(frozen=True)
 class Direct:
-    """The direct failure window of one side, or why the search gave none."""
+    """The direct failure window of one side at one settling time, or why the search gave none."""
 
-    fit:      Fit
-    distance: float | None    # offset from the balance point out to which Q settles late
-    quiet:    bool            # Q settled in time at every offset seen, the nearest fit offset included
+    side:     Side
+    distance: float | None    # offset from the balance point out to which an output has not settled
+    quiet:    bool            # no output left its band at the balance end point
+    settled:  float | None    # t_q at the balance end point, None where no output left
     reason:   str
 
     @property
     def name(self):
-        return self.fit.name
+        return self.side.name
+
+
+def _direct_sample(side, offset, sample):
+    if sample.new is None or sample.new != (side.side == "new"):
+        raise MetastabilityError(f"{side.name}: the direct point at offset {offset!r} s ended with the loop pair at "
+                                 f"{sample.pair:.4g} V, not on the side's value")
+    return sample
 
 
 def direct_window(found, settling, study, header, simulator):
-    """{(data edge, side): Direct} on each fitted side of a cell's Result: the distance out to
-    which Q is not within the far slew threshold of its final rail `settling` after the
-    reference, by lockstep bisection on ln d with each offset classed by Q itself."""
-    sides = {fit.name: fit for fit in found.fitted}
-    searches = [Search(name=name, passing=math.log(max(fit.distances)), failing=math.log(min(fit.distances)),
-                       resolution=WINDOW_RESOLUTION, terms=WINDOW_TERMS) for name, fit in sides.items()]
+    """{(data edge, side): Direct} on each side of a cell's Result: the distance out to which
+    an output has not settled `settling` after the reference, by lockstep bisection on ln d.
+
+    Each side's balance end point is simulated first. A side on which no
+    output leaves its band there is quiet, with a window of zero and no
+    bisection. One whose outputs settle in time even there has a window of
+    zero as well, and is not quiet.
+    """
+    sides = {side.name: side for side in found.sides}
+    ends = [(side.edge, side.side, found.balances[side.edge].end(side.side)) for side in sides.values()]
+    windows, searches = {}, []
+    for side, (_, _, offset), sample in zip(sides.values(), ends, simulate(ends, study, header, simulator)):
+        _direct_sample(side, offset, sample)
+        end = found.balances[side.edge].end_distance
+        if not sample.late(settling):
+            windows[(side.edge, side.side)] = Direct(side, 0.0, not sample.left, sample.settled, "")
+            continue
+        # The end point is late, so only the far end needs a run before the bracket holds
+        far = math.log(max(side.window(settling), end)) + WINDOW_START
+        searches.append(Search(name=side.name, passing=far, failing=math.log(end), resolution=WINDOW_RESOLUTION,
+                               checking=("passing",), terms=WINDOW_TERMS))
+        windows[(side.edge, side.side)] = Direct(side, None, False, sample.settled, "")
 
     def evaluate(requests):
         chosen = [sides[search.name] for search, _ in requests]
-        points = [(fit.edge, fit.side, found.balances[fit.edge].at(fit.side, math.exp(x)))
-                  for fit, (_, x) in zip(chosen, requests)]
+        points = [(side.edge, side.side, found.balances[side.edge].at(side.side, math.exp(x)))
+                  for side, (_, x) in zip(chosen, requests)]
         verdicts = []
-        for fit, (_, x), sample in zip(chosen, requests, simulate(points, study, header, simulator)):
-            high = final_high(fit.edge, fit.side)
-            if (sample.end > header.nom_voltage / 2) != high:
-                raise MetastabilityError(f"{fit.name}: the point {math.exp(x):.3g} s from the balance point ended "
-                                         f"with Q at {sample.end:.4g} V, not at the side's {'high' if high else 'low'}"
-                                         " rail")
-            text = "never" if sample.settled == math.inf else "throughout" if sample.settled == -math.inf \
-                else f"{sample.settled / PICOSECOND:.2f} ps"
-            verdicts.append((sample.settled <= settling, f"Q settled {text}"))
+        for side, (_, _, offset), sample in zip(chosen, points, simulate(points, study, header, simulator)):
+            _direct_sample(side, offset, sample)
+            text = "no output left its band" if not sample.left else "never" if sample.settled == math.inf \
+                else f"settled {sample.settled / PICOSECOND:.2f} ps"
+            verdicts.append((not sample.late(settling), text))
         return verdicts
 
     try:
-        lockstep(searches, evaluate, 0)
+        lockstep(searches, evaluate, WINDOW_WIDENINGS)
     except SearchError:
         pass
-    # A side is quiet only where Q was in time at every offset seen, the nearest one included
-    windows = {}
     for search in searches:
-        fit = sides[search.name]
+        side = sides[search.name]
+        key = (side.edge, side.side)
         if search.reason is None:
-            windows[(fit.edge, fit.side)] = Direct(fit, math.exp((search.passing + search.failing) / 2), False, "")
+            windows[key] = dataclasses.replace(windows[key], distance=math.exp((search.passing + search.failing) / 2))
         else:
-            quiet = bool(search.seen) and all(passed for _, passed, _ in search.seen)
-            windows[(fit.edge, fit.side)] = Direct(fit, None, quiet, search.reason)
+            windows[key] = dataclasses.replace(windows[key], reason=search.reason)
     return windows
 
 
