@@ -400,12 +400,12 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
      - In the metastability decks, the output direction flipped, ``1 - input_fall`` read as ``input_fall``, the reference time moved by 10 ps, the 0.01 pF load dropped, the two slews swapped, the reference edge taken from the data edge, and times printed with too few digits to part 1e-19 from 2e-19 s, all passed. So did ``<=`` for ``<`` on ``min_points``, equal delays taken as growth, a residual on the bound refused, and a direct window that reported its failing end or began from a wrong bracket.
      - high
      - Tests without ngspice on the made-up header, with a value exactly on each limit and one just past it, and a fake simulator for ``direct_window`` checked against a hand calculation.
-     - ``tests/test_metastability.py``: ``test_measures_take_the_thresholds_of_their_edges``, ``test_reference_crossing_lies_on_the_input_threshold``, ``test_slews_and_load_are_the_metastability_settings``, ``test_offsets_a_tenth_of_an_attosecond_apart_print_apart``, ``test_crossings_at_exactly_min_points_fit``, ``test_equal_delays_do_not_grow``, ``test_residual_bound``, ``test_direct_window_by_hand`` and ``test_direct_window_outside_the_fitted_range_gives_none``.
+     - ``tests/test_metastability.py``: ``test_measures_take_the_thresholds_of_their_edges``, ``test_reference_crossing_lies_on_the_input_threshold``, ``test_slews_and_load_are_the_metastability_settings``, ``test_offsets_a_tenth_of_an_attosecond_apart_print_apart``, ``test_crossings_at_exactly_min_points_fit``, ``test_equal_delays_do_not_grow``, ``test_residual_bound``, ``test_direct_window_by_hand`` and ``test_direct_search_simulates_the_end_points_first``. The thresholds of the edges are those of section 14, ``test_measures_take_the_far_slew_thresholds``.
    * - R3
      - In the metastability report, T0 compared in place of the window at the settling time, the growth run at the wrong offset, ``.any()`` for ``.all()`` in the summary's cell filter, the first side's tau printed as the cell's, and ``t0_s`` dropped from the summary reader's check, all passed.
      - high
      - Tests with made-up results and a fake simulator. The second sources are checked by hand, tightly enough to catch a factor of 2 or a swapped edge. They are built once, by ``second_source_checks``, which ``tau-summary`` and the gate tests both call. The growth run takes the fit offset nearest the balance point by value, and the reader checks every figure, its sign, its edge and side names, and one row a side.
-     - ``tests/test_metastability_report.py``: ``test_direct_window_of_each_edge_by_hand``, ``test_growth_of_every_side_by_hand``, ``test_summary_keeps_a_cell_only_when_every_tail_passed_its_gate``, ``test_render_gives_the_cell_tau`` and ``test_read_summary_fails_on_a_figure_that_is_not_a_number``.
+     - ``tests/test_metastability_report.py``: ``test_direct_window_of_each_side_by_hand``, ``test_growth_of_every_side_by_hand`` and ``test_render_gives_the_cell_tau``. ``tests/test_metastability.py``: ``test_summary_keeps_a_cell_only_when_every_side_passed_its_gate`` and ``test_read_summary_fails_on_a_t0_of_a_given_cell_that_is_not_a_number``.
    * - R4
      - In the setup and hold gate, the look-up axes swapped and the grid seeds left in library units passed, and the finite-point check of the look-up could be removed. ``constraint_gate.measure`` ran only in the tests that need the sample's cache.
      - high
@@ -495,7 +495,7 @@ A review of stages 2 and 3 at commit 998dc3f ran three probes on clean copies. A
      - The direct window was said to agree with the fit within 0.01%, which the two sides meet only by cancelling.
      - low
      - The sides are printed under the judged sum, and the documents give them, +1.14% and -1.50%, with the bisection's resolution of 0.34% a side.
-     - ``tests/test_metastability_report.py``: ``test_direct_window_of_each_edge_by_hand`` and ``test_render_of_the_checks_of_one_cell``, and the run named in ``doc/metastability.rst``, section 5.
+     - ``tests/test_metastability_report.py``: ``test_direct_window_of_each_side_by_hand`` and ``test_render_of_the_checks_of_one_cell``, and the run named in ``doc/metastability.rst``, section 5.
    * - R22
      - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless told otherwise, which is a picosecond on a figure in seconds, so many comparisons of times and capacitances were far looser than their relative tolerance.
      - medium
@@ -527,7 +527,7 @@ Section 6.4 of the architecture was changed at the review of stage 3 to time the
      - The output lag could be wrong by any amount and no check would see it. A lag measured from the clock instead of the loop multiplies T0 by about 500, while a direct window that used the same lag, and a hand calculation that starts from T0, both pass.
      - high
      - The direct window classes each offset by Q itself, as a failure unless Q lies within the far slew threshold of its final rail at the settling time and stays there. The lag has a second source of its own, a direct run at the middle check offset of each data edge whose Q crossing must lie between t_r plus the least and t_r plus the largest lag over the fit offsets, widened by the fit's residual bound of 2 ps.
-     - ``tests/test_metastability_report.py``: ``test_lag_from_the_clock_fails_the_lag_and_window_checks`` and ``test_lags_of_the_two_edges_swapped_fail_the_lag_checks``. ``tests/test_metastability_gate.py``: ``test_lag_against_a_direct_crossing_of_q`` and ``test_failure_window_against_the_direct_search`` on the sample.
+     - ``tests/test_metastability_report.py``: ``test_lag_from_the_clock_fails_the_lag_and_window_checks`` and ``test_lags_of_the_two_edges_swapped_fail_the_lag_checks``. ``tests/test_metastability_gate.py``: ``test_lag_against_a_direct_run`` and ``test_failure_window_against_the_direct_search`` on the sample. Section 14 replaced the band of the lag check (T3) and the classing by Q alone (T1).
    * - E2
      - The last crossing of the pair picks the entry crossing of an unresolved point, so a frozen loop gives t_r at or below zero and a frozen Q is classed as captured.
      - high
@@ -547,7 +547,7 @@ Section 6.4 of the architecture was changed at the review of stage 3 to time the
      - Q's crossings in the tail used half the supply instead of the header's output threshold, and the budget left out the direct window of the T0 check.
      - low
      - Q's last crossing is measured at the header's output threshold of the edge's sense, and only the loop pair keeps half the supply as an internal level. ``doc/budget.rst`` gives the points of the direct windows from the run above.
-     - ``tests/test_metastability.py``: ``test_measures_take_the_thresholds_of_their_edges`` and ``test_read_takes_the_output_threshold_of_the_edge``.
+     - Replaced by section 14. The decks no longer measure the output threshold, and every output is judged by its far slew bands, ``tests/test_metastability.py::test_measures_take_the_far_slew_thresholds`` and ``test_read_takes_the_far_slew_thresholds_of_the_header``.
 
 The runs of this change found the further cases below.
 
@@ -564,22 +564,22 @@ The runs of this change found the further cases below.
      - On the keeping side of both data edges of the three flip-flops, and after a falling D of both latches, Q stays within the far slew threshold of its old rail at every fit offset while the loop hangs. Q therefore shows no failure there, while section 6.4 counts that side as a failure with the capturing side's lag, so the model's window of such an edge is about twice the window that Q shows.
      - medium
      - None. Counting both sides is the specification's choice, and it errs on the safe side by a factor of at most 2 in MTBF. The window check judges the sides where Q itself fails and prints each quiet side as counted by design. A side without a direct window that is not quiet, or a quiet side with a lag of its own, still misses.
-     - ``tests/test_metastability_report.py::test_quiet_keeping_side_is_printed_and_not_judged``. ``tests/test_metastability_gate.py::test_every_side_has_a_direct_window`` keeps the specification's reading and stands on ``signoff/pending`` as a listed miss for both sample cells, and ``miss:tau-window:quiet-keeping-sides`` names the sides of the other cells.
+     - Replaced by section 14, findings T1 and T5. Section 6.4 of the architecture now makes such a side quiet, with no window. ``test_every_side_has_a_direct_window`` and ``miss:tau-window:quiet-keeping-sides`` were retired there.
    * - L2
      - The model's window counts an offset as a failure when t_r plus the largest lag, timed to Q's crossing of the output threshold, comes after the settling time. The direct window waits for Q's far slew threshold instead. The two differ by the time Q takes from one level to the other, less the excess of the largest lag over the lag near the settling time, and the lag spreads over 1.8 to 134.5 ps of the fit offsets on the capturing sides. The fitted window lies from 1.87% to 49.42% below the direct one on nine of the ten edges, and six of the ten edges miss the bound of 30%.
      - high
      - None. Both definitions are the specification's own, the output threshold from E5 and the far slew threshold from E1, and a window 30% below the direct one is 0.36 tau of settling, 20 to 23 ps. A choice between them belongs to section 6.4. The cells whose windows miss keep tau, a, the residual and the lags in ``doc/metastability.csv``, and their T0 and MTBF are left out.
-     - ``tests/test_metastability_gate.py::test_failure_window_against_the_direct_search`` and ``test_mtbf_by_hand_from_the_direct_windows``, listed misses on ``signoff/pending`` for the sample, and the rows ``miss:tau-t0:CELL`` for each cell left without T0, which ``tests/test_pending_list.py::test_cells_without_t0_are_listed_by_name`` keeps in step with the summary.
+     - Replaced by section 14, where the model and the direct check share the far slew bands. ``tests/test_metastability_gate.py::test_failure_window_against_the_direct_search`` and ``test_mtbf_by_hand_from_the_direct_windows`` pass on the sample, and ``tests/test_pending_list.py::test_cells_without_t0_are_listed_by_name`` keeps the rows ``miss:tau-t0:CELL`` in step with the summary.
    * - L3
      - A side of the direct search was taken as quiet from the verdict at its nearest offset alone, so a side where Q settles late far from balance and in time near it would be skipped as counted by design.
      - high
      - A side is quiet only where Q settled in time at every offset that its search saw.
-     - ``tests/test_metastability_report.py::test_side_late_far_and_in_time_near_is_not_quiet``.
+     - Replaced by section 14, finding T5. A side is quiet by its outputs at every fit offset and its balance end point, and the direct search simulates that end point first.
    * - L4
      - A bound on the lag check as a share of clock-to-Q, 5% or 10%, could not tell a right lag from the other data edge's. The largest lag stands 39.0 ps above the lag at the check offset on the rising D of ``sg13g2_dlhq_1``, 6.6% of its crossing, while the lags of the two edges of ``sg13g2_dfrbp_1`` differ by 36.7 ps on about 860 ps, 4.3%.
      - medium
      - The direct crossing must lie in the band between t_r plus the least and t_r plus the largest lag of the fit offsets, widened by the residual bound. The band follows from the definition of the lag and reads no measured figure. The other edge's lags fall outside the band on every edge of the five cells.
-     - ``tests/test_metastability_report.py``: ``test_lag_band`` and ``test_lags_of_the_two_edges_swapped_fail_the_lag_checks``, and the lag checks of the run above.
+     - Replaced by section 14, finding T3. ``tests/test_metastability_report.py``: ``test_lag_band`` and ``test_lags_of_the_two_edges_swapped_fail_the_lag_checks``.
    * - L5
      - The growth of the loop was checked against tau only for ``sg13g2_dfrbp_1``, whose master nodes were known (R23).
      - low
@@ -776,3 +776,92 @@ The second part of stage 5 searches setup and hold and measures tau by ``motis``
      - low
      - The tau run checks that h divides the window before any run, and fails naming the data edges, method, h and eps. A setup or hold window changes with the offset and is covered by whole steps past its end.
      - ``tests/test_loop_error.py::test_the_step_must_divide_the_window`` and ``tests/test_methods.py::test_a_bad_tau_setting_fails_before_any_run_by_edge``.
+
+14 Review of stage 3, third part
+================================
+
+Section 6.4 of the architecture was changed at the review of stages 3b and 4 to one definition of failure over every output of a cell, lags measured at each fit offset and held toward balance, and quiet sides. The review of that change found T1 to T5 (the architecture's design review, section 5). They are listed below with the fix built for each. Figures name their run, ``python -m taucompare tau-summary --cellset all`` at commit e42eb73, which wrote ``doc/metastability.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - A side that leaves its band at only some offsets had no lag there, so a held lag counted failures where no output leaves its band. Q_N of ``sg13g2_dfrbp_1`` runts past its band on the keeping side of a falling D at 1e-17 and 1e-16 s only.
+     - high
+     - A point at which every output stays in the far band of its old rail never fails. The lag points are only the fit offsets at which an output left, and the window is capped at the nearest fit offset beyond the farthest of them. That side of ``sg13g2_dfrbp_1`` is capped at 1e-15 s, and its window lies 6.99% below the direct one.
+     - ``tests/test_metastability.py::test_side_that_stops_leaving_its_band_is_capped`` on both cases. ``tests/test_metastability_report.py``: ``test_lag_points_only_where_an_output_left`` and ``test_window_is_capped_and_no_direct_point_beyond_the_cap_is_late``.
+   * - T2
+     - The held lag that sets T0 had no second source, since the direct window sat between fit offsets whose lags do not include the held one.
+     - high
+     - The window and the MTBF are checked at the settling time at which the cell's window W(t) is 1.5e-17 s, where most sides' windows lie below the nearest fit offset. The lag is checked by a direct run at the check offset nearest balance, 3.16e-17 s. Each side reports its lag at the balance end point beside the held lag, and ``doc/metastability.rst`` states that the extrapolation to the scenario is not checked.
+     - ``tests/test_metastability_report.py``: ``test_check_settling_puts_the_window_at_its_target``, ``test_direct_window_of_each_side_by_hand`` and ``test_lag_check_by_hand``. ``tests/test_metastability_gate.py``: ``test_failure_window_against_the_direct_search`` and ``test_lag_against_a_direct_run`` on the sample, and the run above on all five cells.
+   * - T3
+     - The band of the lag check grew with the error that it should catch.
+     - medium
+     - The band is the fit's residual bound plus a tenth of the side's tau, 7.5 to 8.5 ps, against a lag error of tau ln 2 of 38 to 45 ps that halves the MTBF.
+     - ``tests/test_metastability_report.py::test_lag_point_off_fails_the_lag_check``, with a lag point off by tau ln 2 and one just inside the band.
+   * - T4
+     - A method with skipping fits only above d*(eps), so its held lag would come from a farther offset than ngspice's.
+     - medium
+     - None in this stage. The methods do not report a lag yet, and holding every method's lag at the nearest fit offset that all of them resolved belongs to the study of stage 7.
+     - ``todo:7:held-lag-of-the-methods`` on ``signoff/pending``.
+   * - T5
+     - The direct search on a quiet side could not end, since its bracket never fails.
+     - medium
+     - The direct search first simulates the side's balance end point. Where no output leaves its band there, the side's direct window is zero and no bisection runs. A side quiet in the model must be quiet at that end point.
+     - ``tests/test_metastability.py::test_quiet_side_runs_no_bisection`` and ``tests/test_metastability_report.py::test_quiet_side_runs_no_bisection``. All five quiet sides of the run above were quiet at their direct end point.
+
+The runs and tests of this change found the further cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - A side that leaves its band only at the balance end point counts with its lag there out to the nearest fit offset, 1e-17 s. On the keeping side of a falling D of ``sg13g2_dfrbpq_2`` and ``sg13g2_sdfbbp_1`` the direct search finds failures only within 3.05e-19 and 1.70e-19 s of balance, so the model's windows at the check lie 2422.58% and 4870.68% above the direct ones.
+     - medium
+     - None. The rule is the specification's, and it errs on the safe side. A cap found by a search of its own would follow the direct window and belongs to section 6.4 of the architecture. The two cells keep tau and their lags, and their T0 and MTBF are left out.
+     - ``miss:tau-t0:sg13g2_dfrbpq_2`` and ``miss:tau-t0:sg13g2_sdfbbp_1``, and ``doc/metastability.rst``, section 6.1.
+   * - L2
+     - The lag drifts beyond the nearest fit offset. On the capturing side of a falling D of ``sg13g2_sdfbbp_1`` it falls from 102.72 ps at 1e-17 s to -65.64 ps at the balance end point, and the held lag puts that side's window 70.78% above the direct one. Where the lag rises toward balance, by up to 31.4 ps on the keeping side of a falling D of ``sg13g2_dfrbp_1``, the held lag errs the other way.
+     - medium
+     - None. The held lag is the specification's. The window check at 1.5e-17 s sees the drift where it matters at the check, and the lag at the end point of every side stands in the summary beside the held one.
+     - ``miss:tau-t0:sg13g2_sdfbbp_1``, the column ``end_lag_ps`` of ``doc/metastability.csv``, and ``doc/metastability.rst``, section 6.2.
+   * - L3
+     - The lag check at 3.16e-17 s had no model figure on a side whose cap lies at or below that offset, as on the sides of case L1, where the model has no failure there.
+     - medium
+     - There the direct run must show no output leaving its band, and passes only then.
+     - ``tests/test_metastability_report.py``: ``test_side_leaving_only_at_the_end_passes_every_check`` and ``test_side_leaving_beyond_its_cap_in_the_direct_run_misses_its_lag_check``.
+   * - L4
+     - A side quiet in the model whose direct end point leaves its band and settles before the check's settling time had a direct window of zero, and passed as quiet.
+     - medium
+     - A side quiet in the model passes only where its direct end point is quiet, and otherwise misses with the settling time that the end point showed.
+     - ``tests/test_metastability_report.py::test_quiet_side_misses_where_the_direct_end_point_leaves``.
+   * - L5
+     - The summary's lag columns follow the configured fit offsets, so a summary that had lost the column of the nearest fit offset, which holds the lag that sets T0, still read back.
+     - low
+     - ``read_summary`` takes the configuration's fit offsets where the caller has them, and ``tau-check`` passes them.
+     - ``tests/test_metastability_report.py::test_read_summary_fails_on_a_missing_lag_column`` and ``tests/test_metastability.py::test_read_summary_takes_the_lag_columns_of_the_fit_offsets``.
+   * - L6
+     - A keeping side whose output stops leaving its band between the nearest fit offset and 3.16e-17 s is capped at 1e-16 s, so the model counts failures at the lag check's offset where the direct run shows none, and the cell loses its T0.
+     - low
+     - None. The cap at the next fit offset is the specification's and errs on the safe side, and the lag check reports the over-count as a miss rather than passing it. No side of the five cells behaves so in the run above.
+     - ``tests/test_metastability_report.py::test_side_that_does_not_leave_in_the_direct_run_misses_its_lag_check``.
+   * - L7
+     - ``tau-summary`` runs the second sources of one cell before the next, in batches of three or four points, so they kept about half of 8 workers busy, 209 points and 280.2 CPU s of a run of 216.6 s.
+     - low
+     - None in this stage. The run costs under four minutes, and the sample's checks run in CI with two cells.
+     - ``doc/budget.rst``, section 5.
+
+One listed case was retired, since section 6.4 removed its premise. ``tests/test_metastability_gate.py::test_every_side_has_a_direct_window`` held that every side of a data edge has a failure window of its own. Section 6.4 now makes a side quiet where no output leaves its band at any fit offset or at its balance end point, with no window and no direct search, so the test and its two rows on ``signoff/pending`` were removed, together with ``miss:tau-window:quiet-keeping-sides``. ``tests/test_metastability_gate.py::test_every_side_has_a_lag_or_is_quiet`` and the quiet checks of T5 stand in their place.

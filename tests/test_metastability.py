@@ -941,13 +941,23 @@ def direct(study, header, cells):
 
 
 def test_direct_window_by_hand(direct):
-    result, settling, _, windows = direct
+    result, settling, fake, windows = direct
     assert set(windows) == set(result.fits)
     for (edge, side), found in windows.items():
         expected = true_window(BEHAVIOUR[edge.name], side, settling)
         assert abs(math.log(found.distance / expected)) <= metastability.WINDOW_RESOLUTION / 2 + 1e-9
         assert not found.quiet and not found.reason
         assert found.settled == pytest.approx(true_settled(BEHAVIOUR[edge.name], END, side), rel=1e-6, abs=0)
+
+    # Each window is the geometric middle of the last bracket round its true value
+    for side in result.sides:
+        made_up = BEHAVIOUR[side.edge.name]
+        seen = [d for points in asked(fake, side.edge, side.side) for d in points]
+        settled = min(d for d in seen if true_settled(made_up, d, side.side) <= settling)
+        unsettled = max(d for d in seen if made_up.leaves(d, side.side)
+                        and true_settled(made_up, d, side.side) > settling)
+        assert math.log(settled / unsettled) <= metastability.WINDOW_RESOLUTION
+        assert windows[(side.edge, side.side)].distance == pytest.approx(math.sqrt(settled * unsettled), rel=1e-6)
 
     # The model holds the same lags, so it finds the same windows
     for side in result.sides:
@@ -1703,6 +1713,28 @@ def test_summary_leaves_t0_blank_where_a_second_source_missed(frame, tmp_path, k
     assert found[list(report.T0_COLUMNS)].isna().all().all()
     assert (found["tau_ps"] > 0).all() and (found["cell_tau_ps"] > 0).all()
     assert list(found["end_lag_ps"]) == pytest.approx([25.0, 20.0, 15.0, 9.0], rel=1e-5, abs=0)
+
+
+# One side whose gate missed leaves its cell out, whichever side it is
+@pytest.mark.parametrize("row", (0, 3))
+def test_summary_keeps_a_cell_only_when_every_side_passed_its_gate(frame, row):
+    changed = frame.copy()
+    changed.loc[changed.index[changed["cell"] == FLOP][row], "gate"] = "miss made up"
+    text, left_out, _ = report.summary(changed, PROVENANCE)
+    assert left_out == [FLOP, SECOND] and FLOP not in text
+
+
+def test_read_summary_fails_on_a_t0_of_a_given_cell_that_is_not_a_number(written):
+    lines = written.read_text().splitlines()
+    head = next(number for number, line in enumerate(lines) if not line.startswith("#"))
+    column = lines[head].split(",").index("t0_s")
+    for number in range(head + 1, len(lines)):
+        fields = lines[number].split(",")
+        fields[column] = "fast"
+        lines[number] = ",".join(fields)
+    written.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MetastabilityError, match="not a number"):
+        report.read_summary(written)
 
 
 def test_summary_leaves_out_a_cell_whose_growth_missed(frame):

@@ -8,7 +8,7 @@ The current release has the reference tables and the metastability constants of 
 
 The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at ten data slews and nine clock slews. That many keep the tables within 3 ps of ngspice between grid points.
 
-Each characterisation also searches the balance point of each data edge to 1e-19 s, times the tail on the cell's regenerating loop, whose two storage nets `config/cells.toml` names, fits the resolution time of that loop pair on both sides of the balance point, measures the lag from the loop to Q, and writes tau, T0 and the MTBF of the configured scenario to `build/results/CELLSET_metastability.csv`. `doc/metastability.rst` describes the method and gives the figures.
+Each characterisation also searches the balance point of each data edge to 1e-19 s, times the tail on the cell's regenerating loop, whose two storage nets `config/cells.toml` names, fits the resolution time of that loop pair on both sides of the balance point, measures the lag from the loop to the settling of every output in the far slew band of its final rail, and writes tau, T0 and the MTBF of the configured scenario to `build/results/CELLSET_metastability.csv`. `doc/metastability.rst` describes the method and gives the figures.
 
 The MOTIS solver in `taucompare/motis/` is a compiled kernel (numba) of backward Euler with one Newton step a node in a given order, event skipping with a threshold eps, and iterated timing analysis (ITA), which repeats the sweep of each step until it converges. `make test` checks it on the four-inverter example of the reference page (Timing simulation, section Example) against a Runge-Kutta reference, a full backward Euler Newton solve and the same chain in ngspice with a level 1 model, within the bounds of the architecture's section 8.1. On the cells the kernel looks up each transistor's drain current in a table swept by ngspice DC runs, and each node has one grounded capacitance from ngspice charge runs. `doc/motis.rst` gives the method, the check on the chain, and the error and cost of both methods on the sample cells.
 
@@ -45,7 +45,7 @@ The commands run as many ngspice processes at once as the machine has cores, one
 | `index-error --cell C` | simulates every delay table of a cell again halfway between grid points and compares each with its bilinear look-up, within 5% or 2 ps | `build/doc/index_error.md` |
 | `bench` | times the MOTIS kernel and the characterisation of a cell set with no cache, against the targets of stage 1. `--part search` runs the cell set's setup and hold the stage-2 way and the configured way, gives the points, CPU seconds and efficiency of each and the points a search by wave, and compares their tables. `--part methods` builds the device tables afresh, then times the same delay points by ngspice with no cache and by `motis` and `ita`, against the aims of stage 5 | `build/bench/` |
 | `constraint-gate --cellset S` | characterises the cell set again into a library of its own, then searches setup and hold by direct ngspice bisection at the unseen slew pairs and compares them with that library's tables, within 3 ps | `build/gate/S/library.lib` |
-| `tau-summary --cellset S` | runs the second sources of tau, the lags, the failure windows and the MTBF of each cell, writes the summary with T0 and MTBF only for the cells whose windows passed, draws their MTBF curves, and writes nothing when a check cannot be made | `build/doc/metastability.csv`, `build/doc/figures/` |
+| `tau-summary --cellset S` | runs the second sources of tau, the lags, the failure windows and the MTBF of each cell, writes the summary with each side's lags and quiet sides, with T0 and MTBF only for the cells whose windows, MTBF and lags passed, draws their MTBF curves, and writes nothing when a check cannot be made | `build/doc/metastability.csv`, `build/doc/figures/` |
 | `tau-check --cell C` | searches tau of one cell again and compares it with the committed summary `doc/metastability.csv`, within 5%, and ends with a line of PASS or FAIL | nothing |
 | `seed-widths` | measures how well the bilinear interpolation of each wave predicts the next in the committed setup and hold tables, and sizes each wave's seed bracket for the fewest points a search | `build/config/seed_widths.toml` |
 | `compare-tables BEFORE AFTER` | compares the setup and hold tables of two Liberty files entry by entry, within the search's resolution of 0.1 ps, and ends with a line of PASS or FAIL | nothing |
@@ -75,7 +75,7 @@ The project needs the tools below on PATH and the process kit under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off, and the project needs it. `signoff run signoff/taucompare.toml -D cellset=sample` judges the sample, and `-D cellset=all` the five cells, once their library is built. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, the one list of unmet figures, and the work is not signed off.
 
-CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the tails of `motis` and `ita` that miss their residual bound or give no tau, and the methods on three cells, which `signoff` does not judge, ten cases in which the measures of a MOTIS run read a window's edge otherwise than ngspice does, the node capacitances of four input pins that lie a third below their Liberty pin capacitance, the cost of `motis` a point against its aim, the T0 and MTBF of four cells, whose failure window misses its second source, the keeping sides on which Q shows no failure, and two misses of the cheaper setup and hold search, half the CPU seconds and three table entries a few femtoseconds past the resolution. The study is therefore not complete.
+CI's sign-off of the sample ends with a last line of SIGNOFF PASS, and its fault check runs the solver's proof tests on two planted solver faults. The pending list still holds the tails of `motis` and `ita` that miss their residual bound or give no tau, and the methods on three cells, which `signoff` does not judge, ten cases in which the measures of a MOTIS run read a window's edge otherwise than ngspice does, the node capacitances of four input pins that lie a third below their Liberty pin capacitance, the cost of `motis` a point against its aim, the T0 and MTBF of two cells, whose failure window misses its second source, and two misses of the cheaper setup and hold search, half the CPU seconds and three table entries a few femtoseconds past the resolution. The study is therefore not complete.
 
 ## 7 Documents
 
@@ -83,7 +83,7 @@ The documents below describe the design and give the measured figures, each with
 
 | Document | Contents |
 |---|---|
-| `doc/metastability.rst` | the loop pair, the balance search, the fit of the resolution time, the output lag, T0 and MTBF, their second sources, and the figures of the five cells |
+| `doc/metastability.rst` | the loop pair, the balance search, the fit of the resolution time, the definition of failure, the output lag and quiet sides, T0 and MTBF, their second sources, and the figures of the five cells |
 | `doc/motis.rst` | the MOTIS kernel, its check on the square-law inverter chain, the device tables, node capacitances and node order of the cells, the error and cost of `motis` and `ita` against ngspice on clock-to-Q, setup, hold and tau, and where `motis` breaks on the loop |
 | `doc/budget.rst` | the measured CPU and wall time of each stage against the architecture's budget, and the CI minutes |
 | `doc/index_error.md` | the interpolation error of the delay index of `sg13g2_dfrbp_1`, written by `index-error` |
