@@ -162,7 +162,6 @@ def loop_until(sources, clock, reference_at):
     return min([sources.stop, *later])
 
 
-
 def levels(header):
     """{band: volts} of the far slew thresholds, the upper one of the high rail's band and the lower one of the
     low rail's."""
@@ -466,7 +465,6 @@ def tails(balances, distances, study, header, simulator):
     for (edge, side, distance), sample in zip(keys, samples):
         other = sample.new is not None and sample.new != (side == "new")
         listed = (sample.new is None and simulator.freezes) or (other and simulator.lists_other_side)
-        where = "the balance end point" if distance is None else f"the point {distance:.3g} s from the balance point"
         if listed:
             if distance is not None:
                 missed.setdefault((edge, side), []).append(distance)
@@ -474,6 +472,8 @@ def tails(balances, distances, study, header, simulator):
         elif sample.new is None:
             raise MetastabilityError(unresolved(edge, side, sample, simulator))
         elif other:
+            where = "the balance end point" if distance is None else \
+                f"the point {distance:.3g} s from the balance point"
             raise MetastabilityError(f"{edge.name} {side} side: {where} ended {'on' if sample.new else 'off'} the new "
                                      f"value under {simulator.label}, the loop pair at {sample.pair:.4g} V")
         points[(edge, side, distance)] = sample

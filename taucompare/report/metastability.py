@@ -24,7 +24,7 @@ TAIL_COLUMNS     = ("end_s", "end_lag_ps", "edge_t0_s", "cell_tau_ps", "t0_s", "
 FIGURE_COLUMNS   = ("tau_ps", "a_ps", "residual_ps", "edge_t0_s", "cell_tau_ps", "t0_s", "mtbf_s")
 POSITIVE_COLUMNS = ("tau_ps", "end_s", "edge_t0_s", "cell_tau_ps", "t0_s", "mtbf_s")
 QUIET            = {True: "yes", False: "no"}
-LAG_COLUMN       = re.compile(r"^lag_(.+)_ps$")
+LAG_COLUMN       = re.compile(r"^lag_(\d[\d.]*(?:e[+-]?\d+)?)_ps$")
 
 
 def lag_column(distance):
@@ -86,15 +86,7 @@ def rows(results, study):
 
 def lag_columns(frame):
     """[(distance, column)] of the lag columns of a table, by rising distance."""
-    found = []
-    for column in frame.columns:
-        match = LAG_COLUMN.match(column)
-        if match and match[1] != "end":
-            try:
-                found.append((float(match[1]), column))
-            except ValueError:
-                continue
-    return sorted(found)
+    return sorted((float(match[1]), column) for column in frame.columns if (match := LAG_COLUMN.match(column)))
 
 
 def _lags_text(row, columns):
