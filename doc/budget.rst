@@ -223,7 +223,7 @@ Stage 3 adds the balance search, the tails and their checks. The sample's metast
 
 The same work in the CI run at commit e708adb took 195.9 CPU s and 60.8 s of wall time, at 40.3% efficiency. Each cell took 98 points. Each of its two balance searches took 35 points, the two ends of the bracket and 33 midpoints to narrow 600 ps to 1e-19 s, and each of its four sides took seven tail points. Table 8 of the architecture planned 90 points and 80 CPU s for a flip-flop, so the measured cost lies near the plan. The efficiency is low because each round of the balance searches holds one deck for each data edge, four decks for eight workers. The wall time is about a minute, so the searches were not spread over more decks.
 
-Timed on the loop pair, a tail point costs what it did at Q, since the same decks measure both. Since stage 3c each side also runs the end point of its balance search, eight tail points a side. The second sources of section 5 of ``doc/metastability.rst`` add, for each cell, the balance end point of each side, a direct failure window bisected to 1% in ln d on every side that is not quiet, one direct run for the lag of each side that is not quiet, and one growth run for each data edge. ``python -m taucompare tau-summary --cellset all`` on the deck texts of commit e42eb73, run just before that commit with every deck run afresh but nine growth runs read from the cache, took 216.6 s on 8 workers and 902.5 CPU s for 719 points: 350 points and 455.4 CPU s in the balance searches, 160 points and 166.9 CPU s in the tails, and 209 points and 280.2 CPU s in the second sources. The second sources of one cell run before the next, in batches of three or four points, so they kept about half of the workers busy (design review, section 14, case L7). The check of the planted faults in ``signoff``, which searches ``sg13g2_dfrbp_1`` again on the feedback fault's copy and runs the solver's proof tests on two more, took 76 s for its four faults in the CI run at commit c42c321.
+Timed on the loop pair, a tail point costs what it did at Q, since the same decks measure both. Since stage 3c each side also runs the end point of its balance search, eight tail points a side. The second sources of section 5 of ``doc/metastability.rst`` add, for each cell, the balance end point of each side, a direct failure window bisected to 1% in ln d on every side that is not quiet, one direct run for the lag of each side that is not quiet, and one growth run for each data edge. ``python -m taucompare tau-summary --cellset all`` on the deck texts of commit e42eb73, run just before that commit with every deck run afresh but nine growth runs read from the cache, took 216.6 s on 8 workers and 902.5 CPU s for 719 points. The balance searches took 350 points and 455.4 CPU s, the tails 160 points and 166.9 CPU s, and the second sources 209 points and 280.2 CPU s. The second sources of one cell run before the next, in batches of three or four points, so they kept about half of the workers busy (design review, section 14, case L7). The check of the planted faults in ``signoff``, which searches ``sg13g2_dfrbp_1`` again on the feedback fault's copy and runs the solver's proof tests on two more, took 76 s for its four faults in the CI run at commit c42c321.
 
 6 MOTIS kernel
 ==============

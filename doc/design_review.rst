@@ -799,7 +799,7 @@ Section 6.4 of the architecture was changed at the review of stages 3b and 4 to 
    * - T2
      - The held lag that sets T0 had no second source, since the direct window sat between fit offsets whose lags do not include the held one.
      - high
-     - The window and the MTBF are checked at the settling time at which the cell's window W(t) is 1.5e-17 s, where most sides' windows lie below the nearest fit offset. The lag is checked by a direct run at the check offset nearest balance, 3.16e-17 s. Each side reports its lag at the balance end point beside the held lag, and ``doc/metastability.rst`` states that the extrapolation to the scenario is not checked.
+     - The window and the MTBF are checked at the settling time at which the cell's window W(t) is 1.5e-17 s, where 8 of the 15 windows that are not quiet lie below the nearest fit offset and the rest within a factor of 1.9 above it. The lag is checked by a direct run at the check offset nearest balance, 3.16e-17 s. Each side reports its lag at the balance end point beside the held lag, and ``doc/metastability.rst`` states that the extrapolation to the scenario is not checked.
      - ``tests/test_metastability_report.py``: ``test_check_settling_puts_the_window_at_its_target``, ``test_direct_window_of_each_side_by_hand`` and ``test_lag_check_by_hand``. ``tests/test_metastability_gate.py``: ``test_failure_window_against_the_direct_search`` and ``test_lag_against_a_direct_run`` on the sample, and the run above on all five cells.
    * - T3
      - The band of the lag check grew with the error that it should catch.

@@ -366,7 +366,7 @@ Five keeping sides are quiet: the rising D of the three flip-flops and the falli
 5 Second sources
 ================
 
-Each figure that signoff does not simulate again is compared at one point with a second source, as the architecture's Table 7 asks. The comparisons are listed below. The window and the MTBF are compared at one settling time for each cell, the one at which the model's window of the cell W(t) is ``check_window_s``, 1.5e-17 s, found by bisection between the reference crossing and the window end. There most sides' windows lie below the nearest fit offset, where the lag is held.
+Each figure that signoff does not simulate again is compared at one point with a second source, as the architecture's Table 7 asks. The comparisons are listed below. The window and the MTBF are compared at one settling time for each cell, the one at which the model's window of the cell W(t) is ``check_window_s``, 1.5e-17 s, found by bisection between the reference crossing and the window end. There 8 of the 15 windows that are not quiet lie below the nearest fit offset, where the lag is held, and the rest lie within a factor of 1.9 above it.
 
 .. list-table::
    :header-rows: 1
@@ -486,4 +486,4 @@ Timed at Q, the same fault moved the rising D by +21.9% and left the falling D w
 8 Runs
 ======
 
-The figures of sections 4 to 6 come from ``python -m taucompare tau-summary --cellset all`` at commit e42eb73, run by ``make refresh-metastability`` on 8 workers. It read every deck from the cache, which a run of the same command on the same deck texts had written just before the commit. That run, with every deck run afresh but nine growth runs read from the cache, took 216.6 s and 902.5 CPU s for 719 points: 350 in the balance searches, 160 in the tails, which now hold each side's balance end point, and 209 in the second sources. The second sources of one cell run before the next, in batches of three or four points, so they used about half of the 8 workers. The move of the planted fault was measured by ``tau-check`` on a copy of the tree at commit b07045d, section 7, whose tau figures the run above repeats to the last digit.
+The figures of sections 4 to 6 come from ``python -m taucompare tau-summary --cellset all`` at commit e42eb73, run by ``make refresh-metastability`` on 8 workers. It read every deck from the cache, which a run of the same command on the same deck texts had written just before the commit. That run, with every deck run afresh but nine growth runs read from the cache, took 216.6 s and 902.5 CPU s for 719 points. The balance searches took 350 of them, the tails 160, since each side now holds its balance end point as well, and the second sources 209. The second sources of one cell run before the next, in batches of three or four points, so they used about half of the 8 workers. The move of the planted fault was measured by ``tau-check`` on a copy of the tree at commit b07045d, section 7, whose tau figures the run above repeats to the last digit.
