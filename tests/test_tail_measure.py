@@ -28,8 +28,8 @@ FUNCTION   = {"Q": "IQ", "Q_N": "IQN"}
 BOTH       = ("Q", "Q_N")
 Q          = output_tag("Q")
 
-# Q follows the data edge and Q_N, the inverted output, goes the other way;
-# the loop pair ends positive where the data rises
+# Q follows the data edge and Q_N, the inverted output, goes the other way.
+# The loop pair ends positive where the data rises.
 DATA   = pytest.mark.parametrize("data_rising", [True, False], ids=["rise", "fall"])
 CELLS  = pytest.mark.parametrize("outputs", [("Q",), ("Q_N",), BOTH], ids=["Q", "Q_N", "Q_and_Q_N"])
 SENSES = pytest.mark.parametrize("output_rising", [True, False], ids=["rise", "fall"])
@@ -73,7 +73,7 @@ def loop_nets(pair, vdd):
 
 def ramps(thresholds, rising, pair_positive, reference_rising=True, outputs=("Q",)):
     """CLK, the outputs and the loop pair, each a straight edge of 100 ps sampled
-    every picosecond; Q rises where `rising` and the pair swings across both
+    every picosecond. Q rises where `rising`, and the pair swings across both
     rails to the stored value."""
     times = sample_times()
     vdd = thresholds.vdd
