@@ -87,6 +87,13 @@ def named(checks, name):
     return found
 
 
+def sourced(cell, study, header, lines):
+    """(Result, fake, second sources) of one cell whose tails and fake both lie on `lines`."""
+    result = made_result(cell, study, lines)
+    fake = Fake([(cell, lines)], header, GROWTH)
+    return result, fake, report.second_source_checks({cell.name: result}, study, header, fake)
+
+
 def checks_of(cell, study, header, fitted, true=TRUE, **fake):
     """The second sources of one cell whose tails lie on `fitted`, against a fake on `true`."""
     result = made_result(cell, study, fitted)
@@ -119,10 +126,7 @@ def test_fake_tails_read_back_as_the_made_up_ones(study, header, cells):
 
 @pytest.fixture(scope="module")
 def flop_sources(study, header, cells):
-    cell = cells[FLOP]
-    fake = Fake([(cell, TRUE)], header, GROWTH)
-    result = made_result(cell, study, TRUE)
-    return result, fake, report.second_source_checks({FLOP: result}, study, header, fake)
+    return sourced(cells[FLOP], study, header, TRUE)
 
 
 def test_checks_of_one_cell_in_order(cells, flop_sources):
@@ -295,11 +299,7 @@ QUIET = TRUE[(False, "old")]._replace(leaving=())
 @pytest.fixture(scope="module")
 def quiet_sources(study, header, cells):
     """The flip-flop with every output in its band on the keeping side of its fall edge."""
-    cell = cells[FLOP]
-    lines = changed(fall_old=QUIET)
-    result = made_result(cell, study, lines)
-    fake = Fake([(cell, lines)], header, GROWTH)
-    return result, fake, report.second_source_checks({FLOP: result}, study, header, fake)
+    return sourced(cells[FLOP], study, header, changed(fall_old=QUIET))
 
 
 def test_quiet_side_adds_no_window(study, cells, quiet_sources):
@@ -357,11 +357,8 @@ ONLY_AT_END = Made(59 * PS, -1920 * PS, lag_table((1e-19, 47)), reach=1e-18)
 
 @pytest.fixture(scope="module")
 def end_sources(study, header, cells):
-    cell = cells[FLOP]
-    lines = changed(rise_old=ONLY_AT_END)
-    result = made_result(cell, study, lines)
-    fake = Fake([(cell, lines)], header, GROWTH)
-    return result, report.second_source_checks({FLOP: result}, study, header, fake)
+    result, _, found = sourced(cells[FLOP], study, header, changed(rise_old=ONLY_AT_END))
+    return result, found
 
 
 def test_side_leaving_only_at_the_end_counts_with_the_lag_there(study, cells, end_sources):
