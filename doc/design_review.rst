@@ -865,3 +865,23 @@ The runs and tests of this change found the further cases below.
      - ``doc/budget.rst``, section 5.
 
 One listed case was retired, since section 6.4 removed its premise. ``tests/test_metastability_gate.py::test_every_side_has_a_direct_window`` held that every side of a data edge has a failure window of its own. Section 6.4 now makes a side quiet where no output leaves its band at any fit offset or at its balance end point, with no window and no direct search, so the test and its two rows on ``signoff/pending`` were removed, together with ``miss:tau-window:quiet-keeping-sides``. ``tests/test_metastability_gate.py::test_every_side_has_a_lag_or_is_quiet`` and the quiet checks of T5 stand in their place.
+
+15 Cell functions
+=================
+
+The row below covers a function string of the written library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - With RESET_B and SET_B both asserted, ``sg13g2_sdfbbp_1`` drives Q high, while its ff group stated Q low.
+     - high
+     - The cell description gives ``clear_preset_var1`` H and ``clear_preset_var2`` L.
+     - ``tests/test_clear_preset.py``.
