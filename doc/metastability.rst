@@ -9,7 +9,7 @@ taucompare metastability datasheet
 1 Scope
 =======
 
-This note gives the metastability constants tau and T0, and the MTBF at the study's scenario, of the five cells by ngspice with the kit's PSP models at ``tt_1p20V_25C``. It describes the method of ``taucompare/characterize/metastability.py``, which times the tail on the cell's regenerating loop and the outputs' settling against one definition of failure, and the own gate and second sources that judge it. Every figure of sections 4 to 6 comes from ``python -m taucompare tau-summary --cellset all`` at commit e42eb73, run by ``make refresh-metastability``, which wrote the committed summary ``doc/metastability.csv`` and the curves in ``doc/figures/``. Section 8 names that run and the others.
+This note gives the metastability constants tau and T0, and the MTBF at the study's scenario, of the five cells by ngspice with the kit's PSP models at ``tt_1p20V_25C``. It describes the method of ``taucompare/characterize/metastability.py``, which times the tail on the cell's regenerating loop and the outputs' settling against one definition of failure, and the own gate and second sources that judge it. The figures are of the kit's CDL netlists with no wiring parasitics, as the specification allows. No extracted netlist is characterised, and the laid-out cells of the kit differ from these figures beyond the specification's bounds. Every figure of sections 4 to 6 comes from ``python -m taucompare tau-summary --cellset all`` at commit e42eb73, run by ``make refresh-metastability``, which wrote the committed summary ``doc/metastability.csv`` and the curves in ``doc/figures/``. Section 8 names that run and the others.
 
 2 Method
 ========

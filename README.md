@@ -1,12 +1,14 @@
 # taucompare
 
-taucompare characterises the IHP SG13G2 flip-flops and latches `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhq_1` and `sg13g2_dllrq_1` three ways. The reference is ngspice with the kit's PSP models, and its results become a small Liberty library that OpenSTA and Yosys read. The second method is a MOTIS timing simulator of the project's own, and the third is the same solver with iterated timing analysis. The study measures clock-to-Q, setup, hold and the metastability constants tau and T0, and states with numbers where the cheap method breaks on a regenerating latch.
+taucompare characterises the IHP SG13G2 flip-flops and latches `sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2`, `sg13g2_sdfbbp_1`, `sg13g2_dlhq_1` and `sg13g2_dllrq_1` three ways. The reference is ngspice with the kit's PSP models, and its results become a small Liberty library that OpenSTA and Yosys read. The second method is a MOTIS timing simulator of the project's own, and the third is the same solver with iterated timing analysis. The study measures clock-to-Q, setup, hold and the metastability constants tau and T0, and states with numbers where the cheap method breaks on a regenerating latch. Every figure is of the kit's CDL netlists with no wiring parasitics, as the specification allows. The project characterises no extracted netlist, and the laid-out cells of the kit differ from these figures beyond the specification's bounds.
 
 ## 1 What is built
 
 The current release has the reference tables and the metastability constants of the five cells at the typical corner, the MOTIS solver checked on a square-law inverter chain (stages 1 to 4 of the build order), and stage 5: device current tables and node capacitances from ngspice, the node order of each cell, and the `motis` and `ita` methods on the sample cells, with their clock-to-Q, setup, hold and tau against ngspice, the frozen band of event skipping and where `motis` breaks on the regenerating loop. The methods on the other three cells are not built yet and stand as a row of `signoff/pending`.
 
-The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at ten data slews and nine clock slews. That many keep the tables within 3 ps of ngspice between grid points.
+The library holds, for each cell, its pin capacitances, clock-to-Q (or enable-to-Q at the opening edge) and data-to-Q of the latches, and setup and hold of D. Q and Q_N carry the same load in every run, which is the table's index load in a clock-to-Q run. The tables of Q therefore do not cover a Q_N loaded much more heavily than Q.
+
+Setup and hold are found by lockstep bisection in ngspice to 0.1 ps, at ten data slews and nine clock slews. That many keep the tables within 3 ps of ngspice between grid points. A point passes when Q captures the new value with one crossing within 1.1 times its relaxed clock-to-Q, or its relaxed data-to-Q on a latch, measured with the data edge ended 0.5 ns before the reference edge. A latch's hold point passes when Q keeps its old value. Q_N is not judged, and its clock-to-Q can be pushed out by more than 10% at these setup and hold values. A latch point opens the enable about 0.45 ns before the first edge that moves and closes it at the reference edge. The latch tables hold for an enable opened so shortly before the data edge, and a latch whose enable has been open much longer needs setup and hold beyond these tables by more than 3 ps.
 
 Each characterisation also searches the balance point of each data edge to 1e-19 s, times the tail on the cell's regenerating loop, whose two storage nets `config/cells.toml` names, fits the resolution time of that loop pair on both sides of the balance point, measures the lag from the loop to the settling of every output in the far slew band of its final rail, and writes tau, T0 and the MTBF of the configured scenario to `build/results/CELLSET_metastability.csv`. `doc/metastability.rst` describes the method and gives the figures.
 
