@@ -34,7 +34,7 @@ def _text(value):
 
 
 def written_group(path, name):
-    """(ff attributes, {output: function}) of one cell of a Liberty."""
+    """(state names, ff attributes, {output: function}) of one cell of a Liberty."""
     library = parse_liberty(path.read_text())
     cells = [cell for cell in library.get_groups("cell") if _text(cell.args[0]) == name]
     assert len(cells) == 1, f"{path} holds {len(cells)} cells named {name}"
@@ -57,7 +57,8 @@ def literal(expression, values):
 
 
 def expected(state, attributes, functions, pins, before):
-    """{output: level} that the ff group states, None where it holds an unknown."""
+    """({state name: level}, {output: level}) that the ff group states, None
+    where it holds a state that is not known yet."""
     clear, preset = (literal(attributes[key], pins) for key in ("clear", "preset"))
     if clear and preset:
         words = (attributes["clear_preset_var1"], attributes["clear_preset_var2"])
