@@ -8,8 +8,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from conftest import NOKIT, ROOT, run_plain_deck
-from taucompare.measure import Thresholds
+from taucompare.characterize.metastability import levels
 from taucompare.netlist import write_spice
+from taucompare.spice.deck import INSTANCE, node, render
 from taucompare.stimulus import Edge, Source
 
 CELL    = "sg13g2_sdfbbp_1"
@@ -119,25 +120,26 @@ def sequence_deck(kit, study, header, netlist_path, ports, supply_ramp):
     stop = starts[-1] + STEP
     sources = []
     for column, pin in enumerate(("RESET_B", "SET_B")):
-        levels = [state[column] for state in STATES]
-        edges = tuple(Edge(start, ramp, level) for start, level, previous in zip(starts[1:], levels[1:], levels)
-                      if level != previous)
-        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl({Source(pin, levels[0], edges).pwl(vdd)})")
-    sources += [f"v{pin.lower()} {pin.lower()} 0 0" for pin in ("D", "CLK", "SCE", "SCD")]
+        pin_levels = [state[column] for state in STATES]
+        edges = tuple(Edge(start, ramp, level) for start, level, previous
+                      in zip(starts[1:], pin_levels[1:], pin_levels) if level != previous)
+        sources.append(f"v{node(pin)} {node(pin)} 0 pwl({Source(pin, pin_levels[0], edges).pwl(vdd)})")
+    sources += [f"v{node(pin)} {node(pin)} 0 0" for pin in ("D", "CLK", "SCE", "SCD")]
 
     reads = [end - LATE for end in (*starts[1:], stop)]
     measures = []
     for number, time in enumerate(reads):
         for output in ("Q", "Q_N"):
-            measures.append(f"meas tran {output.lower()}_{number} find v({output.lower()}) at={time:.6e}")
-    lines = [f"* {CELL} with RESET_B and SET_B asserted together", f".lib \"{kit.models}\" {study.section}",
-             f".include \"{netlist_path}\"", f".temp {header.nom_temperature:g}",
-             ".option reltol=1e-4 abstol=1e-15 vntol=1e-9 method=gear",
-             f"vvdd vdd 0 pwl(0 0 {supply_ramp:.6e} {vdd:g})", "vvss vss 0 0", *sources,
-             f"xdut {' '.join(port.lower() for port in ports)} {CELL}",
-             f"cq q 0 {LOAD:.6e}", f"cq_n q_n 0 {LOAD:.6e}",
-             ".control", "set num_threads=1", f"tran 1p {stop:.6e} 0 5p", *measures, "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+            measures.append(f"meas tran {node(output)}_{number} find v({node(output)}) at={time:.6e}")
+    supplies = [f"vvdd vdd 0 pwl(0 0 {supply_ramp:.6e} {vdd:g})", "vvss vss 0 0"]
+    loads = [f"c{node(output)} {node(output)} 0 {LOAD:.6e}" for output in ("Q", "Q_N")]
+    deck = render("deck.sp", models=kit.models, section=study.section, netlist=netlist_path,
+                  temperature=f"{header.nom_temperature:g}", supplies="\n".join(supplies),
+                  sources="\n".join(sources), instance=f"{INSTANCE} {' '.join(map(node, ports))} {CELL}",
+                  loads="\n".join(loads), points="\n".join([f"tran 1p {stop:.6e} 0 5p", *measures]))
+
+    # Without its banner the template starts with .lib, which ngspice would take as the title
+    return f"* {CELL} with RESET_B and SET_B asserted together\n{deck}\n"
 
 
 def read_levels(log, count):
@@ -165,18 +167,17 @@ def test_outputs_follow_the_written_ff_group(tmp_path, kit, study, header, netli
     text = sequence_deck(kit, study, header, netlist_path, netlists[CELL].ports, supply_ramp)
     values = read_levels(run_plain_deck(tmp_path / "run", kit, text), len(STATES))
 
-    thresholds = Thresholds.from_header(header)
-    high, low = thresholds.upper_rise * thresholds.vdd, thresholds.lower_fall * thresholds.vdd
+    far = levels(header)
     misses, internal = [], None
     for number, (reset_b, set_b) in enumerate(STATES):
         found = expected(state, attributes, functions, {"RESET_B": reset_b, "SET_B": set_b}, internal)
         if found is None:
             continue
-        internal, levels = found
-        for output, level in levels.items():
+        internal, stated = found
+        for output, level in stated.items():
             volts = values[f"{output.lower()}_{number}"]
             print(f"state {number} RESET_B={reset_b} SET_B={set_b}: {output} {volts:.4f} V, written {level}")
-            if not (volts >= high if level else volts <= low):
+            if not (volts >= far["upper"] if level else volts <= far["lower"]):
                 misses.append(f"state {number} (RESET_B={reset_b}, SET_B={set_b}): {output} at {volts:.4f} V "
                               f"where the written ff group states {level}")
     assert not misses, "\n".join(misses)
